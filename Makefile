@@ -1,0 +1,60 @@
+# ----------------------------------------------------------------------------
+# Makefile : netlists, benches, tests and sign-off of nairn-strobe
+# ----------------------------------------------------------------------------
+SHELL   := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+PYTHON  ?= python3
+CORNER  ?= tt
+CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLIST := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+XHOME   := $(CURDIR)/build/xschem_home
+
+.PHONY: all netlist lane blocks test signoff plots clean
+
+all: netlist
+
+# ----------------------------------------------------------------------------
+# Leaf netlists
+# ----------------------------------------------------------------------------
+netlist: $(NETLIST)
+
+# xschem exits 1 with no netlist where HOME has no .xschem, so it gets its own
+build/netlist/%.spice: cells/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+	@mkdir -p build/netlist $(XHOME)/.xschem
+	HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+	    -o build/netlist $< > build/netlist/$*.xschem.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.xschem.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+clean:
+	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+blocks: netlist
+	$(PYTHON) -m nairn.bench blocks --corner $(CORNER) --workdir build/run/blocks_$(CORNER)
+
+# main job: the transistor lane at one corner, its figures and eye plot
+lane: netlist
+	@mkdir -p build/run
+	$(PYTHON) -m nairn.bench lane --corner $(CORNER) --workdir build/run/lane_$(CORNER) | tee build/run/lane_$(CORNER).figures
+	$(PYTHON) -m nairn.plots eye build/run/lane_$(CORNER) doc/plots/eye_$(CORNER).png
+
+plots:
+	$(PYTHON) -m nairn.channel --plot doc/plots/channel_loss.png
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test: netlist
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff
+
+signoff: netlist
+	@mkdir -p build
+	signoff run signoff/lane.toml > build/signoff.log 2>&1; status=$$?; \
+	cat build/signoff.log; \
+	echo "---- signoff/pending"; cat signoff/pending; \
+	echo "---- CPU seconds per bench run"; \
+	$(PYTHON) -m nairn.cputime build/signoff/lane || status=1; \
+	exit $$status

@@ -1,0 +1,67 @@
+..
+   ----------------------------------------------------------------------------
+   design_notes.rst : design failures met, with cause and fix
+   ----------------------------------------------------------------------------
+
+==========================
+nairn-strobe design notes
+==========================
+
+Each failure met while building the first lane is listed below with its cause and the fix taken. Figures are from schematic simulations in ngspice 45 on the ASAP7 models.
+
+1. Channel
+==========
+
+1.1 Far-end coupling too weak
+   The first parameter set gave −36 dB of far-end coupling at 6 GHz. The skin inductance and the series resistance are not mutually coupled, so they dilute the inductive coupling. The ladder was refitted with nearly equal inductive and capacitive coupling (kL 0.251, kC 0.20).
+
+1.2 Characteristic impedance too high
+   Z0 came out at 48.5 Ω because the internal inductance and the resistance were left out of the fit. L and C are now fitted to 45 Ω and 6.6 ps/mm at 6 GHz.
+
+1.3 Zero loss tangent gave NaN
+   A loss tangent of zero made the dielectric branch compute infinity times zero. The branch is now left out of the netlist when the loss tangent is zero.
+
+2. Receive clocking
+===================
+
+2.1 Bench too slow
+   The first stb_rx bench drove each pad with twenty kit inverters, about 520 devices with their parasitic networks, and one corner took 7.5 minutes. The last pad stages are now two transistors behind 12 Ω, and the step is 1 ps.
+
+2.2 No operating point at the cold corners
+   Gmin and source stepping failed on the latches and kit cells at ss_cold and ff_cold. Every bench with latches now starts from zero with the supplies ramped over 20 to 50 ps and the dividers held in reset (``uic``).
+
+2.3 Skew between clk_e and clk_o
+   The first sizing of clk_split gave 4.6 ps of skew, because the path with the transmission gate was slow. The even and odd sizes were searched over tt, ss_cold and ff_hot, which brings the skew below 0.4 ps.
+
+2.4 Duty distortion in stb_rx
+   With the common mode moved by ±10 %, stb_rx gave 1.5 to 2 ps of duty distortion, because its 2-fin cross-coupled pairs were too weak. They are now 4 fins, and the output pmos was retrimmed to 8 fins, which holds the distortion within ±0.45 ps.
+
+2.5 Complement skew in rx_clkgen
+   qb of the divider lags q by its NOR gate, which gave 5 to 9 ps between the divided clocks and their complements. A first split loaded q with a 20-fin driver and slowed div2 to 68 ps. Each pair is now split from q through a 6-fin buffer.
+
+3. Slicers and demux
+====================
+
+3.1 Slicer memory
+   The StrongARM remembered its last decision by about ±5.6 mV, because the SR latch's NAND inputs sat at the top of its nmos stacks and loaded the slicer differently in each state. The slicer-driven device now sits next to vss, which cuts the memory to ±0.2 mV.
+
+3.2 Bistable cells without an operating point
+   Results were NaN at ss_cold. The benches now start from zero with a 30 ps supply ramp.
+
+3.3 Zero-ohm output alias
+   Zero-ohm resistors that renamed the rx_slice outputs made its run take more than 15 minutes. They were removed and the nets named directly.
+
+3.4 Even tree sampling on its own data edge
+   Every div2 and div4 edge follows a clk_e rising edge by a few ps, which is where the even SR latch changes. The even bit is now retimed on clk_o by a seventh demux2 before the tree.
+
+4. Phase detector
+=================
+
+4.1 Third flop sampled too late
+   With flop C clocked after the B clock, its window was only one UI less the half-UI delay, and toggling data read as alternating decisions. A is now retimed on the B clock by a fourth det_flop, which widens the window to about one UI, and the late delay was set from the measured slack.
+
+4.2 Sampling instant moved with polarity
+   The det_flop clock and its complement were one inverter apart, which moved the sampling instant by 5.1 ps with clock and data polarity and acted as extra dead zone. Matched clock phases and a retrimmed latch inverter hold it to 0.6 to 0.9 ps.
+
+4.3 Flag not cleared at ff_hot
+   The clear pulse of edge_flag reached only about 8 ps above half swing, leaving the latch near metastable. Rvt delay stages, a 4-fin pull-up in the pulse gate and a 2-fin loop inverter fixed it. The flag now clears on the rising edge of ``clr``, so a clear held for a whole word clock cannot drop decisions.

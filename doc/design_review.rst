@@ -1,0 +1,176 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst : design review findings, fixes and tests
+   ----------------------------------------------------------------------------
+
+==========================
+nairn-strobe design review
+==========================
+
+1. Review
+=========
+
+The architecture was reviewed before any design work started. It was given, with the specification and its locked limits, to reviewers who had no part in it. They worked concrete cases through it by reading and arithmetic, covering headroom, range, stability and start-up at the worst corner, the sequences of the logic and the CPU time of the longest run. Only faults shown by a failing case were reported. Nothing was simulated during the review. The architecture was then fixed, and no limit of the specification was eased. The findings are given in full in *Design review of the architecture*, and the fixes are described in *Architecture*.
+
+A second review of the fixed architecture showed six further faults, which are listed in section 3.
+
+The status of each finding refers to the first lane. A finding is covered when its test exists and runs in CI on every landing. It is partly covered when some of its test runs and the rest needs a part that is not built yet. A test that is not built yet stands on the pending list under the key given in brackets. Whether a covered figure meets its limit is printed by every sign-off run and is not repeated here.
+
+2. First review
+===============
+
+The findings of the first review are listed below with the fix taken and the test that covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-1
+     - The Vernier load was an ideal capacitor. The ff model card also thins the oxide and raises the drive, so a line of 120 ps at tt gives only about 70 ps at ff, short of 90 ps.
+     - high
+     - The switched load is kit MOS gate capacitance, which follows the oxide as the drive does. A 2-bit trim common to both lines sets the range so that one UI spans 36 to 52 codes (Architecture, sections 2 and 4).
+     - Blocks rows vernier_range and vernier_step at every corner, at the trim in use there. The one-cell bench at tt and ff records dr1_range_ratio_ss_ff and dr1_step_ratio_ss_ff in the blocks log.
+     - covered
+   * - DR-2
+     - The trained offset was added to the detector's half-UI data delay. The detector repeats every UI, so any delay outside one UI pulls the lock back to the undelayed edge. At tt with C at 47 the offset came out at −30, and with the delay clamped C ran to 0.
+     - high
+     - The offset is applied on the strobe side. Line R at code C feeds the detector, line S at C plus the offset feeds the slicers and saturates, and the half-UI delay is a fixed chain (Architecture, sections 1 and 4).
+     - A cocotb case steps the skew over one UI in UI/16 steps on the tt, ss_cold and ff_cold curves. Line S must stay within one code of the eye centre with no time-out.
+     - not built yet (logic, model)
+   * - DR-3
+     - With 90 ps of range at ff, a strobe 78 ps into the window drives C down to 0 and flags, although a lock point 36 ps higher was in range. A skew of 150 ps on a 120 ps line locks with no flag, because the detector sees only phase.
+     - high
+     - After a saturation the loop restarts once, one UI of codes away, and flags a second saturation. Skew is judged after word alignment against the skew window register. A lock time-out with no fresh decisions flags a missing strobe or data (Architecture, section 4).
+     - cocotb cases on the model. The ff curve at 0.93 UI of skew must lock with no flag, skews over one UI must all train, and a skew beyond the window must time out and flag (row skew_timeout).
+     - not built yet (logic, model)
+   * - DR-4
+     - The lane uses the codes found on the model and cannot correct them within its short run. The strobe path from pad to sampling instant is about 95 to 135 ps at tt, so a model without it misses the eye centre by about 0.26 UI.
+     - high
+     - The blocks bench measures the absolute delay from the strobe pad to each slicer's sampling instant against code, and through the detector's paths, rising and falling, with the lane's loads. The model composes these delays (Architecture, sections 9 and 10).
+     - Blocks figures strobe_delay_code*_ps, pd_clk_a and pd_clk_b at every corner. The comparison with the model within 2 ps and row centre_error with codes from the logic are not built yet.
+     - partly covered (model, logic)
+   * - DR-5
+     - Two neighbours at −25 dB were budgeted at 75 mV. Far-end coupling rises with frequency and peak distortion adds both lobes, which gives about 105 to 160 mV at ss and tt. A 40 Ω driver at tt is near 55 Ω at ss, where the margin falls to 70 mV.
+     - high
+     - The driver is at most 42 Ω at ss_hot and ss_cold. Crosstalk is budgeted from the pulse responses of the channel ladder, and the offset budget covers every device of the worse slicer (Architecture, sections 2 and 6).
+     - Blocks figures driver_pullup_ohm and driver_pulldown_ohm at ss_hot and ss_cold, and the channel test of −25 dB coupling at 6 GHz. The model's cursor-by-cursor listing at ss and the slicer offset over mismatch seeds are not built yet.
+     - partly covered (model, mismatch)
+   * - DR-6
+     - At wake the strobe gate opens while both pads are parked low, so the receiver offset can pass one extra edge. Opened later, the gate lands on a strobe transition somewhere across PVT. One edge too many or too few shifts both 1:4 demux trees by a slot.
+     - high
+     - The strobe is held at differential low for one word, and ``en`` switches in the middle of it. An eight-cycle preamble gives 16 edges before data. Both legs park low only after the gate closes, and the FIFO pointers are held (Architecture, section 4).
+     - A transistor bench from pads to rx_clkgen sweeps the ``en`` edge over 2 UI in 2 ps steps at every corner and mismatch seed and checks the divider phase across idle. A cocotb case adds and removes one strobe cycle.
+     - not built yet (idle_wake, logic, mismatch)
+   * - DR-7
+     - The first detector left about 160 ps of its path unmatched to the slicer clock. A 5 % supply move after training stretches that by 8.8 ps (0.106 UI) while the loop stays locked.
+     - medium
+     - det_flop A is clocked straight from dq_edge_rx, and the detector samples the strobe at a dummy slicer clock pin of a replica split. About 70 ps stays unmatched, which is 3.5 ps for a 5 % move and is listed in the timing budget (Architecture, sections 4 and 6).
+     - A model case trained at 0.70 V and 25 °C and tracked at 0.665 V and at both temperature ends, reporting the centring error. A transistor lane at 0.665 V with those codes is kept as a make target.
+     - not built yet (model, logic)
+   * - DR-8
+     - The offset was a code difference carried onto a part of the curve with another step size. At ss_cold an offset of +10 left line S at 43 against an eye centre at 46, and the dead zones of two steps added 6 ps.
+     - high at ss
+     - The offset is re-based at the end of training with the loop settled, as the eye centre less C. Neither the curve shape nor the first lock's dead zone enters, and the local gain seen in tracking is budgeted (Architecture, section 4).
+     - A cocotb case on the ss_cold curves approaches lock from both sides and must end within one code of the eye centre. Row centre_error at ss_hot and ss_cold.
+     - not built yet (logic, model)
+   * - DR-9
+     - The timing items summed to 16.5 ps against an assumed half eye of 29.2 ps. The budget closed only with 3 ps steps and left 0.128 UI with the 5 ps step expected at ss.
+     - medium
+     - The budget starts at each corner from the worst-case half eye (0.385 UI at ss with a 42 Ω driver) and the step found there, with a 2 ps dead zone, 3 ps of duty-cycle error and a drift line (Architecture, section 6).
+     - Model row margin_timing at ss_hot and ss_cold, printing the step and half eye used.
+     - not built yet (model)
+   * - DR-10
+     - The CI estimate of 9,000 CPU seconds left out the faults, which rerun their rows at every corner. With them it is about 14,000 seconds, and the 30-minute aim breaks above 1.12 CPU seconds a bit.
+     - medium
+     - Both circuit faults aim at rows of the blocks bench, settling bits are cut to the pipeline fill, and the CPU time is measured (Architecture, section 6).
+     - ``make signoff`` prints the CPU seconds of every bench, and the lane prints cpu_s_per_bit in every CI log.
+     - covered
+   * - DR-11
+     - A toggle flop used as the fresh-decision flag changes only after an odd number of edges. About half the decisions under PRBS7 are dropped, lock takes about 1.4 µs and a time-out set from the earlier figure flags falsely.
+     - low
+     - edge_flag is set by any data edge and cleared by the logic after sampling. Lock time is budgeted at 1.4 µs (Architecture, sections 2 and 6).
+     - The edge_flag bench with two edges in one word (figure edge_flag_two_edges). A cocotb lock-time case at the transition density of PRBS7 is not built yet.
+     - partly covered (logic)
+
+3. Second review
+================
+
+The findings of the second review are listed below with the fix taken and the test that covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R2-1
+     - With data toggling every UI, the word clock can sample A xor B after one detector flop has updated and before the other. The decision is then inverted and the loop steps the wrong way (Architecture, section 4).
+     - high
+     - phase_det registers A xor B in a third double-edge flop, clocked by a later-delayed copy of the data edge. edge_flag is clocked from the same edge.
+     - Phase-detector bench figure pd_toggle_correct, with 1010 data and the strobe on either side of the edge. A model of the update times is not built yet.
+     - fixed in the circuit, partly covered (model)
+   * - R2-2
+     - Training step 2 measures one UI by stepping away from the lock code. From most lock codes neither direction has one UI of room, since the range at ff_cold is 100 ps, only about 1.2 UI (Architecture, section 4).
+     - high
+     - The widest trim spans at least two UI at every corner. The UI is measured at that trim between two like transitions found by a full code sweep.
+     - Blocks figure vernier_range_widest_ps records the widest range at every corner. The sequencer case is not built yet.
+     - partly covered (logic)
+   * - R2-3
+     - The strobe path moves with supply after training. A lane trained at 0.665 V and run at 0.735 V runs out of codes while tracking (Architecture, section 4).
+     - high
+     - The range is sized as one UI plus the full drift of the strobe path at each end. Training picks the eye nearest mid-range, and saturation in tracking is flagged.
+     - A model case that trains at one supply limit and runs at the other.
+     - not built yet (model, logic)
+   * - R2-4
+     - Where no error-free run is bounded, the eye centre is taken as the middle of the error run plus half a UI, which can lie beyond code 63 (Architecture, section 4).
+     - medium
+     - The centre is the middle of the error run plus or minus half a UI, whichever lies in range with more room to the nearer end.
+     - A cocotb sweep at skews spread across a whole UI.
+     - not built yet (logic)
+   * - R2-5
+     - The slip count found by word alignment includes the phase at which the dividers start. The skew flag then does not measure strobe skew (Architecture, section 4).
+     - medium
+     - The divider and 8:16 resets are released with stb_rx gated. The strobe then starts on a known word boundary with the counted preamble used at wake.
+     - The skew test is run over several reset release phases.
+     - not built yet (logic, idle_wake)
+   * - R2-6
+     - Idle stops the strobe right after the last data word, so the last words stay in the receiver until wake (Architecture, section 4).
+     - high
+     - After the last data word the strobe runs for a fixed number of whole flush words before the static word.
+     - The logic bench checks that every word sent before idle is delivered.
+     - not built yet (logic, idle_wake)
+
+4. Pending keys
+===============
+
+The keys used above stand on the pending list until the part is built and its test runs in CI. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Key
+     - Part not built yet
+     - Findings
+   * - logic
+     - SystemVerilog logic and its cocotb bench closing both loops around the model
+     - DR-2, DR-3, DR-4, DR-6, DR-7, DR-8, DR-11, R2-2 to R2-6
+   * - model
+     - Peak-distortion model with its composed strobe-path delays
+     - DR-2, DR-3, DR-4, DR-5, DR-7, DR-8, DR-9, R2-1, R2-3
+   * - idle_wake
+     - Idle and wake, with the transistor bench that sweeps the ``en`` edge
+     - DR-6, R2-5, R2-6
+   * - mismatch
+     - Fixed-seed mismatch loop for slicer offset
+     - DR-5, DR-6

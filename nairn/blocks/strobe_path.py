@@ -1,0 +1,141 @@
+# ----------------------------------------------------------------------------
+# strobe_path.py : strobe pad to slicer clock delays
+# ----------------------------------------------------------------------------
+import numpy as np
+
+from .. import kitcells, spice, txsource
+from ..measure import crossings
+
+UI_PS = 1e12 / 12e9
+CODES = (0, 21, 42, 63)
+IDLE_UI = 6
+BURST_UI = 12
+SEGMENT_UI = IDLE_UI + BURST_UI
+START_PS = 300.0
+PAD_F = "150f*cap_scale"
+LEVELS = ("channel1", "rdac64", "vernier_line", "vref_dac", "clk_split", "rx_clkgen", "rx_strobe")
+
+
+def segment_start(index):
+    return START_PS + index * SEGMENT_UI * UI_PS
+
+
+def strobe_bits():
+    """Differential low while codes settle, then a toggling burst, each code."""
+    bits = []
+    for _ in CODES:
+        bits += [0] * IDLE_UI + [1, 0] * (BURST_UI // 2)
+    return bits
+
+
+def code_sources(prefix, node, codes, starts_ps):
+    """Six code bits stepping through the codes, 15 ps edges behind 50 ohm."""
+    lines = []
+    for bit in range(6):
+        points = ["0 0"]
+        level = 0
+        for code, start in zip(codes, starts_ps):
+            value = (code >> bit) & 1
+            if value != level:
+                points += [f"{start:.1f}p {'{vdd}' if level else '0'}",
+                           f"{start + 15:.1f}p {'{vdd}' if value else '0'}"]
+                level = value
+        lines.append(f"V{prefix}{bit} {prefix}_src{bit} 0 PWL({' '.join(points)})")
+        lines.append(f"R{prefix}{bit} {prefix}_src{bit} {node}{bit} 50")
+    return "\n".join(lines)
+
+
+def deck(trim):
+    bits = strobe_bits()
+    first = segment_start(0)
+    pos, _ = txsource.neighbour(bits, "tx_sp", first, vdd="vdd_b", prefix="sp")
+    neg, cells = txsource.neighbour([1 - b for b in bits], "tx_sn", first, vdd="vdd_b", prefix="sn")
+    starts = [segment_start(i) - 4 * UI_PS for i in range(len(CODES))]
+    stop = segment_start(len(CODES)) + 4 * UI_PS
+    trim_lines = "\n".join(f"Vtrim{i} trim{i} 0 {'PWL(0 0 50p {vdd})' if (trim >> i) & 1 else '0'}"
+                           for i in range(2))
+    body = f"""
+vstb  vdd_stb  0 PWL(0 0 50p {{vdd}})
+vdq   vdd_dq   0 PWL(0 0 50p {{vdd}})
+vb    vdd_b    0 PWL(0 0 50p {{vdd}})
+{pos}
+{neg}
+ctx_sp tx_sp 0 '{PAD_F}'
+ctx_sn tx_sn 0 '{PAD_F}'
+xchp tx_sp rx_sp channel1
+xchn tx_sn rx_sn channel1
+crx_sp rx_sp 0 '{PAD_F}'
+crx_sn rx_sn 0 '{PAD_F}'
+{code_sources("cs", "cs", CODES, starts)}
+{code_sources("cr", "cr", CODES, starts)}
+{trim_lines}
+ven en 0 PWL(0 0 50p {{vdd}})
+vrst rst 0 PWL(0 0 50p {{vdd}} 200p {{vdd}} 215p 0)
+vv0 v0 0 0
+vv1 v1 0 0
+vv2 v2 0 0
+vv3 v3 0 0
+vv4 v4 0 0
+vv5 v5 0 PWL(0 0 50p {{vdd}})
+xrx rx_sp rx_sn en rst cs0 cs1 cs2 cs3 cs4 cs5 cs0 cs1 cs2 cs3 cs4 cs5 trim1 trim0
++ v0 v1 v2 v3 v4 v5 vref clk_e clk_o stb_r div2 div2b div4 div4b vdd_stb 0 rx_strobe
+
+* clock pins of the simulated bit: its two slicers, the even retimer and the
+* detector's two sampling flops
+xsae 0 vref clk_e sep sen vdd_dq 0 strongarm
+xsao 0 vref clk_o sop son vdd_dq 0 strongarm
+xret 0 clk_o ret spare vdd_dq 0 demux2
+xpda stb_r 0 pda vdd_dq 0 det_flop
+xpdb stb_r 0 pdb vdd_dq 0 det_flop
+.option method=gear
+.tran 1p {stop:.0f}p 0 1p uic
+"""
+    control = "run\nwrdata strobe.dat v(rx_sp) v(rx_sn) v(clk_e) v(clk_o) v(stb_r)"
+    return body, control, cells
+
+
+def burst_delays(t, pad, clock, vdd, start, stop, edge_pad, edge_clock):
+    """Delay from each pad edge of a burst to the matching clock edge, in ps."""
+    pads = crossings(t, pad, 0.0, edge_pad)
+    pads = pads[(pads >= start) & (pads < stop)]
+    clocks = crossings(t, clock, vdd / 2, edge_clock)
+    clocks = clocks[clocks >= pads[0]] if pads.size else clocks[:0]
+    count = BURST_UI // 2
+    if pads.size != count or clocks.size < count:
+        raise spice.SimError(f"strobe burst: {pads.size} pad edges and {clocks.size} clock edges")
+    # the first two edges carry the line's start-up from idle
+    return (clocks[2:count] - pads[2:count]) * 1e12
+
+
+def measure_wave(wave, vdd):
+    t = wave["time"]
+    pad = wave["v(rx_sp)"] - wave["v(rx_sn)"]
+    out = {"even": [], "odd": [], "replica": []}
+    for index in range(len(CODES)):
+        start = segment_start(index) * 1e-12
+        stop = start + SEGMENT_UI * UI_PS * 1e-12
+        out["even"].append(np.mean(burst_delays(t, pad, wave["v(clk_e)"], vdd, start, stop, "rise", "rise")))
+        out["odd"].append(np.mean(burst_delays(t, pad, wave["v(clk_o)"], vdd, start, stop, "fall", "rise")))
+        out["replica"].append(np.mean(burst_delays(t, pad, wave["v(stb_r)"], vdd, start, stop, "rise", "rise")))
+    return out
+
+
+def measure(corner, figures):
+    """Absolute strobe delays at a few codes, and their fit to the line's curve."""
+    trim = int(figures["vernier_trim"])
+    body, control, cells = deck(trim)
+    kit = kitcells.write(corner.workdir, cells)
+    result = spice.run(corner, "strobe", f'.include "{kit}"\n' + body, control, levels=LEVELS)
+    delays = measure_wave(result.wave("strobe"), corner.vdd)
+    figures_out = {"strobe_codes": list(CODES)}
+    for kind, values in delays.items():
+        figures_out[f"strobe_{kind}_ps"] = values
+        for code, value in zip(CODES, values):
+            figures_out[f"strobe_{kind}_code{code}_ps"] = value
+    curve = np.asarray(figures["vernier_curve_ps"], dtype=float)
+    even = np.asarray(delays["even"])
+    predicted = even[0] + curve[list(CODES)] - curve[0]
+    figures_out["strobe_curve_error_ps"] = float(np.max(np.abs(predicted - even)))
+    figures_out["strobe_even_odd_ps"] = float(np.max(np.abs(np.asarray(delays["even"]) - np.asarray(delays["odd"]))))
+    return figures_out
+

@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# cputime.py : CPU seconds of every sign-off bench run
+# ----------------------------------------------------------------------------
+import re
+import sys
+from pathlib import Path
+
+FIGURE = re.compile(r"^(cpu_seconds|cpu_s_per_bit|prbs_bits)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def table(run_dir):
+    logs = sorted(Path(run_dir).glob("spec/*/*/command.log"))
+    if not logs:
+        raise ValueError(f"no bench logs under {run_dir}/spec")
+    rows = []
+    for log in logs:
+        found = dict(FIGURE.findall(log.read_text(errors="replace")))
+        if "cpu_seconds" not in found:
+            raise ValueError(f"{log}: no cpu_seconds line (the run failed or was cut short)")
+        rows.append((log.parent.parent.name, log.parent.name, float(found["cpu_seconds"]),
+                     found.get("cpu_s_per_bit")))
+    return rows
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m nairn.cputime build/signoff/lane", file=sys.stderr)
+        return 2
+    try:
+        rows = table(argv[0])
+    except ValueError as err:
+        print(f"cputime: {err}", file=sys.stderr)
+        return 1
+    print(f"{'bench':8} {'run':22} {'cpu s':>9} {'cpu s/bit':>10}")
+    for bench, run, cpu, per_bit in rows:
+        print(f"{bench:8} {run:22} {cpu:9.1f} {per_bit or '':>10}")
+    print(f"{'total':31} {sum(r[2] for r in rows):9.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

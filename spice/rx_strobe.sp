@@ -1,0 +1,42 @@
+* ----------------------------------------------------------------------------
+* rx_strobe.sp : strobe receiver, Vernier lines, splits and DACs
+* ----------------------------------------------------------------------------
+* The path serves nine bits. The clock pins of the eight slicer pairs not
+* simulated are gate loads of the same fins: a slicer clock pin is its tail
+* and precharge gates, which such a load presents to clk_split. The replica
+* split carries the same load as the main one, so both track over PVT.
+.subckt rx_strobe pad_sp pad_sn en rst
++ cs0 cs1 cs2 cs3 cs4 cs5 cr0 cr1 cr2 cr3 cr4 cr5 trim1 trim0
++ v0 v1 v2 v3 v4 v5 vref clk_e clk_o stb_r div2 div2b div4 div4b vdd vss
+
+* strobe receiver and control voltages
+xstb   pad_sp pad_sn en stb vdd vss stb_rx
+xdac   cs0 cs1 cs2 cs3 cs4 cs5 cr0 cr1 cr2 cr3 cr4 cr5 vctl_s vctl_r vdd vss rdac64
+xvref  v0 v1 v2 v3 v4 v5 vref vdd vss vref_dac
+
+* line S to the slicer clocks
+xls    stb vctl_s trim1 trim0 line_s vdd vss vernier_line
+xsplit line_s clk_e clk_o vdd vss clk_split
+
+* line R to the replica split
+xlr    stb vctl_r trim1 trim0 line_r vdd vss vernier_line
+xrepl  line_r stb_r stb_rb vdd vss clk_split
+xrdum  vss vref stb_r rep_p rep_n vdd vss strongarm
+
+* slicer clock pins of the other eight bits
+Ndeen  vss clk_e  vss vss nmos_lvt nfin=128 ; 8 slicer tails of 16 fins
+Ndeep  vdd clk_e  vdd vdd pmos_lvt nfin=64  ; 8 slicers, four 2-fin precharge
+Ndoen  vss clk_o  vss vss nmos_lvt nfin=128 ; 8 slicer tails
+Ndoep  vdd clk_o  vdd vdd pmos_lvt nfin=64  ; 8 slicers' precharge
+Nrepen vss stb_r  vss vss nmos_lvt nfin=128 ; as clk_e
+Nrepep vdd stb_r  vdd vdd pmos_lvt nfin=64  ; as clk_e
+Nreon  vss stb_rb vss vss nmos_lvt nfin=144 ; as clk_o with its real slicer
+Nreop  vdd stb_rb vdd vdd pmos_lvt nfin=72  ; as clk_o with its real slicer
+Cwde   clk_e  vss '8*0.15f*cap_scale*wire_scale'
+Cwdo   clk_o  vss '8*0.15f*cap_scale*wire_scale'
+Cwre   stb_r  vss '8*0.15f*cap_scale*wire_scale'
+Cwrb   stb_rb vss '9*0.15f*cap_scale*wire_scale'
+
+* demux clocks
+xclkgen clk_e rst div2 div2b div4 div4b vdd vss rx_clkgen
+.ends
