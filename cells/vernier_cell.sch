@@ -19,13 +19,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=mid}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {3 fins: rise matches the 2-fin fall} 90 -10 0 0 0.2 0.2 {}
+T {3 fins: stronger pull-up holds the strobe duty at ss_hot} 90 -10 0 0 0.2 0.2 {}
 C {nfet.sym} 0 100 0 0 {name=Nn1 model=nmos_lvt nfin=2}
 C {lab_pin.sym} 20 70 0 1 {name=l5 lab=mid}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=vss}
-T {2 fins: 10 cells give the range with clean 6 GHz edges} 90 90 0 0 0.2 0.2 {}
+T {2 fins: ten cells reach 2 UI at ff_cold with clean 6 GHz edges} 90 90 0 0 0.2 0.2 {}
 C {pfet.sym} 0 300 0 0 {name=Np2 model=pmos_lvt nfin=3}
 C {lab_pin.sym} 20 270 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=mid}
@@ -37,14 +37,17 @@ C {lab_pin.sym} -20 400 0 0 {name=l14 lab=mid}
 C {lab_pin.sym} 20 430 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l16 lab=vss}
 T {second stage equal to the first} 90 340 0 0 0.2 0.2 {}
-T {Each capacitor node bleeds to vss with a time constant near 1 ns, so it settles within} 600 -660 0 0 0.2 0.2 {}
-T {a half period of the strobe and the cell adds no duty-cycle error of its own history.} 600 -630 0 0 0.2 0.2 {}
+T {Each capacitor node bleeds to vss through 1 Mohm per fin, about 60 ps with its gate, so its level} 600 -690 0 0 0.2 0.2 {}
+T {is set again within every half period and the delay does not depend on the last pulse width.} 600 -660 0 0 0.2 0.2 {}
+T {Without the bleed the line multiplies duty-cycle error by about 5 at ss_hot on the widest trim.} 600 -630 0 0 0.2 0.2 {}
+T {Trim 0 to 3 switch 17, 24, 32 and 39 capacitor fins, steps of 1.2 to 1.4, so that the} 600 -590 0 0 0.2 0.2 {}
+T {trim windows overlap across the 1.4 range spread of the corners.} 600 -560 0 0 0.2 0.2 {}
 C {nfet.sym} 600 0 0 0 {name=Nsmid model=nmos_lvt nfin=7}
 C {lab_pin.sym} 620 -30 0 1 {name=l17 lab=mid}
 C {lab_pin.sym} 580 0 0 0 {name=l18 lab=vctl}
 C {lab_pin.sym} 620 30 0 1 {name=l19 lab=xmid}
 C {lab_pin.sym} 620 0 0 1 {name=l20 lab=vss}
-T {7 fins: passes the full load within a tenth of the half period} 690 -10 0 0 0.2 0.2 {}
+T {7 fins: one switch for all three units of the node} 690 -10 0 0 0.2 0.2 {}
 C {capa.sym} 400 0 0 0 {name=Cwmid m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 400 -30 0 1 {name=l21 lab=mid}
 C {lab_pin.sym} 400 30 0 1 {name=l22 lab=vss}
@@ -56,17 +59,17 @@ C {lab_pin.sym} 1220 370 0 1 {name=l25 lab=xmid}
 C {lab_pin.sym} 1180 400 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 1220 430 0 1 {name=l27 lab=xmid}
 C {lab_pin.sym} 1220 400 0 1 {name=l28 lab=vss}
-T {17 fins: gate capacitance, inverted over the whole swing} 1290 390 0 0 0.2 0.2 {}
+T {17 fins: base unit, inverted over the swing} 1290 390 0 0 0.2 0.2 {}
 C {res.sym} 1600 400 0 0 {name=Rb0mid value="'58.8k*res_scale'" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 1600 370 0 1 {name=l29 lab=xmid}
 C {lab_pin.sym} 1600 430 0 1 {name=l30 lab=vss}
-T {58.8k: 17 fins bleed at 1 Mohm per fin} 1630 390 0 0 0.2 0.2 {}
+T {58.8k: 1 Mohm per fin of its unit} 1630 390 0 0 0.2 0.2 {}
 C {nfet.sym} 600 700 0 0 {name=Nt1mid model=nmos_lvt nfin=3}
 C {lab_pin.sym} 620 670 0 1 {name=l31 lab=xmid}
 C {lab_pin.sym} 580 700 0 0 {name=l32 lab=trim0}
 C {lab_pin.sym} 620 730 0 1 {name=l33 lab=amid}
 C {lab_pin.sym} 620 700 0 1 {name=l34 lab=vss}
-T {3 fins: on-resistance scaled to its capacitor} 690 690 0 0 0.2 0.2 {}
+T {3 fins: trim switch, on-resistance scaled to its unit} 690 690 0 0 0.2 0.2 {}
 C {capa.sym} 700 850 0 0 {name=Cwamid m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 700 820 0 1 {name=l35 lab=amid}
 C {lab_pin.sym} 700 880 0 1 {name=l36 lab=vss}
@@ -75,17 +78,17 @@ C {lab_pin.sym} 1220 770 0 1 {name=l37 lab=amid}
 C {lab_pin.sym} 1180 800 0 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 1220 830 0 1 {name=l39 lab=amid}
 C {lab_pin.sym} 1220 800 0 1 {name=l40 lab=vss}
-T {7 fins: gate capacitance, inverted over the whole swing} 1290 790 0 0 0.2 0.2 {}
+T {7 fins: trim0 unit, inverted over the swing} 1290 790 0 0 0.2 0.2 {}
 C {res.sym} 1600 800 0 0 {name=Rb1mid value="'143k*res_scale'" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 1600 770 0 1 {name=l41 lab=amid}
 C {lab_pin.sym} 1600 830 0 1 {name=l42 lab=vss}
-T {143k: 7 fins bleed at 1 Mohm per fin} 1630 790 0 0 0.2 0.2 {}
+T {143k: 1 Mohm per fin of its unit} 1630 790 0 0 0.2 0.2 {}
 C {nfet.sym} 600 1100 0 0 {name=Nt2mid model=nmos_lvt nfin=6}
 C {lab_pin.sym} 620 1070 0 1 {name=l43 lab=xmid}
 C {lab_pin.sym} 580 1100 0 0 {name=l44 lab=trim1}
 C {lab_pin.sym} 620 1130 0 1 {name=l45 lab=bmid}
 C {lab_pin.sym} 620 1100 0 1 {name=l46 lab=vss}
-T {6 fins: on-resistance scaled to its capacitor} 690 1090 0 0 0.2 0.2 {}
+T {6 fins: trim switch, on-resistance scaled to its unit} 690 1090 0 0 0.2 0.2 {}
 C {capa.sym} 700 1250 0 0 {name=Cwbmid m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 700 1220 0 1 {name=l47 lab=bmid}
 C {lab_pin.sym} 700 1280 0 1 {name=l48 lab=vss}
@@ -94,11 +97,11 @@ C {lab_pin.sym} 1220 1170 0 1 {name=l49 lab=bmid}
 C {lab_pin.sym} 1180 1200 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 1220 1230 0 1 {name=l51 lab=bmid}
 C {lab_pin.sym} 1220 1200 0 1 {name=l52 lab=vss}
-T {15 fins: gate capacitance, inverted over the whole swing} 1290 1190 0 0 0.2 0.2 {}
+T {15 fins: trim1 unit, inverted over the swing} 1290 1190 0 0 0.2 0.2 {}
 C {res.sym} 1600 1200 0 0 {name=Rb2mid value="'66.7k*res_scale'" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 1600 1170 0 1 {name=l53 lab=bmid}
 C {lab_pin.sym} 1600 1230 0 1 {name=l54 lab=vss}
-T {66.7k: 15 fins bleed at 1 Mohm per fin} 1630 1190 0 0 0.2 0.2 {}
+T {66.7k: 1 Mohm per fin of its unit} 1630 1190 0 0 0.2 0.2 {}
 C {nfet.sym} 2100 0 0 0 {name=Nsout model=nmos_lvt nfin=7}
 C {lab_pin.sym} 2120 -30 0 1 {name=l55 lab=out}
 C {lab_pin.sym} 2080 0 0 0 {name=l56 lab=vctl}

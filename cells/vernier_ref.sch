@@ -16,13 +16,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=mid}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {3 fins: rise matches the 2-fin fall} 90 -10 0 0 0.2 0.2 {}
+T {3 fins: stronger pull-up holds the strobe duty at ss_hot} 90 -10 0 0 0.2 0.2 {}
 C {nfet.sym} 0 100 0 0 {name=Nn1 model=nmos_lvt nfin=2}
 C {lab_pin.sym} 20 70 0 1 {name=l5 lab=mid}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=vss}
-T {2 fins: 10 cells give the range with clean 6 GHz edges} 90 90 0 0 0.2 0.2 {}
+T {2 fins: ten cells reach 2 UI at ff_cold with clean 6 GHz edges} 90 90 0 0 0.2 0.2 {}
 C {pfet.sym} 0 300 0 0 {name=Np2 model=pmos_lvt nfin=3}
 C {lab_pin.sym} 20 270 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=mid}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l17 lab=mid}
 C {lab_pin.sym} 580 0 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 620 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l20 lab=vss}
-T {7 fins, off: the cell's switch as the node sees it} 690 -10 0 0 0.2 0.2 {}
+T {7 fins, off: the cell's switch as the node sees it at vctl low} 690 -10 0 0 0.2 0.2 {}
 C {capa.sym} 400 0 0 0 {name=Cwmid m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 400 -30 0 1 {name=l21 lab=mid}
 C {lab_pin.sym} 400 30 0 1 {name=l22 lab=vss}

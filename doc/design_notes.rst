@@ -65,3 +65,33 @@ Each failure met while building the first lane is listed below with its cause an
 
 4.3 Flag not cleared at ff_hot
    The clear pulse of edge_flag reached only about 8 ps above half swing, leaving the latch near metastable. Rvt delay stages, a 4-fin pull-up in the pulse gate and a 2-fin loop inverter fixed it. The flag now clears on the rising edge of ``clr``, so a clear held for a whole word clock cannot drop decisions.
+
+5. Transmitter
+==============
+
+5.1 Driver impedance at the slow corners
+   The ratio of ss to tt resistance is about 1.38 for the nmos and 1.54 for the pmos, and a series resistor grows at ss with res_scale. A driver of 42 Ω at ss and about 40 Ω at tt cannot both hold. The ss limit was kept, so the driver is 23 to 26 Ω at tt (pad held 50 mV from the rail) and 17 to 23 Ω at ff.
+
+5.2 Operating point and ringing
+   The transmitter bench had no operating point at ss_cold, and the impedance run warned of a singular matrix. Every transmitter run now starts from zero. Trapezoidal integration rang at ss_cold with 16 iterations a time point, so the benches and the lane use Gear integration, which cut the CPU by eight.
+
+5.3 Clocks missed their first high phase
+   The bench clock sources held their first level, so the tree kept its start-up state before word 0. Each clock now starts on whichever edge comes first, and the fill bits are zeros.
+
+5.4 Duty distortion on the pad
+   The pull-down was weaker than the pull-up on a toggling pad, by 3 to 8 ps. The nmos went from 210 to 226 fins.
+
+6. Lane and strobe path
+=======================
+
+6.1 Lane operating point
+   The whole lane found no operating point at tt. Dynamic and true gmin stepping failed with singular-matrix warnings on the gate loads of the slicer clocks, and only source stepping converged. The lane now starts from zero with its supplies ramped over 50 ps and the dividers held in reset for 600 ps.
+
+6.2 Lane CPU time
+   BSIM-CMG under OSDI costs about 12 µs a device for each Newton iteration, whether the device switches or not, and ngspice has no bypass for it. The first lane deck, with eight dummy StrongARMs on each slicer clock and two kit inverters behind each bench source, cost about 8 CPU seconds a bit. The dummy slicers became gate loads of the same fins, each bench source has one kit inverter, and the step limit is 1 ps.
+
+6.3 Eye framed across a UI boundary
+   The first eye measurement picked the bit grid with the tallest opening. On this unterminated line the opening is tallest just before the next crossing, so the grid cut the eye in two and the width read 0.32 UI instead of 0.81 UI. The grid now starts at the mean data crossing folded into one UI, and the eye centre is the middle of the opening at the reference.
+
+6.4 Vernier memory after idle
+   In the first strobe-path bench the strobe ran in bursts after idle gaps. At code 0 the line's delay grew by 33 ps over the first four strobe cycles of a burst, because the Vernier load nodes keep charge from the last edges through their weakly conducting switches. The strobe now runs on across the code changes, and delays are read once the control voltage has settled. The same effect will move the strobe for a few cycles after wake from idle, which the idle bench must cover.

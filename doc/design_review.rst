@@ -53,7 +53,7 @@ The findings of the first review are listed below with the fix taken and the tes
      - The lane uses the codes found on the model and cannot correct them within its short run. The strobe path from pad to sampling instant is about 95 to 135 ps at tt, so a model without it misses the eye centre by about 0.26 UI.
      - high
      - The blocks bench measures the absolute delay from the strobe pad to each slicer's sampling instant against code, and through the detector's paths, rising and falling, with the lane's loads. The model composes these delays (Architecture, sections 9 and 10).
-     - Blocks figures strobe_delay_code*_ps, pd_clk_a and pd_clk_b at every corner. The comparison with the model within 2 ps and row centre_error with codes from the logic are not built yet.
+     - Blocks figures strobe_even_code*_ps, strobe_odd_code*_ps and strobe_replica_code*_ps at three codes, and pd_clk_a_ps, pd_clk_b_ps and pd_sample_b_ps, at every corner. The comparison with the model within 2 ps and row centre_error with codes from the logic are not built yet.
      - partly covered (model, logic)
    * - DR-5
      - Two neighbours at −25 dB were budgeted at 75 mV. Far-end coupling rises with frequency and peak distortion adds both lobes, which gives about 105 to 160 mV at ss and tt. A 40 Ω driver at tt is near 55 Ω at ss, where the margin falls to 70 mV.
@@ -116,8 +116,8 @@ The findings of the second review are listed below with the fix taken and the te
    * - R2-1
      - With data toggling every UI, the word clock can sample A xor B after one detector flop has updated and before the other. The decision is then inverted and the loop steps the wrong way (Architecture, section 4).
      - high
-     - phase_det registers A xor B in a third double-edge flop, clocked by a later-delayed copy of the data edge. edge_flag is clocked from the same edge.
-     - Phase-detector bench figure pd_toggle_correct, with 1010 data and the strobe on either side of the edge. A model of the update times is not built yet.
+     - phase_det retimes A on the B clock in a fourth det_flop, then registers the XOR of the two in a third, clocked by the B clock delayed by about 65 ps at tt. edge_flag is clocked from the same late edge, so ``dec`` and ``flag`` change together.
+     - Phase-detector figures pd_up_correct and pd_down_correct, whose scan slides the strobe across both sampling instants while data and strobe toggle every UI. A model of the update times is not built yet.
      - fixed in the circuit, partly covered (model)
    * - R2-2
      - Training step 2 measures one UI by stepping away from the lock code. From most lock codes neither direction has one UI of room, since the range at ff_cold is 100 ps, only about 1.2 UI (Architecture, section 4).

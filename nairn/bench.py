@@ -82,6 +82,13 @@ def main(argv=None):
         corner = corners.from_signoff()
 
     start = time.time()
+    if args.mode == "lane" and corner.wire_scale != 1:
+        # The doubled-load rows of the lane read only the centring error,
+        # which needs the logic's codes; nothing judged would come of a run.
+        print(f"lane at wire_scale {corner.wire_scale:g} not run: its only row needs the logic's codes",
+              file=sys.stderr)
+        print(f"cpu_seconds = {time.process_time():.1f}")
+        return 0
     try:
         figures = run_blocks(corner, lane_only=args.mode == "lane")
         emit(figures)

@@ -1,6 +1,9 @@
 * ----------------------------------------------------------------------------
 * vernier_line.sp : ten Vernier cells in series
 * ----------------------------------------------------------------------------
+* A deck holding the line must start from zero (tran ... uic): the first
+* Newton pass of an operating point meets a singular matrix on the
+* switched capacitor nodes.
 .subckt vernier_line in vctl trim1 trim0 out vdd vss
 xc1  in  vctl trim1 trim0 n1  vdd vss vernier_cell
 xc2  n1  vctl trim1 trim0 n2  vdd vss vernier_cell

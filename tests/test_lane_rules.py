@@ -11,7 +11,7 @@ UI_PS = lane.UI_PS
 
 def figures(offset_ps, step_ps=2.0, aperture_ps=5.0, pd_b_ps=60.0):
     curve = step_ps * np.arange(64)
-    codes = [0, 16, 32, 48, 63]
+    codes = [0, 32, 63]
     even = [offset_ps + curve[c] for c in codes]
     return {
         "vernier_curve_ps": list(curve),

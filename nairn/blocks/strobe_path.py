@@ -7,25 +7,28 @@ from .. import kitcells, spice, txsource
 from ..measure import crossings
 
 UI_PS = 1e12 / 12e9
-CODES = (0, 21, 42, 63)
-IDLE_UI = 6
-BURST_UI = 12
-SEGMENT_UI = IDLE_UI + BURST_UI
+CODES = (0, 32, 63)
+IDLE_UI = 4
+SEGMENT_UI = 18
+READ_UI = 6
 START_PS = 300.0
 PAD_F = "150f*cap_scale"
 LEVELS = ("channel1", "rdac64", "vernier_line", "vref_dac", "clk_split", "rx_clkgen", "rx_strobe")
 
 
 def segment_start(index):
-    return START_PS + index * SEGMENT_UI * UI_PS
+    """Arrival at the pads of the first strobe edge at code index."""
+    return START_PS + (IDLE_UI + index * SEGMENT_UI) * UI_PS
 
 
 def strobe_bits():
-    """Differential low while codes settle, then a toggling burst, each code."""
-    bits = []
-    for _ in CODES:
-        bits += [0] * IDLE_UI + [1, 0] * (BURST_UI // 2)
-    return bits
+    """Differential low at first, then a strobe that runs on as codes change.
+
+    The Vernier cells keep some charge from their last edges, so a line
+    started from idle is faster for a few cycles. The strobe therefore runs
+    on, and pad and clock edges are paired by count from the first one.
+    """
+    return [0] * IDLE_UI + [1, 0] * (len(CODES) * SEGMENT_UI // 2)
 
 
 def code_sources(prefix, node, codes, starts_ps):
@@ -47,10 +50,10 @@ def code_sources(prefix, node, codes, starts_ps):
 
 def deck(trim):
     bits = strobe_bits()
-    first = segment_start(0)
+    first = START_PS
     pos, _ = txsource.neighbour(bits, "tx_sp", first, vdd="vdd_b", prefix="sp")
     neg, cells = txsource.neighbour([1 - b for b in bits], "tx_sn", first, vdd="vdd_b", prefix="sn")
-    starts = [segment_start(i) - 4 * UI_PS for i in range(len(CODES))]
+    starts = [segment_start(i) for i in range(len(CODES))]
     stop = segment_start(len(CODES)) + 4 * UI_PS
     trim_lines = "\n".join(f"Vtrim{i} trim{i} 0 {'PWL(0 0 50p {vdd})' if (trim >> i) & 1 else '0'}"
                            for i in range(2))
@@ -94,30 +97,40 @@ xpdb stb_r 0 pdb vdd_dq 0 det_flop
     return body, control, cells
 
 
-def burst_delays(t, pad, clock, vdd, start, stop, edge_pad, edge_clock):
-    """Delay from each pad edge of a burst to the matching clock edge, in ps."""
+def paired_delays(t, pad, clock, vdd, edge_pad, edge_clock, windows):
+    """Mean delay from pad edges to the clock edges of the same count, in ps."""
+    # the pads sit near zero difference while the supplies ramp
     pads = crossings(t, pad, 0.0, edge_pad)
-    pads = pads[(pads >= start) & (pads < stop)]
+    pads = pads[pads > (START_PS + (IDLE_UI - 1) * UI_PS) * 1e-12]
     clocks = crossings(t, clock, vdd / 2, edge_clock)
-    clocks = clocks[clocks >= pads[0]] if pads.size else clocks[:0]
-    count = BURST_UI // 2
-    if pads.size != count or clocks.size < count:
-        raise spice.SimError(f"strobe burst: {pads.size} pad edges and {clocks.size} clock edges")
-    # the first two edges carry the line's start-up from idle
-    return (clocks[2:count] - pads[2:count]) * 1e12
+    if pads.size == 0:
+        raise spice.SimError("the strobe never reached the pads")
+    clocks = clocks[clocks > pads[0]]
+    count = min(pads.size, clocks.size)
+    if count < pads.size - 3:
+        raise spice.SimError(f"{pads.size} pad edges but {clocks.size} clock edges")
+    pads, clocks = pads[:count], clocks[:count]
+    means = []
+    for start, stop in windows:
+        chosen = (pads >= start) & (pads < stop)
+        if chosen.sum() < 2:
+            raise spice.SimError(f"fewer than two strobe edges in {start:.3g} to {stop:.3g} s")
+        means.append(float(np.mean(clocks[chosen] - pads[chosen]) * 1e12))
+    return means
 
 
 def measure_wave(wave, vdd):
     t = wave["time"]
     pad = wave["v(rx_sp)"] - wave["v(rx_sn)"]
-    out = {"even": [], "odd": [], "replica": []}
-    for index in range(len(CODES)):
-        start = segment_start(index) * 1e-12
-        stop = start + SEGMENT_UI * UI_PS * 1e-12
-        out["even"].append(np.mean(burst_delays(t, pad, wave["v(clk_e)"], vdd, start, stop, "rise", "rise")))
-        out["odd"].append(np.mean(burst_delays(t, pad, wave["v(clk_o)"], vdd, start, stop, "fall", "rise")))
-        out["replica"].append(np.mean(burst_delays(t, pad, wave["v(stb_r)"], vdd, start, stop, "rise", "rise")))
-    return out
+    # pad edges well after the code change, whose clock edges (up to three UI
+    # later) still come before the next change
+    windows = [((segment_start(i + 1) - (READ_UI + 4) * UI_PS) * 1e-12, (segment_start(i + 1) - 4 * UI_PS) * 1e-12)
+               for i in range(len(CODES))]
+    return {
+        "even": paired_delays(t, pad, wave["v(clk_e)"], vdd, "rise", "rise", windows),
+        "odd": paired_delays(t, pad, wave["v(clk_o)"], vdd, "fall", "rise", windows),
+        "replica": paired_delays(t, pad, wave["v(stb_r)"], vdd, "rise", "rise", windows),
+    }
 
 
 def measure(corner, figures):

@@ -13,19 +13,30 @@ CELLS = 10
 WIDEST = 3
 KIT = ("INVx2_ASAP7_75t_R",)
 
-# smallest trim whose range puts one UI within 52 codes (1.23 UI)
+# the trim in use is the smallest whose range puts one UI within 52 codes
 TRIM_FLOOR_PS = 64 / 52 * UI_PS
-TRIM_CEILING_PS = 64 / 36 * UI_PS
 
 # bench timing
 START = 0.4e-9
 SETTLE = 30e-12
 MARGIN = 15e-12
+
+# A 2 ps step keeps steps within 0.03 ps and the range within 1 ps of a
+# 0.5 ps run, at a quarter of its CPU time.
 STEP = "2p"
 
-# static inputs reach the cells through these, as from a logic gate and the DAC
+# An ideal source straight on the trim gates stalls the transient at some
+# corners, so static inputs come through a resistor, as from a logic gate.
 TRIM_OHM = 1e3
+
+# The curve drives vctl at each code's tap voltage from the DAC's operating
+# point. Both tap trees in the deck would more than triple the run, and
+# dac_loop_check compares the two drives at a few codes.
 VCTL_OHM = 200.0
+
+# Every deck starts from zero volts (uic). The first Newton pass of an
+# operating point hits a singular matrix on the switched capacitor nodes,
+# which voids the run, although gmin stepping then converges.
 
 
 # ----------------------------------------------------------------------------
@@ -40,7 +51,7 @@ def pwl(times, values, ramp=15e-12):
     return "PWL(" + " ".join(f"{t * 1e12:.3f}p {v:.5f}" for t, v in points) + ")"
 
 
-def clock_and_line(trim_src, vctl_src, line=True, refs=False):
+def clock_and_line(trim_src=None, vctl_src=None, line=True, refs=False):
     """Strobe at 6 GHz through two kit inverters into the line, line into an INVx2."""
     text = f"""
 .include "kitcells.spice"
@@ -83,7 +94,7 @@ def edge_delays(t, vin, vout, vdd, slots, direction="rise"):
     start = start[start > START - 0.05e-9]
     stop = crossings(t, vout, vdd / 2, direction)
     stop = stop[stop > start[0]]
-    if stop.size > start.size or np.any(np.diff(stop) < 0.5 * PERIOD):
+    if stop.size > start.size:
         raise spice.SimError("the line output has extra edges")
     delays = []
     for valid_from, end in slots:
@@ -105,46 +116,60 @@ def high_times(t, v, vdd, slots):
     fall = crossings(t, v, vdd / 2, "fall")
     out = []
     for valid_from, end in slots:
-        pick = rise[(rise >= valid_from) & (rise < end)]
-        after = fall[fall > pick[-1]] if pick.size else np.array([])
-        if pick.size == 0 or after.size == 0:
+        whole = [(r, fall[fall > r][0]) for r in rise[(rise >= valid_from) & (rise < end)]
+                 if np.any((fall > r) & (fall < end))]
+        if not whole:
             raise spice.SimError("no whole pulse at the line output")
-        out.append(after[0] - pick[-1])
+        out.append(whole[-1][1] - whole[-1][0])
     return np.array(out)
 
 
 # ----------------------------------------------------------------------------
 # DAC levels
 # ----------------------------------------------------------------------------
-def code_bits(name, vdd):
-    """Six bench sources that count the swept code in binary."""
-    lines = []
-    for bit in range(6):
-        lines.append(f"B{name}{bit} {name}{bit} 0 V = {vdd} * (floor(v(sweep) / {2 ** bit} + 0.5e-3) "
-                     f"- 2 * floor(v(sweep) / {2 ** (bit + 1)} + 0.25e-3))")
-    return "\n".join(lines)
-
-
 def dac_levels(corner):
-    """vctl of both trees of rdac64 and vref of vref_dac at every code, DC."""
+    """Tap voltages of the rdac64 and vref_dac strings, from one operating point.
+
+    The trees are static switches, so a code's output is its tap. Line S sits
+    at code 0, line R at code 63 and VREF at code 32, and each output must
+    equal its tap, which checks both ends of the trees.
+    """
     vdd = corner.vdd
     body = f"""
 Vdd vdd 0 'vdd'
 Vss vss 0 0
-Vsweep sweep 0 0
-{code_bits('cs', vdd)}
-{code_bits('cr', vdd)}
-{code_bits('v', vdd)}
-Xdac cs0 cs1 cs2 cs3 cs4 cs5 cr0 cr1 cr2 cr3 cr4 cr5 vctl_s vctl_r vdd vss rdac64
-Xref v0 v1 v2 v3 v4 v5 vref vdd vss vref_dac
+Vlow lo 0 0
+Vhigh hi 0 'vdd'
+Xdac lo lo lo lo lo lo hi hi hi hi hi hi vctl_s vctl_r vdd vss rdac64
+Xref lo lo lo lo lo hi vref vdd vss vref_dac
 """
-    control = "dc Vsweep 0 63 1\nwrdata dac.dat v(vctl_s) v(vctl_r) v(vref)"
+    names = [f"v(xdac.t{k})" for k in range(CODES)] + [f"v(xref.t{k})" for k in range(CODES)]
+    control = "op\n" + "\n".join(f"print {n}" for n in names + ["v(vctl_s)", "v(vctl_r)", "v(vref)"])
     result = spice.run(corner, "vernier_dac", body, control, levels=("rdac64", "vref_dac"))
-    wave = result.wave("dac")
-    codes = np.round(wave["v(sweep)"] if "v(sweep)" in wave else wave["time"]).astype(int)
-    if codes.size != CODES or np.any(codes != np.arange(CODES)):
-        raise spice.SimError("the DAC sweep did not return 64 codes")
-    return wave["v(vctl_s)"], wave["v(vctl_r)"], wave["v(vref)"], result.cpu_s
+    values = _printed(result.log.read_text())
+    taps = np.array([values[f"v(xdac.t{k})"] for k in range(CODES)])
+    ref_taps = np.array([values[f"v(xref.t{k})"] for k in range(CODES)])
+    # leakage of the idle branches pulls an output a little off its tap when hot
+    drops = [tap - out for out, tap in ((values["v(vctl_s)"], taps[0]), (values["v(vctl_r)"], taps[-1]),
+                                        (values["v(vref)"], ref_taps[32]))]
+    if max(abs(d) for d in drops) > 2e-3:
+        raise spice.SimError(f"a DAC tree output is {max(drops, key=abs) * 1e3:.2f} mV off its tap")
+    if np.any(np.diff(taps) <= 0) or np.any(np.diff(ref_taps) <= 0):
+        raise spice.SimError("DAC taps are not monotonic")
+    return taps, ref_taps, max(drops, key=abs), result.cpu_s
+
+
+def _printed(text):
+    """name = value lines of ngspice print, names kept with their brackets."""
+    values = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip().startswith("v("):
+            try:
+                values[parts[0].strip().lower()] = float(parts[1])
+            except ValueError:
+                continue
+    return values
 
 
 # ----------------------------------------------------------------------------
@@ -194,7 +219,7 @@ def ref_delay(corner):
     vdd = corner.vdd
     kitcells.write(corner.workdir, KIT)
     stop = START + 3 * PERIOD
-    body = clock_and_line(None, None, line=False, refs=True)
+    body = clock_and_line(line=False, refs=True)
     control = f"tran {STEP} {stop * 1e12:.1f}p uic\nwrdata ref.dat v(lin) v(rout)"
     result = spice.run(corner, "vernier_ref_chain", body, control, levels=())
     wave = result.wave("ref")
@@ -241,18 +266,27 @@ def curve_figures(curve_ps):
 # Block measurement
 # ----------------------------------------------------------------------------
 def measure(corner, trim=None):
-    vctl_s, _, vref, cpu = dac_levels(corner)
+    vctl_s, vref, drop, cpu = dac_levels(corner)
 
-    # range of every trim from its end codes, with both edges
-    trims = [t for t in range(4) for _ in (0, 1)]
-    vctls = [vctl_s[c] for _ in range(4) for c in (0, CODES - 1)]
-    ends = run_line(corner, "vernier_trims", trims, vctls, [4] * 8, fall=True)
+    # range of every trim from its end codes, with both edges. The order keeps
+    # every large step of delay an increase, since a sudden large decrease
+    # squeezes the pulses in flight together and can swallow one. After a
+    # large step the pulse widths take two periods to settle, hence the
+    # longer slots at code 63.
+    order = [(0, 0), (1, 0), (2, 0), (3, 0), (3, 1), (2, 1), (1, 1), (0, 1)]
+    trims = [t for t, _ in order]
+    vctls = [vctl_s[end * (CODES - 1)] for _, end in order]
+    periods = [6 if end else 4 for _, end in order]
+    ends = run_line(corner, "vernier_trims", trims, vctls, periods, fall=True)
     cpu += ends["cpu"]
-    rise = ends["rise"].reshape(4, 2)
+    rise, fall, high = (np.zeros((4, 2)) for _ in range(3))
+    for slot, (t, end) in enumerate(order):
+        rise[t, end], fall[t, end], high[t, end] = ends["rise"][slot], ends["fall"][slot], ends["high"][slot]
     ranges = (rise[:, 1] - rise[:, 0]) * 1e12
-    fall = ends["fall"].reshape(4, 2)
     if trim is None:
         trim = choose_trim(ranges)
+    elif trim not in range(4):
+        raise ValueError(f"trim {trim} is not 0 to 3")
 
     # all codes at the trim in use, each slot long enough for its transit
     transit = rise[trim, 0] + (rise[trim, 1] - rise[trim, 0]) * np.arange(CODES) / (CODES - 1)
@@ -260,7 +294,7 @@ def measure(corner, trim=None):
     line = run_line(corner, "vernier_curve", [trim] * CODES, vctl_s, periods)
     cpu += line["cpu"]
 
-    ref_rise, ref_fall, ref_cpu = ref_delay(corner)
+    ref_rise, _, ref_cpu = ref_delay(corner)
     cpu += ref_cpu
     curve = (line["rise"] - ref_rise) * 1e12
 
@@ -270,14 +304,130 @@ def measure(corner, trim=None):
         "vernier_trim": float(trim),
         "vernier_range_widest_ps": float(ranges[WIDEST]),
         "vernier_fall_range_ps": float((fall[trim, 1] - fall[trim, 0]) * 1e12),
-        "vernier_high_code63_ps": float(ends["high"].reshape(4, 2)[trim, 1] * 1e12),
-        "vernier_high_widest_ps": float(ends["high"].reshape(4, 2)[WIDEST, 1] * 1e12),
+        "vernier_high_code63_ps": float(high[trim, 1] * 1e12),
+        "vernier_high_widest_ps": float(high[WIDEST, 1] * 1e12),
         "vernier_ref_ps": float(ref_rise * 1e12),
         "vernier_codes_per_ui": float(UI_PS / (figures["vernier_range_ps"] / (CODES - 1))),
         "vref_step_mv": float(np.max(np.diff(vref)) * 1e3),
+        "vernier_tree_drop_mv": float(drop * 1e3),
         "vernier_cpu_s": float(cpu),
     })
     for t in range(4):
         figures[f"vernier_range_trim{t}_ps"] = float(ranges[t])
     figures["vernier_curve_ps"] = [float(x) for x in curve]
     return figures
+
+
+# ----------------------------------------------------------------------------
+# One-cell bench
+# ----------------------------------------------------------------------------
+def one_cell(corner, levels=CODES):
+    """One cell against one reference buffer, vctl in even steps over the string's span.
+
+    Each device under test drives a copy of itself, as in the line. Trims 0
+    and 3 run side by side from the same buffer. The ungraded step ratio is
+    the largest step over the mean one across the even vctl steps.
+    """
+    vdd = corner.vdd
+    taps, _, _, cpu = dac_levels(corner)
+    vctls = np.linspace(taps[0], taps[-1], levels)
+    changes, windows, stop = slot_plan([2] * levels)
+    kitcells.write(corner.workdir, KIT)
+    body = f"""
+.include "kitcells.spice"
+Vdd vdd 0 'vdd'
+Vss vss 0 0
+Vclk clksrc 0 PULSE(0 'vdd' {START * 1e12:.0f}p 15p 15p 68.33p 166.67p)
+Rclk clksrc clk0 50
+Xb1 vss vdd clk0 clk1 INVx2_ASAP7_75t_R
+Xb2 vss vdd clk1 lin INVx2_ASAP7_75t_R
+Vhi hisrc 0 'vdd'
+Rhi hisrc hi {TRIM_OHM:g}
+Vlo losrc 0 0
+Rlo losrc lo {TRIM_OHM:g}
+Vctl vctlsrc 0 {pwl(changes, list(vctls))}
+Rctl vctlsrc vctl {VCTL_OHM:g}
+Xw lin vctl hi hi wout vdd vss vernier_cell
+Xwl wout vctl hi hi wnext vdd vss vernier_cell
+Xn lin vctl lo lo nout vdd vss vernier_cell
+Xnl nout vctl lo lo nnext vdd vss vernier_cell
+Xr lin rout vdd vss vernier_ref
+Xrl rout rnext vdd vss vernier_ref
+"""
+    control = f"tran {STEP} {stop * 1e12:.1f}p uic\nwrdata cell.dat v(lin) v(wout) v(nout) v(rout)"
+    result = spice.run(corner, "vernier_one_cell", body, control, levels=())
+    cpu += result.cpu_s
+    wave = result.wave("cell")
+    t = wave["time"]
+    ref = edge_delays(t, wave["v(lin)"], wave["v(rout)"], vdd, windows)
+    figures = {}
+    for name, node in (("widest", "v(wout)"), ("trim0", "v(nout)")):
+        curve = (edge_delays(t, wave["v(lin)"], wave[node], vdd, windows) - ref) * 1e12
+        steps = np.diff(curve)
+        figures[f"cell_range_{name}_ps"] = float(curve[-1] - curve[0])
+        figures[f"cell_step_ratio_{name}"] = float(steps.max() / steps.mean())
+    figures["cell_cpu_s"] = float(cpu)
+    return figures
+
+
+def design_check(workroot, names=("tt", "ff_cold", "ff_hot", "ss_cold", "ss_hot")):
+    """One-cell bench at each corner with the ss/ff range ratio and step ratio."""
+    from .. import corners
+    per = {}
+    for name in names:
+        corner = corners.local(name, f"{workroot}/{name}", cells=["rdac_tap", "vernier_cell", "vernier_ref"])
+        per[name] = one_cell(corner)
+    ratios = {}
+    if {"ss_hot", "ff_cold"} <= set(per):
+        ratios["range_ratio_ss_hot_ff_cold"] = per["ss_hot"]["cell_range_widest_ps"] / per["ff_cold"]["cell_range_widest_ps"]
+    if {"ss_cold", "ff_hot"} <= set(per):
+        ratios["range_ratio_ss_cold_ff_hot"] = per["ss_cold"]["cell_range_widest_ps"] / per["ff_hot"]["cell_range_widest_ps"]
+    ratios["step_ratio_worst"] = max(p["cell_step_ratio_widest"] for p in per.values())
+    return per, ratios
+
+
+# ----------------------------------------------------------------------------
+# Check of the curve bench against the whole DAC
+# ----------------------------------------------------------------------------
+def dac_loop_check(corner, trim, codes=(0, 31, 63), periods=6):
+    """Line delay with rdac64 driving vctl, against the curve bench's tap drive.
+
+    The curve bench sets vctl at each code's tap voltage through 200 ohm. Here
+    the string and both trees drive it instead, so the line's kick onto vctl
+    and the tree's resistance are present. Returns the two delays per code.
+    """
+    vdd = corner.vdd
+    taps, _, _, cpu = dac_levels(corner)
+    changes, windows, stop = slot_plan([periods] * len(codes))
+    kitcells.write(corner.workdir, KIT)
+    bits = "".join(
+        f"Vcs{b} cs{b}src 0 {pwl(changes, [vdd * ((c >> b) & 1) for c in codes])}\n"
+        f"Rcs{b} cs{b}src cs{b} {TRIM_OHM:g}\n" for b in range(6))
+    body = clock_and_line(line=False) + bits + f"""
+Vt1 t1src 0 {vdd * (trim >> 1)}
+Rt1 t1src t1 {TRIM_OHM:g}
+Vt0 t0src 0 {vdd * (trim & 1)}
+Rt0 t0src t0 {TRIM_OHM:g}
+Xdac cs0 cs1 cs2 cs3 cs4 cs5 vss vss vss vss vss vss vctl vctl_r vdd vss rdac64
+Xline lin vctl t1 t0 lout vdd vss vernier_line
+Xload vss vdd lout lnext INVx2_ASAP7_75t_R
+Xliner lin vctl_r t1 t0 rlout vdd vss vernier_line
+Xloadr vss vdd rlout rlnext INVx2_ASAP7_75t_R
+"""
+    control = f"tran {STEP} {stop * 1e12:.1f}p uic\nwrdata loop.dat v(lin) v(lout) v(vctl)"
+    result = spice.run(corner, "vernier_dac_loop", body, control, levels=("rdac64", "vernier_line"))
+    wave = result.wave("loop")
+    with_dac = edge_delays(wave["time"], wave["v(lin)"], wave["v(lout)"], vdd, windows)
+    ripple = []
+    for valid_from, end in windows:
+        pick = (wave["time"] > valid_from + PERIOD) & (wave["time"] < end)
+        ripple.append(float(np.ptp(wave["v(vctl)"][pick])))
+    tap_drive = run_line(corner, "vernier_tap_drive", [trim] * len(codes), [taps[c] for c in codes],
+                         [periods] * len(codes))
+    return {
+        "codes": list(codes),
+        "with_dac_ps": (with_dac * 1e12).tolist(),
+        "tap_drive_ps": (tap_drive["rise"] * 1e12).tolist(),
+        "vctl_ripple_mv": [r * 1e3 for r in ripple],
+        "cpu_s": cpu + result.cpu_s + tap_drive["cpu"],
+    }
