@@ -9,7 +9,7 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLIST := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 XHOME   := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist lane blocks test signoff plots clean
+.PHONY: all netlist lane blocks dr1 test signoff plots clean
 
 all: netlist
 
@@ -39,6 +39,12 @@ lane: netlist
 	@mkdir -p build/run
 	$(PYTHON) -m nairn.bench lane --corner $(CORNER) --workdir build/run/lane_$(CORNER) | tee build/run/lane_$(CORNER).figures
 	$(PYTHON) -m nairn.plots eye build/run/lane_$(CORNER) doc/plots/eye_$(CORNER).png
+
+# one Vernier cell at every corner: ss/ff range ratio and step ratio
+dr1: netlist
+	$(PYTHON) -c "from nairn.blocks import vernier; per, ratios = vernier.design_check('build/run/dr1'); \
+	[print(f'{name} {key} = {value:.4g}') for name, figures in per.items() for key, value in figures.items() if isinstance(value, float)]; \
+	[print(f'{key} = {value:.4g}') for key, value in ratios.items()]"
 
 plots:
 	$(PYTHON) -m nairn.channel --plot doc/plots/channel_loss.png

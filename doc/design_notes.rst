@@ -95,3 +95,24 @@ Each failure met while building the first lane is listed below with its cause an
 
 6.4 Vernier memory after idle
    In the first strobe-path bench the strobe ran in bursts after idle gaps. At code 0 the line's delay grew by 33 ps over the first four strobe cycles of a burst, because the Vernier load nodes keep charge from the last edges through their weakly conducting switches. The strobe now runs on across the code changes, and delays are read once the control voltage has settled. The same effect will move the strobe for a few cycles after wake from idle, which the idle bench must cover.
+
+7. Vernier line and DACs
+========================
+
+7.1 Singular operating point
+   Newton met singular matrices on the internal nodes of the gate-capacitor devices at every corner and failed outright at the cold corners. Every deck with Vernier cells starts from zero with ``uic``.
+
+7.2 Floating nodes at −40 °C
+   Any node reached only through an off transistor made the operating point fail at −40 °C. Each capacitor node has a bleed to vss of 1 MΩ per fin, and the reference cell's switch has its source on vss.
+
+7.3 Ideal trim source stalled a transient
+   A voltage source straight on the trim gates gave "timestep too small". Trim and code bits now reach the cells through 1 kΩ, as a register output would.
+
+7.4 Pulses lost at ss_hot on the widest trim
+   The capacitor nodes remembered the previous pulse width, and the line multiplied duty-cycle error by 5 to 8 until pulses were swallowed. The bleed resistors and a 3-fin pmos in each inverter bring the gain to about 1.8.
+
+7.5 Trim windows did not cover the corner spread
+   With trim units in the ratio 1:2:3:4 there was a gap between trims in which one UI could not span 36 to 52 codes, and tt and ff_hot fell near it. The units are now 17, 24, 32 and 39 capacitor fins.
+
+7.6 Widest range read short at ss_hot
+   After a large step of vctl the pulse widths take about two strobe periods to settle, so the first curve gave 228 ps instead of 242 ps. Code slots at 63 are longer, and the slots are ordered so that every large jump increases delay.

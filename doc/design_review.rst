@@ -35,7 +35,7 @@ The findings of the first review are listed below with the fix taken and the tes
      - The Vernier load was an ideal capacitor. The ff model card also thins the oxide and raises the drive, so a line of 120 ps at tt gives only about 70 ps at ff, short of 90 ps.
      - high
      - The switched load is kit MOS gate capacitance, which follows the oxide as the drive does. A 2-bit trim common to both lines sets the range so that one UI spans 36 to 52 codes (Architecture, sections 2 and 4).
-     - Blocks rows vernier_range and vernier_step at every corner, at the trim in use there. The one-cell bench at tt and ff records dr1_range_ratio_ss_ff and dr1_step_ratio_ss_ff in the blocks log.
+     - Blocks rows vernier_range and vernier_step at every corner, at the trim in use there. The one-cell bench, ``make dr1``, gave a range ratio of 1.41 for ss_hot over ff_cold and 1.14 for ss_cold over ff_hot, and a largest-to-mean step ratio of 1.40 to 1.62 on an even string (schematic). It was run on the final cell after the string was graded, not before.
      - covered
    * - DR-2
      - The trained offset was added to the detector's half-UI data delay. The detector repeats every UI, so any delay outside one UI pulls the lock back to the undelayed edge. At tt with C at 47 the offset came out at −30, and with the delay clamped C ran to 0.

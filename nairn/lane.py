@@ -82,8 +82,12 @@ def choose_codes(figures):
 # Deck
 # ----------------------------------------------------------------------------
 def static_bits(prefix, value, width, node_prefix):
-    return "\n".join(
-        f"V{prefix}{i} {node_prefix}{i} 0 {HIGH if (value >> i) & 1 else '0'}" for i in range(width))
+    """Register bits held by the logic, behind 1 kohm."""
+    lines = []
+    for i in range(width):
+        lines.append(f"V{prefix}{i} {prefix}_src{i} 0 {HIGH if (value >> i) & 1 else '0'}")
+        lines.append(f"R{prefix}{i} {prefix}_src{i} {node_prefix}{i} 1k")
+    return "\n".join(lines)
 
 
 def deck(codes, words=WORDS):
