@@ -58,7 +58,7 @@ test: netlist
 
 signoff: netlist
 	@mkdir -p build
-	signoff run signoff/lane.toml > build/signoff.log 2>&1; status=$$?; \
+	status=0; signoff run signoff/lane.toml > build/signoff.log 2>&1 || status=$$?; \
 	cat build/signoff.log; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	echo "---- CPU seconds per bench run"; \

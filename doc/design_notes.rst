@@ -116,3 +116,12 @@ Each failure met while building the first lane is listed below with its cause an
 
 7.6 Widest range read short at ss_hot
    After a large step of vctl the pulse widths take about two strobe periods to settle, so the first curve gave 228 ps instead of 242 ps. Code slots at 63 are longer, and the slots are ordered so that every large jump increases delay.
+
+8. Doubled wire loads
+=====================
+
+8.1 Vernier edge lost at ss_hot
+   In the sign-off run of commit 3661658, the blocks bench at ss_hot with every wire load doubled stopped with "no rise edge crossed the line" in the Vernier run at the widest trim. The doubled loads slow the cells enough that a strobe pulse is swallowed there. Not fixed yet; the doubled-load rows are stretch rows and the report on them is pending.
+
+8.2 Detector UP check at tt
+   In the same run at tt with doubled loads, the half-UI chain grew from 38.8 to 49.9 ps and the phase detector's UP check (pd_up_correct) failed while the DOWN check passed. Not fixed yet; it is pending with the doubled-load report.

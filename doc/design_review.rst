@@ -174,3 +174,5 @@ The keys used above stand on the pending list until the part is built and its te
    * - mismatch
      - Fixed-seed mismatch loop for slicer offset
      - DR-5, DR-6
+
+The cases of the second review that wait on those parts also stand on the pending list on their own, under the keys case_r2_2 to case_r2_6, each with the rule that the part must follow.

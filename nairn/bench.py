@@ -97,6 +97,7 @@ def main(argv=None):
             emit(lane.run(corner, figures))
     except (SimError, RuntimeError, ValueError, KeyError) as err:
         print(f"bench {args.mode} failed at {corner.name}: {err}", file=sys.stderr)
+        print(f"cpu_seconds = {_child_cpu() + time.process_time():.1f}")
         return 1
     print(f"cpu_seconds = {_child_cpu() + time.process_time():.1f}")
     print(f"wall_seconds = {time.time() - start:.1f}")

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
+from .measure import _array
+
 # order -> (tap, tap) of x^order + x^tap + 1
 TAPS = {
     7:  (7, 6),
@@ -71,16 +73,7 @@ def prbs15(n, seed=0x7FFF):
 # Comparison
 # ----------------------------------------------------------------------------
 def _bits(values, name):
-    if values is None:
-        raise ValueError(f"{name} bits are missing")
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as err:
-        raise ValueError(f"{name} bits are not numbers") from err
-    if array.ndim != 1:
-        raise ValueError(f"{name} bits must be one row, not shape {array.shape}")
-    if array.size == 0:
-        raise ValueError(f"{name} bits are empty")
+    array = _array(values, f"{name} bits")
     if not np.all((array == 0) | (array == 1)):
         raise ValueError(f"{name} bits hold values other than 0 and 1")
     return array.astype(np.uint8)

@@ -51,10 +51,8 @@ def pwl(times, values, ramp=15e-12):
     return "PWL(" + " ".join(f"{t * 1e12:.3f}p {v:.5f}" for t, v in points) + ")"
 
 
-def clock_and_line(trim_src=None, vctl_src=None, line=True, refs=False):
-    """Strobe at 6 GHz through two kit inverters into the line, line into an INVx2."""
-    text = f"""
-.include "kitcells.spice"
+# 6 GHz strobe through two kit inverters into node lin
+STROBE_SOURCE = f""".include "kitcells.spice"
 Vdd vdd 0 'vdd'
 Vss vss 0 0
 Vclk clksrc 0 PULSE(0 'vdd' {START * 1e12:.0f}p 15p 15p 68.33p 166.67p)
@@ -62,6 +60,12 @@ Rclk clksrc clk0 50
 Xb1 vss vdd clk0 clk1 INVx2_ASAP7_75t_R
 Xb2 vss vdd clk1 lin INVx2_ASAP7_75t_R
 """
+
+
+def clock_and_line(trim_src=None, vctl_src=None, line=True, refs=False):
+    """Strobe at 6 GHz through two kit inverters into the line, line into an INVx2."""
+    text = f"""
+{STROBE_SOURCE}"""
     if line:
         text += f"""
 Vt1 t1src 0 {trim_src[1]}
@@ -334,14 +338,7 @@ def one_cell(corner, levels=CODES):
     changes, windows, stop = slot_plan([2] * levels)
     kitcells.write(corner.workdir, KIT)
     body = f"""
-.include "kitcells.spice"
-Vdd vdd 0 'vdd'
-Vss vss 0 0
-Vclk clksrc 0 PULSE(0 'vdd' {START * 1e12:.0f}p 15p 15p 68.33p 166.67p)
-Rclk clksrc clk0 50
-Xb1 vss vdd clk0 clk1 INVx2_ASAP7_75t_R
-Xb2 vss vdd clk1 lin INVx2_ASAP7_75t_R
-Vhi hisrc 0 'vdd'
+{STROBE_SOURCE}Vhi hisrc 0 'vdd'
 Rhi hisrc hi {TRIM_OHM:g}
 Vlo losrc 0 0
 Rlo losrc lo {TRIM_OHM:g}
