@@ -74,7 +74,6 @@ def choose_codes(figures):
         "code_s": code_s,
         "code_r": code_r,
         "vref_code": VREF_CODE,
-        "predicted_centre_error_ui": float(error[code_s] / UI_PS),
     }
 
 

@@ -4,6 +4,7 @@
 import numpy as np
 
 from .. import kitcells, spice, txsource
+from ..lane import static_bits
 from ..measure import crossings
 
 UI_PS = 1e12 / 12e9
@@ -55,8 +56,7 @@ def deck(trim):
     neg, cells = txsource.neighbour([1 - b for b in bits], "tx_sn", first, vdd="vdd_b", prefix="sn")
     starts = [segment_start(i) for i in range(len(CODES))]
     stop = segment_start(len(CODES)) + 4 * UI_PS
-    trim_lines = "\n".join(f"Vtrim{i} trim_src{i} 0 {'PWL(0 0 50p {vdd})' if (trim >> i) & 1 else '0'}\n"
-                           f"Rtrim{i} trim_src{i} trim{i} 1k" for i in range(2))
+    trim_lines = static_bits("tr", trim, 2, "trim")
     body = f"""
 vstb  vdd_stb  0 PWL(0 0 50p {{vdd}})
 vdq   vdd_dq   0 PWL(0 0 50p {{vdd}})
