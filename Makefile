@@ -9,7 +9,7 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLIST := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 XHOME   := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist lane blocks dr1 test signoff plots clean
+.PHONY: all netlist lane blocks logic model-cases crossed slicer_pattern dr1 test signoff plots clean
 
 all: netlist
 
@@ -37,8 +37,27 @@ blocks: netlist
 # main job: the transistor lane at one corner, its figures and eye plot
 lane: netlist
 	@mkdir -p build/run
-	$(PYTHON) -m nairn.bench lane --corner $(CORNER) --workdir build/run/lane_$(CORNER) | tee build/run/lane_$(CORNER).figures
+	NAIRN_PROGRESS=1 $(PYTHON) -m nairn.bench lane --corner $(CORNER) --workdir build/run/lane_$(CORNER) | tee build/run/lane_$(CORNER).figures
 	$(PYTHON) -m nairn.plots eye build/run/lane_$(CORNER) doc/plots/eye_$(CORNER).png
+
+# logic cases around the model, and the reset test
+logic:
+	$(PYTHON) -m nairn.logic --workdir build/run/logic
+
+# model parameter sets of every corner from the blocks bench, committed
+model-cases: netlist
+	@mkdir -p build/run
+	for c in tt ss_hot ss_cold ff_hot ff_cold; do \
+	    $(PYTHON) -m nairn.bench blocks --corner $$c --workdir build/run/blocks_$$c > build/run/blocks_$$c.out || exit 1; done
+	$(PYTHON) -m nairn.model.cases build/run tests/cases --run "commit $$(git rev-parse --short HEAD)"
+
+# blocks bench at the crossed corners, outside CI; the table goes to doc/
+crossed: netlist
+	$(PYTHON) -m nairn.crossed --jobs 2 --table doc/crossed_corners.inc
+
+# rx_slice pattern through both demux trees at one corner, outside CI
+slicer_pattern: netlist
+	$(PYTHON) -m nairn.blocks.slicer pattern --corner $(CORNER) --workdir build/run/slicer_pattern_$(CORNER)
 
 # one Vernier cell at every corner: ss/ff range ratio and step ratio
 dr1: netlist

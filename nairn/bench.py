@@ -33,18 +33,20 @@ def emit(figures, prefix=""):
 # ----------------------------------------------------------------------------
 # Blocks
 # ----------------------------------------------------------------------------
-def run_blocks(corner, lane_only=False):
-    """Block figures at the corner; the lane needs only those its codes use."""
-    from .blocks import clocking, phase_det, slicer, strobe_path, tx, vernier
+def run_blocks(corner):
+    """Block figures at the corner, the model on them and the logic's training.
+
+    Only what the rows, the model and the training need runs here; the rest
+    of the characterisation is in make targets.
+    """
+    from .blocks import edges, phase_det, slicer, strobe_path, tx, vernier
 
     figures, cpu = {}, {}
-    modules = (vernier, slicer, phase_det) if lane_only else (tx, vernier, slicer, phase_det, clocking)
-    for module in modules:
+    for module in (tx, vernier, slicer, phase_det, edges):
         name = module.__name__.rsplit(".", 1)[1]
         start = time.process_time(), _child_cpu()
-        result = module.measure(sub_corner(corner, name))
+        figures.update(module.measure(sub_corner(corner, name)))
         cpu[name] = _child_cpu() - start[1] + time.process_time() - start[0]
-        figures.update(result)
 
     start = _child_cpu()
     figures.update(strobe_path.measure(sub_corner(corner, "strobe_path"), figures))
@@ -53,9 +55,58 @@ def run_blocks(corner, lane_only=False):
     curve = figures.get("vernier_curve_ps")
     if curve is not None:
         (Path(corner.workdir) / "vernier_curve.json").write_text(json.dumps(curve))
+
+    start = time.process_time(), _child_cpu()
+    out, trained = model_and_training(corner, figures)
+    figures.update(out)
+    figures["trained"] = trained
+    cpu["model_training"] = _child_cpu() - start[1] + time.process_time() - start[0]
     for name, seconds in cpu.items():
         figures[f"cpu_{name}_s"] = seconds
     return figures
+
+
+def model_and_training(corner, figures):
+    """Model figures, the logic trained on the model, and the centring there.
+
+    The centring error is the strobe path's sampling instant at the trained
+    line S code, composed from the strobe-path bench's delays and the Vernier
+    curve of the trained trim, against the model's eye centre.
+    """
+    from . import model
+    from .logic import train
+    from .model import params as model_params
+
+    out = model.run(figures)
+    merged = {**figures, **out}
+    params = model_params.from_figures(merged, corner.name,
+                                       generator=f"blocks bench at {corner.name}")
+    model_params.save(params, Path(corner.workdir) / "model_params.json")
+    trained = train(params, skew_ps=0.0, seed=corner.seed, workdir=Path(corner.workdir) / "logic_train")
+
+    out["trained_code_c"] = trained["code_c"]
+    out["trained_offset"] = trained["offset"]
+    out["trained_code_s"] = trained["code_s"]
+    out["trained_trim"] = trained["trim"]
+    out["trained_vref_code"] = trained["vref_code"]
+    out["training_time_us"] = trained["training_time_us"]
+    out["model_eye_code_trained"] = trained["model_eye_code"]
+    out["centre_error_ui"] = centring_ui(params, trained, out["model_eye_centre_ps"])
+    return out, trained
+
+
+def centring_ui(params, trained, eye_centre_ps):
+    """Worse slicer's sampling instant at the trained codes against the eye centre, in UI."""
+    curve = params.vernier_curves_ps[trained["trim"]]
+    errors = []
+    for side in ("even", "odd"):
+        instant = params.strobe_skew_ps + params.strobe_s_fixed_ps[side] + curve[trained["code_s"]]
+        errors.append(float(wrap_ui(instant - eye_centre_ps)) / UI_PS)
+    return max(errors, key=abs)
+
+
+def wrap_ui(delay_ps):
+    return (delay_ps + UI_PS / 2) % UI_PS - UI_PS / 2
 
 
 def _child_cpu():
@@ -83,24 +134,27 @@ def main(argv=None):
 
     start = time.time()
     if args.mode == "lane" and corner.wire_scale != 1:
-        # The doubled-load rows of the lane read only the centring error,
-        # which needs the logic's codes; nothing judged would come of a run.
-        print(f"lane at wire_scale {corner.wire_scale:g} not run: its only row needs the logic's codes",
-              file=sys.stderr)
-        print(f"cpu_seconds = {time.process_time():.1f}")
-        return 0
+        print(f"the lane never runs with doubled wire loads (wire_scale {corner.wire_scale:g})", file=sys.stderr)
+        return 1
     try:
-        figures = run_blocks(corner, lane_only=args.mode == "lane")
-        emit(figures)
+        figures = run_blocks(corner)
         if args.mode == "lane":
+            # the lane judges the centring on its own waveforms
             from . import lane
+            shown = dict(figures)
+            shown["blocks_centre_error_ui"] = shown.pop("centre_error_ui")
+            emit(shown)
             emit(lane.run(corner, figures))
+        else:
+            emit(figures)
     except (SimError, RuntimeError, ValueError, KeyError) as err:
         print(f"bench {args.mode} failed at {corner.name}: {err}", file=sys.stderr)
         print(f"cpu_seconds = {_child_cpu() + time.process_time():.1f}")
         return 1
     print(f"cpu_seconds = {_child_cpu() + time.process_time():.1f}")
     print(f"wall_seconds = {time.time() - start:.1f}")
+    print(f"bench {args.mode} at {corner.name}: {_child_cpu() + time.process_time():.0f} CPU s, "
+          f"{(time.time() - start) / 60:.1f} min", file=sys.stderr)
     return 0
 
 

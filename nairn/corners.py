@@ -16,6 +16,14 @@ CORNERS = {
     "ff_cold": ("FF", 0.735, -40, 0.8),
 }
 
+# crossings the specification's ranges also allow, run outside CI
+CROSSINGS = {
+    "slow_cold_high":     ("SS", 0.735, -40, 1.2),
+    "fast_hot_low":       ("FF", 0.665, 125, 0.8),
+    "slow_fast_passives": ("SS", 0.665, 125, 0.8),
+    "fast_slow_passives": ("FF", 0.735, -40, 1.2),
+}
+
 
 @dataclass
 class Corner:
@@ -70,10 +78,11 @@ def from_signoff():
 
 def local(name, workdir, wire_scale=1.0, cells=None):
     """A corner for work outside signoff: writes its own header and cell list."""
-    if name not in CORNERS:
+    known = {**CORNERS, **CROSSINGS}
+    if name not in known:
         raise KeyError(f"unknown corner {name}")
-    card, vdd, temp, scale = CORNERS[name]
-    workdir = Path(workdir)
+    card, vdd, temp, scale = known[name]
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header = workdir / "header.spice"
     header.write_text(

@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+BUDGET_S = 12000.0
 FIGURE = re.compile(r"^(cpu_seconds|cpu_s_per_bit|prbs_bits)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
@@ -35,7 +36,9 @@ def main(argv=None):
     print(f"{'bench':8} {'run':22} {'cpu s':>9} {'cpu s/bit':>10}")
     for bench, run, cpu, per_bit in rows:
         print(f"{bench:8} {run:22} {cpu:9.1f} {per_bit or '':>10}")
-    print(f"{'total':31} {sum(r[2] for r in rows):9.1f}")
+    total = sum(r[2] for r in rows)
+    print(f"{'total':31} {total:9.1f}")
+    print(f"budget {BUDGET_S:.0f} CPU s: {'within' if total <= BUDGET_S else 'OVER by ' + format(total - BUDGET_S, '.0f') + ' s'}")
     return 0
 
 

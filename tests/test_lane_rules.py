@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_lane_rules.py : lane code rule, bit reading and CPU table
+# test_lane_rules.py : trained codes, bit reading and CPU table
 # ----------------------------------------------------------------------------
 import numpy as np
 import pytest
@@ -9,66 +9,49 @@ from nairn import cputime, lane
 UI_PS = lane.UI_PS
 
 
-def figures(offset_ps, step_ps=2.0, aperture_ps=5.0, pd_b_ps=60.0):
-    curve = step_ps * np.arange(64)
-    codes = [0, 32, 63]
-    even = [offset_ps + curve[c] for c in codes]
-    return {
-        "vernier_curve_ps": list(curve),
-        "strobe_codes": codes,
-        "strobe_even_ps": even,
-        "strobe_odd_ps": even,
-        "strobe_replica_ps": even,
-        "slicer_aperture_ps": aperture_ps,
-        "pd_sample_b_ps": pd_b_ps,
-        "vernier_trim": 2,
-    }
+def trained(**change):
+    values = {"code_c": 34, "code_s": 26, "trim": 2, "vref_code": 31, "offset": -8}
+    values.update(change)
+    return {"trained": values}
 
 
 # ----------------------------------------------------------------------------
-# Code rule
+# Trained codes and agreement
 # ----------------------------------------------------------------------------
-def test_code_puts_sample_half_ui_after_strobe():
-    # 100 ps at code 0, 2 ps a code, 5 ps aperture: 105 + 2c = 41.67 + k UI
-    # holds at codes 10 and 51.7, and the one nearer mid-range is taken
-    chosen = lane.choose_codes(figures(100.0))
-    instant = 100.0 + 2.0 * chosen["code_s"] + 5.0
-    assert abs(lane.wrap_ui(instant - UI_PS / 2)) <= 1.0
-    assert chosen["code_s"] == 52
+def test_trained_codes_map_to_the_lines():
+    codes = lane.trained_codes(trained())
+    assert codes == {"code_r": 34, "code_s": 26, "trim": 2, "vref_code": 31}
 
 
-def test_code_moves_the_right_way_with_insertion_delay():
-    early = lane.choose_codes(figures(100.0))["code_s"]
-    late = lane.choose_codes(figures(110.0))["code_s"]
-    assert late == early - 5
+def test_trained_code_out_of_range_fails():
+    with pytest.raises(ValueError, match="code_s"):
+        lane.trained_codes(trained(code_s=64))
+    with pytest.raises(ValueError, match="trim"):
+        lane.trained_codes(trained(trim=4))
+    with pytest.raises(ValueError, match="no trained codes"):
+        lane.trained_codes({})
 
 
-def test_replica_code_meets_b_clock():
-    chosen = lane.choose_codes(figures(100.0, pd_b_ps=60.0))
-    assert abs(lane.wrap_ui(100.0 + 2.0 * chosen["code_r"] - 60.0)) <= 1.0
+def test_agreement_against_the_transistors():
+    assert lane.agreement_pct(360.0, 300.0) == pytest.approx(20.0)
+    assert lane.agreement_pct(240.0, 300.0) == pytest.approx(20.0)
+    assert lane.agreement_pct(300.0, 360.0) == pytest.approx(100 / 6)
 
 
-def test_worse_slicer_sets_the_code():
-    base = figures(100.0)
-    base["strobe_odd_ps"] = [v + 10.0 for v in base["strobe_even_ps"]]
-    chosen = lane.choose_codes(base)
-    even = 105.0 + 2.0 * chosen["code_s"] - UI_PS / 2
-    odd = even + 10.0
-    assert abs(abs(lane.wrap_ui(even)) - abs(lane.wrap_ui(odd))) <= 2.0
+def test_agreement_with_no_eye_fails():
+    with pytest.raises(Exception, match="no eye"):
+        lane.agreement_pct(300.0, 0.0)
+    with pytest.raises(Exception, match="no eye"):
+        lane.agreement_pct(float("nan"), 300.0)
 
 
-def test_short_curve_fails():
-    broken = figures(100.0)
-    broken["vernier_curve_ps"] = broken["vernier_curve_ps"][:40]
-    with pytest.raises(ValueError):
-        lane.choose_codes(broken)
-
-
-def test_missing_figure_fails():
-    broken = figures(100.0)
-    del broken["slicer_aperture_ps"]
-    with pytest.raises(KeyError):
-        lane.choose_codes(broken)
+def test_eye_code_moves_against_a_late_sample():
+    figures = {"vernier_curve_ps": [2.0 * k for k in range(64)], "vernier_trim": 2,
+               **{f"vernier_range_trim{t}_ps": 126.0 for t in range(4)}}
+    codes = {"code_s": 30, "trim": 2}
+    # 0.12 UI late is 10 ps, five codes of 2 ps
+    assert lane.eye_code(figures, codes, 0.12) == pytest.approx(25.0)
+    assert lane.eye_code(figures, codes, -0.12) == pytest.approx(35.0)
 
 
 # ----------------------------------------------------------------------------
@@ -128,3 +111,14 @@ def test_cpu_table_fails_on_a_cut_log(tmp_path):
 def test_cpu_table_fails_with_no_logs(tmp_path):
     with pytest.raises(ValueError):
         cputime.table(tmp_path)
+
+
+def test_cpu_table_prints_the_sum_against_the_budget(tmp_path, capsys):
+    for run, cpu in (("tt", 7000.0), ("ss_hot", 5500.0)):
+        folder = tmp_path / "spec" / "lane" / run
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"cpu_seconds = {cpu}\n")
+    assert cputime.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "12500.0" in out
+    assert "OVER by 500 s" in out

@@ -1,12 +1,14 @@
 # ----------------------------------------------------------------------------
-# slicer.py : StrongARM resolve time, aperture, sensitivity and rx_slice
+# slicer.py : StrongARM resolve, aperture, sensitivity, offset and rx_slice
 # ----------------------------------------------------------------------------
+import argparse
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
 
-from .. import kitcells, spice
+from .. import corners, kitcells, spice
 from ..measure import crossings, sample
 
 UI = 1 / 12e9
@@ -16,7 +18,7 @@ SUPPLY_RAMP = 30e-12
 KIT = ("INVx2_ASAP7_75t_R",)
 
 # slicer bench
-FIRST_EDGE = 150e-12
+FIRST_EDGE = 75e-12
 INPUT_RAMP = 10e-12
 RESOLVE_V = 15e-3
 PRIOR_V = 100e-3
@@ -39,11 +41,41 @@ DIV2_DELAY = 20e-12
 DIV4_DELAY = 28e-12
 CLOCK_BUFFER = 6e-12
 
-# offset: delvtrand on every slicer device, one copy per seed
-OFFSET_SEEDS = 30
+# demux2 d pin on each latch output, 0.95 to 1.01 fF at tt of which 0.3 fF is wire
+DEMUX_LOAD = "'0.7f+0.3f*cap_scale'"
+
+# offset: one threshold draw on every device of the pair, sigma 20 mV x sqrt(2 / nfin)
 SIGMA_2FIN = 20e-3
-OFFSET_SPAN = 60e-3
-OFFSET_STEPS = 8
+VREF_CODE = 32
+SIDES = ("even", "odd")
+
+# Six halvings of +-64 mV leave a 2 mV bracket, so each offset is known to +-1 mV.
+OFFSET_SPAN = 64e-3
+OFFSET_STEPS = 6
+
+# The known decision is held 35 ps, twice its resolve time, and the precharge
+# before the trial keeps the lane's half period. The trial is read 50 ps after
+# its edge: at the last step of the search every loser is below 10 % of vdd
+# within 26 ps, and the slowest latch (ss_hot) passes 0.75 of vdd by 40 ps.
+OFFSET_PRIOR_EDGE = 40e-12
+OFFSET_PRIOR_HIGH = 35e-12
+OFFSET_CLOCK_EDGE = 10e-12
+OFFSET_READ = 50e-12
+
+# A step limit of 3 ps or more aborts at a clock edge.
+OFFSET_STEP_LIMIT = 2e-12
+
+# Fixed names and seeds of the mismatch loop, apart from any corner or sign-off seed
+OFFSET_SEEDS = (
+    ("alder",    4211), ("ash",      7349), ("aspen",    1093), ("beech",    5527),
+    ("birch",    8861), ("cedar",    2377), ("cherry",   6143), ("chestnut", 9931),
+    ("cypress",  3319), ("elder",    7717), ("elm",      1459), ("fir",      4787),
+    ("hawthorn", 8293), ("hazel",    2963), ("hemlock",  6529), ("holly",    9157),
+    ("hornbeam", 3671), ("juniper",  5099), ("larch",    1741), ("laurel",   8447),
+    ("linden",   2699), ("maple",    6857), ("oak",      9377), ("olive",    3187),
+    ("pine",     5653), ("poplar",   1283), ("rowan",    7583), ("spruce",   4091),
+    ("walnut",   9719), ("willow",   2521),
+)
 
 
 # ----------------------------------------------------------------------------
@@ -90,12 +122,12 @@ def edge_time(k):
     return FIRST_EDGE + k * PERIOD
 
 
-def slicer_run(corner, title, levels, cycles, demux=True):
-    """One StrongARM with its latch and demux, clocked for the given cycles.
+def slicer_run(corner, title, levels, cycles):
+    """One StrongARM with its latch, clocked for the given cycles.
 
-    The bisection runs leave the demux out. It sits behind the latch, whose
-    slicer-side gate load does not depend on what follows, and it would treble
-    the run time.
+    The latch output carries the d pin of the demux as a capacitor, because
+    the demux would treble the run time and its gate load on the latch does
+    not reach the slicer.
     """
     vdd = corner.vdd
     inp, inn = differential(levels, vdd / 2)
@@ -120,7 +152,7 @@ Rinn inn_src inn 50
 
 Xsa inp inn clk outp outn vdd vss strongarm
 Xlatch outn outp q qb vdd vss sr_latch
-{"Xdemux q vss q0 q1 vdd vss demux2" if demux else ""}
+Cd q vss {DEMUX_LOAD}
 
 .tran 1p {stop * 1e12:.1f}p 0 1p uic
 """
@@ -179,7 +211,7 @@ def aperture_ps(corner):
                   (edge_time(1) - PERIOD / 4, INPUT_RAMP, -STEP_V),
                   (edge_time(1) + offset[0], STEP_RAMP, STEP_V),
                   (edge_time(2) + offset[1], STEP_RAMP, -STEP_V)]
-        result, wave = slicer_run(corner, "slicer_aperture", levels, 3, demux=False)
+        result, wave = slicer_run(corner, "slicer_aperture", levels, 3)
         cpu += result.cpu_s
         cycle = decisions(corner, wave, 3)
         crossing = np.array([cycle[1][0] - edge_time(1), cycle[2][0] - edge_time(2)])
@@ -210,7 +242,7 @@ def sensitivity_mv(corner):
         values = (PRIOR_V, amplitude, -PRIOR_V, -amplitude, -PRIOR_V, amplitude, PRIOR_V, -amplitude)
         levels = [(0.0, 0.0, values[0])]
         levels += [(edge_time(k) - PERIOD / 4, INPUT_RAMP, v) for k, v in enumerate(values) if k]
-        result, wave = slicer_run(corner, "slicer_sensitivity", levels, len(values), demux=False)
+        result, wave = slicer_run(corner, "slicer_sensitivity", levels, len(values))
         cpu += result.cpu_s
         good = all(q == (values[k] > 0) and delay is not None and delay <= UI
                    for k, (_, q, delay) in enumerate(decisions(corner, wave, len(values))) if k % 2)
@@ -314,81 +346,230 @@ def subckt_text(path, name, depth=0):
     return None
 
 
+def vref_fraction(path=spice.LEVELS / "vref_dac.sp", code=VREF_CODE):
+    """Tap of the VREF string selected by code, as a fraction of vdd.
+
+    Every resistor of the string carries the same res_scale, so the
+    fraction comes from the numbers in front of it.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"missing VREF string {path}")
+    resistors = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0][0] in "rR":
+            value = re.match(r"'?([0-9.]+(?:[eE][-+]?[0-9]+)?)", fields[3])
+            if not value:
+                raise ValueError(f"{path.name}: no value on {fields[0]}")
+            resistors[(fields[1].lower(), fields[2].lower())] = float(value.group(1))
+
+    # walk the string from vss to vdd
+    below, node, total = None, "vss", 0.0
+    for _ in range(len(resistors)):
+        step = [(pair, value) for pair, value in resistors.items() if pair[0] == node]
+        if len(step) != 1:
+            raise ValueError(f"{path.name}: the string does not run from vss to vdd at {node}")
+        (_, node), value = step[0]
+        total += value
+        if node == f"t{code}":
+            below = total
+        if node == "vdd":
+            break
+    else:
+        raise ValueError(f"{path.name}: the string does not reach vdd")
+    if below is None:
+        raise ValueError(f"{path.name}: no tap t{code}")
+    return below / total
+
+
 def mismatched(text, name, rng):
     """Copy of a subcircuit with a threshold draw on every device."""
-    lines = []
+    lines, devices = [], 0
     for line in text.splitlines():
         fields = line.split()
         if fields and fields[0].lower() == ".subckt":
             fields[1] = name
             line = " ".join(fields)
         elif fields and fields[0][0] in "Nn":
-            fins = re.search(r"nfin=(\d+)", line)
-            if not fins:
-                raise spice.SimError(f"no nfin on {fields[0]}")
+            fins = re.search(r"\bnfin=(\d+)", line)
+            if not fins or int(fins.group(1)) < 1:
+                raise ValueError(f"no fin count on {fields[0]} of {name}")
             sigma = SIGMA_2FIN * np.sqrt(2 / int(fins.group(1)))
             line += f" delvtrand={rng.normal(0, sigma):.6f}"
+            devices += 1
+        elif fields and fields[0][0] in "MmXx":
+            raise ValueError(f"{fields[0]} of {name} takes no threshold draw")
         lines.append(line)
+    if devices == 0:
+        raise ValueError(f"no devices in {name}")
     return "\n".join(lines) + "\n"
 
 
-def offset_mv(corner, seeds=OFFSET_SEEDS):
-    """Input offset of the slicer on each seed, by a bisection run on all seeds at once.
+def seed_cells(strongarm, latch):
+    """Both slicers of the pair on every seed, each with its own draws."""
+    text = ""
+    for name, seed in OFFSET_SEEDS:
+        rng = np.random.default_rng(seed)
+        for side in SIDES:
+            text += mismatched(strongarm, f"strongarm_{side}_{name}", rng)
+            text += mismatched(latch, f"sr_latch_{side}_{name}", rng)
+    return text
 
-    Each copy has its own clock buffer and input sources, so that the copies
-    do not load one another. The seed comes from the corner.
+
+def bisect(low, high, middle, above):
+    """Bracket after one step: an input above the offset gives a high decision."""
+    low, high, middle = (np.asarray(x, dtype=float) for x in (low, high, middle))
+    above = np.asarray(above, dtype=bool)
+    if not (low.shape == high.shape == middle.shape == above.shape):
+        raise ValueError("bracket, middle and decisions differ in shape")
+    if np.any(middle < low) or np.any(middle > high):
+        raise ValueError("middle outside its bracket")
+    return np.where(above, low, middle), np.where(above, middle, high)
+
+
+def settled(low, high, span=OFFSET_SPAN):
+    """Middle of each final bracket, refused where the search met its end."""
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    if np.any(high <= low):
+        raise ValueError("empty bracket")
+    width = np.max(high - low)
+    hit = (low <= -span + width / 2) | (high >= span - width / 2)
+    if np.any(hit):
+        raise ValueError(f"{int(np.sum(hit))} offsets at the end of the +-{span * 1e3:.0f} mV search")
+    return (low + high) / 2
+
+
+def three_sigma(offsets):
+    """|mean| + 3 sigma of one slicer over the seeds."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 3:
+        raise ValueError("three sigma needs at least three offsets")
+    if not np.all(np.isfinite(offsets)):
+        raise ValueError("an offset is not a number")
+    return abs(float(np.mean(offsets))) + 3 * float(np.std(offsets, ddof=1))
+
+
+def pair_figures(offsets):
+    """Figures of the pair from {side: offsets in volts}; the worse slicer rules.
+
+    The specification's 3-sigma untrimmed offset of the slicer pair is taken
+    as that of the worse slicer, each slicer over its own seeds, as the
+    voltage budget counts it. Mean and sigma are the worse slicer's.
     """
-    text = subckt_text(corner.netlist, "strongarm")
-    if text is None:
-        raise spice.SimError(f"no strongarm in {corner.netlist}")
-    rng = np.random.default_rng(corner.seed)
-    copies = "".join(mismatched(text, f"strongarm_seed{k}", rng) for k in range(seeds))
-    (Path(corner.workdir) / "strongarm_seeds.spice").write_text(copies)
+    if set(offsets) != set(SIDES):
+        raise ValueError(f"offsets needed for {', '.join(SIDES)}")
+    figures = {side: three_sigma(offsets[side]) for side in SIDES}
+    worse = max(SIDES, key=figures.get)
+    values = np.asarray(offsets[worse], dtype=float)
+    every = np.concatenate([np.asarray(offsets[side], dtype=float) for side in SIDES])
+    return {
+        "slicer_offset_3sigma_mv": figures[worse] * 1e3,
+        "slicer_offset_mean_mv":   float(np.mean(values)) * 1e3,
+        "slicer_offset_sigma_mv":  float(np.std(values, ddof=1)) * 1e3,
+        "slicer_offset_worst_mv":  float(np.max(np.abs(every))) * 1e3,
+        **{f"slicer_offset_{side}_3sigma_mv": figures[side] * 1e3 for side in SIDES},
+    }
+
+
+def offset_times():
+    """Clock shape, input change, both reads and the stop of a trial."""
+    rise, fall = OFFSET_PRIOR_EDGE, OFFSET_PRIOR_EDGE + OFFSET_PRIOR_HIGH
+    test = fall + PERIOD / 2
+    half = OFFSET_CLOCK_EDGE / 2
+    shape = [(0.0, 0.0), (rise - half, 0.0), (rise + half, 1.0), (fall - half, 1.0),
+             (fall + half, 0.0), (test - half, 0.0), (test + half, 1.0)]
+    return shape, test - PERIOD / 4, test - OFFSET_CLOCK_EDGE, test + OFFSET_READ, test + OFFSET_READ + 2e-12
+
+
+def offset_deck(vdd, vcm, middle):
+    """Every seed's pair, one decision of known sign, then the trial input."""
+    shape, change, _, _, stop = offset_times()
+    clock = pwl([(t, level * vdd) for t, level in shape])
+    ramp = f"0 0 {SUPPLY_RAMP * 1e12:.0f}p"
+    body = f"""
+Vdd vdd 0 PWL({ramp} {vdd})
+Vss vss 0 0
+
+* one ideal clock, so that no copy loads another
+Vck clk 0 {clock}
+
+* reference at the lane's VREF, each slicer through its own 50 ohm
+Vref vref 0 PWL({ramp} {vcm:.6f})
+"""
+    tags = [f"{side}_{name}" for name, _ in OFFSET_SEEDS for side in SIDES]
+    if len(middle) != len(tags):
+        raise ValueError(f"{len(middle)} trial inputs for {len(tags)} slicers")
+    prior = vcm - PRIOR_V
+    for tag, value in zip(tags, middle):
+        trial = vcm + value
+        body += (f"\n* {tag}\n"
+                 f"Vp_{tag} p_{tag} 0 PWL({ramp} {prior:.6f} {(change - INPUT_RAMP / 2) * 1e12:.3f}p {prior:.6f} "
+                 f"{(change + INPUT_RAMP / 2) * 1e12:.3f}p {trial:.7f})\n"
+                 f"Rp_{tag} p_{tag} inp_{tag} 50\n"
+                 f"Rn_{tag} vref inn_{tag} 50\n"
+                 f"Xsa_{tag} inp_{tag} inn_{tag} clk outp_{tag} outn_{tag} vdd vss strongarm_{tag}\n"
+                 f"Xl_{tag} outn_{tag} outp_{tag} q_{tag} qb_{tag} vdd vss sr_latch_{tag}\n"
+                 f"Cd_{tag} q_{tag} vss {DEMUX_LOAD}\n")
+    body += f"\n.option method=gear\n.tran 1p {stop * 1e12:.1f}p 0 {OFFSET_STEP_LIMIT * 1e12:.1f}p uic\n"
+    return body, tags
+
+
+def offset_search(corner, steps=OFFSET_STEPS):
+    """Offset of every slicer on every seed, in volts by side, and CPU seconds.
+
+    All seeds run in one deck per step of the search. Before each trial the
+    slicer makes one full decision low, so the SR latch holds a known state
+    and loads the slicer as it would after a zero bit.
+    """
+    texts = [subckt_text(corner.netlist, cell) for cell in ("strongarm", "sr_latch")]
+    if None in texts:
+        raise spice.SimError(f"no strongarm or sr_latch in {corner.netlist}")
+    try:
+        cells = seed_cells(*texts)
+    except ValueError as err:
+        raise spice.SimError(str(err)) from err
+    (Path(corner.workdir) / "slicer_seeds.spice").write_text(cells)
 
     vdd = corner.vdd
-    start = edge_time(0) - 2 * CLOCK_BUFFER - EDGE / 2
-    read = edge_time(0) + 0.45 * PERIOD
-    low, high = np.full(seeds, -OFFSET_SPAN), np.full(seeds, OFFSET_SPAN)
+    vcm = vref_fraction() * vdd
+    _, _, prior_read, read, _ = offset_times()
+    count = len(OFFSET_SEEDS) * len(SIDES)
+    low, high = np.full(count, -OFFSET_SPAN), np.full(count, OFFSET_SPAN)
     cpu = 0.0
-    for _ in range(OFFSET_STEPS):
+    for step in range(steps):
         middle = (low + high) / 2
-        body = f"""
-.include "kitcells.spice"
-.include "strongarm_seeds.spice"
-Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP * 1e12:.0f}p {vdd})
-Vss vss 0 0
-Vck ck_src 0 PULSE(0 {vdd} {start * 1e12:.3f}p {EDGE * 1e12:.1f}p {EDGE * 1e12:.1f}p {(PERIOD / 2 - EDGE) * 1e12:.3f}p {PERIOD * 1e12:.3f}p)
-Rck ck_src ck_in 50
-"""
-        for k, v in enumerate(middle):
-            body += (f"Xa{k} vss vdd ck_in ck_mid{k} INVx2_ASAP7_75t_R\n"
-                     f"Xb{k} vss vdd ck_mid{k} clk{k} INVx2_ASAP7_75t_R\n"
-                     f"Vp{k} p_src{k} 0 {vdd / 2 + v / 2:.7f}\nRp{k} p_src{k} inp{k} 50\n"
-                     f"Vn{k} n_src{k} 0 {vdd / 2 - v / 2:.7f}\nRn{k} n_src{k} inn{k} 50\n"
-                     f"Xsa{k} inp{k} inn{k} clk{k} outp{k} outn{k} vdd vss strongarm_seed{k}\n"
-                     f"Xl{k} outn{k} outp{k} q{k} qb{k} vdd vss sr_latch\n")
-        body += f".tran 1p {(read + 5e-12) * 1e12:.1f}p 0 1p uic\n"
-        control = "run\n" + "\n".join(f"meas tran d{k} find v(q{k}) at={read * 1e12:.1f}p" for k in range(seeds))
-        result = spice.run(corner, "slicer_offset", body, control)
+        body, tags = offset_deck(vdd, vcm, middle)
+        shown = " ".join(f"v({node}_{tag})" for tag in tags[:len(SIDES)] for node in ("inp", "inn", "outp", "outn", "q"))
+        control = "\n".join(["run"] + [f"meas tran prior_{tag} find v(q_{tag}) at={prior_read * 1e12:.3f}p\n"
+                                       f"meas tran trial_{tag} find v(q_{tag}) at={read * 1e12:.3f}p" for tag in tags]
+                            + [f"wrdata slicer_offset_step{step}.dat v(clk) {shown}"])
+        result = spice.run(corner, f"slicer_offset_step{step}", '.include "slicer_seeds.spice"\n' + body, control)
         cpu += result.cpu_s
-        high_side = np.array([result[f"d{k}"] > vdd / 2 for k in range(seeds)])
-        high = np.where(high_side, middle, high)
-        low = np.where(high_side, low, middle)
-    offsets = (low + high) / 2
-    resolution = 2 * OFFSET_SPAN / 2 ** OFFSET_STEPS
-    if np.any(np.abs(offsets) > OFFSET_SPAN - resolution):
-        raise spice.SimError(f"a seed has an offset beyond +-{OFFSET_SPAN * 1e3:.0f} mV")
-    return offsets * 1e3, cpu
+
+        # known decision held
+        missed = [tag for tag in tags if result[f"prior_{tag}"] > vdd / 2]
+        if missed:
+            raise spice.SimError(f"slicer {missed[0]} missed its known decision ({len(missed)} in all)")
+        above = np.array([result[f"trial_{tag}"] for tag in tags]) > vdd / 2
+        low, high = bisect(low, high, middle, above)
+
+    try:
+        offsets = settled(low, high)
+    except ValueError as err:
+        raise spice.SimError(f"slicer offset: {err}") from err
+    return {side: offsets[k::len(SIDES)] for k, side in enumerate(SIDES)}, cpu
 
 
-def offset_figures(corner, seeds=OFFSET_SEEDS):
-    offsets, cpu = offset_mv(corner, seeds)
-    return {
-        "slicer_offset_mean_mv": float(np.mean(offsets)),
-        "slicer_offset_sigma_mv": float(np.std(offsets, ddof=1)),
-        "slicer_offset_worst_mv": float(np.max(np.abs(offsets))),
-        "slicer_offset_cpu_s": cpu,
-    }
+def offset_figures(corner):
+    offsets, cpu = offset_search(corner)
+    rows = ["name,seed," + ",".join(f"{side}_mv" for side in SIDES)]
+    rows += [f"{name},{seed}," + ",".join(f"{offsets[side][k] * 1e3:.1f}" for side in SIDES)
+             for k, (name, seed) in enumerate(OFFSET_SEEDS)]
+    (Path(corner.workdir) / "slicer_offsets.csv").write_text("\n".join(rows) + "\n")
+    figures = pair_figures(offsets)
+    figures["slicer_offset_cpu_s"] = cpu
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -401,9 +582,46 @@ def measure(corner):
         figures["slicer_resolve_ps"], cpu["resolve"] = resolve_ps(corner)
         figures["slicer_aperture_ps"], cpu["aperture"] = aperture_ps(corner)
         figures["slicer_sensitivity_mv"], cpu["sensitivity"] = sensitivity_mv(corner)
-        figures["rx_slice_pattern_errors"], cpu["pattern"] = pattern_errors(corner)
+        offsets = offset_figures(corner)
     except ValueError as err:
         raise spice.SimError(f"slicer: {err}") from err
+    cpu["offset"] = offsets.pop("slicer_offset_cpu_s")
+    figures.update(offsets)
     for name, seconds in cpu.items():
         figures[f"slicer_{name}_cpu_s"] = seconds
     return figures
+
+
+def pattern_check(name, workdir):
+    """rx_slice pattern errors at one corner, run by make outside the blocks bench."""
+    # ngspice runs in the folder of its deck, so the header path must be absolute
+    corner = corners.local(name, Path(workdir).resolve(), cells=("strongarm", "sr_latch", "demux2"))
+    kitcells.write(corner.workdir, KIT)
+    try:
+        errors, cpu = pattern_errors(corner)
+    except ValueError as err:
+        raise spice.SimError(f"rx_slice pattern: {err}") from err
+    return {"rx_slice_pattern_errors": errors, "slicer_pattern_cpu_s": cpu}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="nairn.blocks.slicer")
+    parser.add_argument("check", choices=("pattern",))
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--workdir", default=None)
+    args = parser.parse_args(argv)
+    workdir = args.workdir or f"build/run/slicer_pattern_{args.corner}"
+    try:
+        figures = pattern_check(args.corner, workdir)
+    except (spice.SimError, RuntimeError, KeyError) as err:
+        print(f"rx_slice pattern failed at {args.corner}: {err}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+    # errors fail the target, so that a recorded run shows them
+    return 1 if figures["rx_slice_pattern_errors"] else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

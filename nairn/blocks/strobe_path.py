@@ -4,7 +4,7 @@
 import numpy as np
 
 from .. import kitcells, spice, txsource
-from ..lane import static_bits
+from ..lane import METHOD, SOLVER, STEP_PS, static_bits
 from ..measure import crossings
 
 UI_PS = 1e12 / 12e9
@@ -90,10 +90,12 @@ xsao 0 vref clk_o sop son vdd_dq 0 strongarm
 xret 0 clk_o ret spare vdd_dq 0 demux2
 xpda stb_r 0 pda vdd_dq 0 det_flop
 xpdb stb_r 0 pdb vdd_dq 0 det_flop
-.option method=gear
-.tran 1p {stop:.0f}p 0 1p uic
+
+* step and method of the lane whose codes these delays set
+.option method={METHOD} {SOLVER}
+.tran {STEP_PS:g}p {stop:.0f}p 0 {STEP_PS:g}p uic
 """
-    control = "run\nwrdata strobe.dat v(rx_sp) v(rx_sn) v(clk_e) v(clk_o) v(stb_r)"
+    control = "run\nwrdata strobe.dat v(rx_sp) v(rx_sn) v(clk_e) v(clk_o) v(stb_r) v(xrx.vctl_s) v(xrx.vctl_r)"
     return body, control, cells
 
 

@@ -4,6 +4,7 @@
 import numpy as np
 
 from .. import kitcells, spice
+from ..lane import METHOD, SOLVER, STEP_PS
 from ..measure import crossings
 
 UI_PS = 1e12 / 12e9
@@ -13,17 +14,18 @@ CELLS = 10
 WIDEST = 3
 KIT = ("INVx2_ASAP7_75t_R",)
 
-# the trim in use is the smallest whose range puts one UI within 52 codes
-TRIM_FLOOR_PS = 64 / 52 * UI_PS
+# the trim in use is the narrowest at which one UI spans at most 32 codes,
+# the rule that training applies, so the range in use is about two UI
+TRIM_FLOOR_PS = (CODES - 1) / 32 * UI_PS
 
 # bench timing
 START = 0.4e-9
 SETTLE = 30e-12
 MARGIN = 15e-12
 
-# A 2 ps step keeps steps within 0.03 ps and the range within 1 ps of a
-# 0.5 ps run, at a quarter of its CPU time.
-STEP = "2p"
+# The curve sets the lane's codes, so it runs at the lane's step and method.
+STEP = f"{STEP_PS:g}p"
+OPTIONS = f".option method={METHOD} {SOLVER}\n"
 
 # An ideal source straight on the trim gates stalls the transient at some
 # corners, so static inputs come through a resistor, as from a logic gate.
@@ -204,7 +206,7 @@ def run_line(corner, title, trims, vctls, periods, fall=False):
     bits = [[vdd * ((t >> b) & 1) for t in trims] for b in (0, 1)]
     trim_src = [pwl(changes, bits[0]), pwl(changes, bits[1])]
     kitcells.write(corner.workdir, KIT)
-    body = clock_and_line(trim_src, pwl(changes, list(vctls)))
+    body = clock_and_line(trim_src, pwl(changes, list(vctls))) + OPTIONS
     control = (f"tran {STEP} {stop * 1e12:.1f}p uic\n"
                "wrdata line.dat v(lin) v(lout)")
     result = spice.run(corner, title, body, control, levels=("vernier_line",))
@@ -223,7 +225,7 @@ def ref_delay(corner):
     vdd = corner.vdd
     kitcells.write(corner.workdir, KIT)
     stop = START + 3 * PERIOD
-    body = clock_and_line(line=False, refs=True)
+    body = clock_and_line(line=False, refs=True) + OPTIONS
     control = f"tran {STEP} {stop * 1e12:.1f}p uic\nwrdata ref.dat v(lin) v(rout)"
     result = spice.run(corner, "vernier_ref_chain", body, control, levels=())
     wave = result.wave("ref")
@@ -319,6 +321,7 @@ def measure(corner, trim=None):
     for t in range(4):
         figures[f"vernier_range_trim{t}_ps"] = float(ranges[t])
     figures["vernier_curve_ps"] = [float(x) for x in curve]
+    figures["vref_taps_mv"] = [float(x) * 1e3 for x in vref]
     return figures
 
 
@@ -350,7 +353,7 @@ Xn lin vctl lo lo nout vdd vss vernier_cell
 Xnl nout vctl lo lo nnext vdd vss vernier_cell
 Xr lin rout vdd vss vernier_ref
 Xrl rout rnext vdd vss vernier_ref
-"""
+""" + OPTIONS
     control = f"tran {STEP} {stop * 1e12:.1f}p uic\nwrdata cell.dat v(lin) v(wout) v(nout) v(rout)"
     result = spice.run(corner, "vernier_one_cell", body, control, levels=())
     cpu += result.cpu_s
@@ -410,7 +413,7 @@ Xline lin vctl t1 t0 lout vdd vss vernier_line
 Xload vss vdd lout lnext INVx2_ASAP7_75t_R
 Xliner lin vctl_r t1 t0 rlout vdd vss vernier_line
 Xloadr vss vdd rlout rlnext INVx2_ASAP7_75t_R
-"""
+""" + OPTIONS
     control = f"tran {STEP} {stop * 1e12:.1f}p uic\nwrdata loop.dat v(lin) v(lout) v(vctl)"
     result = spice.run(corner, "vernier_dac_loop", body, control, levels=("rdac64", "vernier_line"))
     wave = result.wave("loop")

@@ -1,0 +1,343 @@
+# ----------------------------------------------------------------------------
+# cases.py : logic bench cases, each named after its review finding
+# ----------------------------------------------------------------------------
+from dataclasses import dataclass, field
+
+from ..model import loop
+from ..model import params as model_params
+from .runner import WORD_NS, parameter_set
+
+UI_PS = 1000.0 / 12.0
+SWEEP_STEPS = 16
+LOCK_BUDGET_US = 1.4
+CENTRING_LIMIT_PS = 0.1 * UI_PS
+TRACK_WORDS = 2500
+MOVE_WORDS = 2000
+HOLD_WORDS = 128
+
+# register addresses of the settings
+THRESHOLD    = 16
+TRIM_LIMIT_0 = 28
+TRIM_LIMIT_1 = 29
+TRIM_LIMIT_2 = 30
+
+
+@dataclass
+class Case:
+    name: str
+    jobs: list
+    judge: object
+    results: list = field(default_factory=list)
+    units: list = field(default_factory=list)
+    passed: bool = False
+    detail: str = ""
+
+
+# ----------------------------------------------------------------------------
+# Jobs
+# ----------------------------------------------------------------------------
+def job(name, corner, skew_ps=0.0, **options):
+    out = {"name": name, "params": str(parameter_set(corner)), "skew_ps": float(skew_ps)}
+    out.update(options)
+    return out
+
+
+def narrowest_trim(params):
+    for trim in range(4):
+        if loop.codes_per_ui(params, trim) <= 32.0:
+            return trim
+    return 3
+
+
+def skew_with_fall_at(params, trim, code):
+    """Skew that puts the detector's lock point (UP to DOWN) at a code."""
+    best = None
+    for tenth in range(int(UI_PS * 10)):
+        skew = tenth / 10.0
+        falls = loop.detector_transitions(params, skew, trim)[1]
+        for fall in falls:
+            if best is None or abs(fall - code) < best[0]:
+                best = (abs(fall - code), skew)
+    return best[1]
+
+
+def skew_with_eye_at(params, trim, code):
+    """Skew that puts the eye centre nearest mid-range at a code."""
+    best = None
+    for half in range(int(UI_PS * 2)):
+        skew = half / 2.0
+        centre = loop.eye_centre_code(params, skew, trim, 32)
+        if best is None or abs(centre - code) < best[0]:
+            best = (abs(centre - code), skew)
+    return best[1]
+
+
+def skew_saturating_down(params, trim):
+    """Middle of the skews at which code 32 and every code below it decide DOWN."""
+    valid = []
+    for tenth in range(int(UI_PS * 10)):
+        skew = tenth / 10.0
+        rises, falls = loop.detector_transitions(params, skew, trim)
+        above = [x for x in rises + falls if x > 32.5]
+        if not any(x <= 32.5 for x in rises + falls) and above and min(above) in rises:
+            valid.append(skew)
+    if not valid:
+        raise ValueError(f"{params.corner}: no skew walks trim {trim} down from 32 to 0")
+    return valid[len(valid) // 2]
+
+
+# ----------------------------------------------------------------------------
+# Judges
+# ----------------------------------------------------------------------------
+def trained(result):
+    return result["ended"] and result["flags"]["done"] and not result["flags"]["fail"]
+
+
+def centre_miss(result):
+    """Codes between line S and the model's eye centre."""
+    return abs(result["registers"]["code_s"] - result["model_eye_code"])
+
+
+def raised(result):
+    flags = result["flags"]
+    names = [name for name, value in flags.items()
+             if value is True and name not in ("done", "fail", "track_guard", "eye_fallback")]
+    names += [f"timeout_step{step}" for step in flags["timed_out_steps"]]
+    return names
+
+
+def resting_s(result):
+    """Mean and spread of line S over the words held after training."""
+    codes = [record["code_s"] for record in result["track"]]
+    if not codes:
+        raise ValueError(f"{result['name']}: no words held after training")
+    return sum(codes) / len(codes), min(codes), max(codes)
+
+
+def judge_sweep(case):
+    misses = []
+    worst = 0.0
+    for result in case.results:
+        if not trained(result):
+            misses.append(f"{result['name']} failed ({', '.join(raised(result)) or 'no flag'})")
+            continue
+        mean, low, high = resting_s(result)
+        error = abs(mean - result["model_eye_code"])
+        worst = max(worst, error)
+        if error > 1.0:
+            misses.append(f"{result['name']} S {mean:.1f} ({low} to {high}) against C_eye {result['model_eye_code']}")
+        if raised(result):
+            misses.append(f"{result['name']} raised {', '.join(raised(result))}")
+    case.passed = not misses
+    case.detail = (f"{len(case.results)} skews, worst |C+offset-C_eye| {worst:.2f} codes held over "
+                   f"{HOLD_WORDS} words" + ("; " + "; ".join(misses) if misses else ""))
+
+
+def judge_clean_lock(case):
+    result = case.results[0]
+    ok = trained(result) and not raised(result) and centre_miss(result) <= 1
+    case.passed = ok
+    if trained(result):
+        case.detail = (f"C_lock {result['registers']['c_lock']}, S {result['registers']['code_s']}, "
+                       f"C_eye {result['model_eye_code']}, flags {raised(result) or 'none'}")
+    else:
+        case.detail = f"training failed ({', '.join(raised(result))})"
+
+
+def judge_restart(case):
+    result = case.results[0]
+    flags = result["flags"]
+    case.passed = (trained(result) and flags["restarted"] and not flags["second_saturation"]
+                   and centre_miss(result) <= 1)
+    case.detail = (f"trim {result['registers']['trim']}, restarted {flags['restarted']}, "
+                   f"second saturation {flags['second_saturation']}, C_lock {result['registers']['c_lock']}"
+                   + (f", S {result['registers']['code_s']} against C_eye {result['model_eye_code']}"
+                      if trained(result) else f", failed ({', '.join(raised(result))})"))
+
+
+def judge_flag(flag_name):
+    def judge(case):
+        result = case.results[0]
+        flags = result["flags"]
+        others = [name for name in raised(result) if name != flag_name]
+        case.passed = result["ended"] and flags["fail"] and flags[flag_name]
+        case.detail = (f"{flag_name} {flags[flag_name]}, fail {flags['fail']}, "
+                       f"other flags {others or 'none'}, total skew {result['registers']['total_skew']}/32 UI")
+    return judge
+
+
+def judge_missing_strobe(case):
+    result = case.results[0]
+    flags = result["flags"]
+    case.passed = flags["fail"] and flags["missing_strobe"] and not flags["second_saturation"]
+    case.detail = (f"missing strobe {flags['missing_strobe']}, second saturation {flags['second_saturation']}, "
+                   f"stopped in step {result['registers']['step']}")
+
+
+def judge_sides(case):
+    parts = []
+    sides = set()
+    ok = True
+    for result in case.results:
+        if not trained(result):
+            ok = False
+            parts.append(f"{result['name']} failed ({', '.join(raised(result))})")
+            continue
+        c_lock = result["registers"]["c_lock"]
+        sides.add("below" if c_lock > 32 else "above" if c_lock < 32 else "at")
+        ok &= centre_miss(result) <= 1
+        parts.append(f"{result['name']} C_lock {c_lock}, S {result['registers']['code_s']}, "
+                     f"C_eye {result['model_eye_code']}")
+    case.passed = ok and sides == {"below", "above"}
+    case.detail = "; ".join(parts)
+
+
+def judge_lock_time(source):
+    def judge(case):
+        runs = [r for r in source.results if trained(r)]
+        if not runs:
+            case.passed = False
+            case.detail = "no trained run to time"
+            return
+        worst = max(r["registers"]["lock_words"] for r in runs) * WORD_NS / 1000.0
+        density = min(r["edge_words"] / r["words"] for r in runs)
+        case.passed = worst <= LOCK_BUDGET_US and density > 0.9
+        case.detail = (f"worst lock {worst:.2f} us over {len(runs)} skews (budget {LOCK_BUDGET_US} us), "
+                       f"fresh decisions in {density:.2f} of words")
+    return judge
+
+
+def judge_ui(sources):
+    def judge(case):
+        misses = []
+        worst = 0.0
+        count = 0
+        for source in sources:
+            params = model_params.load(source.jobs[0]["params"])
+            expected_trim = narrowest_trim(params)
+            for result in source.results:
+                if result["registers"]["ui_wide"] == 0:
+                    misses.append(f"{result['name']} no UI measured")
+                    continue
+                count += 1
+                error = result["registers"]["ui_wide"] - result["model_ui_wide"]
+                worst = max(worst, abs(error))
+                if abs(error) > 1.0:
+                    misses.append(f"{result['name']} UI {result['registers']['ui_wide']} codes "
+                                  f"against {result['model_ui_wide']:.1f}")
+                if result["registers"]["trim"] != expected_trim and trained(result):
+                    misses.append(f"{result['name']} trim {result['registers']['trim']} against {expected_trim}")
+        case.passed = count > 0 and not misses
+        case.detail = (f"{count} measurements, worst error {worst:.2f} codes"
+                       + ("; " + "; ".join(misses[:4]) if misses else ""))
+    return judge
+
+
+def judge_tracking(case):
+    result = case.results[0]
+    if not trained(result) or not result["track"]:
+        case.passed = False
+        case.detail = f"training failed ({', '.join(raised(result))})"
+        return
+    track = result["track"]
+    if any(r["error_ps"] is None for r in track):
+        case.passed = False
+        case.detail = "the eye closed at the trained VREF during tracking"
+        return
+    first_over = next((r for r in track if abs(r["error_ps"]) > CENTRING_LIMIT_PS), None)
+    first_flag = next((r for r in track if r["track_flag"]), None)
+    case.passed = first_over is None or bool(first_over["track_flag"])
+    start, end = track[0], track[-1]
+    offset = result["registers"]["offset"]
+    case.detail = (f"offset {offset} codes, {start['offset_ps']:.1f} ps trained, {end['offset_ps']:.1f} ps moved; "
+                   f"centring {start['error_ps']:+.1f} ps trained, {end['error_ps']:+.1f} ps moved, "
+                   f"worst {max(abs(r['error_ps']) for r in track):.1f} ps; C {start['code_c']} to {end['code_c']}; "
+                   f"flag {'at word ' + str(first_flag['word']) if first_flag else 'not raised'}"
+                   + (f"; 0.1 UI passed at word {first_over['word']}" if first_over else ""))
+
+
+def judge_reset_phases(case):
+    keys = ("code_s", "offset", "trim", "vref_code", "slips", "c_eye", "total_skew")
+    values = [tuple(r["registers"][k] for k in keys) for r in case.results]
+    ok = all(trained(r) for r in case.results) and len(set(values)) == 1
+    case.passed = ok
+    case.detail = ", ".join(f"{r['name']}: slips {r['registers']['slips']} S {r['registers']['code_s']}"
+                            for r in case.results)
+
+
+def judge_unit(case):
+    failures = [result["failure"] for result in case.results if result.get("failure")]
+    case.passed = bool(case.results) and not failures
+    case.detail = failures[0] if failures else (
+        "errors one UI wide with no bounded run put the centre half a UI off, on the side with more room")
+
+
+def judge_no_false_strobe(source):
+    def judge(case):
+        flagged = [r["name"] for r in source.results if r["flags"]["missing_strobe"]]
+        case.passed = bool(source.results) and not flagged
+        case.detail = f"{len(source.results)} skews, missing strobe on {flagged or 'none'}"
+    return judge
+
+
+# ----------------------------------------------------------------------------
+# Case list
+# ----------------------------------------------------------------------------
+def sweep(corner):
+    jobs = [job(f"{corner} skew {k}/16 UI", corner, k * UI_PS / SWEEP_STEPS, track_words=HOLD_WORDS,
+                record_every=4, trace=k == 0) for k in range(SWEEP_STEPS)]
+    return Case(f"DR-2 R2-4 skew over one UI, {corner}", jobs, judge_sweep)
+
+
+def tracking(name, trained_at, moved_to, eye_at=None):
+    skew = 0.0
+    label = f"{trained_at} to {moved_to}"
+    if eye_at is not None:
+        params = model_params.load(parameter_set(trained_at))
+        skew = skew_with_eye_at(params, narrowest_trim(params), eye_at)
+        label += f" eye at {eye_at}"
+    return Case(name, [job(label, trained_at, skew, track_words=TRACK_WORDS,
+                           move_to=str(parameter_set(moved_to)), move_words=MOVE_WORDS)],
+                judge_tracking)
+
+
+def all_cases():
+    ff_cold = model_params.load(parameter_set("ff_cold"))
+    ss_cold = model_params.load(parameter_set("ss_cold"))
+    ss_trim = narrowest_trim(ss_cold)
+    sweeps = [sweep("tt"), sweep("ss_cold"), sweep("ff_cold")]
+    forced_trim0 = {TRIM_LIMIT_0: 127, TRIM_LIMIT_1: 127, TRIM_LIMIT_2: 127}
+    cases = sweeps + [
+        Case("DR-3 ff_cold at 0.93 UI locks without a flag",
+             [job("ff_cold skew 0.93 UI", "ff_cold", 0.93 * UI_PS)], judge_clean_lock),
+        Case("DR-3 saturation and restart, ff_cold forced to its 90 ps trim",
+             [job("ff_cold trim 0", "ff_cold", skew_saturating_down(ff_cold, 0), registers=forced_trim0)],
+             judge_restart),
+        Case("skew beyond the window times out and flags",
+             [job("tt skew 4 UI", "tt", 4 * UI_PS)], judge_flag("skew_window")),
+        Case("calibration that cannot succeed, eye closed at every code",
+             [job("tt closed eye", "tt_closed")], judge_flag("calibration_fail")),
+        Case("DR-8 approach from both sides, ss_cold",
+             [job("ss_cold from below", "ss_cold", skew_with_fall_at(ss_cold, ss_trim, 40)),
+              job("ss_cold from above", "ss_cold", skew_with_fall_at(ss_cold, ss_trim, 24))],
+             judge_sides),
+        Case("DR-11 lock time at PRBS7 edge density, tt sweep", [], judge_lock_time(sweeps[0])),
+        Case("R2-2 UI measurement and trim choice, three sweeps", [], judge_ui(sweeps)),
+        tracking("R2-3 RV-1 RV-3 RB-3 RB-4 trained ss_cold, tracked to ss_hot", "ss_cold", "ss_hot"),
+        tracking("R2-3 RV-1 RV-3 RB-3 RB-4 trained ss_hot, tracked to ss_cold", "ss_hot", "ss_cold"),
+        tracking("R2-3 RV-1 RB-3 trained ff_cold, tracked to ff_hot", "ff_cold", "ff_hot"),
+        tracking("RV-1 RB-3 trained ss_hot with the eye high, tracked to ss_cold", "ss_hot", "ss_cold", eye_at=44),
+        tracking("DR-7 RV-3 trained tt, tracked to 0.665 V", "tt", "tt_low"),
+        tracking("DR-7 RV-3 trained tt, tracked to 0.735 V", "tt", "tt_high"),
+        Case("R2-5 reset release phases",
+             [job(f"tt release {phase} ps after {hold} words", "tt", release_ps=phase, hold_words=hold)
+              for phase, hold in ((0, 3), (333, 4), (1001, 6))], judge_reset_phases),
+        Case("RV-5 missing strobe, strobe held low",
+             [job("tt strobe low", "tt", strobe_missing=True)], judge_missing_strobe),
+        Case("RV-5 missing data, static data",
+             [job("tt static data", "tt", data_static=True)], judge_flag("missing_data")),
+        Case("RB-5 no false missing strobe over the ff_cold sweep", [], judge_no_false_strobe(sweeps[2])),
+        Case("R2-4 fallback eye centre stays in range, eye_centre block", [], judge_unit,
+             units=[("eye_centre", "eye_centre_rule")]),
+    ]
+    return cases

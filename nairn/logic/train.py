@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# train.py : RTL training around the model at one parameter set
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+from ..model import params as model_params
+from .runner import WORD_NS, LogicError, build, default_workdir, simulate
+
+WORD_LIMIT = 12000
+
+
+def train(params, skew_ps=0.0, seed=1, workdir=None, registers=None, word_limit=WORD_LIMIT):
+    """Codes the logic trains to on the model; LogicError on a failed or endless training.
+
+    params is a ModelParams or the path of a parameter set.
+    """
+    workdir = Path(workdir or default_workdir("logic_train")).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    if isinstance(params, model_params.ModelParams):
+        path = workdir / "params.json"
+        model_params.save(params, path)
+        model_params.load(path)
+    else:
+        path = Path(params).resolve()
+        model_params.load(path)
+
+    job = {"name": "train", "params": str(path), "skew_ps": float(skew_ps), "seed": int(seed),
+           "registers": {str(k): int(v) for k, v in (registers or {}).items()},
+           "word_limit": int(word_limit)}
+    bench = build(workdir, always=False)
+    results = simulate(bench, workdir, "run_jobs", [job])
+    if len(results) != 1:
+        raise LogicError(f"{len(results)} results for one training")
+    result = results[0]
+    if not result["ended"]:
+        raise LogicError(f"training never ended within {word_limit} words")
+    flags = result["flags"]
+    if flags["fail"]:
+        raised = [name for name, value in flags.items() if value is True and name not in ("done", "fail")]
+        raised += [f"timeout_step{step}" for step in flags["timed_out_steps"]]
+        raise LogicError(f"training failed in step {result['registers']['step']}: {', '.join(raised)}")
+
+    registers = result["registers"]
+    out = {name: registers[name] for name in ("code_c", "offset", "code_s", "trim", "vref_code",
+                                              "ui_wide", "ui_codes", "c_lock", "c_eye", "slips",
+                                              "total_skew")}
+    out["training_time_us"] = registers["train_words"] * WORD_NS / 1000.0
+    out["lock_time_us"] = registers["lock_words"] * WORD_NS / 1000.0
+    out["flags"] = flags
+    out["tracking_flag"] = flags["track_guard"] or flags["track_saturation"]
+    out["restarted"] = flags["restarted"]
+    out["model_eye_code"] = result["model_eye_code"]
+    out["centring_error_ps"] = result["centring_error_ps"]
+    return out

@@ -1,0 +1,93 @@
+# ----------------------------------------------------------------------------
+# model : peak-distortion model, budgets and strobe loop of the lane
+# ----------------------------------------------------------------------------
+import time
+
+from . import budget, eye, pda
+from .pda import ModelError
+
+UI_PS = pda.UI_PS
+UI_14G_PS = 1e12 / 14e9
+
+
+def cursor_name(k):
+    return "0" if k == 0 else (f"m{-k}" if k < 0 else f"p{k}")
+
+
+def nearest_phase(phase_ps, target_ps, ui_ps):
+    """phase_ps moved by whole UIs to lie nearest target_ps."""
+    return phase_ps + ui_ps * round((target_ps - phase_ps) / ui_ps)
+
+
+def margins(channel, figures, ui_ps):
+    """Worst-case eye, PRBS7 eye, dead zone and both budgets at one UI."""
+    worst = pda.worst_eye(channel, ui_ps)
+    found = eye.eye_of(channel, ui_ps)
+    crossings = budget.detector_crossings(found.crossings_ps, found.rising, figures)
+    zone = budget.dead_zone(crossings, pda.number(figures, "pd_sample_a_ps"),
+                            pda.number(figures, "pd_sample_b_ps"), ui_ps)
+    # The voltage margin is taken at the middle of the opening, where
+    # training puts the sampling instant, not at the tallest phase.
+    volts = budget.voltage(worst.centre_height_mv, figures)
+    times = budget.timing(worst.width_ps / 2, zone[0], figures, ui_ps)
+    return worst, found, zone, volts, times
+
+
+def run(figures):
+    """Printable model figures from the blocks bench's figures at one corner."""
+    start = time.process_time()
+    channel = pda.channel_from_figures(figures)
+    out = {}
+
+    # worst case and budgets at 12 Gb/s
+    worst, found, zone, volts, times = margins(channel, figures, UI_PS)
+    out.update({name: value for name, value in volts.items() if name.startswith("budget_")})
+    out.update({name: value for name, value in times.items() if name.startswith("budget_")})
+    out["pda_margin_mv"] = volts["margin_mv"]
+    out["pda_margin_ui"] = times["margin_ui"]
+    out["pda_eye_height_mv"] = worst.height_mv
+    out["pda_eye_centre_height_mv"] = worst.centre_height_mv
+    out["pda_eye_width_ui"] = worst.width_ui
+    out["pda_dead_zone_centre_ps"] = zone[1]
+    out["pda_dead_zone_bounded"] = float(zone[2])
+    out["pda_crossing_spread_ps"] = float(found.crossings_ps.max() - found.crossings_ps.min())
+    out["pda_toggle_limit"] = float(pda.TOGGLE_LIMIT)
+    out["pda_wires"] = float(len(channel.wires()))
+
+    # neighbours launched with the victim, for comparison
+    aligned = pda.worst_eye(channel, UI_PS, aligned=True)
+    out["pda_eye_height_aligned_mv"] = aligned.height_mv
+    out["pda_eye_width_aligned_ui"] = aligned.width_ui
+
+    # cursors at the sampling instant, crosstalk at its worst alignment
+    for k, value in pda.cursors(channel.victim.edges, worst.centre_ps).items():
+        out[f"cursor_{cursor_name(k)}_mv"] = value
+    for side, wire in channel.neighbours.items():
+        out[f"xtalk_{side}_low_mv"] = worst.crosstalk_low_mv[side]
+        out[f"xtalk_{side}_high_mv"] = worst.crosstalk_high_mv[side]
+        phase = nearest_phase(worst.crosstalk_phase_ps[side], worst.centre_ps, UI_PS)
+        for k, value in pda.cursors(wire.edges, phase).items():
+            out[f"xtalk_{side}_{cursor_name(k)}_mv"] = value
+
+    # the lane's own patterns, and the code that centres line S on them
+    out["model_eye_height_mv"] = found.height_mv
+    out["model_eye_width_ui"] = found.width_ui
+    out["model_eye_centre_ps"] = found.centre_ps
+    out["model_mean_crossing_ps"] = found.mean_crossing_ps
+    code, error = eye.eye_centre_code(figures, found)
+    out["model_eye_code"] = float(code)
+    out["model_eye_code_error_ps"] = error
+
+    # 14 Gb/s estimate from the same edge responses
+    worst, found, zone, volts, times = margins(channel, figures, UI_14G_PS)
+    out["margin_14g_ui"] = times["margin_ui"]
+    out["margin_14g_mv"] = volts["margin_mv"]
+    out["pda_eye_height_14g_mv"] = worst.height_mv
+    out["pda_eye_width_14g_ui"] = worst.width_ui
+    out["budget_dead_zone_14g_ps"] = zone[0]
+
+    out["model_cpu_s"] = time.process_time() - start
+    return out
+
+
+__all__ = ["run", "ModelError", "budget", "eye", "pda"]

@@ -1,0 +1,361 @@
+# ----------------------------------------------------------------------------
+# loop.py : strobe loop answers to the logic, word by word
+# ----------------------------------------------------------------------------
+import math
+import random
+from dataclasses import fields
+
+import numpy as np
+
+from .params import CODES, TRIMS, ModelParams, ParamError, load
+
+WORD_BITS = 16
+
+# Received words leave the 8:16 stage this many words after their strobe
+# edges, so a sample taken a few UI late still finds its bit already sent.
+LATENCY_WORDS = 3
+
+# Blends between two sets are cached in this many steps.
+BLEND_STEPS = 64
+
+EYE_GRID_PS = 0.25
+
+
+# ----------------------------------------------------------------------------
+# Parameter checks and blends
+# ----------------------------------------------------------------------------
+def checked(params):
+    if not isinstance(params, ModelParams):
+        raise ParamError(f"a loop model needs ModelParams, not {type(params).__name__}")
+    if params.pd_sample_b_ps - params.pd_sample_a_ps >= params.ui_ps:
+        raise ParamError("the detector's UP window is not shorter than one UI")
+    if len(params.vernier_curves_ps) != TRIMS or any(len(c) != CODES for c in params.vernier_curves_ps):
+        raise ParamError(f"vernier_curves_ps needs {TRIMS} trims of {CODES} codes")
+    if len(params.vref_mv) != CODES:
+        raise ParamError(f"vref_mv needs {CODES} codes")
+    if not params.data_crossings_ps:
+        raise ParamError("data_crossings_ps is empty")
+    return params
+
+
+def blend(first, second, fraction):
+    """Set a fraction of the way from first to second, on first's eye grid."""
+    if fraction <= 0.0:
+        return first
+    if fraction >= 1.0:
+        return second
+    if abs(first.ui_ps - second.ui_ps) > 1e-9:
+        raise ParamError("a move between sets of different UI")
+
+    def mix(a, b):
+        return (1.0 - fraction) * a + fraction * b
+
+    phase = np.asarray(first.eye_phase_ps)
+    top = np.interp(phase, second.eye_phase_ps, second.eye_top_mv, period=second.ui_ps)
+    bottom = np.interp(phase, second.eye_phase_ps, second.eye_bottom_mv, period=second.ui_ps)
+    if len(first.data_crossings_ps) == len(second.data_crossings_ps):
+        crossings = [mix(a, b) for a, b in zip(first.data_crossings_ps, second.data_crossings_ps)]
+    else:
+        crossings = list(first.data_crossings_ps if fraction < 0.5 else second.data_crossings_ps)
+    values = {}
+    for field in fields(ModelParams):
+        a, b = getattr(first, field.name), getattr(second, field.name)
+        if isinstance(a, float):
+            values[field.name] = mix(a, b)
+        else:
+            values[field.name] = a
+    values["vernier_curves_ps"] = [[mix(a, b) for a, b in zip(ca, cb)]
+                                   for ca, cb in zip(first.vernier_curves_ps, second.vernier_curves_ps)]
+    values["strobe_s_fixed_ps"] = {k: mix(first.strobe_s_fixed_ps[k], second.strobe_s_fixed_ps[k])
+                                   for k in ("even", "odd")}
+    values["data_crossings_ps"] = crossings
+    values["eye_top_mv"] = [mix(a, b) for a, b in zip(first.eye_top_mv, top)]
+    values["eye_bottom_mv"] = [mix(a, b) for a, b in zip(first.eye_bottom_mv, bottom)]
+    values["vref_mv"] = [mix(a, b) for a, b in zip(first.vref_mv, second.vref_mv)]
+    values["generator"] = f"blend {fraction:.3f} of {first.corner} to {second.corner}"
+    return ModelParams(**values)
+
+
+# ----------------------------------------------------------------------------
+# Eye and sampling phases
+# ----------------------------------------------------------------------------
+def eye_opening(params, vref_code):
+    """(start, end) phase of the widest opening at the VREF code, or None."""
+    ui = params.ui_ps
+    grid = np.arange(0.0, ui, EYE_GRID_PS)
+    top = np.interp(grid, params.eye_phase_ps, params.eye_top_mv, period=ui)
+    bottom = np.interp(grid, params.eye_phase_ps, params.eye_bottom_mv, period=ui)
+    vref = params.vref_mv[vref_code]
+    open_ = (bottom < vref) & (vref < top)
+    if not open_.any():
+        return None
+    if open_.all():
+        return 0.0, ui
+
+    # widest run, wrapped in one UI
+    start = int(np.argmin(open_))
+    rolled = np.concatenate(([False], np.roll(open_, -start), [False])).astype(np.int8)
+    edges = np.diff(rolled)
+    starts, ends = np.flatnonzero(edges == 1), np.flatnonzero(edges == -1)
+    widest = int(np.argmax(ends - starts))
+    first = ((starts[widest] + start) % len(grid)) * EYE_GRID_PS
+    return first, first + (ends[widest] - starts[widest] - 1) * EYE_GRID_PS
+
+
+def wrapped(value, ui):
+    """value folded into (-ui/2, ui/2]."""
+    folded = math.fmod(value, ui)
+    if folded > ui / 2:
+        folded -= ui
+    elif folded <= -ui / 2:
+        folded += ui
+    return folded
+
+
+def strobe_delay(params, skew_ps, trim, code, side):
+    """Strobe pad mean crossing to a slicer's sampling instant."""
+    return (params.strobe_skew_ps + skew_ps + params.strobe_s_fixed_ps[side]
+            + params.vernier_curves_ps[trim][code])
+
+
+def eye_middle(params, vref_code):
+    opening = eye_opening(params, vref_code)
+    if opening is None:
+        raise ValueError(f"{params.corner}: the eye is closed at VREF code {vref_code}")
+    return (opening[0] + opening[1]) / 2
+
+
+def worse_error(params, skew_ps, trim, code_s, middle):
+    errors = [wrapped(strobe_delay(params, skew_ps, trim, code_s, side) - middle, params.ui_ps)
+              for side in ("even", "odd")]
+    return max(errors, key=abs)
+
+
+def centring_error_ps(params, skew_ps, trim, code_s, vref_code):
+    """Worse slicer's sampling instant less the eye middle, signed."""
+    return worse_error(params, skew_ps, trim, code_s, eye_middle(params, vref_code))
+
+
+def codes_per_ui(params, trim):
+    curve = params.vernier_curves_ps[trim]
+    span = curve[-1] - curve[0]
+    if span <= 0:
+        raise ParamError(f"{params.corner}: Vernier curve of trim {trim} does not rise")
+    return params.ui_ps * (CODES - 1) / span
+
+
+def eye_centre_code(params, skew_ps, trim, vref_code, near=None):
+    """Line S code whose worse slicer samples nearest the eye middle.
+
+    Among codes within half a UI of near (mid-range by default), as the
+    logic picks the eye nearest mid-range.
+    """
+    near = (CODES - 1) / 2 if near is None else near
+    half = codes_per_ui(params, trim) / 2
+    middle = eye_middle(params, vref_code)
+    best = None
+    for code in range(CODES):
+        if abs(code - near) > half:
+            continue
+        error = abs(worse_error(params, skew_ps, trim, code, middle))
+        if best is None or error < best[0]:
+            best = (error, code)
+    if best is None:
+        raise ValueError(f"no code within half a UI of {near}")
+    return best[1]
+
+
+def up_shares(params, skew_ps, trim):
+    """Share of UP decisions at every code over the pattern's crossings, the dead zone at one half."""
+    ui = params.ui_ps
+    width = params.pd_sample_b_ps - params.pd_sample_a_ps
+    edges = (params.strobe_skew_ps + skew_ps + params.strobe_r_fixed_ps
+             + np.asarray(params.vernier_curves_ps[trim]))
+    lags = np.mod(edges[:, None] - np.asarray(params.data_crossings_ps)[None, :] - params.pd_sample_a_ps, ui)
+    nearest = np.minimum(np.minimum(lags, ui - lags), np.abs(lags - width))
+    shares = np.where(nearest < params.dead_zone_ps, 0.5, (lags <= width).astype(float))
+    return shares.mean(axis=1)
+
+
+def detector_transitions(params, skew_ps, trim):
+    """Fractional codes where the share of UP decisions passes one half, rising and falling."""
+    shares = up_shares(params, skew_ps, trim)
+    rises, falls = [], []
+    for code in range(CODES - 1):
+        low, high = shares[code], shares[code + 1]
+        if (low >= 0.5) != (high >= 0.5):
+            position = code + (0.5 - low) / (high - low)
+            (rises if high > low else falls).append(position)
+    return rises, falls
+
+
+def measured_ui_codes(params, skew_ps, trim=TRIMS - 1):
+    """UI in codes between like transitions, as the sweep of step 2 finds it.
+
+    The sweep needs a settled level on the code below a transition, so one
+    within the first code is not seen and the pair starts at the next.
+    """
+    rises, falls = detector_transitions(params, skew_ps, trim)
+    rises = [x for x in rises if x >= 1.0]
+    falls = [x for x in falls if x >= 1.0]
+    spans = [found[1] - found[0] for found in (rises, falls) if len(found) >= 2]
+    if not spans:
+        raise ValueError(f"{params.corner}: fewer than two like transitions at trim {trim}")
+    return sum(spans) / len(spans)
+
+
+# ----------------------------------------------------------------------------
+# Word-by-word model
+# ----------------------------------------------------------------------------
+class LoopModel:
+    """Detector decisions and received words for the logic, one word a call."""
+
+    def __init__(self, params, skew_ps=0.0, seed=1, strobe_missing=False, data_static=False):
+        self.first = checked(params)
+        self.second = None
+        self.move_start = 0
+        self.move_words = 1
+        self.skew_ps = float(skew_ps)
+        self.strobe_missing = strobe_missing
+        self.data_static = data_static
+        self.decision_random = random.Random(seed)
+        self.flip_random = random.Random(seed * 7919 + 1)
+        self.word = 0
+        self.sent = []
+        self.previous_bit = 0
+        self.crossing = 0
+        self.flag = False
+        self.dec = False
+        self.slips = 0
+        self.history = []
+        self.blends = {}
+        self.samples = {}
+
+    # ------------------------------------------------------------------------
+    # Parameter move
+    # ------------------------------------------------------------------------
+    def move(self, second, start_word, ramp_words):
+        """Blend linearly into a second set over ramp_words from start_word."""
+        self.second = checked(second)
+        if abs(second.ui_ps - self.first.ui_ps) > 1e-9:
+            raise ParamError("a move between sets of different UI")
+        if ramp_words < 1:
+            raise ValueError("a move needs at least one word of ramp")
+        self.move_start = int(start_word)
+        self.move_words = int(ramp_words)
+
+    def params_at(self, word):
+        if self.second is None or word < self.move_start:
+            return self.first
+        fraction = min(1.0, (word - self.move_start) / self.move_words)
+        step = round(fraction * BLEND_STEPS)
+        if step not in self.blends:
+            self.blends[step] = blend(self.first, self.second, step / BLEND_STEPS)
+        return self.blends[step]
+
+    @property
+    def present(self):
+        return self.params_at(self.word)
+
+    # ------------------------------------------------------------------------
+    # Detector
+    # ------------------------------------------------------------------------
+    def decide(self, params, crossing, trim, code_r, strobe_on):
+        """UP when a replica strobe edge falls inside the detector window."""
+        if not strobe_on or self.strobe_missing:
+            return False
+        ui = params.ui_ps
+        width = params.pd_sample_b_ps - params.pd_sample_a_ps
+        edge = (params.strobe_skew_ps + self.skew_ps + params.strobe_r_fixed_ps
+                + params.vernier_curves_ps[trim][code_r])
+        lag = (edge - crossing - params.pd_sample_a_ps) % ui
+        nearest = min(lag, ui - lag, abs(lag - width))
+        if nearest < params.dead_zone_ps:
+            return self.decision_random.random() < 0.5
+        return lag <= width
+
+    # ------------------------------------------------------------------------
+    # Slicers
+    # ------------------------------------------------------------------------
+    def sample(self, params, trim, code_s, vref_code, side):
+        """(whole UI of delay, VREF outside the eye) of one slicer."""
+        key = (id(params), trim, code_s, vref_code, side)
+        if key not in self.samples:
+            ui = params.ui_ps
+            delay = strobe_delay(params, self.skew_ps, trim, code_s, side)
+            whole = math.floor(delay / ui)
+            phase = delay - whole * ui
+            top = float(np.interp(phase, params.eye_phase_ps, params.eye_top_mv, period=ui))
+            bottom = float(np.interp(phase, params.eye_phase_ps, params.eye_bottom_mv, period=ui))
+            vref = params.vref_mv[vref_code]
+            self.samples[key] = (whole, not bottom < vref < top)
+        return self.samples[key]
+
+    def receive(self):
+        """Word of the strobe edges LATENCY_WORDS back, after the slips."""
+        base = WORD_BITS * (self.word - LATENCY_WORDS) - self.slips
+        word = 0
+        for i in range(WORD_BITS):
+            edge = base + i
+            if edge < 0:
+                continue
+            params, trim, code_s, vref_code, strobe_on = self.history[edge // WORD_BITS]
+            if not strobe_on:
+                continue
+            whole, outside = self.sample(params, trim, code_s, vref_code, "even" if edge % 2 == 0 else "odd")
+            index = edge + whole
+            if index >= len(self.sent):
+                raise RuntimeError(f"strobe delay of {whole} UI outruns the model's receive latency")
+            bit = self.sent[index] if index >= 0 else 0
+            if outside and self.flip_random.random() < 0.5:
+                bit ^= 1
+            word |= bit << i
+        return word
+
+    # ------------------------------------------------------------------------
+    # One word clock
+    # ------------------------------------------------------------------------
+    def step(self, tx_word, code_r, code_s, trim, vref_code, stb_en=True, flag_clr=False, slip=False):
+        """(dec, flag, rx_word) at the end of the present word."""
+        for name, value, top in (("code_r", code_r, CODES), ("code_s", code_s, CODES),
+                                 ("trim", trim, TRIMS), ("vref_code", vref_code, CODES)):
+            if not 0 <= value < top:
+                raise ValueError(f"{name} {value} is outside 0 to {top - 1}")
+        params = self.params_at(self.word)
+
+        # edge flag cleared, then set by this word's data edges
+        if flag_clr:
+            self.flag = False
+        last = None
+        for i in range(WORD_BITS):
+            bit = 0 if self.data_static else (tx_word >> i) & 1
+            if bit != self.previous_bit:
+                last = params.data_crossings_ps[self.crossing % len(params.data_crossings_ps)]
+                self.crossing += 1
+            self.previous_bit = bit
+            self.sent.append(bit)
+        if last is not None:
+            self.flag = True
+            self.dec = self.decide(params, last, trim, code_r, stb_en)
+
+        # receive path
+        self.history.append((params, trim, code_s, vref_code, bool(stb_en)))
+        if slip:
+            self.slips += 1
+        received = self.receive()
+        self.word += 1
+        return int(self.dec), int(self.flag), received
+
+    # ------------------------------------------------------------------------
+    # Judgement at the present set
+    # ------------------------------------------------------------------------
+    def eye_centre_code(self, trim, vref_code, near=None):
+        return eye_centre_code(self.present, self.skew_ps, trim, vref_code, near)
+
+    def centring_error_ps(self, trim, code_s, vref_code):
+        return centring_error_ps(self.present, self.skew_ps, trim, code_s, vref_code)
+
+
+def from_file(path, **options):
+    """LoopModel of a parameter set on disk; ParamError if missing or garbled."""
+    return LoopModel(load(path), **options)

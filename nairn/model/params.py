@@ -1,0 +1,203 @@
+# ----------------------------------------------------------------------------
+# params.py : model parameter set of one corner
+# ----------------------------------------------------------------------------
+import json
+import math
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+CODES = 64
+TRIMS = 4
+
+
+class ParamError(ValueError):
+    pass
+
+
+@dataclass
+class ModelParams:
+    corner: str
+    vdd: float
+    temp: float
+    ui_ps: float
+    # Vernier line delay less its reference chain, [trim][code]
+    vernier_curves_ps: list
+    # strobe pad crossing to each slicer's sampling instant, less the curve:
+    # instant = strobe_s_fixed_ps[side] + vernier_curves_ps[trim][code]
+    strobe_s_fixed_ps: dict
+    # strobe pad crossing to the replica strobe edge at the detector flops,
+    # less the curve, on line R at code C
+    strobe_r_fixed_ps: float
+    # data pad crossing to the instants at which flops A and B sample
+    pd_sample_a_ps: float
+    pd_sample_b_ps: float
+    # half width of the detector's dead zone
+    dead_zone_ps: float
+    # PRBS7 data crossings at the victim's slicer input about their mean
+    data_crossings_ps: list
+    # PRBS7 inner eye against phase after the mean data crossing
+    eye_phase_ps: list
+    eye_top_mv: list
+    eye_bottom_mv: list
+    # VREF DAC output of each code
+    vref_mv: list
+    # strobe pad crossing less mean data crossing at the receiver pads
+    strobe_skew_ps: float
+    slicer_offset_3sigma_mv: float
+    generator: str = ""
+
+
+def _finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParamError(f"{name} is not a finite number: {value!r}")
+    return float(value)
+
+
+def _series(name, value, length=None):
+    if not isinstance(value, list) or not value:
+        raise ParamError(f"{name} is not a list of numbers")
+    out = [_finite(f"{name}[{i}]", v) for i, v in enumerate(value)]
+    if length is not None and len(out) != length:
+        raise ParamError(f"{name} has {len(out)} entries, not {length}")
+    return out
+
+
+def validate(raw):
+    """ModelParams from a parsed set, with every field checked."""
+    if not isinstance(raw, dict):
+        raise ParamError("a parameter set is a JSON object")
+    names = {f.name for f in fields(ModelParams)}
+    missing = sorted(names - set(raw) - {"generator"})
+    if missing:
+        raise ParamError(f"missing {', '.join(missing)}")
+    unknown = sorted(set(raw) - names)
+    if unknown:
+        raise ParamError(f"unknown {', '.join(unknown)}")
+
+    curves = raw["vernier_curves_ps"]
+    if not isinstance(curves, list) or len(curves) != TRIMS:
+        raise ParamError(f"vernier_curves_ps needs {TRIMS} trims")
+    curves = [_series(f"vernier_curves_ps[{t}]", c, CODES) for t, c in enumerate(curves)]
+    sides = raw["strobe_s_fixed_ps"]
+    if not isinstance(sides, dict) or set(sides) != {"even", "odd"}:
+        raise ParamError("strobe_s_fixed_ps needs even and odd")
+    phase = _series("eye_phase_ps", raw["eye_phase_ps"])
+    params = ModelParams(
+        corner=str(raw["corner"]),
+        vdd=_finite("vdd", raw["vdd"]),
+        temp=_finite("temp", raw["temp"]),
+        ui_ps=_finite("ui_ps", raw["ui_ps"]),
+        vernier_curves_ps=curves,
+        strobe_s_fixed_ps={k: _finite(f"strobe_s_fixed_ps.{k}", v) for k, v in sides.items()},
+        strobe_r_fixed_ps=_finite("strobe_r_fixed_ps", raw["strobe_r_fixed_ps"]),
+        pd_sample_a_ps=_finite("pd_sample_a_ps", raw["pd_sample_a_ps"]),
+        pd_sample_b_ps=_finite("pd_sample_b_ps", raw["pd_sample_b_ps"]),
+        dead_zone_ps=_finite("dead_zone_ps", raw["dead_zone_ps"]),
+        data_crossings_ps=_series("data_crossings_ps", raw["data_crossings_ps"]),
+        eye_phase_ps=phase,
+        eye_top_mv=_series("eye_top_mv", raw["eye_top_mv"], len(phase)),
+        eye_bottom_mv=_series("eye_bottom_mv", raw["eye_bottom_mv"], len(phase)),
+        vref_mv=_series("vref_mv", raw["vref_mv"], CODES),
+        strobe_skew_ps=_finite("strobe_skew_ps", raw["strobe_skew_ps"]),
+        slicer_offset_3sigma_mv=_finite("slicer_offset_3sigma_mv", raw["slicer_offset_3sigma_mv"]),
+        generator=str(raw.get("generator", "")),
+    )
+    if params.ui_ps <= 0 or params.dead_zone_ps < 0:
+        raise ParamError("ui_ps must be positive and dead_zone_ps not negative")
+    if params.pd_sample_b_ps <= params.pd_sample_a_ps:
+        raise ParamError("flop B must sample after flop A")
+    if any(b >= a for a, b in zip(phase[1:], phase)):
+        raise ParamError("eye_phase_ps must increase")
+    return params
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ParamError(f"no parameter set at {path}")
+    try:
+        raw = json.loads(path.read_text())
+    except json.JSONDecodeError as err:
+        raise ParamError(f"{path}: {err}") from err
+    try:
+        return validate(raw)
+    except ParamError as err:
+        raise ParamError(f"{path}: {err}") from err
+
+
+def save(params, path):
+    data = {f.name: getattr(params, f.name) for f in fields(ModelParams)}
+    Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Builder from the blocks bench
+# ----------------------------------------------------------------------------
+def vernier_curves(figures):
+    """Curves of all four trims from the one measured at the trim in use.
+
+    Only the trim in use is measured at every code; the others have their
+    end codes. Their curves are the measured one scaled about code 0 by the
+    ratio of ranges, so code 0 keeps the measured trim's delay at every trim.
+    """
+    from .pda import number, series
+
+    curve = series(figures, "vernier_curve_ps", CODES)
+    if curve.size != CODES:
+        raise ParamError(f"vernier_curve_ps has {curve.size} codes, not {CODES}")
+    trim = int(number(figures, "vernier_trim"))
+    if trim not in range(TRIMS):
+        raise ParamError(f"vernier_trim {trim} is not 0 to {TRIMS - 1}")
+    ranges = [number(figures, f"vernier_range_trim{t}_ps") for t in range(TRIMS)]
+    if min(ranges) <= 0:
+        raise ParamError(f"a trim range is not positive: {ranges}")
+    shape = curve - curve[0]
+    return [[float(x) for x in curve[0] + shape * ranges[t] / ranges[trim]] for t in range(TRIMS)]
+
+
+def from_figures(figures, corner, generator=""):
+    """ModelParams of one corner from the blocks bench's figures.
+
+    The figures must hold the edge responses of the edges sub-bench, the
+    strobe-path delays at their codes, the VREF DAC taps (vref_taps_mv) and
+    the slicer offset (slicer_offset_3sigma_mv); a missing one raises.
+    """
+    from . import budget, eye, pda
+    from ..corners import CORNERS, CROSSINGS
+
+    known = {**CORNERS, **CROSSINGS}
+    if corner not in known:
+        raise ParamError(f"unknown corner {corner!r}")
+    _, vdd, temp, _ = known[corner]
+    try:
+        offset = pda.number(figures, "slicer_offset_3sigma_mv")
+        channel = pda.channel_from_figures(figures)
+        found = eye.eye_of(channel, pda.UI_PS)
+        crossings = budget.detector_crossings(found.crossings_ps, found.rising, figures)
+        sample_a = pda.number(figures, "pd_sample_a_ps")
+        sample_b = pda.number(figures, "pd_sample_b_ps")
+        dead_zone = budget.dead_zone(crossings, sample_a, sample_b, pda.UI_PS)[0]
+        aperture = pda.number(figures, "slicer_aperture_ps")
+        raw = {
+            "corner": corner,
+            "vdd": vdd,
+            "temp": temp,
+            "ui_ps": pda.UI_PS,
+            "vernier_curves_ps": vernier_curves(figures),
+            "strobe_s_fixed_ps": {side: eye.strobe_fixed_ps(figures, side) + aperture for side in ("even", "odd")},
+            "strobe_r_fixed_ps": eye.strobe_fixed_ps(figures, "replica"),
+            "pd_sample_a_ps": sample_a,
+            "pd_sample_b_ps": sample_b,
+            "dead_zone_ps": dead_zone,
+            "data_crossings_ps": [float(x) for x in found.crossings_ps],
+            "eye_phase_ps": [float(x) for x in found.phase_ps],
+            "eye_top_mv": [float(x) for x in found.top_mv],
+            "eye_bottom_mv": [float(x) for x in found.bottom_mv],
+            "vref_mv": [float(x) for x in pda.series(figures, "vref_taps_mv", CODES)],
+            "strobe_skew_ps": pda.number(figures, "strobe_skew_ps"),
+            "slicer_offset_3sigma_mv": offset,
+            "generator": generator,
+        }
+    except pda.ModelError as err:
+        raise ParamError(f"{corner}: {err}") from err
+    return validate(raw)

@@ -1,0 +1,369 @@
+// ----------------------------------------------------------------------------
+// loop_top.sv : strobe loop logic on the word clock
+// ----------------------------------------------------------------------------
+module loop_top (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        train_start,
+
+  // phase detector and receiver
+  input  logic        dec,
+  input  logic        flag,
+  output logic        flag_clr,
+  input  logic [15:0] rx_word,
+
+  // analog side
+  output logic        stb_en,
+  output logic        rx_reset,
+  output logic        slip,
+  output logic [5:0]  code_r,
+  output logic [5:0]  code_s,
+  output logic [1:0]  trim,
+  output logic [5:0]  vref_code,
+  output logic [15:0] tx_word,
+
+  // register port
+  input  logic [5:0]  reg_address,
+  input  logic [15:0] reg_write_data,
+  input  logic        reg_write,
+  output logic [15:0] reg_read_data,
+
+  // status
+  output logic        trained,
+  output logic        train_fail,
+  output logic        track_flag
+);
+
+  localparam logic [15:0] ALIGN_PATTERN = 16'h00ff;
+
+  // --------------------------------------------------------------------------
+  // Reset, asserted at once and released on the word clock
+  // --------------------------------------------------------------------------
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
+
+  // --------------------------------------------------------------------------
+  // Nets between blocks
+  // --------------------------------------------------------------------------
+  logic               fresh;
+  logic               decision;
+  logic               vote_done;
+  logic               vote_up;
+  logic               vote_down;
+  logic               vote_clear;
+  logic               loop_enable;
+  logic               c_load;
+  logic [5:0]         c_load_value;
+  logic               saturate_up;
+  logic               saturate_down;
+  logic signed [6:0]  offset;
+  logic               s_override;
+  logic [5:0]         s_override_code;
+  logic               line_saturated;
+  logic [1:0]         trim_choice;
+  logic [6:0]         ui_wide;
+  logic [6:0]         ui_codes;
+  logic [63:0]        sweep_errors;
+  logic               eye_start;
+  logic               eye_done;
+  logic               eye_found;
+  logic               eye_fallback;
+  logic [5:0]         eye_code;
+  logic               vref_start;
+  logic               vref_done;
+  logic               vref_found;
+  logic [5:0]         vref_middle;
+  logic               divide_start;
+  logic               divide_done;
+  logic [10:0]        line_s_fraction;
+  logic [15:0]        rx_held;
+  logic               word_error;
+  logic               align_found;
+  logic [3:0]         align_shift;
+  logic [15:0]        prbs_word;
+  logic               pattern_select;
+  logic [2:0]         step;
+  logic               done;
+  logic               fail;
+  logic [11:0]        flags;
+  logic [7:1]         timed_out;
+  logic [5:0]         c_lock;
+  logic [5:0]         c_eye;
+  logic [3:0]         slips;
+  logic [15:0]        total_skew;
+  logic [15:0]        train_words;
+  logic [15:0]        lock_words;
+  logic [4:0]         threshold;
+  logic [5:0]         guard;
+  logic [15:0]        reset_words;
+  logic [15:0]        settle_words;
+  logic [5:0]         vref_default;
+  logic [111:0]       timeouts;
+  logic [6:0]         trim_limit0;
+  logic [6:0]         trim_limit1;
+  logic [6:0]         trim_limit2;
+  logic [7:0]         ui_scale0;
+  logic [7:0]         ui_scale1;
+  logic [7:0]         ui_scale2;
+  logic [7:0]         ui_scale3;
+  logic [15:0]        skew_min;
+  logic [15:0]        skew_max;
+
+  // --------------------------------------------------------------------------
+  // Loop
+  // --------------------------------------------------------------------------
+  loop_retime retime (
+    .clk      (clk),
+    .rst_n    (reset_n),
+    .dec      (dec),
+    .flag     (flag),
+    .flag_clr (flag_clr),
+    .fresh    (fresh),
+    .decision (decision)
+  );
+
+  loop_vote vote (
+    .clk       (clk),
+    .rst_n     (reset_n),
+    .clear     (vote_clear),
+    .fresh     (fresh),
+    .decision  (decision),
+    .threshold (threshold),
+    .done      (vote_done),
+    .up        (vote_up),
+    .down      (vote_down)
+  );
+
+  loop_counter counter (
+    .clk           (clk),
+    .rst_n         (reset_n),
+    .load          (c_load),
+    .load_value    (c_load_value),
+    .enable        (loop_enable),
+    .up            (vote_up),
+    .down          (vote_down),
+    .code          (code_r),
+    .saturate_up   (saturate_up),
+    .saturate_down (saturate_down)
+  );
+
+  line_offset line_s (
+    .clk           (clk),
+    .rst_n         (reset_n),
+    .code_c        (code_r),
+    .offset        (offset),
+    .override      (s_override),
+    .override_code (s_override_code),
+    .code_s        (code_s),
+    .saturated     (line_saturated)
+  );
+
+  trim_select trims (
+    .ui_wide  (ui_wide),
+    .limit0   (trim_limit0),
+    .limit1   (trim_limit1),
+    .limit2   (trim_limit2),
+    .scale0   (ui_scale0),
+    .scale1   (ui_scale1),
+    .scale2   (ui_scale2),
+    .scale3   (ui_scale3),
+    .trim     (trim_choice),
+    .ui_codes (ui_codes)
+  );
+
+  // --------------------------------------------------------------------------
+  // Data
+  // --------------------------------------------------------------------------
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      rx_held <= 16'h0000;
+      tx_word <= 16'h0000;
+    end else begin
+      rx_held <= rx_word;
+      tx_word <= pattern_select ? ALIGN_PATTERN : prbs_word;
+    end
+  end
+
+  prbs7_gen generator (
+    .clk   (clk),
+    .rst_n (reset_n),
+    .word  (prbs_word)
+  );
+
+  prbs7_check error_check (
+    .clk   (clk),
+    .rst_n (reset_n),
+    .word  (rx_held),
+    .error (word_error)
+  );
+
+  word_align align (
+    .word    (rx_held),
+    .pattern (ALIGN_PATTERN),
+    .found   (align_found),
+    .shift   (align_shift)
+  );
+
+  // --------------------------------------------------------------------------
+  // Sweep scans
+  // --------------------------------------------------------------------------
+  eye_centre eye (
+    .clk      (clk),
+    .rst_n    (reset_n),
+    .start    (eye_start),
+    .errors   (sweep_errors),
+    .ui_codes (ui_codes),
+    .done     (eye_done),
+    .found    (eye_found),
+    .fallback (eye_fallback),
+    .centre   (eye_code)
+  );
+
+  run_middle vref_run (
+    .clk    (clk),
+    .rst_n  (reset_n),
+    .start  (vref_start),
+    .errors (sweep_errors),
+    .done   (vref_done),
+    .found  (vref_found),
+    .middle (vref_middle)
+  );
+
+  skew_divide line_s_delay (
+    .clk      (clk),
+    .rst_n    (reset_n),
+    .start    (divide_start),
+    .dividend ({code_s, 5'd0}),
+    .divisor  (ui_codes),
+    .done     (divide_done),
+    .quotient (line_s_fraction)
+  );
+
+  // --------------------------------------------------------------------------
+  // Sequencer
+  // --------------------------------------------------------------------------
+  train_seq sequencer (
+    .clk             (clk),
+    .rst_n           (reset_n),
+    .start           (train_start),
+    .fresh           (fresh),
+    .decision        (decision),
+    .vote_done       (vote_done),
+    .vote_up         (vote_up),
+    .vote_down       (vote_down),
+    .code_c          (code_r),
+    .saturate_up     (saturate_up),
+    .saturate_down   (saturate_down),
+    .code_s          (code_s),
+    .line_saturated  (line_saturated),
+    .word_error      (word_error),
+    .align_found     (align_found),
+    .align_shift     (align_shift),
+    .trim_choice     (trim_choice),
+    .ui_codes        (ui_codes),
+    .sweep_errors    (sweep_errors),
+    .eye_start       (eye_start),
+    .eye_done        (eye_done),
+    .eye_found       (eye_found),
+    .eye_fallback    (eye_fallback),
+    .eye_code        (eye_code),
+    .vref_start      (vref_start),
+    .vref_done       (vref_done),
+    .vref_found      (vref_found),
+    .vref_middle     (vref_middle),
+    .divide_start    (divide_start),
+    .divide_done     (divide_done),
+    .line_s_fraction (line_s_fraction),
+    .reset_words     (reset_words),
+    .settle_words    (settle_words),
+    .timeouts        (timeouts),
+    .guard           (guard),
+    .vref_default    (vref_default),
+    .skew_min        (skew_min),
+    .skew_max        (skew_max),
+    .rx_reset        (rx_reset),
+    .stb_en          (stb_en),
+    .slip            (slip),
+    .trim            (trim),
+    .vref_code       (vref_code),
+    .loop_enable     (loop_enable),
+    .vote_clear      (vote_clear),
+    .c_load          (c_load),
+    .c_load_value    (c_load_value),
+    .s_override      (s_override),
+    .s_override_code (s_override_code),
+    .offset          (offset),
+    .pattern_select  (pattern_select),
+    .step            (step),
+    .done            (done),
+    .fail            (fail),
+    .flags           (flags),
+    .timed_out       (timed_out),
+    .ui_wide         (ui_wide),
+    .c_lock          (c_lock),
+    .c_eye           (c_eye),
+    .slips           (slips),
+    .total_skew      (total_skew),
+    .train_words     (train_words),
+    .lock_words      (lock_words)
+  );
+
+  // --------------------------------------------------------------------------
+  // Registers and status
+  // --------------------------------------------------------------------------
+  loop_regs registers (
+    .clk          (clk),
+    .rst_n        (reset_n),
+    .address      (reg_address),
+    .write_data   (reg_write_data),
+    .write        (reg_write),
+    .read_data    (reg_read_data),
+    .done         (done),
+    .fail         (fail),
+    .flags        (flags),
+    .timed_out    (timed_out),
+    .step         (step),
+    .code_c       (code_r),
+    .code_s       (code_s),
+    .offset       (offset),
+    .trim         (trim),
+    .vref_code    (vref_code),
+    .ui_wide      (ui_wide),
+    .ui_codes     (ui_codes),
+    .c_lock       (c_lock),
+    .c_eye        (c_eye),
+    .slips        (slips),
+    .total_skew   (total_skew),
+    .train_words  (train_words),
+    .lock_words   (lock_words),
+    .threshold    (threshold),
+    .guard        (guard),
+    .reset_words  (reset_words),
+    .settle_words (settle_words),
+    .vref_default (vref_default),
+    .timeouts     (timeouts),
+    .trim_limit0  (trim_limit0),
+    .trim_limit1  (trim_limit1),
+    .trim_limit2  (trim_limit2),
+    .ui_scale0    (ui_scale0),
+    .ui_scale1    (ui_scale1),
+    .ui_scale2    (ui_scale2),
+    .ui_scale3    (ui_scale3),
+    .skew_min     (skew_min),
+    .skew_max     (skew_max)
+  );
+
+  assign trained    = done && !fail;
+  assign train_fail = fail;
+  assign track_flag = flags[8] | flags[9];
+
+endmodule

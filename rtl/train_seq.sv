@@ -1,0 +1,720 @@
+// ----------------------------------------------------------------------------
+// train_seq.sv : training sequencer, steps one to seven and tracking
+// ----------------------------------------------------------------------------
+module train_seq (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               start,
+
+  // loop
+  input  logic               fresh,
+  input  logic               decision,
+  input  logic               vote_done,
+  input  logic               vote_up,
+  input  logic               vote_down,
+  input  logic [5:0]         code_c,
+  input  logic               saturate_up,
+  input  logic               saturate_down,
+  input  logic [5:0]         code_s,
+  input  logic               line_saturated,
+
+  // received data
+  input  logic               word_error,
+  input  logic               align_found,
+  input  logic [3:0]         align_shift,
+
+  // trim choice
+  input  logic [1:0]         trim_choice,
+  input  logic [6:0]         ui_codes,
+
+  // sweep scans
+  output logic [63:0]        sweep_errors,
+  output logic               eye_start,
+  input  logic               eye_done,
+  input  logic               eye_found,
+  input  logic               eye_fallback,
+  input  logic [5:0]         eye_code,
+  output logic               vref_start,
+  input  logic               vref_done,
+  input  logic               vref_found,
+  input  logic [5:0]         vref_middle,
+
+  // line S delay in 1/32 UI
+  output logic               divide_start,
+  input  logic               divide_done,
+  input  logic [10:0]        line_s_fraction,
+
+  // registers
+  input  logic [15:0]        reset_words,
+  input  logic [15:0]        settle_words,
+  input  logic [111:0]       timeouts,
+  input  logic [5:0]         guard,
+  input  logic [5:0]         vref_default,
+  input  logic [15:0]        skew_min,
+  input  logic [15:0]        skew_max,
+
+  // analog side and loop control
+  output logic               rx_reset,
+  output logic               stb_en,
+  output logic               slip,
+  output logic [1:0]         trim,
+  output logic [5:0]         vref_code,
+  output logic               loop_enable,
+  output logic               vote_clear,
+  output logic               c_load,
+  output logic [5:0]         c_load_value,
+  output logic               s_override,
+  output logic [5:0]         s_override_code,
+  output logic signed [6:0]  offset,
+  output logic               pattern_select,
+
+  // status
+  output logic [2:0]         step,
+  output logic               done,
+  output logic               fail,
+  output logic [11:0]        flags,
+  output logic [7:1]         timed_out,
+  output logic [6:0]         ui_wide,
+  output logic [5:0]         c_lock,
+  output logic [5:0]         c_eye,
+  output logic [3:0]         slips,
+  output logic [15:0]        total_skew,
+  output logic [15:0]        train_words,
+  output logic [15:0]        lock_words
+);
+
+  // --------------------------------------------------------------------------
+  // States and flags
+  // --------------------------------------------------------------------------
+  localparam logic [4:0] IDLE          = 5'd0;
+  localparam logic [4:0] RESET         = 5'd1;
+  localparam logic [4:0] UI_SETTLE     = 5'd2;
+  localparam logic [4:0] UI_VOTE       = 5'd3;
+  localparam logic [4:0] UI_NEXT       = 5'd4;
+  localparam logic [4:0] LOCK_START    = 5'd5;
+  localparam logic [4:0] LOCK          = 5'd6;
+  localparam logic [4:0] EYE_SETTLE    = 5'd7;
+  localparam logic [4:0] EYE_CHECK     = 5'd8;
+  localparam logic [4:0] EYE_SCAN      = 5'd9;
+  localparam logic [4:0] REBASE_MOVE   = 5'd10;
+  localparam logic [4:0] REBASE_SETTLE = 5'd11;
+  localparam logic [4:0] VREF_SETTLE   = 5'd12;
+  localparam logic [4:0] VREF_CHECK    = 5'd13;
+  localparam logic [4:0] VREF_SCAN     = 5'd14;
+  localparam logic [4:0] ALIGN_FIND    = 5'd15;
+  localparam logic [4:0] ALIGN_SLIP    = 5'd16;
+  localparam logic [4:0] ALIGN_TOTAL   = 5'd17;
+  localparam logic [4:0] DONE          = 5'd18;
+  localparam logic [4:0] FAIL          = 5'd19;
+
+  localparam int UI_FAIL        = 0;
+  localparam int RESTARTED      = 1;
+  localparam int SECOND_SAT     = 2;
+  localparam int MISSING_DATA   = 3;
+  localparam int MISSING_STROBE = 4;
+  localparam int CAL_FAIL       = 5;
+  localparam int VREF_FAIL      = 6;
+  localparam int SKEW_WINDOW    = 7;
+  localparam int TRACK_GUARD    = 8;
+  localparam int TRACK_SAT      = 9;
+  localparam int EYE_FALLBACK   = 10;
+
+  localparam logic [1:0] LEVEL_NONE = 2'd0;
+  localparam logic [1:0] LEVEL_DOWN = 2'd1;
+  localparam logic [1:0] LEVEL_UP   = 2'd2;
+
+  localparam logic [3:0] LOCK_HOLDS = 4'd8;
+
+  logic [4:0]  state;
+  logic [15:0] wait_words;
+  logic [15:0] step_words;
+  logic [5:0]  sweep_code;
+  logic        check_errors;
+
+  // UI measurement
+  logic [1:0]  level;
+  logic [1:0]  rise_count;
+  logic [1:0]  fall_count;
+  logic [5:0]  confident;
+  logic [6:0]  rise_first;
+  logic [6:0]  rise_second;
+  logic [6:0]  fall_first;
+  logic [6:0]  fall_second;
+  logic [6:0]  position;
+
+  // lock watch
+  logic [15:0] since_fresh;
+  logic [9:0]  since_up;
+  logic [1:0]  last_direction;
+  logic [3:0]  holds;
+  logic [5:0]  target;
+  logic        rebase_retried;
+
+  // alignment
+  logic [2:0]  agree;
+  logic [3:0]  last_shift;
+  logic [3:0]  to_slip;
+
+  // --------------------------------------------------------------------------
+  // Derived values
+  // --------------------------------------------------------------------------
+  logic [15:0] timeout_now;
+  logic [9:0]  strobe_limit;
+  logic        lock_event;
+  logic [5:0]  next_c;
+  logic [6:0]  rise_span;
+  logic [6:0]  fall_span;
+  logic [7:0]  both_spans;
+  logic signed [9:0] gap_twice;
+  logic signed [9:0] ui_signed;
+  logic [15:0] lock_timeout;
+  logic        watching;
+  logic        missing_data_now;
+  logic        any_up;
+  logic        active;
+  logic [15:0] total_now;
+
+  assign timeout_now = step == 3'd0 ? 16'hffff : timeouts[{step - 3'd1, 4'd0} +: 16];
+
+  // sixteen UI of codes of fresh decisions, at most 512
+  assign strobe_limit = ui_codes >= 7'd32 ? 10'd512 : {1'b0, ui_codes[4:0], 4'd0};
+
+  // lock, a reversal or a run of holding votes
+  assign lock_event = vote_done
+                   && ((vote_up && last_direction == LEVEL_DOWN)
+                    || (vote_down && last_direction == LEVEL_UP)
+                    || (!vote_up && !vote_down && holds == LOCK_HOLDS - 4'd1));
+
+  always_comb begin
+    next_c = code_c;
+    if (vote_done && vote_up && code_c != 6'd63)
+      next_c = code_c + 6'd1;
+    else if (vote_done && vote_down && code_c != 6'd0)
+      next_c = code_c - 6'd1;
+  end
+
+  // A transition is placed midway between the last code of the old level
+  // and the first of the new, in half codes. The vote threshold then shifts
+  // both like transitions alike, even where the step size differs.
+  assign position   = {1'b0, confident} + {1'b0, sweep_code};
+  assign rise_span  = rise_second - rise_first;
+  assign fall_span  = fall_second - fall_first;
+  assign both_spans = {1'b0, rise_span} + {1'b0, fall_span} + 8'd2;
+
+  // twice the distance from the lock point to C_eye, against one UI
+  assign gap_twice = $signed({3'b000, c_eye, 1'b0}) - $signed({3'b000, target, 1'b0});
+  assign ui_signed = $signed({3'b000, ui_codes});
+
+  // no fresh decision within the lock time-out, in steps 2 and 3
+  assign lock_timeout     = timeouts[2*16 +: 16];
+  assign watching         = state == UI_SETTLE || state == UI_VOTE || state == UI_NEXT || state == LOCK;
+  assign missing_data_now = watching && since_fresh >= lock_timeout;
+  assign active           = state != IDLE && state != DONE && state != FAIL;
+
+  // total skew in 1/32 UI, slips plus the line S delay
+  assign total_now        = {7'd0, slips, 5'd0} + {5'd0, line_s_fraction};
+
+  // --------------------------------------------------------------------------
+  // Sequencer
+  // --------------------------------------------------------------------------
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state           <= IDLE;
+      wait_words      <= 16'd0;
+      step_words      <= 16'd0;
+      sweep_code      <= 6'd0;
+      check_errors    <= 1'b0;
+      level           <= LEVEL_NONE;
+      rise_count      <= 2'd0;
+      fall_count      <= 2'd0;
+      confident       <= 6'd0;
+      rise_first      <= 7'd0;
+      rise_second     <= 7'd0;
+      fall_first      <= 7'd0;
+      fall_second     <= 7'd0;
+      since_fresh     <= 16'd0;
+      since_up        <= 10'd0;
+      any_up          <= 1'b0;
+      last_direction  <= LEVEL_NONE;
+      holds           <= 4'd0;
+      target          <= 6'd32;
+      rebase_retried  <= 1'b0;
+      agree           <= 3'd0;
+      last_shift      <= 4'd0;
+      to_slip         <= 4'd0;
+      sweep_errors    <= 64'd0;
+      eye_start       <= 1'b0;
+      vref_start      <= 1'b0;
+      divide_start    <= 1'b0;
+      rx_reset        <= 1'b1;
+      stb_en          <= 1'b0;
+      slip            <= 1'b0;
+      trim            <= 2'd3;
+      vref_code       <= 6'd32;
+      loop_enable     <= 1'b0;
+      vote_clear      <= 1'b0;
+      c_load          <= 1'b0;
+      c_load_value    <= 6'd32;
+      s_override      <= 1'b0;
+      s_override_code <= 6'd0;
+      offset          <= 7'sd0;
+      pattern_select  <= 1'b0;
+      step            <= 3'd0;
+      done            <= 1'b0;
+      fail            <= 1'b0;
+      flags           <= 12'd0;
+      timed_out       <= 7'd0;
+      ui_wide         <= 7'd0;
+      c_lock          <= 6'd32;
+      c_eye           <= 6'd32;
+      slips           <= 4'd0;
+      total_skew      <= 16'd0;
+      train_words     <= 16'd0;
+      lock_words      <= 16'd0;
+    end else begin
+
+      // pulses and counters
+      eye_start    <= 1'b0;
+      vref_start   <= 1'b0;
+      divide_start <= 1'b0;
+      slip         <= 1'b0;
+      vote_clear   <= 1'b0;
+      c_load       <= 1'b0;
+      wait_words   <= wait_words + 16'd1;
+      if (step_words != 16'hffff)
+        step_words <= step_words + 16'd1;
+      if (active && train_words != 16'hffff)
+        train_words <= train_words + 16'd1;
+
+      // fresh decisions in steps 2 and 3
+      if (watching) begin
+        since_fresh <= fresh ? 16'd0 : since_fresh + 16'd1;
+        if (fresh && decision)
+          any_up <= 1'b1;
+        if (missing_data_now) begin
+          flags[MISSING_DATA] <= 1'b1;
+          state               <= FAIL;
+        end
+      end
+
+      // tracking watch once line S follows C
+      if (state == VREF_CHECK || state == VREF_SCAN
+          || state == ALIGN_FIND || state == ALIGN_SLIP || state == ALIGN_TOTAL || state == DONE) begin
+        if (code_c < guard || code_c > 6'd63 - guard || code_s < guard || code_s > 6'd63 - guard)
+          flags[TRACK_GUARD] <= 1'b1;
+        if (line_saturated || saturate_up || saturate_down)
+          flags[TRACK_SAT] <= 1'b1;
+      end
+
+      case (state)
+
+        // --------------------------------------------------------------------
+        // Step 1, receiver resets released with the strobe gated
+        // --------------------------------------------------------------------
+        RESET: begin
+          if (wait_words >= reset_words)
+            rx_reset <= 1'b0;
+          if (wait_words >= {reset_words[14:0], 1'b0})
+            stb_en <= 1'b1;
+          if (wait_words >= {reset_words[14:0], 1'b0} + reset_words) begin
+            state        <= UI_SETTLE;
+            step         <= 3'd2;
+            step_words   <= 16'd0;
+            wait_words   <= 16'd0;
+            trim         <= 2'd3;
+            sweep_code   <= 6'd0;
+            c_load       <= 1'b1;
+            c_load_value <= 6'd0;
+            level        <= LEVEL_NONE;
+            rise_count   <= 2'd0;
+            fall_count   <= 2'd0;
+            since_fresh  <= 16'd0;
+            any_up       <= 1'b0;
+          end
+        end
+
+        // --------------------------------------------------------------------
+        // Step 2, one UI in codes at the widest trim, loop open
+        // --------------------------------------------------------------------
+        // The detector answers within the synchroniser's two words, so half
+        // the receive path's settling is enough here.
+        UI_SETTLE: begin
+          if (wait_words >= {1'b0, settle_words[15:1]}) begin
+            state      <= UI_VOTE;
+            vote_clear <= 1'b1;
+          end
+        end
+
+        UI_VOTE: begin
+          if (vote_done) begin
+            state <= UI_NEXT;
+            if (vote_up || vote_down)
+              confident <= sweep_code;
+            if (vote_up) begin
+              level <= LEVEL_UP;
+              if (level == LEVEL_DOWN && rise_count != 2'd2) begin
+                if (rise_count == 2'd0)
+                  rise_first <= position;
+                else
+                  rise_second <= position;
+                rise_count <= rise_count + 2'd1;
+              end
+            end else if (vote_down) begin
+              level <= LEVEL_DOWN;
+              if (level == LEVEL_UP && fall_count != 2'd2) begin
+                if (fall_count == 2'd0)
+                  fall_first <= position;
+                else
+                  fall_second <= position;
+                fall_count <= fall_count + 2'd1;
+              end
+            end
+          end
+        end
+
+        UI_NEXT: begin
+          if (sweep_code == 6'd63) begin
+            // a whole sweep without one UP is a missing strobe
+            if (!any_up) begin
+              flags[MISSING_STROBE] <= 1'b1;
+              state                 <= FAIL;
+            end else if (rise_count == 2'd2 && fall_count == 2'd2) begin
+              ui_wide <= both_spans[7:2];
+              state   <= LOCK_START;
+            end else if (rise_count == 2'd2) begin
+              ui_wide <= (rise_span + 7'd1) >> 1;
+              state   <= LOCK_START;
+            end else if (fall_count == 2'd2) begin
+              ui_wide <= (fall_span + 7'd1) >> 1;
+              state   <= LOCK_START;
+            end else begin
+              flags[UI_FAIL] <= 1'b1;
+              state          <= FAIL;
+            end
+          end else begin
+            sweep_code   <= sweep_code + 6'd1;
+            c_load       <= 1'b1;
+            c_load_value <= sweep_code + 6'd1;
+            wait_words   <= 16'd0;
+            state        <= UI_SETTLE;
+          end
+        end
+
+        // --------------------------------------------------------------------
+        // Step 3, lock from 32 at the chosen trim
+        // --------------------------------------------------------------------
+        LOCK_START: begin
+          state          <= LOCK;
+          step           <= 3'd3;
+          step_words     <= 16'd0;
+          trim           <= trim_choice;
+          c_load         <= 1'b1;
+          c_load_value   <= 6'd32;
+          vote_clear     <= 1'b1;
+          loop_enable    <= 1'b1;
+          since_fresh    <= 16'd0;
+          since_up       <= 10'd0;
+          last_direction <= LEVEL_NONE;
+          holds          <= 4'd0;
+        end
+
+        LOCK: begin
+          if (fresh)
+            since_up <= decision ? 10'd0 : since_up + 10'd1;
+
+          // missing data, missing strobe, saturation, then lock
+          if (missing_data_now) begin
+            state <= FAIL;
+          end else if (since_up >= strobe_limit) begin
+            flags[MISSING_STROBE] <= 1'b1;
+            state                 <= FAIL;
+          end else if (saturate_up || saturate_down) begin
+            if (flags[RESTARTED]) begin
+              flags[SECOND_SAT] <= 1'b1;
+              state             <= FAIL;
+            end else begin
+              // restart one UI of codes back from the end that was hit
+              flags[RESTARTED] <= 1'b1;
+              c_load           <= 1'b1;
+              c_load_value     <= saturate_up
+                                ? (ui_codes > 7'd63 ? 6'd0 : 6'd63 - ui_codes[5:0])
+                                : (ui_codes > 7'd63 ? 6'd63 : ui_codes[5:0]);
+              vote_clear       <= 1'b1;
+              step_words       <= 16'd0;
+              since_fresh      <= 16'd0;
+              since_up         <= 10'd0;
+              last_direction   <= LEVEL_NONE;
+              holds            <= 4'd0;
+            end
+          end else if (lock_event) begin
+            c_lock          <= code_c;
+            lock_words      <= step_words;
+            loop_enable     <= 1'b0;
+            state           <= EYE_SETTLE;
+            step            <= 3'd4;
+            step_words      <= 16'd0;
+            wait_words      <= 16'd0;
+            sweep_code      <= 6'd0;
+            s_override      <= 1'b1;
+            s_override_code <= 6'd0;
+          end else if (vote_done) begin
+            if (vote_up) begin
+              last_direction <= LEVEL_UP;
+              holds          <= 4'd0;
+            end else if (vote_down) begin
+              last_direction <= LEVEL_DOWN;
+              holds          <= 4'd0;
+            end else begin
+              holds <= holds + 4'd1;
+            end
+          end
+        end
+
+        // --------------------------------------------------------------------
+        // Step 4, line S swept with the PRBS7 checker, C held
+        // --------------------------------------------------------------------
+        EYE_SETTLE: begin
+          s_override_code <= sweep_code;
+          if (wait_words >= settle_words) begin
+            state        <= EYE_CHECK;
+            wait_words   <= 16'd0;
+            check_errors <= 1'b0;
+          end
+        end
+
+        EYE_CHECK: begin
+          check_errors <= check_errors | word_error;
+          if (wait_words == 16'd7) begin
+            sweep_errors[sweep_code] <= check_errors | word_error;
+            wait_words               <= 16'd0;
+            if (sweep_code == 6'd63) begin
+              state     <= EYE_SCAN;
+              eye_start <= 1'b1;
+            end else begin
+              sweep_code <= sweep_code + 6'd1;
+              state      <= EYE_SETTLE;
+            end
+          end
+        end
+
+        EYE_SCAN: begin
+          if (eye_done) begin
+            if (!eye_found) begin
+              flags[CAL_FAIL] <= 1'b1;
+              state           <= FAIL;
+            end else begin
+              c_eye               <= eye_code;
+              flags[EYE_FALLBACK] <= eye_fallback;
+              target              <= c_lock;
+              rebase_retried      <= 1'b0;
+              state               <= REBASE_MOVE;
+              step                <= 3'd5;
+              step_words          <= 16'd0;
+            end
+          end
+        end
+
+        // --------------------------------------------------------------------
+        // Step 5, the lock point nearest C_eye and the offset
+        // --------------------------------------------------------------------
+        REBASE_MOVE: begin
+          if (gap_twice > ui_signed && {1'b0, target} + ui_codes <= 7'd63) begin
+            target <= target + ui_codes[5:0];
+          end else if (gap_twice < -ui_signed && {1'b0, target} >= ui_codes) begin
+            target <= target - ui_codes[5:0];
+          end else begin
+            state          <= REBASE_SETTLE;
+            c_load         <= 1'b1;
+            c_load_value   <= target;
+            vote_clear     <= 1'b1;
+            loop_enable    <= 1'b1;
+            last_direction <= LEVEL_NONE;
+            holds          <= 4'd0;
+          end
+        end
+
+        // A move of one UI in mean codes can miss the next lock point where
+        // the steps are uneven, so a saturation returns once to the lock
+        // point of step 3, which is known to hold.
+        REBASE_SETTLE: begin
+          if ((saturate_up || saturate_down) && !rebase_retried && target != c_lock) begin
+            rebase_retried <= 1'b1;
+            target         <= c_lock;
+            c_load         <= 1'b1;
+            c_load_value   <= c_lock;
+            vote_clear     <= 1'b1;
+            last_direction <= LEVEL_NONE;
+            holds          <= 4'd0;
+          end else if (saturate_up || saturate_down) begin
+            flags[SECOND_SAT] <= 1'b1;
+            state             <= FAIL;
+          end else if (lock_event) begin
+            offset     <= $signed({1'b0, c_eye}) - $signed({1'b0, next_c});
+            s_override <= 1'b0;
+            state      <= VREF_SETTLE;
+            step       <= 3'd6;
+            step_words <= 16'd0;
+            wait_words <= 16'd0;
+            sweep_code <= 6'd0;
+            vref_code  <= 6'd0;
+          end else if (vote_done) begin
+            if (vote_up) begin
+              last_direction <= LEVEL_UP;
+              holds          <= 4'd0;
+            end else if (vote_down) begin
+              last_direction <= LEVEL_DOWN;
+              holds          <= 4'd0;
+            end else begin
+              holds <= holds + 4'd1;
+            end
+          end
+        end
+
+        // --------------------------------------------------------------------
+        // Step 6, VREF swept with the loop tracking
+        // --------------------------------------------------------------------
+        VREF_SETTLE: begin
+          vref_code <= sweep_code;
+          if (wait_words >= settle_words) begin
+            state        <= VREF_CHECK;
+            wait_words   <= 16'd0;
+            check_errors <= 1'b0;
+          end
+        end
+
+        VREF_CHECK: begin
+          check_errors <= check_errors | word_error;
+          if (wait_words == 16'd7) begin
+            sweep_errors[sweep_code] <= check_errors | word_error;
+            wait_words               <= 16'd0;
+            if (sweep_code == 6'd63) begin
+              state      <= VREF_SCAN;
+              vref_start <= 1'b1;
+            end else begin
+              sweep_code <= sweep_code + 6'd1;
+              state      <= VREF_SETTLE;
+            end
+          end
+        end
+
+        VREF_SCAN: begin
+          if (vref_done) begin
+            if (!vref_found) begin
+              flags[VREF_FAIL] <= 1'b1;
+              vref_code        <= vref_default;
+              state            <= FAIL;
+            end else begin
+              vref_code      <= vref_middle;
+              state          <= ALIGN_FIND;
+              step           <= 3'd7;
+              step_words     <= 16'd0;
+              wait_words     <= 16'd0;
+              pattern_select <= 1'b1;
+              agree          <= 3'd0;
+            end
+          end
+        end
+
+        // --------------------------------------------------------------------
+        // Step 7, word alignment and the skew window
+        // --------------------------------------------------------------------
+        ALIGN_FIND: begin
+          if (wait_words >= settle_words) begin
+            if (!align_found) begin
+              agree <= 3'd0;
+            end else if (agree != 3'd0 && align_shift == last_shift) begin
+              agree <= agree + 3'd1;
+            end else begin
+              agree      <= 3'd1;
+              last_shift <= align_shift;
+            end
+          end
+          if (agree == 3'd4) begin
+            agree <= 3'd0;
+            if (last_shift != 4'd0) begin
+              to_slip <= last_shift;
+              state   <= ALIGN_SLIP;
+            end else begin
+              divide_start <= 1'b1;
+              state        <= ALIGN_TOTAL;
+            end
+          end
+        end
+
+        ALIGN_TOTAL: begin
+          if (divide_done) begin
+            total_skew     <= total_now;
+            pattern_select <= 1'b0;
+            if (total_now < skew_min || total_now > skew_max) begin
+              flags[SKEW_WINDOW] <= 1'b1;
+              state              <= FAIL;
+            end else begin
+              state <= DONE;
+            end
+          end
+        end
+
+        ALIGN_SLIP: begin
+          if (to_slip != 4'd0) begin
+            slip    <= 1'b1;
+            slips   <= slips + 4'd1;
+            to_slip <= to_slip - 4'd1;
+          end else begin
+            state      <= ALIGN_FIND;
+            wait_words <= 16'd0;
+            agree      <= 3'd0;
+          end
+        end
+
+        // --------------------------------------------------------------------
+        // Trained and tracking, or stopped on a flag
+        // --------------------------------------------------------------------
+        DONE: begin
+          done        <= 1'b1;
+          loop_enable <= 1'b1;
+        end
+
+        FAIL: begin
+          done        <= 1'b1;
+          fail        <= 1'b1;
+          loop_enable <= 1'b0;
+        end
+
+        default: begin
+          rx_reset <= 1'b1;
+          stb_en   <= 1'b0;
+        end
+
+      endcase
+
+      // step time-out, missing data taking precedence
+      if (active && !missing_data_now && step_words >= timeout_now) begin
+        timed_out[step] <= 1'b1;
+        state           <= FAIL;
+      end
+
+      // training start clears every result
+      if (start) begin
+        state          <= RESET;
+        step           <= 3'd1;
+        step_words     <= 16'd0;
+        wait_words     <= 16'd0;
+        train_words    <= 16'd0;
+        lock_words     <= 16'd0;
+        rx_reset       <= 1'b1;
+        stb_en         <= 1'b0;
+        loop_enable    <= 1'b0;
+        s_override     <= 1'b0;
+        pattern_select <= 1'b0;
+        offset         <= 7'sd0;
+        vref_code      <= vref_default;
+        slips          <= 4'd0;
+        done           <= 1'b0;
+        fail           <= 1'b0;
+        flags          <= 12'd0;
+        timed_out      <= 7'd0;
+      end
+    end
+  end
+
+endmodule

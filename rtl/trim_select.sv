@@ -1,0 +1,42 @@
+// ----------------------------------------------------------------------------
+// trim_select.sv : narrowest trim with one UI in 32 codes
+// ----------------------------------------------------------------------------
+module trim_select (
+  input  logic [6:0]  ui_wide,
+  input  logic [6:0]  limit0,
+  input  logic [6:0]  limit1,
+  input  logic [6:0]  limit2,
+  input  logic [7:0]  scale0,
+  input  logic [7:0]  scale1,
+  input  logic [7:0]  scale2,
+  input  logic [7:0]  scale3,
+  output logic [1:0]  trim,
+  output logic [6:0]  ui_codes
+);
+
+  // A limit is the widest-trim UI count at which that trim still holds one
+  // UI in 32 codes. A scale is 64 times the widest range over that trim's.
+  logic [7:0]  scale;
+  logic [15:0] product;
+
+  always_comb begin
+    if (ui_wide <= limit0) begin
+      trim  = 2'd0;
+      scale = scale0;
+    end else if (ui_wide <= limit1) begin
+      trim  = 2'd1;
+      scale = scale1;
+    end else if (ui_wide <= limit2) begin
+      trim  = 2'd2;
+      scale = scale2;
+    end else begin
+      trim  = 2'd3;
+      scale = scale3;
+    end
+  end
+
+  // UI in codes at the chosen trim
+  assign product  = {9'd0, ui_wide} * {8'd0, scale} + 16'd32;
+  assign ui_codes = product[15:13] != 3'd0 ? 7'd127 : product[12:6];
+
+endmodule

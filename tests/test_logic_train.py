@@ -1,0 +1,44 @@
+# ----------------------------------------------------------------------------
+# test_logic_train.py : RTL training entry point around the model
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from nairn.logic import LogicError, train
+from nairn.model import loop
+from nairn.model import params as model_params
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_train_on_the_tt_hand_set(tmp_path):
+    params = model_params.load(CASES / "logic_tt.json")
+    out = train(params, skew_ps=0.0, seed=1, workdir=tmp_path)
+    assert out["trim"] == 2
+    assert out["flags"]["done"] and not out["flags"]["fail"]
+    assert out["code_s"] == max(0, min(63, out["code_c"] + out["offset"]))
+    assert abs(out["code_s"] - out["model_eye_code"]) <= 2
+    assert abs(out["ui_wide"] - loop.measured_ui_codes(params, 0.0)) <= 1.5
+    assert 3.0 < out["training_time_us"] < 8.0
+    assert 0 < out["lock_time_us"] < 1.4
+
+
+def test_train_raises_on_a_closed_eye(tmp_path):
+    with pytest.raises(LogicError, match="calibration_fail"):
+        train(CASES / "logic_tt_closed.json", workdir=tmp_path)
+
+
+def test_train_raises_on_a_missing_set(tmp_path):
+    with pytest.raises(model_params.ParamError, match="no parameter set"):
+        train(CASES / "logic_absent.json", workdir=tmp_path)
+
+
+def test_train_raises_on_a_garbled_set(tmp_path):
+    with pytest.raises(model_params.ParamError):
+        train(CASES / "logic_garbled.json", workdir=tmp_path)
+
+
+def test_train_raises_when_words_run_out(tmp_path):
+    with pytest.raises(LogicError, match="never ended within 500 words"):
+        train(CASES / "logic_tt.json", workdir=tmp_path, word_limit=500)

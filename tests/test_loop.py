@@ -1,0 +1,241 @@
+# ----------------------------------------------------------------------------
+# test_loop.py : loop model decisions, received bits and checks
+# ----------------------------------------------------------------------------
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from nairn.model import loop
+from nairn.model import params as model_params
+
+CASES = Path(__file__).parent / "cases"
+UI = 1000.0 / 12.0
+
+
+def simple(**changes):
+    """tt hand-written set made linear, one crossing and no dead zone."""
+    base = model_params.load(CASES / "logic_tt.json")
+    values = dict(
+        vernier_curves_ps=[[2.0 * code for code in range(64)] for _ in range(4)],
+        strobe_s_fixed_ps={"even": 100.0, "odd": 100.0},
+        strobe_r_fixed_ps=0.0, pd_sample_a_ps=20.0, pd_sample_b_ps=60.0,
+        dead_zone_ps=0.0, data_crossings_ps=[0.0], strobe_skew_ps=0.0,
+    )
+    values.update(changes)
+    return dataclasses.replace(base, **values)
+
+
+def one_edge_word():
+    # bits 0 to 7 low, 8 to 15 high, so one rising edge at bit 8
+    return 0xFF00
+
+
+# ----------------------------------------------------------------------------
+# Detector
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("code, expected", [
+    (5, 0),     # edge 10 ps after the crossing, before flop A samples
+    (15, 1),    # 30 ps, inside the 20 to 60 ps window
+    (29, 1),    # 58 ps, just inside
+    (31, 0),    # 62 ps, past flop B
+    (45, 0),    # 90 ps, 6.7 ps after the next crossing, before A again
+    (55, 1),    # 110 ps, 26.7 ps after the next crossing
+])
+def test_decision_known_answer(code, expected):
+    model = loop.LoopModel(simple())
+    dec, flag, _ = model.step(one_edge_word(), code, 0, 0, 32)
+    assert flag == 1
+    assert dec == expected
+
+
+def test_decision_window_not_swapped():
+    # the window runs from A to B, so a strobe 10 ps before A is DOWN
+    model = loop.LoopModel(simple(strobe_r_fixed_ps=10.0))
+    assert model.step(one_edge_word(), 0, 0, 0, 32)[0] == 0
+    model = loop.LoopModel(simple(strobe_r_fixed_ps=30.0))
+    assert model.step(one_edge_word(), 0, 0, 0, 32)[0] == 1
+
+
+def test_missing_strobe_is_down():
+    model = loop.LoopModel(simple(), strobe_missing=True)
+    assert model.step(one_edge_word(), 15, 0, 0, 32)[:2] == (0, 1)
+
+
+def test_flag_follows_edges_and_clear():
+    model = loop.LoopModel(simple())
+    assert model.step(one_edge_word(), 15, 0, 0, 32)[1] == 1
+    # no edge and no clear: the flag stays set
+    assert model.step(0xFFFF, 15, 0, 0, 32)[1] == 1
+    # cleared, still no edge
+    assert model.step(0xFFFF, 15, 0, 0, 32, flag_clr=True)[1] == 0
+
+
+def test_static_data_sets_no_flag():
+    model = loop.LoopModel(simple(), data_static=True)
+    for _ in range(4):
+        assert model.step(0x5A5A, 15, 0, 0, 32, flag_clr=True)[1] == 0
+
+
+def test_dead_zone_draws_both_ways():
+    # edge exactly on flop B's instant, inside a 2 ps dead zone
+    model = loop.LoopModel(simple(dead_zone_ps=2.0, strobe_r_fixed_ps=60.0), seed=3)
+    decisions = {model.step(0xFF00 if k % 2 else 0x00FF, 0, 0, 0, 32)[0] for k in range(64)}
+    assert decisions == {0, 1}
+
+
+def test_decisions_repeat_with_seed():
+    def run(seed):
+        model = loop.LoopModel(simple(dead_zone_ps=5.0, strobe_r_fixed_ps=58.0), seed=seed)
+        return [model.step(0xFF00 if k % 2 else 0x00FF, 0, 0, 0, 32)[0] for k in range(40)]
+    assert run(5) == run(5)
+
+
+# ----------------------------------------------------------------------------
+# Received bits
+# ----------------------------------------------------------------------------
+def received(model, words, code_s=0, vref=32):
+    out = []
+    for word in words:
+        out.append(model.step(word, 0, code_s, 0, vref)[2])
+    return out
+
+
+def bits(words):
+    return [(word >> i) & 1 for word in words for i in range(16)]
+
+
+def test_bits_pass_inside_the_eye():
+    # slicers 100 + 2*c ps after the strobe: code 12 puts them at 1.5 UI,
+    # in the middle of the bit one UI later
+    words = [0x1234, 0xBEEF, 0x0F0F, 0xA5A5, 0x3C3C, 0x9999, 0x7E81]
+    model = loop.LoopModel(simple())
+    out = received(model, words, code_s=12)
+    sent = bits(words)
+    got = bits(out[loop.LATENCY_WORDS:])
+    # word w returns strobe edges of word w - 3, each a bit one UI later
+    assert got == sent[1:1 + len(got)]
+
+
+def test_bits_flip_outside_the_eye():
+    words = [0x1234, 0xBEEF, 0x0F0F, 0xA5A5, 0x3C3C, 0x9999, 0x7E81] * 4
+    model = loop.LoopModel(simple(strobe_s_fixed_ps={"even": 83.0, "odd": 83.0}))
+    out = received(model, words, code_s=0)
+    sent = bits(words)
+    got = bits(out[loop.LATENCY_WORDS:])
+    wrong = sum(a != b for a, b in zip(got, sent))
+    # sampled on the crossing: about half of the bits flip
+    assert 0.3 * len(got) < wrong < 0.7 * len(got)
+
+
+def test_vref_outside_eye_flips_in_the_middle():
+    # an eye 100 mV high about 354 mV, VREF code 0 at 210 mV below it
+    words = [0x1234, 0xBEEF, 0x0F0F, 0xA5A5, 0x3C3C, 0x9999] * 4
+    base = simple()
+    params = simple(eye_top_mv=[404.0] * len(base.eye_phase_ps), eye_bottom_mv=[304.0] * len(base.eye_phase_ps))
+    assert params.vref_mv[0] < 304.0 < params.vref_mv[32] < 404.0
+    inside = received(loop.LoopModel(params), words, code_s=12, vref=32)
+    assert bits(inside[loop.LATENCY_WORDS:]) == bits(words)[1:1 + 16 * (len(words) - 3)]
+    model = loop.LoopModel(params)
+    out = received(model, words, code_s=12, vref=0)
+    got = bits(out[loop.LATENCY_WORDS:])
+    assert sum(a != b for a, b in zip(got, bits(words)[1:])) > 0.3 * len(got)
+
+
+def test_slip_moves_words_one_bit():
+    words = [0x1234, 0xBEEF, 0x0F0F, 0xA5A5, 0x3C3C, 0x9999, 0x7E81, 0x4242]
+    plain = received(loop.LoopModel(simple()), words, code_s=12)
+    model = loop.LoopModel(simple())
+    slipped = []
+    for k, word in enumerate(words):
+        slipped.append(model.step(word, 0, 12, 0, 32, slip=(k == 0))[2])
+    # one slip takes each word one bit earlier
+    assert bits(slipped[4:])[1:] == bits(plain[4:])[:-1]
+
+
+def test_even_and_odd_swap_with_one_ui():
+    # a strobe one UI later moves every word by one bit
+    words = [0x1234, 0xBEEF, 0x0F0F, 0xA5A5, 0x3C3C, 0x9999, 0x7E81]
+    early = received(loop.LoopModel(simple()), words, code_s=12)
+    late = received(loop.LoopModel(simple(), skew_ps=UI), words, code_s=12)
+    assert bits(late[3:])[:-1] == bits(early[3:])[1:]
+
+
+# ----------------------------------------------------------------------------
+# Judgement
+# ----------------------------------------------------------------------------
+def test_eye_centre_code_known_answer():
+    # eye middle at UI/2 = 41.7 ps; slicers at 100 + 2c ps land there at
+    # c = (41.7 + 83.3 - 100) / 2 = 12.5, so 12 or 13
+    params = simple()
+    assert loop.eye_centre_code(params, 0.0, 0, 32, near=12) in (12, 13)
+    assert abs(loop.centring_error_ps(params, 0.0, 0, 12, 32)) <= 1.0
+
+
+def test_centring_error_takes_the_worse_slicer():
+    params = simple(strobe_s_fixed_ps={"even": 100.0, "odd": 106.0})
+    # even 1.0 ps early, odd 5.0 ps late at code 12, in either order
+    assert loop.centring_error_ps(params, 0.0, 0, 12, 32) == pytest.approx(5.0, abs=0.3)
+    params = simple(strobe_s_fixed_ps={"even": 106.0, "odd": 100.0})
+    assert loop.centring_error_ps(params, 0.0, 0, 12, 32) == pytest.approx(5.0, abs=0.3)
+    params = simple(strobe_s_fixed_ps={"even": 94.0, "odd": 100.0})
+    assert loop.centring_error_ps(params, 0.0, 0, 12, 32) == pytest.approx(-7.0, abs=0.3)
+
+
+def test_measured_ui_on_a_linear_curve():
+    # 3 ps a code at the widest trim: one UI is 27.8 codes
+    params = simple(vernier_curves_ps=[[2.0 * c for c in range(64)]] * 3 + [[3.0 * c for c in range(64)]])
+    # one crossing makes the share a step, so each transition is good to half a code
+    assert loop.measured_ui_codes(params, 0.0) == pytest.approx(UI / 3.0, abs=0.5)
+
+
+def test_blend_halfway():
+    first = simple()
+    second = simple(strobe_r_fixed_ps=10.0, pd_sample_b_ps=70.0)
+    half = loop.blend(first, second, 0.5)
+    assert half.strobe_r_fixed_ps == pytest.approx(5.0)
+    assert half.pd_sample_b_ps == pytest.approx(65.0)
+    assert loop.blend(first, second, 1.0) is second
+
+
+def test_move_blends_by_word():
+    model = loop.LoopModel(simple())
+    model.move(simple(strobe_r_fixed_ps=64.0), start_word=10, ramp_words=64)
+    assert model.params_at(5).strobe_r_fixed_ps == 0.0
+    assert model.params_at(42).strobe_r_fixed_ps == pytest.approx(32.0)
+    assert model.params_at(200).strobe_r_fixed_ps == 64.0
+
+
+# ----------------------------------------------------------------------------
+# Bad inputs
+# ----------------------------------------------------------------------------
+def test_missing_set_raises():
+    with pytest.raises(model_params.ParamError, match="no parameter set"):
+        loop.from_file(CASES / "logic_absent.json")
+
+
+def test_garbled_set_raises():
+    with pytest.raises(model_params.ParamError, match="64"):
+        loop.from_file(CASES / "logic_garbled.json")
+
+
+def test_not_a_parameter_set_raises():
+    with pytest.raises(model_params.ParamError, match="ModelParams"):
+        loop.LoopModel({"corner": "tt"})
+
+
+def test_window_wider_than_ui_raises():
+    with pytest.raises(model_params.ParamError, match="UP window"):
+        loop.LoopModel(simple(pd_sample_b_ps=120.0))
+
+
+def test_code_out_of_range_raises():
+    model = loop.LoopModel(simple())
+    with pytest.raises(ValueError, match="code_r 64"):
+        model.step(0, 64, 0, 0, 32)
+
+
+def test_closed_eye_raises_for_centring():
+    params = model_params.load(CASES / "logic_tt_closed.json")
+    with pytest.raises(ValueError, match="closed"):
+        loop.centring_error_ps(params, 0.0, 2, 20, 32)
