@@ -9,7 +9,7 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLIST := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 XHOME   := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist lane blocks logic model-cases crossed slicer_pattern dr1 test signoff plots clean
+.PHONY: all netlist lane blocks logic model-cases crossed slicer_pattern tx-char tx-eye dr1 test signoff plots clean
 
 all: netlist
 
@@ -54,6 +54,16 @@ model-cases: netlist
 # blocks bench at the crossed corners, outside CI; the table goes to doc/
 crossed: netlist
 	$(PYTHON) -m nairn.crossed --jobs 2 --table doc/crossed_corners.inc
+
+# transmitter impedance across the swing and a PRBS7 check, every corner
+tx-char: netlist
+	@mkdir -p build/run
+	$(PYTHON) -m nairn.blocks.tx --workdir build/run/tx_char | tee build/run/tx_char.figures
+
+# PRBS7 eye of the transmitter through the channel, every corner, with plots
+tx-eye: netlist
+	@mkdir -p build/run
+	$(PYTHON) -m nairn.blocks.tx_eye --workdir build/run/tx_eye | tee build/run/tx_eye.figures
 
 # rx_slice pattern through both demux trees at one corner, outside CI
 slicer_pattern: netlist

@@ -50,54 +50,54 @@ C {lab_pin.sym} 120 1030 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 120 1000 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 80 1000 0 0 {name=l24 lab=parkb}
 T {4 fins: series pair with Nn2} 210 990 0 0 0.2 0.2 {}
-C {pfet.sym} 520 0 0 0 {name=Np4 model=pmos_slvt nfin=7}
+C {pfet.sym} 520 0 0 0 {name=Np4 model=pmos_slvt nfin=10}
 C {lab_pin.sym} 540 -30 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 540 30 0 1 {name=l26 lab=yu}
 C {lab_pin.sym} 540 0 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 500 0 0 0 {name=l28 lab=y}
-T {7 fins: taper about 4 from the gate} 630 -10 0 0 0.2 0.2 {}
-C {nfet.sym} 520 200 0 0 {name=Nn4 model=nmos_slvt nfin=5}
+T {10 fins: taper about 5 to the 81 fins of the last stage} 630 -10 0 0 0.2 0.2 {}
+C {nfet.sym} 520 200 0 0 {name=Nn4 model=nmos_slvt nfin=7}
 C {lab_pin.sym} 540 170 0 1 {name=l29 lab=yu}
 C {lab_pin.sym} 540 230 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 540 200 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 500 200 0 0 {name=l32 lab=y}
-T {5 fins: taper about 4, p/n 7:5} 630 190 0 0 0.2 0.2 {}
-C {pfet.sym} 520 400 0 0 {name=Np5 model=pmos_slvt nfin=32}
+T {7 fins: p/n 10:7 as in the last stage} 630 190 0 0 0.2 0.2 {}
+C {pfet.sym} 520 400 0 0 {name=Np5 model=pmos_slvt nfin=46}
 C {lab_pin.sym} 540 370 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 540 430 0 1 {name=l34 lab=pu_b}
 C {lab_pin.sym} 540 400 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 500 400 0 0 {name=l36 lab=yu}
-T {32 fins: drives 264 driver fins, 8 ps edge at tt} 630 390 0 0 0.2 0.2 {}
-C {nfet.sym} 520 600 0 0 {name=Nn5 model=nmos_slvt nfin=24}
+T {46 fins: drives the 384-fin pull-up gate, 8 ps edge at tt} 630 390 0 0 0.2 0.2 {}
+C {nfet.sym} 520 600 0 0 {name=Nn5 model=nmos_slvt nfin=35}
 C {lab_pin.sym} 540 570 0 1 {name=l37 lab=pu_b}
 C {lab_pin.sym} 540 630 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 540 600 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 500 600 0 0 {name=l40 lab=yu}
-T {24 fins: turns the pull-up on, sets the pad rise delay} 630 590 0 0 0.2 0.2 {}
-C {pfet.sym} 940 0 0 0 {name=Np6 model=pmos_slvt nfin=7}
+T {35 fins: turns the pull-up on, sets the pad rise delay} 630 590 0 0 0.2 0.2 {}
+C {pfet.sym} 940 0 0 0 {name=Np6 model=pmos_slvt nfin=9}
 C {lab_pin.sym} 960 -30 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 960 30 0 1 {name=l42 lab=yd}
 C {lab_pin.sym} 960 0 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 920 0 0 0 {name=l44 lab=y}
-T {7 fins: equal to the pull-up branch} 1050 -10 0 0 0.2 0.2 {}
-C {nfet.sym} 940 200 0 0 {name=Nn6 model=nmos_slvt nfin=5}
+T {9 fins: taper about 4 to the 62 fins of the last stage} 1050 -10 0 0 0.2 0.2 {}
+C {nfet.sym} 940 200 0 0 {name=Nn6 model=nmos_slvt nfin=6}
 C {lab_pin.sym} 960 170 0 1 {name=l45 lab=yd}
 C {lab_pin.sym} 960 230 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 960 200 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 920 200 0 0 {name=l48 lab=y}
-T {5 fins: equal to the pull-up branch} 1050 190 0 0 0.2 0.2 {}
-C {pfet.sym} 940 400 0 0 {name=Np7 model=pmos_slvt nfin=25}
+T {6 fins: p/n 9:6 as in the last stage} 1050 190 0 0 0.2 0.2 {}
+C {pfet.sym} 940 400 0 0 {name=Np7 model=pmos_slvt nfin=36}
 C {lab_pin.sym} 960 370 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 960 430 0 1 {name=l50 lab=pd}
 C {lab_pin.sym} 960 400 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 920 400 0 0 {name=l52 lab=yd}
-T {25 fins: turns the pull-down on, sets the pad fall delay} 1050 390 0 0 0.2 0.2 {}
-C {nfet.sym} 940 600 0 0 {name=Nn7 model=nmos_slvt nfin=18}
+T {36 fins: turns the pull-down on, sets the pad fall delay} 1050 390 0 0 0.2 0.2 {}
+C {nfet.sym} 940 600 0 0 {name=Nn7 model=nmos_slvt nfin=26}
 C {lab_pin.sym} 960 570 0 1 {name=l53 lab=pd}
 C {lab_pin.sym} 960 630 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 960 600 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 920 600 0 0 {name=l56 lab=yd}
-T {18 fins: drives 226 driver fins, 8 ps edge at tt} 1050 590 0 0 0.2 0.2 {}
+T {26 fins: drives the 320-fin pull-down gate, 9 ps edge at tt} 1050 590 0 0 0.2 0.2 {}
 C {capa.sym} 1360 0 0 0 {name=Cw1 m=1 value="'0.15f*cap_scale'"}
 C {lab_pin.sym} 1360 -30 0 1 {name=l57 lab=parkb}
 C {lab_pin.sym} 1360 30 0 1 {name=l58 lab=vss}
