@@ -9,7 +9,7 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLIST := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 XHOME   := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist lane blocks logic model-cases crossed slicer_pattern tx-char tx-eye dr1 test signoff plots clean
+.PHONY: all netlist lane blocks logic model-cases crossed slicer_pattern tx-char tx-eye pd_scan dead_zone dr1 test signoff plots clean
 
 all: netlist
 
@@ -68,6 +68,23 @@ tx-eye: netlist
 # rx_slice pattern through both demux trees at one corner, outside CI
 slicer_pattern: netlist
 	$(PYTHON) -m nairn.blocks.slicer pattern --corner $(CORNER) --workdir build/run/slicer_pattern_$(CORNER)
+
+WIRE_SCALE ?= 1
+DEAD_ZONE_CORNER ?= ss_hot
+
+# phase detector: the full function scan at one corner, outside CI
+pd_scan: netlist
+	$(PYTHON) -m nairn.blocks.phase_det --corner $(CORNER) --wire-scale $(WIRE_SCALE) \
+	    --workdir build/run/pd_scan_$(CORNER)_w$(WIRE_SCALE)
+
+# detector dead zone on the lane's pad waveform, outside CI; one pad
+# recording a corner serves both wire loads
+dead_zone: netlist
+	@mkdir -p doc/plots
+	$(PYTHON) -m nairn.blocks.dead_zone --corner $(DEAD_ZONE_CORNER) --wire-scale $(WIRE_SCALE) \
+	    --workdir build/run/dead_zone_$(DEAD_ZONE_CORNER)_w$(WIRE_SCALE) \
+	    --recording build/run/dead_zone_pad_$(DEAD_ZONE_CORNER).npz \
+	    --plot doc/plots/dead_zone_$(DEAD_ZONE_CORNER)_w$(WIRE_SCALE).png
 
 # one Vernier cell at every corner: ss/ff range ratio and step ratio
 dr1: netlist

@@ -7,7 +7,7 @@
 nairn-strobe design notes
 ==========================
 
-Each failure met while building the first lane is listed below with its cause and the fix taken. Figures are from schematic simulations in ngspice 45 on the ASAP7 models.
+Each failure met while building the lane is listed below with its cause and the fix taken. Figures are from schematic simulations in ngspice 45 on the ASAP7 models unless a note says the model or the logic bench made them.
 
 1. Channel
 ==========
@@ -54,6 +54,12 @@ Each failure met while building the first lane is listed below with its cause an
 3.4 Even tree sampling on its own data edge
    Every div2 and div4 edge follows a clk_e rising edge by a few ps, which is where the even SR latch changes. The even bit is now retimed on clk_o by a seventh demux2 before the tree.
 
+3.5 VREF kickback
+   The VREF node ran from the DAC's tap tree straight to both StrongARM inputs, the edge receiver and the replica's dummy slicer. On the short tt lane deck it moved 185 mV peak to peak, and the worse slicer's threshold was 95.6 mV off its mean at its sampling instants (78.4 mV at ss_hot). The eye was measured against the mean, so no figure showed it. Each bit now has its own filter (10 kΩ and 120 fF for the slicers, 10 kΩ and 20 fF for the edge receiver, which keeps the pad-driven kick of dq_edge_rx off the slicers), and the replica's dummy slicer reaches the DAC through its own 10 kΩ and 20 fF. Whole lanes with the filter, outside sign-off, gave 2.91 mV at tt and 3.93 mV at ff_cold at the sampling instants, within one step (4.4 mV). A capacitor from each slicer input to its clock, to cancel the kick, made the error worse and was dropped.
+
+3.6 VREF settling after a code change
+   The DAC's output resistance is 13 to 55 kΩ over codes and corners, and with the filter capacitance a one-code step takes 9.1 ns at tt and 13.9 ns at ss_hot to settle within a quarter step, and about 93 ns in a byte with nine filters on one DAC. Training sweeps VREF at 8 words (10.7 ns) a code, so at ss the sweep reads each code before it has settled. Not fixed yet. A DAC output of about 2 kΩ or less (a buffer per byte, or a lower-resistance tree) would settle the byte in about 3 ns; until then the sweep's dwell must grow.
+
 4. Phase detector
 =================
 
@@ -81,6 +87,15 @@ Each failure met while building the first lane is listed below with its cause an
 5.4 Duty distortion on the pad
    The pull-down was weaker than the pull-up on a toggling pad, by 3 to 8 ps. The nmos went from 210 to 226 fins.
 
+5.5 Driver judged at mid-swing
+   The first driver read 39.7 Ω at ss_hot with its pad 50 mV from the rail, but its pull-up was 59 Ω with the pad at vdd/2, where the line is driven, and the PRBS7 eye at ss_hot was 259 mV and 0.52 UI wide. The driver is now sized with the pad at vdd/2. A 384-fin pmos and a 320-fin nmos give 40.4 Ω and 36.0 Ω at ss_hot, 31.8 Ω and 31.4 Ω at ss_cold, and 18.7 to 27.1 Ω at tt and ff. The last pre-driver stages grew with the driver (46/35 and 36/26 fins). A lane run at ss_hot outside sign-off, with codes from the earlier written rule, gave an eye of 508 mV and 0.76 UI with no error in 128 bits.
+
+5.6 Pad duty against eye width
+   With a 288-fin nmos the strobe pad stayed high 10 to 15 ps longer than low, 3 to 6 ps of it from the last mux. Turning the pull-up on more slowly balanced the duty but delayed rising edges after long runs by up to 14 ps, and the eye at ss_hot closed to 0.71 UI. The pull-down was strengthened instead, which keeps both edges fast. The pre-driver and driver now add −4.0 to 3.5 ps of duty, and the pad shows 2.1 to 7.9 ps. The difference between ss_hot and ss_cold follows the pmos-to-nmos strength ratio over temperature, which no single size removes.
+
+5.7 Ringing at ff_cold
+   At ff_cold the 19 Ω driver against the 45 Ω line rings the unterminated receive pad to about 1.0 V and −0.3 V. The eye is 724 mV and 0.97 UI there in the transmitter eye bench, and the pad clamps are not modelled.
+
 6. Lane and strobe path
 =======================
 
@@ -88,7 +103,7 @@ Each failure met while building the first lane is listed below with its cause an
    The whole lane found no operating point at tt. Dynamic and true gmin stepping failed with singular-matrix warnings on the gate loads of the slicer clocks, and only source stepping converged. The lane now starts from zero with its supplies ramped over 50 ps and the dividers held in reset for 600 ps.
 
 6.2 Lane CPU time
-   BSIM-CMG under OSDI costs about 12 µs a device for each Newton iteration, whether the device switches or not, and ngspice has no bypass for it. The first lane deck, with eight dummy StrongARMs on each slicer clock and two kit inverters behind each bench source, cost about 8 CPU seconds a bit. The dummy slicers became gate loads of the same fins, each bench source has one kit inverter, and the step limit is 1 ps.
+   BSIM-CMG under OSDI costs about 12 µs a device for each Newton iteration, whether the device switches or not, and ngspice has no bypass for it. The first lane deck, with eight dummy StrongARMs on each slicer clock and two kit inverters behind each bench source, cost about 8 CPU seconds a bit. The dummy slicers became gate loads of the same fins, and each bench source has one kit inverter. The first lane then cost about 2,800 CPU s at tt. The step limit is now 1.5 ps with Gear and KLU, and the run is 128 bits with a 25 UI tail. On the tt deck cut to 3.5 ns, against a 0.5 ps run, the 1.5 ps limit puts the slicer clock edges 1.4 to 1.6 ps late and the data crossings 0.5 ps late, and the slicer input within 24 mV (4.6 mV rms). A 2 ps limit put the clocks 2.0 to 2.3 ps late, a quarter of the centring limit, and was not taken. KLU gives the same waveforms for 11 to 16 % less CPU. A whole tt lane with the sparser tap trees of 7.7 cost 1,156 CPU s.
 
 6.3 Eye framed across a UI boundary
    The first eye measurement picked the bit grid with the tallest opening. On this unterminated line the opening is tallest just before the next crossing, so the grid cut the eye in two and the width read 0.32 UI instead of 0.81 UI. The grid now starts at the mean data crossing folded into one UI, and the eye centre is the middle of the opening at the reference.
@@ -116,6 +131,12 @@ Each failure met while building the first lane is listed below with its cause an
 
 7.6 Widest range read short at ss_hot
    After a large step of vctl the pulse widths take about two strobe periods to settle, so the first curve gave 228 ps instead of 242 ps. Code slots at 63 are longer, and the slots are ordered so that every large jump increases delay.
+
+7.7 Tap trees of transmission gates
+   Each DAC tree held 264 static devices, and the three trees were a third of the lane's devices and two fifths of its CPU. Each tap now passes one kind of switch with at least 0.23 V of gate drive at ss (nmos for codes 0 to 7, pmos for codes 8 to 63, transmission gates at the top two levels), 140 devices a tree. Every code lies within 0.5 mV of its tap at every corner, the worst at code 63 at ss_hot, where leakage is largest.
+
+7.8 Trim rule against the tracking room
+   The Vernier bench took the narrowest trim at which one UI spans at most 52 codes, which gave trim 0 at tt and ss_cold, only 12 to 25 ps beyond one UI at each end, less than the strobe path's temperature drift. It now takes the narrowest trim at which one UI spans at most 32 codes, the rule the training logic applies, so both lines keep about 40 ps of room at each end. At tt this is trim 2 (171.6 ps, largest step 3.28 ps).
 
 8. Doubled wire loads
 =====================

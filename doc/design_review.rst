@@ -150,7 +150,117 @@ The findings of the second review are listed below with the fix taken and the te
      - The logic bench checks that every word sent before idle is delivered.
      - not built yet (logic, idle_wake)
 
-4. Pending keys
+4. Review of the first lane
+===========================
+
+The first lane was reviewed as built, from its netlists, benches, figures at five corners and design notes, and eight further faults were found. They are listed below with the fix taken and the test that covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - RV-1
+     - At ss_cold the bench took trim 0, which left line S only 15.7 ps above code 0. Warming to 125 °C moves the strobe path by 33 ps, so line S saturated and sampled 0.20 UI late.
+     - high
+     - The bench and the logic take the narrowest trim at which one UI spans at most 32 codes. Tracking raises a flag when either line comes within a guard of an end (design notes, 7.8).
+     - Logic cases trained at one temperature end and tracked at the other, at ss and ff. The one-UI move at idle is not built yet (idle_wake).
+     - partly covered (idle_wake)
+   * - RV-2
+     - The half-UI chain was 55.3 ps at ss_hot, so DOWN could only be decided within 28 ps against a 40 ps spread of data crossings. A 12-of-16 DOWN vote rarely fired and the dead zone was about ±8 ps.
+     - high
+     - The chain is shorter and the driver is sized at mid-swing, which narrows the crossing spread (design notes, 4.4 and 5.5). The model derives the dead zone from the crossing spread of its PRBS7 eye, the detector's windows and the vote.
+     - Blocks figures pd_half_ui_ps, budget_dead_zone_ps and pda_crossing_spread_ps at every corner. The transistor dead-zone scan at ss_hot is a make target whose results are recorded.
+     - covered
+   * - RV-3
+     - From ss_cold to ss_hot with the loop locked, the chain grows 7.6 ps and an offset of +40 codes grows 11.8 ps with the step, so line S ends 0.23 UI late.
+     - high
+     - C locks at the lock point nearest the eye centre, and the shorter chain with the replica split keeps the offset to a few codes.
+     - Logic tracking cases, printing the offset in codes and ps at both ends and the centring error.
+     - covered, listed misses in the logic bench
+   * - RV-4
+     - The eye at ss_hot was 0.52 UI wide, which leaves 0.084 UI of timing margin, and the driver was judged 50 mV from the rail, where it read 39.7 Ω against 59 Ω at mid-swing.
+     - high
+     - The driver and pre-driver are sized at mid-swing, at most 42 Ω at ss_hot and ss_cold (design notes, 5.5).
+     - Blocks figures driver_pullup_mid_ohm and driver_pulldown_mid_ohm; lane rows eye_height and the model's margin_timing at every corner.
+     - covered
+   * - RV-5
+     - With the strobe pad open every decision is DOWN, C runs to 0 twice and only the second-saturation flag is set.
+     - low
+     - The logic flags a missing strobe after 16 times the UI in codes fresh decisions with no UP, and missing data when no decision is fresh within the lock time-out.
+     - Logic cases with the strobe held low and with static data.
+     - covered
+   * - RV-6
+     - The detector's late edge, ten 1-fin inverters, grows past its window at the slow corners with doubled wire loads, and at tt with doubled loads the UP check already failed.
+     - medium
+     - The late edge is placed near the middle of its window at every corner with doubled loads (design notes, 4.4).
+     - Blocks figures pd_up_correct and pd_down_correct at every corner and in the doubled-load runs at tt, ss_hot and ss_cold.
+     - covered
+   * - RV-7
+     - The whole CI run was about 18,000 CPU s, about 150 minutes on a 2-core machine.
+     - high
+     - Sparser tap trees, a 1.5 ps step limit with KLU, 128 lane bits, and characterisation moved to make targets (design notes, 6.2 and 7.7).
+     - ``make signoff`` prints the CPU seconds of every bench run and their sum against 12,000.
+     - covered
+   * - RV-8
+     - VREF moved 188 to 211 mV peak to peak with slicer kickback, and the two slicers of one bit decided against thresholds 50 to 100 mV apart. The eye was measured against the mean of VREF, so nothing showed it.
+     - high
+     - VREF reaches each bit through its own RC filter with local decoupling.
+     - Lane figure vref_error_mv, the peak error at both slicers' sampling instants against the settled filtered VREF, at every corner. The model subtracts it where it exceeds one step.
+     - covered
+
+5. Budget review
+================
+
+A budget review of the revised plan found five further faults, listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - RB-1
+     - The block sub-benches alone cost 283 to 300 s a corner against a cap of 200 s for the whole blocks run.
+     - high
+     - Characterisation moved to make targets (transmitter sweep and eye, slicer pattern, receive clocking, detector scans, crossed corners).
+     - ``make signoff`` prints every bench run's CPU seconds and the sum.
+     - partly covered: a blocks run is about 440 s at tt, over its 200 s cap
+   * - RB-2
+     - With steps of 3.6 ps the timing items need a 30.1 ps half eye, and ss_cold's 0.70 UI eye leaves 0.138 UI.
+     - high
+     - The driver is sized for a worst-case eye of 0.72 UI at both slow corners, and code rounding is half the largest step.
+     - Model row margin_timing at every corner, printing each item.
+     - covered
+   * - RB-3
+     - Trained at ss_hot on trim 1, an eye near the top of its window saturates line S at −40 °C and samples 0.13 UI early.
+     - high
+     - Tracking flags a line near an end, and at the next idle both lines move by one UI of codes with a one-bit slip.
+     - The flag is in the logic and its tracking cases. The move at idle is not built yet.
+     - partly covered (idle_wake)
+   * - RB-4
+     - An offset of +25 codes at ss_hot shrinks by 10.2 ps at −40 °C, so line S samples 0.21 UI early.
+     - high
+     - C locks at the lock point nearest the eye centre, so the offset is a few codes.
+     - Logic tracking cases printing the offset in codes and ps at both ends.
+     - covered, listed misses in the logic bench
+   * - RB-5
+     - At ff_cold a healthy lock can take 256 decisions with no UP and flag a missing strobe.
+     - medium
+     - The threshold is 16 times the UI in codes measured in step 2, at most 512.
+     - Logic case sweeping the skew over one UI at ff_cold with no missing-strobe flag.
+     - covered
+
+6. Pending keys
 ===============
 
 The keys used above stand on the pending list until the part is built and its test runs in CI. They are listed below.

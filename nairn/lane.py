@@ -8,43 +8,40 @@ from . import kitcells, measure, prbs, spice, txsource
 UI_PS = 1e12 / 12e9
 UI = UI_PS * 1e-12
 PAD_F = "150f*cap_scale"
-WORDS = 20
+# 127 compared bits and the pipeline fill. The last word leaves the demux
+# about 18 UI after its last bit at tt, and the tail also holds the energy
+# window, which ends 8 * (SETTLE_WORDS + ENERGY_WORDS) UI after the first bit.
+WORDS = 16
+TAIL_UI = 25
 SUPPLY_RAMP_PS = 50
 HIGH = f"PWL(0 0 {SUPPLY_RAMP_PS}p {{vdd}})"
 T0_PS = 100.0
 RESET_PS = 600.0
 SETTLE_WORDS = 3
 ENERGY_WORDS = 16
-VREF_CODE = 32
 READ_BEFORE = 5e-12
 # demux output holding each bit of a word, oldest first
 RX_ORDER = (0, 1, 2, 3, 4, 5, 6, 7)
 LEVELS = ("ser_tree8", "lane_tx", "channel1", "channel3", "rdac64", "vernier_line",
-          "vref_dac", "clk_split", "rx_clkgen", "rx_strobe", "rx_slice", "phase_det", "lane_rx")
+          "vref_dac", "vref_filter", "clk_split", "rx_clkgen", "rx_strobe", "rx_slice", "phase_det", "lane_rx")
 NEIGHBOUR_SEEDS = (0x35, 0x5A)
+
+# Transient step limit, method and solver of the lane. The strobe-path and
+# Vernier benches use the same, because the codes they set must suit this
+# run. Against a 0.5 ps step the 1.5 ps step puts the slicer clock edges
+# 1.4 to 1.6 ps late and the data crossings 0.5 ps late at tt. KLU gives the
+# same waveforms as the default solver for 11 % less CPU.
+STEP_PS = 1.5
+METHOD = "gear"
+SOLVER = "klu"
 
 
 # ----------------------------------------------------------------------------
-# Codes from the blocks figures
+# Codes trained by the logic on the model
 # ----------------------------------------------------------------------------
 def wrap_ui(delay_ps):
     """Delay folded into [-UI/2, UI/2)."""
     return (np.asarray(delay_ps) + UI_PS / 2) % UI_PS - UI_PS / 2
-
-
-def strobe_curve(figures, kind):
-    """Strobe pad to sampling instant over all 64 codes, in ps.
-
-    The line's own curve gives the shape, anchored on the absolute delays that
-    the strobe-path bench measured at a few codes.
-    """
-    curve = np.asarray(figures["vernier_curve_ps"], dtype=float)
-    if curve.size != 64:
-        raise ValueError(f"Vernier curve has {curve.size} codes, not 64")
-    codes = np.asarray(figures["strobe_codes"], dtype=int)
-    measured = np.asarray(figures[f"strobe_{kind}_ps"], dtype=float)
-    offset = np.mean(measured - (curve[codes] - curve[0]))
-    return offset + curve - curve[0]
 
 
 def nearest_mid(error, curve):
@@ -54,27 +51,19 @@ def nearest_mid(error, curve):
     return int(codes[np.argmin(np.abs(codes - 31.5))])
 
 
-def choose_codes(figures):
-    """Codes for the lane until the logic trains it.
-
-    Line S takes the code whose worse slicer samples nearest the eye centre,
-    half a UI after the strobe edge at the pads, preferring codes nearer
-    mid-range. Line R takes the code at which the replica strobe edge meets
-    the phase detector's B clock, where the loop would lock.
-    """
-    aperture = figures["slicer_aperture_ps"]
-    even = strobe_curve(figures, "even") + aperture - UI_PS / 2
-    odd = strobe_curve(figures, "odd") + aperture - UI_PS / 2
-    error = np.maximum(np.abs(wrap_ui(even)), np.abs(wrap_ui(odd)))
-    code_s = nearest_mid(error, figures["vernier_curve_ps"])
-    replica = np.abs(wrap_ui(strobe_curve(figures, "replica") - figures["pd_sample_b_ps"]))
-    code_r = nearest_mid(replica, figures["vernier_curve_ps"])
-    return {
-        "trim": int(figures["vernier_trim"]),
-        "code_s": code_s,
-        "code_r": code_r,
-        "vref_code": VREF_CODE,
-    }
+def trained_codes(figures):
+    """Deck codes from the training that the blocks part ran: line R at C,
+    line S at C plus the offset, the trim and the VREF code."""
+    trained = figures.get("trained")
+    if not isinstance(trained, dict):
+        raise ValueError("no trained codes in the blocks figures")
+    codes = {"code_r": trained.get("code_c"), "code_s": trained.get("code_s"),
+             "trim": trained.get("trim"), "vref_code": trained.get("vref_code")}
+    for name, value in codes.items():
+        limit = 4 if name == "trim" else 64
+        if not isinstance(value, int) or not 0 <= value < limit:
+            raise ValueError(f"trained {name} is {value!r}")
+    return codes
 
 
 # ----------------------------------------------------------------------------
@@ -98,7 +87,7 @@ def deck(codes, words=WORDS):
     first_bit = txsource.bit_start_ps(0, T0_PS)
     nb_left, _ = txsource.neighbour(left, "tx_nl", first_bit, vdd="vdd_b", prefix="nbl")
     nb_right, _ = txsource.neighbour(right, "tx_nr", first_bit, vdd="vdd_b", prefix="nbr")
-    stop_ps = txsource.bit_start_ps(8 * words, T0_PS) + 24 * UI_PS
+    stop_ps = txsource.bit_start_ps(8 * words, T0_PS) + TAIL_UI * UI_PS
     body = f"""
 * supplies: data bit, strobe path, bench and dummy loads
 * The run starts from zero with the supplies ramping, because the latches
@@ -149,11 +138,12 @@ xdecl 0 vdd_b dec decl INVx1_ASAP7_75t_R
 xflagl 0 vdd_b flag flagl INVx1_ASAP7_75t_R
 
 * gear: trapezoidal ringing at ss_cold cost 8 times the CPU
-.option method=gear
-.tran 1p {stop_ps:.0f}p 0 1p uic
+.option method={METHOD} {SOLVER}
+.tran {STEP_PS:g}p {stop_ps:.0f}p 0 {STEP_PS:g}p uic
 """
     cells = sorted(set(cells_a + cells_b + ["INVx1_ASAP7_75t_R"]))
-    control = ("run\nwrdata lane.dat v(rx_dq) v(tx_dq) v(rx_sp) v(rx_sn) v(xrx.vref) v(xrx.clk_e) v(xrx.clk_o) "
+    control = ("run\nwrdata lane.dat v(rx_dq) v(tx_dq) v(rx_sp) v(rx_sn) v(xrx.vref) v(xrx.vref_bit) "
+               "v(xrx.vref_edge) v(xrx.clk_e) v(xrx.clk_o) "
                "v(xrx.div4) " + " ".join(f"v(q{i})" for i in range(8)) + " i(vdq) i(vstb)")
     return body, control, cells, bits, stop_ps
 
@@ -161,13 +151,16 @@ xflagl 0 vdd_b flag flagl INVx1_ASAP7_75t_R
 def run(corner, figures):
     from .bench import sub_corner
     work = sub_corner(corner, "lane")
-    codes = choose_codes(figures)
+    codes = trained_codes(figures)
     body, control, cells, bits, stop_ps = deck(codes)
     kit = kitcells.write(work.workdir, cells)
     body = f'.include "{kit}"\n' + body
     result = spice.run(work, "lane", body, control, levels=LEVELS)
     wave = result.wave("lane")
     out = analyse(wave, bits, corner.vdd, figures, codes)
+    out["centre_error_ui"] = out.pop("centre_error_rule_ui")
+    out["eye_agreement_pct"] = agreement_pct(figures["model_eye_height_mv"], out["eye_height_mv"])
+    out["transistor_eye_code"] = eye_code(figures, codes, out["centre_error_ui"])
     out["cpu_s_per_bit"] = result.cpu_s / len(bits)
     out["lane_cpu_seconds"] = result.cpu_s
     out["lane_code_s"] = codes["code_s"]
@@ -181,6 +174,25 @@ def run(corner, figures):
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
+def agreement_pct(model_mv, transistor_mv):
+    """Model eye height against the transistors', in per cent of the latter."""
+    if not transistor_mv > 0 or not np.isfinite(model_mv):
+        raise spice.SimError(f"no eye to compare: model {model_mv} mV, transistors {transistor_mv} mV")
+    return 100.0 * abs(model_mv - transistor_mv) / transistor_mv
+
+
+def eye_code(figures, codes, error_ui):
+    """Line S code at which the transistors' eye centre lies, from the
+    centring error and the local step of the trained trim's curve."""
+    from .model.params import vernier_curves
+    curve = np.asarray(vernier_curves(figures)[codes["trim"]])
+    code = codes["code_s"]
+    step = (curve[min(code + 1, 63)] - curve[max(code - 1, 0)]) / (min(code + 1, 63) - max(code - 1, 0))
+    if not step > 0:
+        raise spice.SimError(f"the Vernier curve does not rise at code {code}")
+    return code - error_ui * UI_PS / step
+
+
 def received_bits(wave, order, threshold):
     """Serial stream read from the demux outputs, one word a div4 period.
 
@@ -231,9 +243,20 @@ def pad_eye(wave, bits, threshold, first_bit_s):
 
 
 def analyse(wave, bits, vdd, figures, codes):
+    from .vref_error import sampling_error
     t = wave["time"]
-    threshold = float(np.mean(wave["v(xrx.vref)"]))
+    first_bit = txsource.bit_start_ps(0, T0_PS) * 1e-12
+    aperture = figures["slicer_aperture_ps"] * 1e-12
     out = {}
+
+    # filtered VREF of the bit at both slicers' sampling instants, steady state
+    steady = first_bit + 8 * SETTLE_WORDS * UI
+    vref = sampling_error(t, wave.get("v(xrx.vref_bit)"), wave.get("v(xrx.clk_e)"),
+                          wave.get("v(xrx.clk_o)"), vdd / 2, aperture, steady)
+    threshold = vref.settled_mv * 1e-3
+    out["vref_error_mv"] = vref.worst_mv
+    out["vref_error_even_mv"] = vref.even_mv
+    out["vref_error_odd_mv"] = vref.odd_mv
 
     received = received_bits(wave, RX_ORDER, vdd / 2)
     alignment = prbs.align(bits, received)
@@ -241,7 +264,6 @@ def analyse(wave, bits, vdd, figures, codes):
     out["prbs_bits"] = alignment[2]
     out["prbs_lag_bits"] = alignment[0]
 
-    first_bit = txsource.bit_start_ps(0, T0_PS) * 1e-12
     start, eye = pad_eye(wave, bits, threshold, first_bit)
     out["eye_height_mv"] = eye.height * 1e3
     out["eye_width_ui"] = eye.width
@@ -251,7 +273,6 @@ def analyse(wave, bits, vdd, figures, codes):
     # the middle of the opening at the reference
     middle = eye.centre if np.isfinite(eye.centre) else eye.best_phase
     centre = start + middle - UI / 2
-    aperture = figures["slicer_aperture_ps"] * 1e-12
     window = (t > start + 8 * UI) & (t < t[-1] - 8 * UI)
     errors = []
     for clock in ("v(xrx.clk_e)", "v(xrx.clk_o)"):

@@ -21,7 +21,7 @@ def eye_plot(run_dir, png, title=None):
         raise FileNotFoundError(f"missing {bits_file}")
     bits = np.load(bits_file)
     t, v = wave["time"], wave["v(rx_dq)"]
-    threshold = float(np.mean(wave["v(xrx.vref)"]))
+    threshold = float(np.mean(wave["v(xrx.vref_bit)"]))
     first_bit = txsource.bit_start_ps(0, lane.T0_PS) * 1e-12
     start, eye = lane.pad_eye(wave, bits, threshold, first_bit)
 

@@ -21,7 +21,9 @@ xsplit line_s clk_e clk_o vdd vss clk_split
 * line R to the replica split
 xlr    stb vctl_r trim1 trim0 line_r vdd vss vernier_line
 xrepl  line_r stb_r stb_rb vdd vss clk_split
-xrdum  vss vref stb_r rep_p rep_n vdd vss strongarm
+xrdum  vss vref_rep stb_r rep_p rep_n vdd vss strongarm
+Rrep   vref     vref_rep '10k*res_scale' ; keeps the dummy slicer's kick off the shared DAC node
+Crep   vref_rep vss      '20f*cap_scale' ; holds the dummy's input near VREF between kicks
 
 * slicer clock pins of the other eight bits
 Ndeen  vss clk_e  vss vss nmos_lvt nfin=128 ; 8 slicer tails of 16 fins

@@ -8,15 +8,23 @@ from ..measure import crossings, sample
 
 UI = 1 / 12e9
 RAMP = 20e-12
+STROBE_RAMP = 12e-12
 KIT = ("INVxp67_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R")
 HIGH, LOW = 0.8, 0.2
 SUPPLY_RAMP = 30e-12
 
-# decision read this far after the late edge, before the next one moves it
-READ_AFTER = 0.55 * UI
+# the B clock is the data edge inverted, and the late chain inverts it again
+B_INVERTS = True
+LATE_INVERTS = True
 
-# strobe offsets of the window scan around each clock
-SCAN = np.arange(-10e-12, 10.1e-12, 2.5e-12)
+# dec is read this long after the next late edge, before that edge can move it
+READ_AFTER = 2e-12
+
+# strobe offsets from each flop clock, short check and full scan. The check
+# takes rising and falling data in turn, each on its own every other offset,
+# because the sampling instant moves by a few ps with polarity.
+CHECK_OFFSETS = np.arange(-6e-12, 20.1e-12, 2e-12)
+SCAN = np.arange(-10e-12, 10.1e-12, 1.25e-12)
 
 
 # ----------------------------------------------------------------------------
@@ -59,7 +67,7 @@ Rref refsrc vref 1k
 Cref vref vss 20f
 
 * replica strobe, as strong as a split output
-Vstb stbsrc 0 {pwl(strobe, vdd)}
+Vstb stbsrc 0 {pwl(strobe, vdd, ramp=STROBE_RAMP)}
 Rstb stbsrc stb0 50
 Xs vss vdd stb0 strobe INVx4_ASAP7_75t_R
 
@@ -79,7 +87,7 @@ Xl2 vss vdd flag flagl INVxp67_ASAP7_75t_R
 
 
 VECTORS = ("v(padsrc) v(pad) v(stbsrc) v(strobe) v(clr) v(xpd.edge) v(xpd.clkb) v(xpd.late) "
-           "v(xpd.up) v(dec) v(flag)")
+           "v(xpd.qa) v(xpd.qb) v(xpd.qr) v(xpd.up) v(xpd.xc.ck) v(dec) v(flag)")
 
 
 def simulate(corner, title, data, strobe, clear, stop):
@@ -119,8 +127,9 @@ def timing(corner):
 
     figures, bench = {}, {}
     for direction in ("rise", "fall"):
-        for name, node in (("clk_a", "edge"), ("clk_b", "clkb"), ("clk_late", "late")):
-            delay = follow(t, wave["v(pad)"], wave[f"v(xpd.{node})"], half, direction, 1)
+        for name, node, inverting in (("clk_a", "edge", False), ("clk_b", "clkb", B_INVERTS),
+                                      ("clk_late", "late", B_INVERTS != LATE_INVERTS)):
+            delay = follow(t, wave["v(pad)"], wave[f"v(xpd.{node})"], half, direction, 1, inverting)
             figures[f"pd_{name}_{direction}_ps"] = delay[0] * 1e12
         bench[f"pad_{direction}"] = follow(t, wave["v(padsrc)"], wave["v(pad)"], half, direction, 1)[0]
         bench[f"strobe_{direction}"] = follow(t, wave["v(stbsrc)"], wave["v(strobe)"], half, direction, 1,
@@ -128,11 +137,12 @@ def timing(corner):
     for name in ("clk_a", "clk_b", "clk_late"):
         figures[f"pd_{name}_ps"] = (figures[f"pd_{name}_rise_ps"] + figures[f"pd_{name}_fall_ps"]) / 2
     figures["pd_half_ui_ps"] = figures["pd_clk_b_ps"] - figures["pd_clk_a_ps"]
+    figures["pd_late_after_b_ps"] = figures["pd_clk_late_ps"] - figures["pd_clk_b_ps"]
     return figures, bench
 
 
 # ----------------------------------------------------------------------------
-# Decisions and flag
+# Patterns
 # ----------------------------------------------------------------------------
 class Pattern:
     """Data and strobe source edges, built segment by segment."""
@@ -143,31 +153,56 @@ class Pattern:
         self.strobe_delay = strobe_delay
         self.data, self.strobe, self.segments = [], [], []
 
+    def _strobe_at(self, when):
+        # a phase jump between segments may leave a runt pulse
+        if self.strobe and when - self.strobe[-1] < UI / 3:
+            return
+        self.strobe.append(when)
+
     def segment(self, name, length, data_steps, phase, expect, settle=2):
         """Strobe edges every UI at phase(step) after the pad crossing of
         that UI, and data edges at the given UI steps."""
         first = len(self.data)
         for step in range(length):
             pad = self.now + step * UI + self.pad_delay
-            when = pad + phase(step) - self.strobe_delay
-            # a phase jump between segments may leave a runt pulse
-            if self.strobe and when - self.strobe[-1] < UI / 3:
-                continue
-            self.strobe.append(when)
+            self._strobe_at(pad + phase(step) - self.strobe_delay)
         self.data += [self.now + step * UI for step in data_steps]
         phases = [phase(step) for step in data_steps]
         self.segments.append((name, first, len(self.data), expect, settle, phases))
         self.now += length * UI
 
+    def sampling(self, name, clock, offsets):
+        """Data toggling every UI, with one strobe edge a data edge at each
+        offset from a flop clock, so the strobe moves as a clock would."""
+        first = len(self.data)
+        for index, offset in enumerate(offsets):
+            edge = self.now + index * UI
+            self.strobe.append(edge + self.pad_delay + clock + offset - self.strobe_delay)
+            self.data.append(edge)
+        self.segments.append((name, first, len(self.data), None, 0, list(offsets)))
+        self.now += len(offsets) * UI
 
-def decisions(t, wave, vdd, count, first):
-    """dec read after each late edge, and the late edge times."""
+
+# ----------------------------------------------------------------------------
+# Readout
+# ----------------------------------------------------------------------------
+def late_edges(t, wave, vdd, count, first):
+    """Late edge times after the first data edge, one a data edge."""
     late = crossings(t, wave["v(xpd.late)"], vdd / 2)
     late = late[late > first]
     if late.size != count:
         raise spice.SimError(f"{count} data edges gave {late.size} late edges")
-    read = sample(t, wave["v(dec)"], late + READ_AFTER)
-    return late, read
+    return late
+
+
+def read_instants(late):
+    """Instant at which each decision is read: just after the next late edge,
+    or one UI after the last, when dec has settled and not yet moved on."""
+    late = np.asarray(late, dtype=float)
+    if late.size == 0 or np.any(np.diff(late) <= 0):
+        raise ValueError("late edges missing or out of order")
+    following = np.append(late[1:], late[-1] + UI)
+    return np.minimum(following, late + UI) + READ_AFTER
 
 
 def steady(t, v, start, stop):
@@ -190,16 +225,246 @@ def slack(t, up, late, level):
     return min(setup), min(hold)
 
 
-def function(corner, edges, bench):
-    """DOWN with toggling data, UP and DOWN with isolated edges and the edge
-    flag, then a strobe scan across both sampling instants."""
-    vdd = corner.vdd
+def sample_instant(offsets, took_new):
+    """Strobe offset at which a flop samples, from a scan.
+
+    took_new[k] is true when the flop stored the strobe level after its edge
+    at offsets[k], that is when the edge came before the sampling instant.
+    The scan must run from early to late and hold exactly one change from
+    taken to missed.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    took = np.asarray(took_new)
+    if offsets.ndim != 1 or offsets.size < 2 or took.shape != offsets.shape:
+        raise ValueError("a sampling scan needs matching offsets and results, two or more")
+    if not np.all(np.isfinite(offsets)) or np.any(np.diff(offsets) <= 0):
+        raise ValueError("scan offsets must rise strictly")
+    if took.dtype != bool:
+        raise ValueError("scan results must be true or false")
+    change = np.flatnonzero(took[:-1] != took[1:])
+    if change.size != 1:
+        raise ValueError(f"the scan changed {change.size} times, not once")
+    k = change[0]
+    if not took[k]:
+        raise ValueError("a late strobe edge was taken and an early one missed")
+    return (offsets[k] + offsets[k + 1]) / 2
+
+
+def late_position(b_clock, up_change, late, late_clock, ui=UI):
+    """Where the late edges fall in the window from the settling of the pair's
+    XOR after a B clock to the next B clock one UI later, 0 at the start and
+    1 at the end, and the window start in s after the B clock.
+
+    late_clock holds the B clock of the same data edge as each late edge.
+    """
+    arrays = []
+    for name, values in (("B clock", b_clock), ("XOR change", up_change), ("late edge", late),
+                         ("B clock of each late edge", late_clock)):
+        values = np.atleast_1d(np.asarray(values, dtype=float))
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} times missing or not finite")
+        arrays.append(values)
+    b_clock, up_change, late, late_clock = arrays
+    if late.shape != late_clock.shape:
+        raise ValueError("each late edge needs its own B clock")
+    index = np.searchsorted(b_clock, up_change) - 1
+    if np.any(index < 0):
+        raise ValueError("an XOR change comes before any B clock")
+    settle = np.max(up_change - b_clock[index])
+    after = late - late_clock
+    if np.any(after <= 0):
+        raise ValueError("a late edge comes before its own B clock")
+    if not 0 < settle < ui:
+        raise ValueError(f"the XOR settles {settle * 1e12:.1f} ps after the B clock, outside one UI")
+    return (np.mean(after) - settle) / (ui - settle), settle
+
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+def place(edges, bench):
     clock_a = edges["pd_clk_a_ps"] * 1e-12
     clock_b = edges["pd_clk_b_ps"] * 1e-12
-    inside = (clock_a + clock_b) / 2
-    outside = inside + UI / 2
     pad_delay = (bench["pad_rise"] + bench["pad_fall"]) / 2
     strobe_delay = (bench["strobe_rise"] + bench["strobe_fall"]) / 2
+    return clock_a, clock_b, pad_delay, strobe_delay
+
+
+def judge(t, wave, vdd, pattern, reads, figures):
+    """UP and DOWN figures of the segments that expect one."""
+    for name, first, last, expect, settle, _ in pattern.segments:
+        if expect is None:
+            continue
+        low_v, high_v = steady(t, wave["v(dec)"], reads[first + settle] - READ_AFTER, reads[last - 1])
+        values = sample(t, wave["v(dec)"], reads[first + settle:last])
+        if expect == 1:
+            ok = low_v > HIGH * vdd and np.all(values > HIGH * vdd)
+            key = "pd_up_correct"
+        else:
+            ok = high_v < LOW * vdd and np.all(values < LOW * vdd)
+            key = "pd_down_correct"
+        if not ok:
+            figures[key] = 0.0
+
+
+def window_figures(t, wave, vdd, late, first, toggled):
+    """Late edge position and the decision flop's slacks, data toggling
+    every UI. Flop C samples when its own buffered clock switches, so the
+    slacks run from the XOR's last change to that instant and from it to the
+    XOR's next change, a UI on, and pd_late_position places it between them.
+    The window closed at the next B clock gives pd_late_position_to_b."""
+    half = vdd / 2
+    clkb = crossings(t, wave["v(xpd.clkb)"], half)
+    clkb = clkb[clkb > first]
+    if clkb.size != late.size:
+        raise spice.SimError(f"{late.size} late edges against {clkb.size} B clocks")
+    inner = crossings(t, wave["v(xpd.xc.ck)"], half)
+    inner = inner[inner > first]
+    if inner.size != late.size:
+        raise spice.SimError(f"{late.size} late edges against {inner.size} clocks inside flop C")
+    up = crossings(t, wave["v(xpd.up)"], half)
+    start, stop = late[toggled[0]] - 2 * UI, late[toggled[-1]]
+    up = up[(up > start) & (up < stop)]
+    if up.size == 0:
+        raise spice.SimError("the pair's XOR never changed while the data toggled")
+    try:
+        position, settle = late_position(clkb, up, late[toggled], clkb[toggled])
+    except ValueError as err:
+        raise spice.SimError(f"late edge window: {err}") from err
+    setup, hold = slack(t, wave["v(xpd.up)"], inner[toggled], half)
+    return {
+        "pd_late_position": setup / (setup + hold),
+        "pd_late_position_to_b": position,
+        "pd_xor_settle_ps": settle * 1e12,
+        "pd_dec_clock_ps": np.mean(inner[toggled] - late[toggled]) * 1e12,
+        "pd_dec_setup_ps": setup * 1e12,
+        "pd_dec_hold_ps": hold * 1e12,
+    }
+
+
+def check(corner, edges, bench):
+    """Sampling instants of A and B with data toggling every UI, and the
+    decisions made meanwhile: UP exactly where A and B differ."""
+    vdd = corner.vdd
+    clock_a, clock_b, pad_delay, strobe_delay = place(edges, bench)
+    pattern = Pattern(150e-12, pad_delay, strobe_delay)
+
+    pattern.sampling("sample_a", clock_a, CHECK_OFFSETS)
+    pattern.sampling("sample_b", clock_b, CHECK_OFFSETS)
+    stop = pattern.data[-1] + pad_delay + edges["pd_clk_late_ps"] * 1e-12 + 1.5 * UI
+
+    clear = pwl([20e-12, 80e-12], vdd, start_high=True)
+    _, wave = simulate(corner, "pd_check", pattern.data, pattern.strobe, clear, stop)
+    t = wave["time"]
+    late = late_edges(t, wave, vdd, len(pattern.data), pattern.data[0])
+    reads = read_instants(late)
+
+    figures = {"pd_up_correct": 1.0, "pd_down_correct": 1.0}
+    figures.update(sampling_figures(t, wave, vdd, pattern))
+
+    # Each decision must be the XOR of retimed A and B as they stand until
+    # the next B clock. A pair still resolving may go either way, so it is
+    # left out; the first decision of each scan follows a jump of the strobe.
+    scanned = [k for name, first, last, *_ in pattern.segments if name.startswith("sample")
+               for k in range(first + 1, last)]
+    clkb = crossings(t, wave["v(xpd.clkb)"], vdd / 2)
+    clkb = clkb[clkb > pattern.data[0]]
+    following = np.append(clkb[1:], clkb[-1] + UI)[scanned]
+    pair = [sample(t, wave[f"v(xpd.{node})"], following) for node in ("qr", "qb")]
+    railed = np.all([(level < LOW * vdd) | (level > HIGH * vdd) for level in pair], axis=0)
+    expect_up = ((pair[0] > vdd / 2) != (pair[1] > vdd / 2))[railed]
+    levels = sample(t, wave["v(dec)"], reads[scanned])[railed]
+    if np.any((levels > LOW * vdd) & (levels < HIGH * vdd)):
+        raise spice.SimError("a scan decision is not at a rail")
+    if np.count_nonzero(railed) < len(scanned) - 4:
+        raise spice.SimError(f"{len(scanned) - np.count_nonzero(railed)} decisions met an unresolved pair")
+    if np.any(levels[expect_up] < HIGH * vdd) or not np.any(expect_up):
+        figures["pd_up_correct"] = 0.0
+    if np.any(levels[~expect_up] > LOW * vdd) or np.all(expect_up):
+        figures["pd_down_correct"] = 0.0
+
+    # retimed A must be the A of the same data edge, steady at the B clock
+    early = sample(t, wave["v(xpd.qa)"], clkb[scanned] + 5e-12)
+    steady_a = ((early < LOW * vdd) | (early > HIGH * vdd))[railed]
+    if np.any((early[railed] > vdd / 2)[steady_a] != (pair[0][railed] > vdd / 2)[steady_a]):
+        figures["pd_up_correct"] = figures["pd_down_correct"] = 0.0
+    figures.update(window_figures(t, wave, vdd, late, pattern.data[0], scanned))
+    return figures
+
+
+def sampling_figures(t, wave, vdd, pattern):
+    """pd_sample_a_ps and pd_sample_b_ps, the strobe offsets from the pad
+    crossing at which A and B sample, each the mean of the two data
+    polarities, and the polarity skews."""
+    half = vdd / 2
+    begin = pattern.data[0] - UI / 2
+    pad = crossings(t, wave["v(pad)"], half)
+    strobe = crossings(t, wave["v(strobe)"], half)
+    pad, strobe = pad[pad > begin], strobe[strobe > begin]
+    count = len(pattern.data)
+    if pad.size != count:
+        raise spice.SimError(f"{count} data edges gave {pad.size} pad crossings")
+    scanned = sum(last - first for name, first, last, *_ in pattern.segments if name.startswith("sample"))
+    if strobe.size < scanned:
+        raise spice.SimError("the sampling scans lost strobe edges")
+    stored = {}
+    for node, clock in (("a", "edge"), ("b", "clkb")):
+        clocks = crossings(t, wave[f"v(xpd.{clock})"], half)
+        clocks = clocks[clocks > begin]
+        if clocks.size != count:
+            raise spice.SimError(f"{count} data edges gave {clocks.size} {clock} edges")
+        # the stored level, read just before the flop's next clock
+        until = np.append(clocks[1:], clocks[-1] + UI) - 1e-12
+        stored[node] = sample(t, wave[f"v(xpd.q{node})"], until) > half
+    figures = {}
+    for node in ("a", "b"):
+        name, first, last, _, _, _ = next(seg for seg in pattern.segments if seg[0] == f"sample_{node}")
+        phases, took = [], []
+        for k in range(first, last):
+            near = strobe[k]
+            strobe_rose = sample(t, wave["v(strobe)"], near + 5e-12) > sample(t, wave["v(strobe)"], near - 5e-12)
+            phases.append(near - pad[k])
+            took.append(stored[node][k] == strobe_rose)
+        instants = []
+        for parity, polarity in ((0, "rising"), (1, "falling")):
+            start = (parity - first) % 2
+            try:
+                instants.append(sample_instant(phases[start::2], np.array(took[start::2])))
+            except ValueError as err:
+                raise spice.SimError(f"flop {node.upper()} sampling scan, {polarity} data: "
+                                     f"{err}") from err
+        figures[f"pd_sample_{node}_ps"] = np.mean(instants) * 1e12
+        # falling less rising data; rising edges have even indices
+        figures[f"pd_sample_{node}_skew_ps"] = (instants[1] - instants[0]) * 1e12
+    figures["pd_window_ps"] = figures["pd_sample_b_ps"] - figures["pd_sample_a_ps"]
+    return figures
+
+
+def measure(corner):
+    """The blocks bench's part: delays, sampling instants and a short check."""
+    return _measure(corner)[0]
+
+
+def _measure(corner):
+    kitcells.write(corner.workdir, KIT)
+    figures, bench = timing(corner)
+    figures.update(check(corner, figures, bench))
+    return figures, bench
+
+
+# ----------------------------------------------------------------------------
+# Full scan
+# ----------------------------------------------------------------------------
+def scan(corner, edges, bench):
+    """DOWN with toggling data, UP and DOWN with isolated edges and the edge
+    flag, then a strobe scan across both sampling instants with toggling data.
+    The strobe is placed from the sampling instants that check() found."""
+    vdd = corner.vdd
+    _, _, pad_delay, strobe_delay = place(edges, bench)
+    sample_a = edges["pd_sample_a_ps"] * 1e-12
+    sample_b = edges["pd_sample_b_ps"] * 1e-12
+    inside = (sample_a + sample_b) / 2
+    outside = inside + UI / 2
     pattern = Pattern(150e-12, pad_delay, strobe_delay)
 
     # trained link, strobe away from the window
@@ -216,62 +481,58 @@ def function(corner, edges, bench):
     pattern.segment("sparse_down", 8, (1, 3), lambda step: outside, 0, settle=0)
 
     # strobe sliding across each sampling instant, data toggling
-    scan = [clock + step for clock in (clock_a, clock_b) for step in SCAN]
-    scan = sorted(scan + [inside - UI / 12, inside + UI / 12])
-    pattern.segment("scan", len(scan), range(len(scan)), lambda step: scan[step], None, settle=0)
-    stop = pattern.data[-1] + pad_delay + edges["pd_clk_late_ps"] * 1e-12 + UI
+    phases = sorted([instant + step for instant in (sample_a, sample_b) for step in SCAN]
+                    + [inside - UI / 12, inside + UI / 12])
+    pattern.segment("scan", len(phases), range(len(phases)), lambda step: phases[step], None, settle=0)
+    stop = pattern.data[-1] + pad_delay + edges["pd_clk_late_ps"] * 1e-12 + 1.5 * UI
 
     clear = pwl([20e-12, 80e-12] + [edge for at in clear_at for edge in (at, at + 2 * UI)], vdd,
                 start_high=True)
-    _, wave = simulate(corner, "pd_function", pattern.data, pattern.strobe, clear, stop)
+    _, wave = simulate(corner, "pd_scan", pattern.data, pattern.strobe, clear, stop)
     t = wave["time"]
-    late, read = decisions(t, wave, vdd, len(pattern.data), pattern.data[0])
+    late = late_edges(t, wave, vdd, len(pattern.data), pattern.data[0])
+    reads = read_instants(late)
 
-    figures = {"pd_up_correct": 1.0, "pd_down_correct": 1.0}
-    for name, first, last, expect, settle, phases in pattern.segments:
-        if expect is None:
-            continue
-        valid = range(first + settle, last)
-        low_v, high_v = steady(t, wave["v(dec)"], late[first + settle] + READ_AFTER,
-                               late[last - 1] + READ_AFTER)
-        if expect == 1:
-            ok = low_v > HIGH * vdd and all(read[k] > HIGH * vdd for k in valid)
-            key = "pd_up_correct"
-        else:
-            ok = high_v < LOW * vdd and all(read[k] < LOW * vdd for k in valid)
-            key = "pd_down_correct"
-        if not ok:
-            figures[key] = 0.0
+    figures = {"pd_scan_up_correct": 1.0, "pd_scan_down_correct": 1.0}
+    checked = {"pd_up_correct": 1.0, "pd_down_correct": 1.0}
+    judge(t, wave, vdd, pattern, reads, checked)
+    figures["pd_scan_up_correct"] = checked["pd_up_correct"]
+    figures["pd_scan_down_correct"] = checked["pd_down_correct"]
 
-    # scan: one run of UP decisions, steady inside, DOWN on both sides. Its
-    # ends are the strobe offsets from the pad crossing at which A and B
-    # sample, rising and falling data taken in turn.
+    # scan: for each data polarity one run of UP decisions, steady inside,
+    # DOWN on both sides. Its ends are the strobe offsets from the pad
+    # crossing at which A and B sample; the polarities are taken apart
+    # because the sampling instants move with polarity.
     _, first, last, _, _, phases = pattern.segments[3]
-    levels = read[first:last]
+    phases = np.asarray(phases)
+    levels = sample(t, wave["v(dec)"], reads[first:last])
     if np.any((levels > LOW * vdd) & (levels < HIGH * vdd)):
         raise spice.SimError("a scan decision is not at a rail")
-    up = np.flatnonzero(levels > vdd / 2)
-    if up.size < 2 or up[0] == 0 or up[-1] == levels.size - 1:
-        raise spice.SimError("the scan did not cross the detection window")
-    if np.any(np.diff(up) != 1):
-        figures["pd_up_correct"] = 0.0
-    low_v, _ = steady(t, wave["v(dec)"], late[first + up[0]] + READ_AFTER, late[first + up[-1]] + READ_AFTER)
-    if low_v < HIGH * vdd:
-        figures["pd_up_correct"] = 0.0
-    if not phases[up[0]] <= inside <= phases[up[-1]]:
-        figures["pd_up_correct"] = 0.0
-    start = (phases[up[0] - 1] + phases[up[0]]) / 2
-    end = (phases[up[-1]] + phases[up[-1] + 1]) / 2
-    figures["pd_sample_a_ps"] = start * 1e12
-    figures["pd_sample_b_ps"] = end * 1e12
-    figures["pd_window_ps"] = (end - start) * 1e12
+    ends = []
+    # rising data edges have even indices, since the pad starts low
+    for parity in (0, 1):
+        chosen = np.arange((parity - first) % 2, levels.size, 2)
+        up = np.flatnonzero(levels[chosen] > vdd / 2)
+        if up.size < 2 or up[0] == 0 or up[-1] == chosen.size - 1:
+            raise spice.SimError("the scan did not cross the detection window")
+        if np.any(np.diff(up) != 1):
+            figures["pd_scan_up_correct"] = 0.0
+        if not phases[chosen[up[0]]] <= inside <= phases[chosen[up[-1]]]:
+            figures["pd_scan_up_correct"] = 0.0
+        ends.append(((phases[chosen[up[0] - 1]] + phases[chosen[up[0]]]) / 2,
+                     (phases[chosen[up[-1]]] + phases[chosen[up[-1] + 1]]) / 2))
+    start, end = np.mean(ends, axis=0)
+    figures["pd_scan_sample_a_ps"] = start * 1e12
+    figures["pd_scan_sample_b_ps"] = end * 1e12
+    figures["pd_scan_sample_a_skew_ps"] = (ends[1][0] - ends[0][0]) * 1e12
+    figures["pd_scan_sample_b_skew_ps"] = (ends[1][1] - ends[0][1]) * 1e12
+    figures["pd_scan_window_ps"] = (end - start) * 1e12
 
     # decision flop timing, data toggling every UI
     toggled = [k for name, first, last, *_ in pattern.segments if name in ("toggle_down", "scan")
                for k in range(first + 1, last)]
-    setup, hold = slack(t, wave["v(xpd.up)"], late[toggled], vdd / 2)
-    figures["pd_dec_setup_ps"] = setup * 1e12
-    figures["pd_dec_hold_ps"] = hold * 1e12
+    figures.update({f"pd_scan_{key[3:]}": value
+                    for key, value in window_figures(t, wave, vdd, late, pattern.data[0], toggled).items()})
 
     # edge flag
     flag = sample(t, wave["v(flag)"], flag_reads)
@@ -280,8 +541,43 @@ def function(corner, edges, bench):
     return figures
 
 
-def measure(corner):
-    kitcells.write(corner.workdir, KIT)
-    figures, bench = timing(corner)
-    figures.update(function(corner, figures, bench))
+def full(corner):
+    """The blocks bench's part and the full scan, for the make target."""
+    figures, bench = _measure(corner)
+    figures.update(scan(corner, figures, bench))
     return figures
+
+
+# ----------------------------------------------------------------------------
+# Entry
+# ----------------------------------------------------------------------------
+def main(argv=None):
+    import argparse
+    import resource
+    import sys
+    from pathlib import Path
+
+    from .. import corners
+
+    parser = argparse.ArgumentParser(prog="nairn.blocks.phase_det")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--wire-scale", type=float, default=1.0)
+    parser.add_argument("--workdir", required=True)
+    args = parser.parse_args(argv)
+
+    corner = corners.local(args.corner, Path(args.workdir).resolve(), wire_scale=args.wire_scale)
+    try:
+        figures = full(corner)
+    except (spice.SimError, ValueError) as err:
+        print(f"phase detector scan failed at {args.corner}, wire_scale {args.wire_scale:g}: {err}",
+              file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
