@@ -9,7 +9,7 @@ from .runner import WORD_NS, LogicError, build, default_workdir, simulate
 WORD_LIMIT = 12000
 
 
-def train(params, skew_ps=0.0, seed=1, workdir=None, registers=None, word_limit=WORD_LIMIT):
+def train(params, skew_ps=0.0, seed=1, workdir=None, registers=None, word_limit=WORD_LIMIT, trace=False):
     """Codes the logic trains to on the model; LogicError on a failed or endless training.
 
     params is a ModelParams or the path of a parameter set.
@@ -26,7 +26,7 @@ def train(params, skew_ps=0.0, seed=1, workdir=None, registers=None, word_limit=
 
     job = {"name": "train", "params": str(path), "skew_ps": float(skew_ps), "seed": int(seed),
            "registers": {str(k): int(v) for k, v in (registers or {}).items()},
-           "word_limit": int(word_limit)}
+           "word_limit": int(word_limit), "trace": bool(trace)}
     bench = build(workdir, always=False)
     results = simulate(bench, workdir, "run_jobs", [job])
     if len(results) != 1:
@@ -51,4 +51,6 @@ def train(params, skew_ps=0.0, seed=1, workdir=None, registers=None, word_limit=
     out["restarted"] = flags["restarted"]
     out["model_eye_code"] = result["model_eye_code"]
     out["centring_error_ps"] = result["centring_error_ps"]
+    if trace:
+        out["trace"] = result["trace"]
     return out
