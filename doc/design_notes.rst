@@ -72,6 +72,18 @@ Each failure met while building the lane is listed below with its cause and the 
 4.3 Flag not cleared at ff_hot
    The clear pulse of edge_flag reached only about 8 ps above half swing, leaving the latch near metastable. Rvt delay stages, a 4-fin pull-up in the pulse gate and a 2-fin loop inverter fixed it. The flag now clears on the rising edge of ``clr``, so a clear held for a whole word clock cannot drop decisions.
 
+4.4 Detector windows against the crossing spread
+   The half-UI chain of four vernier_ref cells was 55.3 ps at ss_hot, which left 28 ps for DOWN against a 40 ps spread of data crossings, and about 71 ps with doubled wire loads. The chain is now two vernier_ref cells and one 4/3-fin lvt inverter, which also sharpens the B clock (its polarity skew at ss_hot with doubled loads fell from 6.9 to 1.1 ps). The UP window is 24.4 ps at tt, 36.6 ps at ss_hot, 31.8 ps at ss_cold, 20.9 and 17.9 ps at ff, and 31.0, 46.2 and 41.9 ps with doubled loads at tt, ss_hot and ss_cold, so both windows exceed the 14 ps crossing spread that the model gives at ss_hot with the resized driver. Three cells left only 23 ps for DOWN at ss_hot with doubled loads.
+
+4.5 Late edge out of its window
+   The ten 1-fin rvt inverters of the late edge grew 2.3 times with doubled loads at ss_hot and pushed flop C past its window, and the UP check failed at tt with doubled loads. The late edge is now four vernier_ref cells and three 2-fin lvt inverters, which scale with corner and load as the flops do. The XOR is stable from its settling to its next change, about one UI later, so the chain balances flop C's setup and hold at its own clock: 15.8 ps of setup at ff_cold and 14.9 ps of hold at ss_hot with doubled loads are the least.
+
+4.6 Retime race at ss_hot with doubled loads
+   In the full function scan (``make pd_scan``) at ss_hot with doubled loads, flop A's clock-to-output for falling data grows to about 50 ps near its sampling instant, and the retime flop, about 66 ps after A's clock, catches qa in transition. The scan reads UP, DOWN, UP within 2.5 ps at A's sampling instant. This is the loop's unstable point, not its lock point, and the short check in the blocks bench passes there. Not fixed yet. A faster det_flop output, or the retime flop clocked one vernier_ref cell after the B clock, would widen the race.
+
+4.7 Dead zone on the first driver's waveform
+   The dead-zone bench (``make dead_zone``) drives phase_det at ss_hot with a PRBS7 pad waveform recorded from the transmitter, pads and channel. On the first driver's waveform (38 ps crossing spread) the half width for a 12-of-16 vote was 8.0 ps, and 7.3 ps with doubled loads, against 2 ps in the budget. The model derives 1.75 ps at ss_hot from the resized driver's 14 ps spread. The scan has not been rerun with the resized driver.
+
 5. Transmitter
 ==============
 
@@ -146,3 +158,27 @@ Each failure met while building the lane is listed below with its cause and the 
 
 8.2 Detector UP check at tt
    In the same run at tt with doubled loads, the half-UI chain grew from 38.8 to 49.9 ps and the phase detector's UP check (pd_up_correct) failed while the DOWN check passed. Not fixed yet; it is pending with the doubled-load report.
+
+9. Model
+========
+
+9.1 Superposition with a non-linear driver
+   Superposing edge responses measured from a settled line gave 33 mV rms of error at ss_hot against a transistor PRBS7 run, because the driver's strength depends on where the pad starts. The victim's edges are now measured after each 2-bit history, which brings it to 19 mV. Victim alone agrees within 1.5 mV rms and crosstalk alone within 1.2 mV. What remains is the interaction of simultaneous victim and neighbour edges through the drivers. Against transistor PRBS7 runs of the same path the model's eye was within −2.3 to +8.3 % at every corner, the largest at ss_hot.
+
+9.2 Drift of the unmatched paths
+   The plan budgets 3.5 ps of drift for a 5 % supply move on about 70 ps of unmatched delay. With the first detector the unmatched path (B sampling instant plus aperture) was 93 ps at ss_hot and the item 4.7 ps. With the shorter chain of 4.4 it is 71 ps at ss_hot and the item 3.5 ps. The item takes delay as moving in proportion to the supply, which is stated and not measured.
+
+10. Logic
+=========
+
+10.1 Eye centre in codes on an uneven curve
+   The logic takes the eye centre as the middle, in codes, of the error-free run of the line S sweep. The Vernier step varies by about two to one over the codes, so the middle in codes lies 1 to 2 codes from the middle in delay, and the skew sweeps over one UI end up to 2.1 codes from the model's eye centre against the case's limit of one code. A longer settling after each code change helped, and the offset taken from the mean of C over eight votes did not. Not fixed yet. A more even DAC grading or a centre rule worked in delay would fix it.
+
+10.2 Saturation restart behind the missing-strobe flag
+   The missing-strobe flag fires after 16 times the UI in codes of fresh decisions with no UP, at most 512. A walk from code 32 down to 0 takes 512 decisions, so the flag always fires before the saturation that would restart the lock one UI away. With the trim rule of 7.8 one UI spans at most 32 codes, so a healthy lock from 32 always finds a lock point before either end, and the case that forces trim 0 to saturate stays a listed miss.
+
+10.3 Step 5 landing between lock points
+   At ss_cold the one-UI move of step 5 in mean codes landed C off a lock point, and C walked to 0. If closing the loop after the move saturates, the sequencer now returns once to the lock point of step 3.
+
+10.4 Trained trim against the bench's
+   The logic chooses the trim from the UI measured at the widest trim and range ratios held in registers, whose defaults are the smallest ratios over the corners. At ss_hot it picks trim 2 where the bench's rule gives trim 1, and in 4 of 48 UI measurements it picks a wider trim than the model's rule. A wider trim keeps the room the rule wants at the price of a larger step.

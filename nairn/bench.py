@@ -91,7 +91,9 @@ def model_and_training(corner, figures):
     out["trained_vref_code"] = trained["vref_code"]
     out["training_time_us"] = trained["training_time_us"]
     out["model_eye_code_trained"] = trained["model_eye_code"]
-    out["centre_error_ui"] = centring_ui(params, trained, out["model_eye_centre_ps"])
+    signed = centring_ui(params, trained, out["model_eye_centre_ps"])
+    out["centre_error_signed_ui"] = signed
+    out["centre_error_ui"] = abs(signed)
     return out, trained
 
 
@@ -143,6 +145,7 @@ def main(argv=None):
             from . import lane
             shown = dict(figures)
             shown["blocks_centre_error_ui"] = shown.pop("centre_error_ui")
+            shown["blocks_centre_error_signed_ui"] = shown.pop("centre_error_signed_ui")
             emit(shown)
             emit(lane.run(corner, figures))
         else:

@@ -158,9 +158,12 @@ def run(corner, figures):
     result = spice.run(work, "lane", body, control, levels=LEVELS)
     wave = result.wave("lane")
     out = analyse(wave, bits, corner.vdd, figures, codes)
-    out["centre_error_ui"] = out.pop("centre_error_rule_ui")
+    # the row bounds the distance from the eye centre, so it reads the magnitude
+    signed = out.pop("centre_error_rule_ui")
+    out["centre_error_signed_ui"] = signed
+    out["centre_error_ui"] = abs(signed)
     out["eye_agreement_pct"] = agreement_pct(figures["model_eye_height_mv"], out["eye_height_mv"])
-    out["transistor_eye_code"] = eye_code(figures, codes, out["centre_error_ui"])
+    out["transistor_eye_code"] = eye_code(figures, codes, signed)
     out["cpu_s_per_bit"] = result.cpu_s / len(bits)
     out["lane_cpu_seconds"] = result.cpu_s
     out["lane_code_s"] = codes["code_s"]

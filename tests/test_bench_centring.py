@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# test_bench_centring.py : centring at the trained codes
+# ----------------------------------------------------------------------------
+from types import SimpleNamespace
+
+import pytest
+
+from nairn import bench
+
+UI_PS = bench.UI_PS
+
+
+def params(even_ps, odd_ps, skew_ps=0.0):
+    curve = [2.0 * code for code in range(64)]
+    return SimpleNamespace(vernier_curves_ps=[curve] * 4, strobe_skew_ps=skew_ps,
+                           strobe_s_fixed_ps={"even": even_ps, "odd": odd_ps})
+
+
+def trained(code_s=10, trim=2):
+    return {"code_s": code_s, "trim": trim}
+
+
+def test_late_sample_reads_positive():
+    # 100 + 20 ps lands 120 - 83.3 = 36.7 ps after the crossing, 5 ps past a 31.7 ps centre
+    error = bench.centring_ui(params(100.0, 100.0), trained(), 120.0 - UI_PS - 5.0)
+    assert error == pytest.approx(5.0 / UI_PS)
+
+
+def test_early_sample_reads_negative():
+    error = bench.centring_ui(params(100.0, 100.0), trained(), 120.0 - UI_PS + 6.0)
+    assert error == pytest.approx(-6.0 / UI_PS)
+
+
+def test_worse_slicer_in_both_orders():
+    centre = 120.0 - UI_PS
+    assert bench.centring_ui(params(100.0, 93.0), trained(), centre) == pytest.approx(-7.0 / UI_PS)
+    assert bench.centring_ui(params(93.0, 100.0), trained(), centre) == pytest.approx(-7.0 / UI_PS)
+    assert bench.centring_ui(params(103.0, 99.0), trained(), centre) == pytest.approx(3.0 / UI_PS)
+
+
+def test_code_moves_the_instant():
+    centre = 120.0 - UI_PS
+    assert bench.centring_ui(params(100.0, 100.0), trained(code_s=12), centre) == pytest.approx(4.0 / UI_PS)
+
+
+def test_missing_side_fails():
+    broken = params(100.0, 100.0)
+    del broken.strobe_s_fixed_ps["odd"]
+    with pytest.raises(KeyError):
+        bench.centring_ui(broken, trained(), 0.0)

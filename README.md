@@ -3,7 +3,7 @@
      ------------------------------------------------------------------------ -->
 # nairn-strobe
 
-nairn-strobe is data-interface IP in the style of HBM for a logic die that reaches stacked DRAM across a silicon interposer. One byte carries eight DQ bits and a DBI bit at 12 Gb/s per pin (UI 83.3 ps) with a differential strobe forwarded at 6 GHz. The design is pre-layout on the ASAP7 predictive FinFET models at 0.7 V ±5 % over −40 to 125 °C. Leaf cells are xschem schematics, the levels above them are hand-written SPICE, and every bench runs in ngspice 45.
+nairn-strobe is data-interface IP in the style of HBM for a logic die that reaches stacked DRAM across a silicon interposer. One byte carries eight DQ bits and a DBI bit at 12 Gb/s per pin (UI 83.3 ps) with a differential strobe forwarded at 6 GHz. The design is pre-layout on the ASAP7 predictive FinFET models at 0.7 V ±5 % over −40 to 125 °C. Leaf cells are xschem schematics, the levels above them are hand-written SPICE, and every bench runs in ngspice 45. The loop logic is SystemVerilog, trained around a Python peak-distortion model with cocotb on Icarus.
 
 The strobe is placed by a semi-digital delay-locked loop. Its phase detector oversamples the strobe with data edges (2X converse oversampling), an up/down counter replaces the charge pump and loop filter, and a 6-bit resistor-string DAC sets the control voltage of two Vernier delay lines whose steps are MOS-gate-loaded cells less a reference buffer.
 
@@ -20,36 +20,46 @@ The strobe is placed by a semi-digital delay-locked loop. Its phase detector ove
 
 ## 2. Results
 
-The figures below are from the sign-off run `signoff run signoff/lane.toml` made by `.ci/run` on a clean clone of commit 3661658, on 8 cores. Every figure is a schematic simulation in ngspice 45 on the ASAP7 models with estimated wire loads. Nothing here is from the model, which is not built yet, or from an extracted layout. The limits are the specification's.
+The figures below are from the sign-off run `signoff run signoff/lane.toml` made by `.ci/run` on a clean clone of commit 6337f97, on 8 cores. The lane rows and the block rows (Vernier, slicer, driver, detector) are schematic simulations in ngspice 45 on the ASAP7 models with estimated wire loads. The peak-distortion margins, the worst-case eye, the dead zone, the model eye, the trained codes and the training time come from the model and the logic, the latter in Icarus. Nothing here is from an extracted layout. The limits are the specification's.
 
-The lane carries PRBS7 through the transmitter, pads, the coupled channel with both neighbours running their own PRBS7, and the whole receiver on transistors. It is judged on the bits that the demux outputs deliver.
+The lane carries PRBS7 through the transmitter, pads, the coupled channel with both neighbours running their own PRBS7, and the whole receiver on transistors, with the codes that the logic trained on the model of the same corner. It is judged on the bits that the demux outputs deliver.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, lane | 0 | 0 | 0 | 0 | 0 | 0 |
-| Bits compared after the pipeline fill | ≥ 127 | 160 | 160 | 160 | 160 | 160 |
-| Eye height at the slicer input, mV | ≥ 300 | 593 | **259** | 412 | 678 | 695 |
-| Eye width at VREF, UI | | 0.81 | 0.52 | 0.70 | 0.88 | 0.93 |
-| Centring with the rule's codes, UI | (row needs trained codes) | −0.06 | −0.13 | −0.06 | −0.06 | +0.02 |
-| Energy, one bit plus one ninth of the strobe path, pJ/bit | ≤ 1.2 at tt | 0.183 | 0.142 | 0.154 | 0.217 | 0.220 |
-| Lane CPU per simulated bit, s | | 14.2 | 13.3 | 14.3 | 14.1 | 14.8 |
-| Vernier range at the trim in use, ps | ≥ 90 | 106.5 | 133.5 | 114.7 | 133.9 | 118.0 |
-| Largest Vernier step, ps | ≤ 5 | 2.03 | 2.66 | 2.20 | 2.53 | 2.38 |
+| Bits compared | ≥ 127 | 128 | 128 | 128 | 128 | 128 |
+| Eye height at the slicer input, mV | ≥ 300 | 642 | 508 | 591 | 708 | 725 |
+| Eye width at VREF, UI |  | 0.90 | 0.74 | 0.83 | 0.93 | 0.95 |
+| Centring error with the trained codes, signed, UI | ≤ 0.1 in magnitude | +0.027 | -0.101 | -0.064 | -0.069 | +0.041 |
+| Model eye height against the transistors', % | ≤ 20 | 2.6 | 5.0 | 3.9 | 1.3 | 1.8 |
+| Model eye height (lane patterns), mV |  | 625 | 534 | 568 | 698 | 713 |
+| VREF error at the sampling instants, mV |  | 12.53 | 10.85 | 11.00 | 12.19 | 11.61 |
+| Energy, pJ/bit | ≤ 1.2 at tt | 0.206 | 0.166 | 0.176 | 0.240 | 0.241 |
+| Training time on the model, µs | ≤ 8 (stretch) | 5.36 | 5.61 | 5.51 | 5.38 | 5.96 |
+| Trained C / offset / line S |  | 32 / -2 / 30 | 38 / -8 / 30 | 29 / -8 / 21 | 32 / +0 / 32 | 40 / +2 / 42 |
+| Trained trim / VREF code |  | 2 / 31 | 2 / 31 | 2 / 31 | 2 / 31 | 3 / 31 |
+| Model / transistor eye-centre code of line S |  | 30 / 29.0 | 31 / 33.0 | 22 / 22.7 | 33 / 34.0 | 41 / 41.0 |
+| Lane CPU per simulated bit, s |  | 10.2 | 9.6 | 10.1 | 10.1 | 11.9 |
+| Lane bench CPU, s |  | 1997 | 1914 | 1995 | 1975 | 2238 |
+| Peak-distortion voltage margin, mV | ≥ 80 | 185 | 158 | 191 | 181 | 165 |
+| Peak-distortion timing margin, UI | ≥ 0.15 | 0.306 | 0.243 | 0.277 | 0.309 | 0.333 |
+| Timing margin at 14 Gb/s, UI | ≥ 0.1 (stretch) | 0.258 | 0.185 | 0.240 | 0.262 | 0.295 |
+| Worst-case eye, mV / UI |  | 441 / 0.84 | 446 / 0.78 | 449 / 0.83 | 445 / 0.87 | 417 / 0.88 |
+| Dead zone half width (model), ps |  | 0.55 | 1.75 | 1.10 | 0.65 | 0.75 |
+| Slicer offset, 3σ of the worse slicer, mV |  | 29.7 | 32.6 | 29.0 | 33.9 | 29.8 |
+| Vernier range at the trim in use, ps | ≥ 90 | 171.6 | 178.3 | 182.9 | 194.6 | 172.7 |
+| Largest Vernier step, ps | ≤ 5 | 3.28 | 3.23 | 3.66 | 3.62 | 3.46 |
 | Vernier reversals over 64 codes | 0 | 0 | 0 | 0 | 0 | 0 |
-| Trim in use | | 0 | 0 | 0 | 1 | 1 |
-| Vernier range at the widest trim, ps | ≥ 167 (two UI) | 205.4 | 241.7 | 218.3 | 195.4 | 172.9 |
-| Slicer resolution of ±15 mV, ps | ≤ 70 at ss | 13.5 | 18.7 | 15.8 | 13.4 | 10.6 |
-| Slicer aperture delay, ps | | 3.0 | 4.1 | 4.7 | 2.3 | 2.1 |
-| Driver pull-up / pull-down, Ω | ≤ 42 at ss | 25.8 / 22.7 | 39.7 / 31.6 | 28.9 / 25.3 | 23.3 / 21.5 | 18.3 / 17.4 |
-| VREF DAC step, mV | | 4.38 | 4.16 | 4.16 | 4.59 | 4.59 |
-| Strobe pad to clk_e at code 0 / 63, ps | | 137.3 / 245.8 | 194.9 / 329.4 | 161.6 / 277.6 | 124.6 / 260.7 | 102.3 / 223.4 |
-| Strobe path against the Vernier curve, ps | | 1.97 | 1.07 | 1.36 | 2.20 | 3.10 |
-| Detector half-UI delay, ps | | 38.8 | 55.3 | 47.7 | 32.9 | 28.3 |
-| Blocks bench CPU, s | | 685 | 683 | 687 | 742 | 758 |
+| Trim in use (bench rule) |  | 2 | 1 | 2 | 3 | 3 |
+| Slicer resolution of ±15 mV, ps | ≤ 70 at ss | 13.5 | 18.7 | 15.8 | 13.5 | 10.6 |
+| Driver pull-up / pull-down at mid-swing, Ω | ≤ 42 at ss | 27.1 / 26.3 | 40.4 / 36.0 | 31.8 / 31.4 | 22.8 / 22.5 | 18.7 / 19.6 |
+| Detector half-UI delay, ps |  | 24.5 | 34.7 | 29.9 | 21.0 | 18.1 |
+| Blocks centring at the trained codes, signed, UI |  | +0.019 | -0.052 | -0.050 | -0.065 | +0.025 |
+| Blocks bench CPU, s |  | 699 | 682 | 696 | 691 | 716 |
 
-Each lane run simulates 160 PRBS7 bits (16 ns), which proves no low error rate. The eye at ss_hot misses the specification's 300 mV and stands on the pending list with its figure. The lane costs about 14 CPU seconds a simulated bit, fourteen times the plan's figure, because BSIM-CMG under OSDI costs about 12 µs a device for every Newton iteration and the lane holds about 2,300 devices, a third of them in the static DAC trees. The whole CI run, sign-off included, took 50 minutes on 8 cores. `doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` are the slicer-input eyes of that run, and `doc/plots/channel_loss.png` is the channel model.
+Each lane run simulates 128 PRBS7 bits (13.4 ns), which proves no low error rate. The model's margins are worst-case peak distortion with both neighbours at their worst alignment and assume 0.5 ps rms of random jitter at an estimated 1e-12 (Q = 7). The centring error at ss_hot, 0.101 UI against 0.1, is the one binding row of the lane not met, and it stands on the pending list with its figure. The run printed the centring error with its sign, and the sign-off command failed the negative figure at ss_hot because it met its bound only by its sign; the bench now prints the magnitude, with the signed figure beside it. The VREF error of 10.8 to 12.5 mV is the start-up settling of the shared DAC node inside the measured window, not kickback, which is 1 to 2 mV (pending list, vref_start). The whole run took 15,153 CPU s, over the budget of 12,000, and 48 minutes. The logic bench ran 21 cases, of which 9 are listed misses (design notes, section 10).
 
-The peak-distortion margins, the model's agreement with the transistors, the centring error with trained codes, wake and training time need the logic and the model, and stand on the pending list. With every wire load doubled, the blocks bench gave a range of 115.8 ps and a largest step of 2.12 ps at tt, and at ss_hot its Vernier run lost an edge at the widest trim, which is recorded in the design notes.
+`doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` are the slicer-input eyes of that run, `doc/plots/model_margin_ss_hot.png` the model's worst-case eye and margin against sampling phase at ss_hot, `doc/plots/training_tt.png` the training trace of C and line S on the tt model set, and `doc/plots/channel_loss.png` the channel model.
 
 ## 3. Set-up
 
@@ -57,14 +67,16 @@ Two commands do all the work on a machine with the tools of section 4.
 
 | Command | What it does |
 |---|---|
-| `make lane` | netlists the cells and runs the main job, the transistor lane at tt (`CORNER=ss_hot` for another corner), printing its figures and writing `doc/plots/eye_tt.png` |
-| `make test` | installs nothing, runs the unit tests, then `signoff run signoff/lane.toml` whole, prints `signoff/pending` and the CPU seconds of every bench run, and fails on a FAIL or ERROR verdict |
+| `make lane` | netlists the cells and runs the main job at tt (`CORNER=ss_hot` for another corner): the blocks, the model, the logic's training on the model and the transistor lane with the trained codes, printing its progress, its figures, and its CPU and wall time, and writing `doc/plots/eye_tt.png` |
+| `make test` | installs nothing, runs the unit tests, then `signoff run signoff/lane.toml` whole, prints `signoff/pending` and the CPU seconds of every bench run with their sum against the 12,000 s budget, and fails on a FAIL or ERROR verdict |
 
 `.ci/run` installs the Python packages of `requirements.txt` and calls `make test`.
 
+Characterisation that CI does not run is kept in make targets, whose results are recorded in the design notes: `make tx-char` and `make tx-eye` (transmitter impedance across the swing, PRBS7 through the transmitter, and its eye through the channel), `make slicer_pattern`, `make pd_scan` and `make dead_zone` (the detector's full function scan and its dead zone on a PRBS7 pad waveform), `make crossed` (the blocks bench at the crossed corners), `make dr1`, `make logic` and `make model-cases` (the model parameter sets under `tests/cases`, generated from the blocks bench at every corner).
+
 ## 4. Tools
 
-The project needs ngspice 45 with OSDI, xschem 3.4, GNU make, Python 3.11 with the packages of `requirements.txt`, the ASAP7 kit under `$PDK_ROOT/asap7`, and the sign-off command `signoff`. `signoff run` is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, with its reason.
+The project needs ngspice 45 with OSDI, xschem 3.4, Icarus Verilog 13, Yosys with read_slang, GNU make, Python 3.11 with the packages of `requirements.txt` (cocotb 2.1 among them), the ASAP7 kit under `$PDK_ROOT/asap7`, and the sign-off command `signoff`. `signoff run` is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, with its reason.
 
 ## 5. Repository
 
@@ -73,13 +85,18 @@ The project needs ngspice 45 with OSDI, xschem 3.4, GNU make, Python 3.11 with t
 | `cells/` | leaf cells, xschem schematics with the reason for each size beside the device |
 | `xschem/` | FinFET symbols and the xschemrc that netlists the cells |
 | `spice/` | hand-written levels, and the channel subcircuits generated by `nairn/channel.py` |
+| `rtl/` | loop logic and training sequencer, synthesisable SystemVerilog |
 | `nairn/` | benches (`bench.py`, `lane.py`, `blocks/`), channel generator, measurements, PRBS |
-| `tests/` | unit tests; `tests/cases/` holds the small inputs they use |
+| `nairn/model/` | peak-distortion model, budgets, lane eye and strobe loop, parameter sets |
+| `nairn/logic/` | cocotb bench around the model, reset test and training entry |
+| `tests/` | unit tests; `tests/cases/` holds the small inputs they use and the generated model sets, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
 | `doc/` | design review table, design notes and plots |
 
 ## 6. Benches
 
-`python3 -m nairn.bench blocks` and `python3 -m nairn.bench lane` are the two command benches of the sign-off. Each writes its own decks, which include the corner header and the cell netlist that signoff gives, and prints `name = number` lines. The `lane` bench runs the blocks first, because benches share no results, and then the whole transistor lane of the corner. Outside signoff, `--corner NAME` runs either bench at one corner.
+`python3 -m nairn.bench blocks` and `python3 -m nairn.bench lane` are the two command benches of the sign-off at every corner, and `python3 -m nairn.logic` is the logic bench, run once. Each writes its own decks, which include the corner header and the cell netlist that signoff gives, and prints `name = number` lines. Outside signoff, `--corner NAME` runs either bench at one corner or crossed corner.
 
-Until the logic and the model exist, the lane's codes come from the blocks bench of the same corner by this rule. The strobe-path bench measures the delay from the strobe pads to clk_e, clk_o and the replica strobe at three codes, and the Vernier curve gives the shape between them. Line S takes the code at which the worse slicer's sampling instant (clock crossing plus aperture delay) lies nearest half a UI after the strobe edge at the pads, choosing the code nearest mid-range among those within half a step of the best. Line R takes the code at which the replica strobe meets the detector's B sampling instant, where the loop would lock. The trim is the Vernier bench's choice for the corner and the VREF code is 32. Row `centre_error` needs the codes that the logic finds on the model, so the lane prints its centring figure as `centre_error_rule_ui` and the row stays pending.
+The blocks bench measures what the rows and the model need: the transmitter's impedance at mid-swing and a short pattern, the Vernier line over all 64 codes at the trim in use and the end codes of every trim, the slicer's resolution, aperture and sensitivity, its offset over 30 fixed seeds, the detector's sampling instants and a short function check, the edge responses of victim and neighbours through driver, pads, channel and receiver load, and the strobe path's delays at three codes. The model then gives the peak-distortion margins, and the logic trains on the model in Icarus. The blocks bench prints the codes it trained and its centring error, the strobe path's sampling instant at those codes against the model's eye centre. The lane bench runs the blocks first, because benches share no results, and then the whole transistor lane of the corner with the trained codes. The lane never runs with doubled wire loads.
+
+The logic bench closes both loops of the logic around the model on the parameter sets under `tests/cases` and runs a reset test. A case that fails stays in and is printed as a listed miss.
