@@ -69,6 +69,17 @@ def trained_codes(figures):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
+def pads_and_channel(strobe=True):
+    """Pad capacitance at both ends and the coupled channel, with the strobe pair's lines."""
+    wires = ("dq", "nl", "nr") + (("sp", "sn") if strobe else ())
+    lines = [f"ctx_{wire} tx_{wire} 0 '{PAD_F}'" for wire in wires]
+    lines.append("xch  tx_nl tx_dq tx_nr rx_nl rx_dq rx_nr channel3")
+    if strobe:
+        lines += ["xchp tx_sp rx_sp channel1", "xchn tx_sn rx_sn channel1"]
+    lines += [f"crx_{wire} rx_{wire} 0 '{PAD_F}'" for wire in wires]
+    return "\n".join(lines)
+
+
 def static_bits(prefix, value, width, node_prefix):
     """Register bits held by the logic, behind 1 kohm."""
     lines = []
@@ -105,19 +116,7 @@ xtx d0 d1 d2 d3 d4 d5 d6 d7 clk1p5 clk1p5b clk3 clk3b clk6 clk6b park
 {nb_left}
 {nb_right}
 * pads and channel
-ctx_dq tx_dq 0 '{PAD_F}'
-ctx_nl tx_nl 0 '{PAD_F}'
-ctx_nr tx_nr 0 '{PAD_F}'
-ctx_sp tx_sp 0 '{PAD_F}'
-ctx_sn tx_sn 0 '{PAD_F}'
-xch  tx_nl tx_dq tx_nr rx_nl rx_dq rx_nr channel3
-xchp tx_sp rx_sp channel1
-xchn tx_sn rx_sn channel1
-crx_dq rx_dq 0 '{PAD_F}'
-crx_nl rx_nl 0 '{PAD_F}'
-crx_nr rx_nr 0 '{PAD_F}'
-crx_sp rx_sp 0 '{PAD_F}'
-crx_sn rx_sn 0 '{PAD_F}'
+{pads_and_channel()}
 
 * receiver controls
 ven  en_src  0 PWL(0 0 {SUPPLY_RAMP_PS}p {{vdd}})

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import corners, kitcells, prbs, spice, txsource
-from ..lane import NEIGHBOUR_SEEDS, pad_eye
+from ..lane import NEIGHBOUR_SEEDS, pad_eye, pads_and_channel
 from ..measure import crossings, sample
 from . import phase_det
 
@@ -22,7 +22,6 @@ WORDS = 20
 FIRST_BIT = 16
 T0_PS = 100.0
 SUPPLY_RAMP_PS = 50.0
-PAD_F = "150f*cap_scale"
 TX_LEVELS = ("ser_tree8", "channel3")
 RESAMPLE = 2e-12
 
@@ -128,13 +127,7 @@ xddq  pub_dq pd_dq tx_dq vdd_dq 0 tx_drv
 {nb_left}
 {nb_right}
 * pads and channel
-ctx_dq tx_dq 0 '{PAD_F}'
-ctx_nl tx_nl 0 '{PAD_F}'
-ctx_nr tx_nr 0 '{PAD_F}'
-xch  tx_nl tx_dq tx_nr rx_nl rx_dq rx_nr channel3
-crx_dq rx_dq 0 '{PAD_F}'
-crx_nl rx_nl 0 '{PAD_F}'
-crx_nr rx_nr 0 '{PAD_F}'
+{pads_and_channel(strobe=False)}
 
 * gear, as the lane deck
 .option method=gear

@@ -8,10 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from .. import kitcells, spice, txsource
+from ..lane import pads_and_channel
 from ..measure import crossings
 
 UI_PS = 1e12 / 12e9
-PAD_F = "150f*cap_scale"
 SUPPLY_RAMP_PS = 50.0
 T0_PS = 100.0
 
@@ -180,19 +180,7 @@ vrx  vdd_rx 0 PWL(0 0 {SUPPLY_RAMP_PS:g}p {{vdd}})
 {sources}
 
 * pads and channels, 150 fF of pad and ESD capacitance at each end
-ctx_dq tx_dq 0 '{PAD_F}'
-ctx_nl tx_nl 0 '{PAD_F}'
-ctx_nr tx_nr 0 '{PAD_F}'
-ctx_sp tx_sp 0 '{PAD_F}'
-ctx_sn tx_sn 0 '{PAD_F}'
-xch  tx_nl tx_dq tx_nr rx_nl rx_dq rx_nr channel3
-xchp tx_sp rx_sp channel1
-xchn tx_sn rx_sn channel1
-crx_dq rx_dq 0 '{PAD_F}'
-crx_nl rx_nl 0 '{PAD_F}'
-crx_nr rx_nr 0 '{PAD_F}'
-crx_sp rx_sp 0 '{PAD_F}'
-crx_sn rx_sn 0 '{PAD_F}'
+{pads_and_channel()}
 
 * reference at mid-swing, through 1 kohm and 100 fF as from a filtered DAC tap
 vref_src vref_src 0 PWL(0 0 {SUPPLY_RAMP_PS:g}p '{{vdd}}/2')

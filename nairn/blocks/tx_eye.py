@@ -18,7 +18,6 @@ T0_PS = lane.T0_PS
 FIRST_BIT_PS = txsource.bit_start_ps(0, T0_PS)
 SUPPLY_RAMP_PS = 50
 STEP_PS = 1.0
-PAD_F = lane.PAD_F
 
 # Slicer clock source edge after the nominal start of bit 0 at the pads.
 # Line, clock inverter and slicer aperture put the sampling instant near the
@@ -93,13 +92,7 @@ vrx   vdd_rx  0 {ramp}
 {nb_left}
 {nb_right}
 * pads and channel
-ctx_dq tx_dq 0 '{PAD_F}'
-ctx_nl tx_nl 0 '{PAD_F}'
-ctx_nr tx_nr 0 '{PAD_F}'
-xch    tx_nl tx_dq tx_nr rx_nl rx_dq rx_nr channel3
-crx_dq rx_dq 0 '{PAD_F}'
-crx_nl rx_nl 0 '{PAD_F}'
-crx_nr rx_nr 0 '{PAD_F}'
+{lane.pads_and_channel(strobe=False)}
 
 * receiver input load: both slicers and the edge receiver
 vvref vref 0 'vdd/2'
