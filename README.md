@@ -11,7 +11,7 @@ The strobe is placed by a semi-digital delay-locked loop. Its phase detector ove
 
 ```
  8 x 1.5 Gb/s -> [ser_tree8] -> [tx_predrv] -> [tx_drv] =pad= channel3 (4 mm, two neighbours) =pad=+-> [rx_slice: strongarm x2, sr_latch, demux 1:4] -> q0..q7
-                                                                                                  |          ^ clk_e, clk_o        ^ vref_dac
+                                                                                                  |          ^ clk_e, clk_o        ^ vref_filter <- vref_dac
  clk6 -> [ser_mux2] -> [tx_predrv] -> [tx_drv] x2 =pad= channel1 x2 =pad=> [stb_rx] -+-> [vernier_line S] -> [clk_split] -> slicers of nine bits, rx_clkgen
                                                                                       +-> [vernier_line R] -> [clk_split replica] -> phase_det strobe
                                                                   pad -> [phase_det: dq_edge_rx, det_flop A, half-UI chain, det_flop B, retimed A xor B, edge_flag] -> dec, flag
