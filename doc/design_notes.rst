@@ -127,7 +127,7 @@ Each failure met while building the lane is listed below with its cause and the 
    The lane printed its centring error with its sign, and a row with a lone maximum fails a negative figure that meets it only by its sign, so the first sign-off run with trained codes failed centre_error at ss_hot on −0.101 UI. The row bounds the distance from the eye centre, so both benches now print its magnitude, with the signed figure beside it (centre_error_signed_ui).
 
 6.6 Centring at ss_hot on trained codes
-   In the sign-off run of commit 6337f97 the logic trained line S to code 30 at ss_hot, where the model put the eye centre at code 31, and the transistors' eye centre lay at code 33.0. The odd slicer sampled 8.4 ps early and the even one 5.7 ps early, 0.101 UI against the specification's 0.1. The model composes the strobe path from the strobe-path bench at the bench's trim (trim 1 at ss_hot) and scales that curve to the trained trim (trim 2), taking code 0 as equal at every trim, and the training ends a code low where the step is uneven (10.1). Not fixed yet, first attempt. Measuring the strobe path at the trained trim, or the code-0 delay of every trim, would remove the first cause.
+   In the sign-off run of commit 6337f97 the logic trained line S to code 30 at ss_hot, where the model put the eye centre at code 31, and the transistors' eye centre lay at code 33.0. The odd slicer sampled 8.4 ps early and the even one 5.7 ps early, 0.101 UI against the specification's 0.1. The model composes the strobe path from the strobe-path bench at the bench's trim (trim 1 at ss_hot) and scales that curve to the trained trim (trim 2), taking code 0 as equal at every trim, and the training ended one code below the model's centre, as the skew sweeps of 10.1 do. Not fixed yet, first attempt. Measuring the strobe path at the trained trim, or the code-0 delay of every trim, would remove the first cause.
 
 7. Vernier line and DACs
 ========================
