@@ -57,7 +57,7 @@ The lane carries PRBS7 through the transmitter, pads, the coupled channel with b
 | Blocks centring at the trained codes, signed, UI |  | +0.019 | -0.052 | -0.050 | -0.065 | +0.025 |
 | Blocks bench CPU, s |  | 699 | 682 | 696 | 691 | 716 |
 
-Each lane run simulates 128 PRBS7 bits (13.4 ns), which proves no low error rate. The model's margins are worst-case peak distortion with both neighbours at their worst alignment and assume 0.5 ps rms of random jitter at an estimated 1e-12 (Q = 7). The centring error at ss_hot, 0.101 UI against 0.1, is the one binding row of the lane not met, and it stands on the pending list with its figure. The run printed the centring error with its sign, and the sign-off command failed the negative figure at ss_hot because it met its bound only by its sign; the bench now prints the magnitude, with the signed figure beside it. The VREF error of 10.8 to 12.5 mV is the start-up settling of the shared DAC node inside the measured window, not kickback, which is 1 to 2 mV (pending list, vref_start). The whole run took 15,153 CPU s, over the budget of 12,000, and 48 minutes. The logic bench ran 21 cases, of which 9 are listed misses (design notes, section 10).
+Each lane run simulates 128 PRBS7 bits (13.4 ns), which proves no low error rate. The model's margins are worst-case peak distortion with both neighbours at their worst alignment and assume 0.5 ps rms of random jitter at an estimated 1e-12 (Q = 7). The centring error at ss_hot, 0.101 UI against 0.1, is the one binding row of the lane not met, and it stands on the pending list with its figure. The run printed the centring error with its sign, and the sign-off command failed the negative figure at ss_hot because it met its bound only by its sign; the bench now prints the magnitude, with the signed figure beside it. The VREF error of 10.8 to 12.5 mV is the start-up settling of the shared DAC node inside the measured window, not kickback, which is 1 to 2 mV (pending list, vref_start). That run took 15,153 CPU s and 48 minutes while another sign-off run shared the machine. The next clean-clone run, of commit 5b91526, gave the same lane and block figures (the centring now as a magnitude) and ended SIGNOFF OPEN in 31 minutes and 12,175 CPU s, 175 s over the budget of 12,000. The logic bench ran 21 cases, of which 9 are listed misses (design notes, section 10).
 
 `doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` are the slicer-input eyes of that run, `doc/plots/model_margin_ss_hot.png` the model's worst-case eye and margin against sampling phase at ss_hot, `doc/plots/training_tt.png` the training trace of C and line S on the tt model set, and `doc/plots/channel_loss.png` the channel model.
 
