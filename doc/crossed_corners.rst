@@ -1,0 +1,45 @@
+..
+   ----------------------------------------------------------------------------
+   crossed_corners.rst : blocks bench at the crossed corners
+   ----------------------------------------------------------------------------
+
+=============================
+nairn-strobe crossed corners
+=============================
+
+The locked corners move process, supply and temperature together. The crossings that the specification's ranges also allow were run once with the blocks bench, outside CI, by ``make crossed`` on commit 5b91526's circuits (the working tree of commit 63c2ad0), on 4 of 8 cores. Each run measures the transmitter, the Vernier line, the slicers with their mismatch loop, the phase detector, the edge responses and the strobe path on transistors, runs the model on those figures and trains the logic on the model. Every figure below is a schematic simulation, except the peak-distortion margins and the centring, which come from the model and the logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - res_scale, cap_scale
+   * - slow_cold_high
+     - ss
+     - 0.735 V
+     - −40 °C
+     - 1.2
+   * - fast_hot_low
+     - ff
+     - 0.665 V
+     - 125 °C
+     - 0.8
+   * - slow_fast_passives
+     - ss
+     - 0.665 V
+     - 125 °C
+     - 0.8
+   * - fast_slow_passives
+     - ff
+     - 0.735 V
+     - −40 °C
+     - 1.2
+
+Every run completed, and every figure met the specification's limit at every crossing. The table below is written by ``make crossed``.
+
+.. include:: crossed_corners.inc
+
+The transistor lane was not run at the crossings.
