@@ -7,7 +7,7 @@
 nairn-strobe crossed corners
 =============================
 
-The locked corners move process, supply and temperature together. The crossings that the specification's ranges also allow were run once with the blocks bench, outside CI, by ``make crossed`` on commit 5b91526's circuits (the working tree of commit 63c2ad0), on 4 of 8 cores. Each run measures the transmitter, the Vernier line, the slicers with their mismatch loop, the phase detector, the edge responses and the strobe path on transistors, runs the model on those figures and trains the logic on the model. Every figure below is a schematic simulation, except the peak-distortion margins and the centring, which come from the model and the logic.
+The locked corners move process, supply and temperature together. The crossings that the specification's ranges also allow were run once with the blocks bench, outside CI, by ``make crossed`` on commit 9e3920b, four runs side by side on 8 cores. Each run measures the transmitter, the Vernier line, the slicers with their mismatch loop, the phase detector, the edge responses and the strobe path on transistors, runs the model on those figures and trains the logic on the model. Every figure below is a schematic simulation, except the peak-distortion margins and the centring, which come from the model and the logic.
 
 .. list-table::
    :header-rows: 1
