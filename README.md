@@ -72,7 +72,7 @@ Two commands do all the work on a machine with the tools of section 4.
 
 `.ci/run` installs the Python packages of `requirements.txt` and calls `make test`.
 
-Characterisation that CI does not run is kept in make targets, whose results are recorded in the design notes: `make tx-char` and `make tx-eye` (transmitter impedance across the swing, PRBS7 through the transmitter, and its eye through the channel), `make slicer_pattern`, `make pd_scan` and `make dead_zone` (the detector's full function scan and its dead zone on a PRBS7 pad waveform), `make crossed` (the blocks bench at the crossed corners), `make dr1`, `make logic` and `make model-cases` (the model parameter sets under `tests/cases`, generated from the blocks bench at every corner).
+Characterisation that CI does not run is kept in make targets, whose results are recorded in the design notes: `make tx-char` and `make tx-eye` (transmitter impedance across the swing, PRBS7 through the transmitter, and its eye through the channel), `make slicer_pattern`, `make pd_scan` and `make dead_zone` (the detector's full function scan and its dead zone on a PRBS7 pad waveform), `make crossed` (the blocks bench at the crossed corners, recorded in `doc/crossed_corners.rst`), `make dr1`, `make logic` and `make model-cases` (the model parameter sets under `tests/cases`, generated from the blocks bench at every corner).
 
 ## 4. Tools
 
