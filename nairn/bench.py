@@ -99,16 +99,13 @@ def model_and_training(corner, figures):
 
 def centring_ui(params, trained, eye_centre_ps):
     """Worse slicer's sampling instant at the trained codes against the eye centre, in UI."""
+    from .lane import wrap_ui
     curve = params.vernier_curves_ps[trained["trim"]]
     errors = []
     for side in ("even", "odd"):
         instant = params.strobe_skew_ps + params.strobe_s_fixed_ps[side] + curve[trained["code_s"]]
         errors.append(float(wrap_ui(instant - eye_centre_ps)) / UI_PS)
     return max(errors, key=abs)
-
-
-def wrap_ui(delay_ps):
-    return (delay_ps + UI_PS / 2) % UI_PS - UI_PS / 2
 
 
 def _child_cpu():
