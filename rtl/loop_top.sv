@@ -72,12 +72,16 @@ module loop_top (
   logic [1:0]         trim_choice;
   logic [6:0]         ui_wide;
   logic [6:0]         ui_codes;
+  logic [10:0]        ui_units;
+  logic [6:0]         ui_mean;
+  logic [255:0]       steps;
   logic [63:0]        sweep_errors;
   logic               eye_start;
   logic               eye_done;
   logic               eye_found;
   logic               eye_fallback;
   logic [5:0]         eye_code;
+  logic [9:0]         eye_code_fine;
   logic               vref_start;
   logic               vref_done;
   logic               vref_found;
@@ -168,7 +172,7 @@ module loop_top (
   );
 
   trim_select trims (
-    .ui_wide  (ui_wide),
+    .ui_wide  (ui_mean),
     .limit0   (trim_limit0),
     .limit1   (trim_limit1),
     .limit2   (trim_limit2),
@@ -177,7 +181,8 @@ module loop_top (
     .scale2   (ui_scale2),
     .scale3   (ui_scale3),
     .trim     (trim_choice),
-    .ui_codes (ui_codes)
+    .ui_codes (ui_codes),
+    .ui_units (ui_units)
   );
 
   // --------------------------------------------------------------------------
@@ -217,15 +222,17 @@ module loop_top (
   // Sweep scans
   // --------------------------------------------------------------------------
   eye_centre eye (
-    .clk      (clk),
-    .rst_n    (reset_n),
-    .start    (eye_start),
-    .errors   (sweep_errors),
-    .ui_codes (ui_codes),
-    .done     (eye_done),
-    .found    (eye_found),
-    .fallback (eye_fallback),
-    .centre   (eye_code)
+    .clk         (clk),
+    .rst_n       (reset_n),
+    .start       (eye_start),
+    .errors      (sweep_errors),
+    .ui_units    (ui_units),
+    .steps       (steps),
+    .done        (eye_done),
+    .found       (eye_found),
+    .fallback    (eye_fallback),
+    .centre      (eye_code),
+    .centre_fine (eye_code_fine)
   );
 
   run_middle vref_run (
@@ -270,12 +277,15 @@ module loop_top (
     .align_shift     (align_shift),
     .trim_choice     (trim_choice),
     .ui_codes        (ui_codes),
+    .ui_units        (ui_units),
+    .steps           (steps),
     .sweep_errors    (sweep_errors),
     .eye_start       (eye_start),
     .eye_done        (eye_done),
     .eye_found       (eye_found),
     .eye_fallback    (eye_fallback),
     .eye_code        (eye_code),
+    .eye_code_fine   (eye_code_fine),
     .vref_start      (vref_start),
     .vref_done       (vref_done),
     .vref_found      (vref_found),
@@ -309,6 +319,7 @@ module loop_top (
     .flags           (flags),
     .timed_out       (timed_out),
     .ui_wide         (ui_wide),
+    .ui_mean         (ui_mean),
     .c_lock          (c_lock),
     .c_eye           (c_eye),
     .slips           (slips),
@@ -339,6 +350,7 @@ module loop_top (
     .vref_code    (vref_code),
     .ui_wide      (ui_wide),
     .ui_codes     (ui_codes),
+    .ui_mean      (ui_mean),
     .c_lock       (c_lock),
     .c_eye        (c_eye),
     .slips        (slips),
@@ -359,7 +371,8 @@ module loop_top (
     .ui_scale2    (ui_scale2),
     .ui_scale3    (ui_scale3),
     .skew_min     (skew_min),
-    .skew_max     (skew_max)
+    .skew_max     (skew_max),
+    .steps        (steps)
   );
 
   assign trained    = done && !fail;

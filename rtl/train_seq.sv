@@ -23,9 +23,11 @@ module train_seq (
   input  logic               align_found,
   input  logic [3:0]         align_shift,
 
-  // trim choice
+  // trim choice and the step table
   input  logic [1:0]         trim_choice,
   input  logic [6:0]         ui_codes,
+  input  logic [10:0]        ui_units,
+  input  logic [255:0]       steps,
 
   // sweep scans
   output logic [63:0]        sweep_errors,
@@ -34,6 +36,7 @@ module train_seq (
   input  logic               eye_found,
   input  logic               eye_fallback,
   input  logic [5:0]         eye_code,
+  input  logic [9:0]         eye_code_fine,
   output logic               vref_start,
   input  logic               vref_done,
   input  logic               vref_found,
@@ -75,6 +78,7 @@ module train_seq (
   output logic [11:0]        flags,
   output logic [7:1]         timed_out,
   output logic [6:0]         ui_wide,
+  output logic [6:0]         ui_mean,
   output logic [5:0]         c_lock,
   output logic [5:0]         c_eye,
   output logic [3:0]         slips,
@@ -106,6 +110,8 @@ module train_seq (
   localparam logic [4:0] ALIGN_TOTAL   = 5'd17;
   localparam logic [4:0] DONE          = 5'd18;
   localparam logic [4:0] FAIL          = 5'd19;
+  localparam logic [4:0] RESTART_FIND  = 5'd20;
+  localparam logic [4:0] REBASE_MEAN   = 5'd21;
 
   localparam int UI_FAIL        = 0;
   localparam int RESTARTED      = 1;
@@ -125,30 +131,53 @@ module train_seq (
 
   localparam logic [3:0] LOCK_HOLDS = 4'd8;
 
+  // votes after the lock vote over which C is averaged, sixteen values in all
+  localparam logic [3:0] MEAN_VOTES = 4'd14;
+
   logic [4:0]  state;
   logic [15:0] wait_words;
   logic [15:0] step_words;
   logic [5:0]  sweep_code;
   logic        check_errors;
 
-  // UI measurement
+  // UI measurement, positions in half codes and in twice the table delay
+  // (a whole curve is 504 table units, so twice that needs ten bits)
   logic [1:0]  level;
   logic [1:0]  rise_count;
   logic [1:0]  fall_count;
   logic [5:0]  confident;
+  logic [8:0]  sweep_delay;
+  logic [8:0]  confident_delay;
   logic [6:0]  rise_first;
   logic [6:0]  rise_second;
   logic [6:0]  fall_first;
   logic [6:0]  fall_second;
+  logic [9:0]  rise_first_delay;
+  logic [9:0]  rise_second_delay;
+  logic [9:0]  fall_first_delay;
+  logic [9:0]  fall_second_delay;
   logic [6:0]  position;
+  logic [9:0]  position_delay;
 
-  // lock watch
+  // lock watch; the walk reaches one UI of table units (eleven bits) and a step
   logic [15:0] since_fresh;
-  logic [9:0]  since_up;
+  logic [11:0] walk;
   logic [1:0]  last_direction;
   logic [3:0]  holds;
   logic [5:0]  target;
   logic        rebase_retried;
+
+  // restart one UI of delay from the end that was hit
+  logic        find_down;
+  logic [5:0]  find_code;
+  logic [11:0] find_delay;
+  logic [3:0]  find_step;
+
+  // C summed over sixteen votes (at most 16 x 63), and the eye centre, both
+  // in 1/16 code
+  logic [3:0]  mean_votes;
+  logic [9:0]  c_sum;
+  logic [9:0]  c_eye_fine;
 
   // alignment
   logic [2:0]  agree;
@@ -159,25 +188,30 @@ module train_seq (
   // Derived values
   // --------------------------------------------------------------------------
   logic [15:0] timeout_now;
-  logic [9:0]  strobe_limit;
   logic        lock_event;
   logic [5:0]  next_c;
   logic [6:0]  rise_span;
   logic [6:0]  fall_span;
   logic [7:0]  both_spans;
+  logic [9:0]  rise_span_delay;
+  logic [9:0]  fall_span_delay;
+  logic [10:0] both_spans_delay;
   logic signed [9:0] gap_twice;
   logic signed [9:0] ui_signed;
   logic [15:0] lock_timeout;
   logic        watching;
   logic        missing_data_now;
+  logic        missing_strobe_now;
   logic        any_up;
   logic        active;
   logic [15:0] total_now;
 
   assign timeout_now = step == 3'd0 ? 16'hffff : timeouts[{step - 3'd1, 4'd0} +: 16];
 
-  // sixteen UI of codes of fresh decisions, at most 512
-  assign strobe_limit = ui_codes >= 7'd32 ? 10'd512 : {1'b0, ui_codes[4:0], 4'd0};
+  // step-table delay from a code to the next
+  function automatic logic [3:0] step_after(input logic [255:0] step_table, input logic [5:0] code);
+    step_after = code == 6'd63 ? 4'd0 : step_table[{code, 2'b00} +: 4];
+  endfunction
 
   // lock, a reversal or a run of holding votes
   assign lock_event = vote_done
@@ -201,6 +235,14 @@ module train_seq (
   assign fall_span  = fall_second - fall_first;
   assign both_spans = {1'b0, rise_span} + {1'b0, fall_span} + 8'd2;
 
+  // The same in delay through the step table, where a mean code is 16 of
+  // twice the table's units: this is the UI in mean codes that the trim
+  // rule is written in, whatever part of the curve the transitions fall on.
+  assign position_delay   = {1'b0, confident_delay} + {1'b0, sweep_delay};
+  assign rise_span_delay  = rise_second_delay - rise_first_delay;
+  assign fall_span_delay  = fall_second_delay - fall_first_delay;
+  assign both_spans_delay = {1'b0, rise_span_delay} + {1'b0, fall_span_delay} + 11'd16;
+
   // twice the distance from the lock point to C_eye, against one UI
   assign gap_twice = $signed({3'b000, c_eye, 1'b0}) - $signed({3'b000, target, 1'b0});
   assign ui_signed = $signed({3'b000, ui_codes});
@@ -210,6 +252,23 @@ module train_seq (
   assign watching         = state == UI_SETTLE || state == UI_VOTE || state == UI_NEXT || state == LOCK;
   assign missing_data_now = watching && since_fresh >= lock_timeout;
   assign active           = state != IDLE && state != DONE && state != FAIL;
+
+  // A lock that walks down passes the UP window within the DOWN window,
+  // less than one UI of delay; a walk of a whole UI with no UP decision
+  // means no strobe edge reaches the detector, however slow the walk.
+  assign missing_strobe_now = state == LOCK && walk >= {1'b0, ui_units};
+
+  // step of the next code of the restart search
+  assign find_step = step_after(steps, find_down ? find_code - 6'd1 : find_code);
+
+  // offset in codes, the eye centre less the mean of C, rounded; the last
+  // vote's C completes the sixteen
+  logic signed [12:0] offset_sixteenths;
+  logic signed [6:0]  offset_mean;
+
+  assign offset_sixteenths = $signed({3'b000, c_eye_fine}) - $signed({3'b000, c_sum})
+                           - $signed({7'd0, next_c});
+  assign offset_mean       = 7'((offset_sixteenths + 13'sd8) >>> 4);
 
   // total skew in 1/32 UI, slips plus the line S delay
   assign total_now        = {7'd0, slips, 5'd0} + {5'd0, line_s_fraction};
@@ -228,12 +287,24 @@ module train_seq (
       rise_count      <= 2'd0;
       fall_count      <= 2'd0;
       confident       <= 6'd0;
+      sweep_delay     <= 9'd0;
+      confident_delay <= 9'd0;
       rise_first      <= 7'd0;
       rise_second     <= 7'd0;
       fall_first      <= 7'd0;
       fall_second     <= 7'd0;
+      rise_first_delay  <= 10'd0;
+      rise_second_delay <= 10'd0;
+      fall_first_delay  <= 10'd0;
+      fall_second_delay <= 10'd0;
       since_fresh     <= 16'd0;
-      since_up        <= 10'd0;
+      walk            <= 12'd0;
+      find_down       <= 1'b0;
+      find_code       <= 6'd0;
+      find_delay      <= 12'd0;
+      mean_votes      <= 4'd0;
+      c_sum           <= 10'd0;
+      c_eye_fine      <= 10'd512;
       any_up          <= 1'b0;
       last_direction  <= LEVEL_NONE;
       holds           <= 4'd0;
@@ -265,6 +336,7 @@ module train_seq (
       flags           <= 12'd0;
       timed_out       <= 7'd0;
       ui_wide         <= 7'd0;
+      ui_mean         <= 7'd0;
       c_lock          <= 6'd32;
       c_eye           <= 6'd32;
       slips           <= 4'd0;
@@ -323,6 +395,9 @@ module train_seq (
             wait_words   <= 16'd0;
             trim         <= 2'd3;
             sweep_code   <= 6'd0;
+            sweep_delay  <= 9'd0;
+            confident    <= 6'd0;
+            confident_delay <= 9'd0;
             c_load       <= 1'b1;
             c_load_value <= 6'd0;
             level        <= LEVEL_NONE;
@@ -348,24 +423,32 @@ module train_seq (
         UI_VOTE: begin
           if (vote_done) begin
             state <= UI_NEXT;
-            if (vote_up || vote_down)
-              confident <= sweep_code;
+            if (vote_up || vote_down) begin
+              confident       <= sweep_code;
+              confident_delay <= sweep_delay;
+            end
             if (vote_up) begin
               level <= LEVEL_UP;
               if (level == LEVEL_DOWN && rise_count != 2'd2) begin
-                if (rise_count == 2'd0)
-                  rise_first <= position;
-                else
-                  rise_second <= position;
+                if (rise_count == 2'd0) begin
+                  rise_first       <= position;
+                  rise_first_delay <= position_delay;
+                end else begin
+                  rise_second       <= position;
+                  rise_second_delay <= position_delay;
+                end
                 rise_count <= rise_count + 2'd1;
               end
             end else if (vote_down) begin
               level <= LEVEL_DOWN;
               if (level == LEVEL_UP && fall_count != 2'd2) begin
-                if (fall_count == 2'd0)
-                  fall_first <= position;
-                else
-                  fall_second <= position;
+                if (fall_count == 2'd0) begin
+                  fall_first       <= position;
+                  fall_first_delay <= position_delay;
+                end else begin
+                  fall_second       <= position;
+                  fall_second_delay <= position_delay;
+                end
                 fall_count <= fall_count + 2'd1;
               end
             end
@@ -380,12 +463,15 @@ module train_seq (
               state                 <= FAIL;
             end else if (rise_count == 2'd2 && fall_count == 2'd2) begin
               ui_wide <= both_spans[7:2];
+              ui_mean <= {1'b0, both_spans_delay[10:5]};
               state   <= LOCK_START;
             end else if (rise_count == 2'd2) begin
               ui_wide <= (rise_span + 7'd1) >> 1;
+              ui_mean <= 7'((rise_span_delay + 10'd8) >> 4);
               state   <= LOCK_START;
             end else if (fall_count == 2'd2) begin
               ui_wide <= (fall_span + 7'd1) >> 1;
+              ui_mean <= 7'((fall_span_delay + 10'd8) >> 4);
               state   <= LOCK_START;
             end else begin
               flags[UI_FAIL] <= 1'b1;
@@ -393,6 +479,7 @@ module train_seq (
             end
           end else begin
             sweep_code   <= sweep_code + 6'd1;
+            sweep_delay  <= sweep_delay + {5'd0, step_after(steps, sweep_code)};
             c_load       <= 1'b1;
             c_load_value <= sweep_code + 6'd1;
             wait_words   <= 16'd0;
@@ -413,19 +500,23 @@ module train_seq (
           vote_clear     <= 1'b1;
           loop_enable    <= 1'b1;
           since_fresh    <= 16'd0;
-          since_up       <= 10'd0;
+          walk           <= 12'd0;
           last_direction <= LEVEL_NONE;
           holds          <= 4'd0;
         end
 
         LOCK: begin
-          if (fresh)
-            since_up <= decision ? 10'd0 : since_up + 10'd1;
+          // delay walked down since the last UP decision; a restart moves C
+          // by one UI, to the same phase, so the walk goes on across it
+          if (fresh && decision)
+            walk <= 12'd0;
+          else if (vote_done && vote_down && code_c != 6'd0)
+            walk <= walk + {8'd0, step_after(steps, code_c - 6'd1)};
 
           // missing data, missing strobe, saturation, then lock
           if (missing_data_now) begin
             state <= FAIL;
-          end else if (since_up >= strobe_limit) begin
+          end else if (missing_strobe_now) begin
             flags[MISSING_STROBE] <= 1'b1;
             state                 <= FAIL;
           end else if (saturate_up || saturate_down) begin
@@ -433,18 +524,13 @@ module train_seq (
               flags[SECOND_SAT] <= 1'b1;
               state             <= FAIL;
             end else begin
-              // restart one UI of codes back from the end that was hit
+              // restart one UI of delay back from the end that was hit
               flags[RESTARTED] <= 1'b1;
-              c_load           <= 1'b1;
-              c_load_value     <= saturate_up
-                                ? (ui_codes > 7'd63 ? 6'd0 : 6'd63 - ui_codes[5:0])
-                                : (ui_codes > 7'd63 ? 6'd63 : ui_codes[5:0]);
-              vote_clear       <= 1'b1;
-              step_words       <= 16'd0;
-              since_fresh      <= 16'd0;
-              since_up         <= 10'd0;
-              last_direction   <= LEVEL_NONE;
-              holds            <= 4'd0;
+              loop_enable      <= 1'b0;
+              find_down        <= saturate_up;
+              find_code        <= saturate_up ? 6'd63 : 6'd0;
+              find_delay       <= 12'd0;
+              state            <= RESTART_FIND;
             end
           end else if (lock_event) begin
             c_lock          <= code_c;
@@ -467,6 +553,26 @@ module train_seq (
             end else begin
               holds <= holds + 4'd1;
             end
+          end
+        end
+
+        // One code a clock from the end that was hit, stopping at the code
+        // nearest one UI of delay away.
+        RESTART_FIND: begin
+          if (find_code == (find_down ? 6'd0 : 6'd63)
+              || {find_delay, 1'b0} + {9'd0, find_step} >= {1'b0, ui_units, 1'b0}) begin
+            state          <= LOCK;
+            c_load         <= 1'b1;
+            c_load_value   <= find_code;
+            vote_clear     <= 1'b1;
+            loop_enable    <= 1'b1;
+            step_words     <= 16'd0;
+            since_fresh    <= 16'd0;
+            last_direction <= LEVEL_NONE;
+            holds          <= 4'd0;
+          end else begin
+            find_delay <= find_delay + {8'd0, find_step};
+            find_code  <= find_down ? find_code - 6'd1 : find_code + 6'd1;
           end
         end
 
@@ -504,6 +610,7 @@ module train_seq (
               state           <= FAIL;
             end else begin
               c_eye               <= eye_code;
+              c_eye_fine          <= eye_code_fine;
               flags[EYE_FALLBACK] <= eye_fallback;
               target              <= c_lock;
               rebase_retried      <= 1'b0;
@@ -549,14 +656,9 @@ module train_seq (
             flags[SECOND_SAT] <= 1'b1;
             state             <= FAIL;
           end else if (lock_event) begin
-            offset     <= $signed({1'b0, c_eye}) - $signed({1'b0, next_c});
-            s_override <= 1'b0;
-            state      <= VREF_SETTLE;
-            step       <= 3'd6;
-            step_words <= 16'd0;
-            wait_words <= 16'd0;
-            sweep_code <= 6'd0;
-            vref_code  <= 6'd0;
+            state      <= REBASE_MEAN;
+            mean_votes <= 4'd0;
+            c_sum      <= {4'd0, next_c};
           end else if (vote_done) begin
             if (vote_up) begin
               last_direction <= LEVEL_UP;
@@ -567,6 +669,29 @@ module train_seq (
             end else begin
               holds <= holds + 4'd1;
             end
+          end
+        end
+
+        // C rests dithering about the lock point, so the offset is taken
+        // between the eye centre and the mean of C over sixteen votes, both
+        // in 1/16 code: the mean of line S then lies within half a code of
+        // the centre.
+        REBASE_MEAN: begin
+          if (saturate_up || saturate_down) begin
+            flags[SECOND_SAT] <= 1'b1;
+            state             <= FAIL;
+          end else if (vote_done && mean_votes == MEAN_VOTES) begin
+            offset     <= offset_mean;
+            s_override <= 1'b0;
+            state      <= VREF_SETTLE;
+            step       <= 3'd6;
+            step_words <= 16'd0;
+            wait_words <= 16'd0;
+            sweep_code <= 6'd0;
+            vref_code  <= 6'd0;
+          end else if (vote_done) begin
+            mean_votes <= mean_votes + 4'd1;
+            c_sum      <= c_sum + {4'd0, next_c};
           end
         end
 

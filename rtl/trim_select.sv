@@ -11,11 +11,14 @@ module trim_select (
   input  logic [7:0]  scale2,
   input  logic [7:0]  scale3,
   output logic [1:0]  trim,
-  output logic [6:0]  ui_codes
+  output logic [6:0]  ui_codes,
+  output logic [10:0] ui_units
 );
 
-  // A limit is the widest-trim UI count at which that trim still holds one
-  // UI in 32 codes. A scale is 64 times the widest range over that trim's.
+  // ui_wide is one UI in mean codes at the widest trim, the code count a
+  // whole curve would give at its mean step. A limit is the widest-trim UI
+  // at which that trim still holds one UI in 32 codes. A scale is 64 times
+  // the widest range over that trim's.
   logic [7:0]  scale;
   logic [15:0] product;
 
@@ -35,8 +38,9 @@ module trim_select (
     end
   end
 
-  // UI in codes at the chosen trim
+  // UI at the chosen trim in mean codes, and in step-table units of 1/8 code
   assign product  = {9'd0, ui_wide} * {8'd0, scale} + 16'd32;
   assign ui_codes = product[15:13] != 3'd0 ? 7'd127 : product[12:6];
+  assign ui_units = product[15:14] != 2'd0 ? 11'h7ff : 11'((product - 16'd28) >> 3);
 
 endmodule

@@ -118,6 +118,21 @@ def test_missing_strobe_must_not_read_as_saturation():
                       [result(fail=True, missing_strobe=True, second_saturation=True)]).passed
 
 
+def test_strobe_lost_must_stop_in_step_3_on_the_strobe():
+    def lost(step=3, **flags):
+        out = result(fail=True, **flags)
+        out["registers"]["step"] = step
+        return out
+    judge = cases.judge_strobe_lost
+    assert judged(judge, [lost(missing_strobe=True, restarted=True), lost(missing_strobe=True)]).passed
+    # a second saturation, a stop in another step or no flag at all is a miss, in either order
+    for bad in (lost(missing_strobe=True, second_saturation=True), lost(step=2, missing_strobe=True),
+                lost(second_saturation=True)):
+        assert not judged(judge, [lost(missing_strobe=True), bad]).passed
+        assert not judged(judge, [bad, lost(missing_strobe=True)]).passed
+    assert not judged(judge, []).passed
+
+
 def test_both_sides_needs_one_lock_from_each():
     below, above = result("below", codes=(40,), eye=40), result("above", codes=(24,), eye=24)
     below["registers"]["c_lock"], above["registers"]["c_lock"] = 40, 24

@@ -20,6 +20,8 @@ def test_train_on_the_tt_hand_set(tmp_path):
     assert out["code_s"] == max(0, min(63, out["code_c"] + out["offset"]))
     assert abs(out["code_s"] - out["model_eye_code"]) <= 2
     assert abs(out["ui_wide"] - loop.measured_ui_codes(params, 0.0)) <= 1.5
+    # the same UI through the step table, in mean codes of the widest trim
+    assert abs(out["ui_mean"] - loop.codes_per_ui(params, 3)) <= 1.0
     assert 3.0 < out["training_time_us"] < 8.0
     assert 0 < out["lock_time_us"] < 1.4
 

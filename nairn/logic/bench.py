@@ -31,6 +31,7 @@ READ_ONLY = {
     "total_skew":    13,
     "train_words":   14,
     "lock_words":    15,
+    "ui_mean":       53,
 }
 
 # status bits above done and fail
@@ -129,6 +130,7 @@ async def run_job(dut, job):
     ended_at = None
     edges = 0
     trace = []
+    last_code_r = None
 
     # word loop, outputs read half a word after the clock
     for count in range(word_limit + track_words):
@@ -143,6 +145,11 @@ async def run_job(dut, job):
                                         slip=request >> 38 & 1)
         dut.answer.value = dec << 17 | flag << 16 | rx_word
         trained, failed, track_flag = request >> 40 & 1, request >> 41 & 1, request >> 42 & 1
+
+        # strobe lost once step 3 loads C = 32 after the sweep of step 2
+        if job.get("strobe_lost_at_lock") and last_code_r == 63 and code_r == 32:
+            model.strobe_missing = True
+        last_code_r = code_r
         edges += flag
         if job.get("trace") and count % 4 == 0:
             trace.append((count, code_r, code_s, trim, vref_code))

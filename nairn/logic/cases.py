@@ -155,6 +155,22 @@ def judge_restart(case):
                       if trained(result) else f", failed ({', '.join(raised(result))})"))
 
 
+def judge_strobe_lost(case):
+    """Every run stops in step 3 on a missing strobe, never on a second saturation."""
+    parts = []
+    ok = bool(case.results)
+    for result in case.results:
+        flags = result["flags"]
+        step = result["registers"]["step"]
+        ok &= (result["ended"] and flags["fail"] and flags["missing_strobe"]
+               and not flags["second_saturation"] and step == 3)
+        parts.append(f"{result['name']}: missing strobe {flags['missing_strobe']}, "
+                     f"second saturation {flags['second_saturation']}, restarted {flags['restarted']}, "
+                     f"stopped in step {step}")
+    case.passed = ok
+    case.detail = "; ".join(parts) or "no run"
+
+
 def judge_flag(flag_name):
     def judge(case):
         result = case.results[0]
@@ -334,6 +350,11 @@ def all_cases():
               for phase, hold in ((0, 3), (333, 4), (1001, 6))], judge_reset_phases),
         Case("RV-5 missing strobe, strobe held low",
              [job("tt strobe low", "tt", strobe_missing=True)], judge_missing_strobe),
+        Case("RV-5 RB-5 strobe lost after the UI measurement, a walk of one UI flags it",
+             [job("tt strobe lost at lock", "tt", strobe_lost_at_lock=True),
+              job("ff_cold trim 0 strobe lost at lock", "ff_cold", skew_saturating_down(ff_cold, 0),
+                  registers=forced_trim0, strobe_lost_at_lock=True)],
+             judge_strobe_lost),
         Case("RV-5 missing data, static data",
              [job("tt static data", "tt", data_static=True)], judge_flag("missing_data")),
         Case("RB-5 no false missing strobe over the ff_cold sweep", [], judge_no_false_strobe(sweeps[2])),

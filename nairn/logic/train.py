@@ -42,8 +42,8 @@ def train(params, skew_ps=0.0, seed=1, workdir=None, registers=None, word_limit=
 
     registers = result["registers"]
     out = {name: registers[name] for name in ("code_c", "offset", "code_s", "trim", "vref_code",
-                                              "ui_wide", "ui_codes", "c_lock", "c_eye", "slips",
-                                              "total_skew")}
+                                              "ui_wide", "ui_mean", "ui_codes", "c_lock", "c_eye",
+                                              "slips", "total_skew")}
     out["training_time_us"] = registers["train_words"] * WORD_NS / 1000.0
     out["lock_time_us"] = registers["lock_words"] * WORD_NS / 1000.0
     out["flags"] = flags

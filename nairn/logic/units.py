@@ -35,49 +35,87 @@ async def scan(dut, errors, **inputs):
     dut.start.value = 1
     await FallingEdge(dut.clk)
     dut.start.value = 0
-    for _ in range(80):
+    for _ in range(160):
         await FallingEdge(dut.clk)
         if int(dut.done.value):
             return dut
-    raise AssertionError("scan never finished within 80 clocks")
+    raise AssertionError("scan never finished within 160 clocks")
 
 
 # ----------------------------------------------------------------------------
 # Eye centre
 # ----------------------------------------------------------------------------
+def step_vector(steps):
+    """256-bit step table, the step after code c in bits 4c+3:4c."""
+    if len(steps) != 63 or not all(0 <= step < 16 for step in steps):
+        raise ValueError("a step table is 63 steps of 0 to 15")
+    return sum(step << (4 * code) for code, step in enumerate(steps))
+
+
+# even steps, 8 units a code, so delay middles are code middles
+EVEN = step_vector([8] * 63)
+# 4 units a step below code 32 and 12 above, and the mirror of that
+SLOW_LOW = step_vector([4] * 32 + [12] * 31)
+SLOW_HIGH = step_vector([12] * 31 + [4] * 32)
+
+
+def centre_of(out):
+    """(found, fallback, code, centre in 1/16 code)."""
+    return (int(out.found.value), int(out.fallback.value), int(out.centre.value), int(out.centre_fine.value))
+
+
 @cocotb.test()
 async def eye_centre_rule(dut):
     await start_clock(dut)
+    even = {"steps": EVEN, "ui_units": 240}
 
-    # one bounded run, 11 to 32: middle 21.5 rounds to 22
-    out = await scan(dut, error_map((5, 10), (33, 39)), ui_codes=30)
-    assert (int(out.found.value), int(out.fallback.value), int(out.centre.value)) == (1, 0, 22)
+    # one bounded run, 11 to 32: middle 21.5, 344 sixteenths, and the code
+    # rounds up to 22
+    out = await scan(dut, error_map((5, 10), (33, 39)), **even)
+    assert centre_of(out) == (1, 0, 22, 344)
 
     # two bounded runs, 4 to 19 and 26 to 49: the second is nearer mid-range
-    out = await scan(dut, error_map((0, 3), (20, 25), (50, 55)), ui_codes=30)
-    assert (int(out.fallback.value), int(out.centre.value)) == (0, 38)
+    out = await scan(dut, error_map((0, 3), (20, 25), (50, 55)), **even)
+    assert centre_of(out)[1:] == (0, 38, 600)
 
     # the same runs swapped about mid-range, so the choice is not by order
-    out = await scan(dut, error_map((8, 13), (38, 43), (60, 63)), ui_codes=30)
-    assert int(out.centre.value) == 26
+    out = await scan(dut, error_map((8, 13), (38, 43), (60, 63)), **even)
+    assert centre_of(out)[2:] == (26, 408)
+
+    # Run 11 to 39 with steps of 4 below code 32 and 12 above: edges at
+    # delays 42 and 218, middle 130, a sixth of a step above code 32 (128),
+    # where the middle in codes would be 25. The mirrored steps and errors
+    # give 30 and 10/12 (370 against 360 at code 30), so neither edge nor
+    # direction is swapped.
+    out = await scan(dut, error_map((5, 10), (40, 45)), steps=SLOW_LOW, ui_units=240)
+    assert centre_of(out) == (1, 0, 32, 32 * 16 + 3)
+    out = await scan(dut, error_map((18, 23), (53, 58)), steps=SLOW_HIGH, ui_units=240)
+    assert centre_of(out) == (1, 0, 31, 30 * 16 + 13)
 
     # no bounded run: error run 20 to 35, middle 27.5, half a UI is 15,
-    # so 12 (room 12) or 42 (room 21), and 42 has more room
-    out = await scan(dut, error_map((20, 35)), ui_codes=30)
-    assert (int(out.fallback.value), int(out.centre.value)) == (1, 42)
+    # so 12.5 (room 12.5) or 42.5 (room 20.5), and 42.5 has more room
+    out = await scan(dut, error_map((20, 35)), **even)
+    assert centre_of(out) == (1, 1, 43, 680)
 
-    # error run 30 to 45, middle 37.5: 22 (room 22) against 52 (room 11)
-    out = await scan(dut, error_map((30, 45)), ui_codes=30)
-    assert (int(out.fallback.value), int(out.centre.value)) == (1, 22)
+    # error run 30 to 45, middle 37.5: 22.5 (room 22.5) against 52.5 (room 10.5)
+    out = await scan(dut, error_map((30, 45)), **even)
+    assert centre_of(out)[1:] == (1, 23, 360)
 
-    # error run 40 to 63: 36 lies in range, 66 does not
-    out = await scan(dut, error_map((40, 63)), ui_codes=30)
-    assert (int(out.fallback.value), int(out.centre.value)) == (1, 36)
+    # error run 40 to 63: 36.5 lies in range, 66.5 does not
+    out = await scan(dut, error_map((40, 63)), **even)
+    assert centre_of(out)[1:] == (1, 37, 584)
+
+    # the fallback in delay: error run 20 to 27 on steps of 4 then 12 is
+    # delays 80 to 108, middle 94; half a UI of 120 units aims at 214, a
+    # sixth of a step above code 39 (212), where half a UI in codes would
+    # give 38.5
+    out = await scan(dut, error_map((20, 27)), steps=SLOW_LOW, ui_units=240)
+    assert centre_of(out) == (1, 1, 39, 39 * 16 + 3)
 
     # no error at all, and errors everywhere
-    out = await scan(dut, 0, ui_codes=30)
-    assert (int(out.found.value), int(out.centre.value)) == (1, 32)
-    out = await scan(dut, (1 << 64) - 1, ui_codes=30)
+    out = await scan(dut, 0, **even)
+    assert centre_of(out)[:3] == (1, 0, 32)
+    out = await scan(dut, (1 << 64) - 1, **even)
     assert int(out.found.value) == 0
 
 
@@ -111,11 +149,14 @@ async def trim_select_rule(dut):
     scales = {"scale0": 122, "scale1": 91, "scale2": 76, "scale3": 64}
     for name, value in {**limits, **scales}.items():
         getattr(dut, name).value = value
-    # (widest UI, trim, UI at that trim): 16*122/64 = 30.5, 17*91/64 = 24.2
-    for ui_wide, trim, ui_codes in ((16, 0, 31), (17, 1, 24), (21, 1, 30), (26, 2, 31), (27, 3, 27)):
+    # (widest UI, trim, UI at that trim, the same in 1/8 code):
+    # 16*122/64 = 30.5 and 244 eighths, 17*91/64 = 24.2 and 193.4
+    for ui_wide, trim, ui_codes, ui_units in ((16, 0, 31, 244), (17, 1, 24, 193), (21, 1, 30, 239),
+                                             (26, 2, 31, 247), (27, 3, 27, 216)):
         dut.ui_wide.value = ui_wide
         await Timer(1, unit="ps")
-        assert (int(dut.trim.value), int(dut.ui_codes.value)) == (trim, ui_codes), ui_wide
+        found = (int(dut.trim.value), int(dut.ui_codes.value), int(dut.ui_units.value))
+        assert found == (trim, ui_codes, ui_units), (ui_wide, found)
 
 
 @cocotb.test()
