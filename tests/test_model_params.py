@@ -15,6 +15,12 @@ from test_model_eye import ramp_figures, strobe_figures
 CASES = Path(__file__).parent / "cases"
 
 
+def linear_points(ranges):
+    """Point figures of trims whose curves rise straight from 0 over their ranges."""
+    return {f"vernier_point_trim{t}_code{k}_ps": span * k / 63
+            for t, span in ranges.items() for k in params.POINT_CODES}
+
+
 def blocks_figures():
     figures = ramp_figures()
     figures.update(strobe_figures(skew=-3.0))
@@ -24,6 +30,7 @@ def blocks_figures():
         "vernier_range_trim1_ps": 126.0,
         "vernier_range_trim2_ps": 189.0,
         "vernier_range_trim3_ps": 252.0,
+        **linear_points({0: 100.0, 2: 189.0, 3: 252.0}),
         "pd_sample_a_ps": 12.0,
         "pd_sample_b_ps": 52.0,
         "pd_clk_a_rise_ps": 20.0,
@@ -56,6 +63,30 @@ def test_other_trims_scale_the_measured_curve():
     assert built.vernier_curves_ps[0][-1] == pytest.approx(100.0)
 
 
+def test_other_trims_pass_through_their_points():
+    # trim 3 starts 2 ps late and bows 6 ps low at code 32; the curve in use
+    # is straight, so between points the correction is a straight line
+    figures = blocks_figures()
+    figures["vernier_point_trim3_code0_ps"] = 2.0
+    figures["vernier_point_trim3_code32_ps"] = 2.0 * 126.0 * 32 / 63 - 6.0
+    curve = np.asarray(params.vernier_curves(figures)[3])
+    assert curve[0] == pytest.approx(2.0)
+    assert curve[32] == pytest.approx(2.0 * 126.0 * 32 / 63 - 6.0)
+    assert curve[63] == pytest.approx(252.0)
+    scaled = 2.0 + (252.0 - 2.0) * np.array([16, 24, 32]) / 63
+    off_16, off_32 = 2.0 * 126.0 * 16 / 63 - scaled[0], curve[32] - scaled[2]
+    assert curve[24] == pytest.approx(scaled[1] + (off_16 + off_32) / 2)
+    # the trim in use keeps its measured curve whatever the points say
+    assert params.vernier_curves(figures)[1] == pytest.approx(np.linspace(0.0, 126.0, 64).tolist())
+
+
+def test_a_trim_that_does_not_rise_raises():
+    figures = blocks_figures()
+    figures["vernier_point_trim2_code63_ps"] = -1.0
+    with pytest.raises(ParamError, match="trim 2 does not rise"):
+        params.vernier_curves(figures)
+
+
 def test_missing_offset_raises():
     figures = blocks_figures()
     del figures["slicer_offset_3sigma_mv"]
@@ -64,7 +95,7 @@ def test_missing_offset_raises():
 
 
 @pytest.mark.parametrize("name", ["vref_taps_mv", "edge_right_fall_mv", "pd_sample_b_ps",
-                                  "vernier_range_trim2_ps", "strobe_skew_ps"])
+                                  "vernier_point_trim2_code32_ps", "strobe_skew_ps"])
 def test_missing_figures_raise_with_their_name(name):
     figures = blocks_figures()
     del figures[name]

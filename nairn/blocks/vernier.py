@@ -6,6 +6,7 @@ import numpy as np
 from .. import kitcells, spice
 from ..lane import METHOD, SOLVER, STEP_PS
 from ..measure import crossings
+from ..model.params import POINT_CODES
 
 UI_PS = 1e12 / 12e9
 PERIOD = 1 / 6e9
@@ -17,6 +18,12 @@ KIT = ("INVx2_ASAP7_75t_R",)
 # the trim in use is the narrowest at which one UI spans at most 32 codes,
 # the rule that training applies, so the range in use is about two UI
 TRIM_FLOOR_PS = (CODES - 1) / 32 * UI_PS
+
+# rough range of each trim against trim 0, only to order the slots
+TRIM_WEIGHT = (1.0, 1.33, 1.6, 1.85)
+# periods a point slot holds, enough for the transit at the widest trim
+# (code 63 up to about 350 ps at ss_hot) after the code has settled
+SLOT_PERIODS = {0: 3, 16: 3, 32: 3, 48: 3, 63: 4}
 
 # bench timing
 START = 0.4e-9
@@ -274,28 +281,29 @@ def curve_figures(curve_ps):
 def measure(corner, trim=None):
     vctl_s, vref, drop, cpu = dac_levels(corner)
 
-    # range of every trim from its end codes, with both edges. The order keeps
-    # every large step of delay an increase, since a sudden large decrease
-    # squeezes the pulses in flight together and can swallow one. After a
-    # large step the pulse widths take two periods to settle, hence the
-    # longer slots at code 63.
-    order = [(0, 0), (1, 0), (2, 0), (3, 0), (3, 1), (2, 1), (1, 1), (0, 1)]
+    # every trim at a few codes, with both edges: its range from the end
+    # codes, and the points that shape its curve in the model. The slots run
+    # in order of rising delay, since a sudden large decrease squeezes the
+    # pulses in flight together and can swallow one.
+    order = sorted(((t, k) for t in range(4) for k in POINT_CODES),
+                   key=lambda slot: slot[1] * TRIM_WEIGHT[slot[0]])
     trims = [t for t, _ in order]
-    vctls = [vctl_s[end * (CODES - 1)] for _, end in order]
-    periods = [6 if end else 4 for _, end in order]
-    ends = run_line(corner, "vernier_trims", trims, vctls, periods, fall=True)
-    cpu += ends["cpu"]
-    rise, fall, high = (np.zeros((4, 2)) for _ in range(3))
-    for slot, (t, end) in enumerate(order):
-        rise[t, end], fall[t, end], high[t, end] = ends["rise"][slot], ends["fall"][slot], ends["high"][slot]
-    ranges = (rise[:, 1] - rise[:, 0]) * 1e12
+    vctls = [vctl_s[k] for _, k in order]
+    periods = [SLOT_PERIODS[k] for _, k in order]
+    points = run_line(corner, "vernier_trims", trims, vctls, periods, fall=True)
+    cpu += points["cpu"]
+    rise, fall, high = (np.zeros((4, len(POINT_CODES))) for _ in range(3))
+    for slot, (t, k) in enumerate(order):
+        j = POINT_CODES.index(k)
+        rise[t, j], fall[t, j], high[t, j] = points["rise"][slot], points["fall"][slot], points["high"][slot]
+    ranges = (rise[:, -1] - rise[:, 0]) * 1e12
     if trim is None:
         trim = choose_trim(ranges)
     elif trim not in range(4):
         raise ValueError(f"trim {trim} is not 0 to 3")
 
     # all codes at the trim in use, each slot long enough for its transit
-    transit = rise[trim, 0] + (rise[trim, 1] - rise[trim, 0]) * np.arange(CODES) / (CODES - 1)
+    transit = rise[trim, 0] + (rise[trim, -1] - rise[trim, 0]) * np.arange(CODES) / (CODES - 1)
     periods = [periods_for(1.1 * d) for d in transit]
     line = run_line(corner, "vernier_curve", [trim] * CODES, vctl_s, periods)
     cpu += line["cpu"]
@@ -309,9 +317,9 @@ def measure(corner, trim=None):
         "vernier_codes": float(CODES),
         "vernier_trim": float(trim),
         "vernier_range_widest_ps": float(ranges[WIDEST]),
-        "vernier_fall_range_ps": float((fall[trim, 1] - fall[trim, 0]) * 1e12),
-        "vernier_high_code63_ps": float(high[trim, 1] * 1e12),
-        "vernier_high_widest_ps": float(high[WIDEST, 1] * 1e12),
+        "vernier_fall_range_ps": float((fall[trim, -1] - fall[trim, 0]) * 1e12),
+        "vernier_high_code63_ps": float(high[trim, -1] * 1e12),
+        "vernier_high_widest_ps": float(high[WIDEST, -1] * 1e12),
         "vernier_ref_ps": float(ref_rise * 1e12),
         "vernier_codes_per_ui": float(UI_PS / (figures["vernier_range_ps"] / (CODES - 1))),
         "vref_step_mv": float(np.max(np.diff(vref)) * 1e3),
@@ -320,6 +328,8 @@ def measure(corner, trim=None):
     })
     for t in range(4):
         figures[f"vernier_range_trim{t}_ps"] = float(ranges[t])
+        for j, k in enumerate(POINT_CODES):
+            figures[f"vernier_point_trim{t}_code{k}_ps"] = float((rise[t, j] - ref_rise) * 1e12)
     figures["vernier_curve_ps"] = [float(x) for x in curve]
     figures["vref_taps_mv"] = [float(x) * 1e3 for x in vref]
     return figures

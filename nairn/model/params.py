@@ -6,8 +6,14 @@ import math
 from dataclasses import dataclass, fields
 from pathlib import Path
 
+import numpy as np
+
 CODES = 64
 TRIMS = 4
+# codes at which the Vernier bench measures every trim; five points leave
+# 0.6 ps of error at ss_hot against a full curve at the next trim, where
+# scaling the curve in use left 3.0 ps
+POINT_CODES = (0, 16, 32, 48, 63)
 
 
 class ParamError(ValueError):
@@ -134,11 +140,12 @@ def save(params, path):
 # Builder from the blocks bench
 # ----------------------------------------------------------------------------
 def vernier_curves(figures):
-    """Curves of all four trims from the one measured at the trim in use.
+    """Curves of all four trims, in ps against the reference chain.
 
-    Only the trim in use is measured at every code; the others have their
-    end codes. Their curves are the measured one scaled about code 0 by the
-    ratio of ranges, so code 0 keeps the measured trim's delay at every trim.
+    The trim in use is measured at every code. Each other trim is measured
+    at the Vernier bench's point codes: its curve is the measured one scaled
+    to its end points, plus a piecewise-linear correction through its other
+    points, since the cells' steps do not grow in one ratio with the load.
     """
     from .pda import number, series
 
@@ -148,11 +155,19 @@ def vernier_curves(figures):
     trim = int(number(figures, "vernier_trim"))
     if trim not in range(TRIMS):
         raise ParamError(f"vernier_trim {trim} is not 0 to {TRIMS - 1}")
-    ranges = [number(figures, f"vernier_range_trim{t}_ps") for t in range(TRIMS)]
-    if min(ranges) <= 0:
-        raise ParamError(f"a trim range is not positive: {ranges}")
-    shape = curve - curve[0]
-    return [[float(x) for x in curve[0] + shape * ranges[t] / ranges[trim]] for t in range(TRIMS)]
+    codes = np.asarray(POINT_CODES)
+    curves = []
+    for t in range(TRIMS):
+        if t == trim:
+            curves.append([float(x) for x in curve])
+            continue
+        points = np.array([number(figures, f"vernier_point_trim{t}_code{k}_ps") for k in POINT_CODES])
+        if points[-1] <= points[0]:
+            raise ParamError(f"trim {t} does not rise from code 0 to code 63: {np.round(points, 1)}")
+        scaled = points[0] + (curve - curve[0]) * (points[-1] - points[0]) / (curve[-1] - curve[0])
+        correction = np.interp(np.arange(CODES), codes, points - scaled[codes])
+        curves.append([float(x) for x in scaled + correction])
+    return curves
 
 
 def from_figures(figures, corner, generator=""):
