@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* rx_strobe.sp : strobe receiver, Vernier lines, splits and DACs
+* rx_strobe.sp : strobe receiver, Vernier lines with their DAC, splits
 * ----------------------------------------------------------------------------
 * The path serves nine bits. The clock pins of the eight slicer pairs not
 * simulated are gate loads of the same fins: a slicer clock pin is its tail
@@ -7,12 +7,12 @@
 * split carries the same load as the main one, so both track over PVT.
 .subckt rx_strobe pad_sp pad_sn en rst
 + cs0 cs1 cs2 cs3 cs4 cs5 cr0 cr1 cr2 cr3 cr4 cr5 trim1 trim0
-+ v0 v1 v2 v3 v4 v5 vref clk_e clk_o stb_r div2 div2b div4 div4b vdd vss
++ vref clk_e clk_o stb_r div2 div2b div4 div4b vdd vss
 
-* strobe receiver and control voltages
+* strobe receiver and control voltages; vref comes from the byte's VREF DAC
+* and feeds only the replica's dummy slicer here
 xstb   pad_sp pad_sn en stb vdd vss stb_rx
 xdac   cs0 cs1 cs2 cs3 cs4 cs5 cr0 cr1 cr2 cr3 cr4 cr5 vctl_s vctl_r vdd vss rdac64
-xvref  v0 v1 v2 v3 v4 v5 vref vdd vss vref_dac
 
 * line S to the slicer clocks
 xls    stb vctl_s trim1 trim0 line_s vdd vss vernier_line

@@ -14,7 +14,11 @@ SEGMENT_UI = 18
 READ_UI = 6
 START_PS = 300.0
 PAD_F = "150f*cap_scale"
-LEVELS = ("channel1", "rdac64", "vernier_line", "vref_dac", "clk_split", "rx_clkgen", "rx_strobe")
+LEVELS = ("channel1", "rdac64", "vernier_line", "clk_split", "rx_clkgen", "rx_strobe")
+# VREF reaches the path only at the replica's dummy slicer, so the tap of
+# code 32 behind the DAC's output resistance stands in for the DAC
+VREF_CODE = 32
+VREF_OHM = "30k*res_scale"
 
 
 def segment_start(index):
@@ -49,7 +53,7 @@ def code_sources(prefix, node, codes, starts_ps):
     return "\n".join(lines)
 
 
-def deck(trim):
+def deck(trim, vref_v):
     bits = strobe_bits()
     first = START_PS
     pos, _ = txsource.neighbour(bits, "tx_sp", first, vdd="vdd_b", prefix="sp")
@@ -74,14 +78,10 @@ crx_sn rx_sn 0 '{PAD_F}'
 {trim_lines}
 ven en 0 PWL(0 0 50p {{vdd}})
 vrst rst 0 PWL(0 0 50p {{vdd}} 200p {{vdd}} 215p 0)
-vv0 v0 0 0
-vv1 v1 0 0
-vv2 v2 0 0
-vv3 v3 0 0
-vv4 v4 0 0
-vv5 v5 0 PWL(0 0 50p {{vdd}})
+vvref vref_src 0 PWL(0 0 50p {vref_v:.5f})
+rvref vref_src vref '{VREF_OHM}' ; within the DAC's 13 to 55 kohm
 xrx rx_sp rx_sn en rst cs0 cs1 cs2 cs3 cs4 cs5 cs0 cs1 cs2 cs3 cs4 cs5 trim1 trim0
-+ v0 v1 v2 v3 v4 v5 vref clk_e clk_o stb_r div2 div2b div4 div4b vdd_stb 0 rx_strobe
++ vref clk_e clk_o stb_r div2 div2b div4 div4b vdd_stb 0 rx_strobe
 
 * clock pins of the simulated bit: its two slicers, the even retimer and the
 * detector's two sampling flops
@@ -138,7 +138,10 @@ def measure_wave(wave, vdd):
 def measure(corner, figures):
     """Absolute strobe delays at a few codes, and their fit to the line's curve."""
     trim = int(figures["vernier_trim"])
-    body, control, cells = deck(trim)
+    taps = figures.get("vref_taps_mv")
+    if not isinstance(taps, list) or len(taps) != 64:
+        raise spice.SimError("the strobe path needs the 64 VREF taps of the Vernier bench")
+    body, control, cells = deck(trim, taps[VREF_CODE] * 1e-3)
     kit = kitcells.write(corner.workdir, cells)
     result = spice.run(corner, "strobe", f'.include "{kit}"\n' + body, control, levels=LEVELS)
     delays = measure_wave(result.wave("strobe"), corner.vdd)
