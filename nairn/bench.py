@@ -37,12 +37,14 @@ def run_blocks(corner):
     """Block figures at the corner, the model on them and the logic's training.
 
     Only what the rows, the model and the training need runs here; the rest
-    of the characterisation is in make targets.
+    of the characterisation is in make targets. No row or model input reads
+    the transmitter bench (impedance, pattern, launch skew), so it runs in
+    make tx-char, and the lane carries the transmitter's function.
     """
-    from .blocks import edges, phase_det, slicer, strobe_path, tx, vernier
+    from .blocks import edges, phase_det, slicer, strobe_path, vernier
 
     figures, cpu = {}, {}
-    for module in (tx, vernier, slicer, phase_det, edges):
+    for module in (vernier, slicer, phase_det, edges):
         name = module.__name__.rsplit(".", 1)[1]
         start = time.process_time(), _child_cpu()
         figures.update(module.measure(sub_corner(corner, name)))
