@@ -89,7 +89,18 @@ def static_bits(prefix, value, width, node_prefix):
     return "\n".join(lines)
 
 
-def deck(codes, words=WORDS):
+def vref_level(figures, code):
+    """Tap voltage of the VREF code at the corner, in V, where the lane's VREF nodes start."""
+    taps = figures.get("vref_taps_mv")
+    if not isinstance(taps, list) or len(taps) != 64:
+        raise ValueError("the blocks figures hold no 64 VREF taps")
+    level = float(taps[code]) * 1e-3
+    if not 0 < level < 1.0:
+        raise ValueError(f"VREF tap {code} is {level} V")
+    return level
+
+
+def deck(codes, words=WORDS, vref_v=None):
     bits = prbs.prbs7(8 * words)
     left = prbs.prbs7(8 * words + 8, seed=NEIGHBOUR_SEEDS[0])[8:]
     right = prbs.prbs7(8 * words + 16, seed=NEIGHBOUR_SEEDS[1])[16:]
@@ -99,6 +110,9 @@ def deck(codes, words=WORDS):
     nb_left, _ = txsource.neighbour(left, "tx_nl", first_bit, vdd="vdd_b", prefix="nbl")
     nb_right, _ = txsource.neighbour(right, "tx_nr", first_bit, vdd="vdd_b", prefix="nbr")
     stop_ps = txsource.bit_start_ps(8 * words, T0_PS) + TAIL_UI * UI_PS
+    if vref_v is None:
+        raise ValueError("the lane deck needs the VREF code's tap voltage")
+    vref = vref_v
     body = f"""
 * supplies: data bit, strobe path, bench and dummy loads
 * The run starts from zero with the supplies ramping, because the latches
@@ -136,6 +150,11 @@ xrx rx_dq rx_sp rx_sn en rst clr cs0 cs1 cs2 cs3 cs4 cs5 cr0 cr1 cr2 cr3 cr4 cr5
 xdecl 0 vdd_b dec decl INVx1_ASAP7_75t_R
 xflagl 0 vdd_b flag flagl INVx1_ASAP7_75t_R
 
+* VREF nodes start at the code's tap. The DAC's tap tree still starts from
+* zero and pulls VREF down during the supply ramp, and VREF then recovers
+* through the DAC's 13 to 55 kohm output over several ns: vref_drift_mv.
+.ic v(xrx.vref)={vref:.5f} v(xrx.vref_bit)={vref:.5f} v(xrx.vref_edge)={vref:.5f}
+
 * gear: trapezoidal ringing at ss_cold cost 8 times the CPU
 .option method={METHOD} {SOLVER}
 .tran {STEP_PS:g}p {stop_ps:.0f}p 0 {STEP_PS:g}p uic
@@ -151,7 +170,7 @@ def run(corner, figures):
     from .bench import sub_corner
     work = sub_corner(corner, "lane")
     codes = trained_codes(figures)
-    body, control, cells, bits, stop_ps = deck(codes)
+    body, control, cells, bits, stop_ps = deck(codes, vref_v=vref_level(figures, codes["vref_code"]))
     kit = kitcells.write(work.workdir, cells)
     body = f'.include "{kit}"\n' + body
     result = spice.run(work, "lane", body, control, levels=LEVELS)
@@ -245,7 +264,7 @@ def pad_eye(wave, bits, threshold, first_bit_s):
 
 
 def analyse(wave, bits, vdd, figures, codes):
-    from .vref_error import sampling_error
+    from .vref_error import ripple, sampling_error
     t = wave["time"]
     first_bit = txsource.bit_start_ps(0, T0_PS) * 1e-12
     aperture = figures["slicer_aperture_ps"] * 1e-12
@@ -259,6 +278,12 @@ def analyse(wave, bits, vdd, figures, codes):
     out["vref_error_mv"] = vref.worst_mv
     out["vref_error_even_mv"] = vref.even_mv
     out["vref_error_odd_mv"] = vref.odd_mv
+    # the same instants against a local mean of four clock periods: the
+    # slicers' kick apart from the slow start-up drift of the DAC node
+    kick = ripple(t, wave.get("v(xrx.vref_bit)"), wave.get("v(xrx.clk_e)"),
+                  wave.get("v(xrx.clk_o)"), vdd / 2, aperture, steady)
+    out["vref_ripple_mv"] = kick.ripple_mv
+    out["vref_drift_mv"] = kick.drift_mv
 
     received = received_bits(wave, RX_ORDER, vdd / 2)
     alignment = prbs.align(bits, received)

@@ -65,3 +65,42 @@ def sampling_error(t, vref, clock_even, clock_odd, level, aperture, start, stop=
     even_error = np.abs(measure.sample(t, vref, even) - settled)
     odd_error = np.abs(measure.sample(t, vref, odd) - settled)
     return VrefError(settled * 1e3, float(even_error.max()) * 1e3, float(odd_error.max()) * 1e3)
+
+
+@dataclass
+class VrefRipple:
+    ripple_mv: float    # largest |error| at either slicer's instants against the local mean
+    drift_mv: float     # local mean at the last instants less that at the first
+
+
+def ripple(t, vref, clock_even, clock_odd, level, aperture, start, stop=None, periods=4):
+    """Kick at the sampling instants apart from a slow drift, in mV.
+
+    The local mean at an instant is the time mean of VREF over the whole
+    clk_e periods around it (periods of them), so a drift much slower than
+    that, such as the bench's start-up, leaves the ripple and shows as
+    drift_mv. Instants without whole periods on both sides are left out.
+    """
+    t, vref = measure._trace(t, vref, "vref")
+    _, clock_even = measure._trace(t, clock_even, "clk_e")
+    _, clock_odd = measure._trace(t, clock_odd, "clk_o")
+    aperture = measure._number(aperture, "aperture")
+    start = measure._number(start, "start")
+    stop = t[-1] if stop is None else measure._number(stop, "stop")
+    if not (isinstance(periods, int) and periods >= 2 and periods % 2 == 0):
+        raise ValueError(f"periods {periods} is not an even count of at least 2")
+    edges = measure.crossings(t, clock_even, measure._number(level, "level"), "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    half = periods // 2
+    if edges.size < periods + MIN_INSTANTS:
+        raise ValueError(f"clk_e gives {edges.size} periods between {start:.4g} s and {stop:.4g} s, "
+                         f"fewer than {periods + MIN_INSTANTS}")
+    means = np.array([_time_mean(t, vref, edges[k - half], edges[k + half])
+                      for k in range(half, edges.size - half)])
+    centres = edges[half:edges.size - half]
+    worst = 0.0
+    for clock, name in ((clock_even, "clk_e"), (clock_odd, "clk_o")):
+        instants = _instants(t, clock, level, aperture, centres[0], centres[-1], name)
+        local = np.interp(instants, centres, means)
+        worst = max(worst, float(np.max(np.abs(measure.sample(t, vref, instants) - local))))
+    return VrefRipple(worst * 1e3, float(means[-1] - means[0]) * 1e3)

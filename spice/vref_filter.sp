@@ -15,9 +15,5 @@ Cs  slicers vss      '120f*cap_scale'  ; both slicers' kick under 4 mV at ff, wh
 Re  dac     edge     '10k*res_scale'   ; as Rs, and keeps the two branches apart
 Ce  edge    vss      '20f*cap_scale'   ; edge threshold within 15 mV of its mean as the pad swings
 
-* start at the reset code
-* The lane starts from zero and the filter needs several of its 4 to 10 ns time
-* constants to charge, so both nodes start at mid-supply, the DAC level of code
-* 32. Any other code settles from there, and that drift counts as VREF error.
-.ic v(slicers)='vdd/2' v(edge)='vdd/2'
+* The lane deck starts the DAC node and both branches at the code's tap.
 .ends

@@ -22,14 +22,14 @@ def tran(text):
 
 
 def test_lane_compares_at_least_127_bits():
-    _, _, _, bits, stop_ps = lane.deck(CODES)
+    _, _, _, bits, stop_ps = lane.deck(CODES, vref_v=0.35)
     assert 127 <= len(bits) < 160
     last_bit = txsource.bit_start_ps(len(bits) - 1, lane.T0_PS)
     assert stop_ps > last_bit + (LATENCY_UI + 1) * lane.UI_PS
 
 
 def test_energy_window_ends_inside_the_run():
-    _, _, _, _, stop_ps = lane.deck(CODES)
+    _, _, _, _, stop_ps = lane.deck(CODES, vref_v=0.35)
     first = txsource.bit_start_ps(0, lane.T0_PS)
     window_end = first + 8 * (lane.SETTLE_WORDS + lane.ENERGY_WORDS) * lane.UI_PS
     # the deck rounds its stop time to whole ps
@@ -37,15 +37,15 @@ def test_energy_window_ends_inside_the_run():
 
 
 def test_lane_runs_at_its_step_method_and_solver():
-    body = lane.deck(CODES)[0]
+    body = lane.deck(CODES, vref_v=0.35)[0]
     step, stop, _, limit = tran(body)
     assert step == limit == f"{lane.STEP_PS:g}p"
-    assert float(stop[:-1]) == pytest.approx(lane.deck(CODES)[4], abs=1)
+    assert float(stop[:-1]) == pytest.approx(lane.deck(CODES, vref_v=0.35)[4], abs=1)
     assert re.search(rf"^\.option method={lane.METHOD} {lane.SOLVER}$", body, re.M)
 
 
 def test_strobe_path_uses_the_lane_step():
-    body = strobe_path.deck(0)[0]
+    body = strobe_path.deck(0, 0.35)[0]
     step, _, _, limit = tran(body)
     assert step == limit == f"{lane.STEP_PS:g}p"
     assert f".option method={lane.METHOD} {lane.SOLVER}" in body

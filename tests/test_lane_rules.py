@@ -47,7 +47,7 @@ def test_agreement_with_no_eye_fails():
 
 def test_eye_code_moves_against_a_late_sample():
     figures = {"vernier_curve_ps": [2.0 * k for k in range(64)], "vernier_trim": 2,
-               **{f"vernier_range_trim{t}_ps": 126.0 for t in range(4)}}
+               **{f"vernier_point_trim{t}_code{k}_ps": 2.0 * k for t in range(4) for k in (0, 16, 32, 48, 63)}}
     codes = {"code_s": 30, "trim": 2}
     # 0.12 UI late is 10 ps, five codes of 2 ps
     assert lane.eye_code(figures, codes, 0.12) == pytest.approx(25.0)
@@ -122,3 +122,26 @@ def test_cpu_table_prints_the_sum_against_the_budget(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "12500.0" in out
     assert "OVER by 500 s" in out
+
+
+# ----------------------------------------------------------------------------
+# VREF start level
+# ----------------------------------------------------------------------------
+def test_vref_nodes_start_at_the_trained_code_tap():
+    taps = [300.0 + k for k in range(64)]
+    level = lane.vref_level({"vref_taps_mv": taps}, 40)
+    assert level == pytest.approx(0.340)
+    body = lane.deck({"code_s": 30, "code_r": 20, "trim": 1, "vref_code": 40}, vref_v=level)[0]
+    ic = [line for line in body.splitlines() if line.startswith(".ic")]
+    assert ic == [".ic v(xrx.vref)=0.34000 v(xrx.vref_bit)=0.34000 v(xrx.vref_edge)=0.34000"]
+
+
+def test_vref_level_needs_the_taps():
+    with pytest.raises(ValueError, match="64 VREF taps"):
+        lane.vref_level({"vref_taps_mv": [350.0] * 10}, 3)
+    with pytest.raises(ValueError, match="64 VREF taps"):
+        lane.vref_level({}, 3)
+    with pytest.raises(ValueError, match="is 0.0 V"):
+        lane.vref_level({"vref_taps_mv": [0.0] * 64}, 3)
+    with pytest.raises(ValueError, match="tap voltage"):
+        lane.deck({"code_s": 30, "code_r": 20, "trim": 1, "vref_code": 40})

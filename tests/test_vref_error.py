@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nairn import spice
-from nairn.vref_error import sampling_error
+from nairn import measure, spice
+from nairn.vref_error import ripple, sampling_error
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -129,3 +129,41 @@ def test_garbled_inputs_raise():
         sampling_error(t, vref, clk_e, clk_o, VDD / 2, -APERTURE, 0.5e-9)
     with pytest.raises(ValueError, match="fewer than"):
         sampling_error(t, vref, clk_e, clk_o, VDD / 2, APERTURE, 3.7e-9)
+
+
+# ----------------------------------------------------------------------------
+# Ripple apart from drift
+# ----------------------------------------------------------------------------
+def test_ripple_leaves_the_drift_apart():
+    t, vref, clk_e, clk_o, _ = case(even_kick=-6e-3, odd_kick=2e-3)
+    ramp = 10e-3 * (t - 0.5e-9) / (t[-1] - 0.5e-9)
+    found = ripple(t, vref + ramp, clk_e, clk_o, VDD / 2, APERTURE, 0.5e-9)
+    # the even kick against the local mean, which holds both kicks' area
+    assert found.ripple_mv == pytest.approx(6.0 - 4.0 * 3 * PS / PERIOD, abs=0.05)
+    # the ramp between the first and the last whole-window centres
+    edges = measure.crossings(t, clk_e, VDD / 2, "rise")
+    edges = edges[edges >= 0.5e-9]
+    slope = 10.0 / (t[-1] - 0.5e-9)
+    assert found.drift_mv == pytest.approx(slope * (edges[-3] - edges[2]), abs=0.05)
+
+
+def test_ripple_without_drift_matches_the_window_error():
+    t, vref, clk_e, clk_o, _ = case(even_kick=2e-3, odd_kick=-5e-3)
+    whole = sampling_error(t, vref, clk_e, clk_o, VDD / 2, APERTURE, 0.5e-9)
+    local = ripple(t, vref, clk_e, clk_o, VDD / 2, APERTURE, 0.5e-9)
+    assert local.ripple_mv == pytest.approx(whole.worst_mv, abs=0.05)
+    assert abs(local.drift_mv) < 0.05
+    # the worse slicer in the other order
+    swapped = ripple(t, vref, clk_o, clk_e, VDD / 2, APERTURE, 0.5e-9)
+    assert swapped.ripple_mv == pytest.approx(local.ripple_mv, abs=0.05)
+
+
+def test_ripple_needs_whole_periods_and_an_even_count():
+    t, vref, clk_e, clk_o, _ = case(stop=0.9e-9)
+    with pytest.raises(ValueError, match="periods between"):
+        ripple(t, vref, clk_e, clk_o, VDD / 2, APERTURE, 0.5e-9)
+    t, vref, clk_e, clk_o, _ = case()
+    with pytest.raises(ValueError, match="even count"):
+        ripple(t, vref, clk_e, clk_o, VDD / 2, APERTURE, 0.5e-9, periods=3)
+    with pytest.raises(ValueError, match="vref is missing"):
+        ripple(t, None, clk_e, clk_o, VDD / 2, APERTURE, 0.5e-9)
