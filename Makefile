@@ -44,12 +44,15 @@ lane: netlist
 logic:
 	$(PYTHON) -m nairn.logic --workdir build/run/logic
 
-# model parameter sets of every corner from the blocks bench, committed
+# model parameter sets of every corner from the blocks bench, committed, with
+# the tracking cases' supply sets and the logic's register defaults made from them
 model-cases: netlist
 	@mkdir -p build/run
 	for c in tt ss_hot ss_cold ff_hot ff_cold; do \
 	    $(PYTHON) -m nairn.bench blocks --corner $$c --workdir build/run/blocks_$$c > build/run/blocks_$$c.out || exit 1; done
 	$(PYTHON) -m nairn.model.cases build/run tests/cases --run "commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) -m nairn.logic.supply_sets
+	$(PYTHON) -m nairn.logic.defaults --write
 
 # blocks bench at the crossed corners, outside CI; the table goes to doc/
 crossed: netlist
