@@ -60,6 +60,9 @@ Each failure met while building the lane is listed below with its cause and the 
 3.6 VREF settling after a code change
    The DAC's output resistance is 13 to 55 kΩ over codes and corners, and with the filter capacitance a one-code step takes 9.1 ns at tt and 13.9 ns at ss_hot to settle within a quarter step, and about 93 ns in a byte with nine filters on one DAC. Training sweeps VREF at 8 words (10.7 ns) a code, so at ss the sweep reads each code before it has settled. Not fixed yet. A DAC output of about 2 kΩ or less (a buffer per byte, or a lower-resistance tree) would settle the byte in about 3 ns; until then the sweep's dwell must grow.
 
+3.7 VREF start-up drift in the lane
+   The lane's vref_error_mv read 10.8 to 12.5 mV in the sign-off run of 6337f97 while the kick at the sampling instants was 1 to 2 mV. The run starts from zero, and the filtered VREF was still rising through the measured window. Starting the VREF nodes at the code's tap (``.ic``) did not help: during the 50 ps supply ramp the tap tree's inner nodes, still at zero, pull the DAC node down to about 230 mV, and it recovers through the DAC's output resistance over several ns (ss_hot, on the tree of 7a95fda with that start: 11.98 mV). Starting all 338 DAC nodes from a separate operating point was tried and dropped, because the devices' internal nodes still start at zero and the node fell to 232 to 257 mV again. The lane now also prints the kick apart from the drift: vref_ripple_mv against a local mean over four clock periods, and vref_drift_mv, the change of that mean across the window. On the same ss_hot waveform they are 0.77 mV and 18.6 mV. vref_error_mv still counts the drift; the start-up stays an open item.
+
 4. Phase detector
 =================
 
@@ -115,7 +118,7 @@ Each failure met while building the lane is listed below with its cause and the 
    The whole lane found no operating point at tt. Dynamic and true gmin stepping failed with singular-matrix warnings on the gate loads of the slicer clocks, and only source stepping converged. The lane now starts from zero with its supplies ramped over 50 ps and the dividers held in reset for 600 ps.
 
 6.2 Lane CPU time
-   BSIM-CMG under OSDI costs about 12 µs a device for each Newton iteration, whether the device switches or not, and ngspice has no bypass for it. The first lane deck, with eight dummy StrongARMs on each slicer clock and two kit inverters behind each bench source, cost about 8 CPU seconds a bit. The dummy slicers became gate loads of the same fins, and each bench source has one kit inverter. The first lane then cost about 2,800 CPU s at tt. The step limit is now 1.5 ps with Gear and KLU, and the run is 128 bits with a 25 UI tail. On the tt deck cut to 3.5 ns, against a 0.5 ps run, the 1.5 ps limit puts the slicer clock edges 1.4 to 1.6 ps late and the data crossings 0.5 ps late, and the slicer input within 24 mV (4.6 mV rms). A 2 ps limit put the clocks 2.0 to 2.3 ps late, a quarter of the centring limit, and was not taken. KLU gives the same waveforms for 11 to 16 % less CPU. A whole tt lane with the sparser tap trees of 7.7 cost 1,156 CPU s.
+   BSIM-CMG under OSDI costs about 12 µs a device for each Newton iteration, whether the device switches or not, and ngspice has no bypass for it. The first lane deck, with eight dummy StrongARMs on each slicer clock and two kit inverters behind each bench source, cost about 8 CPU seconds a bit. The dummy slicers became gate loads of the same fins, and each bench source has one kit inverter. The first lane then cost about 2,800 CPU s at tt. The step limit is now 1.5 ps with Gear and KLU, and the run is 128 bits with a 25 UI tail. On the tt deck cut to 3.5 ns, against a 0.5 ps run, the 1.5 ps limit puts the slicer clock edges 1.4 to 1.6 ps late and the data crossings 0.5 ps late, and the slicer input within 24 mV (4.6 mV rms). A 2 ps limit put the clocks 2.0 to 2.3 ps late, a quarter of the centring limit, and was not taken. KLU gives the same waveforms for 11 to 16 % less CPU. A whole tt lane with the sparser tap trees of 7.7 cost 1,156 CPU s. The blocks bench no longer runs the transmitter bench (about 35 to 70 CPU s), whose figures no row and no model input read; they come from ``make tx-char``. The strobe-path bench drives the replica's reference from the VREF tap behind 30 kΩ instead of simulating the VREF DAC, which feeds nothing else in that deck; its delays at tt moved by at most 0.002 ps. With both, blocks runs on the tree of commit 3353334 cost 416 to 441 CPU s at the five corners, against 559 to 611 s in the sign-off run of 5b91526 (strobe path about 150 s, Vernier about 200 s).
 
 6.3 Eye framed across a UI boundary
    The first eye measurement picked the bit grid with the tallest opening. On this unterminated line the opening is tallest just before the next crossing, so the grid cut the eye in two and the width read 0.32 UI instead of 0.81 UI. The grid now starts at the mean data crossing folded into one UI, and the eye centre is the middle of the opening at the reference.
@@ -156,6 +159,9 @@ Each failure met while building the lane is listed below with its cause and the 
 7.8 Trim rule against the tracking room
    The Vernier bench took the narrowest trim at which one UI spans at most 52 codes, which gave trim 0 at tt and ss_cold, only 12 to 25 ps beyond one UI at each end, less than the strobe path's temperature drift. It now takes the narrowest trim at which one UI spans at most 32 codes, the rule the training logic applies, so both lines keep about 40 ps of room at each end. At tt this is trim 2 (171.6 ps, largest step 3.28 ps).
 
+7.9 Curves of the trims not in use
+   The model took the curve of a trim not measured at every code as the measured trim's curve scaled to its range, with code 0 kept. At ss_hot, where the logic trained on trim 2 while the bench measured trim 1, a full curve at trim 2 differed from the scaled one by up to 3.0 ps (2.0 ps near code 30, where the codes were trained), and code 0 differed by 0.7 ps; the strobe sampled that much earlier than the model had it. The Vernier bench now measures every trim at codes 0, 16, 32, 48 and 63 in one run, its slots ordered by rising delay, and the model's curve of each other trim is the scaled curve plus a piecewise-linear correction through those points. Against the full trim-2 curve at ss_hot the error is now at most 0.61 ps (0.1 ps at code 30). The extra slots cost no measurable CPU (203.7 s for the whole Vernier bench at ss_hot, against 204.0 s before).
+
 8. Doubled wire loads
 =====================
 
@@ -178,13 +184,13 @@ Each failure met while building the lane is listed below with its cause and the 
 =========
 
 10.1 Eye centre in codes on an uneven curve
-   The logic takes the eye centre as the middle, in codes, of the error-free run of the line S sweep. The Vernier step varies by about two to one over the codes, so the middle in codes lies 1 to 2 codes from the middle in delay, and the skew sweeps over one UI end up to 2.1 codes from the model's eye centre against the case's limit of one code. A longer settling after each code change helped, and the offset taken from the mean of C over eight votes did not. Not fixed yet. A more even DAC grading or a centre rule worked in delay would fix it.
+   The logic took the eye centre as the middle, in codes, of the error-free run of the line S sweep. The Vernier step varies by about three to one over the codes, so the middle in codes lay 1 to 2 codes from the middle in delay, and the skew sweeps over one UI ended up to 2.1 codes from the model's eye centre against the case's limit of one code. A longer settling after each code change helped, and the offset taken from the mean of C over eight votes did not (first attempt). Second attempt: the logic now counts in delay through a table of the 64 code steps in 1/8 of a mean code, held in 16 writable registers (addresses 37 to 52) whose defaults are the mean curve shape over the five corner sets (``python3 -m nairn.logic.defaults``). The eye centre is the middle of the error-free run in delay, interpolated to 1/16 of a code, and the offset is taken against the mean of C over 16 votes after the loop has locked again, which adds about 0.34 µs to training. On the model sets of commit 659fcd4 the worst sweep errors fell to 0.88 (tt), 0.88 (ss_cold) and 1.00 (ff_cold) codes. On the sets regenerated from the blocks bench on the tree of commit 3353334, whose other trims pass through measured points (7.9), they are 1.12 codes at tt and 1.75 at ff_cold, two listed misses: one mean table cannot follow each corner's shape, which bows by about ±2.7 codes between cold and hot. Third attempt, worked on a copy of the eye-centre arithmetic that gives the logic's result in all 48 sweep runs, and on bench runs that load other tables: with each corner's own curve as its table the sweeps still miss at ss_cold (1.25 codes), because the model's eye-centre code is whole (up to half a code off), the offset is whole (up to half a code of rounding), and the sweep finds the eye's edges to half a code, which together use the whole bound. Calibrating the table in training with line R as a ruler, from spans one UI apart, left shape errors 3 to 12 times too large; a table per trim does not help, since the shape follows temperature more than trim; a table from trims 1 to 3 alone left one miss at tt with ff_cold exactly at the bound and was not kept. Not fixed: it needs a table loaded per temperature by the controller and line S finer than one code, or a more nearly linear Vernier step. Row logic_failures stays on the pending list with these two misses.
 
 10.2 Saturation restart behind the missing-strobe flag
-   The missing-strobe flag fires after 16 times the UI in codes of fresh decisions with no UP, at most 512. A walk from code 32 down to 0 takes 512 decisions, so the flag always fires before the saturation that would restart the lock one UI away. With the trim rule of 7.8 one UI spans at most 32 codes, so a healthy lock from 32 always finds a lock point before either end, and the case that forces trim 0 to saturate stays a listed miss.
+   The missing-strobe flag fired after 16 times the UI in codes of fresh decisions with no UP, at most 512. A walk from code 32 down to 0 takes 512 decisions, so the flag always fired before the saturation that would restart the lock one UI away, and the case that forces trim 0 to saturate was a listed miss. The flag now fires when C has walked down one UI of delay (through the step table of 10.1) with no UP, however many decisions that takes, and a restart after saturation lands one UI of delay from the end that was hit. The forced case now restarts and locks with no second saturation (S 53 against the model's 54), and a new case, a strobe lost after the UI measurement at tt and at ff_cold on trim 0, is flagged in step 3.
 
 10.3 Step 5 landing between lock points
    At ss_cold the one-UI move of step 5 in mean codes landed C off a lock point, and C walked to 0. If closing the loop after the move saturates, the sequencer now returns once to the lock point of step 3.
 
 10.4 Trained trim against the bench's
-   The logic chooses the trim from the UI measured at the widest trim and range ratios held in registers, whose defaults are the smallest ratios over the corners. At ss_hot it picks trim 2 where the bench's rule gives trim 1, and in 4 of 48 UI measurements it picks a wider trim than the model's rule. A wider trim keeps the room the rule wants at the price of a larger step.
+   The logic chose the trim from the UI measured at the widest trim and range ratios held in registers, whose defaults are the smallest ratios over the corners. At ss_hot it picked trim 2 where the bench's rule gives trim 1, and in 4 of 48 UI measurements it picked a wider trim than the model's rule. The UI measured at the widest trim is now converted through the step table into mean codes (read-only register 53) before the limits are applied, and the trims match the model's rule at all 48 measurements; at ss_hot the trained trim is now trim 1, the bench's.

@@ -48,7 +48,7 @@ The findings of the first review are listed below with the fix taken and the tes
      - high
      - After a saturation the loop restarts once, one UI of codes away, and flags a second saturation. Skew is judged after word alignment against the skew window register. A lock time-out with no fresh decisions flags a missing strobe or data (Architecture, section 4).
      - cocotb cases on the model. The ff curve at 0.93 UI of skew must lock with no flag, skews over one UI must all train, and a skew beyond the window must time out and flag (row skew_timeout).
-     - covered; the case that forces a saturation is a listed miss (design notes, 10.2)
+     - covered; the case that forces a saturation restarts and locks (design notes, 10.2)
    * - DR-4
      - The lane uses the codes found on the model and cannot correct them within its short run. The strobe path from pad to sampling instant is about 95 to 135 ps at tt, so a model without it misses the eye centre by about 0.26 UI.
      - high
@@ -124,13 +124,13 @@ The findings of the second review are listed below with the fix taken and the te
      - high
      - The widest trim spans at least two UI at every corner. The UI is measured at that trim between two like transitions found by a full code sweep.
      - Blocks figure vernier_range_widest_ps at every corner, and the logic case that measures the UI at the widest trim.
-     - covered, listed misses in the logic bench (design notes, 10.4)
+     - covered (design notes, 10.4)
    * - R2-3
      - The strobe path moves with supply after training. A lane trained at 0.665 V and run at 0.735 V runs out of codes while tracking (Architecture, section 4).
      - high
      - The range is sized as one UI plus the full drift of the strobe path at each end. Training picks the eye nearest mid-range, and saturation in tracking is flagged.
-     - A model case that trains at one supply limit and runs at the other.
-     - covered, listed misses in the logic bench
+     - Logic cases that train at tt and track at 0.665 V and 0.735 V, on supply sets that ``python3 -m nairn.logic.supply_sets`` makes from the tt set by a stated rule.
+     - covered
    * - R2-4
      - Where no error-free run is bounded, the eye centre is taken as the middle of the error run plus half a UI, which can lie beyond code 63 (Architecture, section 4).
      - medium
@@ -182,7 +182,7 @@ The first lane was reviewed as built, from its netlists, benches, figures at fiv
      - high
      - C locks at the lock point nearest the eye centre, and the shorter chain with the replica split keeps the offset to a few codes.
      - Logic tracking cases, printing the offset in codes and ps at both ends and the centring error.
-     - covered, listed misses in the logic bench
+     - covered
    * - RV-4
      - The eye at ss_hot was 0.52 UI wide, which leaves 0.084 UI of timing margin, and the driver was judged 50 mV from the rail, where it read 39.7 Ω against 59 Ω at mid-swing.
      - high
@@ -192,7 +192,7 @@ The first lane was reviewed as built, from its netlists, benches, figures at fiv
    * - RV-5
      - With the strobe pad open every decision is DOWN, C runs to 0 twice and only the second-saturation flag is set.
      - low
-     - The logic flags a missing strobe after 16 times the UI in codes fresh decisions with no UP, and missing data when no decision is fresh within the lock time-out.
+     - The logic flags a missing strobe when C has walked down one UI of delay with no UP, and missing data when no decision is fresh within the lock time-out (design notes, 10.2).
      - Logic cases with the strobe held low and with static data.
      - covered
    * - RV-6
@@ -211,7 +211,7 @@ The first lane was reviewed as built, from its netlists, benches, figures at fiv
      - VREF moved 188 to 211 mV peak to peak with slicer kickback, and the two slicers of one bit decided against thresholds 50 to 100 mV apart. The eye was measured against the mean of VREF, so nothing showed it.
      - high
      - VREF reaches each bit through its own RC filter with local decoupling.
-     - Lane figure vref_error_mv, the peak error at both slicers' sampling instants against the settled filtered VREF, at every corner. The model subtracts it where it exceeds one step.
+     - Lane figure vref_error_mv, the peak error at both slicers' sampling instants against the settled filtered VREF, at every corner, and beside it vref_ripple_mv against a local mean of four clock periods and vref_drift_mv, the lane's start-up drift (design notes, 3.7). The model subtracts vref_error_mv where it exceeds one step.
      - covered
 
 5. Budget review
@@ -234,7 +234,7 @@ A budget review of the revised plan found five further faults, listed below.
      - high
      - Characterisation moved to make targets (transmitter sweep and eye, slicer pattern, receive clocking, detector scans, crossed corners).
      - ``make signoff`` prints every bench run's CPU seconds and the sum.
-     - partly covered: a blocks run is 570 to 600 CPU s, over its 200 s cap (cpu_budget)
+     - partly covered: a blocks run is 416 to 441 CPU s (blocks bench on the tree of commit 3353334), over its 200 s cap (cpu_budget)
    * - RB-2
      - With steps of 3.6 ps the timing items need a 30.1 ps half eye, and ss_cold's 0.70 UI eye leaves 0.138 UI.
      - high
@@ -252,11 +252,11 @@ A budget review of the revised plan found five further faults, listed below.
      - high
      - C locks at the lock point nearest the eye centre, so the offset is a few codes.
      - Logic tracking cases printing the offset in codes and ps at both ends.
-     - covered, listed misses in the logic bench
+     - covered
    * - RB-5
      - At ff_cold a healthy lock can take 256 decisions with no UP and flag a missing strobe.
      - medium
-     - The threshold is 16 times the UI in codes measured in step 2, at most 512.
+     - The flag judges a walk of one UI of delay with no UP, counted through the step table, not a number of decisions (design notes, 10.2).
      - Logic case sweeping the skew over one UI at ff_cold with no missing-strobe flag.
      - covered
 

@@ -77,6 +77,7 @@ def model_and_training(corner, figures):
     """
     from . import model
     from .logic import train
+    from .logic.train import TrainingFailed
     from .model import params as model_params
 
     out = model.run(figures)
@@ -84,8 +85,15 @@ def model_and_training(corner, figures):
     params = model_params.from_figures(merged, corner.name,
                                        generator=f"blocks bench at {corner.name}")
     model_params.save(params, Path(corner.workdir) / "model_params.json")
-    trained = train(params, skew_ps=0.0, seed=corner.seed, workdir=Path(corner.workdir) / "logic_train")
-
+    try:
+        trained = train(params, skew_ps=0.0, seed=corner.seed, workdir=Path(corner.workdir) / "logic_train")
+    except TrainingFailed as err:
+        # the model's figures stand; there are no codes, so no centring
+        out["training_failed"] = 1
+        out["training_fail_step"] = err.step
+        print(f"at {corner.name}: {err}; no trained codes, so no centring figure", file=sys.stderr)
+        return out, None
+    out["training_failed"] = 0
     out["trained_code_c"] = trained["code_c"]
     out["trained_offset"] = trained["offset"]
     out["trained_code_s"] = trained["code_s"]
@@ -139,6 +147,8 @@ def main(argv=None):
         return 1
     try:
         figures = run_blocks(corner)
+        if args.mode == "lane" and figures["trained"] is None:
+            raise RuntimeError("the logic's training failed on the model, so the lane has no codes to run")
         if args.mode == "lane":
             # the lane judges the centring on its own waveforms
             from . import lane

@@ -48,3 +48,43 @@ def test_missing_side_fails():
     del broken.strobe_s_fixed_ps["odd"]
     with pytest.raises(KeyError):
         bench.centring_ui(broken, trained(), 0.0)
+
+
+# ----------------------------------------------------------------------------
+# A training that the logic fails
+# ----------------------------------------------------------------------------
+def test_failed_training_keeps_the_model_figures(monkeypatch, tmp_path):
+    from nairn import model, logic
+    from nairn.logic.train import TrainingFailed
+    from nairn.model import params as model_params
+
+    def failing(*args, **kwargs):
+        raise TrainingFailed(2, ["ui_fail"])
+
+    monkeypatch.setattr(model, "run", lambda figures: {"pda_margin_ui": 0.12, "model_eye_centre_ps": 40.0})
+    monkeypatch.setattr(model_params, "from_figures", lambda *a, **k: "set")
+    monkeypatch.setattr(model_params, "save", lambda *a, **k: None)
+    monkeypatch.setattr(logic, "train", failing)
+    corner = SimpleNamespace(name="tt", seed=1, workdir=tmp_path)
+    out, codes = bench.model_and_training(corner, {})
+    assert codes is None
+    assert out["pda_margin_ui"] == 0.12
+    assert out["training_failed"] == 1 and out["training_fail_step"] == 2
+    assert "centre_error_ui" not in out
+
+
+def test_a_crashed_training_is_not_a_failed_one(monkeypatch, tmp_path):
+    from nairn import model, logic
+    from nairn.logic.runner import LogicError
+    from nairn.model import params as model_params
+
+    def crashing(*args, **kwargs):
+        raise LogicError("Icarus build failed")
+
+    monkeypatch.setattr(model, "run", lambda figures: {"model_eye_centre_ps": 40.0})
+    monkeypatch.setattr(model_params, "from_figures", lambda *a, **k: "set")
+    monkeypatch.setattr(model_params, "save", lambda *a, **k: None)
+    monkeypatch.setattr(logic, "train", crashing)
+    corner = SimpleNamespace(name="tt", seed=1, workdir=tmp_path)
+    with pytest.raises(LogicError, match="Icarus"):
+        bench.model_and_training(corner, {})

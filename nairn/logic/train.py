@@ -9,6 +9,15 @@ from .runner import WORD_NS, LogicError, build, default_workdir, simulate
 WORD_LIMIT = 12000
 
 
+class TrainingFailed(LogicError):
+    """The logic ended the training with its fail flag: a design outcome, not a crash."""
+
+    def __init__(self, step, raised):
+        super().__init__(f"training failed in step {step}: {', '.join(raised) or 'no flag'}")
+        self.step = step
+        self.raised = raised
+
+
 def train(params, skew_ps=0.0, seed=1, workdir=None, registers=None, word_limit=WORD_LIMIT, trace=False):
     """Codes the logic trains to on the model; LogicError on a failed or endless training.
 
@@ -38,7 +47,7 @@ def train(params, skew_ps=0.0, seed=1, workdir=None, registers=None, word_limit=
     if flags["fail"]:
         raised = [name for name, value in flags.items() if value is True and name not in ("done", "fail")]
         raised += [f"timeout_step{step}" for step in flags["timed_out_steps"]]
-        raise LogicError(f"training failed in step {result['registers']['step']}: {', '.join(raised)}")
+        raise TrainingFailed(result["registers"]["step"], raised)
 
     registers = result["registers"]
     out = {name: registers[name] for name in ("code_c", "offset", "code_s", "trim", "vref_code",

@@ -97,6 +97,6 @@ The project needs ngspice 45 with OSDI, xschem 3.4, Icarus Verilog 13, Yosys wit
 
 `python3 -m nairn.bench blocks` and `python3 -m nairn.bench lane` are the two command benches of the sign-off at every corner, and `python3 -m nairn.logic` is the logic bench, run once. Each writes its own decks, which include the corner header and the cell netlist that signoff gives, and prints `name = number` lines. Outside signoff, `--corner NAME` runs either bench at one corner or crossed corner.
 
-The blocks bench measures what the rows and the model need: the transmitter's impedance at mid-swing and a short pattern, the Vernier line over all 64 codes at the trim in use and the end codes of every trim, the slicer's resolution, aperture and sensitivity, its offset over 30 fixed seeds, the detector's sampling instants and a short function check, the edge responses of victim and neighbours through driver, pads, channel and receiver load, and the strobe path's delays at three codes. The model then gives the peak-distortion margins, and the logic trains on the model in Icarus. The blocks bench prints the codes it trained and its centring error, the strobe path's sampling instant at those codes against the model's eye centre. The lane bench runs the blocks first, because benches share no results, and then the whole transistor lane of the corner with the trained codes. The lane never runs with doubled wire loads.
+The blocks bench measures what the rows and the model need: the Vernier line over all 64 codes at the trim in use and five codes of every trim, through which the model draws the curves of the other trims, the slicer's resolution, aperture and sensitivity, its offset over 30 fixed seeds, the detector's sampling instants and a short function check, the edge responses of victim and neighbours through driver, pads, channel and receiver load, and the strobe path's delays at three codes. The transmitter's impedance and pattern, which no row or model input reads, are in `make tx-char`. The model then gives the peak-distortion margins, and the logic trains on the model in Icarus. The blocks bench prints the codes it trained and its centring error, the strobe path's sampling instant at those codes against the model's eye centre. Where the logic fails the training on the model, the blocks bench still prints the model's figures, with training_failed = 1, and no centring figure, so that row fails; the lane then has no codes and stops with an error. The lane bench runs the blocks first, because benches share no results, and then the whole transistor lane of the corner with the trained codes. The lane never runs with doubled wire loads.
 
 The logic bench closes both loops of the logic around the model on the parameter sets under `tests/cases` and runs a reset test. A case that fails stays in and is printed as a listed miss.
