@@ -118,7 +118,7 @@ Each failure met while building the lane is listed below with its cause and the 
    The whole lane found no operating point at tt. Dynamic and true gmin stepping failed with singular-matrix warnings on the gate loads of the slicer clocks, and only source stepping converged. The lane now starts from zero with its supplies ramped over 50 ps and the dividers held in reset for 600 ps.
 
 6.2 Lane CPU time
-   BSIM-CMG under OSDI costs about 12 µs a device for each Newton iteration, whether the device switches or not, and ngspice has no bypass for it. The first lane deck, with eight dummy StrongARMs on each slicer clock and two kit inverters behind each bench source, cost about 8 CPU seconds a bit. The dummy slicers became gate loads of the same fins, and each bench source has one kit inverter. The first lane then cost about 2,800 CPU s at tt. The step limit is now 1.5 ps with Gear and KLU, and the run is 128 bits with a 25 UI tail. On the tt deck cut to 3.5 ns, against a 0.5 ps run, the 1.5 ps limit puts the slicer clock edges 1.4 to 1.6 ps late and the data crossings 0.5 ps late, and the slicer input within 24 mV (4.6 mV rms). A 2 ps limit put the clocks 2.0 to 2.3 ps late, a quarter of the centring limit, and was not taken. KLU gives the same waveforms for 11 to 16 % less CPU. A whole tt lane with the sparser tap trees of 7.7 cost 1,156 CPU s. The blocks bench no longer runs the transmitter bench (about 35 to 70 CPU s), whose figures no row and no model input read; they come from ``make tx-char``. The strobe-path bench drives the replica's reference from the VREF tap behind 30 kΩ instead of simulating the VREF DAC, which feeds nothing else in that deck; its delays at tt moved by at most 0.002 ps. With both, blocks runs on the tree of commit 3353334 cost 416 to 441 CPU s at the five corners, against 559 to 611 s in the sign-off run of 5b91526 (strobe path about 150 s, Vernier about 200 s).
+   BSIM-CMG under OSDI costs about 12 µs a device for each Newton iteration, whether the device switches or not, and ngspice has no bypass for it. The first lane deck, with eight dummy StrongARMs on each slicer clock and two kit inverters behind each bench source, cost about 8 CPU seconds a bit. The dummy slicers became gate loads of the same fins, and each bench source has one kit inverter. The first lane then cost about 2,800 CPU s at tt. The step limit is now 1.5 ps with Gear and KLU, and the run is 128 bits with a 25 UI tail. On the tt deck cut to 3.5 ns, against a 0.5 ps run, the 1.5 ps limit puts the slicer clock edges 1.4 to 1.6 ps late and the data crossings 0.5 ps late, and the slicer input within 24 mV (4.6 mV rms). A 2 ps limit put the clocks 2.0 to 2.3 ps late, a quarter of the centring limit, and was not taken. KLU gives the same waveforms for 11 to 16 % less CPU. A whole tt lane with the sparser tap trees of 7.7 cost 1,156 CPU s. The blocks bench no longer runs the transmitter bench (about 35 to 70 CPU s), whose figures no row and no model input read; they come from ``make tx-char``. The strobe-path bench drives the replica's reference from the VREF tap behind 30 kΩ instead of simulating the VREF DAC, which feeds nothing else in that deck; its delays at tt moved by at most 0.002 ps. With both, blocks runs on the tree of commit 3353334 cost 416 to 441 CPU s at the five corners, against 559 to 611 s in the sign-off run of 5b91526 (strobe path about 150 s, Vernier about 200 s). In the sign-off run of commit d2b11cd a blocks run cost 367 to 478 CPU s, a lane 1,263 to 1,484 s, and the whole run 9,922 CPU s with the logic bench and the planted logic fault's rerun, against 12,175 s in the run of 5b91526.
 
 6.3 Eye framed across a UI boundary
    The first eye measurement picked the bit grid with the tallest opening. On this unterminated line the opening is tallest just before the next crossing, so the grid cut the eye in two and the width read 0.32 UI instead of 0.81 UI. The grid now starts at the mean data crossing folded into one UI, and the eye centre is the middle of the opening at the reference.

@@ -89,8 +89,8 @@ The findings of the first review are listed below with the fix taken and the tes
      - The CI estimate of 9,000 CPU seconds left out the faults, which rerun their rows at every corner. With them it is about 14,000 seconds, and the 30-minute aim breaks above 1.12 CPU seconds a bit.
      - medium
      - Both circuit faults aim at rows of the blocks bench, settling bits are cut to the pipeline fill, and the CPU time is measured (Architecture, section 6).
-     - ``make signoff`` prints the CPU seconds of every bench, and the lane prints cpu_s_per_bit in every CI log.
-     - covered
+     - ``make signoff`` prints the CPU seconds of every bench run, the faults' reruns included, and the lane prints cpu_s_per_bit in every CI log. The logic fault reruns the logic bench once (about 90 CPU s). The circuit fault aimed at margin_timing reruns the blocks bench at five corners, about 2,200 CPU s, which the 12,000 do not hold beside the lanes (9,922 s in the sign-off run of d2b11cd), so it is planted only with ``--release``.
+     - covered; the circuit fault runs only at a release (fault_circuit_model)
    * - DR-11
      - A toggle flop used as the fresh-decision flag changes only after an odd number of edges. About half the decisions under PRBS7 are dropped, lock takes about 1.4 µs and a time-out set from the earlier figure flags falsely.
      - low
@@ -234,7 +234,7 @@ A budget review of the revised plan found five further faults, listed below.
      - high
      - Characterisation moved to make targets (transmitter sweep and eye, slicer pattern, receive clocking, detector scans, crossed corners).
      - ``make signoff`` prints every bench run's CPU seconds and the sum.
-     - partly covered: a blocks run is 416 to 441 CPU s (blocks bench on the tree of commit 3353334), over its 200 s cap (cpu_budget)
+     - partly covered: a blocks run is 367 to 478 CPU s in the sign-off run of commit d2b11cd, over its 200 s cap (cpu_budget); that whole run took 9,922 CPU s
    * - RB-2
      - With steps of 3.6 ps the timing items need a 30.1 ps half eye, and ss_cold's 0.70 UI eye leaves 0.138 UI.
      - high

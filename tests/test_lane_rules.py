@@ -100,6 +100,19 @@ def test_cpu_table_reads_every_run(tmp_path):
     assert [(r[0], r[1], r[2]) for r in rows] == [("blocks", "tt", 120.5), ("lane", "ss_hot", 300.0)]
 
 
+def test_cpu_table_counts_the_fault_reruns(tmp_path):
+    for folder, cpu in ((tmp_path / "spec" / "logic" / "tt", 86.0),
+                        (tmp_path / "faults" / "unreset" / "run" / "spec" / "logic" / "tt", 92.0)):
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"failures = 2\ncpu_seconds = {cpu}\n")
+    rows = cputime.table(tmp_path)
+    assert [(r[0], r[1], r[2]) for r in rows] == [("logic", "tt", 86.0), ("logic", "tt fault unreset", 92.0)]
+    cut = tmp_path / "faults" / "unreset" / "run" / "spec" / "logic" / "tt" / "command.log"
+    cut.write_text("failures = 2\n")
+    with pytest.raises(ValueError, match="cpu_seconds"):
+        cputime.table(tmp_path)
+
+
 def test_cpu_table_fails_on_a_cut_log(tmp_path):
     folder = tmp_path / "spec" / "lane" / "tt"
     folder.mkdir(parents=True)

@@ -20,7 +20,7 @@ The strobe is placed by a semi-digital delay-locked loop. Its phase detector ove
 
 ## 2. Results
 
-The figures below are from the sign-off run `signoff run signoff/lane.toml` made by `.ci/run` on a clean clone of commit 6337f97, on 8 cores. The lane rows and the block rows (Vernier, slicer, driver, detector) are schematic simulations in ngspice 45 on the ASAP7 models with estimated wire loads. The peak-distortion margins, the worst-case eye, the dead zone, the model eye, the trained codes and the training time come from the model and the logic, the latter in Icarus. Nothing here is from an extracted layout. The limits are the specification's.
+The figures below are from the sign-off run `signoff run signoff/lane.toml` made by `.ci/run` on a clean clone of commit d2b11cd, on 8 cores. The lane rows and the block rows (Vernier, slicer, detector) are schematic simulations in ngspice 45 on the ASAP7 models with estimated wire loads. The peak-distortion margins, the worst-case eye, the dead zone, the model eye, the trained codes and the training time come from the model and the logic, the latter in Icarus. Nothing here is from an extracted layout. The limits are the specification's.
 
 The lane carries PRBS7 through the transmitter, pads, the coupled channel with both neighbours running their own PRBS7, and the whole receiver on transistors, with the codes that the logic trained on the model of the same corner. It is judged on the bits that the demux outputs deliver.
 
@@ -29,18 +29,19 @@ The lane carries PRBS7 through the transmitter, pads, the coupled channel with b
 | PRBS7 bit errors, lane | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits compared | ≥ 127 | 128 | 128 | 128 | 128 | 128 |
 | Eye height at the slicer input, mV | ≥ 300 | 642 | 508 | 591 | 708 | 725 |
-| Eye width at VREF, UI |  | 0.90 | 0.74 | 0.83 | 0.93 | 0.95 |
-| Centring error with the trained codes, signed, UI | ≤ 0.1 in magnitude | +0.027 | -0.101 | -0.064 | -0.069 | +0.041 |
-| Model eye height against the transistors', % | ≤ 20 | 2.6 | 5.0 | 3.9 | 1.3 | 1.8 |
+| Eye width at VREF, UI |  | 0.90 | 0.73 | 0.83 | 0.93 | 0.95 |
+| Centring error with the trained codes, signed, UI | ≤ 0.1 in magnitude | +0.027 | -0.046 | -0.064 | -0.041 | -0.052 |
+| Model eye height against the transistors', % | ≤ 20 | 2.6 | 5.1 | 3.9 | 1.3 | 1.8 |
 | Model eye height (lane patterns), mV |  | 625 | 534 | 568 | 698 | 713 |
-| VREF error at the sampling instants, mV |  | 12.53 | 10.85 | 11.00 | 12.19 | 11.61 |
-| Energy, pJ/bit | ≤ 1.2 at tt | 0.206 | 0.166 | 0.176 | 0.240 | 0.241 |
-| Training time on the model, µs | ≤ 8 (stretch) | 5.36 | 5.61 | 5.51 | 5.38 | 5.96 |
-| Trained C / offset / line S |  | 32 / -2 / 30 | 38 / -8 / 30 | 29 / -8 / 21 | 32 / +0 / 32 | 40 / +2 / 42 |
-| Trained trim / VREF code |  | 2 / 31 | 2 / 31 | 2 / 31 | 2 / 31 | 3 / 31 |
-| Model / transistor eye-centre code of line S |  | 30 / 29.0 | 31 / 33.0 | 22 / 22.7 | 33 / 34.0 | 41 / 41.0 |
-| Lane CPU per simulated bit, s |  | 10.2 | 9.6 | 10.1 | 10.1 | 11.9 |
-| Lane bench CPU, s |  | 1997 | 1914 | 1995 | 1975 | 2238 |
+| VREF error at the sampling instants, mV |  | 13.86 | 11.97 | 12.11 | 13.32 | 12.56 |
+| of which kick against a 4-period mean / start-up drift over the window, mV |  | 1.85 / 19.7 | 1.20 / 18.6 | 1.25 / 19.2 | 2.91 / 16.3 | 2.81 / 15.0 |
+| Energy, pJ/bit | ≤ 1.2 at tt | 0.206 | 0.166 | 0.176 | 0.241 | 0.241 |
+| Training time on the model, µs | ≤ 8 (stretch) | 5.77 | 6.37 | 6.02 | 5.84 | 6.23 |
+| Trained C / line S |  | 32 / 30 | 44 / 36 | 29 / 21 | 27 / 28 | 39 / 41 |
+| Trained trim / VREF code |  | 2 / 31 | 1 / 31 | 2 / 31 | 3 / 31 | 3 / 31 |
+| Model / transistor eye-centre code of line S |  | 30 / 29.0 | 36 / 37.2 | 22 / 22.7 | 28 / 29.2 | 41 / 42.3 |
+| Lane CPU per simulated bit, s |  | 6.8 | 6.3 | 6.8 | 6.9 | 7.8 |
+| Lane bench CPU, s |  | 1347 | 1263 | 1338 | 1345 | 1484 |
 | Peak-distortion voltage margin, mV | ≥ 80 | 185 | 158 | 191 | 181 | 165 |
 | Peak-distortion timing margin, UI | ≥ 0.15 | 0.306 | 0.243 | 0.277 | 0.309 | 0.333 |
 | Timing margin at 14 Gb/s, UI | ≥ 0.1 (stretch) | 0.258 | 0.185 | 0.240 | 0.262 | 0.295 |
@@ -52,14 +53,15 @@ The lane carries PRBS7 through the transmitter, pads, the coupled channel with b
 | Vernier reversals over 64 codes | 0 | 0 | 0 | 0 | 0 | 0 |
 | Trim in use (bench rule) |  | 2 | 1 | 2 | 3 | 3 |
 | Slicer resolution of ±15 mV, ps | ≤ 70 at ss | 13.5 | 18.7 | 15.8 | 13.5 | 10.6 |
-| Driver pull-up / pull-down at mid-swing, Ω | ≤ 42 at ss | 27.1 / 26.3 | 40.4 / 36.0 | 31.8 / 31.4 | 22.8 / 22.5 | 18.7 / 19.6 |
 | Detector half-UI delay, ps |  | 24.5 | 34.7 | 29.9 | 21.0 | 18.1 |
-| Blocks centring at the trained codes, signed, UI |  | +0.019 | -0.052 | -0.050 | -0.065 | +0.025 |
-| Blocks bench CPU, s |  | 699 | 682 | 696 | 691 | 716 |
+| Blocks centring at the trained codes, signed, UI |  | +0.019 | -0.016 | -0.050 | -0.025 | -0.026 |
+| Blocks bench CPU, s |  | 460 | 463 | 478 | 367 | 392 |
 
-Each lane run simulates 128 PRBS7 bits (13.4 ns), which proves no low error rate. The model's margins are worst-case peak distortion with both neighbours at their worst alignment and assume 0.5 ps rms of random jitter at an estimated 1e-12 (Q = 7). The centring error at ss_hot, 0.101 UI against 0.1, is the one binding row of the lane not met, and it stands on the pending list with its figure. The run printed the centring error with its sign, and the sign-off command failed the negative figure at ss_hot because it met its bound only by its sign; the bench now prints the magnitude, with the signed figure beside it. The VREF error of 10.8 to 12.5 mV is the start-up settling of the shared DAC node inside the measured window, not kickback, which is 1 to 2 mV (pending list, vref_start). That run took 15,153 CPU s and 48 minutes while another sign-off run shared the machine. The next clean-clone run, of commit 5b91526, gave the same lane and block figures (the centring now as a magnitude) and ended SIGNOFF OPEN in 31 minutes and 12,175 CPU s, 175 s over the budget of 12,000. The logic bench ran 21 cases, of which 9 are listed misses (design notes, section 10).
+Each lane run simulates 128 PRBS7 bits (13.4 ns), which proves no low error rate. The model's margins are worst-case peak distortion with both neighbours at their worst alignment and assume 0.5 ps rms of random jitter at an estimated 1e-12 (Q = 7). Every binding row of the lane and the blocks is met at every corner; the centring at ss_hot, 0.101 UI in the sign-off run of 6337f97, is now 0.046 UI, after the model took the curve of every trim from measured points (design notes, 7.9) and the logic began to centre in delay (design notes, 10.1). The VREF error counts the lane's start-up drift of the DAC node, which the row beside it separates from the kick at the sampling instants (design notes, 3.7; pending list, vref_start). The driver's impedance at mid-swing (27.1 / 26.3 Ω at tt, 40.4 / 36.0 Ω at ss_hot in the sign-off run of 6337f97) is now measured by `make tx-char`, not by the blocks bench. With doubled wire loads the blocks bench ran at tt (range 186.6 ps, step 3.69 ps, margins 185 mV and 0.290 UI, centring 0.051 UI) and ss_cold (175.2 ps, 3.49 ps, 192 mV, 0.260 UI, 0.043 UI); at ss_hot it lost a Vernier edge at the widest trim and printed no figure (pending list, wire2x).
 
-`doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` are the slicer-input eyes of that run, `doc/plots/model_margin_ss_hot.png` the model's worst-case eye and margin against sampling phase at ss_hot, `doc/plots/training_tt.png` the training trace of C and line S on the tt model set, and `doc/plots/channel_loss.png` the channel model.
+The logic bench ran 22 cases, of which 2 are listed misses: the skew sweeps over one UI at tt and ff_cold end 1.12 and 1.75 codes from the model's eye-centre code against one code (design notes, 10.1). The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns. The run ended SIGNOFF OPEN, every failed item on the pending list, in 29 minutes, with 9,922 CPU s for all bench runs and the fault's rerun against the budget of 12,000.
+
+`doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` are the slicer-input eyes of that run, `doc/plots/model_margin_ss_hot.png` the model's worst-case eye and margin against sampling phase at ss_hot (blocks bench on the tree of commit 3353334), `doc/plots/training_tt.png` the training trace of C and line S on the tt model set, and `doc/plots/channel_loss.png` the channel model.
 
 ## 3. Set-up
 
