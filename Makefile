@@ -81,13 +81,15 @@ pd_scan: netlist
 	    --workdir build/run/pd_scan_$(CORNER)_w$(WIRE_SCALE)
 
 # detector dead zone on the lane's pad waveform, outside CI; one pad
-# recording a corner serves both wire loads
+# recording a corner serves both wire loads. The result replaces the corner's
+# entry in tests/cases/dead_zone.json, which the blocks bench's model budgets.
 dead_zone: netlist
 	@mkdir -p doc/plots
 	$(PYTHON) -m nairn.blocks.dead_zone --corner $(DEAD_ZONE_CORNER) --wire-scale $(WIRE_SCALE) \
 	    --workdir build/run/dead_zone_$(DEAD_ZONE_CORNER)_w$(WIRE_SCALE) \
 	    --recording build/run/dead_zone_pad_$(DEAD_ZONE_CORNER).npz \
-	    --plot doc/plots/dead_zone_$(DEAD_ZONE_CORNER)_w$(WIRE_SCALE).png
+	    --plot doc/plots/dead_zone_$(DEAD_ZONE_CORNER)_w$(WIRE_SCALE).png \
+	    --record tests/cases/dead_zone.json --run "commit $$(git rev-parse --short HEAD)"
 
 # one Vernier cell at every corner: ss/ff range ratio and step ratio
 dr1: netlist

@@ -14,6 +14,7 @@ from . import corners
 from .spice import SimError
 
 UI_PS = 1e12 / 12e9
+DEAD_ZONE_RECORD = Path(__file__).resolve().parents[1] / "tests" / "cases" / "dead_zone.json"
 
 
 def sub_corner(corner, name):
@@ -53,6 +54,13 @@ def run_blocks(corner):
     start = _child_cpu()
     figures.update(strobe_path.measure(sub_corner(corner, "strobe_path"), figures))
     cpu["strobe_path"] = _child_cpu() - start
+
+    # the detector's dead zone from a transistor scan, where make dead_zone
+    # recorded one at this corner and wire load; the model budgets the wider
+    from .blocks import dead_zone
+    measured = dead_zone.recorded_half_width(DEAD_ZONE_RECORD, corner.name, corner.wire_scale)
+    if measured is not None:
+        figures["dz_transistor_half_width_ps"] = measured
 
     curve = figures.get("vernier_curve_ps")
     if curve is not None:

@@ -52,3 +52,30 @@ def test_missing_block_figure_raises():
     del broken["strobe_even_odd_ps"]
     with pytest.raises(ModelError, match="strobe_even_odd_ps is missing"):
         model.run(broken)
+
+
+# ----------------------------------------------------------------------------
+# Dead zone measured on transistors
+# ----------------------------------------------------------------------------
+def test_a_wider_measured_dead_zone_takes_its_place_in_the_budget():
+    plain = model.run(figures())
+    wide = model.run({**figures(), "dz_transistor_half_width_ps": 7.0})
+    assert wide["budget_dead_zone_model_ps"] == pytest.approx(plain["budget_dead_zone_ps"])
+    assert wide["budget_dead_zone_ps"] == pytest.approx(7.0)
+    assert wide["dz_transistor_half_width_ps"] == 7.0
+    lost = (7.0 - plain["budget_dead_zone_ps"]) / UI
+    assert wide["pda_margin_ui"] == pytest.approx(plain["pda_margin_ui"] - lost, abs=1e-9)
+    # the 14 Gb/s estimate keeps the derived zone, since the scan ran at 12 Gb/s
+    assert wide["margin_14g_ui"] == pytest.approx(plain["margin_14g_ui"], abs=1e-9)
+
+
+def test_a_narrower_measured_dead_zone_leaves_the_derived_one():
+    plain = model.run(figures())
+    narrow = model.run({**figures(), "dz_transistor_half_width_ps": 0.1})
+    assert narrow["budget_dead_zone_ps"] == pytest.approx(plain["budget_dead_zone_ps"])
+    assert narrow["pda_margin_ui"] == pytest.approx(plain["pda_margin_ui"])
+
+
+def test_a_garbled_measured_dead_zone_raises():
+    with pytest.raises(ModelError):
+        model.run({**figures(), "dz_transistor_half_width_ps": float("nan")})

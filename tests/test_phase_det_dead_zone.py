@@ -221,7 +221,11 @@ def test_period_of_a_repeating_pad():
     t = np.arange(0, start + len(bits) * UI, 1 * PS)
     wave = {"time": t, "v(rx_dq)": nrz(bits, start, t)}
     times, volts = dead_zone.period(wave, 0.3)
-    assert times[-1] == pytest.approx(dead_zone.PERIOD_BITS * UI, abs=dead_zone.RESAMPLE)
+    # exactly one period, since the detector deck repeats these points: a
+    # grid step off by a fraction drifts the data against the strobe
+    assert times[-1] == pytest.approx(dead_zone.PERIOD_BITS * UI, abs=1e-16)
+    steps = np.diff(times)
+    assert np.ptp(steps) < 1e-18 and steps[0] == pytest.approx(dead_zone.RESAMPLE, rel=1e-3)
     assert abs(volts[-1] - volts[0]) < 1e-3
     # crossings sit on the bit grid, so their spread is near zero
     spread, _ = dead_zone.crossing_spread(measure_crossings(times, volts, 0.3))
@@ -241,3 +245,30 @@ def test_period_rejects_a_pad_that_does_not_repeat():
 def measure_crossings(t, v, level):
     from nairn.measure import crossings
     return crossings(t, v, level)
+
+
+# ----------------------------------------------------------------------------
+# Record read by the blocks bench
+# ----------------------------------------------------------------------------
+def test_record_round_trip_by_corner_and_wire_load(tmp_path):
+    path = tmp_path / "dead_zone.json"
+    figures = {"dz_half_width_ps": 6.5, "dz_middle_ps": 11.0}
+    dead_zone.write_record(path, "ss_hot", 1.0, figures, np.array([0, 4e-12]), "tree of abc")
+    dead_zone.write_record(path, "tt", 1.0, {"dz_half_width_ps": 2.0, "dz_middle_ps": 1.0}, np.array([0.0]), "x")
+    assert dead_zone.recorded_half_width(path, "ss_hot", 1.0) == 6.5
+    assert dead_zone.recorded_half_width(path, "tt", 1.0) == 2.0
+    assert dead_zone.recorded_half_width(path, "ss_hot", 2.0) is None
+    assert dead_zone.recorded_half_width(path, "ff_cold", 1.0) is None
+    assert "generated" in path.read_text()
+
+
+def test_missing_or_garbled_record_raises(tmp_path):
+    with pytest.raises(ValueError, match="no dead-zone record"):
+        dead_zone.recorded_half_width(tmp_path / "none.json", "ss_hot", 1.0)
+    bad = tmp_path / "bad.json"
+    bad.write_text('{"corners": {"ss_hot": {"wire_scale": 1}}}')
+    with pytest.raises(ValueError, match="not a dead-zone record"):
+        dead_zone.recorded_half_width(bad, "ss_hot", 1.0)
+    bad.write_text('{"corners": {"ss_hot": {"wire_scale": 1, "half_width_ps": "nan"}}}')
+    with pytest.raises(ValueError, match="not a dead-zone record"):
+        dead_zone.recorded_half_width(bad, "ss_hot", 1.0)

@@ -19,17 +19,23 @@ def nearest_phase(phase_ps, target_ps, ui_ps):
     return phase_ps + ui_ps * round((target_ps - phase_ps) / ui_ps)
 
 
-def margins(channel, figures, ui_ps):
-    """Worst-case eye, PRBS7 eye, dead zone and both budgets at one UI."""
+def margins(channel, figures, ui_ps, measured_zone_ps=None):
+    """Worst-case eye, PRBS7 eye, dead zone and both budgets at one UI.
+
+    The dead zone derived from the data crossings assumes an ideal edge
+    receiver; where a transistor scan of the detector measured a wider one
+    at this corner (measured_zone_ps), the budget takes that.
+    """
     worst = pda.worst_eye(channel, ui_ps)
     found = eye.eye_of(channel, ui_ps)
     crossings = budget.detector_crossings(found.crossings_ps, found.rising, figures)
     zone = budget.dead_zone(crossings, pda.number(figures, "pd_sample_a_ps"),
                             pda.number(figures, "pd_sample_b_ps"), ui_ps)
+    used = zone[0] if measured_zone_ps is None else max(zone[0], measured_zone_ps)
     # The voltage margin is taken at the middle of the opening, where
     # training puts the sampling instant, not at the tallest phase.
     volts = budget.voltage(worst.centre_height_mv, figures)
-    times = budget.timing(worst.width_ps / 2, zone[0], figures, ui_ps)
+    times = budget.timing(worst.width_ps / 2, used, figures, ui_ps)
     return worst, found, zone, volts, times
 
 
@@ -39,8 +45,15 @@ def run(figures):
     channel = pda.channel_from_figures(figures)
     out = {}
 
-    # worst case and budgets at 12 Gb/s
-    worst, found, zone, volts, times = margins(channel, figures, UI_PS)
+    # worst case and budgets at 12 Gb/s, with the detector's measured dead
+    # zone where make dead_zone recorded one for this corner
+    measured = figures.get("dz_transistor_half_width_ps")
+    if measured is not None:
+        measured = pda.number(figures, "dz_transistor_half_width_ps")
+        out_measured = {"dz_transistor_half_width_ps": measured}
+    else:
+        out_measured = {}
+    worst, found, zone, volts, times = margins(channel, figures, UI_PS, measured)
     out.update({name: value for name, value in volts.items() if name.startswith("budget_")})
     out.update({name: value for name, value in times.items() if name.startswith("budget_")})
     out["pda_margin_mv"] = volts["margin_mv"]
@@ -48,6 +61,8 @@ def run(figures):
     out["pda_eye_height_mv"] = worst.height_mv
     out["pda_eye_centre_height_mv"] = worst.centre_height_mv
     out["pda_eye_width_ui"] = worst.width_ui
+    out["budget_dead_zone_model_ps"] = zone[0]
+    out.update(out_measured)
     out["pda_dead_zone_centre_ps"] = zone[1]
     out["pda_dead_zone_bounded"] = float(zone[2])
     out["pda_crossing_spread_ps"] = float(found.crossings_ps.max() - found.crossings_ps.min())
@@ -78,7 +93,8 @@ def run(figures):
     out["model_eye_code"] = float(code)
     out["model_eye_code_error_ps"] = error
 
-    # 14 Gb/s estimate from the same edge responses
+    # 14 Gb/s estimate from the same edge responses; the transistor scan
+    # ran at 12 Gb/s, so the dead zone here is the derived one
     worst, found, zone, volts, times = margins(channel, figures, UI_14G_PS)
     out["margin_14g_ui"] = times["margin_ui"]
     out["margin_14g_mv"] = volts["margin_mv"]
