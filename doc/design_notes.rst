@@ -85,7 +85,7 @@ Each failure met while building the lane is listed below with its cause and the 
    In the full function scan (``make pd_scan``) at ss_hot with doubled loads, flop A's clock-to-output for falling data grows to about 50 ps near its sampling instant, and the retime flop, about 66 ps after A's clock, catches qa in transition. The scan reads UP, DOWN, UP within 2.5 ps at A's sampling instant. This is the loop's unstable point, not its lock point, and the short check in the blocks bench passes there. Not fixed yet. A faster det_flop output, or the retime flop clocked one vernier_ref cell after the B clock, would widen the race.
 
 4.7 Dead zone on the first driver's waveform
-   The dead-zone bench (``make dead_zone``) drives phase_det at ss_hot with a PRBS7 pad waveform recorded from the transmitter, pads and channel. On the first driver's waveform (38 ps crossing spread) the half width for a 12-of-16 vote was 8.0 ps, and 7.3 ps with doubled loads, against 2 ps in the budget. The model derives 1.75 ps at ss_hot from the resized driver's 14 ps spread. The scan has not been rerun with the resized driver.
+   The dead-zone bench (``make dead_zone``) drives phase_det at ss_hot with a PRBS7 pad waveform recorded from the transmitter, pads and channel, repeated every PRBS7 period, and steps the strobe about the lock point. On the first driver's waveform (38 ps crossing spread) the half width for a 12-of-16 vote read 8.0 ps, and 7.3 ps with doubled loads, against 2 ps in the budget. With the resized driver a scan from −16 to +16 ps failed: P(UP) fell only from 1.0 to 0.32, and a second scan from 0 to 36 ps gave P(UP) 0.61 at 0 ps where the first had read 0.88. The bench resampled the pad on a 2 ps grid whose whole number of steps made the repeated period 0.67 ps longer than 127 UI, so the data slid about 11 ps against the strobe over a 17-step scan, which widened and shifted every scan, the first driver's too. The grid now divides the period exactly, a unit test holds it to the period, and the run's last decision is read before the run ends (both scans above stopped on that too). With the fix, at ss_hot on the resized driver (22.8 ps crossing spread at the pad, steps −12 to +12 ps by 3), P(UP) falls from 1.0 to 0.06 and the half width is 4.08 ps, centred 2.2 ps after the lock point; the model's derivation, which takes the edge receiver as an ideal sampler, gives 1.75 ps. The result goes to ``tests/cases/dead_zone.json``, and the blocks bench's model budgets the wider of the two at a corner with a record, so margin_timing at ss_hot now carries 4.08 ps. Only ss_hot at wire_scale 1 has a record.
 
 5. Transmitter
 ==============

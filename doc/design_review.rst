@@ -89,8 +89,8 @@ The findings of the first review are listed below with the fix taken and the tes
      - The CI estimate of 9,000 CPU seconds left out the faults, which rerun their rows at every corner. With them it is about 14,000 seconds, and the 30-minute aim breaks above 1.12 CPU seconds a bit.
      - medium
      - Both circuit faults aim at rows of the blocks bench, settling bits are cut to the pipeline fill, and the CPU time is measured (Architecture, section 6).
-     - ``make signoff`` prints the CPU seconds of every bench run, the faults' reruns included, and the lane prints cpu_s_per_bit in every CI log. The logic fault reruns the logic bench once (about 90 CPU s). The circuit fault aimed at margin_timing reruns the blocks bench at five corners, about 2,200 CPU s, which the 12,000 do not hold beside the lanes (9,922 s in the sign-off run of d2b11cd), so it is planted only with ``--release``.
-     - covered; the circuit fault runs only at a release (fault_circuit_model)
+     - ``make signoff`` prints the CPU seconds of every bench run, the faults' reruns included, and the lane prints cpu_s_per_bit in every CI log. The logic fault reruns the logic bench once (about 90 CPU s). The circuit fault aimed at margin_timing reruns the blocks bench at five corners, 2,309 CPU s in the release run of 2d00c7f, which the 12,000 do not hold beside the lanes (9,922 s in the sign-off run of d2b11cd), so it is planted only with ``--release``.
+     - covered; the circuit fault runs only at a release, and a release run of commit 2d00c7f caught it by margin_timing (fault_circuit_model)
    * - DR-11
      - A toggle flop used as the fresh-decision flag changes only after an odd number of edges. About half the decisions under PRBS7 are dropped, lock takes about 1.4 µs and a time-out set from the earlier figure flags falsely.
      - low
@@ -175,7 +175,7 @@ The first lane was reviewed as built, from its netlists, benches, figures at fiv
      - The half-UI chain was 55.3 ps at ss_hot, so DOWN could only be decided within 28 ps against a 40 ps spread of data crossings. A 12-of-16 DOWN vote rarely fired and the dead zone was about ±8 ps.
      - high
      - The chain is shorter and the driver is sized at mid-swing, which narrows the crossing spread (design notes, 4.4 and 5.5). The model derives the dead zone from the crossing spread of its PRBS7 eye, the detector's windows and the vote.
-     - Blocks figures pd_half_ui_ps, budget_dead_zone_ps and pda_crossing_spread_ps at every corner. The transistor dead-zone scan at ss_hot is a make target whose results are recorded.
+     - Blocks figures pd_half_ui_ps, budget_dead_zone_ps and pda_crossing_spread_ps at every corner. The transistor dead-zone scan at ss_hot (``make dead_zone``) writes its half width to tests/cases/dead_zone.json, and the model budgets the wider of it and the derived one: 4.08 ps against 1.75 ps at ss_hot (design notes, 4.7). Other corners budget the derived figure (dead_zone).
      - covered
    * - RV-3
      - From ss_cold to ss_hot with the loop locked, the chain grows 7.6 ps and an offset of +40 codes grows 11.8 ps with the step, so line S ends 0.23 UI late.

@@ -59,7 +59,7 @@ The lane carries PRBS7 through the transmitter, pads, the coupled channel with b
 
 Each lane run simulates 128 PRBS7 bits (13.4 ns), which proves no low error rate. The model's margins are worst-case peak distortion with both neighbours at their worst alignment and assume 0.5 ps rms of random jitter at an estimated 1e-12 (Q = 7). Every binding row of the lane and the blocks is met at every corner; the centring at ss_hot, 0.101 UI in the sign-off run of 6337f97, is now 0.046 UI, after the model took the curve of every trim from measured points (design notes, 7.9) and the logic began to centre in delay (design notes, 10.1). The VREF error counts the lane's start-up drift of the DAC node, which the row beside it separates from the kick at the sampling instants (design notes, 3.7; pending list, vref_start). The driver's impedance at mid-swing (27.1 / 26.3 Ω at tt, 40.4 / 36.0 Ω at ss_hot in the sign-off run of 6337f97) is now measured by `make tx-char`, not by the blocks bench. With doubled wire loads the blocks bench ran at tt (range 186.6 ps, step 3.69 ps, margins 185 mV and 0.290 UI, centring 0.051 UI) and ss_cold (175.2 ps, 3.49 ps, 192 mV, 0.260 UI, 0.043 UI); at ss_hot it lost a Vernier edge at the widest trim and printed no figure (pending list, wire2x).
 
-The logic bench ran 22 cases, of which 2 are listed misses: the skew sweeps over one UI at tt and ff_cold end 1.12 and 1.75 codes from the model's eye-centre code against one code (design notes, 10.1). The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns. The run ended SIGNOFF OPEN, every failed item on the pending list, in 29 minutes, with 9,922 CPU s for all bench runs and the fault's rerun against the budget of 12,000.
+The logic bench ran 22 cases, of which 2 are listed misses: the skew sweeps over one UI at tt and ff_cold end 1.12 and 1.75 codes from the model's eye-centre code against one code (design notes, 10.1). The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns. The planted circuit fault (tests/faults/predrv_turn_on_fins.patch), which runs only with `--release` for its CPU, was caught by row margin_timing in a `signoff run --release` of commit 2d00c7f (0.030 UI at ss_hot, below 0.15 at four of the five corners); that run's verdict is FAIL, as a release run's must be while items stay open. The run ended SIGNOFF OPEN, every failed item on the pending list, in 29 minutes, with 9,922 CPU s for all bench runs and the fault's rerun against the budget of 12,000.
 
 `doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` are the slicer-input eyes of that run, `doc/plots/model_margin_ss_hot.png` the model's worst-case eye and margin against sampling phase at ss_hot (blocks bench on the tree of commit 3353334), `doc/plots/training_tt.png` the training trace of C and line S on the tt model set, and `doc/plots/channel_loss.png` the channel model.
 
