@@ -20,7 +20,7 @@ The strobe is placed by a semi-digital delay-locked loop. Its phase detector ove
 
 ## 2. Results
 
-The figures below are from the sign-off run `signoff run signoff/lane.toml` made by `.ci/run` on a clean clone of commit d2b11cd, on 8 cores. The lane rows and the block rows (Vernier, slicer, detector) are schematic simulations in ngspice 45 on the ASAP7 models with estimated wire loads. The peak-distortion margins, the worst-case eye, the dead zone, the model eye, the trained codes and the training time come from the model and the logic, the latter in Icarus. Nothing here is from an extracted layout. The limits are the specification's.
+The figures below are from the sign-off run `signoff run signoff/lane.toml` made by `.ci/run` on a clean clone of commit ff34e09, on 8 cores. The lane rows and the block rows (Vernier, slicer, detector) are schematic simulations in ngspice 45 on the ASAP7 models with estimated wire loads. The peak-distortion margins, the worst-case eye, the dead zone, the model eye, the trained codes and the training time come from the model and the logic, the latter in Icarus. Nothing here is from an extracted layout. The limits are the specification's.
 
 The lane carries PRBS7 through the transmitter, pads, the coupled channel with both neighbours running their own PRBS7, and the whole receiver on transistors, with the codes that the logic trained on the model of the same corner. It is judged on the bits that the demux outputs deliver.
 
@@ -40,13 +40,13 @@ The lane carries PRBS7 through the transmitter, pads, the coupled channel with b
 | Trained C / line S |  | 32 / 30 | 44 / 36 | 29 / 21 | 27 / 28 | 39 / 41 |
 | Trained trim / VREF code |  | 2 / 31 | 1 / 31 | 2 / 31 | 3 / 31 | 3 / 31 |
 | Model / transistor eye-centre code of line S |  | 30 / 29.0 | 36 / 37.2 | 22 / 22.7 | 28 / 29.2 | 41 / 42.3 |
-| Lane CPU per simulated bit, s |  | 6.8 | 6.3 | 6.8 | 6.9 | 7.8 |
-| Lane bench CPU, s |  | 1347 | 1263 | 1338 | 1345 | 1484 |
+| Lane CPU per simulated bit, s |  | 6.8 | 6.5 | 6.7 | 7.1 | 7.4 |
+| Lane bench CPU, s |  | 1331 | 1300 | 1349 | 1361 | 1426 |
 | Peak-distortion voltage margin, mV | ≥ 80 | 185 | 158 | 191 | 181 | 165 |
-| Peak-distortion timing margin, UI | ≥ 0.15 | 0.306 | 0.243 | 0.277 | 0.309 | 0.333 |
+| Peak-distortion timing margin, UI | ≥ 0.15 | 0.306 | 0.216 | 0.277 | 0.309 | 0.333 |
 | Timing margin at 14 Gb/s, UI | ≥ 0.1 (stretch) | 0.258 | 0.185 | 0.240 | 0.262 | 0.295 |
 | Worst-case eye, mV / UI |  | 441 / 0.84 | 446 / 0.78 | 449 / 0.83 | 445 / 0.87 | 417 / 0.88 |
-| Dead zone half width (model), ps |  | 0.55 | 1.75 | 1.10 | 0.65 | 0.75 |
+| Dead zone half width in the budget, ps |  | 0.55 | 4.08 (transistor scan; 1.75 derived) | 1.10 | 0.65 | 0.75 |
 | Slicer offset, 3σ of the worse slicer, mV |  | 29.7 | 32.6 | 29.0 | 33.9 | 29.8 |
 | Vernier range at the trim in use, ps | ≥ 90 | 171.6 | 178.3 | 182.9 | 194.6 | 172.7 |
 | Largest Vernier step, ps | ≤ 5 | 3.28 | 3.23 | 3.66 | 3.62 | 3.46 |
@@ -55,11 +55,11 @@ The lane carries PRBS7 through the transmitter, pads, the coupled channel with b
 | Slicer resolution of ±15 mV, ps | ≤ 70 at ss | 13.5 | 18.7 | 15.8 | 13.5 | 10.6 |
 | Detector half-UI delay, ps |  | 24.5 | 34.7 | 29.9 | 21.0 | 18.1 |
 | Blocks centring at the trained codes, signed, UI |  | +0.019 | -0.016 | -0.050 | -0.025 | -0.026 |
-| Blocks bench CPU, s |  | 460 | 463 | 478 | 367 | 392 |
+| Blocks bench CPU, s |  | 443 | 457 | 468 | 458 | 488 |
 
-Each lane run simulates 128 PRBS7 bits (13.4 ns), which proves no low error rate. The model's margins are worst-case peak distortion with both neighbours at their worst alignment and assume 0.5 ps rms of random jitter at an estimated 1e-12 (Q = 7). Every binding row of the lane and the blocks is met at every corner; the centring at ss_hot, 0.101 UI in the sign-off run of 6337f97, is now 0.046 UI, after the model took the curve of every trim from measured points (design notes, 7.9) and the logic began to centre in delay (design notes, 10.1). The VREF error counts the lane's start-up drift of the DAC node, which the row beside it separates from the kick at the sampling instants (design notes, 3.7; pending list, vref_start). The driver's impedance at mid-swing (27.1 / 26.3 Ω at tt, 40.4 / 36.0 Ω at ss_hot in the sign-off run of 6337f97) is now measured by `make tx-char`, not by the blocks bench. With doubled wire loads the blocks bench ran at tt (range 186.6 ps, step 3.69 ps, margins 185 mV and 0.290 UI, centring 0.051 UI) and ss_cold (175.2 ps, 3.49 ps, 192 mV, 0.260 UI, 0.043 UI); at ss_hot it lost a Vernier edge at the widest trim and printed no figure (pending list, wire2x).
+Each lane run simulates 128 PRBS7 bits (13.4 ns), which proves no low error rate. The model's margins are worst-case peak distortion with both neighbours at their worst alignment and assume 0.5 ps rms of random jitter at an estimated 1e-12 (Q = 7). Every binding row of the lane and the blocks is met at every corner; the centring at ss_hot, 0.101 UI in the sign-off run of 6337f97, is now 0.046 UI, after the model took the curve of every trim from measured points (design notes, 7.9) and the logic began to centre in delay (design notes, 10.1). The VREF error counts the lane's start-up drift of the DAC node, which the row beside it separates from the kick at the sampling instants (design notes, 3.7; pending list, vref_start). The dead zone at ss_hot is the transistor scan of `make dead_zone` on the resized driver (design notes, 4.7), wider than the model's derivation, which the other corners still use. The driver's impedance at mid-swing (27.1 / 26.3 Ω at tt, 40.4 / 36.0 Ω at ss_hot in the sign-off run of 6337f97) is now measured by `make tx-char`, not by the blocks bench. With doubled wire loads the blocks bench ran at tt (range 186.6 ps, step 3.69 ps, margins 185 mV and 0.290 UI, centring 0.051 UI) and ss_cold (175.2 ps, 3.49 ps, 192 mV, 0.260 UI, 0.043 UI); at ss_hot it lost a Vernier edge at the widest trim and printed no figure (pending list, wire2x).
 
-The logic bench ran 22 cases, of which 2 are listed misses: the skew sweeps over one UI at tt and ff_cold end 1.12 and 1.75 codes from the model's eye-centre code against one code (design notes, 10.1). The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns. The planted circuit fault (tests/faults/predrv_turn_on_fins.patch), which runs only with `--release` for its CPU, was caught by row margin_timing in a `signoff run --release` of commit 2d00c7f (0.030 UI at ss_hot, below 0.15 at four of the five corners); that run's verdict is FAIL, as a release run's must be while items stay open. The run ended SIGNOFF OPEN, every failed item on the pending list, in 29 minutes, with 9,922 CPU s for all bench runs and the fault's rerun against the budget of 12,000.
+The logic bench ran 22 cases, of which 2 are listed misses: the skew sweeps over one UI at tt and ff_cold end 1.12 and 1.75 codes from the model's eye-centre code against one code (design notes, 10.1). The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns. The planted circuit fault (tests/faults/predrv_turn_on_fins.patch), which runs only with `--release` for its CPU, was caught by row margin_timing in a `signoff run --release` of commit 2d00c7f (0.030 UI at ss_hot, below 0.15 at four of the five corners); that run's verdict is FAIL, as a release run's must be while items stay open. The run ended SIGNOFF OPEN, every failed item on the pending list, in 26 minutes, with 10,062 CPU s for all bench runs and the fault's rerun against the budget of 12,000.
 
 `doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` are the slicer-input eyes of that run, `doc/plots/model_margin_ss_hot.png` the model's worst-case eye and margin against sampling phase at ss_hot (blocks bench on the tree of commit 3353334), `doc/plots/training_tt.png` the training trace of C and line S on the tt model set, and `doc/plots/channel_loss.png` the channel model.
 
