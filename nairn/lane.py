@@ -112,7 +112,6 @@ def deck(codes, words=WORDS, vref_v=None):
     stop_ps = txsource.bit_start_ps(8 * words, T0_PS) + TAIL_UI * UI_PS
     if vref_v is None:
         raise ValueError("the lane deck needs the VREF code's tap voltage")
-    vref = vref_v
     body = f"""
 * supplies: data bit, strobe path, bench and dummy loads
 * The run starts from zero with the supplies ramping, because the latches
@@ -153,7 +152,7 @@ xflagl 0 vdd_b flag flagl INVx1_ASAP7_75t_R
 * VREF nodes start at the code's tap. The DAC's tap tree still starts from
 * zero and pulls VREF down during the supply ramp, and VREF then recovers
 * through the DAC's 13 to 55 kohm output over several ns: vref_drift_mv.
-.ic v(xrx.vref)={vref:.5f} v(xrx.vref_bit)={vref:.5f} v(xrx.vref_edge)={vref:.5f}
+.ic v(xrx.vref)={vref_v:.5f} v(xrx.vref_bit)={vref_v:.5f} v(xrx.vref_edge)={vref_v:.5f}
 
 * gear: trapezoidal ringing at ss_cold cost 8 times the CPU
 .option method={METHOD} {SOLVER}

@@ -38,14 +38,8 @@ def _time_mean(t, v, start, stop):
     return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (stop - start))
 
 
-def sampling_error(t, vref, clock_even, clock_odd, level, aperture, start, stop=None):
-    """Peak error of VREF at each slicer's sampling instants, in mV.
-
-    A slicer samples where its clock rises through level, plus the aperture
-    delay. The settled value is the time mean of VREF between the first and
-    the last even instant in [start, stop], so whole clock periods are
-    averaged and a drift still left in the window counts as error.
-    """
+def _inputs(t, vref, clock_even, clock_odd, level, aperture, start, stop):
+    """Checked traces and numbers of a VREF measurement; the window defaults to the data's end."""
     t, vref = measure._trace(t, vref, "vref")
     _, clock_even = measure._trace(t, clock_even, "clk_e")
     _, clock_odd = measure._trace(t, clock_odd, "clk_o")
@@ -58,7 +52,19 @@ def sampling_error(t, vref, clock_even, clock_odd, level, aperture, start, stop=
     if not t[0] <= start < stop <= t[-1]:
         raise ValueError(f"window {start:.4g} s to {stop:.4g} s is not inside the data, "
                          f"{t[0]:.4g} s to {t[-1]:.4g} s")
+    return t, vref, clock_even, clock_odd, level, aperture, start, stop
 
+
+def sampling_error(t, vref, clock_even, clock_odd, level, aperture, start, stop=None):
+    """Peak error of VREF at each slicer's sampling instants, in mV.
+
+    A slicer samples where its clock rises through level, plus the aperture
+    delay. The settled value is the time mean of VREF between the first and
+    the last even instant in [start, stop], so whole clock periods are
+    averaged and a drift still left in the window counts as error.
+    """
+    t, vref, clock_even, clock_odd, level, aperture, start, stop = _inputs(
+        t, vref, clock_even, clock_odd, level, aperture, start, stop)
     even = _instants(t, clock_even, level, aperture, start, stop, "clk_e")
     odd = _instants(t, clock_odd, level, aperture, start, stop, "clk_o")
     settled = _time_mean(t, vref, even[0], even[-1])
@@ -81,15 +87,11 @@ def ripple(t, vref, clock_even, clock_odd, level, aperture, start, stop=None, pe
     that, such as the bench's start-up, leaves the ripple and shows as
     drift_mv. Instants without whole periods on both sides are left out.
     """
-    t, vref = measure._trace(t, vref, "vref")
-    _, clock_even = measure._trace(t, clock_even, "clk_e")
-    _, clock_odd = measure._trace(t, clock_odd, "clk_o")
-    aperture = measure._number(aperture, "aperture")
-    start = measure._number(start, "start")
-    stop = t[-1] if stop is None else measure._number(stop, "stop")
+    t, vref, clock_even, clock_odd, level, aperture, start, stop = _inputs(
+        t, vref, clock_even, clock_odd, level, aperture, start, stop)
     if not (isinstance(periods, int) and periods >= 2 and periods % 2 == 0):
         raise ValueError(f"periods {periods} is not an even count of at least 2")
-    edges = measure.crossings(t, clock_even, measure._number(level, "level"), "rise")
+    edges = measure.crossings(t, clock_even, level, "rise")
     edges = edges[(edges >= start) & (edges <= stop)]
     half = periods // 2
     if edges.size < periods + MIN_INSTANTS:

@@ -4,7 +4,7 @@
 import numpy as np
 
 from .. import kitcells, spice, txsource
-from ..lane import METHOD, SOLVER, STEP_PS, static_bits
+from ..lane import METHOD, SOLVER, STEP_PS, static_bits, vref_level
 from ..measure import crossings
 
 UI_PS = 1e12 / 12e9
@@ -138,10 +138,7 @@ def measure_wave(wave, vdd):
 def measure(corner, figures):
     """Absolute strobe delays at a few codes, and their fit to the line's curve."""
     trim = int(figures["vernier_trim"])
-    taps = figures.get("vref_taps_mv")
-    if not isinstance(taps, list) or len(taps) != 64:
-        raise spice.SimError("the strobe path needs the 64 VREF taps of the Vernier bench")
-    body, control, cells = deck(trim, taps[VREF_CODE] * 1e-3)
+    body, control, cells = deck(trim, vref_level(figures, VREF_CODE))
     kit = kitcells.write(corner.workdir, cells)
     result = spice.run(corner, "strobe", f'.include "{kit}"\n' + body, control, levels=LEVELS)
     delays = measure_wave(result.wave("strobe"), corner.vdd)

@@ -47,12 +47,9 @@ def run(figures):
 
     # worst case and budgets at 12 Gb/s, with the detector's measured dead
     # zone where make dead_zone recorded one for this corner
-    measured = figures.get("dz_transistor_half_width_ps")
-    if measured is not None:
+    measured = None
+    if "dz_transistor_half_width_ps" in figures:
         measured = pda.number(figures, "dz_transistor_half_width_ps")
-        out_measured = {"dz_transistor_half_width_ps": measured}
-    else:
-        out_measured = {}
     worst, found, zone, volts, times = margins(channel, figures, UI_PS, measured)
     out.update({name: value for name, value in volts.items() if name.startswith("budget_")})
     out.update({name: value for name, value in times.items() if name.startswith("budget_")})
@@ -62,7 +59,8 @@ def run(figures):
     out["pda_eye_centre_height_mv"] = worst.centre_height_mv
     out["pda_eye_width_ui"] = worst.width_ui
     out["budget_dead_zone_model_ps"] = zone[0]
-    out.update(out_measured)
+    if measured is not None:
+        out["dz_transistor_half_width_ps"] = measured
     out["pda_dead_zone_centre_ps"] = zone[1]
     out["pda_dead_zone_bounded"] = float(zone[2])
     out["pda_crossing_spread_ps"] = float(found.crossings_ps.max() - found.crossings_ps.min())
