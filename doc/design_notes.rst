@@ -85,7 +85,7 @@ Each failure met while building the lane is listed below with its cause and the 
    In the full function scan (``make pd_scan``) at ss_hot with doubled loads, flop A's clock-to-output for falling data grows to about 50 ps near its sampling instant, and the retime flop, about 66 ps after A's clock, catches qa in transition. The scan reads UP, DOWN, UP within 2.5 ps at A's sampling instant. This is the loop's unstable point, not its lock point, and the short check in the blocks bench passes there. Not fixed yet. A faster det_flop output, or the retime flop clocked one vernier_ref cell after the B clock, would widen the race.
 
 4.7 Dead zone on the first driver's waveform
-   The dead-zone bench (``make dead_zone``) drives phase_det at ss_hot with a PRBS7 pad waveform recorded from the transmitter, pads and channel, repeated every PRBS7 period, and steps the strobe about the lock point. On the first driver's waveform (38 ps crossing spread) the half width for a 12-of-16 vote read 8.0 ps, and 7.3 ps with doubled loads, against 2 ps in the budget. With the resized driver a scan from −16 to +16 ps failed: P(UP) fell only from 1.0 to 0.32, and a second scan from 0 to 36 ps gave P(UP) 0.61 at 0 ps where the first had read 0.88. The bench resampled the pad on a 2 ps grid whose whole number of steps made the repeated period 0.67 ps longer than 127 UI, so the data slid about 11 ps against the strobe over a 17-step scan, which widened and shifted every scan, the first driver's too. The grid now divides the period exactly, a unit test holds it to the period, and the run's last decision is read before the run ends (both scans above stopped on that too). With the fix, at ss_hot on the resized driver (22.8 ps crossing spread at the pad, steps −12 to +12 ps by 3), P(UP) falls from 1.0 to 0.06 and the half width is 4.08 ps, centred 2.2 ps after the lock point; the model's derivation, which takes the edge receiver as an ideal sampler, gives 1.75 ps. The result goes to ``tests/cases/dead_zone.json``, and the blocks bench's model budgets the wider of the two at a corner with a record, so margin_timing at ss_hot now carries 4.08 ps. Only ss_hot at wire_scale 1 has a record.
+   The dead-zone bench (``make dead_zone``) drives phase_det at ss_hot with a PRBS7 pad waveform recorded from the transmitter, pads and channel, repeated every PRBS7 period, and steps the strobe about the lock point. On the first driver's waveform (38 ps crossing spread) the half width for a 12-of-16 vote read 8.0 ps, and 7.3 ps with doubled loads, against 2 ps in the budget. With the resized driver a scan from −16 to +16 ps on the tree of commit 544ddac failed: P(UP) fell only from 1.0 to 0.32, and a second scan from 0 to 36 ps gave P(UP) 0.61 at 0 ps where the first had read 0.88. The bench resampled the pad on a 2 ps grid whose whole number of steps made the repeated period 0.67 ps longer than 127 UI, so the data slid about 11 ps against the strobe over a 17-step scan, which widened and shifted every scan, the first driver's too. The grid now divides the period exactly, a unit test holds it to the period, and the run's last decision is read before the run ends (both scans above stopped on that too). With the fix, the bench of commit c1dd387 at ss_hot on the resized driver (schematic; 22.8 ps crossing spread at the pad, steps −12 to +12 ps by 3), P(UP) falls from 1.0 to 0.06 and the half width is 4.08 ps, centred 2.2 ps after the lock point; the model's derivation, which takes the edge receiver as an ideal sampler, gives 1.75 ps. The result goes to ``tests/cases/dead_zone.json``, and the blocks bench's model budgets the wider of the two at a corner with a record, so margin_timing at ss_hot now carries 4.08 ps. Only ss_hot at wire_scale 1 has a record.
 
 5. Transmitter
 ==============
@@ -160,7 +160,7 @@ Each failure met while building the lane is listed below with its cause and the 
    The Vernier bench took the narrowest trim at which one UI spans at most 52 codes, which gave trim 0 at tt and ss_cold, only 12 to 25 ps beyond one UI at each end, less than the strobe path's temperature drift. It now takes the narrowest trim at which one UI spans at most 32 codes, the rule the training logic applies, so both lines keep about 40 ps of room at each end. At tt this is trim 2 (171.6 ps, largest step 3.28 ps).
 
 7.9 Curves of the trims not in use
-   The model took the curve of a trim not measured at every code as the measured trim's curve scaled to its range, with code 0 kept. At ss_hot, where the logic trained on trim 2 while the bench measured trim 1, a full curve at trim 2 differed from the scaled one by up to 3.0 ps (2.0 ps near code 30, where the codes were trained), and code 0 differed by 0.7 ps; the strobe sampled that much earlier than the model had it. The Vernier bench now measures every trim at codes 0, 16, 32, 48 and 63 in one run, its slots ordered by rising delay, and the model's curve of each other trim is the scaled curve plus a piecewise-linear correction through those points. Against the full trim-2 curve at ss_hot the error is now at most 0.61 ps (0.1 ps at code 30). The extra slots cost no measurable CPU (203.7 s for the whole Vernier bench at ss_hot, against 204.0 s before).
+   The model took the curve of a trim not measured at every code as the measured trim's curve scaled to its range, with code 0 kept. At ss_hot, where the logic trained on trim 2 while the bench measured trim 1, a full curve at trim 2 (Vernier bench forced to trim 2, tree of commit 7a95fda, schematic) differed from the scaled one by up to 3.0 ps (2.0 ps near code 30, where the codes were trained), and code 0 differed by 0.7 ps; the strobe sampled that much earlier than the model had it. The Vernier bench now measures every trim at codes 0, 16, 32, 48 and 63 in one run, its slots ordered by rising delay, and the model's curve of each other trim is the scaled curve plus a piecewise-linear correction through those points. Against that full trim-2 curve the error is now at most 0.61 ps (0.1 ps at code 30), with the points from the Vernier bench of commit 508845e at ss_hot. The extra slots cost no measurable CPU: 203.7 s for the whole Vernier bench at ss_hot in that run, against 204.0 s in the lane run on the tree of 7a95fda.
 
 8. Doubled wire loads
 =====================
@@ -184,13 +184,13 @@ Each failure met while building the lane is listed below with its cause and the 
 =========
 
 10.1 Eye centre in codes on an uneven curve
-   The logic took the eye centre as the middle, in codes, of the error-free run of the line S sweep. The Vernier step varies by about three to one over the codes, so the middle in codes lay 1 to 2 codes from the middle in delay, and the skew sweeps over one UI ended up to 2.1 codes from the model's eye centre against the case's limit of one code. A longer settling after each code change helped, and the offset taken from the mean of C over eight votes did not (first attempt). Second attempt: the logic now counts in delay through a table of the 64 code steps in 1/8 of a mean code, held in 16 writable registers (addresses 37 to 52) whose defaults are the mean curve shape over the five corner sets (``python3 -m nairn.logic.defaults``). The eye centre is the middle of the error-free run in delay, interpolated to 1/16 of a code, and the offset is taken against the mean of C over 16 votes after the loop has locked again, which adds about 0.34 µs to training. On the model sets of commit 659fcd4 the worst sweep errors fell to 0.88 (tt), 0.88 (ss_cold) and 1.00 (ff_cold) codes. On the sets regenerated from the blocks bench on the tree of commit 3353334, whose other trims pass through measured points (7.9), they are 1.12 codes at tt and 1.75 at ff_cold, two listed misses: one mean table cannot follow each corner's shape, which bows by about ±2.7 codes between cold and hot. Third attempt, worked on a copy of the eye-centre arithmetic that gives the logic's result in all 48 sweep runs, and on bench runs that load other tables: with each corner's own curve as its table the sweeps still miss at ss_cold (1.25 codes), because the model's eye-centre code is whole (up to half a code off), the offset is whole (up to half a code of rounding), and the sweep finds the eye's edges to half a code, which together use the whole bound. Calibrating the table in training with line R as a ruler, from spans one UI apart, left shape errors 3 to 12 times too large; a table per trim does not help, since the shape follows temperature more than trim; a table from trims 1 to 3 alone left one miss at tt with ff_cold exactly at the bound and was not kept. Not fixed: it needs a table loaded per temperature by the controller and line S finer than one code, or a more nearly linear Vernier step. Row logic_failures stays on the pending list with these two misses.
+   The logic took the eye centre as the middle, in codes, of the error-free run of the line S sweep. The Vernier step varies by about three to one over the codes, so the middle in codes lay 1 to 2 codes from the middle in delay, and the skew sweeps over one UI ended up to 2.1 codes from the model's eye centre against the case's limit of one code. A longer settling after each code change helped, and the offset taken from the mean of C over eight votes did not (first attempt). Second attempt: the logic now counts in delay through a table of the 64 code steps in 1/8 of a mean code, held in 16 writable registers (addresses 37 to 52) whose defaults are the mean curve shape over the five corner sets (``python3 -m nairn.logic.defaults``). The eye centre is the middle of the error-free run in delay, interpolated to 1/16 of a code, and the offset is taken against the mean of C over 16 votes after the loop has locked again, which adds about 0.34 µs to training. In the logic bench of commit 4f9c75b on the model sets of commit 659fcd4 the worst sweep errors fell to 0.88 (tt), 0.88 (ss_cold) and 1.00 (ff_cold) codes. In the logic bench of commit 544ddac, on the sets regenerated from the blocks bench on the tree of commit 3353334, whose other trims pass through measured points (7.9), they are 1.12 codes at tt and 1.75 at ff_cold, two listed misses: one mean table cannot follow each corner's shape, which bows by about ±2.7 codes between cold and hot. Third attempt, on the tree of commit 544ddac, worked on a copy of the eye-centre arithmetic that gives the logic's result in all 48 sweep runs, and on bench runs that load other tables: with each corner's own curve as its table the sweeps still miss at ss_cold (1.25 codes), because the model's eye-centre code is whole (up to half a code off), the offset is whole (up to half a code of rounding), and the sweep finds the eye's edges to half a code, which together use the whole bound. Calibrating the table in training with line R as a ruler, from spans one UI apart, left shape errors 3 to 12 times too large; a table per trim does not help, since the shape follows temperature more than trim; a table from trims 1 to 3 alone left one miss at tt with ff_cold exactly at the bound and was not kept. Not fixed: it needs a table loaded per temperature by the controller and line S finer than one code, or a more nearly linear Vernier step. Row logic_failures stays on the pending list with these two misses.
 
 10.2 Saturation restart behind the missing-strobe flag
-   The missing-strobe flag fired after 16 times the UI in codes of fresh decisions with no UP, at most 512. A walk from code 32 down to 0 takes 512 decisions, so the flag always fired before the saturation that would restart the lock one UI away, and the case that forces trim 0 to saturate was a listed miss. The flag now fires when C has walked down one UI of delay (through the step table of 10.1) with no UP, however many decisions that takes, and a restart after saturation lands one UI of delay from the end that was hit. The forced case now restarts and locks with no second saturation (S 53 against the model's 54), and a new case, a strobe lost after the UI measurement at tt and at ff_cold on trim 0, is flagged in step 3.
+   The missing-strobe flag fired after 16 times the UI in codes of fresh decisions with no UP, at most 512. A walk from code 32 down to 0 takes 512 decisions, so the flag always fired before the saturation that would restart the lock one UI away, and the case that forces trim 0 to saturate was a listed miss. The flag now fires when C has walked down one UI of delay (through the step table of 10.1) with no UP, however many decisions that takes, and a restart after saturation lands one UI of delay from the end that was hit. In the logic bench of commit 4f9c75b the forced case restarts and locks with no second saturation (S 53 against the model's 54), and a new case, a strobe lost after the UI measurement at tt and at ff_cold on trim 0, is flagged in step 3.
 
 10.3 Step 5 landing between lock points
    At ss_cold the one-UI move of step 5 in mean codes landed C off a lock point, and C walked to 0. If closing the loop after the move saturates, the sequencer now returns once to the lock point of step 3.
 
 10.4 Trained trim against the bench's
-   The logic chose the trim from the UI measured at the widest trim and range ratios held in registers, whose defaults are the smallest ratios over the corners. At ss_hot it picked trim 2 where the bench's rule gives trim 1, and in 4 of 48 UI measurements it picked a wider trim than the model's rule. The UI measured at the widest trim is now converted through the step table into mean codes (read-only register 53) before the limits are applied, and the trims match the model's rule at all 48 measurements; at ss_hot the trained trim is now trim 1, the bench's.
+   The logic chose the trim from the UI measured at the widest trim and range ratios held in registers, whose defaults are the smallest ratios over the corners. At ss_hot it picked trim 2 where the bench's rule gives trim 1, and in 4 of 48 UI measurements it picked a wider trim than the model's rule. The UI measured at the widest trim is now converted through the step table into mean codes (read-only register 53) before the limits are applied, and in the logic bench of commit 4f9c75b the trims match the model's rule at all 48 measurements; at ss_hot the trained trim is now trim 1, the bench's.
