@@ -132,6 +132,9 @@ Each failure met while building the lane is listed below with its cause and the 
 6.6 Centring at ss_hot on trained codes
    In the sign-off run of commit 6337f97 the logic trained line S to code 30 at ss_hot, where the model put the eye centre at code 31, and the transistors' eye centre lay at code 33.0. The odd slicer sampled 8.4 ps early and the even one 5.7 ps early, 0.101 UI against the specification's 0.1. The model composes the strobe path from the strobe-path bench at the bench's trim (trim 1 at ss_hot) and scales that curve to the trained trim (trim 2), taking code 0 as equal at every trim, and the training ended one code below the model's centre, as the skew sweeps of 10.1 do. Not fixed yet, first attempt. Measuring the strobe path at the trained trim, or the code-0 delay of every trim, would remove the first cause.
 
+6.7 Blocks bench stopped on a failed training
+   With the planted pre-driver fault, the logic failed its training on the model at tt (UI measurement, step 2), and the blocks bench stopped with an error before it printed the model's margins, so the margin row had no figure and the sign-off check would have seen a crash, not a missed row. The bench now keeps the model's figures when the logic ends a training with its fail flag, prints training_failed = 1 and no centring figure, and exits 0; a crash of Icarus or cocotb still stops it with an error. The patched blocks run at tt on the tree of commit 3b21218 then printed pda_margin_ui 0.120, and the lane mode stops, since it has no codes to run.
+
 7. Vernier line and DACs
 ========================
 
