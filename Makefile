@@ -9,7 +9,7 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLIST := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 XHOME   := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist lane blocks logic model-cases crossed slicer_pattern tx-char tx-eye pd_scan dead_zone dr1 test signoff plots clean
+.PHONY: all netlist lane blocks logic model-cases crossed slicer_pattern tx-char tx-eye pd_scan dead_zone dr1 drift test signoff plots clean
 
 all: netlist
 
@@ -45,7 +45,8 @@ logic:
 	$(PYTHON) -m nairn.logic --workdir build/run/logic
 
 # model parameter sets of every corner from the blocks bench, committed, with
-# the tracking cases' supply sets and the logic's register defaults made from them
+# the tracking cases' supply sets and the logic's register defaults made from them,
+# and the tt sets at both temperature ends for the drift cases (DR-7)
 model-cases: netlist
 	@mkdir -p build/run
 	for c in tt ss_hot ss_cold ff_hot ff_cold; do \
@@ -53,6 +54,15 @@ model-cases: netlist
 	$(PYTHON) -m nairn.model.cases build/run tests/cases --run "commit $$(git rev-parse --short HEAD)"
 	$(PYTHON) -m nairn.logic.supply_sets
 	$(PYTHON) -m nairn.logic.defaults --write
+	for c in tt_cold tt_hot; do \
+	    $(PYTHON) -m nairn.bench blocks --corner $$c --workdir build/run/blocks_$$c > build/run/blocks_$$c.out || exit 1; done
+	$(PYTHON) -m nairn.model.cases build/run tests/cases --run "commit $$(git rev-parse --short HEAD)" --corners tt_cold tt_hot
+
+# DR-7: codes trained on the model at tt and tracked to 0.665 V, held on the
+# transistor lane at 0.665 V, outside CI
+drift: netlist
+	@mkdir -p build/run
+	$(PYTHON) -m nairn.drift --workdir build/run/drift | tee build/run/drift.figures
 
 # blocks bench at the crossed corners, outside CI; the table goes to doc/
 crossed: netlist

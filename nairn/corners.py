@@ -24,6 +24,14 @@ CROSSINGS = {
     "fast_slow_passives": ("FF", 0.735, -40, 1.2),
 }
 
+# typical process off its nominal supply or temperature, for the drift of
+# unmatched paths after training (design review, DR-7), run outside CI
+DRIFT = {
+    "tt_low":  ("TT", 0.665,  25, 1.0),
+    "tt_cold": ("TT", 0.700, -40, 1.0),
+    "tt_hot":  ("TT", 0.700, 125, 1.0),
+}
+
 
 @dataclass
 class Corner:
@@ -78,7 +86,7 @@ def from_signoff():
 
 def local(name, workdir, wire_scale=1.0, cells=None):
     """A corner for work outside signoff: writes its own header and cell list."""
-    known = {**CORNERS, **CROSSINGS}
+    known = {**CORNERS, **CROSSINGS, **DRIFT}
     if name not in known:
         raise KeyError(f"unknown corner {name}")
     card, vdd, temp, scale = known[name]

@@ -178,9 +178,9 @@ def from_figures(figures, corner, generator=""):
     the slicer offset (slicer_offset_3sigma_mv); a missing one raises.
     """
     from . import budget, eye, pda
-    from ..corners import CORNERS, CROSSINGS
+    from ..corners import CORNERS, CROSSINGS, DRIFT
 
-    known = {**CORNERS, **CROSSINGS}
+    known = {**CORNERS, **CROSSINGS, **DRIFT}
     if corner not in known:
         raise ParamError(f"unknown corner {corner!r}")
     _, vdd, temp, _ = known[corner]
