@@ -44,8 +44,10 @@ def run_blocks(corner):
     """
     from .blocks import edges, phase_det, slicer, strobe_path, vernier
 
+    # the slicer first: a slicer that resolves nothing stops the bench before
+    # the costlier sub-benches run
     figures, cpu = {}, {}
-    for module in (vernier, slicer, phase_det, edges):
+    for module in (slicer, vernier, phase_det, edges):
         name = module.__name__.rsplit(".", 1)[1]
         start = time.process_time(), _child_cpu()
         figures.update(module.measure(sub_corner(corner, name)))

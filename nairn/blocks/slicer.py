@@ -164,7 +164,9 @@ Cd q vss {DEMUX_LOAD}
 def decisions(corner, wave, cycles):
     """Per cycle: clock crossing, latch output, and the time the loser fell."""
     t, vdd = wave["time"], corner.vdd
+    # the clock pin can cross mid-rail while the supply ramps, before any edge
     rises = crossings(t, wave["v(clk)"], vdd / 2, "rise")
+    rises = rises[rises > SUPPLY_RAMP]
     if rises.size != cycles:
         raise spice.SimError(f"expected {cycles} clock edges, found {rises.size}")
     out = []
