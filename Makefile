@@ -9,7 +9,7 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLIST := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 XHOME   := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist lane blocks logic model-cases crossed slicer_pattern tx-char tx-eye pd_scan dead_zone dr1 drift test signoff plots clean
+.PHONY: all netlist lane blocks logic model-cases crossed slicer_pattern tx-char tx-eye pd_scan dead_zone dr1 drift wire2x test signoff plots clean
 
 all: netlist
 
@@ -63,6 +63,17 @@ model-cases: netlist
 drift: netlist
 	@mkdir -p build/run
 	$(PYTHON) -m nairn.drift --workdir build/run/drift | tee build/run/drift.figures
+
+# blocks bench at tt, ss_hot and ss_cold with wire loads single and doubled,
+# outside CI (CI runs the same six); the report and plot go to doc/
+WIRE2X_JOBS ?= 2
+wire2x: netlist
+	@mkdir -p build/run/wire2x doc/plots
+	printf '%s\n' tt:1 tt:2 ss_hot:1 ss_hot:2 ss_cold:1 ss_cold:2 | xargs -P $(WIRE2X_JOBS) -I{} bash -c \
+	    'c=$${1%:*}; s=$${1#*:}; $(PYTHON) -m nairn.bench blocks --corner $$c --wire-scale $$s \
+	    --workdir build/run/wire2x/blocks_$${c}_w$$s > build/run/wire2x/blocks_$${c}_w$$s.out' _ {}
+	$(PYTHON) -m nairn.wire2x build/run/wire2x --run "commit $$(git rev-parse --short HEAD)" \
+	    --rst doc/wire2x.inc --plot doc/plots/wire2x_margins.png
 
 # blocks bench at the crossed corners, outside CI; the table goes to doc/
 crossed: netlist
