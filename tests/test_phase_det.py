@@ -82,14 +82,14 @@ def test_late_position_beyond_one_ui_reads_above_one():
 
 def test_late_position_rejects_a_late_edge_before_its_clock():
     b = clocks()
-    with pytest.raises(ValueError, match="before its own B clock"):
+    with pytest.raises(ValueError, match="before its own pair clock"):
         phase_det.late_position(b, b[1:3] + 30 * PS, b - 5 * PS, b)
 
 
 @pytest.mark.parametrize("up, message", [
     (np.array([]), "missing"),
     (np.array([np.nan]), "not finite"),
-    (np.array([50 * PS]), "before any B clock"),
+    (np.array([50 * PS]), "before any pair clock"),
 ])
 def test_late_position_rejects_garbled_changes(up, message):
     b = clocks()
@@ -99,7 +99,7 @@ def test_late_position_rejects_garbled_changes(up, message):
 
 def test_late_position_needs_one_clock_per_late_edge():
     b = clocks()
-    with pytest.raises(ValueError, match="its own B clock"):
+    with pytest.raises(ValueError, match="its own pair clock"):
         phase_det.late_position(b, b[1:3] + 30 * PS, b + 50 * PS, b[:-1])
 
 
@@ -116,3 +116,50 @@ def test_read_instants_follow_the_next_late_edge():
 def test_read_instants_reject_missing_or_unordered_edges(late):
     with pytest.raises(ValueError, match="missing or out of order"):
         phase_det.read_instants(late)
+
+
+# ----------------------------------------------------------------------------
+# Retime race
+# ----------------------------------------------------------------------------
+def test_retime_slack_known_answer():
+    a = clocks(4)
+    qa = a + np.array([40, 42, 41, 43]) * PS
+    assert phase_det.retime_slack(a, qa, a + 65 * PS) == pytest.approx(22 * PS, abs=1e-15)
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_retime_slack_takes_the_slowest_output(late_first):
+    a = clocks(2)
+    delays = (50, 30) if late_first else (30, 50)
+    qa = a + np.array(delays) * PS
+    assert phase_det.retime_slack(a, qa, a + 60 * PS) == pytest.approx(10 * PS, abs=1e-15)
+
+
+def test_retime_slack_negative_when_qa_moves_after_the_r_clock():
+    a = clocks(3)
+    qa = a + np.array([40, 70, 40]) * PS
+    assert phase_det.retime_slack(a, qa, a + 60 * PS) == pytest.approx(-10 * PS, abs=1e-15)
+
+
+def test_retime_slack_reads_the_last_change_of_a_glitch_and_skips_a_held_output():
+    a = clocks(3)
+    qa = np.array([a[0] + 30 * PS, a[0] + 35 * PS, a[0] + 52 * PS, a[2] + 40 * PS])
+    assert phase_det.retime_slack(a, qa, a + 60 * PS) == pytest.approx(8 * PS, abs=1e-15)
+
+
+def test_retime_slack_takes_the_r_clock_after_its_a_clock():
+    a = clocks(3)
+    r = np.sort(np.append(a + 60 * PS, a[0] - 10 * PS))
+    assert phase_det.retime_slack(a, a + 40 * PS, r) == pytest.approx(20 * PS, abs=1e-15)
+
+
+@pytest.mark.parametrize("qa, r, message", [
+    (np.array([]), clocks() + 60 * PS, "qa change times missing"),
+    (np.array([np.nan]), clocks() + 60 * PS, "not finite"),
+    (clocks()[::-1] + 40 * PS, clocks() + 60 * PS, "qa change times out of order"),
+    (clocks()[0] - 20 * PS, clocks() + 60 * PS, "never moved"),
+    (clocks() + 40 * PS, clocks()[:2] + 60 * PS, "no R clock"),
+])
+def test_retime_slack_rejects_garbled_input(qa, r, message):
+    with pytest.raises(ValueError, match=message):
+        phase_det.retime_slack(clocks(), qa, r)

@@ -86,8 +86,8 @@ Xl2 vss vdd flag flagl INVxp67_ASAP7_75t_R
 """
 
 
-VECTORS = ("v(padsrc) v(pad) v(stbsrc) v(strobe) v(clr) v(xpd.edge) v(xpd.clkb) v(xpd.late) "
-           "v(xpd.qa) v(xpd.qb) v(xpd.qr) v(xpd.up) v(xpd.xc.ck) v(dec) v(flag)")
+VECTORS = ("v(padsrc) v(pad) v(stbsrc) v(strobe) v(clr) v(xpd.edge) v(xpd.clkb) v(xpd.rclk) v(xpd.late) "
+           "v(xpd.qa) v(xpd.qb) v(xpd.qbd) v(xpd.qr) v(xpd.up) v(xpd.xc.ck) v(dec) v(flag)")
 
 
 def simulate(corner, title, data, strobe, clear, stop):
@@ -225,6 +225,36 @@ def slack(t, up, late, level):
     return min(setup), min(hold)
 
 
+def retime_slack(a_clock, qa_change, r_clock, ui=UI):
+    """Least time from flop A's output change after each A clock to the
+    first clock of flop R after that A clock, in s. Negative where qa moved
+    after R's clock. A change counts until the next A clock, or one UI after
+    the last; A clocks after which qa did not move are passed over.
+    """
+    arrays = []
+    for name, values in (("A clock", a_clock), ("qa change", qa_change), ("R clock", r_clock)):
+        values = np.atleast_1d(np.asarray(values, dtype=float))
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} times missing or not finite")
+        if np.any(np.diff(values) <= 0):
+            raise ValueError(f"{name} times out of order")
+        arrays.append(values)
+    a_clock, qa_change, r_clock = arrays
+    following = np.append(a_clock[1:], a_clock[-1] + ui)
+    slacks = []
+    for start, stop in zip(a_clock, following):
+        moved = qa_change[(qa_change > start) & (qa_change < stop)]
+        taken = r_clock[r_clock > start]
+        if moved.size == 0:
+            continue
+        if taken.size == 0:
+            raise ValueError("an A clock has no R clock after it")
+        slacks.append(taken[0] - moved[-1])
+    if not slacks:
+        raise ValueError("qa never moved after an A clock")
+    return min(slacks)
+
+
 def sample_instant(offsets, took_new):
     """Strobe offset at which a flop samples, from a scan.
 
@@ -250,32 +280,33 @@ def sample_instant(offsets, took_new):
     return (offsets[k] + offsets[k + 1]) / 2
 
 
-def late_position(b_clock, up_change, late, late_clock, ui=UI):
+def late_position(pair_clock, up_change, late, late_clock, ui=UI):
     """Where the late edges fall in the window from the settling of the pair's
-    XOR after a B clock to the next B clock one UI later, 0 at the start and
-    1 at the end, and the window start in s after the B clock.
+    XOR after a pair clock to the next pair clock one UI later, 0 at the start
+    and 1 at the end, and the window start in s after the pair clock. The pair
+    clock is flop R's clock, which retimed A and delayed B both follow.
 
-    late_clock holds the B clock of the same data edge as each late edge.
+    late_clock holds the pair clock of the same data edge as each late edge.
     """
     arrays = []
-    for name, values in (("B clock", b_clock), ("XOR change", up_change), ("late edge", late),
-                         ("B clock of each late edge", late_clock)):
+    for name, values in (("pair clock", pair_clock), ("XOR change", up_change), ("late edge", late),
+                         ("pair clock of each late edge", late_clock)):
         values = np.atleast_1d(np.asarray(values, dtype=float))
         if values.size == 0 or not np.all(np.isfinite(values)):
             raise ValueError(f"{name} times missing or not finite")
         arrays.append(values)
-    b_clock, up_change, late, late_clock = arrays
+    pair_clock, up_change, late, late_clock = arrays
     if late.shape != late_clock.shape:
-        raise ValueError("each late edge needs its own B clock")
-    index = np.searchsorted(b_clock, up_change) - 1
+        raise ValueError("each late edge needs its own pair clock")
+    index = np.searchsorted(pair_clock, up_change) - 1
     if np.any(index < 0):
-        raise ValueError("an XOR change comes before any B clock")
-    settle = np.max(up_change - b_clock[index])
+        raise ValueError("an XOR change comes before any pair clock")
+    settle = np.max(up_change - pair_clock[index])
     after = late - late_clock
     if np.any(after <= 0):
-        raise ValueError("a late edge comes before its own B clock")
+        raise ValueError("a late edge comes before its own pair clock")
     if not 0 < settle < ui:
-        raise ValueError(f"the XOR settles {settle * 1e12:.1f} ps after the B clock, outside one UI")
+        raise ValueError(f"the XOR settles {settle * 1e12:.1f} ps after the pair clock, outside one UI")
     return (np.mean(after) - settle) / (ui - settle), settle
 
 
@@ -312,12 +343,13 @@ def window_figures(t, wave, vdd, late, first, toggled):
     every UI. Flop C samples when its own buffered clock switches, so the
     slacks run from the XOR's last change to that instant and from it to the
     XOR's next change, a UI on, and pd_late_position places it between them.
-    The window closed at the next B clock gives pd_late_position_to_b."""
+    The window closed at the next pair clock (flop R's) gives
+    pd_late_position_to_clock."""
     half = vdd / 2
-    clkb = crossings(t, wave["v(xpd.clkb)"], half)
-    clkb = clkb[clkb > first]
-    if clkb.size != late.size:
-        raise spice.SimError(f"{late.size} late edges against {clkb.size} B clocks")
+    rclk = crossings(t, wave["v(xpd.rclk)"], half)
+    rclk = rclk[rclk > first]
+    if rclk.size != late.size:
+        raise spice.SimError(f"{late.size} late edges against {rclk.size} pair clocks")
     inner = crossings(t, wave["v(xpd.xc.ck)"], half)
     inner = inner[inner > first]
     if inner.size != late.size:
@@ -328,13 +360,13 @@ def window_figures(t, wave, vdd, late, first, toggled):
     if up.size == 0:
         raise spice.SimError("the pair's XOR never changed while the data toggled")
     try:
-        position, settle = late_position(clkb, up, late[toggled], clkb[toggled])
+        position, settle = late_position(rclk, up, late[toggled], rclk[toggled])
     except ValueError as err:
         raise spice.SimError(f"late edge window: {err}") from err
     setup, hold = slack(t, wave["v(xpd.up)"], inner[toggled], half)
     return {
         "pd_late_position": setup / (setup + hold),
-        "pd_late_position_to_b": position,
+        "pd_late_position_to_clock": position,
         "pd_xor_settle_ps": settle * 1e12,
         "pd_dec_clock_ps": np.mean(inner[toggled] - late[toggled]) * 1e12,
         "pd_dec_setup_ps": setup * 1e12,
@@ -362,15 +394,18 @@ def check(corner, edges, bench):
     figures = {"pd_up_correct": 1.0, "pd_down_correct": 1.0}
     figures.update(sampling_figures(t, wave, vdd, pattern))
 
-    # Each decision must be the XOR of retimed A and B as they stand until
-    # the next B clock. A pair still resolving may go either way, so it is
-    # left out; the first decision of each scan follows a jump of the strobe.
+    # Each decision must be the XOR of retimed A and delayed B as they stand
+    # until the next pair clock. A pair still resolving may go either way, so
+    # it is left out; the first decision of each scan follows a jump of the
+    # strobe.
     scanned = [k for name, first, last, *_ in pattern.segments if name.startswith("sample")
                for k in range(first + 1, last)]
-    clkb = crossings(t, wave["v(xpd.clkb)"], vdd / 2)
-    clkb = clkb[clkb > pattern.data[0]]
-    following = np.append(clkb[1:], clkb[-1] + UI)[scanned]
-    pair = [sample(t, wave[f"v(xpd.{node})"], following) for node in ("qr", "qb")]
+    rclk = crossings(t, wave["v(xpd.rclk)"], vdd / 2)
+    rclk = rclk[rclk > pattern.data[0]]
+    if rclk.size != len(pattern.data):
+        raise spice.SimError(f"{len(pattern.data)} data edges gave {rclk.size} pair clocks")
+    following = np.append(rclk[1:], rclk[-1] + UI)[scanned]
+    pair = [sample(t, wave[f"v(xpd.{node})"], following) for node in ("qr", "qbd")]
     railed = np.all([(level < LOW * vdd) | (level > HIGH * vdd) for level in pair], axis=0)
     expect_up = ((pair[0] > vdd / 2) != (pair[1] > vdd / 2))[railed]
     levels = sample(t, wave["v(dec)"], reads[scanned])[railed]
@@ -383,8 +418,8 @@ def check(corner, edges, bench):
     if np.any(levels[~expect_up] > LOW * vdd) or np.all(expect_up):
         figures["pd_down_correct"] = 0.0
 
-    # retimed A must be the A of the same data edge, steady at the B clock
-    early = sample(t, wave["v(xpd.qa)"], clkb[scanned] + 5e-12)
+    # retimed A must be the A of the same data edge, steady at flop R's clock
+    early = sample(t, wave["v(xpd.qa)"], rclk[scanned] + 5e-12)
     steady_a = ((early < LOW * vdd) | (early > HIGH * vdd))[railed]
     if np.any((early[railed] > vdd / 2)[steady_a] != (pair[0][railed] > vdd / 2)[steady_a]):
         figures["pd_up_correct"] = figures["pd_down_correct"] = 0.0
@@ -533,6 +568,21 @@ def scan(corner, edges, bench):
                for k in range(first + 1, last)]
     figures.update({f"pd_scan_{key[3:]}": value
                     for key, value in window_figures(t, wave, vdd, late, pattern.data[0], toggled).items()})
+
+    # race of flop R against flop A's output, at R's clock pin
+    _, scan_first, scan_last, *_ = pattern.segments[3]
+    scanned = np.arange(scan_first, scan_last)
+    clock_a = crossings(t, wave["v(xpd.edge)"], vdd / 2)
+    clock_r = crossings(t, wave["v(xpd.rclk)"], vdd / 2)
+    clock_a, clock_r = clock_a[clock_a > pattern.data[0]], clock_r[clock_r > pattern.data[0]]
+    if clock_a.size != len(pattern.data) or clock_r.size != len(pattern.data):
+        raise spice.SimError(f"{len(pattern.data)} data edges gave {clock_a.size} A clocks "
+                             f"and {clock_r.size} R clocks")
+    try:
+        retime = retime_slack(clock_a[scanned], crossings(t, wave["v(xpd.qa)"], vdd / 2), clock_r)
+    except ValueError as err:
+        raise spice.SimError(f"retime race: {err}") from err
+    figures["pd_scan_retime_slack_ps"] = retime * 1e12
 
     # edge flag
     flag = sample(t, wave["v(flag)"], flag_reads)
