@@ -82,7 +82,7 @@ Each failure met while building the lane is listed below with its cause and the 
    The ten 1-fin rvt inverters of the late edge grew 2.3 times with doubled loads at ss_hot and pushed flop C past its window, and the UP check failed at tt with doubled loads. The late edge is now four vernier_ref cells and three 2-fin lvt inverters, which scale with corner and load as the flops do. The XOR is stable from its settling to its next change, about one UI later, so the chain balances flop C's setup and hold at its own clock: 15.8 ps of setup at ff_cold and 14.9 ps of hold at ss_hot with doubled loads are the least.
 
 4.6 Retime race at ss_hot with doubled loads
-   In the full function scan (``make pd_scan``) at ss_hot with doubled loads, flop A's clock-to-output grew from about 43 ps to 56 ps near its sampling instant. Flop R, clocked on the B clock 46 ps after A's clock, caught qa in transition, and the scan read UP, DOWN, UP within 2.5 ps at A's sampling instant. Over the scan qa moved up to 9.8 ps after R's clock pin, and 19.3 ps at ss_cold with doubled loads, which passed only by chance. R is now clocked one vernier_ref cell after the B clock, B reaches the XOR through a matching cell so that both XOR inputs still change together, the late chain has a fifth cell, and a small gate load keeps the B clock's load, so the A and B sampling instants moved by at most 0.026 ps (the dead-zone record was not remeasured). With this change (schematic, scans outside CI on the tree of commit 1c10a01 with the change applied) the scan passes at all five corners and at tt, ss_hot and ss_cold with doubled loads. The scan now prints the least time from qa's change to R's clock pin: 4.8 to 11.8 ps, and -4.0 ps at ss_cold with doubled loads, where R's own sampling instant a few ps after its pin still took the settled value; the race is wider, not closed. A second cell on R's clock and on B, with one more late-chain cell, would add about 10 to 15 ps and is not tried. Flop C's least setup is 16.0 ps (ff_cold) and its least hold 14.8 ps (ss_hot with doubled loads, 13.5 ps in the scan); its late edge lies at 0.20 (ff_cold) to 0.75 (ss_hot, doubled loads) of its window, the balance of 4.5, since one chain cannot sit mid-window at both. Both detector windows exceed the data crossing spread at every corner and load; the least is the DOWN window at ss_hot with doubled loads, 37.2 ps against 14.0 ps.
+   In the full function scan (``make pd_scan``) at ss_hot with doubled loads, flop A's clock-to-output grew from about 43 ps to 56 ps near its sampling instant. Flop R, clocked on the B clock 46 ps after A's clock, caught qa in transition, and the scan read UP, DOWN, UP within 2.5 ps at A's sampling instant. Over the scan qa moved up to 9.8 ps after R's clock pin, and 19.3 ps at ss_cold with doubled loads, which passed only by chance. R is now clocked one vernier_ref cell after the B clock, B reaches the XOR through a matching cell so that both XOR inputs still change together, the late chain has a fifth cell, and a small gate load keeps the B clock's load, so the A and B sampling instants moved by at most 0.026 ps (the dead-zone record was not remeasured). With this change (schematic, scans outside CI on commit bdc0d7f with this change, which commit 370447d made) the scan passes at all five corners and at tt, ss_hot and ss_cold with doubled loads. The scan now prints the least time from qa's change to R's clock pin: 4.8 to 11.8 ps, and -4.0 ps at ss_cold with doubled loads, where R's own sampling instant a few ps after its pin still took the settled value; the race is wider, not closed. A second cell on R's clock and on B, with one more late-chain cell, would add about 10 to 15 ps and is not tried. Flop C's least setup is 16.0 ps (ff_cold) and its least hold 14.8 ps (ss_hot with doubled loads, 13.5 ps in the scan); its late edge lies at 0.20 (ff_cold) to 0.75 (ss_hot, doubled loads) of its window, the balance of 4.5, since one chain cannot sit mid-window at both. Both detector windows exceed the data crossing spread at every corner and load; the least is the DOWN window at ss_hot with doubled loads, 37.2 ps against 14.0 ps.
 
 4.7 Dead zone on the first driver's waveform
    The dead-zone bench (``make dead_zone``) drives phase_det at ss_hot with a PRBS7 pad waveform recorded from the transmitter, pads and channel, repeated every PRBS7 period, and steps the strobe about the lock point. On the first driver's waveform (38 ps crossing spread) the half width for a 12-of-16 vote read 8.0 ps, and 7.3 ps with doubled loads, against 2 ps in the budget. With the resized driver a scan from −16 to +16 ps on the tree of commit 544ddac failed: P(UP) fell only from 1.0 to 0.32, and a second scan from 0 to 36 ps gave P(UP) 0.61 at 0 ps where the first had read 0.88. The bench resampled the pad on a 2 ps grid whose whole number of steps made the repeated period 0.67 ps longer than 127 UI, so the data slid about 11 ps against the strobe over a 17-step scan, which widened and shifted every scan, the first driver's too. The grid now divides the period exactly, a unit test holds it to the period, and the run's last decision is read before the run ends (both scans above stopped on that too). With the fix, the bench of commit c1dd387 at ss_hot on the resized driver (schematic; 22.8 ps crossing spread at the pad, steps −12 to +12 ps by 3), P(UP) falls from 1.0 to 0.06 and the half width is 4.08 ps, centred 2.2 ps after the lock point; the model's derivation, which takes the edge receiver as an ideal sampler, gives 1.75 ps. The result goes to ``tests/cases/dead_zone.json``, and the blocks bench's model budgets the wider of the two at a corner with a record, so margin_timing at ss_hot now carries 4.08 ps. Only ss_hot at wire_scale 1 has a record.
