@@ -37,11 +37,13 @@ C {lab_pin.sym} -20 400 0 0 {name=l14 lab=mid}
 C {lab_pin.sym} 20 430 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l16 lab=vss}
 T {second stage equal to the first} 90 340 0 0 0.2 0.2 {}
-T {Each capacitor node bleeds to vss through 1 Mohm per fin, about 60 ps with its gate, so its level} 600 -690 0 0 0.2 0.2 {}
+T {The switched node bleeds to vss through 1 Mohm per fin of the base unit, about 60 ps with it and 140 ps at the widest trim, so its level} 600 -690 0 0 0.2 0.2 {}
 T {is set again within every half period and the delay does not depend on the last pulse width.} 600 -660 0 0 0.2 0.2 {}
 T {Without the bleed the line multiplies duty-cycle error by about 5 at ss_hot on the widest trim.} 600 -630 0 0 0.2 0.2 {}
-T {Trim 0 to 3 switch 17, 24, 32 and 39 capacitor fins, steps of 1.2 to 1.4, so that the} 600 -590 0 0 0.2 0.2 {}
-T {trim windows overlap across the 1.4 range spread of the corners.} 600 -560 0 0 0.2 0.2 {}
+T {Trim 0 to 3 switch 19, 27, 35 and 43 capacitor fins; a depleted unit still loads the node, so the} 600 -590 0 0 0.2 0.2 {}
+T {ranges step by 1.12 to 1.17 and span 1.49, so the trim windows overlap across the 1.4 spread of the corners.} 600 -560 0 0 0.2 0.2 {}
+T {Trim units sit on the switched node and are switched by their gates, not through series switches:} 600 -520 0 0 0.2 0.2 {}
+T {a unit behind its own switch settled too slowly for 6 GHz at ss_hot with doubled wire loads.} 600 -490 0 0 0.2 0.2 {}
 C {nfet.sym} 600 0 0 0 {name=Nsmid model=nmos_lvt nfin=7}
 C {lab_pin.sym} 620 -30 0 1 {name=l17 lab=mid}
 C {lab_pin.sym} 580 0 0 0 {name=l18 lab=vctl}
@@ -54,54 +56,28 @@ C {lab_pin.sym} 400 30 0 1 {name=l22 lab=vss}
 C {capa.sym} 700 150 0 0 {name=Cwxmid m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 700 120 0 1 {name=l23 lab=xmid}
 C {lab_pin.sym} 700 180 0 1 {name=l24 lab=vss}
-C {nfet.sym} 1200 400 0 0 {name=Nc0mid model=nmos_slvt nfin=17}
+C {nfet.sym} 1200 400 0 0 {name=Nc0mid model=nmos_slvt nfin=19}
 C {lab_pin.sym} 1220 370 0 1 {name=l25 lab=xmid}
 C {lab_pin.sym} 1180 400 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 1220 430 0 1 {name=l27 lab=xmid}
 C {lab_pin.sym} 1220 400 0 1 {name=l28 lab=vss}
-T {17 fins: base unit, inverted over the swing} 1290 390 0 0 0.2 0.2 {}
-C {res.sym} 1600 400 0 0 {name=Rb0mid value="'58.8k*res_scale'" footprint=1206 device=resistor m=1}
+T {19 fins: base unit, inverted over the swing; widest trim keeps 2 UI at ff_cold} 1290 390 0 0 0.2 0.2 {}
+C {res.sym} 1600 400 0 0 {name=Rb0mid value="'52.6k*res_scale'" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 1600 370 0 1 {name=l29 lab=xmid}
 C {lab_pin.sym} 1600 430 0 1 {name=l30 lab=vss}
-T {58.8k: 1 Mohm per fin of its unit} 1630 390 0 0 0.2 0.2 {}
-C {nfet.sym} 600 700 0 0 {name=Nt1mid model=nmos_lvt nfin=3}
-C {lab_pin.sym} 620 670 0 1 {name=l31 lab=xmid}
-C {lab_pin.sym} 580 700 0 0 {name=l32 lab=trim0}
-C {lab_pin.sym} 620 730 0 1 {name=l33 lab=amid}
-C {lab_pin.sym} 620 700 0 1 {name=l34 lab=vss}
-T {3 fins: trim switch, on-resistance scaled to its unit} 690 690 0 0 0.2 0.2 {}
-C {capa.sym} 700 850 0 0 {name=Cwamid m=1 value="'0.15f*cap_scale*wire_scale'"}
-C {lab_pin.sym} 700 820 0 1 {name=l35 lab=amid}
-C {lab_pin.sym} 700 880 0 1 {name=l36 lab=vss}
-C {nfet.sym} 1200 800 0 0 {name=Nc1mid model=nmos_slvt nfin=7}
-C {lab_pin.sym} 1220 770 0 1 {name=l37 lab=amid}
-C {lab_pin.sym} 1180 800 0 0 {name=l38 lab=vdd}
-C {lab_pin.sym} 1220 830 0 1 {name=l39 lab=amid}
+T {52.6k: 1 Mohm per fin of the base unit} 1630 390 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 800 0 0 {name=Nc1mid model=nmos_slvt nfin=8}
+C {lab_pin.sym} 1220 770 0 1 {name=l37 lab=xmid}
+C {lab_pin.sym} 1180 800 0 0 {name=l38 lab=trim0}
+C {lab_pin.sym} 1220 830 0 1 {name=l39 lab=xmid}
 C {lab_pin.sym} 1220 800 0 1 {name=l40 lab=vss}
-T {7 fins: trim0 unit, inverted over the swing} 1290 790 0 0 0.2 0.2 {}
-C {res.sym} 1600 800 0 0 {name=Rb1mid value="'143k*res_scale'" footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 1600 770 0 1 {name=l41 lab=amid}
-C {lab_pin.sym} 1600 830 0 1 {name=l42 lab=vss}
-T {143k: 1 Mohm per fin of its unit} 1630 790 0 0 0.2 0.2 {}
-C {nfet.sym} 600 1100 0 0 {name=Nt2mid model=nmos_lvt nfin=6}
-C {lab_pin.sym} 620 1070 0 1 {name=l43 lab=xmid}
-C {lab_pin.sym} 580 1100 0 0 {name=l44 lab=trim1}
-C {lab_pin.sym} 620 1130 0 1 {name=l45 lab=bmid}
-C {lab_pin.sym} 620 1100 0 1 {name=l46 lab=vss}
-T {6 fins: trim switch, on-resistance scaled to its unit} 690 1090 0 0 0.2 0.2 {}
-C {capa.sym} 700 1250 0 0 {name=Cwbmid m=1 value="'0.15f*cap_scale*wire_scale'"}
-C {lab_pin.sym} 700 1220 0 1 {name=l47 lab=bmid}
-C {lab_pin.sym} 700 1280 0 1 {name=l48 lab=vss}
-C {nfet.sym} 1200 1200 0 0 {name=Nc2mid model=nmos_slvt nfin=15}
-C {lab_pin.sym} 1220 1170 0 1 {name=l49 lab=bmid}
-C {lab_pin.sym} 1180 1200 0 0 {name=l50 lab=vdd}
-C {lab_pin.sym} 1220 1230 0 1 {name=l51 lab=bmid}
+T {8 fins: trim0 unit, switched by its gate: inverted with trim0 high, depleted with it low} 1290 790 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 1200 0 0 {name=Nc2mid model=nmos_slvt nfin=16}
+C {lab_pin.sym} 1220 1170 0 1 {name=l49 lab=xmid}
+C {lab_pin.sym} 1180 1200 0 0 {name=l50 lab=trim1}
+C {lab_pin.sym} 1220 1230 0 1 {name=l51 lab=xmid}
 C {lab_pin.sym} 1220 1200 0 1 {name=l52 lab=vss}
-T {15 fins: trim1 unit, inverted over the swing} 1290 1190 0 0 0.2 0.2 {}
-C {res.sym} 1600 1200 0 0 {name=Rb2mid value="'66.7k*res_scale'" footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 1600 1170 0 1 {name=l53 lab=bmid}
-C {lab_pin.sym} 1600 1230 0 1 {name=l54 lab=vss}
-T {66.7k: 1 Mohm per fin of its unit} 1630 1190 0 0 0.2 0.2 {}
+T {16 fins: trim1 unit, switched by its gate as the trim0 unit} 1290 1190 0 0 0.2 0.2 {}
 C {nfet.sym} 2100 0 0 0 {name=Nsout model=nmos_lvt nfin=7}
 C {lab_pin.sym} 2120 -30 0 1 {name=l55 lab=out}
 C {lab_pin.sym} 2080 0 0 0 {name=l56 lab=vctl}
@@ -113,43 +89,21 @@ C {lab_pin.sym} 1900 30 0 1 {name=l60 lab=vss}
 C {capa.sym} 2200 150 0 0 {name=Cwxout m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 2200 120 0 1 {name=l61 lab=xout}
 C {lab_pin.sym} 2200 180 0 1 {name=l62 lab=vss}
-C {nfet.sym} 2700 400 0 0 {name=Nc0out model=nmos_slvt nfin=17}
+C {nfet.sym} 2700 400 0 0 {name=Nc0out model=nmos_slvt nfin=19}
 C {lab_pin.sym} 2720 370 0 1 {name=l63 lab=xout}
 C {lab_pin.sym} 2680 400 0 0 {name=l64 lab=vdd}
 C {lab_pin.sym} 2720 430 0 1 {name=l65 lab=xout}
 C {lab_pin.sym} 2720 400 0 1 {name=l66 lab=vss}
-C {res.sym} 3100 400 0 0 {name=Rb0out value="'58.8k*res_scale'" footprint=1206 device=resistor m=1}
+C {res.sym} 3100 400 0 0 {name=Rb0out value="'52.6k*res_scale'" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 3100 370 0 1 {name=l67 lab=xout}
 C {lab_pin.sym} 3100 430 0 1 {name=l68 lab=vss}
-C {nfet.sym} 2100 700 0 0 {name=Nt1out model=nmos_lvt nfin=3}
-C {lab_pin.sym} 2120 670 0 1 {name=l69 lab=xout}
-C {lab_pin.sym} 2080 700 0 0 {name=l70 lab=trim0}
-C {lab_pin.sym} 2120 730 0 1 {name=l71 lab=aout}
-C {lab_pin.sym} 2120 700 0 1 {name=l72 lab=vss}
-C {capa.sym} 2200 850 0 0 {name=Cwaout m=1 value="'0.15f*cap_scale*wire_scale'"}
-C {lab_pin.sym} 2200 820 0 1 {name=l73 lab=aout}
-C {lab_pin.sym} 2200 880 0 1 {name=l74 lab=vss}
-C {nfet.sym} 2700 800 0 0 {name=Nc1out model=nmos_slvt nfin=7}
-C {lab_pin.sym} 2720 770 0 1 {name=l75 lab=aout}
-C {lab_pin.sym} 2680 800 0 0 {name=l76 lab=vdd}
-C {lab_pin.sym} 2720 830 0 1 {name=l77 lab=aout}
+C {nfet.sym} 2700 800 0 0 {name=Nc1out model=nmos_slvt nfin=8}
+C {lab_pin.sym} 2720 770 0 1 {name=l75 lab=xout}
+C {lab_pin.sym} 2680 800 0 0 {name=l76 lab=trim0}
+C {lab_pin.sym} 2720 830 0 1 {name=l77 lab=xout}
 C {lab_pin.sym} 2720 800 0 1 {name=l78 lab=vss}
-C {res.sym} 3100 800 0 0 {name=Rb1out value="'143k*res_scale'" footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 3100 770 0 1 {name=l79 lab=aout}
-C {lab_pin.sym} 3100 830 0 1 {name=l80 lab=vss}
-C {nfet.sym} 2100 1100 0 0 {name=Nt2out model=nmos_lvt nfin=6}
-C {lab_pin.sym} 2120 1070 0 1 {name=l81 lab=xout}
-C {lab_pin.sym} 2080 1100 0 0 {name=l82 lab=trim1}
-C {lab_pin.sym} 2120 1130 0 1 {name=l83 lab=bout}
-C {lab_pin.sym} 2120 1100 0 1 {name=l84 lab=vss}
-C {capa.sym} 2200 1250 0 0 {name=Cwbout m=1 value="'0.15f*cap_scale*wire_scale'"}
-C {lab_pin.sym} 2200 1220 0 1 {name=l85 lab=bout}
-C {lab_pin.sym} 2200 1280 0 1 {name=l86 lab=vss}
-C {nfet.sym} 2700 1200 0 0 {name=Nc2out model=nmos_slvt nfin=15}
-C {lab_pin.sym} 2720 1170 0 1 {name=l87 lab=bout}
-C {lab_pin.sym} 2680 1200 0 0 {name=l88 lab=vdd}
-C {lab_pin.sym} 2720 1230 0 1 {name=l89 lab=bout}
+C {nfet.sym} 2700 1200 0 0 {name=Nc2out model=nmos_slvt nfin=16}
+C {lab_pin.sym} 2720 1170 0 1 {name=l87 lab=xout}
+C {lab_pin.sym} 2680 1200 0 0 {name=l88 lab=trim1}
+C {lab_pin.sym} 2720 1230 0 1 {name=l89 lab=xout}
 C {lab_pin.sym} 2720 1200 0 1 {name=l90 lab=vss}
-C {res.sym} 3100 1200 0 0 {name=Rb2out value="'66.7k*res_scale'" footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 3100 1170 0 1 {name=l91 lab=bout}
-C {lab_pin.sym} 3100 1230 0 1 {name=l92 lab=vss}

@@ -169,7 +169,7 @@ Each failure met while building the lane is listed below with its cause and the 
 =====================
 
 8.1 Vernier edge lost at ss_hot
-   In the sign-off run of commit 3661658, the blocks bench at ss_hot with every wire load doubled stopped with "no rise edge crossed the line" in the Vernier run at the widest trim. The doubled loads slow the cells enough that a strobe pulse is swallowed there. Not fixed yet; the doubled-load rows are stretch rows and the report on them is pending.
+   In the sign-off run of commit 3661658, the blocks bench at ss_hot with every wire load doubled stopped with "no rise edge crossed the line" in the Vernier run at the widest trim. With the line held at trim 3 and code 63, the high time grew by a factor of about 1.45 a cell at wire_scale 2 (1.17 at wire_scale 1); the low pulses stopped reaching 0 V by the sixth cell and were lost at the seventh. The cause was the trim-0 and trim-1 capacitor units, each behind its own 3- or 6-fin switch in series with the 7-fin control switch and carrying its own wire load: those nodes settled too slowly for 6 GHz. A 4-fin pmos or an slvt pmos in the cell kept the pulses but cut the widest range at ff_cold to 136 to 142 ps, under two UI; stronger bleeds, other switch sizes, a 3-fin nmos or lvt capacitors kept losing pulses. The trim units now sit on the switched node and are switched by their gates (inverted with the trim bit high, depleted with it low), with units of 19, 8 and 16 fins and a 52.6 kohm bleed. On commit bdc0d7f with this cell (Vernier sub-bench alone, schematic, outside CI), the run completes at ss_hot with doubled loads (trim 3 range 245.5 ps; trim 0 in use, 192.1 ps, largest step 3.54 ps), at tt (trim 1, 169.0 ps, 3.10 ps) and at ss_cold (trim 1, 183.1 ps, 3.59 ps). At wire_scale 1 the widest trim spans 170.4 ps at ff_cold and 194.5 to 239.8 ps at the other corners; the trim in use has 170.3 to 179.7 ps and a largest step of at most 3.43 ps, with no reversal. The Vernier sub-bench's CPU time fell from 171 to 133 s at ss_hot and from 191 to 128 s at tt. The trims now span 1 : 1.17 : 1.33 : 1.49 instead of about 1 : 1.34 : 1.63 : 1.94, since a depleted unit still loads the node, and ss_hot trains on trim 0. The architecture's section 4 still gives the first units (17, 24, 32 and 39 fins).
 
 8.2 Detector UP check at tt
    In the same run at tt with doubled loads, the half-UI chain grew from 38.8 to 49.9 ps and the phase detector's UP check (pd_up_correct) failed while the DOWN check passed. Not fixed yet; it is pending with the doubled-load report.
