@@ -29,6 +29,9 @@ module loop_regs (
   input  logic [15:0]        total_skew,
   input  logic [15:0]        train_words,
   input  logic [15:0]        lock_words,
+  input  logic [15:0]        idle_status,
+  input  logic [15:0]        wake_words,
+  input  logic [15:0]        idles,
 
   // settings
   output logic [4:0]         threshold,
@@ -46,7 +49,9 @@ module loop_regs (
   output logic [7:0]         ui_scale3,
   output logic [15:0]        skew_min,
   output logic [15:0]        skew_max,
-  output logic [255:0]       steps
+  output logic [255:0]       steps,
+  output logic [15:0]        flush_words,
+  output logic [15:0]        wake_timeout
 );
 
   // --------------------------------------------------------------------------
@@ -135,6 +140,29 @@ module loop_regs (
   assign steps        = stored[21*16 +: 256];
 
   // --------------------------------------------------------------------------
+  // Idle settings, addresses 54 and 55
+  // --------------------------------------------------------------------------
+  // A word is read from the FIFO three word clocks after its strobe edges:
+  // one in the demux and the 8:16 stage, two in the FIFO. Its edges all lie
+  // in its own transmitted word, so three flush words read the last data
+  // word out before the static word stops the strobe and holds the read
+  // pointer. The wake time-out lies past the specification's 64 words, so
+  // a wake that times out never reads as within it.
+  localparam logic [15:0] FLUSH_DEFAULT = 16'd3;
+  localparam logic [15:0] WAKE_DEFAULT  = 16'd128;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      flush_words  <= FLUSH_DEFAULT;
+      wake_timeout <= WAKE_DEFAULT;
+    end else if (write && address == 6'd54) begin
+      flush_words <= write_data;
+    end else if (write && address == 6'd55) begin
+      wake_timeout <= write_data;
+    end
+  end
+
+  // --------------------------------------------------------------------------
   // Read mux
   // --------------------------------------------------------------------------
   // Status bits from 0: done, fail, UI not measured, restarted, second
@@ -142,7 +170,10 @@ module loop_regs (
   // no error-free VREF code, skew outside the window, tracking guard,
   // tracking saturation, eye-centre fallback used. Address 8 holds the UI
   // in codes between like transitions as found, 53 the same in mean codes
-  // through the step table, which the trim choice takes.
+  // through the step table, which the trim choice takes. Idle status bits
+  // from 0 (address 56): parked, wake done, wake timed out, wake marker
+  // rotated, lines moved up at the last idle, moved down, and the idle
+  // state in bits 11 to 8.
   logic [15:0] offset_wide;
 
   assign offset_wide = {{9{offset[6]}}, offset};
@@ -166,6 +197,11 @@ module loop_regs (
       6'd14:   read_data = train_words;
       6'd15:   read_data = lock_words;
       6'd53:   read_data = {9'd0, ui_mean};
+      6'd54:   read_data = flush_words;
+      6'd55:   read_data = wake_timeout;
+      6'd56:   read_data = idle_status;
+      6'd57:   read_data = wake_words;
+      6'd58:   read_data = idles;
       default: read_data = address < 6'd16 + WRITABLE[5:0] ? stored[slot * 16 +: 16] : 16'd0;
     endcase
   end

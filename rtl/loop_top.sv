@@ -5,6 +5,8 @@ module loop_top (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        train_start,
+  input  logic        idle_request,
+  input  logic        wake_request,
 
   // phase detector and receiver
   input  logic        dec,
@@ -13,9 +15,14 @@ module loop_top (
   input  logic [15:0] rx_word,
 
   // analog side
+  output logic        stb_toggle,
+  output logic        stb_park,
+  output logic        dq_park,
   output logic        stb_en,
   output logic        rx_reset,
+  output logic        fifo_hold,
   output logic        slip,
+  output logic        slip_back,
   output logic [5:0]  code_r,
   output logic [5:0]  code_s,
   output logic [1:0]  trim,
@@ -31,7 +38,9 @@ module loop_top (
   // status
   output logic        trained,
   output logic        train_fail,
-  output logic        track_flag
+  output logic        track_flag,
+  output logic        idle,
+  output logic        wake_fail
 );
 
   localparam logic [15:0] ALIGN_PATTERN = 16'h00ff;
@@ -121,6 +130,36 @@ module loop_top (
   logic [7:0]         ui_scale3;
   logic [15:0]        skew_min;
   logic [15:0]        skew_max;
+  logic               seq_stb_en;
+  logic               seq_toggle;
+  logic               seq_slip;
+  logic               seq_loop_enable;
+  logic               seq_vote_clear;
+  logic               seq_c_load;
+  logic [5:0]         seq_c_load_value;
+  logic               idle_active;
+  logic               idle_toggle;
+  logic               idle_park;
+  logic               idle_data_park;
+  logic               idle_gate;
+  logic               idle_marker;
+  logic               idle_loop_hold;
+  logic               idle_vote_clear;
+  logic               idle_c_load;
+  logic [5:0]         idle_c_load_value;
+  logic               idle_slip;
+  logic               guard_clear;
+  logic [3:0]         idle_state;
+  logic               wake_done;
+  logic               wake_timed_out;
+  logic               wake_misaligned;
+  logic               moved_up;
+  logic               moved_down;
+  logic [15:0]        wake_words;
+  logic [15:0]        idles;
+  logic [15:0]        flush_words;
+  logic [15:0]        wake_timeout;
+  logic               gate_request;
 
   // --------------------------------------------------------------------------
   // Loop
@@ -194,7 +233,7 @@ module loop_top (
       tx_word <= 16'h0000;
     end else begin
       rx_held <= rx_word;
-      tx_word <= pattern_select ? ALIGN_PATTERN : prbs_word;
+      tx_word <= pattern_select || idle_marker ? ALIGN_PATTERN : prbs_word;
     end
   end
 
@@ -300,15 +339,17 @@ module loop_top (
     .vref_default    (vref_default),
     .skew_min        (skew_min),
     .skew_max        (skew_max),
+    .guard_clear     (guard_clear),
     .rx_reset        (rx_reset),
-    .stb_en          (stb_en),
-    .slip            (slip),
+    .stb_en          (seq_stb_en),
+    .stb_toggle      (seq_toggle),
+    .slip            (seq_slip),
     .trim            (trim),
     .vref_code       (vref_code),
-    .loop_enable     (loop_enable),
-    .vote_clear      (vote_clear),
-    .c_load          (c_load),
-    .c_load_value    (c_load_value),
+    .loop_enable     (seq_loop_enable),
+    .vote_clear      (seq_vote_clear),
+    .c_load          (seq_c_load),
+    .c_load_value    (seq_c_load_value),
     .s_override      (s_override),
     .s_override_code (s_override_code),
     .offset          (offset),
@@ -327,6 +368,74 @@ module loop_top (
     .train_words     (train_words),
     .lock_words      (lock_words)
   );
+
+  // --------------------------------------------------------------------------
+  // Idle and wake
+  // --------------------------------------------------------------------------
+  idle_wake idle_control (
+    .clk             (clk),
+    .rst_n           (reset_n),
+    .start           (train_start),
+    .idle_request    (idle_request),
+    .wake_request    (wake_request),
+    .trained         (trained),
+    .guard_flag      (flags[8]),
+    .guard           (guard),
+    .code_c          (code_r),
+    .code_s          (code_s),
+    .ui_codes        (ui_codes),
+    .word_error      (word_error),
+    .align_found     (align_found),
+    .align_shift     (align_shift),
+    .flush_words     (flush_words),
+    .wake_timeout    (wake_timeout),
+    .active          (idle_active),
+    .strobe_toggle   (idle_toggle),
+    .strobe_park     (idle_park),
+    .data_park       (idle_data_park),
+    .gate            (idle_gate),
+    .fifo_hold       (fifo_hold),
+    .marker          (idle_marker),
+    .loop_hold       (idle_loop_hold),
+    .vote_clear      (idle_vote_clear),
+    .c_load          (idle_c_load),
+    .c_load_value    (idle_c_load_value),
+    .slip            (idle_slip),
+    .slip_back       (slip_back),
+    .guard_clear     (guard_clear),
+    .state           (idle_state),
+    .parked          (idle),
+    .wake_done       (wake_done),
+    .wake_timed_out  (wake_timed_out),
+    .wake_misaligned (wake_misaligned),
+    .moved_up        (moved_up),
+    .moved_down      (moved_down),
+    .wake_words      (wake_words),
+    .idles           (idles)
+  );
+
+  // the idle sequence takes the lane from training while it runs
+  assign stb_toggle   = idle_active ? idle_toggle : seq_toggle;
+  assign stb_park     = idle_active && idle_park;
+  assign dq_park      = idle_active && idle_data_park;
+  assign gate_request = idle_active ? idle_gate : seq_stb_en;
+  assign slip         = seq_slip | idle_slip;
+  assign loop_enable  = seq_loop_enable && !idle_loop_hold;
+  assign vote_clear   = seq_vote_clear | idle_vote_clear;
+  assign c_load       = seq_c_load | idle_c_load;
+  assign c_load_value = idle_c_load ? idle_c_load_value : seq_c_load_value;
+
+  // The gate request changes on the rising edge at the start of a static
+  // strobe word; taken on the falling edge, the gate moves half a word
+  // later, in the middle of that word, away from any strobe transition
+  // whatever the flight time (70 to 105 ps against 667 ps). This is a
+  // half-cycle path from the word-clock flops.
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n)
+      stb_en <= 1'b0;
+    else
+      stb_en <= gate_request;
+  end
 
   // --------------------------------------------------------------------------
   // Registers and status
@@ -372,11 +481,18 @@ module loop_top (
     .ui_scale3    (ui_scale3),
     .skew_min     (skew_min),
     .skew_max     (skew_max),
-    .steps        (steps)
+    .steps        (steps),
+    .idle_status  ({4'd0, idle_state, 2'd0, moved_down, moved_up, wake_misaligned, wake_timed_out,
+                    wake_done, idle}),
+    .wake_words   (wake_words),
+    .idles        (idles),
+    .flush_words  (flush_words),
+    .wake_timeout (wake_timeout)
   );
 
   assign trained    = done && !fail;
   assign train_fail = fail;
   assign track_flag = flags[8] | flags[9];
+  assign wake_fail  = wake_timed_out | wake_misaligned;
 
 endmodule

@@ -55,10 +55,12 @@ module train_seq (
   input  logic [5:0]         vref_default,
   input  logic [15:0]        skew_min,
   input  logic [15:0]        skew_max,
+  input  logic               guard_clear,
 
   // analog side and loop control
   output logic               rx_reset,
   output logic               stb_en,
+  output logic               stb_toggle,
   output logic               slip,
   output logic [1:0]         trim,
   output logic [5:0]         vref_code,
@@ -319,6 +321,7 @@ module train_seq (
       divide_start    <= 1'b0;
       rx_reset        <= 1'b1;
       stb_en          <= 1'b0;
+      stb_toggle      <= 1'b0;
       slip            <= 1'b0;
       trim            <= 2'd3;
       vref_code       <= 6'd32;
@@ -369,7 +372,7 @@ module train_seq (
         end
       end
 
-      // tracking watch once line S follows C
+      // tracking watch once line S follows C, cleared by a move at idle
       if (state == VREF_CHECK || state == VREF_SCAN
           || state == ALIGN_FIND || state == ALIGN_SLIP || state == ALIGN_TOTAL || state == DONE) begin
         if (code_c < guard || code_c > 6'd63 - guard || code_s < guard || code_s > 6'd63 - guard)
@@ -377,17 +380,24 @@ module train_seq (
         if (line_saturated || saturate_up || saturate_down)
           flags[TRACK_SAT] <= 1'b1;
       end
+      if (guard_clear)
+        flags[TRACK_GUARD] <= 1'b0;
 
       case (state)
 
         // --------------------------------------------------------------------
-        // Step 1, receiver resets released with the strobe gated
+        // Step 1, receiver resets released with the strobe gated. The strobe
+        // is static until the gate has opened in the middle of the word
+        // before its first toggling word, so the dividers count from a word
+        // boundary, as at wake.
         // --------------------------------------------------------------------
         RESET: begin
           if (wait_words >= reset_words)
             rx_reset <= 1'b0;
-          if (wait_words >= {reset_words[14:0], 1'b0})
+          if (wait_words + 16'd1 >= {reset_words[14:0], 1'b0})
             stb_en <= 1'b1;
+          if (wait_words >= {reset_words[14:0], 1'b0})
+            stb_toggle <= 1'b1;
           if (wait_words >= {reset_words[14:0], 1'b0} + reset_words) begin
             state        <= UI_SETTLE;
             step         <= 3'd2;
@@ -806,8 +816,9 @@ module train_seq (
         end
 
         default: begin
-          rx_reset <= 1'b1;
-          stb_en   <= 1'b0;
+          rx_reset   <= 1'b1;
+          stb_en     <= 1'b0;
+          stb_toggle <= 1'b0;
         end
 
       endcase
@@ -828,6 +839,7 @@ module train_seq (
         lock_words     <= 16'd0;
         rx_reset       <= 1'b1;
         stb_en         <= 1'b0;
+        stb_toggle     <= 1'b0;
         loop_enable    <= 1'b0;
         s_override     <= 1'b0;
         pattern_select <= 1'b0;

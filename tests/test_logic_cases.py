@@ -25,7 +25,7 @@ def result(name="run", fail=False, codes=(20,), eye=20, track=None, **flags):
     if track is None:
         track = [{"code_s": code} for code in codes]
     return {"name": name, "ended": True, "flags": out, "registers": registers, "track": track,
-            "model_eye_code": eye, "words": 4000, "edge_words": 4000}
+            "model_eye_code": eye, "words": 4000, "edge_words": 4000, "gate_hazards": 0}
 
 
 def judged(judge, results):
@@ -195,3 +195,108 @@ def test_block_case_lists_its_failure():
     assert not case.passed and "21 == 22" in case.detail
     # a block case that never ran cannot pass
     assert not judged(cases.judge_unit, []).passed
+
+
+# ----------------------------------------------------------------------------
+# Idle and wake
+# ----------------------------------------------------------------------------
+def cycle(name="plain", **changes):
+    out = {"name": name, "hung": False, "parked": False, "wake_done": True, "wake_timed_out": False,
+           "wake_misaligned": False, "moved_up": False, "moved_down": False, "wake_words": 11,
+           "aligned_after": True, "gate_hazards": 0, "fifo_underflows": 0, "restart_record": False,
+           "first_good_word": 8, "latency_before": 3, "words_checked": 24, "words_late": 0, "late_words": [],
+           "late_words_after_wake": [], "codes_parked": {"code_c": 30, "code_s": 28}, "word": 100}
+    out.update(changes)
+    return out
+
+
+def woken(name, *cycles):
+    out = result(name)
+    out["idles"] = list(cycles)
+    return out
+
+
+def test_wake_judge_takes_the_slowest_in_either_order():
+    runs = [woken("tt wake", cycle(wake_words=11)), woken("ss_hot wake", cycle(wake_words=70))]
+    for order in (runs, runs[::-1]):
+        case = judged(cases.judge_wakes, order)
+        assert not case.passed
+        assert "worst 70 against 64" in case.detail
+    assert judged(cases.judge_wakes, [runs[0]]).passed
+
+
+def test_wake_judge_misses_each_fault():
+    for bad in (cycle(wake_timed_out=True, wake_done=False), cycle(wake_misaligned=True, wake_done=False),
+                cycle(aligned_after=False), cycle(gate_hazards=1), cycle(fifo_underflows=2),
+                cycle(hung=True, stage="never parked"), cycle(wake_words=0)):
+        assert not judged(cases.judge_wakes, [woken("tt wake", bad)]).passed
+    assert not judged(cases.judge_wakes, []).passed
+
+
+def test_wake_judge_says_when_the_settling_is_absent():
+    case = judged(cases.judge_wakes, [woken("tt wake", cycle())])
+    assert "not recorded in tt wake, taken as zero" in case.detail
+    case = judged(cases.judge_wakes, [woken("tt wake", cycle(restart_record=True))])
+    assert "taken as zero" not in case.detail
+
+
+def test_flush_judge_needs_the_short_flush_to_trap_the_last_word():
+    source = cases.Case("wakes", [], None)
+    good = woken("tt wake", cycle(), cycle("flush one short", words_late=1, late_words=[1],
+                                           late_words_after_wake=[1]))
+    source.results = [good]
+    assert judged(cases.judge_flush(source, "tt"), []).passed
+    # a word lost with the default flush, or none trapped by the short one
+    for plain, short in ((cycle(words_late=1, late_words=[1]), good["idles"][1]),
+                         (cycle(), cycle("flush one short"))):
+        source.results = [woken("tt wake", plain, short)]
+        assert not judged(cases.judge_flush(source, "tt"), []).passed
+
+
+def test_edge_error_judge_needs_a_flag_and_an_end():
+    source = cases.Case("wakes", [], None)
+    flagged = cycle("one strobe cycle lost", wake_done=False, wake_misaligned=True, wake_words=6,
+                    aligned_after=False)
+    judge = cases.judge_edge_errors(source, (("ss_hot", "one strobe cycle lost"),))
+    source.results = [woken("ss_hot wake", cycle(), flagged)]
+    assert judged(judge, []).passed
+    timed_out = dict(flagged, wake_misaligned=False, wake_timed_out=True, wake_words=128)
+    source.results = [woken("ss_hot wake", cycle(), timed_out)]
+    assert judged(judge, []).passed
+    # no flag, a hang, or words that were never rotated
+    for bad in (dict(flagged, wake_misaligned=False), dict(flagged, hung=True),
+                dict(flagged, aligned_after=True)):
+        source.results = [woken("ss_hot wake", cycle(), bad)]
+        assert not judged(judge, []).passed
+
+
+def test_move_judge_needs_a_move_and_the_centring_after():
+    def run(after_errors, held=2.0, **changes):
+        out = result("move")
+        out["track"] = ([record(w, held if w >= 64 else 2.0, 1 if w >= 64 else 0) for w in (0, 32, 64, 96)]
+                        + [record(200 + 16 * k, e, 0) for k, e in enumerate(after_errors)])
+        out["idles"] = [cycle("after the tracking flag", **{"moved_up": True, **changes})]
+        return out
+    assert judged(cases.judge_move_at_idle, [run([1.0, -4.0, 3.0])]).passed
+    # 8.5 ps after the wake is past 0.1 UI, in either place
+    assert not judged(cases.judge_move_at_idle, [run([8.5, 1.0])]).passed
+    assert not judged(cases.judge_move_at_idle, [run([1.0, -8.5])]).passed
+    assert not judged(cases.judge_move_at_idle, [run([1.0], moved_up=False)]).passed
+    assert not judged(cases.judge_move_at_idle, [run([1.0], aligned_after=False)]).passed
+    # between the flag and the move the centring must hold too
+    case = judged(cases.judge_move_at_idle, [run([1.0], held=-8.6)])
+    assert not case.passed and "between the flag and the move" in case.detail
+    no_idle = run([1.0])
+    no_idle["idles"] = []
+    assert not judged(cases.judge_move_at_idle, [no_idle]).passed
+
+
+def test_reset_phases_must_keep_the_gate_in_static_words():
+    first, second = result("a"), result("b")
+    first["gate_hazards"], second["gate_hazards"] = 0, 1
+    assert not judged(cases.judge_reset_phases, [first, second]).passed
+
+
+def test_missing_idle_cycle_raises():
+    with pytest.raises(ValueError, match="no idle cycle 'plain'"):
+        cases.cycle_of(woken("tt wake"), "plain")

@@ -12,6 +12,9 @@ from nairn.logic import runner
     ("trim_select", "trim_select_rule"),
     ("skew_divide", "skew_divide_rule"),
     ("word_align",  "word_align_rule"),
+    ("idle_wake",   "idle_wake_rule"),
+    ("idle_wake",   "idle_wake_failures"),
+    ("idle_wake",   "idle_wake_move"),
 ])
 def test_block(tmp_path, top, testcase):
     runner.run_unit(tmp_path, top, testcase)

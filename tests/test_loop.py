@@ -2,6 +2,7 @@
 # test_loop.py : loop model decisions, received bits and checks
 # ----------------------------------------------------------------------------
 import dataclasses
+import json
 from pathlib import Path
 
 import pytest
@@ -239,3 +240,142 @@ def test_closed_eye_raises_for_centring():
     params = model_params.load(CASES / "logic_tt_closed.json")
     with pytest.raises(ValueError, match="closed"):
         loop.centring_error_ps(params, 0.0, 2, 20, 32)
+
+
+# ----------------------------------------------------------------------------
+# Idle and wake
+# ----------------------------------------------------------------------------
+DATA = [0x1234, 0xBEEF, 0x0F0F, 0xA5A5, 0x3C3C, 0x9999, 0x7E81, 0x4242, 0x5AC3, 0x0FF0, 0x6DB6, 0xC0DE]
+
+
+def idle_run(model, flush=3, park=4, edge_error=0, code_s=12):
+    """Data, flush, one static word, park, one static word, preamble, data.
+
+    The gate given to a word is the one from the middle of the last word, so
+    it closes in the middle of the first static word and opens in the middle
+    of the second. Line S at code 12 takes each bit one UI after its edge, so
+    one slip in the first word aligns the words. Returns (words sent, words received, index of the first
+    word after the idle request, index of the first data word after wake).
+    """
+    model.wake_edge_error = edge_error
+    plan = [("toggle", 1, False, False, word) for word in DATA]
+    plan += [("toggle", 1, False, False, word) for word in DATA[:flush]]
+    plan += [("static", 1, True, True, 0)]
+    plan += [("park", 0, True, True, 0)] * park
+    plan += [("static", 0, True, True, 0), ("toggle", 1, False, True, 0)]
+    wake = len(plan)
+    plan += [("toggle", 1, False, False, word) for word in DATA * 2]
+    sent, got = [], []
+    for index, (strobe, gate, hold, park_dq, word) in enumerate(plan):
+        sent.append(0 if park_dq else word)
+        got.append(model.step(word, 0, code_s, 0, 32, stb_en=gate, strobe=strobe, fifo_hold=hold,
+                              dq_park=park_dq, slip=index == 0)[2])
+    return sent, got, len(DATA), wake
+
+
+def test_words_resume_on_the_held_phase():
+    model = loop.LoopModel(simple())
+    sent, got, _, wake = idle_run(model)
+    # every data word after the preamble arrives as sent, three words later
+    assert got[wake + 3:] == sent[wake:len(sent) - 3]
+    assert model.gate_hazards == 0 and model.fifo_underflows == 0
+
+
+def test_flush_words_read_the_last_word_out():
+    # with three flush words the last data word is read before the hold
+    sent, got, request, _ = idle_run(loop.LoopModel(simple()), flush=3)
+    assert got[request - 1 + 3] == sent[request - 1]
+    # with two it stays in the FIFO and comes out only after wake
+    sent, got, request, wake = idle_run(loop.LoopModel(simple()), flush=2)
+    assert got[request - 1 + 3] != sent[request - 1]
+    assert sent[request - 1] in got[wake:]
+
+
+@pytest.mark.parametrize("edge_error, shift", [(2, -2), (-2, 2), (1, -1)])
+def test_wrong_edge_count_rotates_every_word(edge_error, shift):
+    model = loop.LoopModel(simple())
+    sent, got, _, wake = idle_run(model, edge_error=edge_error)
+    received = bits(got[wake + 4:])
+    data = bits(sent[wake + 1:])
+    # every word is off by the edges added (earlier) or lost (later)
+    assert got[wake + 3:] != sent[wake:len(sent) - 3]
+    assert received[16:] == data[16 + shift:16 + shift + len(received) - 16]
+
+
+def test_gate_moved_on_a_toggling_strobe_is_counted():
+    model = loop.LoopModel(simple())
+    for gate in (1, 1, 0, 0):
+        model.step(0x1234, 0, 12, 0, 32, stb_en=gate, strobe="toggle")
+    assert model.gate_hazards == 1
+    model = loop.LoopModel(simple())
+    for strobe, gate in (("toggle", 1), ("static", 1), ("static", 0), ("park", 0)):
+        model.step(0x1234, 0, 12, 0, 32, stb_en=gate, strobe=strobe)
+    assert model.gate_hazards == 0
+
+
+def test_unknown_strobe_mode_raises():
+    with pytest.raises(ValueError, match="strobe mode"):
+        loop.LoopModel(simple()).step(0, 0, 0, 0, 32, strobe="half")
+
+
+# ----------------------------------------------------------------------------
+# Vernier settling after a restart
+# ----------------------------------------------------------------------------
+def test_restart_deviation_of_the_made_up_record():
+    params = model_params.with_restart(simple(), CASES / "restart_made_up.json")
+    assert loop.restart_deviation_ps(params, 0, 1) == pytest.approx(-33.0)
+    assert loop.restart_deviation_ps(params, 0, 4) == pytest.approx(-2.0)
+    assert loop.restart_deviation_ps(params, 0, 5) == 0.0
+    # halfway from code 0 to 32 in cycle 1, and the other sign at code 63
+    assert loop.restart_deviation_ps(params, 16, 1) == pytest.approx(-22.5)
+    assert loop.restart_deviation_ps(params, 63, 1) == pytest.approx(6.0)
+    assert loop.restart_deviation_ps(simple(), 0, 1) == 0.0
+
+
+def test_restart_settling_moves_the_first_cycle_one_ui_early():
+    # a line one UI faster in cycle 1 only: its two edges take the bit one
+    # UI earlier, the next edges are on time again
+    record = {"vernier_restart_codes": [0, 63], "vernier_restart_ps": [[-UI, 0.0], [-UI, 0.0]]}
+    params = dataclasses.replace(simple(), vernier_restart_codes=record["vernier_restart_codes"],
+                                 vernier_restart_ps=record["vernier_restart_ps"])
+    words = [0x1234, 0xBEEF, 0x0F0F, 0xA5A5, 0x3C3C, 0x9999, 0x7E81]
+    plain = bits(received(loop.LoopModel(simple()), words, code_s=12)[3:])
+    early = bits(received(loop.LoopModel(params), words, code_s=12)[3:])
+    sent = bits(words)
+    assert early[2:] == plain[2:]
+    assert early[:2] == sent[:2] != plain[:2]
+
+
+def test_restart_record_round_trip(tmp_path):
+    params = model_params.with_restart(simple(), CASES / "restart_made_up.json")
+    model_params.save(params, tmp_path / "set.json")
+    again = model_params.load(tmp_path / "set.json")
+    assert again.vernier_restart_codes == [0, 32, 63]
+    assert again.vernier_restart_ps[2] == [6.0, 3.0, 1.0, 0.0]
+    # a set saved without a record leaves both fields out
+    model_params.save(simple(), tmp_path / "plain.json")
+    assert "vernier_restart_ps" not in (tmp_path / "plain.json").read_text()
+
+
+@pytest.mark.parametrize("record, message", [
+    ({"vernier_restart_codes": [0, 32]}, "go together"),
+    ({"vernier_restart_codes": [32, 0], "vernier_restart_ps": [[1.0], [2.0]]}, "increase"),
+    ({"vernier_restart_codes": [0, 70], "vernier_restart_ps": [[1.0], [2.0]]}, "whole codes"),
+    ({"vernier_restart_codes": [0, 32], "vernier_restart_ps": [[1.0]]}, "one row"),
+    ({"vernier_restart_codes": [0, 32], "vernier_restart_ps": [[1.0], [2.0, 3.0]]}, "same number"),
+    ({"vernier_restart_codes": [0], "vernier_restart_ps": [["fast"]]}, "finite"),
+])
+def test_garbled_restart_record_raises(tmp_path, record, message):
+    raw = json.loads((CASES / "logic_tt.json").read_text())
+    raw.update(record)
+    (tmp_path / "set.json").write_text(json.dumps(raw))
+    with pytest.raises(model_params.ParamError, match=message):
+        model_params.load(tmp_path / "set.json")
+
+
+def test_restart_file_missing_or_empty_raises(tmp_path):
+    with pytest.raises(model_params.ParamError, match="no restart record"):
+        model_params.with_restart(simple(), tmp_path / "absent.json")
+    (tmp_path / "empty.json").write_text("{}")
+    with pytest.raises(model_params.ParamError, match="holds no"):
+        model_params.with_restart(simple(), tmp_path / "empty.json")

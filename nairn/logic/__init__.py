@@ -3,5 +3,6 @@
 # ----------------------------------------------------------------------------
 from .runner import LogicError
 from .train import train
+from .wake import wake
 
-__all__ = ["LogicError", "train"]
+__all__ = ["LogicError", "train", "wake"]

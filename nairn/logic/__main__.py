@@ -100,6 +100,14 @@ def main(argv=None):
                   f"slips {registers['slips']} time {registers['train_words'] * 1.334 / 1000:.2f} us "
                   f"model C_eye {result.get('model_eye_code')}")
 
+    # wake of each set
+    for name, result in results.items():
+        if name.endswith(" wake") and result.get("idles"):
+            cycle = result["idles"][0]
+            print(f"wake {name[:-5]}: {cycle['wake_words']} word clocks, done {cycle['wake_done']}, "
+                  f"timed out {cycle['wake_timed_out']}, marker rotated {cycle['wake_misaligned']}, "
+                  f"Vernier restart settling {'recorded' if cycle['restart_record'] else 'not recorded, taken as zero'}")
+
     skew = next(case for case in cases if case.name.startswith("skew beyond"))
     unknown_outputs = sorted({entry.split(" ")[0] for entry in reset["unknown"]})
     print(f"failures = {len(misses)}")

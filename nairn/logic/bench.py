@@ -91,6 +91,9 @@ def quiet_inputs(dut):
     dut.reg_address.value = 0
     dut.reg_write_data.value = 0
     dut.reg_write.value = 0
+    if not hasattr(dut, "answer"):
+        dut.idle_request.value = 0
+        dut.wake_request.value = 0
 
 
 async def reset(dut, release_ps=0, hold_words=3):
@@ -106,14 +109,179 @@ async def reset(dut, release_ps=0, hold_words=3):
 
 
 # ----------------------------------------------------------------------------
-# One training, then tracking
+# The logic and the model, one word clock a call
+# ----------------------------------------------------------------------------
+# strobe mode from (stb_toggle, stb_park)
+STROBE = {(1, 0): "toggle", (0, 0): "static", (0, 1): "park"}
+
+# idle registers and status bits
+FLUSH_WORDS  = 54
+WAKE_TIMEOUT = 55
+IDLE_STATUS  = 56
+WAKE_WORDS   = 57
+IDLES        = 58
+IDLE_BITS = ("parked", "wake_done", "wake_timed_out", "wake_misaligned", "moved_up", "moved_down")
+
+
+class Lane:
+    """Word loop of the logic around the model, with request pulses and a word log."""
+
+    def __init__(self, dut, model):
+        self.dut = dut
+        self.model = model
+        self.idle_request = 0
+        self.wake_request = 0
+        self.writes = []
+        self.writing = False
+        self.log = None
+
+    async def clock(self):
+        """One word: outputs read half a word after the clock, the model's answer written."""
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        request = int(dut.request.value)
+        strobe = STROBE.get((request >> 43 & 1, request >> 44 & 1))
+        if strobe is None:
+            raise RuntimeError("the strobe is asked to toggle and to park at once")
+        tx_word = request >> 20 & 0xFFFF
+        dq_park = request >> 45 & 1
+        fifo_hold = request >> 46 & 1
+        dec, flag, rx_word = self.model.step(
+            tx_word, request & 0x3F, request >> 6 & 0x3F, request >> 12 & 0x3, request >> 14 & 0x3F,
+            stb_en=request >> 37 & 1, flag_clr=request >> 36 & 1, slip=request >> 38 & 1,
+            strobe=strobe, dq_park=bool(dq_park), fifo_hold=bool(fifo_hold), slip_back=bool(request >> 47 & 1))
+        dut.answer.value = self.wake_request << 19 | self.idle_request << 18 | dec << 17 | flag << 16 | rx_word
+
+        # one register write a word, taken on the next rising edge
+        if self.writing:
+            dut.reg_write.value = 0
+            self.writing = False
+        elif self.writes:
+            address, value = self.writes.pop(0)
+            dut.reg_address.value = address
+            dut.reg_write_data.value = value & 0xFFFF
+            dut.reg_write.value = 1
+            self.writing = True
+        if self.log is not None:
+            self.log.append((0 if dq_park else tx_word, rx_word, fifo_hold, request))
+        return request, flag
+
+
+def idle_flags(status):
+    return {name: bool(status >> bit & 1) for bit, name in enumerate(IDLE_BITS)}
+
+
+def latency(log, indices):
+    """Words from sending to receiving over the given log indices, or None where no delay fits all."""
+    indices = list(indices)
+    for words in range(1, 12):
+        if indices and all(i - words >= 0 and log[i][1] == log[i - words][0] for i in indices):
+            return words
+    return None
+
+
+async def idle_cycle(lane, cycle):
+    """One idle and wake: the logic's figures and the sent and received words around them."""
+    dut, model = lane.dut, lane.model
+    if "flush_words" in cycle:
+        lane.writes.append((FLUSH_WORDS, int(cycle["flush_words"])))
+    model.wake_edge_error = int(cycle.get("edge_error", 0))
+    hazards, underflows = model.gate_hazards, model.fifo_underflows
+    lane.log = []
+    for _ in range(int(cycle.get("data_words", 40))):
+        await lane.clock()
+    out = {"name": cycle.get("name", "idle"), "hung": False}
+
+    # idle request, words sent up to here are data
+    lane.idle_request = 1
+    await lane.clock()
+    lane.idle_request = 0
+    sent_before = len(lane.log)
+    for _ in range(64):
+        request, _ = await lane.clock()
+        if request >> 48 & 1:
+            break
+    else:
+        out["hung"] = True
+        out["stage"] = "never parked"
+        lane.log = None
+        return out
+    parked_at = len(lane.log)
+    for _ in range(int(cycle.get("park_words", 16))):
+        await lane.clock()
+    moved = await read_all(dut)
+
+    # wake, then the logic's own end of it
+    lane.wake_request = 1
+    await lane.clock()
+    lane.wake_request = 0
+    woken = len(lane.log)
+    status = 0
+    for _ in range(int(cycle.get("wake_limit", 400))):
+        await lane.clock()
+        status = await read_register(dut, IDLE_STATUS)
+        if status & 0b1110:
+            break
+    else:
+        out["hung"] = True
+        out["stage"] = "no end of wake"
+    ended = len(lane.log)
+    for _ in range(int(cycle.get("after_words", 40))):
+        await lane.clock()
+
+    # figures
+    out.update(idle_flags(status))
+    out["wake_words"] = await read_register(dut, WAKE_WORDS)
+    out["idles"] = await read_register(dut, IDLES)
+    out["registers"] = await read_all(dut)
+    out["codes_parked"] = {name: moved[name] for name in ("code_c", "code_s")}
+    out["bench_wake_words"] = ended - woken
+    out["gate_hazards"] = model.gate_hazards - hazards
+    out["fifo_underflows"] = model.fifo_underflows - underflows
+    out["restart_record"] = model.restart_record
+
+    # words sent before idle against those received in time, by the
+    # latency of the words before the request
+    log = lane.log
+    before = latency(log, range(sent_before - 16, sent_before - 12))
+    out["latency_before"] = before
+    if before is not None:
+        late = [t for t in range(sent_before - 24, sent_before)
+                if log[t + before][1] != log[t][0] or log[t + before][2]]
+        out["words_checked"] = 24
+        out["words_late"] = len(late)
+        out["late_words"] = [sent_before - t for t in late]
+        trapped = [sent_before - t for t in late
+                   if any(log[u][1] == log[t][0] for u in range(parked_at, len(log)))]
+        out["late_words_after_wake"] = trapped
+    after = latency(log, range(len(log) - 16, len(log)))
+    out["latency_after"] = after
+    out["aligned_after"] = after is not None
+    if after is not None:
+        first = next((i for i in range(woken, len(log))
+                      if i - after >= woken and log[i][1] == log[i - after][0] and log[i - after][0] not in (0, 0x00FF)
+                      and not log[i][2]), None)
+        out["first_good_word"] = None if first is None else first - woken + 1
+    if cycle.get("keep_log"):
+        out["log"] = log
+        out["marks"] = {"idle request": sent_before - 1, "parked": parked_at, "wake request": woken - 1,
+                        "wake end": ended - 1}
+    lane.log = None
+    return out
+
+
+# ----------------------------------------------------------------------------
+# One training, then tracking and idles
 # ----------------------------------------------------------------------------
 async def run_job(dut, job):
     params = model_params.load(job["params"])
+    if job.get("restart"):
+        params = model_params.with_restart(params, job["restart"])
     model = loop.LoopModel(params, skew_ps=job.get("skew_ps", 0.0), seed=job.get("seed", 1),
                            strobe_missing=job.get("strobe_missing", False),
                            data_static=job.get("data_static", False))
     second = model_params.load(job["move_to"]) if job.get("move_to") else None
+    lane = Lane(dut, model)
 
     await reset(dut, job.get("release_ps", 0), job.get("hold_words", 3))
     for address, value in job.get("registers", {}).items():
@@ -126,24 +294,22 @@ async def run_job(dut, job):
     word_limit = int(job.get("word_limit", 12000))
     track_words = int(job.get("track_words", 0))
     record_every = int(job.get("record_every", 16))
-    result = {"name": job["name"], "ended": False, "track": []}
+    idle_after_flag = job.get("idle_after_flag")
+    result = {"name": job["name"], "ended": False, "track": [], "idles": []}
     ended_at = None
+    flagged_at = None
     edges = 0
     trace = []
     last_code_r = None
 
-    # word loop, outputs read half a word after the clock
-    for count in range(word_limit + track_words):
-        await FallingEdge(dut.clk)
-        request = int(dut.request.value)
+    # word loop
+    count = 0
+    while count < word_limit + track_words:
+        request, flag = await lane.clock()
         code_r = request & 0x3F
         code_s = request >> 6 & 0x3F
         trim = request >> 12 & 0x3
         vref_code = request >> 14 & 0x3F
-        dec, flag, rx_word = model.step(request >> 20 & 0xFFFF, code_r, code_s, trim, vref_code,
-                                        stb_en=request >> 37 & 1, flag_clr=request >> 36 & 1,
-                                        slip=request >> 38 & 1)
-        dut.answer.value = dec << 17 | flag << 16 | rx_word
         trained, failed, track_flag = request >> 40 & 1, request >> 41 & 1, request >> 42 & 1
 
         # strobe lost once step 3 loads C = 32 after the sweep of step 2
@@ -167,23 +333,37 @@ async def run_job(dut, job):
                                int(job.get("move_words", 2000)))
             elif count >= word_limit:
                 break
+            count += 1
             continue
 
-        # tracking record
+        # tracking record, and one idle a given time after the tracking flag
         if count - ended_at > track_words:
             break
         if (count - ended_at) % record_every == 0:
-            present = model.present
-            try:
-                error = loop.centring_error_ps(present, model.skew_ps, trim, code_s, vref_code)
-            except ValueError:
-                error = None
-            result["track"].append({
-                "word": count - ended_at, "code_c": code_r, "code_s": code_s,
-                "track_flag": track_flag, "error_ps": error,
-                "step_ps": step_size(present, trim, code_s),
-                "offset_ps": present.vernier_curves_ps[trim][code_s] - present.vernier_curves_ps[trim][code_r],
-            })
+            result["track"].append(track_record(model, count - ended_at, code_r, code_s, trim, vref_code,
+                                                track_flag))
+        if track_flag and flagged_at is None:
+            flagged_at = count
+        count += 1
+        if idle_after_flag is not None and flagged_at is not None and not result["idles"] \
+                and count - flagged_at >= int(idle_after_flag):
+            words = model.word
+            cycle = await idle_cycle(lane, {"name": "after the tracking flag", "data_words": 24})
+            cycle["word"] = count - ended_at
+            cycle["centring_before_ps"] = result["track"][-1]["error_ps"] if result["track"] else None
+            result["idles"].append(cycle)
+            count += model.word - words
+            if cycle["hung"]:
+                break
+
+    # idles after training and tracking
+    if result["ended"] and not (request >> 41 & 1):
+        for cycle in job.get("idles", []):
+            outcome = await idle_cycle(lane, cycle)
+            outcome["centring_after_ps"] = centring_now(model, outcome["registers"])
+            result["idles"].append(outcome)
+            if outcome["hung"]:
+                break
 
     # registers and model judgement
     if not result["ended"]:
@@ -194,6 +374,7 @@ async def run_job(dut, job):
     result["words"] = model.word
     result["edge_words"] = edges
     result["trace"] = trace
+    result["gate_hazards"] = model.gate_hazards
     if result["ended"] and not result["flags"]["fail"]:
         first = model.first
         trim, vref_code, code_s = registers["trim"], registers["vref_code"], registers["code_s"]
@@ -203,6 +384,28 @@ async def run_job(dut, job):
     result["model_ui_wide"] = loop.measured_ui_codes(model.first, model.skew_ps)
     result["model_ui_codes"] = [loop.codes_per_ui(model.first, t) for t in range(4)]
     return result
+
+
+def track_record(model, word, code_r, code_s, trim, vref_code, track_flag):
+    present = model.present
+    try:
+        error = loop.centring_error_ps(present, model.skew_ps, trim, code_s, vref_code)
+    except ValueError:
+        error = None
+    return {
+        "word": word, "code_c": code_r, "code_s": code_s,
+        "track_flag": track_flag, "error_ps": error,
+        "step_ps": step_size(present, trim, code_s),
+        "offset_ps": present.vernier_curves_ps[trim][code_s] - present.vernier_curves_ps[trim][code_r],
+    }
+
+
+def centring_now(model, registers):
+    try:
+        return loop.centring_error_ps(model.present, model.skew_ps, registers["trim"], registers["code_s"],
+                                      registers["vref_code"])
+    except ValueError:
+        return None
 
 
 def step_size(params, trim, code):

@@ -21,6 +21,18 @@ TRIM_LIMIT_0 = 28
 TRIM_LIMIT_1 = 29
 TRIM_LIMIT_2 = 30
 
+GUARD        = 17
+
+WAKE_LIMIT_WORDS = 64
+
+# The logic trains ss_cold at skew 6 ps to line S 19, its lowest eye nearest
+# mid-range (at 9 ps it takes the eye a UI above). Warming to ss_hot drifts
+# the low codes by about 14 codes, to line S 5, short of the default guard of
+# 4, so that run widens the guard to 8 codes to take the move.
+EYE_LOW_SKEW_PS = 6.0
+WAKE_SETS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+IDLE_WORDS = 16
+
 
 @dataclass
 class Case:
@@ -273,12 +285,15 @@ def judge_tracking(case):
 
 
 def judge_reset_phases(case):
+    """Same codes and slips from every release phase, the gate never moved on a strobe that was not static."""
     keys = ("code_s", "offset", "trim", "vref_code", "slips", "c_eye", "total_skew")
     values = [tuple(r["registers"][k] for k in keys) for r in case.results]
-    ok = all(trained(r) for r in case.results) and len(set(values)) == 1
+    hazards = sum(r["gate_hazards"] for r in case.results)
+    ok = all(trained(r) for r in case.results) and len(set(values)) == 1 and hazards == 0
     case.passed = ok
-    case.detail = ", ".join(f"{r['name']}: slips {r['registers']['slips']} S {r['registers']['code_s']}"
-                            for r in case.results)
+    case.detail = (", ".join(f"{r['name']}: slips {r['registers']['slips']} S {r['registers']['code_s']}"
+                             for r in case.results)
+                   + f"; gate moved outside a static strobe word {hazards} times")
 
 
 def judge_unit(case):
@@ -294,6 +309,164 @@ def judge_no_false_strobe(source):
         case.passed = bool(source.results) and not flagged
         case.detail = f"{len(source.results)} skews, missing strobe on {flagged or 'none'}"
     return judge
+
+
+# ----------------------------------------------------------------------------
+# Idle and wake
+# ----------------------------------------------------------------------------
+def cycle_of(result, name):
+    found = [cycle for cycle in result.get("idles", []) if cycle["name"] == name]
+    if not found:
+        raise ValueError(f"{result['name']}: no idle cycle '{name}'")
+    return found[0]
+
+
+def wake_misses(cycle):
+    """Reasons a wake that should succeed did not, none for a clean one."""
+    misses = []
+    if cycle["hung"]:
+        misses.append(cycle.get("stage", "hung"))
+        return misses
+    for name in ("wake_timed_out", "wake_misaligned"):
+        if cycle[name]:
+            misses.append(name)
+    if not cycle["wake_done"]:
+        misses.append("wake not done")
+    elif not 0 < cycle["wake_words"] <= WAKE_LIMIT_WORDS:
+        misses.append(f"{cycle['wake_words']} wake words")
+    if not cycle["aligned_after"]:
+        misses.append("words after wake differ from those sent")
+    if cycle["gate_hazards"]:
+        misses.append(f"gate moved on a moving strobe {cycle['gate_hazards']} times")
+    if cycle["fifo_underflows"]:
+        misses.append(f"{cycle['fifo_underflows']} FIFO reads ahead of the writes")
+    return misses
+
+
+def judge_wakes(case):
+    parts = []
+    misses = []
+    worst = 0
+    for result in case.results:
+        if not trained(result):
+            misses.append(f"{result['name']} training failed ({', '.join(raised(result)) or 'no flag'})")
+            continue
+        cycle = cycle_of(result, "plain")
+        found = wake_misses(cycle)
+        misses += [f"{result['name']}: {m}" for m in found]
+        worst = max(worst, cycle["wake_words"])
+        parts.append(f"{result['name']} {cycle['wake_words']} words (first correct word "
+                     f"{cycle.get('first_good_word')})")
+    absent = [r["name"] for r in case.results if r.get("idles") and not r["idles"][0]["restart_record"]]
+    case.passed = bool(case.results) and not misses
+    case.detail = (f"wake words {', '.join(parts)}; worst {worst} against {WAKE_LIMIT_WORDS}"
+                   + (f"; Vernier restart settling not recorded in {', '.join(absent)}, taken as zero"
+                      if absent else "")
+                   + ("; " + "; ".join(misses) if misses else ""))
+
+
+def judge_flush(source, corner):
+    """Every word sent before the request arrives in time; a flush one word short traps the last."""
+    def judge(case):
+        result = next((r for r in source.results if r["name"].startswith(corner)), None)
+        if result is None or not trained(result):
+            case.passed = False
+            case.detail = f"no trained {corner} run"
+            return
+        plain, short = cycle_of(result, "plain"), cycle_of(result, "flush one short")
+        if plain.get("latency_before") is None or short.get("latency_before") is None:
+            case.passed = False
+            case.detail = "no word alignment before idle"
+            return
+        case.passed = (plain["words_late"] == 0 and not plain["hung"]
+                       and short["late_words"] == [1] and short["late_words_after_wake"] == [1])
+        case.detail = (f"default flush: {plain['words_checked'] - plain['words_late']} of {plain['words_checked']} "
+                       f"words before the request read in time; two flush words: late words "
+                       f"{short['late_words'] or 'none'} (counted back from the request), "
+                       f"{short['late_words_after_wake'] or 'none'} of them read only after wake")
+    return judge
+
+
+def judge_edge_errors(source, corners):
+    """A strobe cycle added or lost at wake is flagged, the wake ends, and the model did rotate the words."""
+    def judge(case):
+        parts = []
+        ok = True
+        for corner, name in corners:
+            result = next((r for r in source.results if r["name"].startswith(corner)), None)
+            if result is None or not trained(result):
+                ok = False
+                parts.append(f"{corner}: no trained run")
+                continue
+            cycle = cycle_of(result, name)
+            flagged = cycle["wake_misaligned"] or cycle["wake_timed_out"]
+            ok &= (not cycle["hung"] and flagged and not cycle["wake_done"] and cycle["wake_words"] > 0
+                   and not cycle["aligned_after"])
+            parts.append(f"{corner} {name}: {'hung, ' if cycle['hung'] else ''}misaligned {cycle['wake_misaligned']}, "
+                         f"timed out {cycle['wake_timed_out']}, wake words {cycle['wake_words']}, "
+                         f"words after wake {'as sent' if cycle['aligned_after'] else 'rotated'}")
+        case.passed = ok
+        case.detail = "; ".join(parts)
+    return judge
+
+
+def judge_move_at_idle(case):
+    details = []
+    passed = bool(case.results)
+    for result in case.results:
+        ok, detail = moved_at_idle(result)
+        passed &= ok
+        details.append(f"{result['name']}: {detail}")
+    case.passed = passed
+    case.detail = "; ".join(details)
+
+
+def moved_at_idle(result):
+    """(passed, detail) of one run tracked to a temperature end with a move at idle."""
+    if not trained(result) or not result["track"]:
+        return False, f"training failed ({', '.join(raised(result))})"
+    if not result["idles"]:
+        return False, "the tracking flag never rose, so no idle was taken"
+    cycle = result["idles"][0]
+    after = [r for r in result["track"] if r["word"] > cycle["word"]]
+    flagged = [r for r in result["track"] if r["track_flag"] or r["word"] <= cycle["word"]]
+    errors = [r["error_ps"] for r in after]
+    misses = wake_misses(cycle)
+    if not (cycle["moved_up"] or cycle["moved_down"]):
+        misses.append("no move at idle")
+    if not after or any(e is None for e in errors):
+        misses.append("no centring after wake")
+    else:
+        worst = max(abs(e) for e in errors)
+        if worst > CENTRING_LIMIT_PS:
+            misses.append(f"centring {worst:.1f} ps after wake")
+    first_flag = next((r["word"] for r in result["track"] if r["track_flag"]), None)
+    held = [r["error_ps"] for r in result["track"] if first_flag is not None and first_flag <= r["word"] <= cycle["word"]]
+    if any(e is None or abs(e) > CENTRING_LIMIT_PS for e in held):
+        misses.append("centring past 0.1 UI between the flag and the move")
+    before = [r["error_ps"] for r in flagged if r["error_ps"] is not None]
+    parked = cycle["codes_parked"]
+    return not misses, (f"flag at word {next(r['word'] for r in result['track'] if r['track_flag'])}, idle at word "
+                   f"{cycle['word']} with C {after[0]['code_c'] if after else '?'} after; lines moved "
+                   f"{'up' if cycle['moved_up'] else 'down' if cycle['moved_down'] else 'not'} to C {parked['code_c']} "
+                   f"S {parked['code_s']} with a {'forward' if cycle['moved_up'] else 'backward'} slip; "
+                   f"wake {cycle['wake_words']} words, words after wake {'aligned' if cycle['aligned_after'] else 'rotated'}; "
+                   f"centring worst {max(abs(e) for e in before):.1f} ps before the move"
+                   + (f", worst {max(abs(e) for e in errors):.1f} ps and last {errors[-1]:+.1f} ps after"
+                      if after and None not in errors else "")
+                   + ("; " + "; ".join(misses) if misses else ""))
+
+
+def wakes():
+    cycles = {
+        "tt": [{"name": "plain"}, {"name": "flush one short", "flush_words": 2}],
+        "ss_hot": [{"name": "plain"}, {"name": "one strobe cycle lost", "edge_error": -2}],
+        "ff_cold": [{"name": "plain"}, {"name": "one strobe cycle added", "edge_error": 2}],
+    }
+    jobs = [job(f"{corner} wake", corner, track_words=IDLE_WORDS,
+                idles=[dict(c, park_words=IDLE_WORDS) for c in cycles.get(corner, [{"name": "plain"}])])
+            for corner in WAKE_SETS]
+    return Case("wake from idle with held codes, five model sets", jobs, judge_wakes)
 
 
 # ----------------------------------------------------------------------------
@@ -360,5 +533,24 @@ def all_cases():
         Case("RB-5 no false missing strobe over the ff_cold sweep", [], judge_no_false_strobe(sweeps[2])),
         Case("R2-4 fallback eye centre stays in range, eye_centre block", [], judge_unit,
              units=[("eye_centre", "eye_centre_rule")]),
+    ]
+
+    # idle and wake
+    five = wakes()
+    ss_hot = model_params.load(parameter_set("ss_hot"))
+    ss_hot_eye_high = skew_with_eye_at(ss_hot, narrowest_trim(ss_hot), 44)
+    cases += [
+        five,
+        Case("R2-6 every word sent before idle is read out, tt", [], judge_flush(five, "tt")),
+        Case("DR-6 one strobe cycle lost (ss_hot) and one added (ff_cold) at wake are flagged",
+             [], judge_edge_errors(five, (("ss_hot", "one strobe cycle lost"),
+                                          ("ff_cold", "one strobe cycle added")))),
+        Case("RB-3 RV-1 one-UI move at idle after a temperature move, both ways at ss",
+             [job("ss_cold eye low to ss_hot, guard 8", "ss_cold", EYE_LOW_SKEW_PS, track_words=TRACK_WORDS,
+                  move_to=str(parameter_set("ss_hot")), move_words=MOVE_WORDS, idle_after_flag=64,
+                  registers={GUARD: 8}),
+              job("ss_hot eye at 44 to ss_cold", "ss_hot", ss_hot_eye_high, track_words=TRACK_WORDS,
+                  move_to=str(parameter_set("ss_cold")), move_words=MOVE_WORDS, idle_after_flag=64)],
+             judge_move_at_idle),
     ]
     return cases

@@ -5,12 +5,12 @@ module loop_bench (
   output logic        clk,
   input  logic        rst_n,
   input  logic        train_start,
-  input  logic [17:0] answer,
+  input  logic [19:0] answer,
   input  logic [5:0]  reg_address,
   input  logic [15:0] reg_write_data,
   input  logic        reg_write,
   output logic [15:0] reg_read_data,
-  output logic [42:0] request
+  output logic [49:0] request
 );
 
   // The word clock runs here rather than in cocotb, and one vector each way
@@ -19,7 +19,15 @@ module loop_bench (
   always #667 clk = ~clk;
 
   logic        flag_clr;
+  logic        stb_toggle;
+  logic        stb_park;
+  logic        dq_park;
   logic        stb_en;
+  logic        fifo_hold;
+  logic        slip_back;
+  logic        idle;
+  logic        wake_fail;
+  logic        gate_seen;
   logic        rx_reset;
   logic        slip;
   logic [5:0]  code_r;
@@ -35,13 +43,20 @@ module loop_bench (
     .clk            (clk),
     .rst_n          (rst_n),
     .train_start    (train_start),
+    .idle_request   (answer[18]),
+    .wake_request   (answer[19]),
     .dec            (answer[17]),
     .flag           (answer[16]),
     .flag_clr       (flag_clr),
     .rx_word        (answer[15:0]),
+    .stb_toggle     (stb_toggle),
+    .stb_park       (stb_park),
+    .dq_park        (dq_park),
     .stb_en         (stb_en),
     .rx_reset       (rx_reset),
+    .fifo_hold      (fifo_hold),
     .slip           (slip),
+    .slip_back      (slip_back),
     .code_r         (code_r),
     .code_s         (code_s),
     .trim           (trim),
@@ -53,10 +68,23 @@ module loop_bench (
     .reg_read_data  (reg_read_data),
     .trained        (trained),
     .train_fail     (train_fail),
-    .track_flag     (track_flag)
+    .track_flag     (track_flag),
+    .idle           (idle),
+    .wake_fail      (wake_fail)
   );
 
-  assign request = {track_flag, train_fail, trained, rx_reset, slip, stb_en, flag_clr,
+  // The gate moves on the falling edge. Taken again on the rising edge, it
+  // is the gate from the middle of the last word to the middle of this one,
+  // steady when the bench reads the request half a word later.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      gate_seen <= 1'b0;
+    else
+      gate_seen <= stb_en;
+  end
+
+  assign request = {wake_fail, idle, slip_back, fifo_hold, dq_park, stb_park, stb_toggle,
+                    track_flag, train_fail, trained, rx_reset, slip, gate_seen, flag_clr,
                     tx_word, vref_code, trim, code_s, code_r};
 
 endmodule

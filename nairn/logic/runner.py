@@ -16,8 +16,9 @@ BENCH_WRAPPER = Path(__file__).with_name("loop_bench.sv")
 CASES = ROOT / "tests" / "cases"
 
 # every output port of the top, for the reset test
-OUTPUTS = ("flag_clr", "stb_en", "rx_reset", "slip", "code_r", "code_s", "trim", "vref_code",
-           "tx_word", "reg_read_data", "trained", "train_fail", "track_flag")
+OUTPUTS = ("flag_clr", "stb_toggle", "stb_park", "dq_park", "stb_en", "rx_reset", "fifo_hold", "slip",
+           "slip_back", "code_r", "code_s", "trim", "vref_code", "tx_word", "reg_read_data", "trained",
+           "train_fail", "track_flag", "idle", "wake_fail")
 
 
 class LogicError(RuntimeError):

@@ -58,7 +58,8 @@ def moved(params, sign):
 
 
 def text(params):
-    data = {field.name: getattr(params, field.name) for field in dataclasses.fields(params)}
+    data = {field.name: getattr(params, field.name) for field in dataclasses.fields(params)
+            if not (field.name in model_params.OPTIONAL and getattr(params, field.name) is None)}
     return json.dumps(data, indent=1) + "\n"
 
 

@@ -195,3 +195,155 @@ async def word_align_rule(dut):
     dut.word.value = 0x1234
     await Timer(1, unit="ps")
     assert int(dut.found.value) == 0
+
+
+# ----------------------------------------------------------------------------
+# Idle and wake
+# ----------------------------------------------------------------------------
+# (strobe toggling, strobe parked, data parked, gate, FIFO read held, marker
+# on the next word, loop held) of each state
+RUN_LANE    = (0, 0, 0, 1, 0, 0, 0)
+FLUSH       = (1, 0, 0, 1, 0, 0, 0)
+STOP_STATIC = (0, 0, 1, 0, 1, 0, 1)
+PARK        = (0, 1, 1, 0, 1, 0, 1)
+WAKE_STATIC = (0, 0, 1, 1, 1, 0, 1)
+PREAMBLE    = (1, 0, 1, 1, 0, 1, 1)
+MARKER      = (1, 0, 0, 1, 0, 1, 1)
+MARKER_TWO  = (1, 0, 0, 1, 0, 0, 1)
+CHECK       = (1, 0, 0, 1, 0, 0, 1)
+
+
+def lane_of(dut):
+    return tuple(int(getattr(dut, name).value) for name in
+                 ("strobe_toggle", "strobe_park", "data_park", "gate", "fifo_hold", "marker", "loop_hold"))
+
+
+async def idle_inputs(dut, code_c=32, code_s=30, guard_flag=0, flush=3, timeout=40):
+    Clock(dut.clk, PERIOD_PS, unit="ps").start()
+    values = {"rst_n": 0, "start": 0, "idle_request": 0, "wake_request": 0, "trained": 1,
+              "guard_flag": guard_flag, "guard": 4, "code_c": code_c, "code_s": code_s, "ui_codes": 28,
+              "word_error": 1, "align_found": 0, "align_shift": 0, "flush_words": flush,
+              "wake_timeout": timeout}
+    for name, value in values.items():
+        getattr(dut, name).value = value
+    await FallingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    await FallingEdge(dut.clk)
+
+
+async def pulse(dut, name):
+    getattr(dut, name).value = 1
+    await FallingEdge(dut.clk)
+    getattr(dut, name).value = 0
+
+
+async def to_park(dut):
+    """Idle request, then the lane of each word up to the second parked word."""
+    seen = [lane_of(dut)]
+    await pulse(dut, "idle_request")
+    for _ in range(5):
+        seen.append(lane_of(dut))
+        await FallingEdge(dut.clk)
+    seen.append(lane_of(dut))
+    return seen
+
+
+@cocotb.test()
+async def idle_wake_rule(dut):
+    await idle_inputs(dut)
+
+    # three flush words, one static word, then parked
+    assert await to_park(dut) == [RUN_LANE, FLUSH, FLUSH, FLUSH, STOP_STATIC, PARK, PARK]
+    assert int(dut.parked.value) == 1 and int(dut.c_load.value) == 0
+
+    # wake: static, preamble, two markers, then the check
+    await pulse(dut, "wake_request")
+    seen = []
+    for _ in range(5):
+        seen.append(lane_of(dut))
+        await FallingEdge(dut.clk)
+    assert seen == [WAKE_STATIC, PREAMBLE, MARKER, MARKER_TWO, CHECK]
+
+    # marker found unrotated, then the marker, the second marker and the
+    # first data word check in error, the second data word clean
+    dut.align_found.value = 1
+    await FallingEdge(dut.clk)
+    dut.align_found.value = 0
+    for _ in range(3):
+        await FallingEdge(dut.clk)
+        assert int(dut.wake_done.value) == 0
+    dut.word_error.value = 0
+    await FallingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    # counted from the word that takes the request: static, preamble, two
+    # markers, the marker found on word 6, the errors of the marker, the
+    # second marker and the first data word on words 7 to 9, the clean
+    # word's on word 10
+    assert (int(dut.wake_done.value), int(dut.wake_words.value)) == (1, 10)
+    assert lane_of(dut) == RUN_LANE
+    assert int(dut.wake_timed_out.value) == 0 and int(dut.wake_misaligned.value) == 0
+
+
+@cocotb.test()
+async def idle_wake_failures(dut):
+    # a rotated marker on the first check word (word 5 from the request) ends
+    # the wake with its flag and that count
+    await idle_inputs(dut)
+    await to_park(dut)
+    await pulse(dut, "wake_request")
+    for _ in range(4):
+        await FallingEdge(dut.clk)
+    dut.align_found.value = 1
+    dut.align_shift.value = 2
+    await FallingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    assert (int(dut.wake_misaligned.value), int(dut.wake_done.value)) == (1, 0)
+    assert int(dut.wake_words.value) == 5
+    assert lane_of(dut) == CHECK
+
+    # no marker at all times out at the register's count, never zero
+    dut.rst_n.value = 0
+    dut.align_found.value = 0
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    dut.wake_timeout.value = 9
+    await FallingEdge(dut.clk)
+    await to_park(dut)
+    await pulse(dut, "wake_request")
+    for _ in range(12):
+        await FallingEdge(dut.clk)
+    assert (int(dut.wake_timed_out.value), int(dut.wake_done.value)) == (1, 0)
+    assert int(dut.wake_words.value) == 9
+
+
+@cocotb.test()
+async def idle_wake_move(dut):
+    # lines near the top move down one UI with a backward slip
+    await idle_inputs(dut, code_c=50, code_s=52, guard_flag=1)
+    await pulse(dut, "idle_request")
+    loads = []
+    for _ in range(6):
+        if int(dut.c_load.value):
+            loads.append((int(dut.c_load_value.value), int(dut.slip.value), int(dut.slip_back.value)))
+        await FallingEdge(dut.clk)
+    assert loads == [(22, 0, 1)]
+    assert (int(dut.moved_down.value), int(dut.moved_up.value)) == (1, 0)
+
+    # near the bottom they move up with a forward slip
+    await idle_inputs(dut, code_c=10, code_s=6, guard_flag=1)
+    await pulse(dut, "idle_request")
+    loads = []
+    for _ in range(6):
+        if int(dut.c_load.value):
+            loads.append((int(dut.c_load_value.value), int(dut.slip.value), int(dut.slip_back.value)))
+        await FallingEdge(dut.clk)
+    assert loads == [(38, 1, 0)]
+    assert (int(dut.moved_down.value), int(dut.moved_up.value)) == (0, 1)
+
+    # no flag, no move
+    await idle_inputs(dut, code_c=10, code_s=6, guard_flag=0)
+    await pulse(dut, "idle_request")
+    for _ in range(6):
+        assert int(dut.c_load.value) == 0
+        await FallingEdge(dut.clk)

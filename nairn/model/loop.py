@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # loop.py : strobe loop answers to the logic, word by word
 # ----------------------------------------------------------------------------
+import bisect
 import math
 import random
 from dataclasses import fields
@@ -11,9 +12,15 @@ from .params import CODES, TRIMS, ModelParams, ParamError, load
 
 WORD_BITS = 16
 
-# Received words leave the 8:16 stage this many words after their strobe
-# edges, so a sample taken a few UI late still finds its bit already sent.
+# A word is read from the four-entry FIFO this many word clocks after the
+# word of its strobe edges: it is written once the demux and the 8:16 stage
+# have taken the next word's edges, and read on the core side two words
+# later, so a sample taken a few UI late still finds its bit already sent.
 LATENCY_WORDS = 3
+FIFO_ENTRIES = 4
+
+# strobe transmitter states of a word
+STROBE_MODES = ("toggle", "static", "park")
 
 # Blends between two sets are cached in this many steps.
 BLEND_STEPS = 64
@@ -118,6 +125,19 @@ def strobe_delay(params, skew_ps, trim, code, side):
             + params.vernier_curves_ps[trim][code])
 
 
+def restart_deviation_ps(params, code, cycle):
+    """Change of a line's delay at a code in strobe cycle 1, 2, ... after a restart.
+
+    Interpolated in code between the recorded codes and held beyond them;
+    zero past the recorded cycles and where the set holds no record.
+    """
+    rows = params.vernier_restart_ps
+    if rows is None or cycle < 1 or cycle > len(rows[0]):
+        return 0.0
+    column = [row[cycle - 1] for row in rows]
+    return float(np.interp(code, params.vernier_restart_codes, column))
+
+
 def eye_middle(params, vref_code):
     opening = eye_opening(params, vref_code)
     if opening is None:
@@ -208,9 +228,20 @@ def measured_ui_codes(params, skew_ps, trim=TRIMS - 1):
 # Word-by-word model
 # ----------------------------------------------------------------------------
 class LoopModel:
-    """Detector decisions and received words for the logic, one word a call."""
+    """Detector decisions and received words for the logic, one word a call.
 
-    def __init__(self, params, skew_ps=0.0, seed=1, strobe_missing=False, data_static=False):
+    The strobe of each word toggles, stays at differential low (static) or
+    has both legs parked low, and the receiver's gate is taken to switch in
+    the middle of a word. Only strobe edges through the gate clock the
+    dividers, the demux and the 8:16 stage, so a stopped strobe holds them
+    and the words in them, and words resume on the held phase after an
+    exact multiple of 16 edges. wake_edge_error adds (or, negative, removes)
+    edges at every restart after the first, as a gate opened on a strobe
+    transition would.
+    """
+
+    def __init__(self, params, skew_ps=0.0, seed=1, strobe_missing=False, data_static=False,
+                 wake_edge_error=0):
         self.first = checked(params)
         self.second = None
         self.move_start = 0
@@ -218,6 +249,7 @@ class LoopModel:
         self.skew_ps = float(skew_ps)
         self.strobe_missing = strobe_missing
         self.data_static = data_static
+        self.wake_edge_error = int(wake_edge_error)
         self.decision_random = random.Random(seed)
         self.flip_random = random.Random(seed * 7919 + 1)
         self.word = 0
@@ -230,6 +262,29 @@ class LoopModel:
         self.history = []
         self.blends = {}
         self.samples = {}
+
+        # strobe edges through the gate, as the UI of the transmitted edge
+        # (None for a spurious one), and the first edge of each restart
+        self.edge_ui = []
+        self.restart_edges = []
+        self.passing = False
+        self.restarts = 0
+        self.previous_mode = None
+        self.previous_gate = None
+        self.gate_hazards = 0
+
+        # FIFO between the strobe side and the word clock
+        self.fifo = [0] * FIFO_ENTRIES
+        self.written = 0
+        self.read = 0
+        self.read_start = None
+        self.output = 0
+        self.fifo_underflows = 0
+
+    @property
+    def restart_record(self):
+        """Whether the first set holds a Vernier restart record."""
+        return self.first.vernier_restart_ps is not None
 
     # ------------------------------------------------------------------------
     # Parameter move
@@ -260,14 +315,14 @@ class LoopModel:
     # ------------------------------------------------------------------------
     # Detector
     # ------------------------------------------------------------------------
-    def decide(self, params, crossing, trim, code_r, strobe_on):
+    def decide(self, params, crossing, trim, code_r, strobe_on, deviation_ps=0.0):
         """UP when a replica strobe edge falls inside the detector window."""
         if not strobe_on or self.strobe_missing:
             return False
         ui = params.ui_ps
         width = params.pd_sample_b_ps - params.pd_sample_a_ps
         edge = (params.strobe_skew_ps + self.skew_ps + params.strobe_r_fixed_ps
-                + params.vernier_curves_ps[trim][code_r])
+                + params.vernier_curves_ps[trim][code_r] + deviation_ps)
         lag = (edge - crossing - params.pd_sample_a_ps) % ui
         nearest = min(lag, ui - lag, abs(lag - width))
         if nearest < params.dead_zone_ps:
@@ -275,14 +330,42 @@ class LoopModel:
         return lag <= width
 
     # ------------------------------------------------------------------------
-    # Slicers
+    # Strobe edges through the gate
     # ------------------------------------------------------------------------
-    def sample(self, params, trim, code_s, vref_code, side):
+    def pass_edges(self, first_ui, count):
+        """Edges of count UI from first_ui reach the dividers."""
+        skip = 0
+        if not self.passing:
+            if self.restarts and self.wake_edge_error > 0:
+                self.edge_ui.extend([None] * self.wake_edge_error)
+            elif self.restarts and self.wake_edge_error < 0:
+                skip = -self.wake_edge_error
+            self.restart_edges.append(len(self.edge_ui))
+            self.restarts += 1
+        self.edge_ui.extend(range(first_ui + skip, first_ui + count))
+        self.passing = True
+
+    def cycle_of(self, edge):
+        """Strobe cycle, from 1, of an edge since the restart it follows."""
+        start = self.restart_edges[max(bisect.bisect_right(self.restart_edges, edge) - 1, 0)]
+        return (edge - start) // 2 + 1
+
+    def half_word(self, mode, gate, first_ui):
+        """Eight UI of strobe in one mode through the gate."""
+        if mode == "toggle" and gate:
+            self.pass_edges(first_ui, WORD_BITS // 2)
+        else:
+            self.passing = False
+
+    # ------------------------------------------------------------------------
+    # Slicers, demux, 8:16 stage and FIFO
+    # ------------------------------------------------------------------------
+    def sample(self, params, trim, code_s, vref_code, side, deviation_ps=0.0):
         """(whole UI of delay, VREF outside the eye) of one slicer."""
-        key = (id(params), trim, code_s, vref_code, side)
+        key = (id(params), trim, code_s, vref_code, side, deviation_ps)
         if key not in self.samples:
             ui = params.ui_ps
-            delay = strobe_delay(params, self.skew_ps, trim, code_s, side)
+            delay = strobe_delay(params, self.skew_ps, trim, code_s, side) + deviation_ps
             whole = math.floor(delay / ui)
             phase = delay - whole * ui
             top = float(np.interp(phase, params.eye_phase_ps, params.eye_top_mv, period=ui))
@@ -291,19 +374,20 @@ class LoopModel:
             self.samples[key] = (whole, not bottom < vref < top)
         return self.samples[key]
 
-    def receive(self):
-        """Word of the strobe edges LATENCY_WORDS back, after the slips."""
-        base = WORD_BITS * (self.word - LATENCY_WORDS) - self.slips
+    def slot(self, first_edge):
+        """Word of 16 edges from first_edge; an edge before the first or a spurious one reads 0."""
         word = 0
         for i in range(WORD_BITS):
-            edge = base + i
-            if edge < 0:
+            edge = first_edge + i
+            if edge < 0 or self.edge_ui[edge] is None:
                 continue
-            params, trim, code_s, vref_code, strobe_on = self.history[edge // WORD_BITS]
-            if not strobe_on:
-                continue
-            whole, outside = self.sample(params, trim, code_s, vref_code, "even" if edge % 2 == 0 else "odd")
-            index = edge + whole
+            ui = self.edge_ui[edge]
+            params, trim, code_s, vref_code = self.history[ui // WORD_BITS]
+            deviation = (0.0 if params.vernier_restart_ps is None
+                         else restart_deviation_ps(params, code_s, self.cycle_of(edge)))
+            side = "even" if edge % 2 == 0 else "odd"
+            whole, outside = self.sample(params, trim, code_s, vref_code, side, deviation)
+            index = ui + whole
             if index >= len(self.sent):
                 raise RuntimeError(f"strobe delay of {whole} UI outruns the model's receive latency")
             bit = self.sent[index] if index >= 0 else 0
@@ -312,37 +396,85 @@ class LoopModel:
             word |= bit << i
         return word
 
+    def write_fifo(self):
+        """Each word goes into the FIFO once the next word's edges have arrived."""
+        while len(self.edge_ui) >= WORD_BITS * (self.written + 2) - self.slips:
+            self.fifo[self.written % FIFO_ENTRIES] = self.slot(WORD_BITS * self.written - self.slips)
+            self.written += 1
+
+    def read_fifo(self, hold):
+        """Core-side read, LATENCY_WORDS after the word of the first edge; held reads keep the output."""
+        if self.read_start is None and self.edge_ui:
+            first = next((ui for ui in self.edge_ui if ui is not None), self.word * WORD_BITS)
+            self.read_start = first // WORD_BITS + LATENCY_WORDS
+        if hold or self.read_start is None or self.word < self.read_start:
+            return self.output
+        if self.read >= self.written:
+            self.fifo_underflows += 1
+        self.output = self.fifo[self.read % FIFO_ENTRIES]
+        self.read += 1
+        return self.output
+
     # ------------------------------------------------------------------------
     # One word clock
     # ------------------------------------------------------------------------
-    def step(self, tx_word, code_r, code_s, trim, vref_code, stb_en=True, flag_clr=False, slip=False):
-        """(dec, flag, rx_word) at the end of the present word."""
+    def step(self, tx_word, code_r, code_s, trim, vref_code, stb_en=True, flag_clr=False, slip=False,
+             strobe="toggle", dq_park=False, fifo_hold=False, slip_back=False):
+        """(dec, flag, rx_word) at the end of the present word.
+
+        stb_en is the gate from the middle of the last word to the middle of
+        this one, strobe this word's strobe mode, dq_park the data driver
+        parked low, fifo_hold the FIFO's read pointer held.
+        """
         for name, value, top in (("code_r", code_r, CODES), ("code_s", code_s, CODES),
                                  ("trim", trim, TRIMS), ("vref_code", vref_code, CODES)):
             if not 0 <= value < top:
                 raise ValueError(f"{name} {value} is outside 0 to {top - 1}")
+        if strobe not in STROBE_MODES:
+            raise ValueError(f"strobe mode {strobe!r} is not one of {', '.join(STROBE_MODES)}")
         params = self.params_at(self.word)
+        gate = bool(stb_en)
+        base = WORD_BITS * self.word
+
+        # gate moved in the middle of the last word, then the edges of its
+        # second half and of this word's first half
+        if self.previous_gate is not None and gate != self.previous_gate and self.previous_mode != "static":
+            self.gate_hazards += 1
+        if self.previous_mode is not None:
+            self.half_word(self.previous_mode, gate, base - WORD_BITS // 2)
+        self.half_word(strobe, gate, base)
+        self.previous_mode, self.previous_gate = strobe, gate
+        strobe_on = strobe == "toggle" and gate
 
         # edge flag cleared, then set by this word's data edges
         if flag_clr:
             self.flag = False
         last = None
+        last_bit = 0
         for i in range(WORD_BITS):
-            bit = 0 if self.data_static else (tx_word >> i) & 1
+            bit = 0 if self.data_static or dq_park else (tx_word >> i) & 1
             if bit != self.previous_bit:
                 last = params.data_crossings_ps[self.crossing % len(params.data_crossings_ps)]
+                last_bit = i
                 self.crossing += 1
             self.previous_bit = bit
             self.sent.append(bit)
         if last is not None:
             self.flag = True
-            self.dec = self.decide(params, last, trim, code_r, stb_en)
+            deviation = 0.0
+            if strobe_on and params.vernier_restart_ps is not None:
+                edge = len(self.edge_ui) - WORD_BITS // 2 + min(last_bit, WORD_BITS // 2 - 1)
+                deviation = restart_deviation_ps(params, code_r, self.cycle_of(edge))
+            self.dec = self.decide(params, last, trim, code_r, strobe_on, deviation)
 
         # receive path
-        self.history.append((params, trim, code_s, vref_code, bool(stb_en)))
+        self.history.append((params, trim, code_s, vref_code))
         if slip:
             self.slips += 1
-        received = self.receive()
+        if slip_back:
+            self.slips -= 1
+        self.write_fifo()
+        received = self.read_fifo(fifo_hold)
         self.word += 1
         return int(self.dec), int(self.flag), received
 

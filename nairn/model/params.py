@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import json
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +14,10 @@ TRIMS = 4
 # 0.6 ps of error at ss_hot against a full curve at the next trim, where
 # scaling the curve in use left 3.0 ps
 POINT_CODES = (0, 16, 32, 48, 63)
+
+
+# fields that a set may leave out
+OPTIONAL = ("generator", "vernier_restart_codes", "vernier_restart_ps")
 
 
 class ParamError(ValueError):
@@ -51,6 +55,11 @@ class ModelParams:
     strobe_skew_ps: float
     slicer_offset_3sigma_mv: float
     generator: str = ""
+    # Vernier delay change in the first strobe cycles after a restart, from
+    # the strobe-path restart bench: codes measured, and per code the change
+    # in cycles 1 to N (either sign). Absent where no record exists.
+    vernier_restart_codes: list = None
+    vernier_restart_ps: list = None
 
 
 def _finite(name, value):
@@ -73,7 +82,7 @@ def validate(raw):
     if not isinstance(raw, dict):
         raise ParamError("a parameter set is a JSON object")
     names = {f.name for f in fields(ModelParams)}
-    missing = sorted(names - set(raw) - {"generator"})
+    missing = sorted(names - set(raw) - set(OPTIONAL))
     if missing:
         raise ParamError(f"missing {', '.join(missing)}")
     unknown = sorted(set(raw) - names)
@@ -108,6 +117,8 @@ def validate(raw):
         slicer_offset_3sigma_mv=_finite("slicer_offset_3sigma_mv", raw["slicer_offset_3sigma_mv"]),
         generator=str(raw.get("generator", "")),
     )
+    params.vernier_restart_codes, params.vernier_restart_ps = restart_record(
+        raw.get("vernier_restart_codes"), raw.get("vernier_restart_ps"))
     if params.ui_ps <= 0 or params.dead_zone_ps < 0:
         raise ParamError("ui_ps must be positive and dead_zone_ps not negative")
     if params.pd_sample_b_ps <= params.pd_sample_a_ps:
@@ -115,6 +126,45 @@ def validate(raw):
     if any(b >= a for a, b in zip(phase[1:], phase)):
         raise ParamError("eye_phase_ps must increase")
     return params
+
+
+def restart_record(codes, deviations):
+    """(codes, per-code deviations) of a restart record, checked; (None, None) where absent."""
+    if codes is None and deviations is None:
+        return None, None
+    if codes is None or deviations is None:
+        raise ParamError("vernier_restart_codes and vernier_restart_ps go together")
+    codes = _series("vernier_restart_codes", codes)
+    if any(c != int(c) or not 0 <= c < CODES for c in codes):
+        raise ParamError(f"vernier_restart_codes must be whole codes 0 to {CODES - 1}")
+    if any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ParamError("vernier_restart_codes must increase")
+    if not isinstance(deviations, list) or len(deviations) != len(codes):
+        raise ParamError(f"vernier_restart_ps needs one row for each of the {len(codes)} codes")
+    rows = [_series(f"vernier_restart_ps[{i}]", row) for i, row in enumerate(deviations)]
+    if len({len(row) for row in rows}) != 1:
+        raise ParamError("vernier_restart_ps rows must cover the same number of cycles")
+    return [int(c) for c in codes], rows
+
+
+def with_restart(params, path):
+    """params with the restart record of a JSON file holding the two restart fields."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParamError(f"no restart record at {path}")
+    try:
+        raw = json.loads(path.read_text())
+    except json.JSONDecodeError as err:
+        raise ParamError(f"{path}: {err}") from err
+    if not isinstance(raw, dict):
+        raise ParamError(f"{path}: a restart record is a JSON object")
+    try:
+        codes, rows = restart_record(raw.get("vernier_restart_codes"), raw.get("vernier_restart_ps"))
+    except ParamError as err:
+        raise ParamError(f"{path}: {err}") from err
+    if codes is None:
+        raise ParamError(f"{path}: holds no vernier_restart_codes or vernier_restart_ps")
+    return replace(params, vernier_restart_codes=codes, vernier_restart_ps=rows)
 
 
 def load(path):
@@ -132,7 +182,8 @@ def load(path):
 
 
 def save(params, path):
-    data = {f.name: getattr(params, f.name) for f in fields(ModelParams)}
+    data = {f.name: getattr(params, f.name) for f in fields(ModelParams)
+            if not (f.name in OPTIONAL and getattr(params, f.name) is None)}
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
 
