@@ -197,3 +197,12 @@ Each failure met while building the lane is listed below with its cause and the 
 
 10.4 Trained trim against the bench's
    The logic chose the trim from the UI measured at the widest trim and range ratios held in registers, whose defaults are the smallest ratios over the corners. At ss_hot it picked trim 2 where the bench's rule gives trim 1, and in 4 of 48 UI measurements it picked a wider trim than the model's rule. The UI measured at the widest trim is now converted through the step table into mean codes (read-only register 53) before the limits are applied, and in the logic bench of commit 4f9c75b the trims match the model's rule at all 48 measurements; at ss_hot the trained trim is now trim 1, the bench's.
+
+10.5 One wake marker missed a lost strobe cycle
+   With one alignment word after the preamble, a wake that lost a strobe cycle (logic bench on the model, ss_hot set, two edges removed) shifted the marker so that its word held two data bits; the rotation search did not find it, and the wake ran to its 128-word time-out instead of flagging. The PRBS7 checker cannot see the shift either, since it resynchronises on the shifted stream. Wake now sends two alignment words, so any shift under 16 bits leaves one word that is a pure rotation; the wake grew from 10 to 11 word clocks, and a lost and an added cycle are both flagged as a rotated marker 7 word clocks after the request (logic bench of commit 4c0e652).
+
+10.6 Guard flag raised again after the move
+   Clearing the tracking flag when both lines moved at idle let the guard watch raise it again on the next word clock, because line S follows C one clock later (ss_cold set tracked to ss_hot, guard 8). The flag now clears when the wake ends.
+
+10.7 Cold-to-hot drift at ss stays inside the default guard
+   Trained on the ss_cold set at its lowest eye nearest mid-range (line S 19), warming to the ss_hot set drifts line S to about 5, inside the default guard of 4 codes from the end, so the flag never rises and no move is needed; the centring stays within 5.2 ps. The RB-3 case of that direction therefore sets the guard to 8 codes to exercise the move at idle. The hot-to-cold direction (line S from 44 towards saturation) raises the flag at the default guard, and the move there holds the centring within 7.7 ps (logic bench of commit 4c0e652).
