@@ -29,6 +29,15 @@ SLOT_PERIODS = {0: 3, 16: 3, 32: 3, 48: 3, 63: 4}
 START = 0.4e-9
 SETTLE = 30e-12
 MARGIN = 15e-12
+EDGE_IN = 20e-12  # source edge to the line input through the two kit inverters
+# time from a curve code's change to the rising edge measured on it. Against
+# whole-period slots with about 127 ps of lead, every curve point moved by at
+# most 0.04 ps at tt and 0.07 ps at ss_hot, the range by 0.04 and 0.07 ps and
+# the largest step by under 0.01 ps, for a curve run a quarter shorter.
+CURVE_LEAD = 50e-12
+# added to the curve transits interpolated from the trim's points, which
+# stay within 3.3 ps of the curve at tt
+CURVE_TRANSIT_MARGIN = 10e-12
 
 # The curve sets the lane's codes, so it runs at the lane's step and method.
 STEP = f"{STEP_PS:g}p"
@@ -206,10 +215,38 @@ def slot_plan(periods, warmup=2):
     return changes, windows, START + cycle * PERIOD + 60e-12
 
 
-def run_line(corner, title, trims, vctls, periods, fall=False):
-    """One transient of the line over a list of (trim, vctl) slots."""
+def edge_plan(transits, lead, warmup=2):
+    """Code change times, windows and stop time for one rising edge per code.
+
+    Each code changes lead before the rising edge it is measured on enters
+    the line, at the first such edge after the last code's edge has left
+    (its transit plus MARGIN). A slot thus spans whole periods only as the
+    transit needs, and every measured edge follows its code by the same time.
+    """
+    if lead < SETTLE:
+        raise ValueError(f"a lead of {lead * 1e12:.0f} ps is shorter than SETTLE")
+    changes = []
+    free, edge = 0.0, warmup
+    for transit in transits:
+        edge = max(edge, int(np.ceil((free + lead - START - EDGE_IN) / PERIOD - 1e-9)))
+        entry = START + edge * PERIOD + EDGE_IN
+        changes.append(entry - lead)
+        free = entry + transit + MARGIN
+        edge += 1
+    ends = changes[1:] + [free + MARGIN]
+    windows = [(change + SETTLE, end - MARGIN) for change, end in zip(changes, ends)]
+    changes[0] = 0.0
+    return changes, windows, free + MARGIN
+
+
+def run_line(corner, title, trims, vctls, periods, fall=False, plan=None):
+    """One transient of the line over a list of (trim, vctl) slots.
+
+    periods gives whole-period slots (slot_plan); plan, from edge_plan,
+    replaces them.
+    """
     vdd = corner.vdd
-    changes, windows, stop = slot_plan(periods)
+    changes, windows, stop = plan if plan is not None else slot_plan(periods)
     bits = [[vdd * ((t >> b) & 1) for t in trims] for b in (0, 1)]
     trim_src = [pwl(changes, bits[0]), pwl(changes, bits[1])]
     kitcells.write(corner.workdir, KIT)
@@ -240,12 +277,6 @@ def ref_delay(corner):
     rise = edge_delays(wave["time"], wave["v(lin)"], wave["v(rout)"], vdd, window, "rise")[0]
     fall = edge_delays(wave["time"], wave["v(lin)"], wave["v(rout)"], vdd, window, "fall")[0]
     return rise, fall, result.cpu_s
-
-
-def periods_for(transit, fall=False):
-    """Whole periods a slot needs so that its measured edge leaves the line."""
-    extra = PERIOD / 2 if fall else 0.0
-    return 1 + int(np.ceil((transit + extra + 20e-12 - 45e-12 + MARGIN) / PERIOD))
 
 
 # ----------------------------------------------------------------------------
@@ -303,9 +334,9 @@ def measure(corner, trim=None):
         raise ValueError(f"trim {trim} is not 0 to 3")
 
     # all codes at the trim in use, each slot long enough for its transit
-    transit = rise[trim, 0] + (rise[trim, -1] - rise[trim, 0]) * np.arange(CODES) / (CODES - 1)
-    periods = [periods_for(1.1 * d) for d in transit]
-    line = run_line(corner, "vernier_curve", [trim] * CODES, vctl_s, periods)
+    transit = np.interp(np.arange(CODES), POINT_CODES, rise[trim]) + CURVE_TRANSIT_MARGIN
+    plan = edge_plan(transit, CURVE_LEAD)
+    line = run_line(corner, "vernier_curve", [trim] * CODES, vctl_s, None, plan=plan)
     cpu += line["cpu"]
 
     ref_rise, _, ref_cpu = ref_delay(corner)
