@@ -117,6 +117,32 @@ def model_and_training(corner, figures):
     return out, trained
 
 
+def wake_figures(corner):
+    """Idle and wake of the logic on the corner's model (lane.wake_words).
+
+    wake_words counts word clocks from the wake request to the first
+    error-free data word with held codes. A wake that times out or finds its
+    alignment words rotated still gives its count, which is never zero, and
+    a flag; a wake that cannot run gives wake_error and no count, so the row
+    fails.
+    """
+    from .logic import wake
+    from .logic.runner import LogicError
+    from .model import params as model_params
+
+    try:
+        params = model_params.load(Path(corner.workdir) / "model_params.json")
+        out = wake(params, seed=corner.seed, workdir=Path(corner.workdir) / "logic_wake")
+    except (LogicError, model_params.ParamError) as err:
+        print(f"at {corner.name}: idle and wake on the model failed: {err}", file=sys.stderr)
+        return {"wake_error": 1}
+    return {"wake_error": 0, "wake_words": out["wake_words"], "wake_timed_out": int(out["wake_timed_out"]),
+            "wake_misaligned": int(out["wake_misaligned"]), "wake_codes_held": int(out["codes_held"]),
+            "wake_data_aligned": int(out["data_aligned"]), "wake_gate_hazards": out["gate_hazards"],
+            "wake_fifo_underflows": out["fifo_underflows"],
+            "wake_restart_recorded": int(out["restart_settling"] == "recorded")}
+
+
 def centring_ui(params, trained, eye_centre_ps):
     """Worse slicer's sampling instant at the trained codes against the eye centre, in UI."""
     from .lane import wrap_ui
@@ -166,6 +192,7 @@ def main(argv=None):
             shown["blocks_centre_error_ui"] = shown.pop("centre_error_ui")
             shown["blocks_centre_error_signed_ui"] = shown.pop("centre_error_signed_ui")
             emit(shown)
+            emit(wake_figures(corner))
             emit(lane.run(corner, figures))
         else:
             emit(figures)
