@@ -13,6 +13,7 @@ def figures(mv, ui, dead_zone=2.0, rounding=1.6):
     out = {"vernier_step_max_ps": 3.3, "vernier_range_ps": 171.6, "centre_error_signed_ui": -0.02,
            "pda_margin_mv": mv, "pda_margin_ui": ui, "slicer_resolve_ps": 18.7,
            "budget_half_eye_ps": 35.2, "budget_rounding_ps": rounding, "budget_dead_zone_ps": dead_zone,
+           "budget_dead_zone_model_ps": dead_zone,
            "budget_duty_ps": 1.5, "budget_jitter_ps": 3.5, "budget_drift_ps": 2.5}
     return out
 
@@ -75,3 +76,16 @@ def test_missing_figure_fails(tmp_path):
             write(tmp_path, corner, scale, values)
     with pytest.raises(ModelError, match="pda_margin_ui"):
         wire2x.read_runs(tmp_path)
+
+
+def test_a_scan_at_one_scale_only_is_judged_on_the_derived_dead_zone():
+    # scale 1 budgets a 4.0 ps scan against a derived 1.0 ps; scale 2 the
+    # derived 1.0 ps, so its margin reads 3 ps (0.036 UI) wider; a little
+    # more at scale 2 is no loss
+    one, two = figures(180.0, 0.20, dead_zone=4.0), figures(180.0, 0.24, dead_zone=1.0)
+    one["budget_dead_zone_model_ps"] = 1.0
+    assert wire2x.derived_margin_ui(one) == pytest.approx(0.236)
+    assert wire2x.runs_out_first(one, two)[1] == math.inf
+    two["budget_dead_zone_model_ps"] = 2.0
+    two["budget_dead_zone_ps"] = 2.0
+    assert wire2x.growing_item(one, two) == ("dead_zone", pytest.approx(1.0))

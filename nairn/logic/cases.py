@@ -499,7 +499,7 @@ def all_cases():
     cases = sweeps + [
         Case("DR-3 ff_cold at 0.93 UI locks without a flag",
              [job("ff_cold skew 0.93 UI", "ff_cold", 0.93 * UI_PS)], judge_clean_lock),
-        Case("DR-3 saturation and restart, ff_cold forced to its 90 ps trim",
+        Case("DR-3 saturation and restart, ff_cold forced to its narrowest trim",
              [job("ff_cold trim 0", "ff_cold", skew_saturating_down(ff_cold, 0), registers=forced_trim0)],
              judge_restart),
         Case("skew beyond the window times out and flags",
@@ -518,6 +518,8 @@ def all_cases():
         tracking("RV-1 RB-3 trained ss_hot with the eye high, tracked to ss_cold", "ss_hot", "ss_cold", eye_at=44),
         tracking("DR-7 RV-3 trained tt, tracked to 0.665 V", "tt", "tt_low"),
         tracking("DR-7 RV-3 trained tt, tracked to 0.735 V", "tt", "tt_high"),
+        tracking("DR-7 RV-3 trained tt, tracked to -40 C", "tt", "tt_cold"),
+        tracking("DR-7 RV-3 trained tt, tracked to 125 C", "tt", "tt_hot"),
         Case("R2-5 reset release phases",
              [job(f"tt release {phase} ps after {hold} words", "tt", release_ps=phase, hold_words=hold)
               for phase, hold in ((0, 3), (333, 4), (1001, 6))], judge_reset_phases),
