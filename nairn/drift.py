@@ -75,7 +75,7 @@ def main(argv=None):
     start = time.time()
     try:
         codes, model = tracked_codes(workdir / "logic", args.seed)
-        emit(model, "model_")
+        emit(model)
         corner = corners.local(CORNER, workdir / "lane")
         figures = run_blocks(corner)
         own = figures.get("trained") or {}
