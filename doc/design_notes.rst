@@ -135,6 +135,9 @@ Each failure met while building the lane is listed below with its cause and the 
 6.7 Blocks bench stopped on a failed training
    With the planted pre-driver fault, the logic failed its training on the model at tt (UI measurement, step 2), and the blocks bench stopped with an error before it printed the model's margins, so the margin row had no figure and the sign-off check would have seen a crash, not a missed row. The bench now keeps the model's figures when the logic ends a training with its fail flag, prints training_failed = 1 and no centring figure, and exits 0; a crash of Icarus or cocotb still stops it with an error. The patched blocks run at tt on the tree of commit 3b21218 then printed pda_margin_ui 0.120, and the lane mode stops, since it has no codes to run.
 
+6.8 Drift lane at 0.665 V
+   ``make drift`` (design review, DR-7) trains the logic on the tt model set, tracks it while the supply falls to 0.665 V (the set made by the supply rule of ``nairn.logic.supply_sets``), and runs the transistor lane at tt and 0.665 V with the codes held at the end. On commit 351747b (schematic lane, 128 PRBS7 bits, seed 1, outside CI): the logic trained to C 30 and line S 28 at 0.70 V and held C 27 and line S 25 on trim 2 at 0.665 V, where the model put the centring at +3.7 ps; the transistor lane had no bit error, a 610 mV eye and a centring error of +0.029 UI (2.4 ps). A training at 0.665 V itself would have chosen trim 1 and line S 26. The run took 21.5 minutes on one core, 906 CPU s of it in the lane transient.
+
 7. Vernier line and DACs
 ========================
 

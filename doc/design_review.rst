@@ -72,7 +72,7 @@ The findings of the first review are listed below with the fix taken and the tes
      - medium
      - det_flop A is clocked straight from dq_edge_rx, and the detector samples the strobe at a dummy slicer clock pin of a replica split. About 70 ps stays unmatched, which is 3.5 ps for a 5 % move and is listed in the timing budget (Architecture, sections 4 and 6).
      - A model case trained at 0.70 V and 25 °C and tracked at 0.665 V and at both temperature ends, reporting the centring error. A transistor lane at 0.665 V with those codes is kept as a make target.
-     - covered for the logic case at ±5 % supply on hand-made sets, which is a listed miss; the lane at 0.665 V is not built yet (idle_wake)
+     - covered: logic cases train on the tt set and track it to 0.665 V, 0.735 V, −40 °C and 125 °C (sets from the blocks bench at tt_cold and tt_hot, and the supply rule of ``nairn.logic.supply_sets``), worst centring 7.6 ps at 125 °C; ``make drift`` runs the transistor lane at 0.665 V with the codes held after the 0.665 V case (design notes, 6.8)
    * - DR-8
      - The offset was a code difference carried onto a part of the curve with another step size. At ss_cold an offset of +10 left line S at 43 against an eye centre at 46, and the dead zones of two steps added 6 ps.
      - high at ss
@@ -142,13 +142,13 @@ The findings of the second review are listed below with the fix taken and the te
      - medium
      - The divider and 8:16 resets are released with stb_rx gated. The strobe then starts on a known word boundary with the counted preamble used at wake.
      - The skew test is run over several reset release phases.
-     - partly covered (idle_wake, logic): the logic case releases its reset at three phases
+     - partly covered (logic): the logic opens the strobe gate in the middle of the word before the strobe starts, as at wake, and the case releases its reset at three phases with the same slips and no gate hazard; the 8:16 stage's own reset waits for the data-path logic
    * - R2-6
      - Idle stops the strobe right after the last data word, so the last words stay in the receiver until wake (Architecture, section 4).
      - high
      - After the last data word the strobe runs for a fixed number of whole flush words before the static word.
      - The logic bench checks that every word sent before idle is delivered.
-     - not built yet (idle_wake)
+     - covered: three flush words deliver all 24 words sent before the request; with two, the last word is read only after wake
 
 4. Review of the first lane
 ===========================
@@ -169,13 +169,13 @@ The first lane was reviewed as built, from its netlists, benches, figures at fiv
      - At ss_cold the bench took trim 0, which left line S only 15.7 ps above code 0. Warming to 125 °C moves the strobe path by 33 ps, so line S saturated and sampled 0.20 UI late.
      - high
      - The bench and the logic take the narrowest trim at which one UI spans at most 32 codes. Tracking raises a flag when either line comes within a guard of an end (design notes, 7.8).
-     - Logic cases trained at one temperature end and tracked at the other, at ss and ff. The one-UI move at idle is not built yet (idle_wake).
-     - partly covered (idle_wake)
+     - Logic cases trained at one temperature end and tracked at the other, at ss and ff, and the one-UI move at idle in both directions (RB-3).
+     - covered
    * - RV-2
      - The half-UI chain was 55.3 ps at ss_hot, so DOWN could only be decided within 28 ps against a 40 ps spread of data crossings. A 12-of-16 DOWN vote rarely fired and the dead zone was about ±8 ps.
      - high
      - The chain is shorter and the driver is sized at mid-swing, which narrows the crossing spread (design notes, 4.4 and 5.5). The model derives the dead zone from the crossing spread of its PRBS7 eye, the detector's windows and the vote.
-     - Blocks figures pd_half_ui_ps, budget_dead_zone_ps and pda_crossing_spread_ps at every corner. The transistor dead-zone scan at ss_hot (``make dead_zone``) writes its half width to tests/cases/dead_zone.json, and the model budgets the wider of it and the derived one: 4.08 ps against 1.75 ps at ss_hot (design notes, 4.7). Other corners budget the derived figure (dead_zone).
+     - Blocks figures pd_half_ui_ps, budget_dead_zone_ps and pda_crossing_spread_ps at every corner. The transistor dead-zone scan at ss_hot (``make dead_zone``) writes its half width to tests/cases/dead_zone.json, and the model budgets the wider of it and the derived one: 4.08 ps against 1.75 ps at ss_hot (design notes, 4.7). Other corners budget the derived figure (dead_zone). Both windows exceed the crossing spread at every corner and with doubled loads, the least being 37.2 ps against 14.0 ps at ss_hot with doubled loads (design notes, 4.6).
      - covered
    * - RV-3
      - From ss_cold to ss_hot with the loop locked, the chain grows 7.6 ps and an offset of +40 codes grows 11.8 ps with the step, so line S ends 0.23 UI late.
@@ -199,8 +199,8 @@ The first lane was reviewed as built, from its netlists, benches, figures at fiv
      - The detector's late edge, ten 1-fin inverters, grows past its window at the slow corners with doubled wire loads, and at tt with doubled loads the UP check already failed.
      - medium
      - The late edge is placed near the middle of its window at every corner with doubled loads (design notes, 4.4).
-     - Blocks figures pd_up_correct and pd_down_correct at every corner and in the doubled-load runs at tt, ss_hot and ss_cold.
-     - covered
+     - Blocks figures pd_up_correct and pd_down_correct at every corner and in the doubled-load runs at tt, ss_hot and ss_cold; the full function scan (``make pd_scan``) at all five corners and at tt, ss_hot and ss_cold with doubled loads, outside CI.
+     - covered: the scan passes at all eight, after flop R moved one reference cell behind the B clock; flop C's late edge lies at 0.20 to 0.75 of its window, with at least 16.0 ps of setup and 13.5 ps of hold (design notes, 4.5 and 4.6)
    * - RV-7
      - The whole CI run was about 18,000 CPU s, about 150 minutes on a 2-core machine.
      - high
@@ -245,8 +245,8 @@ A budget review of the revised plan found five further faults, listed below.
      - Trained at ss_hot on trim 1, an eye near the top of its window saturates line S at −40 °C and samples 0.13 UI early.
      - high
      - Tracking flags a line near an end, and at the next idle both lines move by one UI of codes with a one-bit slip.
-     - The flag is in the logic and its tracking cases. The move at idle is not built yet.
-     - partly covered (idle_wake)
+     - The flag is in the logic and its tracking cases; a logic case moves both lines at idle after a temperature move at ss, up with a forward slip and down with a backward slip, and checks the centring and the word alignment after wake.
+     - covered (design notes, 10.6 and 10.7)
    * - RB-4
      - An offset of +25 codes at ss_hot shrinks by 10.2 ps at −40 °C, so line S samples 0.21 UI early.
      - high

@@ -16,7 +16,7 @@ import time
 from pathlib import Path
 
 from . import corners
-from .bench import emit, run_blocks
+from .bench import _child_cpu, emit, run_blocks
 from .spice import SimError
 
 CORNER = "tt_low"
@@ -86,7 +86,8 @@ def main(argv=None):
         print(f"drift lane failed: {err}", file=sys.stderr)
         return 1
     emit({f"held_{k}": v for k, v in codes.items()})
-    emit(out, "lane_")
+    emit({name if name.startswith("lane_") else f"lane_{name}": value for name, value in out.items()})
+    print(f"cpu_seconds = {_child_cpu() + time.process_time():.1f}")
     print(f"wall_seconds = {time.time() - start:.1f}")
     return 0
 
