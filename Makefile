@@ -9,7 +9,7 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLIST := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 XHOME   := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist lane blocks logic model-cases crossed slicer_pattern tx-char tx-eye pd_scan dead_zone dr1 drift wire2x test signoff plots clean
+.PHONY: all netlist lane blocks logic model-cases crossed slicer_pattern tx-char tx-eye pd_scan dead_zone strobe_gate dr1 drift wire2x test signoff plots clean
 
 all: netlist
 
@@ -111,6 +111,18 @@ dead_zone: netlist
 	    --recording build/run/dead_zone_pad_$(DEAD_ZONE_CORNER).npz \
 	    --plot doc/plots/dead_zone_$(DEAD_ZONE_CORNER)_w$(WIRE_SCALE).png \
 	    --record tests/cases/dead_zone.json --run "commit $$(git rev-parse --short HEAD)"
+
+# strobe gate at idle and wake on transistors (DR-6): the en edge over 2 UI in
+# 2 ps steps and the line S settling after wake at codes 0, 32 and 63, every
+# corner, outside CI. Each corner's result replaces its entry in
+# tests/cases/strobe_gate.json, failures too, and the target fails on any.
+STROBE_GATE_CORNERS ?= tt ss_hot ss_cold ff_hot ff_cold
+strobe_gate: netlist
+	status=0; for c in $(STROBE_GATE_CORNERS); do \
+	    $(PYTHON) -m nairn.blocks.strobe_gate --corner $$c --jobs 3 --workdir build/run/strobe_gate_$$c \
+	        --plot build/run/strobe_gate_$$c/plots --record tests/cases/strobe_gate.json \
+	        --run "commit $$(git rev-parse --short HEAD)" || status=1; done; \
+	exit $$status
 
 # one Vernier cell at every corner: ss/ff range ratio and step ratio
 dr1: netlist
