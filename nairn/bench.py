@@ -15,6 +15,7 @@ from .spice import SimError
 
 UI_PS = 1e12 / 12e9
 DEAD_ZONE_RECORD = Path(__file__).resolve().parents[1] / "tests" / "cases" / "dead_zone.json"
+STROBE_GATE_RECORD = Path(__file__).resolve().parents[1] / "tests" / "cases" / "strobe_gate.json"
 
 
 def sub_corner(corner, name):
@@ -34,13 +35,16 @@ def emit(figures, prefix=""):
 # ----------------------------------------------------------------------------
 # Blocks
 # ----------------------------------------------------------------------------
-def run_blocks(corner):
+def run_blocks(corner, gate=False):
     """Block figures at the corner, the model on them and the logic's training.
 
     Only what the rows, the model and the training need runs here; the rest
     of the characterisation is in make targets. No row or model input reads
     the transmitter bench (impedance, pattern, launch skew), so it runs in
-    make tx-char, and the lane carries the transmitter's function.
+    make tx-char, and the lane carries the transmitter's function. With gate,
+    the short strobe-gate check (DR-6) runs too; the blocks mode asks for it
+    at the five corners, and the lane and the doubled-load runs, whose rows
+    do not read it, leave it to the blocks run of their corner.
     """
     from .blocks import edges, phase_det, slicer, strobe_path, vernier
 
@@ -56,6 +60,13 @@ def run_blocks(corner):
     start = _child_cpu()
     figures.update(strobe_path.measure(sub_corner(corner, "strobe_path"), figures))
     cpu["strobe_path"] = _child_cpu() - start
+
+    if gate:
+        from .blocks import strobe_gate
+        start = _child_cpu()
+        checked, _ = strobe_gate.short(sub_corner(corner, "strobe_gate"), figures)
+        figures.update(checked)
+        cpu["strobe_gate"] = _child_cpu() - start
 
     # the detector's dead zone from a transistor scan, where make dead_zone
     # recorded one at this corner and wire load; the model budgets the wider
@@ -132,8 +143,9 @@ def wake_figures(corner):
 
     try:
         params = model_params.load(Path(corner.workdir) / "model_params.json")
+        params = with_restart_record(params, corner.name)
         out = wake(params, seed=corner.seed, workdir=Path(corner.workdir) / "logic_wake")
-    except (LogicError, model_params.ParamError) as err:
+    except (LogicError, model_params.ParamError, ValueError) as err:
         print(f"at {corner.name}: idle and wake on the model failed: {err}", file=sys.stderr)
         return {"wake_error": 1}
     return {"wake_error": 0, "wake_words": out["wake_words"], "wake_timed_out": int(out["wake_timed_out"]),
@@ -141,6 +153,21 @@ def wake_figures(corner):
             "wake_data_aligned": int(out["data_aligned"]), "wake_gate_hazards": out["gate_hazards"],
             "wake_fifo_underflows": out["fifo_underflows"],
             "wake_restart_recorded": int(out["restart_settling"] == "recorded")}
+
+
+def with_restart_record(params, corner_name, record=None):
+    """params with the line S settling after wake that make strobe_gate
+    recorded at the corner; unchanged where the record has no such corner."""
+    from dataclasses import replace
+
+    from .blocks import strobe_gate
+    from .model import params as model_params
+
+    entries = strobe_gate.read_record(record or STROBE_GATE_RECORD)
+    if corner_name not in entries:
+        return params
+    codes, rows = model_params.restart_record(*strobe_gate.restart_rows(entries[corner_name]))
+    return replace(params, vernier_restart_codes=codes, vernier_restart_ps=rows)
 
 
 def centring_ui(params, trained, eye_centre_ps):
@@ -182,7 +209,7 @@ def main(argv=None):
         print(f"the lane never runs with doubled wire loads (wire_scale {corner.wire_scale:g})", file=sys.stderr)
         return 1
     try:
-        figures = run_blocks(corner)
+        figures = run_blocks(corner, gate=args.mode == "blocks" and corner.wire_scale == 1)
         if args.mode == "lane" and figures["trained"] is None:
             raise RuntimeError("the logic's training failed on the model, so the lane has no codes to run")
         if args.mode == "lane":

@@ -1070,6 +1070,30 @@ def write_record(path, corner_name, entry):
     path.write_text(json.dumps({"generated": RECORD_NOTE, "corners": record}, indent=1) + "\n")
 
 
+def restart_rows(entry):
+    """(codes, rows) of the model's restart fields from a corner's record
+    entry: for each settling code, per cycle after wake, the line S delay
+    change of the rising or the falling edge, whichever is larger, sign
+    kept (positive is slower). Both slicer clocks follow line S, the even
+    from its rise and the odd from its fall."""
+    try:
+        settling = entry["settling"]
+        codes = sorted(int(code) for code in settling)
+        rows = []
+        for code in codes:
+            settle = settling[str(code)] if str(code) in settling else settling[code]
+            rise = [float(x) for x in settle["rise_ps"]]
+            fall = [float(x) for x in settle["fall_ps"]]
+            if not rise or len(rise) != len(fall):
+                raise ValueError(f"code {code} has {len(rise)} rise and {len(fall)} fall values")
+            rows.append([r if abs(r) >= abs(f) else f for r, f in zip(rise, fall)])
+    except (KeyError, TypeError) as err:
+        raise ValueError(f"a record entry without its settling ({err})") from err
+    if not codes:
+        raise ValueError("a record entry with no settling code")
+    return codes, rows
+
+
 def read_record(path):
     """{corner: entry} of a strobe-gate record; a missing or garbled file raises."""
     path = Path(path)
