@@ -6,16 +6,19 @@ from pathlib import Path
 import pytest
 
 from nairn.logic import LogicError, train
+from nairn.logic.cases import narrowest_trim
 from nairn.model import loop
 from nairn.model import params as model_params
 
 CASES = Path(__file__).parent / "cases"
 
 
-def test_train_on_the_tt_hand_set(tmp_path):
-    params = model_params.load(CASES / "logic_tt.json")
+def test_train_on_the_tt_set(tmp_path):
+    # the generated set, whose trim ratios the register defaults are made
+    # from; the hand-written set keeps the first cell's ratios
+    params = model_params.load(CASES / "model_tt.json")
     out = train(params, skew_ps=0.0, seed=1, workdir=tmp_path)
-    assert out["trim"] == 2
+    assert out["trim"] == narrowest_trim(params)
     assert out["flags"]["done"] and not out["flags"]["fail"]
     assert out["code_s"] == max(0, min(63, out["code_c"] + out["offset"]))
     assert abs(out["code_s"] - out["model_eye_code"]) <= 2
