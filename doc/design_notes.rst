@@ -209,3 +209,24 @@ Each failure met while building the lane is listed below with its cause and the 
 
 10.7 Cold-to-hot drift at ss stays inside the default guard
    Trained on the ss_cold set at its lowest eye nearest mid-range (line S 19), warming to the ss_hot set drifts line S to about 5, inside the default guard of 4 codes from the end, so the flag never rises and no move is needed; the centring stays within 5.2 ps. The RB-3 case of that direction therefore sets the guard to 8 codes to exercise the move at idle. The hot-to-cold direction (line S from 44 towards saturation) raises the flag at the default guard, and the move there holds the centring within 7.7 ps (logic bench of commit 4c0e652).
+
+11. Idle and wake on transistors
+================================
+
+11.1 Strobe start needs one clk6 high phase
+   With clk6 held low from time zero, both strobe legs stayed high after the supply ramp, and the first strobe cycle reached the pads as a half cycle from zero difference (strobe-gate bench's arrival run, tt, on the circuits of commit bdc0d7f). Each strobe mux loads its d1 input into a latch only while clk6 is high, so a leg holds what the ramp left until clk6 has been high once. The bench drives clk6 high for two UI and low for two before the strobe starts. The product has the same need: the static word of training step 1 is differential low only once clk6 has been high since power-up, which the clocking must give before the logic's reset is released; the lane's bench clocks run from power-up.
+
+11.2 An ideal control voltage hid the settling
+   Line S driven by an ideal source at its tap voltage behind 200 ohm gave +1.5 ps on the first rising edge after wake and +0.07 ps falling at code 63 (tt, 32 UI idle, circuits of commit bdc0d7f), where rdac64 gave +4.5 and +3.4 ps on the first two rising edges and +3.6 and +1.9 ps falling. The DAC output carries the line's kick while the strobe runs (about ±7 mV at code 0 and ±12 mV at code 63), undershoots by about 10 mV when the strobe stops, and recovers to its tap within about 0.5 ns. The settling deck keeps rdac64; the gate decks, whose verdict does not hang on a few ps, use the tap source.
+
+11.3 Settling after wake is slower and small
+   With rdac64 and a 48 UI idle, line S is slower, not faster, for the first cycles after wake: on the circuits of commit bdc0d7f at most +4.6 ps at tt and +5.6 ps at ss_hot (codes 32 and 63), +0.7 and +1.4 ps at code 0, and every code within 0.7 ps by the fourth cycle, inside the eight-cycle preamble. The 33 ps faster at code 0 of 6.4 and of the architecture's section 4 came from the first line, before the bleed resistors of 7.2 and 7.4, and is not seen since. The record of ``make strobe_gate`` holds the settling of every corner, and the lane's wake on the model carries it (``lane.wake_words``).
+
+11.4 Last edge of a burst
+   The settled delay was first read on cycles that included the last cycle of a burst, whose edge leaves the line as the strobe stops; its rise came 0.12 ps early at code 63 at tt, the same memory in the other direction. The bench runs two cycles past the last cycle it reads and never reads the last cycle of a burst.
+
+11.5 First rise after the static word
+   The arrival run first took the rise delay from a running strobe, and at ss_hot the first preamble rise came 4.9 ps later than that, so the en rise offsets landed 4.9 ps early (0.57 ps late at tt; circuits of commit bdc0d7f). The arrival run now reads the first rise after the same static word and park, and en lands within 0.05 ps; the first ss_hot sweep (3,968 CPU s) was discarded for it.
+
+11.6 Cost of the short gate check
+   One idle and wake cycle, the middle offset judged on the dividers and both ends on stb_rx's output, costs 83 to 122 CPU s a corner against the 30 to 40 s aimed at, because the static words and the preamble alone are 4 ns at the lane's 1.5 ps step. A 3 ps step saved 30 % but moved the settled delay by 3 ps and was not taken. The check runs in the blocks bench at the five corners only, not in the lane's blocks part or the doubled-load runs (first attempt; cpu_budget).
