@@ -74,7 +74,7 @@ Two commands do all the work on a machine with the tools of section 4.
 
 `.ci/run` installs the Python packages of `requirements.txt` and calls `make test`.
 
-Characterisation that CI does not run is kept in make targets, whose results are recorded in the design notes: `make tx-char` and `make tx-eye` (transmitter impedance across the swing, PRBS7 through the transmitter, and its eye through the channel), `make slicer_pattern`, `make pd_scan` and `make dead_zone` (the detector's full function scan and its dead zone on a PRBS7 pad waveform), `make crossed` (the blocks bench at the crossed corners, recorded in `doc/crossed_corners.rst`), `make dr1`, `make logic` and `make model-cases` (the model parameter sets under `tests/cases`, generated from the blocks bench at every corner).
+Characterisation that CI does not run is kept in make targets, whose results are recorded in the design notes: `make tx-char` and `make tx-eye` (transmitter impedance across the swing, PRBS7 through the transmitter, and its eye through the channel), `make slicer_pattern`, `make pd_scan` and `make dead_zone` (the detector's full function scan and its dead zone on a PRBS7 pad waveform), `make crossed` (the blocks bench at the crossed corners, recorded in `doc/crossed_corners.rst`), `make wire2x` (the blocks bench with single and doubled wire loads at tt, ss_hot and ss_cold, and the report in `doc/wire_loads.rst`), `make strobe_gate` (idle and wake on transistors, the `en` edge swept over 2 UI at every corner and the line S settling after wake, recorded in `tests/cases/strobe_gate.json`), `make drift` (the transistor lane at 0.665 V with the codes the logic held after tracking from 0.70 V on the model), `make dr1`, `make logic` and `make model-cases` (the model parameter sets under `tests/cases`, generated from the blocks bench at every corner and at tt at both temperature ends).
 
 ## 4. Tools
 
@@ -99,6 +99,6 @@ The project needs ngspice 45 with OSDI, xschem 3.4, Icarus Verilog 13, Yosys wit
 
 `python3 -m nairn.bench blocks` and `python3 -m nairn.bench lane` are the two command benches of the sign-off at every corner, and `python3 -m nairn.logic` is the logic bench, run once. Each writes its own decks, which include the corner header and the cell netlist that signoff gives, and prints `name = number` lines. Outside signoff, `--corner NAME` runs either bench at one corner or crossed corner.
 
-The blocks bench measures what the rows and the model need: the Vernier line over all 64 codes at the trim in use and five codes of every trim, through which the model draws the curves of the other trims, the slicer's resolution, aperture and sensitivity, its offset over 30 fixed seeds, the detector's sampling instants and a short function check, the edge responses of victim and neighbours through driver, pads, channel and receiver load, and the strobe path's delays at three codes. The transmitter's impedance and pattern, which no row or model input reads, are in `make tx-char`. The model then gives the peak-distortion margins, and the logic trains on the model in Icarus. The blocks bench prints the codes it trained and its centring error, the strobe path's sampling instant at those codes against the model's eye centre. Where the logic fails the training on the model, the blocks bench still prints the model's figures, with training_failed = 1, and no centring figure, so that row fails; the lane then has no codes and stops with an error. The lane bench runs the blocks first, because benches share no results, and then the whole transistor lane of the corner with the trained codes. The lane never runs with doubled wire loads.
+The blocks bench measures what the rows and the model need: the Vernier line over all 64 codes at the trim in use and five codes of every trim, through which the model draws the curves of the other trims, the slicer's resolution, aperture and sensitivity, its offset over 30 fixed seeds, the detector's sampling instants and a short function check, the edge responses of victim and neighbours through driver, pads, channel and receiver load, the strobe path's delays at three codes, and a short check of the strobe gate at idle and wake (three `en` offsets, not in the lane's blocks part or the doubled-load runs). The transmitter's impedance and pattern, which no row or model input reads, are in `make tx-char`. The model then gives the peak-distortion margins, and the logic trains on the model in Icarus. The blocks bench prints the codes it trained and its centring error, the strobe path's sampling instant at those codes against the model's eye centre. Where the logic fails the training on the model, the blocks bench still prints the model's figures, with training_failed = 1, and no centring figure, so that row fails; the lane then has no codes and stops with an error. The lane bench runs the blocks first, because benches share no results, then idle and wake of the logic on the corner's model with the line S settling that `make strobe_gate` recorded there (`lane.wake_words`), and then the whole transistor lane of the corner with the trained codes. The lane never runs with doubled wire loads.
 
 The logic bench closes both loops of the logic around the model on the parameter sets under `tests/cases` and runs a reset test. A case that fails stays in and is printed as a listed miss.
