@@ -18,28 +18,24 @@ class TrainingFailed(LogicError):
         self.raised = raised
 
 
-def train(params, skew_ps=0.0, seed=1, workdir=None, registers=None, word_limit=WORD_LIMIT, trace=False):
-    """Codes the logic trains to on the model; LogicError on a failed or endless training.
-
-    params is a ModelParams or the path of a parameter set.
-    """
-    workdir = Path(workdir or default_workdir("logic_train")).resolve()
+def parameter_file(params, workdir):
+    """Path of a checked parameter set: params as given, or a ModelParams saved in workdir."""
     workdir.mkdir(parents=True, exist_ok=True)
     if isinstance(params, model_params.ModelParams):
         path = workdir / "params.json"
         model_params.save(params, path)
-        model_params.load(path)
     else:
         path = Path(params).resolve()
-        model_params.load(path)
+    model_params.load(path)
+    return path
 
-    job = {"name": "train", "params": str(path), "skew_ps": float(skew_ps), "seed": int(seed),
-           "registers": {str(k): int(v) for k, v in (registers or {}).items()},
-           "word_limit": int(word_limit), "trace": bool(trace)}
+
+def one_job(workdir, job, word_limit):
+    """Result of one bench job whose training ended without its fail flag."""
     bench = build(workdir, always=False)
     results = simulate(bench, workdir, "run_jobs", [job])
     if len(results) != 1:
-        raise LogicError(f"{len(results)} results for one training")
+        raise LogicError(f"{len(results)} results for one {job['name']} job")
     result = results[0]
     if not result["ended"]:
         raise LogicError(f"training never ended within {word_limit} words")
@@ -48,6 +44,21 @@ def train(params, skew_ps=0.0, seed=1, workdir=None, registers=None, word_limit=
         raised = [name for name, value in flags.items() if value is True and name not in ("done", "fail")]
         raised += [f"timeout_step{step}" for step in flags["timed_out_steps"]]
         raise TrainingFailed(result["registers"]["step"], raised)
+    return result
+
+
+def train(params, skew_ps=0.0, seed=1, workdir=None, registers=None, word_limit=WORD_LIMIT, trace=False):
+    """Codes the logic trains to on the model; LogicError on a failed or endless training.
+
+    params is a ModelParams or the path of a parameter set.
+    """
+    workdir = Path(workdir or default_workdir("logic_train")).resolve()
+    path = parameter_file(params, workdir)
+    job = {"name": "train", "params": str(path), "skew_ps": float(skew_ps), "seed": int(seed),
+           "registers": {str(k): int(v) for k, v in (registers or {}).items()},
+           "word_limit": int(word_limit), "trace": bool(trace)}
+    result = one_job(workdir, job, word_limit)
+    flags = result["flags"]
 
     registers = result["registers"]
     out = {name: registers[name] for name in ("code_c", "offset", "code_s", "trim", "vref_code",

@@ -3,9 +3,8 @@
 # ----------------------------------------------------------------------------
 from pathlib import Path
 
-from ..model import params as model_params
-from .runner import LogicError, build, default_workdir, simulate
-from .train import WORD_LIMIT, TrainingFailed
+from .runner import LogicError, default_workdir
+from .train import WORD_LIMIT, one_job, parameter_file
 
 DATA_WORDS = 40
 PARK_WORDS = 16
@@ -25,32 +24,13 @@ def wake(params, seed=1, skew_ps=0.0, workdir=None, data_words=DATA_WORDS, park_
     (log) come back too.
     """
     workdir = Path(workdir or default_workdir("logic_wake")).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    if isinstance(params, model_params.ModelParams):
-        path = workdir / "params.json"
-        model_params.save(params, path)
-        model_params.load(path)
-    else:
-        path = Path(params).resolve()
-        model_params.load(path)
-
+    path = parameter_file(params, workdir)
     job = {"name": "wake", "params": str(path), "skew_ps": float(skew_ps), "seed": int(seed),
            "registers": {str(k): int(v) for k, v in (registers or {}).items()},
            "word_limit": int(word_limit), "track_words": 1,
            "idles": [{"name": "wake", "data_words": int(data_words), "park_words": int(park_words),
                       "keep_log": bool(trace)}]}
-    bench = build(workdir, always=False)
-    results = simulate(bench, workdir, "run_jobs", [job])
-    if len(results) != 1:
-        raise LogicError(f"{len(results)} results for one wake")
-    result = results[0]
-    if not result["ended"]:
-        raise LogicError(f"training never ended within {word_limit} words")
-    flags = result["flags"]
-    if flags["fail"]:
-        raised = [name for name, value in flags.items() if value is True and name not in ("done", "fail")]
-        raised += [f"timeout_step{step}" for step in flags["timed_out_steps"]]
-        raise TrainingFailed(result["registers"]["step"], raised)
+    result = one_job(workdir, job, word_limit)
     if not result["idles"]:
         raise LogicError("the bench ran no idle after training")
     cycle = result["idles"][0]
