@@ -190,26 +190,25 @@ def clock_pwl(levels, initial):
     return txsource._pwl(levels, [slot_ps(k) for k in range(len(levels))], initial)
 
 
+def slot_pwl(values, text, edge_ps=15.0):
+    """A level per slot, written by text(value), with edges centred on slot starts."""
+    points = [f"0 {text(values[0])}"]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            start = slot_ps(k)
+            points += [f"{start - edge_ps / 2:.3f}p {text(values[k - 1])}",
+                       f"{start + edge_ps / 2:.3f}p {text(values[k])}"]
+    return "PWL(" + " ".join(points) + ")"
+
+
 def level_pwl(levels, high="{vdd}", edge_ps=15.0):
     """A register output per slot, 15 ps edges at slot starts."""
-    points = [f"0 {'0' if levels[0] == 0 else high}"]
-    for k in range(1, len(levels)):
-        if levels[k] != levels[k - 1]:
-            start = slot_ps(k)
-            points += [f"{start - edge_ps / 2:.3f}p {high if levels[k - 1] else '0'}",
-                       f"{start + edge_ps / 2:.3f}p {high if levels[k] else '0'}"]
-    return "PWL(" + " ".join(points) + ")"
+    return slot_pwl(levels, lambda level: high if level else "0", edge_ps)
 
 
 def vctl_pwl(codes_per_slot, taps_v, edge_ps=15.0):
     """Tap voltage of each slot's code, changing at slot starts."""
-    points = [f"0 {taps_v[codes_per_slot[0]]:.5f}"]
-    for k in range(1, len(codes_per_slot)):
-        if codes_per_slot[k] != codes_per_slot[k - 1]:
-            start = slot_ps(k)
-            points += [f"{start - edge_ps / 2:.3f}p {taps_v[codes_per_slot[k - 1]]:.5f}",
-                       f"{start + edge_ps / 2:.3f}p {taps_v[codes_per_slot[k]]:.5f}"]
-    return "PWL(" + " ".join(points) + ")"
+    return slot_pwl(codes_per_slot, lambda code: f"{taps_v[code]:.5f}", edge_ps)
 
 
 def en_pwl(falls_ps, rises_ps, vdd_expr="{vdd}", edge_ps=15.0):

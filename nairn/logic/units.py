@@ -317,28 +317,26 @@ async def idle_wake_failures(dut):
     assert int(dut.wake_words.value) == 9
 
 
+async def idle_loads(dut, code_c, code_s):
+    """(C loaded, slip, slip back) of each load in the first words of an idle."""
+    await idle_inputs(dut, code_c=code_c, code_s=code_s, guard_flag=1)
+    await pulse(dut, "idle_request")
+    loads = []
+    for _ in range(6):
+        if int(dut.c_load.value):
+            loads.append((int(dut.c_load_value.value), int(dut.slip.value), int(dut.slip_back.value)))
+        await FallingEdge(dut.clk)
+    return loads
+
+
 @cocotb.test()
 async def idle_wake_move(dut):
     # lines near the top move down one UI with a backward slip
-    await idle_inputs(dut, code_c=50, code_s=52, guard_flag=1)
-    await pulse(dut, "idle_request")
-    loads = []
-    for _ in range(6):
-        if int(dut.c_load.value):
-            loads.append((int(dut.c_load_value.value), int(dut.slip.value), int(dut.slip_back.value)))
-        await FallingEdge(dut.clk)
-    assert loads == [(22, 0, 1)]
+    assert await idle_loads(dut, code_c=50, code_s=52) == [(22, 0, 1)]
     assert (int(dut.moved_down.value), int(dut.moved_up.value)) == (1, 0)
 
     # near the bottom they move up with a forward slip
-    await idle_inputs(dut, code_c=10, code_s=6, guard_flag=1)
-    await pulse(dut, "idle_request")
-    loads = []
-    for _ in range(6):
-        if int(dut.c_load.value):
-            loads.append((int(dut.c_load_value.value), int(dut.slip.value), int(dut.slip_back.value)))
-        await FallingEdge(dut.clk)
-    assert loads == [(38, 1, 0)]
+    assert await idle_loads(dut, code_c=10, code_s=6) == [(38, 1, 0)]
     assert (int(dut.moved_down.value), int(dut.moved_up.value)) == (0, 1)
 
     # no flag, no move
