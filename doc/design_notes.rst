@@ -220,7 +220,7 @@ Each failure met while building the lane is listed below with its cause and the 
    Line S driven by an ideal source at its tap voltage behind 200 ohm gave +1.5 ps on the first rising edge after wake and +0.07 ps falling at code 63 (tt, 32 UI idle, circuits of commit bdc0d7f), where rdac64 gave +4.5 and +3.4 ps on the first two rising edges and +3.6 and +1.9 ps falling. The DAC output carries the line's kick while the strobe runs (about ±7 mV at code 0 and ±12 mV at code 63), undershoots by about 10 mV when the strobe stops, and recovers to its tap within about 0.5 ns. The settling deck keeps rdac64; the gate decks, whose verdict does not hang on a few ps, use the tap source.
 
 11.3 Settling after wake is slower and small
-   With rdac64 and a 48 UI idle, line S is slower, not faster, for the first cycles after wake: on the circuits of commit bdc0d7f at most +4.6 ps at tt and +5.6 ps at ss_hot (codes 32 and 63), +0.7 and +1.4 ps at code 0, and every code within 0.7 ps by the fourth cycle, inside the eight-cycle preamble. The 33 ps faster at code 0 of 6.4 and of the architecture's section 4 came from the first line, before the bleed resistors of 7.2 and 7.4, and is not seen since. The record of ``make strobe_gate`` holds the settling of every corner, and the lane's wake on the model carries it (``lane.wake_words``).
+   With rdac64 and a 48 UI idle, line S is slower, not faster, for the first cycles after wake: on the circuits of commit bdc0d7f at most +4.6 ps at tt and +5.6 ps at ss_hot (codes 32 and 63), +0.7 and +1.4 ps at code 0, and every code within 0.7 ps by the fourth cycle, inside the eight-cycle preamble. The 33 ps faster at code 0 of 6.4 and of the architecture's section 4 came from the first line, before the bleed resistors of 7.2 and 7.4, and is not seen since. ``make strobe_gate`` on commit a9ff27c (schematic, wire_scale 1, the present cell) recorded, at every corner, no en offset of 85 that gained or lost an edge, and a settling of at most +6.3 ps (ff_hot) in the first cycle after wake, within 0.7 ps by the fourth cycle (tests/cases/strobe_gate.json); the sweep cost 17,189 CPU s for the five corners (about 3,400 s each: 2,840 s of gate decks, 540 s of settling). The lane's wake on the model carries each corner's settling (``lane.wake_words``).
 
 11.4 Last edge of a burst
    The settled delay was first read on cycles that included the last cycle of a burst, whose edge leaves the line as the strobe stops; its rise came 0.12 ps early at code 63 at tt, the same memory in the other direction. The bench runs two cycles past the last cycle it reads and never reads the last cycle of a burst.
