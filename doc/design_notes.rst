@@ -63,6 +63,9 @@ Each failure met while building the lane is listed below with its cause and the 
 3.7 VREF start-up drift in the lane
    The lane's vref_error_mv read 10.8 to 12.5 mV in the sign-off run of 6337f97 while the kick at the sampling instants was 1 to 2 mV. The run starts from zero, and the filtered VREF was still rising through the measured window. Starting the VREF nodes at the code's tap (``.ic``) did not help: during the 50 ps supply ramp the tap tree's inner nodes, still at zero, pull the DAC node down to about 230 mV, and it recovers through the DAC's output resistance over several ns (ss_hot, on the tree of 7a95fda with that start: 11.98 mV). Starting all 338 DAC nodes from a separate operating point was tried and dropped, because the devices' internal nodes still start at zero and the node fell to 232 to 257 mV again. The lane now also prints the kick apart from the drift: vref_ripple_mv against a local mean over four clock periods, and vref_drift_mv, the change of that mean across the window. On the same ss_hot waveform they are 0.77 mV and 18.6 mV. vref_error_mv still counts the drift; the start-up stays an open item.
 
+3.8 A slicer slip for the planted fault
+   The second circuit fault was to be a slip in the StrongARM that fails slicer_resolve, the blocks row with the fewest corners. The cell is robust to single slips: at ss_hot (ss_cold) the resolve time of ±15 mV read 56.7 (49.4) ps with the tail at 2 fins for 16, 34.7 (30.3) ps at 4 fins, 67.7 (64.3) ps with the input pair at 2 fins for 24, 23 to 29 ps with the precharge, latch or SR-latch input devices at 24 fins, and 19 to 40 ps with other threshold flavours, all inside the row's 70 ps; asymmetric slips gave wrong decisions. With the tail at 1 fin the slicer resolves no decision within the clock's high phase, the offset search reads none either, and the blocks bench stops; in the sign-off run of commit 86ba8d4 that counted as no value for the row, not as a failed row, so the fault was not caught and was taken out (pending list, fault_circuit_blocks). The slips were tried with the resolve sub-bench alone, outside CI, on the cell of commit bdc0d7f, which is unchanged since. While planting them, the resolve bench read a mid-rail crossing of the clock pin during the supply ramp as a clock edge with a 2-fin tail; clock edges are now read after the ramp.
+
 4. Phase detector
 =================
 

@@ -66,7 +66,7 @@ The findings of the first review are listed below with the fix taken and the tes
      - high
      - The strobe is held at differential low for one word, and ``en`` switches in the middle of it. An eight-cycle preamble gives 16 edges before data. Both legs park low only after the gate closes, and the FIFO pointers are held (Architecture, section 4).
      - A transistor bench from pads to rx_clkgen sweeps the ``en`` edge over 2 UI in 2 ps steps at every corner and mismatch seed and checks the divider phase across idle. A cocotb case adds and removes one strobe cycle.
-     - partly covered: ``make strobe_gate`` sweeps the ``en`` edge over 85 offsets at every corner on transistors and records the divider phase and the line S settling after wake in tests/cases/strobe_gate.json (design notes, section 11); the blocks bench checks three offsets at each corner; the logic bench flags one added and one removed strobe cycle at wake as a rotated marker (design notes, 10.5). The sweep over mismatch seeds is not built (gate_mismatch)
+     - partly covered: ``make strobe_gate`` sweeps the ``en`` edge over 85 offsets at every corner on transistors and records the divider phase and the line S settling after wake in tests/cases/strobe_gate.json; on commit a9ff27c no offset gained or lost an edge at any corner, and line S settled within 0.7 ps by the fourth cycle after wake (design notes, section 11); the blocks bench checks three offsets at each corner; the logic bench flags one added and one removed strobe cycle at wake as a rotated marker (design notes, 10.5). The sweep over mismatch seeds is not built (gate_mismatch)
    * - DR-7
      - The first detector left about 160 ps of its path unmatched to the slicer clock. A 5 % supply move after training stretches that by 8.8 ps (0.106 UI) while the loop stays locked.
      - medium
