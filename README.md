@@ -20,7 +20,7 @@ The strobe is placed by a semi-digital delay-locked loop. Its phase detector ove
 
 ## 2. Results
 
-The figures below are from the sign-off run `signoff run signoff/lane.toml` made by `.ci/run` on a clean clone of commit ff34e09, on 8 cores. The lane rows and the block rows (Vernier, slicer, detector) are schematic simulations in ngspice 45 on the ASAP7 models with estimated wire loads. The peak-distortion margins, the worst-case eye, the dead zone, the model eye, the trained codes and the training time come from the model and the logic, the latter in Icarus. Nothing here is from an extracted layout. The limits are the specification's.
+The figures below are from the sign-off run `signoff run signoff/lane.toml` made by `.ci/run` on a clean clone of commit 080ad7b, on 8 cores. The lane rows and the block rows (Vernier, slicer, detector, strobe gate) are schematic simulations in ngspice 45 on the ASAP7 models with estimated wire loads. The peak-distortion margins, the worst-case eye, the dead zone, the model eye, the trained codes, the training time and the wake come from the model and the logic, the latter in Icarus. Nothing here is from an extracted layout. The limits are the specification's.
 
 The lane carries PRBS7 through the transmitter, pads, the coupled channel with both neighbours running their own PRBS7, and the whole receiver on transistors, with the codes that the logic trained on the model of the same corner. It is judged on the bits that the demux outputs deliver.
 
@@ -30,38 +30,43 @@ The lane carries PRBS7 through the transmitter, pads, the coupled channel with b
 | Bits compared | ≥ 127 | 128 | 128 | 128 | 128 | 128 |
 | Eye height at the slicer input, mV | ≥ 300 | 642 | 508 | 591 | 708 | 725 |
 | Eye width at VREF, UI |  | 0.90 | 0.73 | 0.83 | 0.93 | 0.95 |
-| Centring error with the trained codes, signed, UI | ≤ 0.1 in magnitude | +0.027 | -0.046 | -0.064 | -0.041 | -0.052 |
-| Model eye height against the transistors', % | ≤ 20 | 2.6 | 5.1 | 3.9 | 1.3 | 1.8 |
+| Centring error with the trained codes, signed, UI | ≤ 0.1 in magnitude | -0.039 | -0.046 | -0.069 | +0.055 | -0.046 |
+| Model eye height against the transistors', % | ≤ 20 | 2.6 | 5.1 | 3.9 | 1.4 | 1.8 |
 | Model eye height (lane patterns), mV |  | 625 | 534 | 568 | 698 | 713 |
-| VREF error at the sampling instants, mV |  | 13.86 | 11.97 | 12.11 | 13.32 | 12.56 |
-| of which kick against a 4-period mean / start-up drift over the window, mV |  | 1.85 / 19.7 | 1.20 / 18.6 | 1.25 / 19.2 | 2.91 / 16.3 | 2.81 / 15.0 |
+| VREF error at the sampling instants, mV |  | 13.89 | 11.97 | 12.14 | 13.40 | 12.57 |
+| of which kick against a 4-period mean / start-up drift over the window, mV |  | 1.81 / 19.7 | 1.20 / 18.6 | 1.24 / 19.3 | 2.90 / 16.3 | 2.82 / 15.0 |
 | Energy, pJ/bit | ≤ 1.2 at tt | 0.206 | 0.166 | 0.176 | 0.241 | 0.241 |
-| Training time on the model, µs | ≤ 8 (stretch) | 5.77 | 6.37 | 6.02 | 5.84 | 6.23 |
-| Trained C / line S |  | 32 / 30 | 44 / 36 | 29 / 21 | 27 / 28 | 39 / 41 |
-| Trained trim / VREF code |  | 2 / 31 | 1 / 31 | 2 / 31 | 3 / 31 | 3 / 31 |
-| Model / transistor eye-centre code of line S |  | 30 / 29.0 | 36 / 37.2 | 22 / 22.7 | 28 / 29.2 | 41 / 42.3 |
-| Lane CPU per simulated bit, s |  | 6.8 | 6.5 | 6.7 | 7.1 | 7.4 |
-| Lane bench CPU, s |  | 1331 | 1300 | 1349 | 1361 | 1426 |
+| Training time on the model, µs | ≤ 8 (stretch) | 6.04 | 6.33 | 5.84 | 5.79 | 6.35 |
+| Wake from idle to the first error-free word, model and logic, word clocks | ≤ 64 | 11 | 11 | 11 | 11 | 11 |
+| Trained C / line S |  | 29 / 27 | 45 / 36 | 30 / 21 | 31 / 32 | 40 / 41 |
+| Trained trim / VREF code |  | 2 / 31 | 0 / 31 | 1 / 31 | 2 / 31 | 3 / 31 |
+| Model / transistor eye-centre code of line S |  | 28 / 28.3 | 36 / 37.2 | 22 / 23.0 | 31 / 30.5 | 41 / 42.2 |
+| Lane CPU per simulated bit, s |  | 6.7 | 6.1 | 6.6 | 6.6 | 7.4 |
+| Lane bench CPU, s |  | 1204 | 1128 | 1203 | 1200 | 1314 |
 | Peak-distortion voltage margin, mV | ≥ 80 | 185 | 158 | 191 | 181 | 165 |
-| Peak-distortion timing margin, UI | ≥ 0.15 | 0.306 | 0.216 | 0.277 | 0.309 | 0.333 |
-| Timing margin at 14 Gb/s, UI | ≥ 0.1 (stretch) | 0.258 | 0.185 | 0.240 | 0.262 | 0.295 |
+| Peak-distortion timing margin, UI | ≥ 0.15 | 0.308 | 0.220 | 0.286 | 0.318 | 0.334 |
+| Timing margin at 14 Gb/s, UI | ≥ 0.1 (stretch) | 0.261 | 0.190 | 0.250 | 0.273 | 0.296 |
 | Worst-case eye, mV / UI |  | 441 / 0.84 | 446 / 0.78 | 449 / 0.83 | 445 / 0.87 | 417 / 0.88 |
 | Dead zone half width in the budget, ps |  | 0.55 | 4.08 (transistor scan; 1.75 derived) | 1.10 | 0.65 | 0.75 |
 | Slicer offset, 3σ of the worse slicer, mV |  | 29.7 | 32.6 | 29.0 | 33.9 | 29.8 |
-| Vernier range at the trim in use, ps | ≥ 90 | 171.6 | 178.3 | 182.9 | 194.6 | 172.7 |
-| Largest Vernier step, ps | ≤ 5 | 3.28 | 3.23 | 3.66 | 3.62 | 3.46 |
+| Vernier range at the trim in use, ps | ≥ 90 | 179.7 | 178.3 | 170.3 | 173.8 | 170.5 |
+| Largest Vernier step, ps | ≤ 5 | 3.44 | 3.20 | 3.34 | 3.25 | 3.37 |
 | Vernier reversals over 64 codes | 0 | 0 | 0 | 0 | 0 | 0 |
-| Trim in use (bench rule) |  | 2 | 1 | 2 | 3 | 3 |
+| Trim in use (bench rule) |  | 2 | 0 | 1 | 2 | 3 |
 | Slicer resolution of ±15 mV, ps | ≤ 70 at ss | 13.5 | 18.7 | 15.8 | 13.5 | 10.6 |
 | Detector half-UI delay, ps |  | 24.5 | 34.7 | 29.9 | 21.0 | 18.1 |
-| Blocks centring at the trained codes, signed, UI |  | +0.019 | -0.016 | -0.050 | -0.025 | -0.026 |
-| Blocks bench CPU, s |  | 443 | 457 | 468 | 458 | 488 |
+| Blocks centring at the trained codes, signed, UI |  | -0.024 | -0.016 | -0.050 | +0.041 | -0.021 |
+| Strobe gate, en offsets with a wrong divider phase of 3 |  | 0 | 0 | 0 | 0 | 0 |
+| Line S settling in the first cycle after wake, code 0, rising, ps |  | +0.81 | +1.08 | +0.57 | +0.72 | +0.51 |
+| Blocks bench CPU, s (of which the gate check) |  | 445 (92) | 422 (89) | 453 (95) | 363 (64) | 383 (69) |
 
-Each lane run simulates 128 PRBS7 bits (13.4 ns), which proves no low error rate. The model's margins are worst-case peak distortion with both neighbours at their worst alignment and assume 0.5 ps rms of random jitter at an estimated 1e-12 (Q = 7). Every binding row of the lane and the blocks is met at every corner; the centring at ss_hot, 0.101 UI in the sign-off run of 6337f97, is now 0.046 UI, after the model took the curve of every trim from measured points (design notes, 7.9) and the logic began to centre in delay (design notes, 10.1). The VREF error counts the lane's start-up drift of the DAC node, which the row beside it separates from the kick at the sampling instants (design notes, 3.7; pending list, vref_start). The dead zone at ss_hot is the transistor scan of `make dead_zone` on the resized driver (design notes, 4.7), wider than the model's derivation, which the other corners still use. The driver's impedance at mid-swing (27.1 / 26.3 Ω at tt, 40.4 / 36.0 Ω at ss_hot in the sign-off run of 6337f97) is now measured by `make tx-char`, not by the blocks bench. With doubled wire loads the blocks bench ran at tt (range 186.6 ps, step 3.69 ps, margins 185 mV and 0.290 UI, centring 0.051 UI) and ss_cold (175.2 ps, 3.49 ps, 192 mV, 0.260 UI, 0.043 UI); at ss_hot it lost a Vernier edge at the widest trim and printed no figure (pending list, wire2x).
+Each lane run simulates 128 PRBS7 bits (13.4 ns), which proves no low error rate. The model's margins are worst-case peak distortion with both neighbours at their worst alignment and assume 0.5 ps rms of random jitter at an estimated 1e-12 (Q = 7). Every binding row of the lane and the blocks is met at every corner. The wake is the logic on the corner's model set, trained, idled and woken, with the line S settling after wake that `make strobe_gate` recorded at that corner on transistors. The VREF error counts the lane's start-up drift of the DAC node, which the row beside it separates from the kick at the sampling instants (design notes, 3.7; pending list, vref_start). The dead zone at ss_hot is the transistor scan of `make dead_zone` on the resized driver (design notes, 4.7), wider than the model's derivation, which the other corners still use.
 
-The logic bench ran 22 cases, of which 2 are listed misses: the skew sweeps over one UI at tt and ff_cold end 1.12 and 1.75 codes from the model's eye-centre code against one code (design notes, 10.1). The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns. The planted circuit fault (tests/faults/predrv_turn_on_fins.patch), which runs only with `--release` for its CPU, was caught by row margin_timing in a `signoff run --release` of commit 2d00c7f (0.030 UI at ss_hot, below 0.15 at four of the five corners); that run's verdict is FAIL, as a release run's must be while items stay open. The run ended SIGNOFF OPEN, every failed item on the pending list, in 26 minutes, with 10,062 CPU s for all bench runs and the fault's rerun against the budget of 12,000.
+This run follows three circuit changes: the Vernier cell's trim units now sit on its switched node (design notes, 8.1), so that no pulse is lost at ss_hot with doubled wire loads and ss_hot trains on trim 0; the detector's retime flop is clocked one reference cell after the B clock (design notes, 4.6); and the model sets were made again from the blocks bench on commit 11fbba0. With doubled wire loads the blocks bench now runs at tt, ss_hot and ss_cold; the timing margin shrinks most, by up to 0.026 UI at ss_cold, the voltage margin not at all, and every doubled-load row is met (`doc/wire_loads.rst`). `make strobe_gate` on commit a9ff27c found no `en` offset of 85 over 2 UI that gained or lost a strobe edge at any corner, and line S within 0.7 ps of its settled delay by the fourth cycle after wake (design notes, section 11). `make drift` on commit 351747b ran the transistor lane at 0.665 V with the codes the logic held after tracking from 0.70 V on the model: no bit error in 128, a 610 mV eye and a centring error of +0.029 UI (design notes, 6.8).
 
-`doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` are the slicer-input eyes of that run, `doc/plots/model_margin_ss_hot.png` the model's worst-case eye and margin against sampling phase at ss_hot (blocks bench on the tree of commit 3353334), `doc/plots/training_tt.png` the training trace of C and line S on the tt model set, and `doc/plots/channel_loss.png` the channel model.
+The logic bench ran 28 cases, of which 4 are listed misses: the skew sweeps over one UI at ss_cold and ff_cold end 1.50 and 1.62 codes from the model's eye-centre code against one code (design notes, 10.1), the restart case at ff_cold's narrowest trim ends 2 codes from it, and the trim choice takes trim 2 where the bench rule gives 1 at two of 16 ss_cold skews (pending list, logic_failures). The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns. The planted circuit fault (tests/faults/predrv_turn_on_fins.patch), which runs only with `--release` for its CPU, was caught by row margin_timing in a `signoff run --release` of commit 2d00c7f, before the circuit changes above. A second circuit fault aimed at slicer_resolve was tried and taken out, because the bench stops on the only slip that fails that row (design notes, 3.8). The run ended SIGNOFF OPEN, every failed item on the pending list, in 24 minutes, with 9,246 CPU s for all bench runs and the logic fault's rerun against the budget of 12,000; the same simulations cost 10,356 CPU s in the clean-clone run of commit 86ba8d4, an hour earlier, whose figures were the same.
+
+`doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` are the slicer-input eyes of the sign-off run of ff34e09, `doc/plots/model_margin_ss_hot.png` the model's worst-case eye and margin against sampling phase at ss_hot (blocks bench on the tree of commit 3353334), `doc/plots/training_tt.png` the training trace of C and line S on the tt model set, `doc/plots/wire2x_margins.png` the margins against wire scale, and `doc/plots/channel_loss.png` the channel model.
 
 ## 3. Set-up
 
