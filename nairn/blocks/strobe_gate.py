@@ -442,6 +442,12 @@ def full_edges(t, v, low, high, direction="rise"):
 # ----------------------------------------------------------------------------
 # Divider phase
 # ----------------------------------------------------------------------------
+def strobe_runs(pad_rises, period):
+    """Run index of each pad rise: runs are the toggling stretches between
+    gaps of more than two periods."""
+    return np.concatenate(([0], np.cumsum(np.diff(pad_rises) > 2 * period)))
+
+
 def cycle_count(pad_rises, instants, period, limit=LATENCY_LIMIT_PS * 1e-12):
     """Strobe cycles sent before each instant, with its fraction: the index
     of the last pad rise at or before it plus the time since, in periods.
@@ -459,7 +465,7 @@ def cycle_count(pad_rises, instants, period, limit=LATENCY_LIMIT_PS * 1e-12):
         raise ValueError("pad rises do not increase")
     if not period > 0:
         raise ValueError(f"period {period} is not positive")
-    runs = np.concatenate(([0], np.cumsum(np.diff(pad_rises) > 2 * period)))
+    runs = strobe_runs(pad_rises, period)
     last = np.searchsorted(pad_rises, instants, side="right") - 1
     counts = np.full(instants.size, np.nan)
     run = np.full(instants.size, -1)
@@ -504,7 +510,7 @@ def judge_phase(pad_rises, div2_rises, div4_rises, period, cycle, ignore_before=
     edge inside the idle with no strobe cycle before it reads wrong.
     """
     pad_rises = np.asarray(pad_rises, dtype=float)
-    runs = np.concatenate(([0], np.cumsum(np.diff(pad_rises) > 2 * period)))
+    runs = strobe_runs(pad_rises, period)
     if cycle + 1 > runs[-1]:
         raise ValueError(f"idle {cycle} has no strobe run after it")
     before = np.flatnonzero(runs == cycle)
@@ -555,7 +561,7 @@ def judge_output(t, pad_rises, pad_falls, out, vdd, period, cycle, before_cycles
     would swallow still reads wrong.
     """
     pad_rises = np.asarray(pad_rises, dtype=float)
-    runs = np.concatenate(([0], np.cumsum(np.diff(pad_rises) > 2 * period)))
+    runs = strobe_runs(pad_rises, period)
     if cycle + 1 > runs[-1]:
         raise ValueError(f"idle {cycle} has no strobe run after it")
     before = pad_rises[runs == cycle]
@@ -754,7 +760,7 @@ def analyse(wave, sched, vdd, report=SETTLE_REPORT):
     pad_falls, _ = full_edges(t, pad, -h, h, "fall")
     period = PERIOD_PS * 1e-12
     cycles = sched.cycles
-    runs = np.concatenate(([0], np.cumsum(np.diff(pad_rises) > 2 * period)))
+    runs = strobe_runs(pad_rises, period)
     if runs[-1] != len(cycles):
         raise spice.SimError(f"the pads show {runs[-1]} idle stretches for {len(cycles)} cycles")
 
@@ -999,7 +1005,7 @@ def plot(wave, vdd, path, title, cycle=0, receiver=0):
     pad = vector(wave, "v(rx_sp)") - vector(wave, "v(rx_sn)")
     rises, _ = full_edges(t, pad, -PAD_HYSTERESIS * vdd, PAD_HYSTERESIS * vdd, "rise")
     period = PERIOD_PS * 1e-12
-    runs = np.concatenate(([0], np.cumsum(np.diff(rises) > 2 * period)))
+    runs = strobe_runs(rises, period)
     last, first = rises[runs == cycle][-1], rises[runs == cycle + 1][0]
     word = WORD_UI * UI_PS * 1e-12
     windows = ((last - 3 * period, last + 1.3 * word), (first - 1.1 * word, first + 6 * period))

@@ -123,6 +123,11 @@ IDLES        = 58
 IDLE_BITS = ("parked", "wake_done", "wake_timed_out", "wake_misaligned", "moved_up", "moved_down")
 
 
+def codes(request):
+    """(code_r, code_s, trim, vref_code) of a request vector."""
+    return request & 0x3F, request >> 6 & 0x3F, request >> 12 & 0x3, request >> 14 & 0x3F
+
+
 class Lane:
     """Word loop of the logic around the model, with request pulses and a word log."""
 
@@ -147,7 +152,7 @@ class Lane:
         dq_park = request >> 45 & 1
         fifo_hold = request >> 46 & 1
         dec, flag, rx_word = self.model.step(
-            tx_word, request & 0x3F, request >> 6 & 0x3F, request >> 12 & 0x3, request >> 14 & 0x3F,
+            tx_word, *codes(request),
             stb_en=request >> 37 & 1, flag_clr=request >> 36 & 1, slip=request >> 38 & 1,
             strobe=strobe, dq_park=bool(dq_park), fifo_hold=bool(fifo_hold), slip_back=bool(request >> 47 & 1))
         dut.answer.value = self.wake_request << 19 | self.idle_request << 18 | dec << 17 | flag << 16 | rx_word
@@ -306,10 +311,7 @@ async def run_job(dut, job):
     count = 0
     while count < word_limit + track_words:
         request, flag = await lane.clock()
-        code_r = request & 0x3F
-        code_s = request >> 6 & 0x3F
-        trim = request >> 12 & 0x3
-        vref_code = request >> 14 & 0x3F
+        code_r, code_s, trim, vref_code = codes(request)
         trained, failed, track_flag = request >> 40 & 1, request >> 41 & 1, request >> 42 & 1
 
         # strobe lost once step 3 loads C = 32 after the sweep of step 2
@@ -360,7 +362,9 @@ async def run_job(dut, job):
     if result["ended"] and not (request >> 41 & 1):
         for cycle in job.get("idles", []):
             outcome = await idle_cycle(lane, cycle)
-            outcome["centring_after_ps"] = centring_now(model, outcome["registers"])
+            registers = outcome["registers"]
+            outcome["centring_after_ps"] = centring_at(model, registers["trim"], registers["code_s"],
+                                                       registers["vref_code"])
             result["idles"].append(outcome)
             if outcome["hung"]:
                 break
@@ -388,22 +392,18 @@ async def run_job(dut, job):
 
 def track_record(model, word, code_r, code_s, trim, vref_code, track_flag):
     present = model.present
-    try:
-        error = loop.centring_error_ps(present, model.skew_ps, trim, code_s, vref_code)
-    except ValueError:
-        error = None
     return {
         "word": word, "code_c": code_r, "code_s": code_s,
-        "track_flag": track_flag, "error_ps": error,
+        "track_flag": track_flag, "error_ps": centring_at(model, trim, code_s, vref_code),
         "step_ps": step_size(present, trim, code_s),
         "offset_ps": present.vernier_curves_ps[trim][code_s] - present.vernier_curves_ps[trim][code_r],
     }
 
 
-def centring_now(model, registers):
+def centring_at(model, trim, code_s, vref_code):
+    """Centring error at the present set, or None where the eye is closed at the VREF code."""
     try:
-        return loop.centring_error_ps(model.present, model.skew_ps, registers["trim"], registers["code_s"],
-                                      registers["vref_code"])
+        return loop.centring_error_ps(model.present, model.skew_ps, trim, code_s, vref_code)
     except ValueError:
         return None
 
