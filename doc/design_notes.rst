@@ -233,3 +233,6 @@ Each failure met while building the lane is listed below with its cause and the 
 
 11.6 Cost of the short gate check
    One idle and wake cycle, the middle offset judged on the dividers and both ends on stb_rx's output, costs 83 to 122 CPU s a corner against the 30 to 40 s aimed at, because the static words and the preamble alone are 4 ns at the lane's 1.5 ps step. A 3 ps step saved 30 % but moved the settled delay by 3 ps and was not taken. The check runs in the blocks bench at the five corners only, not in the lane's blocks part or the doubled-load runs (first attempt; cpu_budget).
+
+10.8 Logic misses after the trim units changed
+   With the model sets made again from the blocks bench on commit 11fbba0, after the Vernier cell's trim units changed (8.1), the logic bench went from 2 to 4 listed misses of 28. The skew sweeps now end 1.50 (ss_cold) and 1.62 (ff_cold) codes from the model's eye-centre code, as 10.1 explains; tt now passes. The restart case forced to ff_cold's narrowest trim, which spans 114 ps now against 90 ps before, ends 2 codes from the eye centre. And the trim choice takes trim 2 where the bench rule gives 1 at two of 16 ss_cold skews: one UI spans 30.8 codes at trim 1 there, within the logic's 0.78-code error of measuring the UI at the widest trim and scaling it by the trim ratios in its registers, from the 32-code limit. Not fixed; a guard on the trim limits is the lever left (pending list, logic_failures).
