@@ -211,6 +211,8 @@ module loop_top (
   );
 
   trim_select trims (
+    .clk      (clk),
+    .rst_n    (reset_n),
     .ui_wide  (ui_mean),
     .limit0   (trim_limit0),
     .limit1   (trim_limit1),

@@ -114,6 +114,7 @@ module train_seq (
   localparam logic [4:0] FAIL          = 5'd19;
   localparam logic [4:0] RESTART_FIND  = 5'd20;
   localparam logic [4:0] REBASE_MEAN   = 5'd21;
+  localparam logic [4:0] TRIM_WAIT     = 5'd22;
 
   localparam int UI_FAIL        = 0;
   localparam int RESTARTED      = 1;
@@ -474,15 +475,15 @@ module train_seq (
             end else if (rise_count == 2'd2 && fall_count == 2'd2) begin
               ui_wide <= both_spans[7:2];
               ui_mean <= {1'b0, both_spans_delay[10:5]};
-              state   <= LOCK_START;
+              state   <= TRIM_WAIT;
             end else if (rise_count == 2'd2) begin
               ui_wide <= (rise_span + 7'd1) >> 1;
               ui_mean <= 7'((rise_span_delay + 10'd8) >> 4);
-              state   <= LOCK_START;
+              state   <= TRIM_WAIT;
             end else if (fall_count == 2'd2) begin
               ui_wide <= (fall_span + 7'd1) >> 1;
               ui_mean <= 7'((fall_span_delay + 10'd8) >> 4);
-              state   <= LOCK_START;
+              state   <= TRIM_WAIT;
             end else begin
               flags[UI_FAIL] <= 1'b1;
               state          <= FAIL;
@@ -500,6 +501,10 @@ module train_seq (
         // --------------------------------------------------------------------
         // Step 3, lock from 32 at the chosen trim
         // --------------------------------------------------------------------
+        // the trim choice is registered from the UI just measured
+        TRIM_WAIT:
+          state <= LOCK_START;
+
         LOCK_START: begin
           state          <= LOCK;
           step           <= 3'd3;

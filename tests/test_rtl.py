@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_rtl.py : loop logic elaborates in Yosys and Icarus, no latches
+# test_rtl.py : lane logic elaborates in Yosys and Icarus, no latches
 # ----------------------------------------------------------------------------
 import os
 import re
@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH = ROOT / "nairn" / "logic" / "loop_bench.sv"
-TOP = "loop_top"
+TOP = "lane_logic"
 
 
 def tool(name):

@@ -55,9 +55,9 @@ def run(workdir):
 
     # block tests, a failed assertion being a listed miss
     for case in cases:
-        for top, testcase in case.units:
+        for top, testcase, *module in case.units:
             try:
-                run_unit(workdir / "units", top, testcase)
+                run_unit(workdir / "units", top, testcase, *module)
                 case.results.append({"name": testcase})
             except LogicError as err:
                 if "failed:" not in str(err):

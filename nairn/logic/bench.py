@@ -11,7 +11,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from ..model import loop
 from ..model import params as model_params
-from .runner import OUTPUTS, PERIOD_PS
+from .runner import OUTPUTS, PERIOD_PS, REGISTERS
 
 # read-only register addresses
 READ_ONLY = {
@@ -87,7 +87,8 @@ def quiet_inputs(dut):
     else:
         dut.dec.value = 0
         dut.flag.value = 0
-        dut.rx_word.value = 0
+        if hasattr(dut, "rx_word"):
+            dut.rx_word.value = 0
     dut.reg_address.value = 0
     dut.reg_write_data.value = 0
     dut.reg_write.value = 0
@@ -433,7 +434,17 @@ async def reset_outputs(dut):
     """Every output known while reset is held and after it is released."""
     out = Path(os.environ["NAIRN_LOGIC_RESULTS"])
     Clock(dut.clk, PERIOD_PS, unit="ps").start()
+    Clock(dut.clk_tx, PERIOD_PS // 2, period_high=PERIOD_PS // 4, unit="ps").start()
     quiet_inputs(dut)
+    dut.tx_data.value = 0
+    dut.rx_half.value = 0
+
+    # the strobe's receive clock, at its own phase
+    async def receive_clock():
+        await Timer(211, unit="ps")
+        Clock(dut.rx_clk, PERIOD_PS // 2, period_high=PERIOD_PS // 4, unit="ps").start(start_high=False)
+
+    cocotb.start_soon(receive_clock())
     unknown = set()
     checked = 0
 
@@ -454,7 +465,7 @@ async def reset_outputs(dut):
         look(f"word {count} after release")
 
     # every register address
-    for address in range(64):
+    for address in range(REGISTERS):
         dut.reg_address.value = address
         await Timer(1, unit="ps")
         checked += 1

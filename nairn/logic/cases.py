@@ -31,6 +31,8 @@ WAKE_LIMIT_WORDS = 64
 # 4, so that run widens the guard to 8 codes to take the move.
 EYE_LOW_SKEW_PS = 6.0
 WAKE_SETS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+DBI_UNITS = "nairn.logic.units_dbi"
+WORD_UNITS = "nairn.logic.units_words"
 IDLE_WORDS = 16
 
 
@@ -296,11 +298,16 @@ def judge_reset_phases(case):
                    + f"; gate moved outside a static strobe word {hazards} times")
 
 
-def judge_unit(case):
-    failures = [result["failure"] for result in case.results if result.get("failure")]
-    case.passed = bool(case.results) and not failures
-    case.detail = failures[0] if failures else (
-        "errors one UI wide with no bounded run put the centre half a UI off, on the side with more room")
+def judge_units(detail):
+    def judge(case):
+        failures = [result["failure"] for result in case.results if result.get("failure")]
+        case.passed = bool(case.results) and not failures
+        case.detail = failures[0] if failures else detail
+    return judge
+
+
+judge_unit = judge_units(
+    "errors one UI wide with no bounded run put the centre half a UI off, on the side with more room")
 
 
 def judge_no_false_strobe(source):
@@ -554,5 +561,29 @@ def all_cases():
               job("ss_hot eye at 44 to ss_cold", "ss_hot", ss_hot_eye_high, track_words=TRACK_WORDS,
                   move_to=str(parameter_set("ss_cold")), move_words=MOVE_WORDS, idle_after_flag=64)],
              judge_move_at_idle),
+    ]
+
+    # data path blocks, known answers in Icarus
+    cases += [
+        Case("DBI-AC encoder, random and worst-case words", [],
+             judge_units("the wires equal the rule's, and at most four of nine toggle in any UI"),
+             units=[("dbi_encode", "dbi_encode_rule", DBI_UNITS)]),
+        Case("DBI-AC decoder and the round trip", [],
+             judge_units("hand-worked wires and the rule's wires decode to the data"),
+             units=[("dbi_decode", "dbi_decode_rule", DBI_UNITS)]),
+        Case("PRBS15 generator and checker", [],
+             judge_units("the stream matches x^15 + x^14 + 1, and the checker counts each flipped bit"),
+             units=[("prbs15_gen", "prbs15_gen_rule", DBI_UNITS),
+                    ("prbs15_check", "prbs15_check_rule", DBI_UNITS)]),
+        Case("16:8 stage on the word clock's phase", [],
+             judge_units("bits 0 to 7 then 8 to 15 of every pin, whatever the reset phase"),
+             units=[("stage_16to8", "stage_16to8_rule", WORD_UNITS)]),
+        Case("word alignment after slips, all 16 positions both ways", [],
+             judge_units("each slip moves the words one bit, slips on successive word clocks too"),
+             units=[("stage_8to16", "word_alignment_slips", WORD_UNITS)]),
+        Case("FIFO across the clock crossing at its phase limits, drift and hold", [],
+             judge_units("words in order at every phase, drift beyond the room flagged, hold keeps the pointers"),
+             units=[("word_fifo", "fifo_phase_limits", WORD_UNITS), ("word_fifo", "fifo_drift", WORD_UNITS),
+                    ("word_fifo", "fifo_hold", WORD_UNITS)]),
     ]
     return cases

@@ -8,17 +8,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl"
-TOP = "loop_top"
+TOP = "lane_logic"
 PERIOD_PS = 1334
 WORD_NS = PERIOD_PS / 1000.0
 BENCH_TOP = "loop_bench"
 BENCH_WRAPPER = Path(__file__).with_name("loop_bench.sv")
 CASES = ROOT / "tests" / "cases"
+REGISTERS = 128
 
 # every output port of the top, for the reset test
-OUTPUTS = ("flag_clr", "stb_toggle", "stb_park", "dq_park", "stb_en", "rx_reset", "fifo_hold", "slip",
-           "slip_back", "code_r", "code_s", "trim", "vref_code", "tx_word", "reg_read_data", "trained",
-           "train_fail", "track_flag", "idle", "wake_fail")
+OUTPUTS = ("rx_data", "rx_valid", "tx_half", "flag_clr", "stb_toggle", "stb_park", "dq_park", "stb_en",
+           "rx_reset", "code_r", "code_s", "trim", "vref_code", "reg_read_data", "trained", "train_fail",
+           "track_flag", "idle", "wake_fail")
 
 
 class LogicError(RuntimeError):
@@ -109,15 +110,15 @@ def failed_tests(xml_file):
     return out
 
 
-def run_unit(workdir, top, testcase):
-    """Known-answer test of one block in nairn.logic.units; LogicError on a failure."""
+def run_unit(workdir, top, testcase, module="nairn.logic.units"):
+    """Known-answer test of one block in a cocotb module; LogicError on a failure."""
     workdir = Path(workdir).resolve() / top
     runner = build(workdir, top=top)
     xml_file = workdir / f"{testcase}.xml"
     xml_file.unlink(missing_ok=True)
     env = {"PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))}
     try:
-        runner.test(test_module="nairn.logic.units", hdl_toplevel=top, testcase=testcase, extra_env=env,
+        runner.test(test_module=module, hdl_toplevel=top, testcase=testcase, extra_env=env,
                     build_dir=workdir / "sim_build", test_dir=workdir, results_xml=str(xml_file),
                     log_file=workdir / f"{testcase}.log")
     except (SystemExit, Exception) as err:

@@ -145,16 +145,26 @@ async def run_middle_rule(dut):
 # ----------------------------------------------------------------------------
 @cocotb.test()
 async def trim_select_rule(dut):
+    Clock(dut.clk, PERIOD_PS, unit="ps").start()
+    dut.rst_n.value = 0
     limits = {"limit0": 16, "limit1": 21, "limit2": 26}
     scales = {"scale0": 122, "scale1": 91, "scale2": 76, "scale3": 64}
     for name, value in {**limits, **scales}.items():
         getattr(dut, name).value = value
+    dut.ui_wide.value = 0
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+
     # (widest UI, trim, UI at that trim, the same in 1/8 code):
-    # 16*122/64 = 30.5 and 244 eighths, 17*91/64 = 24.2 and 193.4
+    # 16*122/64 = 30.5 and 244 eighths, 17*91/64 = 24.2 and 193.4; the
+    # outputs are registered, so they follow one clock later
     for ui_wide, trim, ui_codes, ui_units in ((16, 0, 31, 244), (17, 1, 24, 193), (21, 1, 30, 239),
                                              (26, 2, 31, 247), (27, 3, 27, 216)):
+        before = (int(dut.trim.value), int(dut.ui_codes.value), int(dut.ui_units.value))
         dut.ui_wide.value = ui_wide
         await Timer(1, unit="ps")
+        assert (int(dut.trim.value), int(dut.ui_codes.value), int(dut.ui_units.value)) == before
+        await FallingEdge(dut.clk)
         found = (int(dut.trim.value), int(dut.ui_codes.value), int(dut.ui_units.value))
         assert found == (trim, ui_codes, ui_units), (ui_wide, found)
 
