@@ -9,7 +9,7 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLIST := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 XHOME   := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist lane blocks logic model-cases crossed slicer_pattern tx-char tx-eye pd_scan dead_zone strobe_gate dr1 drift wire2x test signoff plots clean
+.PHONY: all netlist lane blocks logic flow model-cases crossed slicer_pattern tx-char tx-eye pd_scan dead_zone strobe_gate dr1 drift wire2x test signoff plots clean
 
 all: netlist
 
@@ -43,6 +43,15 @@ lane: netlist
 # logic cases around the model, and the reset test
 logic:
 	$(PYTHON) -m nairn.logic --workdir build/run/logic
+
+# the lane logic through the whole stock OpenROAD flow, detailed routing
+# and extraction included, with a picture of the routed layout, outside
+# CI; signoff's flow bench stops after global routing
+FLOW_JOBS ?= 4
+flow:
+	@mkdir -p build/run
+	$(PYTHON) -m nairn.flow --stage final --workdir build/run/flow --jobs $(FLOW_JOBS) \
+	    --plot doc/plots/flow_layout.png | tee build/run/flow.figures
 
 # model parameter sets of every corner from the blocks bench, committed, with
 # the tracking cases' supply sets and the logic's register defaults made from them,

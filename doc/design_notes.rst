@@ -236,3 +236,30 @@ Each failure met while building the lane is listed below with its cause and the 
 
 10.8 Logic misses after the trim units changed
    With the model sets made again from the blocks bench on commit 11fbba0, after the Vernier cell's trim units changed (8.1), the logic bench went from 2 to 4 listed misses of 28. The skew sweeps now end 1.50 (ss_cold) and 1.62 (ff_cold) codes from the model's eye-centre code, as 10.1 explains; tt now passes. The restart case forced to ff_cold's narrowest trim, which spans 114 ps now against 90 ps before, ends 2 codes from the eye centre. And the trim choice takes trim 2 where the bench rule gives 1 at two of 16 ss_cold skews: one UI spans 30.8 codes at trim 1 there, within the logic's 0.78-code error of measuring the UI at the widest trim and scaling it by the trim ratios in its registers, from the 32-code limit. Not fixed; a guard on the trim limits is the lever left (pending list, logic_failures).
+
+12. Data-path logic and its layout
+==================================
+
+12.1 Word-clock paths of the loop logic
+   The loop logic had never been timed. Its synthesised netlist (Yosys through the stock flow's synthesis on the tree of commit 28fdd03, timed by OpenSTA at the slow library corner with the 5 % derate) missed the 1.333 ns word clock by 1.73 ns with the kit's regular-threshold cells: the UI in mean codes went from the sequencer's register through the trim choice's multiply and into the eye centre's fallback arithmetic and the sequencer's restart target in one clock. The trim choice now registers its outputs (trim, UI in codes and in step-table units), which change once a training, and the sequencer waits one word clock after the UI measurement before it reads them. The logic bench on the tree of this change gives the same four listed misses of the 28 loop cases, the ss_cold skew sweep now ending 1.62 codes from the model's eye-centre code against 1.50 before, since every later step of the training moves one word clock.
+
+12.2 Threshold flavour
+   With the trim choice registered, the same netlist timed with the regular-threshold cells still missed by about 0.3 ns at the slow corner, and with the super-low-threshold cells met by 109 ps before placement. The logic is synthesised and laid out on the super-low-threshold cells (``ASAP7_USE_VT = SLVT`` in the flow settings), and the flow's timing report loads the same flavour.
+
+12.3 DBI-AC decision chain
+   DBI-AC decides each UI from the nine wires of the UI before, which as written is a chain of 16 popcount, compare and invert stages a word. With p the count of DQ bits that differ between the raw bytes of a UI and the UI before, the toggles without inversion are p after an uninverted UI and 9 − p after an inverted one, so the decision is the previous decision XOR (p ≥ 5). The encoder computes the 16 comparisons in parallel in one stage and their prefix parity, seeded with the last DBI bit sent, in the next; the chain is gone and the latency is two word clocks. The known-answer case checks the wires against the rule written plainly, and that at most four of nine wires toggle in any UI (logic bench, case "DBI-AC encoder").
+
+12.4 FIFO start level
+   The FIFO first began reading when its synchronised write pointer showed two words. The two synchroniser flops already show the writer two to three words late, so each word was read three to four words after its write, which leaves no room in four entries: at a write phase of one word clock the delay was 4,003 ps and four words were overwritten in a drift of less than one word (FIFO unit case). Reading now starts once one unread word is visible, and a word is read two to three words after its write, near the middle of the FIFO's room.
+
+12.5 FIFO read side across a receive reset
+   The receive reset from the sequencer cleared the FIFO's write pointer while its read pointer, on the word clock's reset, ran on, so a training's reset step left the two pointers apart and the FIFO misread and flagged. The read side now resets with the receive reset too.
+
+12.6 Receive word boundary at 1.5 GHz
+   The 8:16 stage first added the slips seen in a cycle to the word boundary and used the sum at once as the select of its 24-bit shifters, nine pins wide. Laid out without timing-driven placement (a flow run on the tree of commit 0e29fa4 before this change, stopped after the clock tree), the path missed the 666.5 ps receive clock by 284 ps at the slow corner. The boundary is now a register, a slip moves it on the next cycle, and the shifters' select comes from a flop. The word-alignment case passes unchanged.
+
+12.7 DAC codes leaving the word clock
+   The DAC codes step while the strobe runs, and the tap trees decode them in binary, so a skew between the bits of a step such as 31 to 32 passes other taps for as long as the skew lasts. The constraints first held every code bit between 100 and 250 ps after the word-clock edge; after the clock tree the code outputs missed the 250 ps bound by up to 70 ps at the slow corner, and the repair after global routing spent its iterations on them. Widened to 350 ps with the lower bound kept at 100 ps, the outputs still missed by about 50 ps at the slow corner after the clock tree (flow runs on the tree of commit 0e29fa4), because the hold repair padded them to 100 ps at the fast corner and the padding is twice as slow at the slow one. The window is now 40 to 350 ps at both library corners, and the flow bench prints the spread of the code bits' arrivals within each corner, which is what a step's skew can be. What a skew of that size does to the control voltage behind the tap trees' resistance is not simulated (pending list, code_skew).
+
+12.8 Detailed routing of the lane logic
+   The lane logic maps to about 20,000 cells on asap7 (3,965 flops with asynchronous reset, each with its own tie cell and an inverter on its QN output) and lays out to about 30,000 instances with the hold buffers. The whole flow with 4 threads took about 1,000 CPU s up to the clock tree and 1,240 CPU s in global routing with the repair after it, about 500 and 593 CPU s with the stages below left out, most of global routing's in pin access, and its detailed routing took 12 minutes of 4 threads for each of its first two iterations, with 5,364 violations left after the first (flow runs on the tree of commit 0e29fa4; one at a core utilisation of 50 % and a placement density of 0.60, one at 30 % and 0.40, which routed no faster). That is about 3,000 CPU s an iteration against the 900 CPU s planned for the whole flow and the 12,000 CPU s of a CI run, so the flow bench in CI stops after global routing and times the layout on parasitics estimated from the routing guides, and the whole flow, detailed routing and extraction included, is ``make flow``. The stages that only report or retry (metrics at every stage, the repair after global routing, the drop analysis) are left out of both. Row flow_violations stays on the pending list.

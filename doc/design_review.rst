@@ -142,7 +142,7 @@ The findings of the second review are listed below with the fix taken and the te
      - medium
      - The divider and 8:16 resets are released with stb_rx gated. The strobe then starts on a known word boundary with the counted preamble used at wake.
      - The skew test is run over several reset release phases.
-     - partly covered (logic): the logic opens the strobe gate in the middle of the word before the strobe starts, as at wake, and the case releases its reset at three phases with the same slips and no gate hazard; the 8:16 stage's own reset waits for the data-path logic
+     - partly covered (logic): the logic opens the strobe gate in the middle of the word before the strobe starts, as at wake, and the case releases its reset at three phases with the same slips and no gate hazard; the 8:16 stage and the FIFO's write side now reset with the receive reset while the gate is closed (design notes, 12.5), and their known-answer cases run in the logic bench, but the reset-phase case drives the loop logic around the model, not the whole lane logic with its 8:16 stage (case_r2_5)
    * - R2-6
      - Idle stops the strobe right after the last data word, so the last words stay in the receiver until wake (Architecture, section 4).
      - high
@@ -275,9 +275,6 @@ The keys used above stand on the pending list until the part is built and its te
    * - gate_mismatch
      - The strobe-gate sweep over mismatch seeds
      - DR-6
-   * - logic
-     - Data-path logic (16:8 and 8:16 stages, FIFO, DBI-AC, PRBS15)
-     - R2-5
    * - cpu_budget
      - A blocks run within 200 CPU s
      - RB-1

@@ -177,13 +177,13 @@ module lane_logic (
   logic [16*PINS-1:0] tx_words;
 
   for (genvar p = 0; p < PINS; p++) begin : tx_pin
-    prbs15_gen #(.SEED(15'h7fff ^ 15'(p * 4099))) prbs15 (
+    prbs_gen #(.ORDER(15), .SEED(15'h7fff ^ 15'(p * 4099))) prbs15 (
       .clk   (clk),
       .rst_n (word_rst_n),
       .word  (prbs15_tx[16*p +: 16])
     );
 
-    prbs7_gen prbs7 (
+    prbs_gen #(.ORDER(7)) prbs7 (
       .clk   (clk),
       .rst_n (word_rst_n),
       .word  (prbs7_tx[16*p +: 16])
@@ -304,7 +304,7 @@ module lane_logic (
   logic [PINS-1:0] pin_error;
 
   for (genvar p = 0; p < PINS; p++) begin : rx_pin
-    prbs15_check prbs15 (
+    prbs_check #(.ORDER(15)) prbs15 (
       .clk    (clk),
       .rst_n  (word_rst_n),
       .word   (read_words[16*p +: 16]),
@@ -312,11 +312,12 @@ module lane_logic (
       .errors ()
     );
 
-    prbs7_check prbs7 (
-      .clk   (clk),
-      .rst_n (word_rst_n),
-      .word  (read_words[16*p +: 16]),
-      .error (prbs7_error[p])
+    prbs_check #(.ORDER(7)) prbs7 (
+      .clk    (clk),
+      .rst_n  (word_rst_n),
+      .word   (read_words[16*p +: 16]),
+      .error  (prbs7_error[p]),
+      .errors ()
     );
   end
 

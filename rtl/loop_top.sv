@@ -239,17 +239,18 @@ module loop_top (
     end
   end
 
-  prbs7_gen generator (
+  prbs_gen #(.ORDER(7)) generator (
     .clk   (clk),
     .rst_n (reset_n),
     .word  (prbs_word)
   );
 
-  prbs7_check error_check (
-    .clk   (clk),
-    .rst_n (reset_n),
-    .word  (rx_held),
-    .error (word_error)
+  prbs_check #(.ORDER(7)) error_check (
+    .clk    (clk),
+    .rst_n  (reset_n),
+    .word   (rx_held),
+    .error  (word_error),
+    .errors ()
   );
 
   word_align align (

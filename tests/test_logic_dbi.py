@@ -10,8 +10,8 @@ from nairn.logic import runner, units_dbi
 @pytest.mark.parametrize("top, testcase", [
     ("dbi_encode",   "dbi_encode_rule"),
     ("dbi_decode",   "dbi_decode_rule"),
-    ("prbs15_gen",   "prbs15_gen_rule"),
-    ("prbs15_check", "prbs15_check_rule"),
+    ("prbs_gen",     "prbs15_gen_rule"),
+    ("prbs_check",   "prbs15_check_rule"),
 ])
 def test_block(tmp_path, top, testcase):
     runner.run_unit(tmp_path, top, testcase, module="nairn.logic.units_dbi")

@@ -10,6 +10,7 @@ from cocotb.utils import get_sim_time
 
 from .. import prbs
 from .runner import PERIOD_PS
+from .units_dbi import check_width
 
 PINS = 9
 WORD_BITS = 16
@@ -26,14 +27,6 @@ DEPTH = 4
 
 def now():
     return round(get_sim_time("ps"))
-
-
-def check_width(value, bits, name):
-    if isinstance(value, bool) or not isinstance(value, int):
-        raise ValueError(f"{name} must be an integer, not {value!r}")
-    if not 0 <= value < 1 << bits:
-        raise ValueError(f"{name} {value:#x} does not fit {bits} bits")
-    return value
 
 
 def check_count(value, name):

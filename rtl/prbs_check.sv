@@ -1,7 +1,9 @@
 // ----------------------------------------------------------------------------
-// prbs15_check.sv : self-synchronising PRBS15 checker with an error count
+// prbs_check.sv : self-synchronising PRBS checker with an error count
 // ----------------------------------------------------------------------------
-module prbs15_check (
+module prbs_check #(
+  parameter int ORDER = 15
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [15:0] word,
@@ -9,12 +11,12 @@ module prbs15_check (
   output logic [4:0]  errors
 );
 
-  // Each bit is predicted from the fifteen received before it, so the
+  // Each bit is predicted from the ORDER received before it, so the
   // checker needs no alignment. One wrong bit counts up to three times.
-  logic [14:0] previous;
-  logic [30:0] stream;
-  logic [15:0] mismatch;
-  logic [4:0]  count;
+  logic [ORDER-1:0]  previous;
+  logic [ORDER+15:0] stream;
+  logic [15:0]       mismatch;
+  logic [4:0]        count;
 
   // oldest bit at stream[0], word bit 0 received first
   assign stream   = {word, previous};
@@ -29,11 +31,11 @@ module prbs15_check (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      previous <= 15'h0000;
+      previous <= '0;
       error    <= 1'b0;
       errors   <= 5'd0;
     end else begin
-      previous <= word[15:1];
+      previous <= word[15:16-ORDER];
       error    <= |mismatch;
       errors   <= count;
     end

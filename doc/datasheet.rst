@@ -1,0 +1,794 @@
+..
+   ----------------------------------------------------------------------------
+   datasheet.rst : datasheet of the nairn-strobe byte lane
+   ----------------------------------------------------------------------------
+
+=========================
+nairn-strobe datasheet
+=========================
+
+1. Description
+==============
+
+nairn-strobe is one byte of an HBM-style data interface between a logic die and stacked DRAM across a silicon interposer. The byte carries eight DQ bits and a DBI bit, with a differential strobe forwarded beside them. It is delivered as transistor-level circuits on the ASAP7 predictive FinFET models, with the synthesisable SystemVerilog logic that trains and runs them.
+
+The transmit side is half-rate CMOS. The logic hands each pin eight bits at a time to an 8:1 serializer tree of 2:1 muxes, which drives a tapered pre-driver and an unterminated push-pull driver. Each strobe leg leaves through a copy of the last data mux with its clock inverters, the pre-driver and the driver, and strobe and data edges leave the die together. At the receiver, stb_rx turns the strobe pair into a CMOS clock for two identical Vernier delay lines. Line S, at code C plus an offset, is split into the even and odd clocks clk_e and clk_o, which drive the slicers of all nine bits. Each bit is sampled by two StrongARM slicers on opposite strobe edges, held by SR latches and demultiplexed by two 1:4 trees into eight bits for the logic. VREF comes from a resistor DAC shared by the byte and reaches each bit through a separate RC filter.
+
+The strobe is placed by a semi-digital delay-locked loop. Its phase detector oversamples the strobe with the data edges of one DQ bit (2X converse oversampling). Each data edge clocks one flop directly and a second through a fixed chain of about half a UI, and both flops sample the strobe of line R, at code C, through a replica of the clock split. The registered XOR of the two samples is the decision, UP when they differ, and an edge flag marks a decision as fresh. The logic votes over 16 fresh decisions and steps the 6-bit counter C, which takes the place of a charge pump and loop filter. One graded resistor string, with a tap tree for each line, sets the control voltage of both Vernier lines, whose steps are MOS-gate-loaded cells less a reference buffer. A 2-bit trim common to both lines sets their range.
+
+In normal operation the logic is reset and trained once, and the loop then tracks. Training measures one UI in codes, locks the loop, finds the eye centre with a sweep of line S, sets VREF and aligns the words (section 6). While tracking, the loop holds line S at the eye centre as supply and temperature move, and user words of 16 UI a pin pass through the 16:8 and 8:16 stages, a word FIFO and a DBI-AC encoder and decoder (section 4).
+
+The lane can be idled and woken without retraining (section 7). Where tracking brings a line near an end of its range, both lines are moved by one UI at the next idle. PRBS7 and PRBS15 generators and checkers on each pin serve test and bring-up.
+
+The simulated lane is one DQ bit with the strobe path, shown below. The clock pins of the other eight slicer pairs are represented by gate loads of the same fins.
+
+::
+
+ 8 x 1.5 Gb/s -> [ser_tree8] -> [tx_predrv] -> [tx_drv] =pad= channel3 (4 mm, two neighbours) =pad=+-> [rx_slice: strongarm x2, sr_latch, demux 1:4] -> q0..q7
+                                                                                                  |          ^ clk_e, clk_o        ^ vref_filter <- vref_dac
+ clk6 -> [ser_mux2] -> [tx_predrv] -> [tx_drv] x2 =pad= channel1 x2 =pad=> [stb_rx] -+-> [vernier_line S] -> [clk_split] -> slicers of nine bits, rx_clkgen
+                                                                                      +-> [vernier_line R] -> [clk_split replica] -> phase_det strobe
+                                                                  pad -> [phase_det: dq_edge_rx, det_flop A, half-UI chain, det_flop B, retimed A xor B, edge_flag] -> dec, flag
+ rdac64: one graded 64-resistor string, tap trees for lines S (code C + offset) and R (code C)
+
+2. Features and operating conditions
+====================================
+
+2.1 Features
+------------
+
+The main features of the byte are listed below.
+
+================  ===============================================================================
+Feature           Value
+================  ===============================================================================
+Data pins         8 DQ and 1 DBI
+Data rate         12 Gb/s per pin
+Unit interval     83.3 ps
+Strobe            differential, forwarded at 6 GHz, edge-aligned with the data at the transmitter
+Transmitter       half-rate CMOS, 8:1 serializer tree, unterminated push-pull driver
+Receiver          StrongARM slicers on both strobe edges, 1:8 demultiplexing
+Strobe placement  semi-digital DLL with Vernier delay lines of 64 codes
+VREF              64 codes from 0.3 to 0.7 of vdd, one RC filter per bit
+Coding            DBI-AC on user data
+Test patterns     PRBS7 and PRBS15 generators and checkers on each pin
+Supply            0.7 V ±5 %
+Temperature       −40 to 125 °C
+Channel           the project's model of a 4 mm interposer line with two coupled neighbours
+================  ===============================================================================
+
+2.2 Corners
+-----------
+
+The lane is simulated at the five corners below, which move process, supply and temperature together. On-die resistors and capacitors, wire loads and pad capacitance included, move by res_scale and cap_scale, which are equal at each corner. The interposer line itself stays nominal.
+
+=======  =======  ======  ===============  =======================
+Corner   Process  vdd, V  Temperature, °C  res_scale and cap_scale
+=======  =======  ======  ===============  =======================
+tt       tt       0.70    25               1.0
+ss_hot   ss       0.665   125              1.2
+ss_cold  ss       0.665   −40              1.2
+ff_hot   ff       0.735   125              0.8
+ff_cold  ff       0.735   −40              0.8
+=======  =======  ======  ===============  =======================
+
+The crossings below, which the supply and temperature ranges also allow, are run with the blocks bench by ``make crossed`` outside sign-off and recorded in the crossed corners report. Their results are summarised in section 8.6.
+
+==================  =======  ======  ===============  =======================
+Crossing            Process  vdd, V  Temperature, °C  res_scale and cap_scale
+==================  =======  ======  ===============  =======================
+slow_cold_high      ss       0.735   −40              1.2
+fast_hot_low        ff       0.665   125              0.8
+slow_fast_passives  ss       0.665   125              0.8
+fast_slow_passives  ff       0.735   −40              1.2
+==================  =======  ======  ===============  =======================
+
+2.3 Design basis
+----------------
+
+The whole design is pre-layout. Leaf cells are xschem schematics, the levels above them are hand-written SPICE, and all benches run in ngspice 45 with OSDI on the ASAP7 models. Resistors and capacitors are ideal elements scaled by res_scale and cap_scale, since ASAP7 has no passive devices. Each local net carries an estimated wire load of 0.15 fF times cap_scale, further multiplied by wire_scale in the phase detector, the Vernier lines and the slicers. The wire scale is 1 in the sign-off rows and 2 in the doubled-load rows, which stand in for layout. With no mismatch models in ASAP7, the slicer offset is found over 30 fixed seeds of threshold shifts drawn by the bench for each device, with σ = 20 mV × √(2/nfin).
+
+The logic is SystemVerilog, simulated in Icarus Verilog with cocotb around the project's peak-distortion model. No layout of the logic is reported yet (section 8.7).
+
+3. Pins
+=======
+
+The lane's analog ports are those of its transmitter and receiver subcircuits, each for one data bit. A byte holds nine data transmitters and receivers and one strobe path. In the simulated lane the clocks come from bench sources, and the codes are those that the logic trained on the model of the corner.
+
+3.1 Transmitter
+---------------
+
+The transmitter of one data bit with both strobe legs (lane_tx) has the ports below.
+
+===============  =========  =====  ============  =======================================================================================================
+Pin              Direction  Width  Clock domain  Function
+===============  =========  =====  ============  =======================================================================================================
+d0 to d7         input      8      clk1p5        data bits of the pin, sent d0 first in each 1.5 GHz period, from the pin's eight bits of tx_half
+clk1p5, clk1p5b  input      2      bench clock   1.5 GHz clock and complement of the serializer's first rank
+clk3, clk3b      input      2      bench clock   3 GHz clock and complement of the second rank
+clk6, clk6b      input      2      bench clock   6 GHz clock and complement of the last data mux and both strobe muxes, strobe P high while clk6 is high
+park             input      1      static        forces the pull-down of the pre-drivers on, parking the pads low
+pad_dq           output     1      12 Gb/s       data pad
+pad_sp, pad_sn   output     2      6 GHz         strobe pads, P and N
+vdd_dq           supply     1                    data serializer, pre-driver and driver
+vdd_stb          supply     1                    strobe muxes with their clock inverters, pre-drivers and drivers
+vss              ground     1                    common ground
+===============  =========  =====  ============  =======================================================================================================
+
+The pads carry no pad capacitance in this subcircuit. The pad and ESD capacitance is part of the channel model.
+
+3.2 Receiver
+------------
+
+The receiver of one data bit with the byte's strobe path and VREF DAC (lane_rx) has the ports below.
+
+==============  =========  =====  ========================  ===========================================================================================================
+Pin             Direction  Width  Clock domain              Function
+==============  =========  =====  ========================  ===========================================================================================================
+pad_dq          input      1      12 Gb/s                   data pad
+pad_sp, pad_sn  input      2      6 GHz                     strobe pads, P and N
+en              input      1      word clock, falling edge  strobe gate, the output of stb_rx held low while en is low (stb_en)
+rst             input      1      word clock                reset of the dividers of rx_clkgen (rx_reset)
+clr             input      1      word clock                clears edge_flag on its rising edge (flag_clr)
+cs0 to cs5      input      6      word clock                code of line S, C plus the offset (code_s)
+cr0 to cr5      input      6      word clock                code C of line R (code_r)
+trim1, trim0    input      2      word clock                trim of both Vernier lines (trim)
+v0 to v5        input      6      word clock                VREF code (vref_code)
+q0 to q7        output     8      div4                      eight successive bits, q0 the oldest, changing just after div4 rises and held for one div4 period (rx_half)
+dec             output     1      asynchronous              detector decision, high for UP
+flag            output     1      asynchronous              set by any data edge, marking the decision as fresh
+vdd_dq          supply     1                                slicers, latches, demux trees and phase detector of the bit
+vdd_stb         supply     1                                strobe receiver, Vernier lines, rdac64, clock splits, dividers and VREF DAC
+vss             ground     1                                common ground
+==============  =========  =====  ========================  ===========================================================================================================
+
+3.3 Logic
+---------
+
+The logic's top, lane_logic, has the ports below. Pins 0 to 7 are DQ0 to DQ7 and pin 8 is DBI. Pin 0 carries the phase detector, and its received word serves training and wake.
+
+==============  =========  =====  =================  ==============================================================================================
+Port            Direction  Width  Clock domain       Function
+==============  =========  =====  =================  ==============================================================================================
+clk             input      1      clock              word clock (section 4.1)
+clk_tx          input      1      clock              transmit clock of the 16:8 stage
+rx_clk          input      1      clock              receive clock from the strobe's dividers, for the 8:16 stage and the FIFO's write side
+rst_n           input      1      asynchronous       reset, asserted at once and released through two flops on clk and on clk_tx
+train_start     input      1      clk                starts a training and clears its results, ending any idle
+idle_request    input      1      clk                enters idle once trained
+wake_request    input      1      clk                wakes the lane from idle
+tx_data         input      128    clk                user data, eight DQ words of 16 UI, bit 16p + u for DQ p at UI u
+rx_data         output     128    clk                received user data after the DBI decoder, in the order of tx_data
+rx_valid        output     1      clk                rx_data holds a word read from the FIFO
+tx_half         output     72     clk_tx             eight bits of each of the nine pins, bits 8p to 8p + 7 for pin p, bit 0 sent first
+rx_half         input      72     rx_clk             eight bits of each pin from the demux trees, in the order of tx_half
+dec             input      1      asynchronous       detector decision, synchronised by two flops
+flag            input      1      asynchronous       detector's fresh-decision flag, synchronised with dec
+flag_clr        output     1      clk                clears the detector's flag once it has been captured
+stb_toggle      output     1      clk                strobe toggling when high, static at differential low when low
+stb_park        output     1      clk                parks both strobe legs low
+dq_park         output     1      clk                parks the data drivers low
+stb_en          output     1      clk, falling edge  strobe gate, switched in the middle of a static strobe word
+rx_reset        output     1      clk                reset of the receive dividers, the 8:16 stage and the FIFO, released only with the gate closed
+code_r          output     6      clk                code C of line R
+code_s          output     6      clk                code of line S, C plus the offset, saturating at 0 and 63
+trim            output     2      clk                trim of both Vernier lines
+vref_code       output     6      clk                VREF DAC code
+reg_address     input      7      clk                register address (section 5)
+reg_write_data  input      16     clk                register write data
+reg_write       input      1      clk                writes reg_write_data at reg_address on the rising edge of clk
+reg_read_data   output     16     clk                register read data, combinational from reg_address
+trained         output     1      clk                training done without failure
+train_fail      output     1      clk                training stopped on a flag or a time-out
+track_flag      output     1      clk                tracking guard or tracking saturation flag
+idle            output     1      clk                lane parked
+wake_fail       output     1      clk                wake timed out or found a rotated marker
+==============  =========  =====  =================  ==============================================================================================
+
+4. Clocks and data path
+=======================
+
+The data path described in this section (the 16:8 and 8:16 stages, the FIFO, DBI-AC, PRBS15 and addresses 64 to 67) is taken from its RTL. It was not part of the sign-off run of commit 080ad7b, and no figure of section 8 covers it (section 10, logic).
+
+4.1 Clocks
+----------
+
+The logic runs on the three clocks below.
+
+======  ================================  ===========================================  =========================================================================
+Clock   Frequency                         Source                                       Use
+======  ================================  ===========================================  =========================================================================
+clk     750 MHz, period 1.333 ns (16 UI)  system                                       word clock of the loop, the registers, user data and the FIFO's read side
+clk_tx  1.5 GHz                           system, rising with each rising edge of clk  16:8 stage
+rx_clk  twice the word rate               divided from the received strobe             8:16 stage and the FIFO's write side
+======  ================================  ===========================================  =========================================================================
+
+The paths from the word-clock flops to the middle edge of clk_tx in each word are half-cycle paths, and so is stb_en, which is registered on the falling edge of clk. In the lane the serializer's clocks come from the bench. Since each strobe mux loads its input into a latch only while clk6 is high, clk6 must have been high once since power-up before the logic's reset is released. Otherwise the static word of training step 1 is not at differential low (design notes, 11.1).
+
+4.2 Transmit path
+-----------------
+
+The word of each pin, chosen by the pattern source (section 4.6) and passed through the DBI-AC encoder (section 4.5), is registered on the word clock. The 16:8 stage sends its bits 0 to 7 on the middle edge of clk_tx and bits 8 to 15 on the next edge, and the serializer sends d0 first. Bit 0 of each word therefore leaves first.
+
+4.3 Receive path and bit slip
+-----------------------------
+
+The demux trees deliver eight successive bits a pin on rx_clk. The 8:16 stage keeps the last three halves and writes a 16-bit word on every other rx_clk cycle, starting at the bit position that the slips have set. Each slip moves the word boundary by one bit, forward for a slip and backward for a slip back. Slips are issued on the word clock and cross to rx_clk as changes of a toggle through two flops, which keeps slips on consecutive word clocks apart. The slip position, 0 to 15, is read at address 67. Slips are made by training step 7 and by the one-UI move at idle (section 7).
+
+The 8:16 stage and the FIFO's write side are reset by rx_reset, which is released only while the strobe gate is closed and rx_clk stands still and therefore needs no synchroniser. The FIFO's read side is reset with them.
+
+4.4 Word FIFO
+-------------
+
+Received words cross from rx_clk to the word clock through a mesochronous FIFO of four entries of 144 bits, nine pins of 16 bits. Its pointers are Gray-coded, with two bits above the address, and the write pointer passes two flops into the word clock. Reading starts once the synchronised write pointer shows one unread word, and from then on one word is read each word clock. A word is read three word clocks after its strobe edges, one in the demux and the 8:16 stage and two in the FIFO. The read pointer is held across idle (section 7).
+
+Underflow is flagged when the read pointer passes the synchronised write pointer, and overflow when the writer catches the read pointer. The overflow flag may trail the first overwritten word by up to two reads. Both flags are sticky, are read at address 67 with the level, and are cleared by a write to address 67.
+
+4.5 DBI-AC
+----------
+
+With user data selected and bit 2 of address 64 set, its reset value, the encoder inverts the DQ bits of a UI where needed and drives the DBI wire, so that at most four of the nine wires toggle from one UI to the next. The rule is computed without a serial chain. A flip is decided for each UI where five or more of the eight raw data bits differ from those of the UI before, and the DBI wire of each UI is the parity of the flips up to it, seeded with the last DBI bit sent. The encoder has two word clocks of latency, one for the flips and one for the prefix parity and the wires.
+
+The decoder is a plain XOR of each DQ wire with the DBI wire of its UI, in one register. The pattern sources pass the encoder and the decoder with DBI-AC off, and the DBI pin then carries its pattern delayed by two words to match the encoder.
+
+4.6 Pattern sources and checkers
+--------------------------------
+
+The source of the transmitted words is selected by bits 1:0 of address 64, as below.
+
+========  =======================  =======================================================================================================================================
+Bits 1:0  Source                   Words sent
+========  =======================  =======================================================================================================================================
+0         loop words, reset value  the loop's word on all nine pins, PRBS7 from the loop's generator, or the alignment word 0x00FF in training step 7 and the wake markers
+1         user data                tx_data, with DBI-AC when bit 2 is set
+2         PRBS15                   PRBS15 on each pin, with a different seed for each pin
+3         PRBS7                    PRBS7 on each pin, the same sequence on all nine
+========  =======================  =======================================================================================================================================
+
+Training and wake send and check their words on the loop source, and address 64 must select source 0 while they run.
+
+The generators and checkers use the polynomials x^7 + x^6 + 1 and x^15 + x^14 + 1, sixteen bits a word, bit 0 first. A PRBS7 and a PRBS15 checker sit on each of the nine received words after the FIFO. They are self-synchronising, since each bit is predicted from the 7 or 15 bits received before it, and one wrong bit counts up to three times. Bit 3 of address 64 selects the PRBS15 checkers. Pins that saw an error are collected at address 65, and words with an error on any pin are counted at address 66. Both follow the read word by one clock.
+
+5. Registers
+============
+
+Registers are 16 bits wide and are reached through the register port on the word clock. Writes to read-only addresses are ignored. The step table and the trim limits and scales are set by default from the Vernier curves of the five corner sets by ``python3 -m nairn.logic.defaults``.
+
+5.1 Register map
+----------------
+
+All addresses are listed below with their access, reset value and meaning.
+
+=========  ============  ===============  ======  ========================================================================================================================
+Address    Name          Access           Reset   Meaning
+=========  ============  ===============  ======  ========================================================================================================================
+0          status        R                0x0000  training status bits (section 5.2)
+1          timed_out     R                0       bit n set when step n timed out, n from 1 to 7
+2          step          R                0       step in progress, or the step at which training ended, 1 to 7
+3          code_c        R                32      code C of line R
+4          code_s        R                32      code of line S
+5          offset        R                0       line S offset in codes, signed
+6          trim          R                3       trim in use
+7          vref_code     R                32      VREF code in use
+8          ui_wide       R                0       one UI in codes between like transitions at the widest trim, as found in step 2
+9          ui_codes      R                0       one UI in mean codes at the chosen trim
+10         c_lock        R                32      C at the lock of step 3
+11         c_eye         R                32      eye-centre code found in step 4
+12         slips         R                0       slips made in step 7
+13         total_skew    R                0       slips plus the line S delay, in 1/32 UI
+14         train_words   R                0       word clocks of the last training, saturating at 0xFFFF
+15         lock_words    R                0       word clocks from the start or restart of step 3 to lock
+16         threshold     R/W              12      vote threshold, bits 4:0, the number of 16 fresh decisions that steps C
+17         guard         R/W              4       tracking guard in codes from either end, bits 5:0
+18         reset_words   R/W              8       interval of step 1 in word clocks
+19         settle_words  R/W              8       word clocks of settling after each code change, halved in step 2
+20         vref_default  R/W              32      VREF code loaded at training start and restored when step 6 fails, bits 5:0
+21         timeout1      R/W              64      time-out of step 1 in word clocks
+22         timeout2      R/W              4096    time-out of step 2 in word clocks
+23         timeout3      R/W              2048    time-out of step 3 in word clocks, and the missing-data time-out of steps 2 and 3
+24         timeout4      R/W              1536    time-out of step 4 in word clocks
+25         timeout5      R/W              2048    time-out of step 5 in word clocks
+26         timeout6      R/W              1536    time-out of step 6 in word clocks
+27         timeout7      R/W              512     time-out of step 7 in word clocks
+28         trim_limit0   R/W              21      largest UI at the widest trim, in mean codes, for which trim 0 is chosen, bits 6:0
+29         trim_limit1   R/W              25      the same for trim 1
+30         trim_limit2   R/W              28      the same for trim 2, trim 3 being chosen above it
+31         ui_scale0     R/W              91      64 times the widest trim's range over that of trim 0, bits 7:0
+32         ui_scale1     R/W              80      the same for trim 1
+33         ui_scale2     R/W              71      the same for trim 2
+34         ui_scale3     R/W              64      the same for trim 3
+35         skew_min      R/W              32      skew window minimum, 1/32 UI
+36         skew_max      R/W              176     skew window maximum, 1/32 UI
+37         steps0        R/W              0x5444  step table, the steps after codes 0 to 3, four bits a step in 1/8 of a mean code, the lowest code in bits 3:0
+38         steps1        R/W              0x6676  step table, the steps after codes 4 to 7
+39         steps2        R/W              0x9877  step table, the steps after codes 8 to 11
+40         steps3        R/W              0x7868  step table, the steps after codes 12 to 15
+41         steps4        R/W              0x8888  step table, the steps after codes 16 to 19
+42         steps5        R/W              0x9989  step table, the steps after codes 20 to 23
+43         steps6        R/W              0x7779  step table, the steps after codes 24 to 27
+44         steps7        R/W              0x8776  step table, the steps after codes 28 to 31
+45         steps8        R/W              0x999A  step table, the steps after codes 32 to 35
+46         steps9        R/W              0x98A9  step table, the steps after codes 36 to 39
+47         steps10       R/W              0x999A  step table, the steps after codes 40 to 43
+48         steps11       R/W              0x9999  step table, the steps after codes 44 to 47
+49         steps12       R/W              0x89A9  step table, the steps after codes 48 to 51
+50         steps13       R/W              0x9999  step table, the steps after codes 52 to 55
+51         steps14       R/W              0x8989  step table, the steps after codes 56 to 59
+52         steps15       R/W              0x0898  step table, the steps after codes 60 to 63, no step after code 63
+53         ui_mean       R                0       one UI at the widest trim in mean codes through the step table, which the trim choice takes
+54         flush_words   R/W              3       flush words sent before idle
+55         wake_timeout  R/W              128     wake time-out in word clocks
+56         idle_status   R                0x0000  idle status bits (section 5.3)
+57         wake_words    R                0       word clocks of the last wake, from the request to its end
+58         idles         R                0       idles entered since reset
+59 to 63   reserved      R                0       read as 0
+64         data_path     R/W              0x0004  bits 1:0 pattern source (section 4.6), bit 2 DBI-AC on, bit 3 PRBS15 checked
+65         pin_errors    R/W1C            0       bits 8:0 pins that saw a pattern error, bit 8 the DBI pin, cleared by writing ones, and any write also clears address 66
+66         error_words   R                0       words with a pattern error on any pin, saturating at 0xFFFF
+67         fifo_status   R, write clears  0       bit 0 underflow, bit 1 overflow, bits 6:4 level, bits 11:8 slip position, both flags cleared by any write
+68 to 127  reserved      R                0       read as 0
+=========  ============  ===============  ======  ========================================================================================================================
+
+5.2 Training status, address 0
+------------------------------
+
+The bits of address 0 are listed below. All are cleared by train_start.
+
+========  ==============================================  ===============
+Bit       Meaning                                         Set in
+========  ==============================================  ===============
+0         done, training ended with or without failure    end of training
+1         fail, training stopped on a flag or a time-out  any step
+2         UI not measured                                 step 2
+3         restarted after a saturation                    step 3
+4         second saturation                               steps 3 and 5
+5         missing data                                    steps 2 and 3
+6         missing strobe                                  steps 2 and 3
+7         no error-free line S code                       step 4
+8         no error-free VREF code                         step 6
+9         skew outside the window                         step 7
+10        tracking guard                                  step 6 onwards
+11        tracking saturation                             step 6 onwards
+12        eye-centre fallback used                        step 4
+13 to 15  read as 0
+========  ==============================================  ===============
+
+The output trained is bit 0 set with bit 1 clear, train_fail is bit 1, and track_flag is bit 10 or bit 11.
+
+5.3 Idle status, address 56
+---------------------------
+
+The bits of address 56 are listed below. Bits 1 to 5 are cleared when the next idle starts.
+
+=======  =================================
+Bit      Meaning
+=======  =================================
+0        parked, also the output idle
+1        wake done
+2        wake timed out
+3        wake marker rotated
+4        lines moved up at the last idle
+5        lines moved down at the last idle
+6 and 7  read as 0
+11:8     idle state (section 7.1)
+15:12    read as 0
+=======  =================================
+
+The output wake_fail is bit 2 or bit 3.
+
+6. Training
+===========
+
+6.1 Steps
+---------
+
+Training starts on train_start and runs the seven steps below in order. Each step has a time-out register counted in word clocks. A time-out of step n sets bit n of address 1 and ends the training with bit 1 of address 0. Flags 2 and 4 to 9 also end the training, while flags 3 and 12 only report.
+
+====  =====================================  ================  ====================  =====================
+Step  Action                                 Time-out address  Default, word clocks  Flags, address 0 bits
+====  =====================================  ================  ====================  =====================
+1     receive reset and strobe start         21                64                    time-out only
+2     UI measurement at the widest trim      22                4096                  2, 5, 6
+3     lock from C = 32                       23                2048                  3, 4, 5, 6
+4     line S sweep and eye centre            24                1536                  7, 12
+5     lock point nearest the eye and offset  25                2048                  4
+6     VREF sweep                             26                1536                  8
+7     word alignment and skew window         27                512                   9
+====  =====================================  ================  ====================  =====================
+
+The steps work as follows.
+
+1. The receive dividers, the 8:16 stage and the FIFO's write side are released from reset with the strobe gated, after one interval of address 18. The gate opens in the middle of the word before the strobe starts to toggle, after two intervals, so that the dividers count from a word boundary as at wake, and the slip count of step 7 does not depend on the phase of the reset release. Step 2 starts after three intervals.
+2. With the loop open at the widest trim, trim 3, C is swept from 0 to 63 with one vote per code. Two like transitions of the decisions give one UI in codes (address 8) and, through the step table, in mean codes (address 53). The trim is the narrowest at which one UI spans at most 32 codes, chosen through the limits at addresses 28 to 30, and the UI at that trim (address 9) follows from the scales at addresses 31 to 34. A sweep with no UP decision flags a missing strobe.
+3. The loop locks from C = 32 at the chosen trim. Lock is a reversal of the vote's direction or eight holding votes in a row. A saturation restarts the lock once, one UI of delay from the end that was hit, and a second saturation ends the training. No fresh decision within the time-out of address 23 flags missing data, and a walk of C down by one UI of delay with no UP flags a missing strobe.
+4. With C held, line S is swept from 0 to 63, and the PRBS7 checker is read for 8 words a code after the settling interval. The eye centre is the middle, in delay through the step table and to 1/16 of a code, of the error-free run bounded on both sides that lies nearest mid-range. Where no run is bounded, the middle of the error run plus or minus half a UI is taken, whichever lies in range with more room, and the fallback flag is set.
+5. Where step 3 locked away from the eye, C is first moved towards it in steps of one UI of codes, and the loop is closed at the lock point nearest the eye centre. The offset (address 5) is the eye centre less the mean of C over 16 votes, rounded to a code. A saturation returns once to the lock point of step 3.
+6. With the loop tracking, the VREF code is swept from 0 to 63 for 8 words a code and set to the middle of the longest error-free run.
+7. The alignment word is sent on the loop source and its rotation read after the settling interval. When one rotation is seen four times in a row, the 8:16 stage is slipped by that many bits. With no rotation left, the total skew is written to address 13 and checked against the window of addresses 35 and 36.
+
+6.2 Tracking
+------------
+
+After step 7 the loop tracks, and line S follows C plus the offset, saturating at either end. The guard flag is set when C or line S comes within the guard of address 17 of an end, and the saturation flag when a line saturates. The guard flag leads to the one-UI move at the next idle (section 7.1).
+
+6.3 Training time
+-----------------
+
+The training time below is the logic in Icarus, trained from reset on the model of each corner in the lane bench of the sign-off run of commit 080ad7b.
+
+=================  ===============  =============  ====  ======  =======  ======  =======
+Figure             Kind             Limit          tt    ss_hot  ss_cold  ff_hot  ff_cold
+=================  ===============  =============  ====  ======  =======  ======  =======
+Training time, µs  model and logic  ≤ 8 (stretch)  6.04  6.33    5.84     5.79    6.35
+=================  ===============  =============  ====  ======  =======  ======  =======
+
+7. Idle and wake
+================
+
+7.1 Sequence
+------------
+
+The idle and wake sequence passes through the states below, whose code is read in bits 11:8 of address 56.
+
+=====  =============  =======================  ================  ===============  ============  =========  ========
+State  Name           Length                   Strobe            Gate             Data drivers  FIFO read  Loop
+=====  =============  =======================  ================  ===============  ============  =========  ========
+0      run            until idle_request       toggling          open             running       running    tracking
+1      flush          address 54, in words     toggling          open             running       running    tracking
+2      stop static    1 word                   differential low  closes mid-word  parked        held       held
+3      park           until wake_request       both legs low     closed           parked        held       held
+4      wake static    1 word                   differential low  opens mid-word   parked        held       held
+5      preamble       1 word                   8 cycles          open             parked        running    held
+6      marker         1 word                   toggling          open             running       running    held
+7      second marker  1 word                   toggling          open             running       running    held
+8      check          until clean or time-out  toggling          open             running       running    held
+9      wake failed    until train_start        toggling          open             running       running    held
+=====  =============  =======================  ================  ===============  ============  =========  ========
+
+Idle is entered on idle_request once the lane is trained. The flush words, sent with the strobe running, carry the last data words through the demux, the 8:16 stage and the FIFO. In the logic bench, three flush words deliver all 24 words sent before the request (design review, R2-6). A static word follows, with the strobe at differential low (P low, N high) and the gate closing in its middle, and both legs are then parked low. While the lane is parked, C, the offset, the trim, the VREF code, the divider state and the FIFO read pointer are held, and both DACs stay powered. The gate request is taken on the falling edge of the word clock, and the gate switches half a word into the static word, away from any strobe transition for flight times of 70 to 105 ps.
+
+Where the guard flag is set and the move fits in range, C is moved by one UI of codes towards mid-range in the stop word, with a forward slip for a move up and a slip back for a move down. Line S follows C, and the guard flag is cleared when the wake ends.
+
+Wake drives the same static word and opens the gate in its middle. An eight-cycle preamble then gives 16 strobe edges to the held dividers while line S settles, and two alignment words follow. The wake is done when the first alignment word is received unrotated and the second data word after it is free of PRBS7 errors. A rotated alignment word, which a lost or an added strobe cycle produces, ends the wake with the marker-rotated bit, and a wake that passes the time-out of address 55 ends with the timed-out bit. After either, the strobe runs with the loop held until a new training. A wake request made before the lane is parked is kept and served once it is.
+
+The number of flush words is set at address 54, 3 by default, and the wake time-out at address 55, 128 word clocks by default. The time-out lies beyond the wake limit of section 7.2, and a wake that times out cannot read as within it.
+
+7.2 Wake time and strobe gate
+-----------------------------
+
+The wake time and the strobe-gate figures are given below. The wake is the logic, trained, idled and woken on the model of each corner in the lane bench of the sign-off run of commit 080ad7b, with the line S settling that ``make strobe_gate`` recorded at that corner on transistors on commit a9ff27c. The gate check is the blocks bench of the same sign-off run.
+
+===========================================================  ===============  =====  =====  ======  =======  ======  =======
+Figure                                                       Kind             Limit  tt     ss_hot  ss_cold  ff_hot  ff_cold
+===========================================================  ===============  =====  =====  ======  =======  ======  =======
+Wake from idle to the first error-free word, word clocks     model and logic  ≤ 64   11     11      11       11      11
+Line S settling, first cycle after wake, code 0, rising, ps  schematic               +0.81  +1.08   +0.57    +0.72   +0.51
+Strobe gate, en offsets of 3 with a wrong divider phase      schematic               0      0       0        0       0
+===========================================================  ===============  =====  =====  ======  =======  ======  =======
+
+``make strobe_gate`` on commit a9ff27c swept the en edge over 85 offsets across 2 UI at each corner on transistors, and no offset gained or lost a strobe edge. Line S came within 0.7 ps of its settled delay by the fourth cycle after wake, inside the preamble, with at most +6.3 ps (ff_hot) in the first cycle over the codes run (design notes, 11.3). In the logic bench of commit 4c0e652, a lost and an added strobe cycle were both flagged as a rotated marker 7 word clocks after the request (design notes, 10.5).
+
+8. Electrical and timing results
+================================
+
+8.1 Runs and conditions
+-----------------------
+
+The figures of this section are from the sign-off run ``signoff run signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit 080ad7b on 8 cores, unless a table names another run. Each figure is tagged with one of the kinds below.
+
+=========  ========================================================================
+Kind       Meaning
+=========  ========================================================================
+schematic  a simulation in ngspice 45 on the ASAP7 models with estimated wire loads
+model      the peak-distortion model on the blocks figures of the same corner
+logic      the RTL in Icarus, trained on the model of the same corner
+=========  ========================================================================
+
+Each lane run carries 128 PRBS7 bits a corner (13.4 ns) through the transmitter, the pads, the coupled channel with both neighbours running PRBS7 of other seeds, and the whole receiver on transistors, with the codes that the logic trained on the model of the same corner. The bits are judged at the demux outputs. A run this short proves no low error rate.
+
+The model's margins are worst-case peak distortion with DBI-AC on and both neighbours at their worst alignment, less the slicer's sensitivity, the 3σ offset of the worse slicer pair and one VREF step. The timing margin also budgets the dead zone, the duty-cycle error of clk_e against clk_o, the drift of the unmatched paths, the centring and 0.5 ps rms of random jitter at an estimated 1e-12 (Q = 7). Error rates from the model are estimates.
+
+8.2 Lane
+--------
+
+The lane figures below are schematic simulations of the whole lane in the lane bench.
+
+=================================================  =========  ==================  ======  ======  =======  ======  =======
+Figure                                             Kind       Limit               tt      ss_hot  ss_cold  ff_hot  ff_cold
+=================================================  =========  ==================  ======  ======  =======  ======  =======
+PRBS7 bit errors                                   schematic  0                   0       0       0        0       0
+Bits compared                                      schematic  ≥ 127               128     128     128      128     128
+Eye height at the slicer input, mV                 schematic  ≥ 300               642     508     591      708     725
+Eye width at VREF, UI                              schematic                      0.90    0.73    0.83     0.93    0.95
+Centring error with the trained codes, signed, UI  schematic  ≤ 0.1 in magnitude  -0.039  -0.046  -0.069   +0.055  -0.046
+Transistor eye-centre code of line S               schematic                      28.3    37.2    23.0     30.5    42.2
+VREF error at the sampling instants, mV            schematic                      13.89   11.97   12.14    13.40   12.57
+VREF kick against a four-period mean, mV           schematic                      1.81    1.20    1.24     2.90    2.82
+VREF start-up drift over the window, mV            schematic                      19.7    18.6    19.3     16.3    15.0
+Energy, pJ/bit                                     schematic  ≤ 1.2 at tt         0.206   0.166   0.176    0.241   0.241
+=================================================  =========  ==================  ======  ======  =======  ======  =======
+
+The VREF error counts the start-up drift of the DAC node, which the two rows below it separate from the kick at the sampling instants (section 10, vref_start).
+
+The energy per bit counts one data bit plus one ninth of the strobe path, over whole words in steady state, and is bounded at tt. The bench's clock sources ahead of each mux's own clock inverters are not counted.
+
+8.3 Blocks
+----------
+
+The block figures below are schematic simulations in the blocks bench with wire_scale 1.
+
+=====================================================  =========  =======================  ======  ======  =======  ======  =======
+Figure                                                 Kind       Limit                    tt      ss_hot  ss_cold  ff_hot  ff_cold
+=====================================================  =========  =======================  ======  ======  =======  ======  =======
+Vernier range at the trim in use, ps                   schematic  ≥ 90                     179.7   178.3   170.3    173.8   170.5
+Largest Vernier step, ps                               schematic  ≤ 5                      3.44    3.20    3.34     3.25    3.37
+Vernier reversals over 64 codes                        schematic  0                        0       0       0        0       0
+Trim in use, bench rule                                schematic                           2       0       1        2       3
+Slicer resolution of ±15 mV, ps                        schematic  ≤ 70 at ss_hot, ss_cold  13.5    18.7    15.8     13.5    10.6
+Slicer offset, 3σ of the worse slicer, mV              schematic                           29.7    32.6    29.0     33.9    29.8
+Detector half-UI delay, ps                             schematic                           24.5    34.7    29.9     21.0    18.1
+Strobe-path centring at the trained codes, signed, UI  schematic                           -0.024  -0.016  -0.050   +0.041  -0.021
+=====================================================  =========  =======================  ======  ======  =======  ======  =======
+
+The Vernier figures are taken on the rising edge, with an ideal control voltage at each code's tap. The rows' present wording asks for the control voltage from rdac64 and the worse of the two edges (section 10, vernier_dac_edges). The centring row is the strobe path's sampling instant at the codes trained on the model, against the model's eye centre.
+
+8.4 Model
+---------
+
+The model figures below are the peak-distortion model on the blocks figures of each corner.
+
+===========================================  =====  ===============  =====  ========  =======  ======  =======
+Figure                                       Kind   Limit            tt     ss_hot    ss_cold  ff_hot  ff_cold
+===========================================  =====  ===============  =====  ========  =======  ======  =======
+Peak-distortion voltage margin, mV           model  ≥ 80             185    158       191      181     165
+Peak-distortion timing margin, UI            model  ≥ 0.15           0.308  0.220     0.286    0.318   0.334
+Timing margin at 14 Gb/s, UI                 model  ≥ 0.1 (stretch)  0.261  0.190     0.250    0.273   0.296
+Worst-case eye height, mV                    model                   441    446       449      445     417
+Worst-case eye width, UI                     model                   0.84   0.78      0.83     0.87    0.88
+Dead-zone half width in the budget, ps       model                   0.55   4.08 (a)  1.10     0.65    0.75
+Eye height on the lane's patterns, mV        model                   625    534       568      698     713
+Eye height against the transistor lane's, %  model  ≤ 20             2.6    5.1       3.9      1.4     1.8
+Eye-centre code of line S                    model                   28     36        22       31      41
+===========================================  =====  ===============  =====  ========  =======  ======  =======
+
+(a) At ss_hot the dead zone is the transistor scan of ``make dead_zone`` on the resized driver on commit c1dd387 (schematic), wider than the model's derivation, which the other corners use (design notes, 4.7, and section 10, dead_zone).
+
+The voltage margin is taken at the middle of the eye and does not charge a misplaced VREF (section 10, margin_trained_vref).
+
+8.5 Logic
+---------
+
+The codes below are those that the logic trained on the model of each corner, which the lane then ran.
+
+==================  =====  =====  =======  =======  =======  =======  =======
+Figure              Kind   Limit  tt       ss_hot   ss_cold  ff_hot   ff_cold
+==================  =====  =====  =======  =======  =======  =======  =======
+Trained C / line S  logic         29 / 27  45 / 36  30 / 21  31 / 32  40 / 41
+Trained trim        logic         2        0        1        2        3
+Trained VREF code   logic         31       31       31       31       31
+==================  =====  =====  =======  =======  =======  =======  =======
+
+The VREF search runs at the trained phase, where the eye is taller than the DAC's range, and returns the middle code at all five corners (section 10, vref_centre_error). The training time is given in section 6.3 and the wake time in section 7.2.
+
+The logic bench closes both loops of the logic around the model on the parameter sets of all five corners and runs once. Its figures in the sign-off run are below.
+
+==================================================  =====  =====  ========================
+Figure                                              Kind   Limit  Value
+==================================================  =====  =====  ========================
+Cases run                                           logic  ≥ 6    28
+Listed misses                                       logic  0      4
+Skew beyond the line's range timed out and flagged  logic  ≥ 1    met, figure not recorded
+Outputs unknown after reset                         logic  0      met, figure not recorded
+Outputs checked by the reset test                   logic  ≥ 1    met, figure not recorded
+==================================================  =====  =====  ========================
+
+The four misses are listed in section 10 under logic_failures.
+
+8.6 Doubled wire loads, crossed corners and supply drift
+--------------------------------------------------------
+
+The rows below were made by the blocks bench with wire_scale 2 in the sign-off run of commit 080ad7b and are recorded in the doubled wire loads report. They are stretch rows and gate nothing. The step, range and resolution are schematic, the margins are the model's on those figures, and the centring is the logic's training on that model against the strobe path's measured delays.
+
+=============================================  =======================  ======  ======  =======
+Figure                                         Limit                    tt      ss_hot  ss_cold
+=============================================  =======================  ======  ======  =======
+Largest Vernier step, ps                       ≤ 5                      3.10    3.54    3.59
+Vernier range at the trim in use, ps           ≥ 90                     169.1   192.2   183.1
+Strobe-path centring at the trained codes, UI  ≤ 0.1                    -0.031  +0.035  -0.008
+Peak-distortion voltage margin, mV             ≥ 80                     185     159     192
+Peak-distortion timing margin, UI              ≥ 0.15                   0.304   0.239   0.260
+Slicer resolution of ±15 mV, ps                ≤ 70 at ss_hot, ss_cold  15.1    21.3    18.4
+=============================================  =======================  ======  ======  =======
+
+The timing margin is what shrinks with doubled loads, most at ss_cold, and the voltage margin does not move. At ss_hot the doubled-load margin budgets the derived dead zone, since no scan is recorded there.
+
+``make crossed`` on the tree of commit 544ddac ran the blocks bench, the model and the logic at the four crossings of section 2.2. All figures met their limits, and the centring was at most 0.061 UI (slow_fast_passives). The transistor lane was not run at the crossings.
+
+``make drift`` on commit 351747b ran the transistor lane at tt and 0.665 V with the codes that the logic held after tracking from 0.70 V on the model. It gave no bit error in 128, a 610 mV eye and a centring error of +0.029 UI (design notes, 6.8).
+
+8.7 Logic layout
+----------------
+
+The logic's layout through the stock OpenROAD flow is judged by the rows below.
+
+==========================================  =======  =========
+Figure                                      Limit    Value
+==========================================  =======  =========
+Detailed-route violations, markers          0        see below
+Word-clock period in the constraints, ns    ≤ 1.334  see below
+Timing derate, early and late, %            ≥ 5      see below
+Setup slack at the slow library corner, ns  ≥ 0      see below
+Hold slack at the slow library corner, ns   ≥ 0      see below
+Setup slack at the fast library corner, ns  ≥ 0      see below
+Hold slack at the fast library corner, ns   ≥ 0      see below
+==========================================  =======  =========
+
+9. Verification and sign-off
+============================
+
+9.1 Continuous integration
+--------------------------
+
+``.ci/run`` installs the Python packages of the project's requirements and calls ``make test``. ``make test`` runs the unit tests, then ``signoff run signoff/lane.toml`` whole. It prints the pending list and the CPU seconds of each bench run with their sum against the budget, and fails on a FAIL or ERROR verdict. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that all failures stand on the pending list with their reasons. The sign-off run of commit 080ad7b ended ``SIGNOFF OPEN`` in 24 minutes.
+
+The sign-off runs the four benches below.
+
+======  =============================  ===========================================================  =============================================================
+Bench   Command                        Runs                                                         Judges
+======  =============================  ===========================================================  =============================================================
+blocks  python3 -m nairn.bench blocks  five corners, and tt, ss_hot and ss_cold with doubled loads  block, model and doubled-load rows
+lane    python3 -m nairn.bench lane    five corners                                                 lane rows, running the blocks and the wake on the model first
+logic   python3 -m nairn.logic         once                                                         logic rows
+flow    python3 -m nairn.flow          once                                                         logic layout rows
+======  =============================  ===========================================================  =============================================================
+
+The flow bench was not part of the sign-off run of commit 080ad7b (section 10, flow).
+
+9.2 Planted faults
+------------------
+
+The faults below are patches, planted or tried, that sign-off must catch.
+
+===================  ==============  ===================  ==================================================================================================================================
+Fault                Aimed at        Runs                 Result
+===================  ==============  ===================  ==================================================================================================================================
+train_words_unreset  reset_unknowns  each CI run          caught by reset_unknowns in the sign-off run of commit 080ad7b
+predrv_turn_on_fins  margin_timing   with --release only  caught by margin_timing in a signoff run --release of commit 2d00c7f, made before the circuit changes of design notes, 4.6 and 8.1
+StrongARM tail slip  slicer_resolve  taken out            the bench stops on the only slip that fails the row, which sign-off counts as no value
+===================  ==============  ===================  ==================================================================================================================================
+
+The first is the training word counter left out of the sequencer's reset, the second the pre-driver's pull-up turn-on device drawn with its neighbour's fin count (section 10, fault_circuit_model and fault_circuit_blocks, and design notes, 3.8).
+
+9.3 CPU time
+------------
+
+The whole sign-off run of commit 080ad7b cost 9,246 CPU s for all bench runs and the logic fault's rerun, against a budget of 12,000 CPU s. The same simulations cost 10,356 CPU s in the clean-clone run of commit 86ba8d4, an hour earlier, whose figures were the same. The cost of each corner's runs is given below.
+
+=============================================  ========  ========  ========  ========  ========
+Figure                                         tt        ss_hot    ss_cold   ff_hot    ff_cold
+=============================================  ========  ========  ========  ========  ========
+Lane bench CPU, s                              1204      1128      1203      1200      1314
+Lane CPU per simulated bit, s                  6.7       6.1       6.6       6.6       7.4
+Blocks bench CPU, s (of which the gate check)  445 (92)  422 (89)  453 (95)  363 (64)  383 (69)
+=============================================  ========  ========  ========  ========  ========
+
+The blocks runs cost more than planned (section 10, cpu_budget).
+
+9.4 Release
+-----------
+
+The release run is recorded below.
+
+10. Open items
+==============
+
+The rows and items that stand on the pending list are given below with their status and reason. Rows named spec are rows of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Key
+     - Status
+     - Reason
+   * - logic_failures
+     - spec, failed
+     - Four of 28 logic cases miss on the model sets made from the blocks bench on commit 11fbba0: the skew sweeps over one UI end 1.50 (ss_cold) and 1.62 (ff_cold) codes from the model's eye-centre code against 1, the restart case at ff_cold's narrowest trim ends 2 codes from it, and the trim choice takes trim 2 where the rule gives 1 at two of 16 ss_cold skews, whose UI at trim 1 (30.8 codes) lies within the 0.78-code measurement error of the 32-code limit. After three attempts at the centring, one step table of the mean shape cannot follow each corner's shape and each corner's own table still leaves 1.25 codes from whole-code rounding, so a table loaded per temperature with a line S finer than one code, or a more linear step, remains, as does an untried guard on the trim limits (design notes, 10.1 and 10.8).
+   * - gate_phase
+     - spec, no figure
+     - The lane bench does not run the strobe gate yet, so lane.gate_phase_errors is not printed. The short check of three en offsets (middle and both ends of the static word) runs in the blocks bench instead, and its move into the lane is not built.
+   * - gate_offsets
+     - spec, no figure
+     - As for gate_phase, lane.gate_offsets_run is not printed until the strobe-gate check moves into the lane bench.
+   * - vref_centre_error
+     - spec, not built
+     - The training's VREF search is not judged, and blocks.vref_centre_error_mv is not printed. The search runs at the trained phase, where the eye is taller than the DAC's range, and the model's VREF does not carry the DAC's settling into a byte of filters.
+   * - flow_violations
+     - spec, not built
+     - The OpenROAD flow script is not built yet.
+   * - flow_period
+     - spec, not built
+     - The OpenROAD flow script is not built yet.
+   * - flow_derate
+     - spec, not built
+     - The OpenROAD flow script is not built yet.
+   * - flow_setup_slow
+     - spec, not built
+     - The OpenROAD flow script is not built yet.
+   * - flow_hold_slow
+     - spec, not built
+     - The OpenROAD flow script is not built yet.
+   * - flow_setup_fast
+     - spec, not built
+     - The OpenROAD flow script is not built yet.
+   * - flow_hold_fast
+     - spec, not built
+     - The OpenROAD flow script is not built yet.
+   * - logic
+     - part, not built
+     - The list holds the data-path logic (16:8 and 8:16 stages with bit slip, FIFO, DBI-AC encoder and decoder, PRBS15) and the complete register file as not built, and the loop logic and sequencer as built. Sections 4 and 5 describe the data path from its RTL, which the sign-off run of commit 080ad7b did not include.
+   * - flow
+     - part, not built
+     - A stock OpenROAD flow script for the logic at the slow and fast corners with a 5 % derate is not built yet.
+   * - datasheet
+     - part, listed
+     - A datasheet tagging every figure as schematic or model is listed as not written. The entry stands on the list, and this document is written to meet it.
+   * - fault_circuit_model
+     - fault, release only
+     - The fault predrv_turn_on_fins runs only with --release, because its check reruns the blocks bench at all five corners, about 2,300 CPU s, which the 12,000 CPU s of a CI run do not hold beside the lanes (9,922 s in the sign-off run of d2b11cd). A signoff run --release on a clean clone of commit 2d00c7f caught it by margin_timing, with 0.030 UI at ss_hot and 4 of 5 corners below 0.15, the training having failed at tt, where the row read 0.120.
+   * - fault_circuit_blocks
+     - fault, not built
+     - A second circuit fault aimed at slicer_resolve (ss_hot, ss_cold), a StrongARM tail of 1 fin for 16, stops the blocks bench, which the sign-off of commit 86ba8d4 counted as no value rather than a failed row, so it was not caught. Slips that leave the bench running (tail or input pair at 2 fins, latch, precharge or SR-latch input devices at 24 fins, other threshold flavours) resolve in at most 68 ps at ss_hot, inside the row's 70 ps (design notes, 3.8).
+   * - fault_layout
+     - fault, not built
+     - A layout fault on the logic's layout is not built yet.
+   * - vernier_dac_edges
+     - open
+     - Rows vernier_range, vernier_step and vernier_monotonic now read the curve with vctl from rdac64 through line S's tap tree, on the worse of the two edges. The blocks bench still measures the rising edge with an ideal vctl source at each code's tap voltage, so its figures meet the rows' former wording only.
+   * - margin_trained_vref
+     - open
+     - Row margin_voltage is now taken at the trained VREF, as its distance to the nearer boundary of the worst-case eye. The model still takes half the eye at its middle, so blocks.pda_margin_mv does not charge a misplaced VREF.
+   * - gate_mismatch
+     - open, not built
+     - The strobe-gate sweep of make strobe_gate runs without mismatch, and the offset of stb_rx over the mismatch seeds, which decides what a parked pad passes, is not swept (design review, DR-6).
+   * - vref_start
+     - open
+     - The lane starts from zero with its supplies ramped, and during the ramp the tap-tree nodes of the VREF DAC pull its output down to about 230 mV although the VREF nodes start at the code's tap, from which VREF recovers over several ns. vref_error_mv (11.97 mV at ss_hot and 12.11 mV at ss_cold, lanes on the tree of commit 544ddac) therefore holds a start-up drift of 18.6 to 19.2 mV while the kick at the sampling instants is 1.20 to 1.25 mV, and starting all DAC nodes from an operating point was tried and dropped (design notes, 3.7).
+   * - vref_settling
+     - open
+     - The VREF DAC's 13 to 55 kΩ output with the per-bit filters settles a one-code step in 9 to 14 ns for one bit and in about 93 ns for a byte at ss_hot, longer than the 8 words a code of the training's VREF sweep (design notes, 3.6).
+   * - dead_zone
+     - open
+     - The transistor dead-zone scan is recorded at ss_hot with wire_scale 1 only (half width 4.08 ps against the derived 1.75 ps, which it replaces there), and the other corners and doubled loads budget the derived figure, which takes the edge receiver as an ideal sampler, and need a scan each of about 1,600 CPU s (design notes, 4.7). The ss_hot record was measured before flop R moved one reference cell behind the B clock, which moved the A and B sampling instants by at most 0.026 ps (design notes, 4.6).
+   * - cpu_budget
+     - open, over budget
+     - In the sign-off run of commit 080ad7b a blocks run cost 363 to 453 CPU s with the short strobe-gate check (64 to 95 s of it) and 307 to 322 s without it at doubled loads, against the plan's 200 s (Vernier about 130 s, strobe path about 170 s, slicer about 55 s), and a lane with its blocks part cost 1,128 to 1,314 s against 1,400 s, with 1,462 s at ff_cold in the run of 86ba8d4 an hour earlier. The whole run cost 9,246 s against 10,356 s in that earlier run, the circuit fault predrv_turn_on_fins adds about 2,300 s with --release only, and the strobe-path deck keeps the whole DAC, since a source in its place moved the code-32 delays by 0.6 to 0.9 ps, beyond the 0.2 ps allowed.
+   * - case_r2_5
+     - case, not built
+     - The logic opens the strobe gate in the middle of the word before the strobe starts, so that edges count from a word boundary as at wake, and the logic case releases its reset at three phases with the same slips. The 8:16 stage and its own reset are in the model only and need the data-path logic (item logic).
+   * - arch_trim_units
+     - description outside the project
+     - The Vernier cell has trim units of 19, 27, 35 and 43 fins on the switched node, switched by their gates, whose ranges step by 1.12 to 1.17, where a description outside this project gives 17, 24, 32 and 39 fins behind switches (design notes, 8.1).
+   * - arch_retime_clock
+     - description outside the project
+     - Flop R is clocked one reference cell after the B clock and B reaches the XOR through a matching cell, where the same description has A retimed on the B clock (design notes, 4.6).
+   * - arch_restart
+     - description outside the project
+     - After a restart at code 0, line S on the present cell is slower by at most 5.6 ps and within 0.7 ps by the fourth cycle, where the same description has it up to 33 ps faster for the first four strobe cycles (design notes, 11.3).
+   * - arch_logic_rules
+     - description outside the project
+     - The logic counts in delay through a step table in registers 37 to 52 and converts the measured UI to mean codes (register 53), where the same description gives its first rules of a missing strobe after 16 times the UI in codes of decisions, a restart one UI of codes away and a trim choice from range ratios in codes (design notes, 10.1, 10.2 and 10.4).
+
+11. Limitations
+===============
+
+The limits of what this datasheet claims are listed below.
+
+- No compliance with any memory-interface standard is claimed. The byte is HBM-style in its organisation only.
+- All figures are pre-layout. Nothing comes from an extracted layout, of the circuits or of the logic, and the doubled wire loads of section 8.6 stand in for layout.
+- The ngspice devices are silent in transient, so the transistor runs carry no device noise. Random jitter enters only as the model's assumption of section 8.1.
+- The channels are the project's own RLGC models of an interposer line and its neighbours, not measured or extracted lines, and the pad clamps are not modelled.
+- ASAP7 is a predictive kit without mismatch models or passive devices. Mismatch is drawn by the benches, and the passives are ideal elements.
+- No bit error rate is measured, since the lane runs too few bits for one. The model's error rates are estimates.
+- The transistor lane runs with codes trained on the model, not on transistors, and is not run at the crossed corners or with doubled wire loads.
+- The data path and the layout of the logic are not covered by the sign-off run of commit 080ad7b.
