@@ -256,7 +256,7 @@ Each failure met while building the lane is listed below with its cause and the 
    The receive reset from the sequencer cleared the FIFO's write pointer while its read pointer, on the word clock's reset, ran on, so a training's reset step left the two pointers apart and the FIFO misread and flagged. The read side now resets with the receive reset too.
 
 12.6 Receive word boundary at 1.5 GHz
-   The 8:16 stage first added the slips seen in a cycle to the word boundary and used the sum at once as the select of its 24-bit shifters, nine pins wide. Laid out without timing-driven placement (a flow run on the tree of commit 0e29fa4 before this change, stopped after the clock tree), the path missed the 666.5 ps receive clock by 284 ps at the slow corner. The boundary is now a register, a slip moves it on the next cycle, and the shifters' select comes from a flop. The word-alignment case passes unchanged.
+   The 8:16 stage first added the slips seen in a cycle to the word boundary and used the sum at once as the select of its 24-bit shifters, nine pins wide. Laid out without timing-driven placement (a flow run made while the data path was built, before this change and before commit 0e29fa4, stopped after the clock tree), the path missed the 666.5 ps receive clock by 284 ps at the slow corner. The boundary is now a register, a slip moves it on the next cycle, and the shifters' select comes from a flop. The word-alignment case passes unchanged.
 
 12.7 DAC codes leaving the word clock
    The DAC codes step while the strobe runs, and the tap trees decode them in binary, so a skew between the bits of a step such as 31 to 32 passes other taps for as long as the skew lasts. The constraints first held every code bit between 100 and 250 ps after the word-clock edge; after the clock tree the code outputs missed the 250 ps bound by up to 70 ps at the slow corner, and the repair after global routing spent its iterations on them. Widened to 350 ps with the lower bound kept at 100 ps, the outputs still missed by about 50 ps at the slow corner after the clock tree (flow runs on the tree of commit 0e29fa4), because the hold repair padded them to 100 ps at the fast corner and the padding is twice as slow at the slow one. The window is now 40 to 350 ps at both library corners, and the flow bench prints the spread of the code bits' arrivals within each corner, which is what a step's skew can be. What a skew of that size does to the control voltage behind the tap trees' resistance is not simulated (pending list, code_skew).
