@@ -88,7 +88,7 @@ fast_slow_passives  ff       0.735   −40              1.2
 
 The whole design is pre-layout. Leaf cells are xschem schematics, the levels above them are hand-written SPICE, and all benches run in ngspice 45 with OSDI on the ASAP7 models. Resistors and capacitors are ideal elements scaled by res_scale and cap_scale, since ASAP7 has no passive devices. Each local net carries an estimated wire load of 0.15 fF times cap_scale, further multiplied by wire_scale in the phase detector, the Vernier lines and the slicers. The wire scale is 1 in the sign-off rows and 2 in the doubled-load rows, which stand in for layout. With no mismatch models in ASAP7, the slicer offset is found over 30 fixed seeds of threshold shifts drawn by the bench for each device, with σ = 20 mV × √(2/nfin).
 
-The logic is SystemVerilog, simulated in Icarus Verilog with cocotb around the project's peak-distortion model. No layout of the logic is reported yet (section 8.7).
+The logic is SystemVerilog, simulated in Icarus Verilog with cocotb around the project's peak-distortion model, and laid out by the stock OpenROAD flow on the kit's super-low-threshold standard cells (section 8.7).
 
 3. Pins
 =======
@@ -188,7 +188,7 @@ wake_fail       output     1      clk                wake timed out or found a r
 4. Clocks and data path
 =======================
 
-The data path described in this section (the 16:8 and 8:16 stages, the FIFO, DBI-AC, PRBS15 and addresses 64 to 67) is taken from its RTL. It was not part of the sign-off run of commit 080ad7b, and no figure of section 8 covers it (section 10, logic).
+The data path of this section is checked by the known-answer cases of the logic bench (section 8.5) and laid out with the rest of the logic (section 8.7). It is not simulated with the transistor lane, whose receiver and transmitter are driven by bench sources.
 
 4.1 Clocks
 ----------
@@ -414,12 +414,12 @@ After step 7 the loop tracks, and line S follows C plus the offset, saturating a
 6.3 Training time
 -----------------
 
-The training time below is the logic in Icarus, trained from reset on the model of each corner in the lane bench of the sign-off run of commit 080ad7b.
+The training time below is the logic in Icarus, trained from reset on the model of each corner in the lane bench of the sign-off run of commit de2dec3.
 
 =================  ===============  =============  ====  ======  =======  ======  =======
 Figure             Kind             Limit          tt    ss_hot  ss_cold  ff_hot  ff_cold
 =================  ===============  =============  ====  ======  =======  ======  =======
-Training time, µs  model and logic  ≤ 8 (stretch)  6.04  6.33    5.84     5.79    6.35
+Training time, µs  model and logic  ≤ 8 (stretch)  6.04  6.16    5.78     5.79    6.35
 =================  ===============  =============  ====  ======  =======  ======  =======
 
 7. Idle and wake
@@ -456,7 +456,7 @@ The number of flush words is set at address 54, 3 by default, and the wake time-
 7.2 Wake time and strobe gate
 -----------------------------
 
-The wake time and the strobe-gate figures are given below. The wake is the logic, trained, idled and woken on the model of each corner in the lane bench of the sign-off run of commit 080ad7b, with the line S settling that ``make strobe_gate`` recorded at that corner on transistors on commit a9ff27c. The gate check is the blocks bench of the same sign-off run.
+The wake time and the strobe-gate figures are given below. The wake is the logic, trained, idled and woken on the model of each corner in the lane bench of the sign-off run of commit de2dec3, with the line S settling that ``make strobe_gate`` recorded at that corner on transistors on commit a9ff27c. The gate check is the blocks bench of the same sign-off run.
 
 ===========================================================  ===============  =====  =====  ======  =======  ======  =======
 Figure                                                       Kind             Limit  tt     ss_hot  ss_cold  ff_hot  ff_cold
@@ -474,7 +474,7 @@ Strobe gate, en offsets of 3 with a wrong divider phase      schematic          
 8.1 Runs and conditions
 -----------------------
 
-The figures of this section are from the sign-off run ``signoff run signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit 080ad7b on 8 cores, unless a table names another run. Each figure is tagged with one of the kinds below.
+The figures of this section are from the sign-off run ``signoff run signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit de2dec3 on 8 cores, unless a table names another run. Each figure is tagged with one of the kinds below.
 
 =========  ========================================================================
 Kind       Meaning
@@ -499,12 +499,12 @@ Figure                                             Kind       Limit             
 PRBS7 bit errors                                   schematic  0                   0       0       0        0       0
 Bits compared                                      schematic  ≥ 127               128     128     128      128     128
 Eye height at the slicer input, mV                 schematic  ≥ 300               642     508     591      708     725
-Eye width at VREF, UI                              schematic                      0.90    0.73    0.83     0.93    0.95
-Centring error with the trained codes, signed, UI  schematic  ≤ 0.1 in magnitude  -0.039  -0.046  -0.069   +0.055  -0.046
-Transistor eye-centre code of line S               schematic                      28.3    37.2    23.0     30.5    42.2
-VREF error at the sampling instants, mV            schematic                      13.89   11.97   12.14    13.40   12.57
-VREF kick against a four-period mean, mV           schematic                      1.81    1.20    1.24     2.90    2.82
-VREF start-up drift over the window, mV            schematic                      19.7    18.6    19.3     16.3    15.0
+Eye width at VREF, UI                              schematic                      0.90    0.73    0.82     0.93    0.95
+Centring error with the trained codes, signed, UI  schematic  ≤ 0.1 in magnitude  -0.039  -0.084  -0.032   +0.055  -0.046
+Transistor eye-centre code of line S               schematic                      28.3    37.3    22.9     30.5    42.2
+VREF error at the sampling instants, mV            schematic                      13.89   11.98   12.16    13.40   12.57
+VREF kick against a four-period mean, mV           schematic                      1.81    1.19    1.25     2.90    2.82
+VREF start-up drift over the window, mV            schematic                      19.7    18.6    19.2     16.3    15.0
 Energy, pJ/bit                                     schematic  ≤ 1.2 at tt         0.206   0.166   0.176    0.241   0.241
 =================================================  =========  ==================  ======  ======  =======  ======  =======
 
@@ -527,7 +527,7 @@ Trim in use, bench rule                                schematic                
 Slicer resolution of ±15 mV, ps                        schematic  ≤ 70 at ss_hot, ss_cold  13.5    18.7    15.8     13.5    10.6
 Slicer offset, 3σ of the worse slicer, mV              schematic                           29.7    32.6    29.0     33.9    29.8
 Detector half-UI delay, ps                             schematic                           24.5    34.7    29.9     21.0    18.1
-Strobe-path centring at the trained codes, signed, UI  schematic                           -0.024  -0.016  -0.050   +0.041  -0.021
+Strobe-path centring at the trained codes, signed, UI  schematic                           -0.024  -0.054  -0.014   +0.041  -0.021
 =====================================================  =========  =======================  ======  ======  =======  ======  =======
 
 The Vernier figures are taken on the rising edge, with an ideal control voltage at each code's tap. The rows' present wording asks for the control voltage from rdac64 and the worse of the two edges (section 10, vernier_dac_edges). The centring row is the strobe path's sampling instant at the codes trained on the model, against the model's eye centre.
@@ -547,7 +547,7 @@ Worst-case eye height, mV                    model                   441    446 
 Worst-case eye width, UI                     model                   0.84   0.78      0.83     0.87    0.88
 Dead-zone half width in the budget, ps       model                   0.55   4.08 (a)  1.10     0.65    0.75
 Eye height on the lane's patterns, mV        model                   625    534       568      698     713
-Eye height against the transistor lane's, %  model  ≤ 20             2.6    5.1       3.9      1.4     1.8
+Eye height against the transistor lane's, %  model  ≤ 20             2.6    5.0       3.9      1.4     1.8
 Eye-centre code of line S                    model                   28     36        22       31      41
 ===========================================  =====  ===============  =====  ========  =======  ======  =======
 
@@ -563,7 +563,7 @@ The codes below are those that the logic trained on the model of each corner, wh
 ==================  =====  =====  =======  =======  =======  =======  =======
 Figure              Kind   Limit  tt       ss_hot   ss_cold  ff_hot   ff_cold
 ==================  =====  =====  =======  =======  =======  =======  =======
-Trained C / line S  logic         29 / 27  45 / 36  30 / 21  31 / 32  40 / 41
+Trained C / line S  logic         29 / 27  45 / 35  31 / 22  31 / 32  40 / 41
 Trained trim        logic         2        0        1        2        3
 Trained VREF code   logic         31       31       31       31       31
 ==================  =====  =====  =======  =======  =======  =======  =======
@@ -575,11 +575,11 @@ The logic bench closes both loops of the logic around the model on the parameter
 ==================================================  =====  =====  ========================
 Figure                                              Kind   Limit  Value
 ==================================================  =====  =====  ========================
-Cases run                                           logic  ≥ 6    28
+Cases run                                           logic  ≥ 6    34
 Listed misses                                       logic  0      4
-Skew beyond the line's range timed out and flagged  logic  ≥ 1    met, figure not recorded
-Outputs unknown after reset                         logic  0      met, figure not recorded
-Outputs checked by the reset test                   logic  ≥ 1    met, figure not recorded
+Skew beyond the line's range timed out and flagged  logic  ≥ 1    1
+Outputs unknown after reset                         logic  0      0
+Outputs checked by the reset test                   logic  ≥ 1    19
 ==================================================  =====  =====  ========================
 
 The four misses are listed in section 10 under logic_failures.
@@ -587,14 +587,14 @@ The four misses are listed in section 10 under logic_failures.
 8.6 Doubled wire loads, crossed corners and supply drift
 --------------------------------------------------------
 
-The rows below were made by the blocks bench with wire_scale 2 in the sign-off run of commit 080ad7b and are recorded in the doubled wire loads report. They are stretch rows and gate nothing. The step, range and resolution are schematic, the margins are the model's on those figures, and the centring is the logic's training on that model against the strobe path's measured delays.
+The rows below were made by the blocks bench with wire_scale 2 in the sign-off run of commit de2dec3. They equal those of the run of commit 080ad7b that the doubled wire loads report records, but for the centring at tt, +0.010 UI against −0.031 UI, which moved with the sequencer's wait for the registered trim choice (design notes, 12.1). They are stretch rows and gate nothing. The step, range and resolution are schematic, the margins are the model's on those figures, and the centring is the logic's training on that model against the strobe path's measured delays.
 
 =============================================  =======================  ======  ======  =======
 Figure                                         Limit                    tt      ss_hot  ss_cold
 =============================================  =======================  ======  ======  =======
 Largest Vernier step, ps                       ≤ 5                      3.10    3.54    3.59
 Vernier range at the trim in use, ps           ≥ 90                     169.1   192.2   183.1
-Strobe-path centring at the trained codes, UI  ≤ 0.1                    -0.031  +0.035  -0.008
+Strobe-path centring at the trained codes, UI  ≤ 0.1                    +0.010  +0.035  -0.008
 Peak-distortion voltage margin, mV             ≥ 80                     185     159     192
 Peak-distortion timing margin, UI              ≥ 0.15                   0.304   0.239   0.260
 Slicer resolution of ±15 mV, ps                ≤ 70 at ss_hot, ss_cold  15.1    21.3    18.4
@@ -609,19 +609,22 @@ The timing margin is what shrinks with doubled loads, most at ss_cold, and the v
 8.7 Logic layout
 ----------------
 
-The logic's layout through the stock OpenROAD flow is judged by the rows below.
+The logic, ``lane_logic`` with its data path, is synthesised and laid out by the stock OpenROAD flow on the kit's super-low-threshold cells, repaired at the slow and fast library corners. It maps to about 20,000 cells and lays out to about 30,000 instances with the hold buffers. In CI the flow bench stops after global routing and times the layout at each library corner, with that corner's libraries alone, on parasitics estimated from the routing guides. The figures below are from the flow bench of the sign-off run of commit de2dec3. They are layout figures before detailed routing, not from an extracted layout.
 
-==========================================  =======  =========
-Figure                                      Limit    Value
-==========================================  =======  =========
-Detailed-route violations, markers          0        see below
-Word-clock period in the constraints, ns    ≤ 1.334  see below
-Timing derate, early and late, %            ≥ 5      see below
-Setup slack at the slow library corner, ns  ≥ 0      see below
-Hold slack at the slow library corner, ns   ≥ 0      see below
-Setup slack at the fast library corner, ns  ≥ 0      see below
-Hold slack at the fast library corner, ns   ≥ 0      see below
-==========================================  =======  =========
+=============================================  =======  ==================================
+Figure                                         Limit    Value
+=============================================  =======  ==================================
+Detailed-route violations, markers             0        not counted in CI (section 10)
+Word-clock period in the constraints, ns       ≤ 1.334  1.333
+Timing derate, early and late, %               ≥ 5      5
+Setup slack at the slow library corner, ns     ≥ 0      +0.016
+Hold slack at the slow library corner, ns      ≥ 0      +0.012
+Setup slack at the fast library corner, ns     ≥ 0      +0.138
+Hold slack at the fast library corner, ns      ≥ 0      +0.001
+Arrival spread of the DAC code bits, ps                 62 / 34 (slow / fast)
+=============================================  =======  ==================================
+
+The constraints hold the 1.5 GHz transmit and receive clocks at 666.5 ps beside the word clock, bound the FIFO's and the slips' crossings between the word clock and the receive clock to one receive period with no hold relation, bound the detector's inputs to 400 ps into their synchronisers, and hold every DAC code bit between 40 and 350 ps after the word-clock edge at both corners. The whole flow, detailed routing and extraction included, is ``make flow``, which has not been run to its end (design notes, 12.8). No LVS of the logic is run, since the flow's ``make lvs`` fails as installed.
 
 9. Verification and sign-off
 ============================
@@ -629,7 +632,7 @@ Hold slack at the fast library corner, ns   ≥ 0      see below
 9.1 Continuous integration
 --------------------------
 
-``.ci/run`` installs the Python packages of the project's requirements and calls ``make test``. ``make test`` runs the unit tests, then ``signoff run signoff/lane.toml`` whole. It prints the pending list and the CPU seconds of each bench run with their sum against the budget, and fails on a FAIL or ERROR verdict. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that all failures stand on the pending list with their reasons. The sign-off run of commit 080ad7b ended ``SIGNOFF OPEN`` in 24 minutes.
+``.ci/run`` installs the Python packages of the project's requirements and calls ``make test``. ``make test`` runs the unit tests, then ``signoff run signoff/lane.toml`` whole. It prints the pending list and the CPU seconds of each bench run with their sum against the budget, and fails on a FAIL or ERROR verdict. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that all failures stand on the pending list with their reasons. On commit de2dec3 the 707 unit tests passed and the sign-off run ended ``SIGNOFF OPEN``.
 
 The sign-off runs the four benches below.
 
@@ -642,42 +645,43 @@ logic   python3 -m nairn.logic         once                                     
 flow    python3 -m nairn.flow          once                                                         logic layout rows
 ======  =============================  ===========================================================  =============================================================
 
-The flow bench was not part of the sign-off run of commit 080ad7b (section 10, flow).
+The flow bench takes the lane logic through the stock OpenROAD flow up to global routing, with 4 threads, and times it at the slow and fast library corners, one at a time, on parasitics estimated from the routing guides. The whole flow, detailed routing and extraction included, is ``make flow``, which CI does not run (section 10, flow_violations).
 
 9.2 Planted faults
 ------------------
 
-The faults below are patches, planted or tried, that sign-off must catch.
+The faults below are patches, planted or tried, that sign-off must catch. The catches are those of the release run of commit de2dec3 (section 9.4).
 
-===================  ==============  ===================  ==================================================================================================================================
-Fault                Aimed at        Runs                 Result
-===================  ==============  ===================  ==================================================================================================================================
-train_words_unreset  reset_unknowns  each CI run          caught by reset_unknowns in the sign-off run of commit 080ad7b
-predrv_turn_on_fins  margin_timing   with --release only  caught by margin_timing in a signoff run --release of commit 2d00c7f, made before the circuit changes of design notes, 4.6 and 8.1
-StrongARM tail slip  slicer_resolve  taken out            the bench stops on the only slip that fails the row, which sign-off counts as no value
-===================  ==============  ===================  ==================================================================================================================================
+========================  ===============  ===================  ===================================================================
+Fault                     Aimed at         Runs                 Result
+========================  ===============  ===================  ===================================================================
+train_words_unreset       reset_unknowns   each CI run          caught, 1 output unknown after reset
+predrv_turn_on_fins       margin_timing    with --release only  caught, 0.034 UI at ss_hot and 3 of 5 corners below 0.15 UI
+flow_fast_corner_dropped  flow_hold_fast   with --release only  caught, hold slack −0.017 ns at the fast library corner
+StrongARM tail slip       slicer_resolve   taken out            the bench stops on the only slip that fails the row (no value)
+========================  ===============  ===================  ===================================================================
 
-The first is the training word counter left out of the sequencer's reset, the second the pre-driver's pull-up turn-on device drawn with its neighbour's fin count (section 10, fault_circuit_model and fault_circuit_blocks, and design notes, 3.8).
+The first is the training word counter left out of the sequencer's reset, the second the pre-driver's pull-up turn-on device drawn with its neighbour's fin count, and the third the flow settings with the slow library corner alone, so that hold is repaired at the slow corner only (section 10, fault_circuit_model, fault_circuit_blocks and fault_layout, and design notes, 3.8 and 12.9).
 
 9.3 CPU time
 ------------
 
-The whole sign-off run of commit 080ad7b cost 9,246 CPU s for all bench runs and the logic fault's rerun, against a budget of 12,000 CPU s. The same simulations cost 10,356 CPU s in the clean-clone run of commit 86ba8d4, an hour earlier, whose figures were the same. The cost of each corner's runs is given below.
+The sign-off run of commit de2dec3 cost 12,363 CPU s for all bench runs and the logic fault's rerun, against a budget of 12,000 CPU s, and took 63 minutes on 8 cores. A release run of the same commit shared the machine, which raised the cost of every run. The sign-off run of commit 080ad7b, alone on the machine, cost 9,246 CPU s for the same simulations without the flow bench and the data-path cases. The cost of each run of commit de2dec3 is given below.
 
 =============================================  ========  ========  ========  ========  ========
 Figure                                         tt        ss_hot    ss_cold   ff_hot    ff_cold
 =============================================  ========  ========  ========  ========  ========
-Lane bench CPU, s                              1204      1128      1203      1200      1314
-Lane CPU per simulated bit, s                  6.7       6.1       6.6       6.6       7.4
-Blocks bench CPU, s (of which the gate check)  445 (92)  422 (89)  453 (95)  363 (64)  383 (69)
+Lane bench CPU, s                              1333      1272      1336      1322      1452
+Lane CPU per simulated bit, s                  7.5       7.0       7.5       7.3       8.3
+Blocks bench CPU, s (of which the gate check)  452 (84)  451 (77)  455 (83)  447 (96)  481 (95)
 =============================================  ========  ========  ========  ========  ========
 
-The blocks runs cost more than planned (section 10, cpu_budget).
+The three blocks runs with doubled loads cost 363 to 419 CPU s, the logic bench 166 CPU s and its fault's rerun 195 CPU s, and the flow bench 1,816 CPU s (1,400 CPU s on the same tree beside one other flow run). The blocks runs and the flow bench cost more than planned (section 10, cpu_budget).
 
 9.4 Release
 -----------
 
-The release run is recorded below.
+``signoff run signoff/lane.toml --release`` was run on a clean clone of commit de2dec3, the last commit with code in it, on 8 cores beside the CI run of the same commit. It ended ``SIGNOFF FAIL``, as a release run must while rows stand on the pending list: the spec check failed on the five rows of section 10 that are not met or not printed (logic_failures, gate_phase, gate_offsets, vref_centre_error and flow_violations), and the faults check caught all three planted faults. The run took 84 minutes and 16,965 CPU s, of which 5,306 s were the three faults' reruns. No release is cut.
 
 10. Open items
 ==============
@@ -693,7 +697,7 @@ The rows and items that stand on the pending list are given below with their sta
      - Reason
    * - logic_failures
      - spec, failed
-     - Four of 28 logic cases miss on the model sets made from the blocks bench on commit 11fbba0: the skew sweeps over one UI end 1.50 (ss_cold) and 1.62 (ff_cold) codes from the model's eye-centre code against 1, the restart case at ff_cold's narrowest trim ends 2 codes from it, and the trim choice takes trim 2 where the rule gives 1 at two of 16 ss_cold skews, whose UI at trim 1 (30.8 codes) lies within the 0.78-code measurement error of the 32-code limit. After three attempts at the centring, one step table of the mean shape cannot follow each corner's shape and each corner's own table still leaves 1.25 codes from whole-code rounding, so a table loaded per temperature with a line S finer than one code, or a more linear step, remains, as does an untried guard on the trim limits (design notes, 10.1 and 10.8).
+     - Four of 34 logic cases miss, all of the loop, on the model sets made from the blocks bench on commit 11fbba0: the skew sweeps over one UI end 1.62 codes (ss_cold and ff_cold) from the model's eye-centre code against 1, the restart case at ff_cold's narrowest trim ends 2 codes from it, and the trim choice takes trim 2 where the rule gives 1 at two of 16 ss_cold skews, whose UI at trim 1 (30.8 codes) lies within the 0.78-code measurement error of the 32-code limit. After three attempts at the centring, one step table of the mean shape cannot follow each corner's shape and each corner's own table still leaves 1.25 codes from whole-code rounding, so a table loaded per temperature with a line S finer than one code, or a more linear step, remains, as does an untried guard on the trim limits (design notes, 10.1, 10.8 and 12.1).
    * - gate_phase
      - spec, no figure
      - The lane bench does not run the strobe gate yet, so lane.gate_phase_errors is not printed. The short check of three en offsets (middle and both ends of the static word) runs in the blocks bench instead, and its move into the lane is not built.
@@ -704,50 +708,26 @@ The rows and items that stand on the pending list are given below with their sta
      - spec, not built
      - The training's VREF search is not judged, and blocks.vref_centre_error_mv is not printed. The search runs at the trained phase, where the eye is taller than the DAC's range, and the model's VREF does not carry the DAC's settling into a byte of filters.
    * - flow_violations
-     - spec, not built
-     - The OpenROAD flow script is not built yet.
-   * - flow_period
-     - spec, not built
-     - The OpenROAD flow script is not built yet.
-   * - flow_derate
-     - spec, not built
-     - The OpenROAD flow script is not built yet.
-   * - flow_setup_slow
-     - spec, not built
-     - The OpenROAD flow script is not built yet.
-   * - flow_hold_slow
-     - spec, not built
-     - The OpenROAD flow script is not built yet.
-   * - flow_setup_fast
-     - spec, not built
-     - The OpenROAD flow script is not built yet.
-   * - flow_hold_fast
-     - spec, not built
-     - The OpenROAD flow script is not built yet.
-   * - logic
-     - part, not built
-     - The list holds the data-path logic (16:8 and 8:16 stages with bit slip, FIFO, DBI-AC encoder and decoder, PRBS15) and the complete register file as not built, and the loop logic and sequencer as built. Sections 4 and 5 describe the data path from its RTL, which the sign-off run of commit 080ad7b did not include.
-   * - flow
-     - part, not built
-     - A stock OpenROAD flow script for the logic at the slow and fast corners with a 5 % derate is not built yet.
-   * - datasheet
-     - part, listed
-     - A datasheet tagging every figure as schematic or model is listed as not written. The entry stands on the list, and this document is written to meet it.
+     - spec, no figure
+     - The flow bench in CI stops after global routing and counts no detailed-route violations. The detailed routing of the lane logic took about 3,000 CPU s for each of its first two iterations on asap7, with 5,364 violations left after the first, against the 900 CPU s planned for the whole flow (design notes, 12.8). ``make flow`` runs the whole flow outside CI and has not been run to its end.
    * - fault_circuit_model
      - fault, release only
-     - The fault predrv_turn_on_fins runs only with --release, because its check reruns the blocks bench at all five corners, about 2,300 CPU s, which the 12,000 CPU s of a CI run do not hold beside the lanes (9,922 s in the sign-off run of d2b11cd). A signoff run --release on a clean clone of commit 2d00c7f caught it by margin_timing, with 0.030 UI at ss_hot and 4 of 5 corners below 0.15, the training having failed at tt, where the row read 0.120.
+     - The fault predrv_turn_on_fins runs only with --release, because its check reruns the blocks bench at all five corners, about 2,300 CPU s, which the 12,000 CPU s of a CI run do not hold beside the lanes (9,922 s in the sign-off run of d2b11cd). A signoff run --release on a clean clone of commit 2d00c7f caught it by margin_timing, with 0.030 UI at ss_hot and 4 of 5 corners below 0.15, the training having failed at tt, where the row read 0.120. The release run of commit de2dec3 caught it again by margin_timing (0.034 UI at ss_hot, 3 of 5 corners below 0.15 UI).
    * - fault_circuit_blocks
      - fault, not built
      - A second circuit fault aimed at slicer_resolve (ss_hot, ss_cold), a StrongARM tail of 1 fin for 16, stops the blocks bench, which the sign-off of commit 86ba8d4 counted as no value rather than a failed row, so it was not caught. Slips that leave the bench running (tail or input pair at 2 fins, latch, precharge or SR-latch input devices at 24 fins, other threshold flavours) resolve in at most 68 ps at ss_hot, inside the row's 70 ps (design notes, 3.8).
    * - fault_layout
-     - fault, not built
-     - A layout fault on the logic's layout is not built yet.
+     - fault, release only
+     - The fault flow_fast_corner_dropped, the flow settings with the slow library corner alone, runs only with --release, because its rerun of the flow bench cost 1,227 to 1,731 CPU s, which with the flow bench's own 1,400 to 1,816 s takes a CI run past 12,000 CPU s. The release run of commit de2dec3 caught it by flow_hold_fast (−0.017 ns).
    * - vernier_dac_edges
      - open
      - Rows vernier_range, vernier_step and vernier_monotonic now read the curve with vctl from rdac64 through line S's tap tree, on the worse of the two edges. The blocks bench still measures the rising edge with an ideal vctl source at each code's tap voltage, so its figures meet the rows' former wording only.
    * - margin_trained_vref
      - open
      - Row margin_voltage is now taken at the trained VREF, as its distance to the nearer boundary of the worst-case eye. The model still takes half the eye at its middle, so blocks.pda_margin_mv does not charge a misplaced VREF.
+   * - code_skew
+     - open
+     - The flow holds every DAC code bit between 40 and 350 ps after the word-clock edge at both library corners, and the bits of one step arrived within 62 ps of each other at the slow corner and 34 ps at the fast one. What a skew of that size does to the control voltage behind the tap trees is not simulated, and the codes do not step in Gray order (design notes, 12.7).
    * - gate_mismatch
      - open, not built
      - The strobe-gate sweep of make strobe_gate runs without mismatch, and the offset of stb_rx over the mismatch seeds, which decides what a parked pad passes, is not swept (design review, DR-6).
@@ -762,10 +742,10 @@ The rows and items that stand on the pending list are given below with their sta
      - The transistor dead-zone scan is recorded at ss_hot with wire_scale 1 only (half width 4.08 ps against the derived 1.75 ps, which it replaces there), and the other corners and doubled loads budget the derived figure, which takes the edge receiver as an ideal sampler, and need a scan each of about 1,600 CPU s (design notes, 4.7). The ss_hot record was measured before flop R moved one reference cell behind the B clock, which moved the A and B sampling instants by at most 0.026 ps (design notes, 4.6).
    * - cpu_budget
      - open, over budget
-     - In the sign-off run of commit 080ad7b a blocks run cost 363 to 453 CPU s with the short strobe-gate check (64 to 95 s of it) and 307 to 322 s without it at doubled loads, against the plan's 200 s (Vernier about 130 s, strobe path about 170 s, slicer about 55 s), and a lane with its blocks part cost 1,128 to 1,314 s against 1,400 s, with 1,462 s at ff_cold in the run of 86ba8d4 an hour earlier. The whole run cost 9,246 s against 10,356 s in that earlier run, the circuit fault predrv_turn_on_fins adds about 2,300 s with --release only, and the strobe-path deck keeps the whole DAC, since a source in its place moved the code-32 delays by 0.6 to 0.9 ps, beyond the 0.2 ps allowed.
+     - In the sign-off run of commit 080ad7b a blocks run cost 363 to 453 CPU s with the short strobe-gate check (64 to 95 s of it) and 307 to 322 s without it at doubled loads, against the plan's 200 s (Vernier about 130 s, strobe path about 170 s, slicer about 55 s), and a lane with its blocks part cost 1,128 to 1,314 s against 1,400 s, with 1,462 s at ff_cold in the run of 86ba8d4 an hour earlier. The whole run cost 9,246 s against 10,356 s in that earlier run, the circuit fault predrv_turn_on_fins adds about 2,300 s with --release only, and the strobe-path deck keeps the whole DAC, since a source in its place moved the code-32 delays by 0.6 to 0.9 ps, beyond the 0.2 ps allowed. The flow bench, stopped after global routing, cost 1,400 CPU s on the tree of commit 2128912 beside one other flow run, against the 900 CPU s planned, and the sign-off run of commit de2dec3, beside a release run, 12,363 CPU s in all (section 9.3).
    * - case_r2_5
      - case, not built
-     - The logic opens the strobe gate in the middle of the word before the strobe starts, so that edges count from a word boundary as at wake, and the logic case releases its reset at three phases with the same slips. The 8:16 stage and its own reset are in the model only and need the data-path logic (item logic).
+     - The logic opens the strobe gate in the middle of the word before the strobe starts, so that edges count from a word boundary as at wake, and the logic case releases its reset at three phases with the same slips. The lane logic's 8:16 stage resets with the receive reset while the gate is closed, but the reset-phase case runs the loop logic around the model, whose 8:16 stage is the model's own.
    * - arch_trim_units
      - description outside the project
      - The Vernier cell has trim units of 19, 27, 35 and 43 fins on the switched node, switched by their gates, whose ranges step by 1.12 to 1.17, where a description outside this project gives 17, 24, 32 and 39 fins behind switches (design notes, 8.1).
@@ -785,10 +765,10 @@ The rows and items that stand on the pending list are given below with their sta
 The limits of what this datasheet claims are listed below.
 
 - No compliance with any memory-interface standard is claimed. The byte is HBM-style in its organisation only.
-- All figures are pre-layout. Nothing comes from an extracted layout, of the circuits or of the logic, and the doubled wire loads of section 8.6 stand in for layout.
+- The circuits are pre-layout. Nothing comes from an extracted layout, and the doubled wire loads of section 8.6 stand in for layout.
 - The ngspice devices are silent in transient, so the transistor runs carry no device noise. Random jitter enters only as the model's assumption of section 8.1.
 - The channels are the project's own RLGC models of an interposer line and its neighbours, not measured or extracted lines, and the pad clamps are not modelled.
 - ASAP7 is a predictive kit without mismatch models or passive devices. Mismatch is drawn by the benches, and the passives are ideal elements.
 - No bit error rate is measured, since the lane runs too few bits for one. The model's error rates are estimates.
 - The transistor lane runs with codes trained on the model, not on transistors, and is not run at the crossed corners or with doubled wire loads.
-- The data path and the layout of the logic are not covered by the sign-off run of commit 080ad7b.
+- The layout of the logic is judged after global routing in CI, on estimated parasitics, and no LVS of it is run, since the flow's ``make lvs`` fails as installed.

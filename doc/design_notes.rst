@@ -241,7 +241,7 @@ Each failure met while building the lane is listed below with its cause and the 
 ==================================
 
 12.1 Word-clock paths of the loop logic
-   The loop logic had never been timed. Its synthesised netlist (Yosys through the stock flow's synthesis on the tree of commit 28fdd03, timed by OpenSTA at the slow library corner with the 5 % derate) missed the 1.333 ns word clock by 1.73 ns with the kit's regular-threshold cells: the UI in mean codes went from the sequencer's register through the trim choice's multiply and into the eye centre's fallback arithmetic and the sequencer's restart target in one clock. The trim choice now registers its outputs (trim, UI in codes and in step-table units), which change once a training, and the sequencer waits one word clock after the UI measurement before it reads them. The logic bench on the tree of this change gives the same four listed misses of the 28 loop cases, the ss_cold skew sweep now ending 1.62 codes from the model's eye-centre code against 1.50 before, since every later step of the training moves one word clock.
+   The loop logic had never been timed. Its synthesised netlist (Yosys through the stock flow's synthesis on the tree of commit 28fdd03, timed by OpenSTA at the slow library corner with the 5 % derate) missed the 1.333 ns word clock by 1.73 ns with the kit's regular-threshold cells: the UI in mean codes went from the sequencer's register through the trim choice's multiply and into the eye centre's fallback arithmetic and the sequencer's restart target in one clock. The trim choice now registers its outputs (trim, UI in codes and in step-table units), which change once a training, and the sequencer waits one word clock after the UI measurement before it reads them. The logic bench on the tree of this change gives the same four listed misses of the 28 loop cases, the ss_cold skew sweep now ending 1.62 codes from the model's eye-centre code against 1.50 before, since every later step of the training moves one word clock. In the sign-off run of commit de2dec3 the same word moved the trained line S at ss_hot from 36 to 35 and the trained codes at ss_cold from 30 / 21 to 31 / 22, and the transistor lane's centring error there from −0.046 to −0.084 UI and from −0.069 to −0.032 UI, inside the specification's 0.1 UI.
 
 12.2 Threshold flavour
    With the trim choice registered, the same netlist timed with the regular-threshold cells still missed by about 0.3 ns at the slow corner, and with the super-low-threshold cells met by 109 ps before placement. The logic is synthesised and laid out on the super-low-threshold cells (``ASAP7_USE_VT = SLVT`` in the flow settings), and the flow's timing report loads the same flavour.
@@ -263,3 +263,6 @@ Each failure met while building the lane is listed below with its cause and the 
 
 12.8 Detailed routing of the lane logic
    The lane logic maps to about 20,000 cells on asap7 (3,965 flops with asynchronous reset, each with its own tie cell and an inverter on its QN output) and lays out to about 30,000 instances with the hold buffers. The whole flow with 4 threads took about 1,000 CPU s up to the clock tree and 1,240 CPU s in global routing with the repair after it, about 500 and 593 CPU s with the stages below left out, most of global routing's in pin access, and its detailed routing took 12 minutes of 4 threads for each of its first two iterations, with 5,364 violations left after the first (flow runs on the tree of commit 0e29fa4; one at a core utilisation of 50 % and a placement density of 0.60, one at 30 % and 0.40, which routed no faster). That is about 3,000 CPU s an iteration against the 900 CPU s planned for the whole flow and the 12,000 CPU s of a CI run, so the flow bench in CI stops after global routing and times the layout on parasitics estimated from the routing guides, and the whole flow, detailed routing and extraction included, is ``make flow``. The stages that only report or retry (metrics at every stage, the repair after global routing, the drop analysis) are left out of both. Row flow_violations stays on the pending list.
+
+12.9 Layout fault
+   The planted layout fault lists the slow library corner alone in the flow settings, a slip that leaves the stock flow repairing hold at one corner. On a patched copy of the tree of commit 2128912 the flow bench (after global routing, 1,227 CPU s) inserted 290 hold buffers against 1,319 with both corners, and gave a hold slack of −0.017 ns at the fast corner with every other row met, so it fails row flow_hold_fast. The unpatched tree gave +0.001 ns there, +0.016 ns setup and +0.012 ns hold at the slow corner and +0.138 ns setup at the fast corner (1,400 CPU s). The fast corner's hold slack of 1 ps is thin: the repair after the clock tree leaves 10 ps of margin on the placement's estimate, global routing's parasitics take 9 ps of it, and the repair after global routing is left out for its cost (12.8).

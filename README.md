@@ -20,7 +20,7 @@ The strobe is placed by a semi-digital delay-locked loop. Its phase detector ove
 
 ## 2. Results
 
-The figures below are from the sign-off run `signoff run signoff/lane.toml` made by `.ci/run` on a clean clone of commit 080ad7b, on 8 cores. The lane rows and the block rows (Vernier, slicer, detector, strobe gate) are schematic simulations in ngspice 45 on the ASAP7 models with estimated wire loads. The peak-distortion margins, the worst-case eye, the dead zone, the model eye, the trained codes, the training time and the wake come from the model and the logic, the latter in Icarus. Nothing here is from an extracted layout. The limits are the specification's.
+The figures below are from the sign-off run `signoff run signoff/lane.toml` made by `.ci/run` on a clean clone of commit de2dec3, on 8 cores, with a release run of the same commit on the same machine at the same time. The lane rows and the block rows (Vernier, slicer, detector, strobe gate) are schematic simulations in ngspice 45 on the ASAP7 models with estimated wire loads. The peak-distortion margins, the worst-case eye, the dead zone, the model eye, the trained codes, the training time and the wake come from the model and the logic, the latter in Icarus. Nothing here is from an extracted layout. The limits are the specification's.
 
 The lane carries PRBS7 through the transmitter, pads, the coupled channel with both neighbours running their own PRBS7, and the whole receiver on transistors, with the codes that the logic trained on the model of the same corner. It is judged on the bits that the demux outputs deliver.
 
@@ -29,20 +29,20 @@ The lane carries PRBS7 through the transmitter, pads, the coupled channel with b
 | PRBS7 bit errors, lane | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits compared | ≥ 127 | 128 | 128 | 128 | 128 | 128 |
 | Eye height at the slicer input, mV | ≥ 300 | 642 | 508 | 591 | 708 | 725 |
-| Eye width at VREF, UI |  | 0.90 | 0.73 | 0.83 | 0.93 | 0.95 |
-| Centring error with the trained codes, signed, UI | ≤ 0.1 in magnitude | -0.039 | -0.046 | -0.069 | +0.055 | -0.046 |
-| Model eye height against the transistors', % | ≤ 20 | 2.6 | 5.1 | 3.9 | 1.4 | 1.8 |
+| Eye width at VREF, UI |  | 0.90 | 0.73 | 0.82 | 0.93 | 0.95 |
+| Centring error with the trained codes, signed, UI | ≤ 0.1 in magnitude | -0.039 | -0.084 | -0.032 | +0.055 | -0.046 |
+| Model eye height against the transistors', % | ≤ 20 | 2.6 | 5.0 | 3.9 | 1.4 | 1.8 |
 | Model eye height (lane patterns), mV |  | 625 | 534 | 568 | 698 | 713 |
-| VREF error at the sampling instants, mV |  | 13.89 | 11.97 | 12.14 | 13.40 | 12.57 |
-| of which kick against a 4-period mean / start-up drift over the window, mV |  | 1.81 / 19.7 | 1.20 / 18.6 | 1.24 / 19.3 | 2.90 / 16.3 | 2.82 / 15.0 |
+| VREF error at the sampling instants, mV |  | 13.89 | 11.98 | 12.16 | 13.40 | 12.57 |
+| of which kick against a 4-period mean / start-up drift over the window, mV |  | 1.81 / 19.7 | 1.19 / 18.6 | 1.25 / 19.2 | 2.90 / 16.3 | 2.82 / 15.0 |
 | Energy, pJ/bit | ≤ 1.2 at tt | 0.206 | 0.166 | 0.176 | 0.241 | 0.241 |
-| Training time on the model, µs | ≤ 8 (stretch) | 6.04 | 6.33 | 5.84 | 5.79 | 6.35 |
+| Training time on the model, µs | ≤ 8 (stretch) | 6.04 | 6.16 | 5.78 | 5.79 | 6.35 |
 | Wake from idle to the first error-free word, model and logic, word clocks | ≤ 64 | 11 | 11 | 11 | 11 | 11 |
-| Trained C / line S |  | 29 / 27 | 45 / 36 | 30 / 21 | 31 / 32 | 40 / 41 |
+| Trained C / line S |  | 29 / 27 | 45 / 35 | 31 / 22 | 31 / 32 | 40 / 41 |
 | Trained trim / VREF code |  | 2 / 31 | 0 / 31 | 1 / 31 | 2 / 31 | 3 / 31 |
-| Model / transistor eye-centre code of line S |  | 28 / 28.3 | 36 / 37.2 | 22 / 23.0 | 31 / 30.5 | 41 / 42.2 |
-| Lane CPU per simulated bit, s |  | 6.7 | 6.1 | 6.6 | 6.6 | 7.4 |
-| Lane bench CPU, s |  | 1204 | 1128 | 1203 | 1200 | 1314 |
+| Model / transistor eye-centre code of line S |  | 28 / 28.3 | 36 / 37.3 | 22 / 22.9 | 31 / 30.5 | 41 / 42.2 |
+| Lane CPU per simulated bit, s |  | 7.5 | 7.0 | 7.5 | 7.3 | 8.3 |
+| Lane bench CPU, s |  | 1333 | 1272 | 1336 | 1322 | 1452 |
 | Peak-distortion voltage margin, mV | ≥ 80 | 185 | 158 | 191 | 181 | 165 |
 | Peak-distortion timing margin, UI | ≥ 0.15 | 0.308 | 0.220 | 0.286 | 0.318 | 0.334 |
 | Timing margin at 14 Gb/s, UI | ≥ 0.1 (stretch) | 0.261 | 0.190 | 0.250 | 0.273 | 0.296 |
@@ -55,16 +55,30 @@ The lane carries PRBS7 through the transmitter, pads, the coupled channel with b
 | Trim in use (bench rule) |  | 2 | 0 | 1 | 2 | 3 |
 | Slicer resolution of ±15 mV, ps | ≤ 70 at ss | 13.5 | 18.7 | 15.8 | 13.5 | 10.6 |
 | Detector half-UI delay, ps |  | 24.5 | 34.7 | 29.9 | 21.0 | 18.1 |
-| Blocks centring at the trained codes, signed, UI |  | -0.024 | -0.016 | -0.050 | +0.041 | -0.021 |
+| Blocks centring at the trained codes, signed, UI |  | -0.024 | -0.054 | -0.014 | +0.041 | -0.021 |
 | Strobe gate, en offsets with a wrong divider phase of 3 |  | 0 | 0 | 0 | 0 | 0 |
 | Line S settling in the first cycle after wake, code 0, rising, ps |  | +0.81 | +1.08 | +0.57 | +0.72 | +0.51 |
-| Blocks bench CPU, s (of which the gate check) |  | 445 (92) | 422 (89) | 453 (95) | 363 (64) | 383 (69) |
+| Blocks bench CPU, s (of which the gate check) |  | 452 (84) | 451 (77) | 455 (83) | 447 (96) | 481 (95) |
 
 Each lane run simulates 128 PRBS7 bits (13.4 ns), which proves no low error rate. The model's margins are worst-case peak distortion with both neighbours at their worst alignment and assume 0.5 ps rms of random jitter at an estimated 1e-12 (Q = 7). Every binding row of the lane and the blocks is met at every corner. The wake is the logic on the corner's model set, trained, idled and woken, with the line S settling after wake that `make strobe_gate` recorded at that corner on transistors. The VREF error counts the lane's start-up drift of the DAC node, which the row beside it separates from the kick at the sampling instants (design notes, 3.7; pending list, vref_start). The dead zone at ss_hot is the transistor scan of `make dead_zone` on the resized driver (design notes, 4.7), wider than the model's derivation, which the other corners still use.
 
-This run follows three circuit changes: the Vernier cell's trim units now sit on its switched node (design notes, 8.1), so that no pulse is lost at ss_hot with doubled wire loads and ss_hot trains on trim 0; the detector's retime flop is clocked one reference cell after the B clock (design notes, 4.6); and the model sets were made again from the blocks bench on commit 11fbba0. With doubled wire loads the blocks bench now runs at tt, ss_hot and ss_cold; the timing margin shrinks most, by up to 0.026 UI at ss_cold, the voltage margin not at all, and every doubled-load row is met (`doc/wire_loads.rst`). `make strobe_gate` on commit a9ff27c found no `en` offset of 85 over 2 UI that gained or lost a strobe edge at any corner, and line S within 0.7 ps of its settled delay by the fourth cycle after wake (design notes, section 11). `make drift` on commit 351747b ran the transistor lane at 0.665 V with the codes the logic held after tracking from 0.70 V on the model: no bit error in 128, a 610 mV eye and a centring error of +0.029 UI (design notes, 6.8).
+This run follows the data-path logic, its layout through the stock OpenROAD flow and one change of the loop logic: the trim choice is registered, so that the logic meets the word clock, and the sequencer waits one word clock for it (design notes, 12.1). That word moved the trained line S at ss_hot from 36 to 35 and the trained codes at ss_cold from 30 / 21 to 31 / 22, and the lane's centring error there from −0.046 to −0.084 UI and from −0.069 to −0.032 UI. The other lane figures at those two corners moved by at most 0.01 UI of eye width, 0.02 mV of VREF error and 0.1 % of agreement, and the figures of the other corners equal those of the sign-off run of commit 080ad7b, but for CPU, which is higher because the release run shared the machine. With doubled wire loads the blocks bench runs at tt, ss_hot and ss_cold, the timing margin shrinks most, by up to 0.026 UI at ss_cold, the voltage margin not at all, and every doubled-load row is met (`doc/wire_loads.rst`). `make strobe_gate` on commit a9ff27c found no `en` offset of 85 over 2 UI that gained or lost a strobe edge at any corner, and line S within 0.7 ps of its settled delay by the fourth cycle after wake (design notes, section 11). `make drift` on commit 351747b ran the transistor lane at 0.665 V with the codes the logic held after tracking from 0.70 V on the model: no bit error in 128, a 610 mV eye and a centring error of +0.029 UI (design notes, 6.8).
 
-The logic bench ran 28 cases, of which 4 are listed misses: the skew sweeps over one UI at ss_cold and ff_cold end 1.50 and 1.62 codes from the model's eye-centre code against one code (design notes, 10.1), the restart case at ff_cold's narrowest trim ends 2 codes from it, and the trim choice takes trim 2 where the bench rule gives 1 at two of 16 ss_cold skews (pending list, logic_failures). The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns. The planted circuit fault (tests/faults/predrv_turn_on_fins.patch), which runs only with `--release` for its CPU, was caught by row margin_timing in a `signoff run --release` of commit 2d00c7f, before the circuit changes above. A second circuit fault aimed at slicer_resolve was tried and taken out, because the bench stops on the only slip that fails that row (design notes, 3.8). The run ended SIGNOFF OPEN, every failed item on the pending list, in 24 minutes, with 9,246 CPU s for all bench runs and the logic fault's rerun against the budget of 12,000; the same simulations cost 10,356 CPU s in the clean-clone run of commit 86ba8d4, an hour earlier, whose figures were the same.
+The logic bench ran 34 cases, of which 4 are listed misses, all of the loop: the skew sweeps over one UI at ss_cold and ff_cold both end 1.62 codes from the model's eye-centre code against one code (design notes, 10.1 and 12.1), the restart case at ff_cold's narrowest trim ends 2 codes from it, and the trim choice takes trim 2 where the bench rule gives 1 at two of 16 ss_cold skews (pending list, logic_failures). The six data-path cases pass: DBI-AC against its rule on random and worst-case words with at most four of nine wires toggling, the decoder and the round trip, PRBS15, the 16:8 stage, word alignment after slips over all 16 positions both ways, and the FIFO across its clock crossing at the phase limits, with drift and hold. The reset test found no unknown output of `lane_logic` among its 19 outputs and 128 register addresses.
+
+The flow bench of the same run took `lane_logic` through the stock OpenROAD flow to global routing on the kit's super-low-threshold cells and timed it at each library corner on parasitics estimated from the routing guides. These are layout figures of the logic before detailed routing, not from an extracted layout.
+
+| Figure | Limit | Value |
+|---|---|---|
+| Detailed-route violations | 0 | not counted in CI (pending list, flow_violations) |
+| Word-clock period in the constraints, ns | ≤ 1.334 | 1.333 |
+| Derate, early and late, % | ≥ 5 | 5 |
+| Setup / hold slack at the slow library corner, ns | ≥ 0 | +0.016 / +0.012 |
+| Setup / hold slack at the fast library corner, ns | ≥ 0 | +0.138 / +0.001 |
+| Spread of the DAC code bits' arrivals, slow / fast corner, ps |  | 62 / 34 |
+| Flow bench CPU, s | 900 planned | 1,816 (1,400 in a run of the same tree beside one other flow run) |
+
+The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns. The layout fault (tests/faults/flow_fast_corner_dropped.patch, the slow library corner alone in the flow settings) and the circuit fault (tests/faults/predrv_turn_on_fins.patch) run only with `--release` for their CPU. A `signoff run --release` on a clean clone of commit de2dec3, beside the CI run, caught all three faults (flow_hold_fast at −0.017 ns, margin_timing at 0.034 UI at ss_hot, reset_unknowns) and ended SIGNOFF FAIL, as a release run must while rows stand on the pending list, in 84 minutes and 16,965 CPU s (datasheet, section 9.4). A second circuit fault aimed at slicer_resolve was tried and taken out, because the bench stops on the only slip that fails that row (design notes, 3.8). The run ended SIGNOFF OPEN, every failed item on the pending list, in 63 minutes beside the release run, with 12,363 CPU s for all bench runs and the logic fault's rerun against the budget of 12,000 (pending list, cpu_budget); from the flow bench's 1,400 CPU s beside one other flow run and the 9,246 CPU s of the sign-off run of commit 080ad7b, the same run alone on the machine is estimated at about 10,800 CPU s. The detailed routing of the logic, which CI leaves to `make flow`, has not been run to its end, so `doc/plots/flow_layout.png` is not made yet.
 
 `doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` are the slicer-input eyes of the sign-off run of ff34e09, `doc/plots/model_margin_ss_hot.png` the model's worst-case eye and margin against sampling phase at ss_hot (blocks bench on the tree of commit 3353334), `doc/plots/training_tt.png` the training trace of C and line S on the tt model set, `doc/plots/wire2x_margins.png` the margins against wire scale, and `doc/plots/channel_loss.png` the channel model.
 
@@ -79,7 +93,7 @@ Two commands do all the work on a machine with the tools of section 4.
 
 `.ci/run` installs the Python packages of `requirements.txt` and calls `make test`.
 
-Characterisation that CI does not run is kept in make targets, whose results are recorded in the design notes: `make tx-char` and `make tx-eye` (transmitter impedance across the swing, PRBS7 through the transmitter, and its eye through the channel), `make slicer_pattern`, `make pd_scan` and `make dead_zone` (the detector's full function scan and its dead zone on a PRBS7 pad waveform), `make crossed` (the blocks bench at the crossed corners, recorded in `doc/crossed_corners.rst`), `make wire2x` (the blocks bench with single and doubled wire loads at tt, ss_hot and ss_cold, and the report in `doc/wire_loads.rst`), `make strobe_gate` (idle and wake on transistors, the `en` edge swept over 2 UI at every corner and the line S settling after wake, recorded in `tests/cases/strobe_gate.json`), `make drift` (the transistor lane at 0.665 V with the codes the logic held after tracking from 0.70 V on the model), `make dr1`, `make logic`, `make flow` (the lane logic through the stock OpenROAD flow, as signoff runs it, with the picture `doc/plots/flow_layout.png`) and `make model-cases` (the model parameter sets under `tests/cases`, generated from the blocks bench at every corner and at tt at both temperature ends).
+Characterisation that CI does not run is kept in make targets, whose results are recorded in the design notes: `make tx-char` and `make tx-eye` (transmitter impedance across the swing, PRBS7 through the transmitter, and its eye through the channel), `make slicer_pattern`, `make pd_scan` and `make dead_zone` (the detector's full function scan and its dead zone on a PRBS7 pad waveform), `make crossed` (the blocks bench at the crossed corners, recorded in `doc/crossed_corners.rst`), `make wire2x` (the blocks bench with single and doubled wire loads at tt, ss_hot and ss_cold, and the report in `doc/wire_loads.rst`), `make strobe_gate` (idle and wake on transistors, the `en` edge swept over 2 UI at every corner and the line S settling after wake, recorded in `tests/cases/strobe_gate.json`), `make drift` (the transistor lane at 0.665 V with the codes the logic held after tracking from 0.70 V on the model), `make dr1`, `make logic`, `make flow` (the lane logic through the whole stock OpenROAD flow, detailed routing and extraction included, which the sign-off's flow bench stops after global routing, with the picture `doc/plots/flow_layout.png`; not yet run to its end) and `make model-cases` (the model parameter sets under `tests/cases`, generated from the blocks bench at every corner and at tt at both temperature ends).
 
 ## 4. Tools
 
@@ -109,4 +123,4 @@ The blocks bench measures what the rows and the model need: the Vernier line ove
 
 The logic bench closes both loops of the logic around the model on the parameter sets under `tests/cases`, runs the known-answer cases of the data-path blocks (DBI-AC, PRBS15, the 16:8 and 8:16 stages with bit slip, the FIFO across its clock crossing), and runs a reset test of `lane_logic` that fails on any unknown output. A case that fails stays in and is printed as a listed miss.
 
-The flow bench takes `lane_logic` through the stock OpenROAD flow on asap7 by `flow/config.mk` (synthesis at the slow corner, placement, clock tree, routing and extraction, repaired at the slow and fast library corners) and `flow/lane_logic.sdc` (the word clock at 1.333 ns, the 1.5 GHz transmit and receive clocks, a 5 % derate early and late, and bounds on the clock crossings, the detector's inputs and the DAC codes). `flow/report.tcl` then times the extracted layout at each corner with that corner's libraries alone. The bench prints the detailed-route violations, the word-clock period, the derate, the worst setup and hold slack at both corners and the spread of the DAC code bits' arrivals. The flow's `make lvs` fails as installed, so no LVS of the logic is run. Nothing the flow builds is committed.
+The flow bench takes `lane_logic` through the stock OpenROAD flow on asap7 by `flow/config.mk` (super-low-threshold cells, synthesis at the slow corner, placement, clock tree and global routing, repaired at the slow and fast library corners) and `flow/lane_logic.sdc` (the word clock at 1.333 ns, the 1.5 GHz transmit and receive clocks, a 5 % derate early and late, and bounds on the clock crossings, the detector's inputs and the DAC codes). `flow/report.tcl` then times the layout at each corner with that corner's libraries alone, on parasitics estimated from the routing guides. The bench prints the word-clock period, the derate, the worst setup and hold slack at both corners and the spread of the DAC code bits' arrivals. In CI it stops after global routing, because the detailed routing of the lane logic costs about 3,000 CPU s an iteration (design notes, 12.8); `make flow` runs the whole flow with detailed routing and extraction, counts the detailed-route violations and times the extracted layout. The flow's `make lvs` fails as installed, so no LVS of the logic is run. Nothing the flow builds is committed.
