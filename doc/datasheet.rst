@@ -676,7 +676,7 @@ Lane CPU per simulated bit, s                  7.5       7.0       7.5       7.3
 Blocks bench CPU, s (of which the gate check)  452 (84)  451 (77)  455 (83)  447 (96)  481 (95)
 =============================================  ========  ========  ========  ========  ========
 
-The three blocks runs with doubled loads cost 363 to 419 CPU s, the logic bench 166 CPU s and its fault's rerun 195 CPU s, and the flow bench 1,816 CPU s (1,400 CPU s on the same tree beside one other flow run). The blocks runs and the flow bench cost more than planned (section 10, cpu_budget).
+The three blocks runs with doubled loads cost 363 to 419 CPU s, the logic bench 166 CPU s and its fault's rerun 195 CPU s, and the flow bench 1,816 CPU s (1,400 CPU s on the same tree beside one other flow run). A second clean-clone sign-off run, of commit c5ce733, whose code is that of commit de2dec3, ran alone on the machine, gave the same value for every row, and took 43 minutes and 14,059 CPU s, with the lanes at 1,481 to 1,706 CPU s and the flow bench at 1,859 CPU s. The CPU seconds of the same simulations vary by up to a fifth between runs. The blocks runs and the flow bench cost more than planned (section 10, cpu_budget).
 
 9.4 Release
 -----------

@@ -76,9 +76,9 @@ The flow bench of the same run took `lane_logic` through the stock OpenROAD flow
 | Setup / hold slack at the slow library corner, ns | ≥ 0 | +0.016 / +0.012 |
 | Setup / hold slack at the fast library corner, ns | ≥ 0 | +0.138 / +0.001 |
 | Spread of the DAC code bits' arrivals, slow / fast corner, ps |  | 62 / 34 |
-| Flow bench CPU, s | 900 planned | 1,816 (1,400 in a run of the same tree beside one other flow run) |
+| Flow bench CPU, s | 900 planned | 1,816 (1,859 alone on the machine, 1,400 beside one other flow run) |
 
-The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns. The layout fault (tests/faults/flow_fast_corner_dropped.patch, the slow library corner alone in the flow settings) and the circuit fault (tests/faults/predrv_turn_on_fins.patch) run only with `--release` for their CPU. A `signoff run --release` on a clean clone of commit de2dec3, beside the CI run, caught all three faults (flow_hold_fast at −0.017 ns, margin_timing at 0.034 UI at ss_hot, reset_unknowns) and ended SIGNOFF FAIL, as a release run must while rows stand on the pending list, in 84 minutes and 16,965 CPU s (datasheet, section 9.4). A second circuit fault aimed at slicer_resolve was tried and taken out, because the bench stops on the only slip that fails that row (design notes, 3.8). The run ended SIGNOFF OPEN, every failed item on the pending list, in 63 minutes beside the release run, with 12,363 CPU s for all bench runs and the logic fault's rerun against the budget of 12,000 (pending list, cpu_budget); from the flow bench's 1,400 CPU s beside one other flow run and the 9,246 CPU s of the sign-off run of commit 080ad7b, the same run alone on the machine is estimated at about 10,800 CPU s. The detailed routing of the logic, which CI leaves to `make flow`, has not been run to its end, so `doc/plots/flow_layout.png` is not made yet.
+The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns. The layout fault (tests/faults/flow_fast_corner_dropped.patch, the slow library corner alone in the flow settings) and the circuit fault (tests/faults/predrv_turn_on_fins.patch) run only with `--release` for their CPU. A `signoff run --release` on a clean clone of commit de2dec3, beside the CI run, caught all three faults (flow_hold_fast at −0.017 ns, margin_timing at 0.034 UI at ss_hot, reset_unknowns) and ended SIGNOFF FAIL, as a release run must while rows stand on the pending list, in 84 minutes and 16,965 CPU s (datasheet, section 9.4). A second circuit fault aimed at slicer_resolve was tried and taken out, because the bench stops on the only slip that fails that row (design notes, 3.8). The run ended SIGNOFF OPEN, every failed item on the pending list, in 63 minutes beside the release run, with 12,363 CPU s for all bench runs and the logic fault's rerun against the budget of 12,000 (pending list, cpu_budget). A second clean-clone run, of commit c5ce733 (documents changed only) and alone on the machine, gave the same value for every row in 43 minutes and cost 14,059 CPU s, the lanes 1,481 to 1,706 s, the blocks 431 to 579 s and the flow bench 1,859 s. The CPU seconds of the same simulations vary by up to a fifth between runs, and both sums are over the budget. The detailed routing of the logic, which CI leaves to `make flow`, has not been run to its end, so `doc/plots/flow_layout.png` is not made yet.
 
 `doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` are the slicer-input eyes of the sign-off run of ff34e09, `doc/plots/model_margin_ss_hot.png` the model's worst-case eye and margin against sampling phase at ss_hot (blocks bench on the tree of commit 3353334), `doc/plots/training_tt.png` the training trace of C and line S on the tt model set, `doc/plots/wire2x_margins.png` the margins against wire scale, and `doc/plots/channel_loss.png` the channel model.
 
