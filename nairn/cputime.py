@@ -2,11 +2,19 @@
 # cputime.py : CPU seconds of every sign-off bench run
 # ----------------------------------------------------------------------------
 import re
+import resource
 import sys
 from pathlib import Path
 
 BUDGET_S = 12000.0
 FIGURE = re.compile(r"^(cpu_seconds|cpu_s_per_bit|prbs_bits)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def process_cpu_seconds():
+    """CPU seconds of this process and every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def table(run_dir):

@@ -4,10 +4,11 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
+
+from .cputime import process_cpu_seconds
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
@@ -19,12 +20,6 @@ FLOW_LOG_TAIL = 30
 
 class FlowError(RuntimeError):
     pass
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def default_workdir():
@@ -219,7 +214,7 @@ def main(argv=None):
               "no detailed-route violations counted")
     for name, value in out.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cpu_seconds = {cpu_seconds():.1f}")
+    print(f"cpu_seconds = {process_cpu_seconds():.1f}")
     return 0
 
 

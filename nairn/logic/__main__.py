@@ -2,20 +2,14 @@
 # __main__.py : every logic bench case and the reset test
 # ----------------------------------------------------------------------------
 import argparse
-import resource
 import shutil
 import sys
 from pathlib import Path
 
+from ..cputime import process_cpu_seconds
 from ..model.params import ParamError, load
 from .cases import all_cases
 from .runner import TOP, LogicError, build, default_workdir, run_unit, simulate
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def frozen_sets(jobs, folder):
@@ -115,7 +109,7 @@ def main(argv=None):
     print(f"skew_timeout_flagged = {int(skew.results[0]['flags']['skew_window'])}")
     print(f"reset_unknown_outputs = {len(unknown_outputs)}")
     print(f"reset_outputs_checked = {len(reset['outputs'])}")
-    print(f"cpu_seconds = {cpu_seconds():.1f}")
+    print(f"cpu_seconds = {process_cpu_seconds():.1f}")
     return 0
 
 
