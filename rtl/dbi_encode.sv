@@ -24,7 +24,8 @@ module dbi_encode (
   endfunction
 
   // raw[u + 1] is UI u, and raw[0] UI 15 of the word before, which is held
-  // in stage one, so reset parks it low
+  // in stage one; the DBI decisions stay low until the encoder is enabled,
+  // by which time the held word is known
   for (genvar p = 0; p < 8; p++) begin : pin
     assign raw[0][p] = held_data[16 * p + 15];
 
@@ -39,31 +40,36 @@ module dbi_encode (
     assign flip[u] = ones(raw[u + 1] ^ raw[u]) >= 4'd5;
   end
 
-  // stage one: flips
+  // stage one: flips; the data has no reset and is known a clock after
+  // its source
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       held_flip   <= 16'h0000;
-      held_data   <= 128'h0;
       held_enable <= 1'b0;
     end else begin
       held_flip   <= flip;
-      held_data   <= data;
       held_enable <= enable;
     end
   end
+
+  always_ff @(posedge clk)
+    held_data <= data;
 
   // prefix XOR seeded with the last DBI sent
   for (genvar u = 0; u < 16; u++) begin : prefix
     assign dbi[u] = held_enable & (wires[143] ^ (^held_flip[u:0]));
   end
 
-  // stage two: wires
+  // stage two: wires. The DBI wires are reset, since the last of them
+  // seeds the next word's decisions; the DQ wires are not.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      wires <= 144'h0;
-    end else begin
-      wires <= {dbi, held_data ^ {8{dbi}}};
-    end
+    if (!rst_n)
+      wires[143:128] <= 16'h0000;
+    else
+      wires[143:128] <= dbi;
   end
+
+  always_ff @(posedge clk)
+    wires[127:0] <= held_data ^ {8{dbi}};
 
 endmodule

@@ -22,14 +22,16 @@ module stage_16to8 #(
   logic               turn;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      word_held <= '0;
-      turn      <= 1'b0;
-    end else begin
-      word_held <= word;
-      turn      <= ~turn;
-    end
+    if (!rst_n)
+      turn <= 1'b0;
+    else
+      turn <= ~turn;
   end
+
+  // The word has no reset: it is taken on the first middle edge after
+  // reset, a word clock after it is loaded.
+  always_ff @(posedge clk)
+    word_held <= word;
 
   // --------------------------------------------------------------------------
   // Transmit clock

@@ -95,23 +95,25 @@ module stage_8to16 #(
 
   always_ff @(posedge rx_clk or negedge rx_rst_n) begin
     if (!rx_rst_n) begin
-      latest     <= '0;
-      middle     <= '0;
-      oldest     <= '0;
       first_bit  <= START;
       position   <= 4'd0;
-      word       <= '0;
       word_valid <= 1'b0;
     end else begin
-      latest     <= half;
-      middle     <= latest;
-      oldest     <= middle;
       first_bit  <= (whole ? first_bit + 5'd8 : first_bit - 5'd8) + {4'd0, slip_now} - {4'd0, back_now};
       position   <= position + {3'd0, slip_now} - {3'd0, back_now};
       word_valid <= whole;
-      if (whole)
-        word <= assembled;
     end
+  end
+
+  // The history and the word have no reset: the first word is whole only
+  // after three halves have shifted in, and it is used only with
+  // word_valid.
+  always_ff @(posedge rx_clk) begin
+    latest <= half;
+    middle <= latest;
+    oldest <= middle;
+    if (whole)
+      word <= assembled;
   end
 
 endmodule

@@ -57,14 +57,19 @@ module word_fifo #(
   // late and stop it in normal running. Overflow is found on the read side.
   always_ff @(posedge rx_clk or negedge rx_rst_n) begin
     if (!rx_rst_n) begin
-      entries     <= '0;
       write_count <= '0;
       write_gray  <= '0;
     end else if (write) begin
-      entries[write_count[ADDRESS-1:0]] <= write_data;
-      write_count                       <= write_next;
-      write_gray                        <= to_gray(write_next);
+      write_count <= write_next;
+      write_gray  <= to_gray(write_next);
     end
+  end
+
+  // The entries have no reset: reading starts only once a word is written,
+  // and a reset flop costs a tie cell and a larger cell on asap7.
+  always_ff @(posedge rx_clk) begin
+    if (write)
+      entries[write_count[ADDRESS-1:0]] <= write_data;
   end
 
   // --------------------------------------------------------------------------
