@@ -153,12 +153,10 @@ def report_corner(work, corner, stage):
 
 
 def layout_png(gds, png):
-    lyp = flow_home() / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
-    for path in (gds, lyp):
-        if not path.is_file():
-            raise FlowError(f"no {path} for the layout picture")
+    if not gds.is_file():
+        raise FlowError(f"no {gds} for the layout picture")
     png.parent.mkdir(parents=True, exist_ok=True)
-    status = subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-rd", f"png={png}", "-rd", f"lyp={lyp}",
+    status = subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-rd", f"png={png}",
                              "-r", str(ROOT / "flow" / "layout_png.py")], capture_output=True, text=True)
     if status.returncode or not png.is_file():
         raise FlowError(f"KLayout drew no {png}: {status.stderr[-500:]}")

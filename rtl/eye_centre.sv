@@ -43,7 +43,6 @@ module eye_centre (
   logic        any_clean;
   logic        any_error;
   logic [8:0]  first_error_delay;
-  logic [8:0]  last_error_delay;
   logic [12:0] aim_four;
 
   // the code below the aim, what is left of the aim above it, and its step
@@ -69,23 +68,26 @@ module eye_centre (
   assign run_four     = {1'b0, run_low_twice} + {2'b00, delay_before} + {2'b00, delay};
 
   // fallback, the error run's middle plus or minus half a UI, where the
-  // whole range is four times the last delay
+  // whole range is four times the last delay. The two ends are registered
+  // at each error code of the scan, so that only the choice between them is
+  // left to the clock that sets the aim: as one path from the error delays
+  // to the aim it took the whole word clock at the slow corner.
   logic signed [13:0] error_four;
   logic signed [13:0] half_ui_four;
   logic signed [13:0] range_four;
   logic signed [13:0] low_four;
   logic signed [13:0] high_four;
+  logic signed [13:0] error_four_now;
   logic               low_in_range;
   logic               high_in_range;
   logic signed [13:0] low_room;
   logic signed [13:0] high_room;
   logic [12:0]        fallback_four;
 
-  assign error_four    = $signed({4'd0, first_error_delay, 1'b0}) + $signed({4'd0, last_error_delay, 1'b0});
-  assign half_ui_four  = $signed({2'b00, ui_units, 1'b0});
-  assign range_four    = $signed({3'd0, delay, 2'b00});
-  assign low_four      = error_four - half_ui_four;
-  assign high_four     = error_four + half_ui_four;
+  // the error run from its first error code to this one
+  assign error_four_now = $signed({4'd0, any_error ? first_error_delay : delay, 1'b0}) + $signed({4'd0, delay, 1'b0});
+  assign half_ui_four   = $signed({2'b00, ui_units, 1'b0});
+  assign range_four     = $signed({3'd0, delay, 2'b00});
   assign low_in_range  = low_four >= 0;
   assign high_in_range = high_four <= range_four;
   assign low_room      = low_four < range_four - low_four ? low_four : range_four - low_four;
@@ -123,7 +125,9 @@ module eye_centre (
       any_clean         <= 1'b0;
       any_error         <= 1'b0;
       first_error_delay <= 9'd0;
-      last_error_delay  <= 9'd0;
+      error_four        <= 14'sd0;
+      low_four          <= 14'sd0;
+      high_four         <= 14'sd0;
       aim_four          <= 13'd0;
       below             <= 6'd0;
       left_four         <= 6'd0;
@@ -157,8 +161,10 @@ module eye_centre (
         if (errors[index[5:0]]) begin
           if (!any_error)
             first_error_delay <= delay;
-          any_error        <= 1'b1;
-          last_error_delay <= delay;
+          any_error  <= 1'b1;
+          error_four <= error_four_now;
+          low_four   <= error_four_now - half_ui_four;
+          high_four  <= error_four_now + half_ui_four;
           if (in_run && bounded && (!have_best || distance < best_distance)) begin
             have_best     <= 1'b1;
             best_distance <= distance;
