@@ -609,22 +609,28 @@ The timing margin is what shrinks with doubled loads, most at ss_cold, and the v
 8.7 Logic layout
 ----------------
 
-The logic, ``lane_logic`` with its data path, is synthesised and laid out by the stock OpenROAD flow on the kit's super-low-threshold cells, repaired at the slow and fast library corners. It maps to about 20,000 cells and lays out to about 30,000 instances with the hold buffers. In CI the flow bench stops after global routing and times the layout at each library corner, with that corner's libraries alone, on parasitics estimated from the routing guides. The figures below are from the flow bench of the sign-off run of commit de2dec3. They are layout figures before detailed routing, not from an extracted layout.
+The logic, ``lane_logic`` with its data path, is synthesised and laid out by the stock OpenROAD flow on the kit's super-low-threshold cells, repaired at the slow and fast library corners. It maps to about 20,000 cells and lays out to about 26,000 instances with the tap cells, tie cells and hold buffers. In CI the flow bench stops after global routing and times the layout at each library corner, with that corner's libraries alone, on parasitics estimated from the routing guides, with 4 threads. ``make flow`` runs the whole flow, detailed routing, extraction and the same timing included; it was run outside CI with 6 threads on commit d309620 in 47 minutes. The table below gives the flow bench's figures from a run of the same tree outside CI with CI's 4 threads, which are layout figures before detailed routing, beside those of that ``make flow`` run on the extracted layout. The placement differs between the two thread counts, so the two columns are two layouts of the same logic (design notes, 12.12).
 
-=============================================  =======  ==================================
-Figure                                         Limit    Value
-=============================================  =======  ==================================
-Detailed-route violations, markers             0        not counted in CI (section 10)
-Word-clock period in the constraints, ns       ≤ 1.334  1.333
-Timing derate, early and late, %               ≥ 5      5
-Setup slack at the slow library corner, ns     ≥ 0      +0.016
-Hold slack at the slow library corner, ns      ≥ 0      +0.012
-Setup slack at the fast library corner, ns     ≥ 0      +0.138
-Hold slack at the fast library corner, ns      ≥ 0      +0.001
-Arrival spread of the DAC code bits, ps                 62 / 34 (slow / fast)
-=============================================  =======  ==================================
+====================================================  ===========  ========================  ========================
+Figure                                                Limit        Flow bench                ``make flow``, extracted
+====================================================  ===========  ========================  ========================
+Detailed-route violations, markers                    0            not counted (section 10)  0
+Word-clock period in the constraints, ns              ≤ 1.334      1.333                     1.333
+Timing derate, early and late, %                      ≥ 5          5                         5
+Setup slack at the slow library corner, ns            ≥ 0          +0.014                    +0.054
+Hold slack at the slow library corner, ns             ≥ 0          +0.009                    +0.029
+Setup slack at the fast library corner, ns            ≥ 0          +0.137                    +0.158
+Hold slack at the fast library corner, ns             ≥ 0          +0.008                    +0.007
+Arrival spread of the DAC code bits, slow / fast, ps               65 / 37                   61 / 37
+CPU seconds                                           900 planned  1,718                     13,337
+====================================================  ===========  ========================  ========================
 
-The constraints hold the 1.5 GHz transmit and receive clocks at 666.5 ps beside the word clock, bound the FIFO's and the slips' crossings between the word clock and the receive clock to one receive period with no hold relation, bound the detector's inputs to 400 ps into their synchronisers, and hold every DAC code bit between 40 and 350 ps after the word-clock edge at both corners. The whole flow, detailed routing and extraction included, is ``make flow``, which has not been run to its end (design notes, 12.8). No LVS of the logic is run, since the flow's ``make lvs`` fails as installed.
+The detailed routing of ``make flow`` took 10,015 CPU s (30 minutes of 6 threads, 8.6 GB at its peak) over four iterations and a pass on the guides' tiles, with 6,346, 535, 325, 7 and 0 violations after them, more than a whole CI run's budget, which is why CI stops after global routing (design notes, 12.8, and the three attempts recorded under doc/attempts, flow_route_1 to flow_route_3). The picture below, ``doc/plots/flow_layout.png``, is drawn by ``make flow`` from the routed layout of that run, with the routing layers M2 to M7 and the power straps.
+
+.. image:: plots/flow_layout.png
+   :width: 50%
+
+The constraints hold the 1.5 GHz transmit and receive clocks at 666.5 ps beside the word clock, bound the FIFO's and the slips' crossings between the word clock and the receive clock to one receive period with no hold relation, bound the detector's inputs to 400 ps into their synchronisers, and hold every DAC code bit between 40 and 350 ps after the word-clock edge at both corners. No LVS of the logic is run, since the flow's ``make lvs`` fails as installed.
 
 9. Verification and sign-off
 ============================
@@ -645,7 +651,7 @@ logic   python3 -m nairn.logic         once                                     
 flow    python3 -m nairn.flow          once                                                         logic layout rows
 ======  =============================  ===========================================================  =============================================================
 
-The flow bench takes the lane logic through the stock OpenROAD flow up to global routing, with 4 threads, and times it at the slow and fast library corners, one at a time, on parasitics estimated from the routing guides. The whole flow, detailed routing and extraction included, is ``make flow``, which CI does not run (section 10, flow_violations).
+The flow bench takes the lane logic through the stock OpenROAD flow up to global routing, with 4 threads, and times it at the slow and fast library corners, one at a time, on parasitics estimated from the routing guides. The whole flow, detailed routing and extraction included, is ``make flow``, which CI does not run (sections 8.7 and 10, flow_violations).
 
 9.2 Planted faults
 ------------------
@@ -709,7 +715,7 @@ The rows and items that stand on the pending list are given below with their sta
      - The training's VREF search is not judged, and blocks.vref_centre_error_mv is not printed. The search runs at the trained phase, where the eye is taller than the DAC's range, and the model's VREF does not carry the DAC's settling into a byte of filters.
    * - flow_violations
      - spec, no figure
-     - The flow bench in CI stops after global routing and counts no detailed-route violations. The detailed routing of the lane logic took about 3,000 CPU s for each of its first two iterations on asap7, with 5,364 violations left after the first, against the 900 CPU s planned for the whole flow (design notes, 12.8). ``make flow`` runs the whole flow outside CI and has not been run to its end.
+     - Out of reach in CI after three recorded attempts (doc/attempts, flow_route_1 to flow_route_3). The flow bench in CI stops after global routing and counts no detailed-route violations, because the detailed routing of the lane logic on asap7 costs more than a whole CI run. Best figure 0 violations, from ``make flow`` with 6 threads on commit d309620, whose detailed routing took 10,015 CPU s and the whole flow 13,337 CPU s, against the 900 CPU s planned for the flow bench (section 8.7, design notes 12.8).
    * - fault_circuit_model
      - fault, release only
      - The fault predrv_turn_on_fins runs only with --release, because its check reruns the blocks bench at all five corners, about 2,300 CPU s, which the 12,000 CPU s of a CI run do not hold beside the lanes (9,922 s in the sign-off run of d2b11cd). A signoff run --release on a clean clone of commit 2d00c7f caught it by margin_timing, with 0.030 UI at ss_hot and 4 of 5 corners below 0.15, the training having failed at tt, where the row read 0.120. The release run of commit de2dec3 caught it again by margin_timing (0.034 UI at ss_hot, 3 of 5 corners below 0.15 UI).
@@ -727,7 +733,7 @@ The rows and items that stand on the pending list are given below with their sta
      - Row margin_voltage is now taken at the trained VREF, as its distance to the nearer boundary of the worst-case eye. The model still takes half the eye at its middle, so blocks.pda_margin_mv does not charge a misplaced VREF.
    * - code_skew
      - open
-     - The flow holds every DAC code bit between 40 and 350 ps after the word-clock edge at both library corners, and the bits of one step arrived within 62 ps of each other at the slow corner and 34 ps at the fast one. What a skew of that size does to the control voltage behind the tap trees is not simulated, and the codes do not step in Gray order (design notes, 12.7).
+     - The flow holds every DAC code bit between 40 and 350 ps after the word-clock edge at both library corners, and the bits of one step arrived within 65 ps of each other at the slow corner and 37 ps at the fast one after global routing, and within 61 and 37 ps on the extracted layout of ``make flow`` (section 8.7). What a skew of that size does to the control voltage behind the tap trees is not simulated, and the codes do not step in Gray order (design notes, 12.7).
    * - gate_mismatch
      - open, not built
      - The strobe-gate sweep of make strobe_gate runs without mismatch, and the offset of stb_rx over the mismatch seeds, which decides what a parked pad passes, is not swept (design review, DR-6).
@@ -771,4 +777,4 @@ The limits of what this datasheet claims are listed below.
 - ASAP7 is a predictive kit without mismatch models or passive devices. Mismatch is drawn by the benches, and the passives are ideal elements.
 - No bit error rate is measured, since the lane runs too few bits for one. The model's error rates are estimates.
 - The transistor lane runs with codes trained on the model, not on transistors, and is not run at the crossed corners or with doubled wire loads.
-- The layout of the logic is judged after global routing in CI, on estimated parasitics, and no LVS of it is run, since the flow's ``make lvs`` fails as installed.
+- The layout of the logic is judged after global routing in CI, on estimated parasitics. Its detailed routing, extraction and timing on the extracted layout are ``make flow``, run outside CI, and no LVS of it is run, since the flow's ``make lvs`` fails as installed.

@@ -262,7 +262,16 @@ Each failure met while building the lane is listed below with its cause and the 
    The DAC codes step while the strobe runs, and the tap trees decode them in binary, so a skew between the bits of a step such as 31 to 32 passes other taps for as long as the skew lasts. The constraints first held every code bit between 100 and 250 ps after the word-clock edge; after the clock tree the code outputs missed the 250 ps bound by up to 70 ps at the slow corner, and the repair after global routing spent its iterations on them. Widened to 350 ps with the lower bound kept at 100 ps, the outputs still missed by about 50 ps at the slow corner after the clock tree (flow runs on the tree of commit 0e29fa4), because the hold repair padded them to 100 ps at the fast corner and the padding is twice as slow at the slow one. The window is now 40 to 350 ps at both library corners, and the flow bench prints the spread of the code bits' arrivals within each corner, which is what a step's skew can be. What a skew of that size does to the control voltage behind the tap trees' resistance is not simulated (pending list, code_skew).
 
 12.8 Detailed routing of the lane logic
-   The lane logic maps to about 20,000 cells on asap7 (3,965 flops with asynchronous reset, each with its own tie cell and an inverter on its QN output) and lays out to about 30,000 instances with the hold buffers. The whole flow with 4 threads took about 1,000 CPU s up to the clock tree and 1,240 CPU s in global routing with the repair after it, about 500 and 593 CPU s with the stages below left out, most of global routing's in pin access, and its detailed routing took 12 minutes of 4 threads for each of its first two iterations, with 5,364 violations left after the first (flow runs on the tree of commit 0e29fa4; one at a core utilisation of 50 % and a placement density of 0.60, one at 30 % and 0.40, which routed no faster). That is about 3,000 CPU s an iteration against the 900 CPU s planned for the whole flow and the 12,000 CPU s of a CI run, so the flow bench in CI stops after global routing and times the layout on parasitics estimated from the routing guides, and the whole flow, detailed routing and extraction included, is ``make flow``. The stages that only report or retry (metrics at every stage, the repair after global routing, the drop analysis) are left out of both. Row flow_violations stays on the pending list.
+   The lane logic maps to about 20,000 cells on asap7 and lays out to 26,000 to 28,000 instances with the tie cells, tap cells and hold buffers. Its detailed routing is far beyond the 900 CPU s that the plan gives the whole flow bench: in the first flow runs, on the tree of commit 0e29fa4 with every flop reset, pin access alone took 996 CPU s and the first detailed-route iteration 3,456 CPU s, leaving 6,434 violations (the kept log of the run at a core utilisation of 50 % and a placement density of 0.60; a run at 30 % and 0.40 routed no faster). ``make flow`` with 6 threads on the tree of commit bdaa1f6, with the data registers without reset (12.10), routed to no violation in four iterations and a last pass on the guides' tiles: 5,973, 542, 372, 2 and 0 violations, 10,534 CPU s of detailed routing (32 minutes of 6 threads, 8.6 GB at its peak), and 14,404 CPU s for the whole flow with extraction and both corners' timing. On commit d309620 (12.11) the same command routed to no violation in the same steps (6,346, 535, 325, 7 and 0) with 10,015 CPU s of detailed routing and 13,337 CPU s in all, in 47 minutes, and met setup and hold at both corners on the extracted layout (+0.054 and +0.029 ns slow, +0.158 and +0.007 ns fast). That is more than a whole CI run's 12,000 CPU s, so the flow bench in CI stops after global routing and times the layout on parasitics estimated from the routing guides, and the whole flow, detailed routing and extraction included, is ``make flow``. The stages that only report or retry (metrics at every stage, the repair after global routing, the drop analysis) are left out of both. Row flow_violations is printed by ``make flow`` only and stays on the pending list; the three attempts at bringing the routing into CI are recorded under doc/attempts (flow_route_1 to flow_route_3).
 
 12.9 Layout fault
    The planted layout fault lists the slow library corner alone in the flow settings, a slip that leaves the stock flow repairing hold at one corner. On a patched copy of the tree of commit 2128912 the flow bench (after global routing, 1,227 CPU s) inserted 290 hold buffers against 1,319 with both corners, and gave a hold slack of −0.017 ns at the fast corner with every other row met, so it fails row flow_hold_fast. The unpatched tree gave +0.001 ns there, +0.016 ns setup and +0.012 ns hold at the slow corner and +0.138 ns setup at the fast corner (1,400 CPU s). The fast corner's hold slack of 1 ps is thin: the repair after the clock tree leaves 10 ps of margin on the placement's estimate, global routing's parasitics take 9 ps of it, and the repair after global routing is left out for its cost (12.8).
+
+12.10 Data registers without reset
+   On asap7 a flop with an asynchronous reset is the set-reset flop with its set input held high by a tie cell of its own, and its output is inverted. The pipeline registers of the data path need no reset: the FIFO's entries are read only after a write, the receive history and word are used only with their valid flag, and the encoder's data and the transmit word are loaded every word clock and are known a clock after their source. They were made without reset (1,336 of 4,096 flops), and the state beside them (pointers, valid flags, the word boundary, the last DBI bit, which seeds the next word's decisions) keeps its reset. After the clock tree the layout held 26,332 instances and 80,850 cell pins, against 28,287 and 84,774 before. The logic bench on the tree of commit bdaa1f6 gave the same 34 cases and 4 listed misses, and the reset test found no unknown output in reset or in the eight words after it.
+
+12.11 Eye-centre fallback in one word clock
+   A flow bench run with 1 thread in place of 4, made to see whether fewer threads cost fewer CPU seconds, placed the logic differently and missed the word clock by 24 ps at the slow corner after global routing (tree of commit bdaa1f6): the path ran from the eye centre's last error delay through the fallback's sum, its two ends, their rooms in the range and the choice between them into the aim, 32 cells in one clock. The 4-thread flow bench had met the same path by 16 ps, and ``make flow`` with 6 threads by 30 ps on the extracted layout, so the margin was placement luck. The error run's sum and its two ends, the middle less and plus half a UI, are now registered at each error code of the scan, which leaves only the choice between the ends to the clock that sets the aim, and the training takes the same clocks: the logic bench gave the same trained codes, cases and misses as before the change. One thread cost no fewer CPU seconds (2,033 s for the stage after global routing against 1,400 to 1,859 s with 4 threads, on a machine loaded by another flow run), so CI keeps 4 threads.
+
+12.12 Thread count and the layout
+   The stock flow's placement and routing are not the same for different thread counts, so the slack after global routing moves by tens of picoseconds between a 1-thread and a 4-thread run of the same tree (12.11). Each thread count gives the same layout run to run: the flow bench's figures were equal in two sign-off runs of the same code. CI's flow bench runs with 4 threads, and ``make flow`` with ``FLOW_JOBS`` threads (4 unless set), so a figure of either names its thread count where it differs.

@@ -78,7 +78,7 @@ The flow bench of the same run took `lane_logic` through the stock OpenROAD flow
 | Spread of the DAC code bits' arrivals, slow / fast corner, ps |  | 62 / 34 |
 | Flow bench CPU, s | 900 planned | 1,816 (1,859 alone on the machine, 1,400 beside one other flow run) |
 
-The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns. The layout fault (tests/faults/flow_fast_corner_dropped.patch, the slow library corner alone in the flow settings) and the circuit fault (tests/faults/predrv_turn_on_fins.patch) run only with `--release` for their CPU. A `signoff run --release` on a clean clone of commit de2dec3, beside the CI run, caught all three faults (flow_hold_fast at −0.017 ns, margin_timing at 0.034 UI at ss_hot, reset_unknowns) and ended SIGNOFF FAIL, as a release run must while rows stand on the pending list, in 84 minutes and 16,965 CPU s (datasheet, section 9.4). A second circuit fault aimed at slicer_resolve was tried and taken out, because the bench stops on the only slip that fails that row (design notes, 3.8). The run ended SIGNOFF OPEN, every failed item on the pending list, in 63 minutes beside the release run, with 12,363 CPU s for all bench runs and the logic fault's rerun against the budget of 12,000 (pending list, cpu_budget). A second clean-clone run, of commit c5ce733 (documents changed only) and alone on the machine, gave the same value for every row in 43 minutes and cost 14,059 CPU s, the lanes 1,481 to 1,706 s, the blocks 431 to 579 s and the flow bench 1,859 s. The CPU seconds of the same simulations vary by up to a fifth between runs, and both sums are over the budget. The detailed routing of the logic, which CI leaves to `make flow`, has not been run to its end, so `doc/plots/flow_layout.png` is not made yet.
+The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns. The layout fault (tests/faults/flow_fast_corner_dropped.patch, the slow library corner alone in the flow settings) and the circuit fault (tests/faults/predrv_turn_on_fins.patch) run only with `--release` for their CPU. A `signoff run --release` on a clean clone of commit de2dec3, beside the CI run, caught all three faults (flow_hold_fast at −0.017 ns, margin_timing at 0.034 UI at ss_hot, reset_unknowns) and ended SIGNOFF FAIL, as a release run must while rows stand on the pending list, in 84 minutes and 16,965 CPU s (datasheet, section 9.4). A second circuit fault aimed at slicer_resolve was tried and taken out, because the bench stops on the only slip that fails that row (design notes, 3.8). The run ended SIGNOFF OPEN, every failed item on the pending list, in 63 minutes beside the release run, with 12,363 CPU s for all bench runs and the logic fault's rerun against the budget of 12,000 (pending list, cpu_budget). A second clean-clone run, of commit c5ce733 (documents changed only) and alone on the machine, gave the same value for every row in 43 minutes and cost 14,059 CPU s, the lanes 1,481 to 1,706 s, the blocks 431 to 579 s and the flow bench 1,859 s. The CPU seconds of the same simulations vary by up to a fifth between runs, and both sums are over the budget. The detailed routing of the logic, which CI leaves to `make flow`, was run on commit d309620 outside CI: 0 violations, setup and hold met at both library corners on the extracted layout, and the picture `doc/plots/flow_layout.png` (datasheet, section 8.7).
 
 `doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` are the slicer-input eyes of the sign-off run of ff34e09, `doc/plots/model_margin_ss_hot.png` the model's worst-case eye and margin against sampling phase at ss_hot (blocks bench on the tree of commit 3353334), `doc/plots/training_tt.png` the training trace of C and line S on the tt model set, `doc/plots/wire2x_margins.png` the margins against wire scale, and `doc/plots/channel_loss.png` the channel model.
 
@@ -93,7 +93,7 @@ Two commands do all the work on a machine with the tools of section 4.
 
 `.ci/run` installs the Python packages of `requirements.txt` and calls `make test`.
 
-Characterisation that CI does not run is kept in make targets, whose results are recorded in the design notes: `make tx-char` and `make tx-eye` (transmitter impedance across the swing, PRBS7 through the transmitter, and its eye through the channel), `make slicer_pattern`, `make pd_scan` and `make dead_zone` (the detector's full function scan and its dead zone on a PRBS7 pad waveform), `make crossed` (the blocks bench at the crossed corners, recorded in `doc/crossed_corners.rst`), `make wire2x` (the blocks bench with single and doubled wire loads at tt, ss_hot and ss_cold, and the report in `doc/wire_loads.rst`), `make strobe_gate` (idle and wake on transistors, the `en` edge swept over 2 UI at every corner and the line S settling after wake, recorded in `tests/cases/strobe_gate.json`), `make drift` (the transistor lane at 0.665 V with the codes the logic held after tracking from 0.70 V on the model), `make dr1`, `make logic`, `make flow` (the lane logic through the whole stock OpenROAD flow, detailed routing and extraction included, which the sign-off's flow bench stops after global routing, with the picture `doc/plots/flow_layout.png`; not yet run to its end) and `make model-cases` (the model parameter sets under `tests/cases`, generated from the blocks bench at every corner and at tt at both temperature ends).
+Characterisation that CI does not run is kept in make targets, whose results are recorded in the design notes: `make tx-char` and `make tx-eye` (transmitter impedance across the swing, PRBS7 through the transmitter, and its eye through the channel), `make slicer_pattern`, `make pd_scan` and `make dead_zone` (the detector's full function scan and its dead zone on a PRBS7 pad waveform), `make crossed` (the blocks bench at the crossed corners, recorded in `doc/crossed_corners.rst`), `make wire2x` (the blocks bench with single and doubled wire loads at tt, ss_hot and ss_cold, and the report in `doc/wire_loads.rst`), `make strobe_gate` (idle and wake on transistors, the `en` edge swept over 2 UI at every corner and the line S settling after wake, recorded in `tests/cases/strobe_gate.json`), `make drift` (the transistor lane at 0.665 V with the codes the logic held after tracking from 0.70 V on the model), `make dr1`, `make logic`, `make flow` (the lane logic through the whole stock OpenROAD flow, detailed routing and extraction included, which the sign-off's flow bench stops after global routing, with the picture `doc/plots/flow_layout.png`, which it draws; run on commit d309620 with 6 threads: 0 detailed-route violations, slack met at both corners on the extracted layout, 13,337 CPU s) and `make model-cases` (the model parameter sets under `tests/cases`, generated from the blocks bench at every corner and at tt at both temperature ends).
 
 ## 4. Tools
 
@@ -113,7 +113,7 @@ The project needs ngspice 45 with OSDI, xschem 3.4, Icarus Verilog 13, Yosys wit
 | `nairn/logic/` | cocotb bench around the model, known-answer cases of the logic blocks, reset test and training entry |
 | `tests/` | unit tests; `tests/cases/` holds the small inputs they use and the generated model sets, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
-| `doc/` | design review table, design notes and plots |
+| `doc/` | datasheet, design review table, design notes, records of the attempts at rows out of reach (`doc/attempts`) and plots |
 
 ## 6. Benches
 
@@ -123,4 +123,4 @@ The blocks bench measures what the rows and the model need: the Vernier line ove
 
 The logic bench closes both loops of the logic around the model on the parameter sets under `tests/cases`, runs the known-answer cases of the data-path blocks (DBI-AC, PRBS15, the 16:8 and 8:16 stages with bit slip, the FIFO across its clock crossing), and runs a reset test of `lane_logic` that fails on any unknown output. A case that fails stays in and is printed as a listed miss.
 
-The flow bench takes `lane_logic` through the stock OpenROAD flow on asap7 by `flow/config.mk` (super-low-threshold cells, synthesis at the slow corner, placement, clock tree and global routing, repaired at the slow and fast library corners) and `flow/lane_logic.sdc` (the word clock at 1.333 ns, the 1.5 GHz transmit and receive clocks, a 5 % derate early and late, and bounds on the clock crossings, the detector's inputs and the DAC codes). `flow/report.tcl` then times the layout at each corner with that corner's libraries alone, on parasitics estimated from the routing guides. The bench prints the word-clock period, the derate, the worst setup and hold slack at both corners and the spread of the DAC code bits' arrivals. In CI it stops after global routing, because the detailed routing of the lane logic costs about 3,000 CPU s an iteration (design notes, 12.8); `make flow` runs the whole flow with detailed routing and extraction, counts the detailed-route violations and times the extracted layout. The flow's `make lvs` fails as installed, so no LVS of the logic is run. Nothing the flow builds is committed.
+The flow bench takes `lane_logic` through the stock OpenROAD flow on asap7 by `flow/config.mk` (super-low-threshold cells, synthesis at the slow corner, placement, clock tree and global routing, repaired at the slow and fast library corners) and `flow/lane_logic.sdc` (the word clock at 1.333 ns, the 1.5 GHz transmit and receive clocks, a 5 % derate early and late, and bounds on the clock crossings, the detector's inputs and the DAC codes). `flow/report.tcl` then times the layout at each corner with that corner's libraries alone, on parasitics estimated from the routing guides. The bench prints the word-clock period, the derate, the worst setup and hold slack at both corners and the spread of the DAC code bits' arrivals. In CI it stops after global routing, because the detailed routing of the lane logic costs about 10,000 CPU s (design notes, 12.8, and `doc/attempts`); `make flow` runs the whole flow with detailed routing and extraction, counts the detailed-route violations and times the extracted layout. The flow's `make lvs` fails as installed, so no LVS of the logic is run. Nothing the flow builds is committed.
