@@ -474,7 +474,7 @@ Strobe gate, en offsets of 3 with a wrong divider phase      schematic          
 8.1 Runs and conditions
 -----------------------
 
-The figures of this section are from the sign-off run ``signoff run signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit de2dec3 on 8 cores, unless a table names another run. Each figure is tagged with one of the kinds below.
+The figures of this section are from the sign-off run ``signoff run signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit de2dec3 on 8 cores, unless a table names another run. The sign-off run of commit 24d0412, whose code is that of commit d309620, after the data registers lost their reset and the eye centre's fallback was registered, gave the same value for every row but those of the flow bench (section 8.7) and for every other figure printed by the lane, blocks and logic benches but their CPU and wall seconds (section 9.3). Each figure is tagged with one of the kinds below.
 
 =========  ========================================================================
 Kind       Meaning
@@ -638,7 +638,7 @@ The constraints hold the 1.5 GHz transmit and receive clocks at 666.5 ps beside 
 9.1 Continuous integration
 --------------------------
 
-``.ci/run`` installs the Python packages of the project's requirements and calls ``make test``. ``make test`` runs the unit tests, then ``signoff run signoff/lane.toml`` whole. It prints the pending list and the CPU seconds of each bench run with their sum against the budget, and fails on a FAIL or ERROR verdict. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that all failures stand on the pending list with their reasons. On commit de2dec3 the 707 unit tests passed and the sign-off run ended ``SIGNOFF OPEN``.
+``.ci/run`` installs the Python packages of the project's requirements and calls ``make test``. ``make test`` runs the unit tests, then ``signoff run signoff/lane.toml`` whole. It prints the pending list and the CPU seconds of each bench run with their sum against the budget, and fails on a FAIL or ERROR verdict. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that all failures stand on the pending list with their reasons. On commit 24d0412 the 707 unit tests passed and the sign-off run ended ``SIGNOFF OPEN`` in 44 minutes.
 
 The sign-off runs the four benches below.
 
@@ -656,14 +656,14 @@ The flow bench takes the lane logic through the stock OpenROAD flow up to global
 9.2 Planted faults
 ------------------
 
-The faults below are patches, planted or tried, that sign-off must catch. The catches are those of the release run of commit de2dec3 (section 9.4).
+The faults below are patches, planted or tried, that sign-off must catch. The catches are those of the release run of commit 24d0412 (section 9.4).
 
 ========================  ===============  ===================  ===================================================================
 Fault                     Aimed at         Runs                 Result
 ========================  ===============  ===================  ===================================================================
 train_words_unreset       reset_unknowns   each CI run          caught, 1 output unknown after reset
 predrv_turn_on_fins       margin_timing    with --release only  caught, 0.034 UI at ss_hot and 3 of 5 corners below 0.15 UI
-flow_fast_corner_dropped  flow_hold_fast   with --release only  caught, hold slack −0.017 ns at the fast library corner
+flow_fast_corner_dropped  flow_hold_fast   with --release only  caught, hold slack −0.008 ns at the fast library corner
 StrongARM tail slip       slicer_resolve   taken out            the bench stops on the only slip that fails the row (no value)
 ========================  ===============  ===================  ===================================================================
 
@@ -672,22 +672,22 @@ The first is the training word counter left out of the sequencer's reset, the se
 9.3 CPU time
 ------------
 
-The sign-off run of commit de2dec3 cost 12,363 CPU s for all bench runs and the logic fault's rerun, against a budget of 12,000 CPU s, and took 63 minutes on 8 cores. A release run of the same commit shared the machine, which raised the cost of every run. The sign-off run of commit 080ad7b, alone on the machine, cost 9,246 CPU s for the same simulations without the flow bench and the data-path cases. The cost of each run of commit de2dec3 is given below.
+The sign-off run of commit 24d0412 cost 12,145 CPU s for all bench runs and the logic fault's rerun, against a budget of 12,000 CPU s, and took 44 minutes on 8 cores, with another sign-off run of the same commit on the machine for most of that time. The cost of each run is given below.
 
 =============================================  ========  ========  ========  ========  ========
 Figure                                         tt        ss_hot    ss_cold   ff_hot    ff_cold
 =============================================  ========  ========  ========  ========  ========
-Lane bench CPU, s                              1333      1272      1336      1322      1452
-Lane CPU per simulated bit, s                  7.5       7.0       7.5       7.3       8.3
-Blocks bench CPU, s (of which the gate check)  452 (84)  451 (77)  455 (83)  447 (96)  481 (95)
+Lane bench CPU, s                              1315      1290      1316      1366      1480
+Lane CPU per simulated bit, s                  6.9       6.7       6.9       7.3       8.1
+Blocks bench CPU, s (of which the gate check)  494 (69)  494 (68)  509 (78)  406 (65)  440 (85)
 =============================================  ========  ========  ========  ========  ========
 
-The three blocks runs with doubled loads cost 363 to 419 CPU s, the logic bench 166 CPU s and its fault's rerun 195 CPU s, and the flow bench 1,816 CPU s (1,400 CPU s on the same tree beside one other flow run). A second clean-clone sign-off run, of commit c5ce733, whose code is that of commit de2dec3, ran alone on the machine, gave the same value for every row, and took 43 minutes and 14,059 CPU s, with the lanes at 1,481 to 1,706 CPU s and the flow bench at 1,859 CPU s. The CPU seconds of the same simulations vary by up to a fifth between runs. The blocks runs and the flow bench cost more than planned (section 10, cpu_budget).
+The three blocks runs with doubled loads cost 343 to 381 CPU s, the logic bench 157 CPU s and its fault's rerun 135 CPU s, and the flow bench 1,650 CPU s. The sign-off run of commit de2dec3 cost 12,363 CPU s beside a release run, and a clean-clone run of commit c5ce733, whose code is that of de2dec3, 14,059 CPU s alone on the machine, with the same value for every row. The CPU seconds of the same simulations vary by up to a fifth between runs, and every sum so far is over the budget. The blocks runs and the flow bench cost more than planned (section 10, cpu_budget).
 
 9.4 Release
 -----------
 
-``signoff run signoff/lane.toml --release`` was run on a clean clone of commit de2dec3, the last commit with code in it, on 8 cores beside the CI run of the same commit. It ended ``SIGNOFF FAIL``, as a release run must while rows stand on the pending list: the spec check failed on the five rows of section 10 that are not met or not printed (logic_failures, gate_phase, gate_offsets, vref_centre_error and flow_violations), and the faults check caught all three planted faults. The run took 84 minutes and 16,965 CPU s, of which 5,306 s were the three faults' reruns. No release is cut.
+``signoff run signoff/lane.toml --release`` was run on a clean clone of commit 24d0412, whose code is that of commit d309620, on 8 cores, alone on the machine after the CI run of the same commit. It ended ``SIGNOFF FAIL``, as a release run must while rows stand on the pending list: the spec check failed on the five rows of section 10 that are not met or not printed (logic_failures, gate_phase, gate_offsets, vref_centre_error and flow_violations), and the faults check caught all three planted faults (section 9.2). The run took 59 minutes and 16,616 CPU s, of which 4,822 s were the three faults' reruns; its bench runs without the faults cost 11,794 CPU s. A release run of commit de2dec3, beside that commit's CI run, had ended the same way, with the layout fault caught at −0.017 ns. No release is cut.
 
 10. Open items
 ==============
@@ -718,13 +718,13 @@ The rows and items that stand on the pending list are given below with their sta
      - Out of reach in CI after three recorded attempts (doc/attempts, flow_route_1 to flow_route_3). The flow bench in CI stops after global routing and counts no detailed-route violations, because the detailed routing of the lane logic on asap7 costs more than a whole CI run. Best figure 0 violations, from ``make flow`` with 6 threads on commit d309620, whose detailed routing took 10,015 CPU s and the whole flow 13,337 CPU s, against the 900 CPU s planned for the flow bench (section 8.7, design notes 12.8).
    * - fault_circuit_model
      - fault, release only
-     - The fault predrv_turn_on_fins runs only with --release, because its check reruns the blocks bench at all five corners, about 2,300 CPU s, which the 12,000 CPU s of a CI run do not hold beside the lanes (9,922 s in the sign-off run of d2b11cd). A signoff run --release on a clean clone of commit 2d00c7f caught it by margin_timing, with 0.030 UI at ss_hot and 4 of 5 corners below 0.15, the training having failed at tt, where the row read 0.120. The release run of commit de2dec3 caught it again by margin_timing (0.034 UI at ss_hot, 3 of 5 corners below 0.15 UI).
+     - The fault predrv_turn_on_fins runs only with --release, because its check reruns the blocks bench at all five corners, about 2,300 CPU s, which the 12,000 CPU s of a CI run do not hold beside the lanes (9,922 s in the sign-off run of d2b11cd). A signoff run --release on a clean clone of commit 2d00c7f caught it by margin_timing, with 0.030 UI at ss_hot and 4 of 5 corners below 0.15, the training having failed at tt, where the row read 0.120. The release runs of commits de2dec3 and 24d0412 caught it again by margin_timing (0.034 UI at ss_hot, 3 of 5 corners below 0.15 UI).
    * - fault_circuit_blocks
      - fault, not built
      - A second circuit fault aimed at slicer_resolve (ss_hot, ss_cold), a StrongARM tail of 1 fin for 16, stops the blocks bench, which the sign-off of commit 86ba8d4 counted as no value rather than a failed row, so it was not caught. Slips that leave the bench running (tail or input pair at 2 fins, latch, precharge or SR-latch input devices at 24 fins, other threshold flavours) resolve in at most 68 ps at ss_hot, inside the row's 70 ps (design notes, 3.8).
    * - fault_layout
      - fault, release only
-     - The fault flow_fast_corner_dropped, the flow settings with the slow library corner alone, runs only with --release, because its rerun of the flow bench cost 1,227 to 1,731 CPU s, which with the flow bench's own 1,400 to 1,816 s takes a CI run past 12,000 CPU s. The release run of commit de2dec3 caught it by flow_hold_fast (−0.017 ns).
+     - The fault flow_fast_corner_dropped, the flow settings with the slow library corner alone, runs only with --release, because its rerun of the flow bench cost 1,227 to 1,731 CPU s, which with the flow bench's own 1,400 to 1,816 s takes a CI run past 12,000 CPU s. The release run of commit de2dec3 caught it by flow_hold_fast (−0.017 ns), and that of commit 24d0412 by the same row (−0.008 ns), its rerun costing 1,821 CPU s.
    * - vernier_dac_edges
      - open
      - Rows vernier_range, vernier_step and vernier_monotonic now read the curve with vctl from rdac64 through line S's tap tree, on the worse of the two edges. The blocks bench still measures the rising edge with an ideal vctl source at each code's tap voltage, so its figures meet the rows' former wording only.
@@ -748,7 +748,7 @@ The rows and items that stand on the pending list are given below with their sta
      - The transistor dead-zone scan is recorded at ss_hot with wire_scale 1 only (half width 4.08 ps against the derived 1.75 ps, which it replaces there), and the other corners and doubled loads budget the derived figure, which takes the edge receiver as an ideal sampler, and need a scan each of about 1,600 CPU s (design notes, 4.7). The ss_hot record was measured before flop R moved one reference cell behind the B clock, which moved the A and B sampling instants by at most 0.026 ps (design notes, 4.6).
    * - cpu_budget
      - open, over budget
-     - In the sign-off run of commit 080ad7b a blocks run cost 363 to 453 CPU s with the short strobe-gate check (64 to 95 s of it) and 307 to 322 s without it at doubled loads, against the plan's 200 s (Vernier about 130 s, strobe path about 170 s, slicer about 55 s), and a lane with its blocks part cost 1,128 to 1,314 s against 1,400 s, with 1,462 s at ff_cold in the run of 86ba8d4 an hour earlier. The whole run cost 9,246 s against 10,356 s in that earlier run, the circuit fault predrv_turn_on_fins adds about 2,300 s with --release only, and the strobe-path deck keeps the whole DAC, since a source in its place moved the code-32 delays by 0.6 to 0.9 ps, beyond the 0.2 ps allowed. The flow bench, stopped after global routing, cost 1,400 CPU s on the tree of commit 2128912 beside one other flow run, against the 900 CPU s planned, and the sign-off run of commit de2dec3, beside a release run, 12,363 CPU s in all (section 9.3).
+     - In the sign-off run of commit 080ad7b a blocks run cost 363 to 453 CPU s with the short strobe-gate check (64 to 95 s of it) and 307 to 322 s without it at doubled loads, against the plan's 200 s (Vernier about 130 s, strobe path about 170 s, slicer about 55 s), and a lane with its blocks part cost 1,128 to 1,314 s against 1,400 s, with 1,462 s at ff_cold in the run of 86ba8d4 an hour earlier. The whole run cost 9,246 s against 10,356 s in that earlier run, the circuit fault predrv_turn_on_fins adds about 2,300 s with --release only, and the strobe-path deck keeps the whole DAC, since a source in its place moved the code-32 delays by 0.6 to 0.9 ps, beyond the 0.2 ps allowed. The flow bench, stopped after global routing, cost 1,400 to 1,859 CPU s against the 900 CPU s planned. The sign-off run of commit de2dec3 cost 12,363 CPU s beside a release run, a run of the same code alone on the machine 14,059 CPU s, and the sign-off run of commit 24d0412 12,145 CPU s, 145 s over, with another sign-off run on the machine for most of its time (section 9.3). The data registers without reset cut the layout's instances by 7 % and a 1-thread flow bench cost no less (design notes, 12.10 and 12.11). Levers left: the lane's tap trees cut to their selected paths, and the blocks parts the rows do not need.
    * - case_r2_5
      - case, not built
      - The logic opens the strobe gate in the middle of the word before the strobe starts, so that edges count from a word boundary as at wake, and the logic case releases its reset at three phases with the same slips. The lane logic's 8:16 stage resets with the receive reset while the gate is closed, but the reset-phase case runs the loop logic around the model, whose 8:16 stage is the model's own.

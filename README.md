@@ -20,7 +20,7 @@ The strobe is placed by a semi-digital delay-locked loop. Its phase detector ove
 
 ## 2. Results
 
-The figures below are from the sign-off run `signoff run signoff/lane.toml` made by `.ci/run` on a clean clone of commit de2dec3, on 8 cores, with a release run of the same commit on the same machine at the same time. The lane rows and the block rows (Vernier, slicer, detector, strobe gate) are schematic simulations in ngspice 45 on the ASAP7 models with estimated wire loads. The peak-distortion margins, the worst-case eye, the dead zone, the model eye, the trained codes, the training time and the wake come from the model and the logic, the latter in Icarus. Nothing here is from an extracted layout. The limits are the specification's.
+The figures below are from the sign-off run `signoff run signoff/lane.toml` made by `.ci/run` on a clean clone of commit 24d0412, whose code is that of commit d309620, on 8 cores, with another sign-off run on the same machine for most of its time. Every row value but the flow bench's equals that of the sign-off run of commit de2dec3, before the data registers lost their reset and the eye centre's fallback was registered (design notes, 12.10 and 12.11). The lane rows and the block rows (Vernier, slicer, detector, strobe gate) are schematic simulations in ngspice 45 on the ASAP7 models with estimated wire loads. The peak-distortion margins, the worst-case eye, the dead zone, the model eye, the trained codes, the training time and the wake come from the model and the logic, the latter in Icarus. Nothing here is from an extracted layout. The limits are the specification's.
 
 The lane carries PRBS7 through the transmitter, pads, the coupled channel with both neighbours running their own PRBS7, and the whole receiver on transistors, with the codes that the logic trained on the model of the same corner. It is judged on the bits that the demux outputs deliver.
 
@@ -41,8 +41,8 @@ The lane carries PRBS7 through the transmitter, pads, the coupled channel with b
 | Trained C / line S |  | 29 / 27 | 45 / 35 | 31 / 22 | 31 / 32 | 40 / 41 |
 | Trained trim / VREF code |  | 2 / 31 | 0 / 31 | 1 / 31 | 2 / 31 | 3 / 31 |
 | Model / transistor eye-centre code of line S |  | 28 / 28.3 | 36 / 37.3 | 22 / 22.9 | 31 / 30.5 | 41 / 42.2 |
-| Lane CPU per simulated bit, s |  | 7.5 | 7.0 | 7.5 | 7.3 | 8.3 |
-| Lane bench CPU, s |  | 1333 | 1272 | 1336 | 1322 | 1452 |
+| Lane CPU per simulated bit, s |  | 6.9 | 6.7 | 6.9 | 7.3 | 8.1 |
+| Lane bench CPU, s |  | 1315 | 1290 | 1316 | 1366 | 1480 |
 | Peak-distortion voltage margin, mV | ≥ 80 | 185 | 158 | 191 | 181 | 165 |
 | Peak-distortion timing margin, UI | ≥ 0.15 | 0.308 | 0.220 | 0.286 | 0.318 | 0.334 |
 | Timing margin at 14 Gb/s, UI | ≥ 0.1 (stretch) | 0.261 | 0.190 | 0.250 | 0.273 | 0.296 |
@@ -58,7 +58,7 @@ The lane carries PRBS7 through the transmitter, pads, the coupled channel with b
 | Blocks centring at the trained codes, signed, UI |  | -0.024 | -0.054 | -0.014 | +0.041 | -0.021 |
 | Strobe gate, en offsets with a wrong divider phase of 3 |  | 0 | 0 | 0 | 0 | 0 |
 | Line S settling in the first cycle after wake, code 0, rising, ps |  | +0.81 | +1.08 | +0.57 | +0.72 | +0.51 |
-| Blocks bench CPU, s (of which the gate check) |  | 452 (84) | 451 (77) | 455 (83) | 447 (96) | 481 (95) |
+| Blocks bench CPU, s (of which the gate check) |  | 494 (69) | 494 (68) | 509 (78) | 406 (65) | 440 (85) |
 
 Each lane run simulates 128 PRBS7 bits (13.4 ns), which proves no low error rate. The model's margins are worst-case peak distortion with both neighbours at their worst alignment and assume 0.5 ps rms of random jitter at an estimated 1e-12 (Q = 7). Every binding row of the lane and the blocks is met at every corner. The wake is the logic on the corner's model set, trained, idled and woken, with the line S settling after wake that `make strobe_gate` recorded at that corner on transistors. The VREF error counts the lane's start-up drift of the DAC node, which the row beside it separates from the kick at the sampling instants (design notes, 3.7; pending list, vref_start). The dead zone at ss_hot is the transistor scan of `make dead_zone` on the resized driver (design notes, 4.7), wider than the model's derivation, which the other corners still use.
 
@@ -66,19 +66,19 @@ This run follows the data-path logic, its layout through the stock OpenROAD flow
 
 The logic bench ran 34 cases, of which 4 are listed misses, all of the loop: the skew sweeps over one UI at ss_cold and ff_cold both end 1.62 codes from the model's eye-centre code against one code (design notes, 10.1 and 12.1), the restart case at ff_cold's narrowest trim ends 2 codes from it, and the trim choice takes trim 2 where the bench rule gives 1 at two of 16 ss_cold skews (pending list, logic_failures). The six data-path cases pass: DBI-AC against its rule on random and worst-case words with at most four of nine wires toggling, the decoder and the round trip, PRBS15, the 16:8 stage, word alignment after slips over all 16 positions both ways, and the FIFO across its clock crossing at the phase limits, with drift and hold. The reset test found no unknown output of `lane_logic` among its 19 outputs and 128 register addresses.
 
-The flow bench of the same run took `lane_logic` through the stock OpenROAD flow to global routing on the kit's super-low-threshold cells and timed it at each library corner on parasitics estimated from the routing guides. These are layout figures of the logic before detailed routing, not from an extracted layout.
+The flow bench of the same run took `lane_logic` through the stock OpenROAD flow to global routing on the kit's super-low-threshold cells with 4 threads and timed it at each library corner on parasitics estimated from the routing guides. These are layout figures of the logic before detailed routing. Beside them stand the figures of `make flow` on commit d309620 with 6 threads, on the extracted layout after detailed routing, made outside CI; the two thread counts place the logic differently, so they are two layouts of the same logic (design notes, 12.12).
 
-| Figure | Limit | Value |
-|---|---|---|
-| Detailed-route violations | 0 | not counted in CI (pending list, flow_violations) |
-| Word-clock period in the constraints, ns | ≤ 1.334 | 1.333 |
-| Derate, early and late, % | ≥ 5 | 5 |
-| Setup / hold slack at the slow library corner, ns | ≥ 0 | +0.016 / +0.012 |
-| Setup / hold slack at the fast library corner, ns | ≥ 0 | +0.138 / +0.001 |
-| Spread of the DAC code bits' arrivals, slow / fast corner, ps |  | 62 / 34 |
-| Flow bench CPU, s | 900 planned | 1,816 (1,859 alone on the machine, 1,400 beside one other flow run) |
+| Figure | Limit | Flow bench, CI | `make flow`, extracted |
+|---|---|---|---|
+| Detailed-route violations | 0 | not counted in CI (pending list, flow_violations) | 0 |
+| Word-clock period in the constraints, ns | ≤ 1.334 | 1.333 | 1.333 |
+| Derate, early and late, % | ≥ 5 | 5 | 5 |
+| Setup / hold slack at the slow library corner, ns | ≥ 0 | +0.014 / +0.009 | +0.054 / +0.029 |
+| Setup / hold slack at the fast library corner, ns | ≥ 0 | +0.137 / +0.008 | +0.158 / +0.007 |
+| Spread of the DAC code bits' arrivals, slow / fast corner, ps |  | 65 / 37 | 61 / 37 |
+| CPU, s | 900 planned | 1,650 | 13,337 |
 
-The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns. The layout fault (tests/faults/flow_fast_corner_dropped.patch, the slow library corner alone in the flow settings) and the circuit fault (tests/faults/predrv_turn_on_fins.patch) run only with `--release` for their CPU. A `signoff run --release` on a clean clone of commit de2dec3, beside the CI run, caught all three faults (flow_hold_fast at −0.017 ns, margin_timing at 0.034 UI at ss_hot, reset_unknowns) and ended SIGNOFF FAIL, as a release run must while rows stand on the pending list, in 84 minutes and 16,965 CPU s (datasheet, section 9.4). A second circuit fault aimed at slicer_resolve was tried and taken out, because the bench stops on the only slip that fails that row (design notes, 3.8). The run ended SIGNOFF OPEN, every failed item on the pending list, in 63 minutes beside the release run, with 12,363 CPU s for all bench runs and the logic fault's rerun against the budget of 12,000 (pending list, cpu_budget). A second clean-clone run, of commit c5ce733 (documents changed only) and alone on the machine, gave the same value for every row in 43 minutes and cost 14,059 CPU s, the lanes 1,481 to 1,706 s, the blocks 431 to 579 s and the flow bench 1,859 s. The CPU seconds of the same simulations vary by up to a fifth between runs, and both sums are over the budget. The detailed routing of the logic, which CI leaves to `make flow`, was run on commit d309620 outside CI: 0 violations, setup and hold met at both library corners on the extracted layout, and the picture `doc/plots/flow_layout.png` (datasheet, section 8.7).
+The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns. The layout fault (tests/faults/flow_fast_corner_dropped.patch, the slow library corner alone in the flow settings) and the circuit fault (tests/faults/predrv_turn_on_fins.patch) run only with `--release` for their CPU. A `signoff run --release` on a clean clone of commit 24d0412, alone on the machine after the CI run, caught all three faults (flow_hold_fast at −0.008 ns, margin_timing at 0.034 UI at ss_hot with 3 of 5 corners below 0.15 UI, reset_unknowns with 1 output) and ended SIGNOFF FAIL, as a release run must while rows stand on the pending list, in 59 minutes and 16,616 CPU s, of which 4,822 s were the three faults' reruns (datasheet, section 9.4). A second circuit fault aimed at slicer_resolve was tried and taken out, because the bench stops on the only slip that fails that row (design notes, 3.8). The CI run ended SIGNOFF OPEN, every failed item on the pending list, in 44 minutes, with 12,145 CPU s for all bench runs and the logic fault's rerun against the budget of 12,000 (pending list, cpu_budget); the same benches cost 11,794 CPU s in the release run, alone on the machine, which with the logic fault's 173 s is 11,967 s. The CPU seconds of the same simulations vary by up to a fifth between runs. The detailed routing of the logic, which CI leaves to `make flow`, was run on commit d309620 outside CI: 0 violations, setup and hold met at both library corners on the extracted layout, and the picture `doc/plots/flow_layout.png` (datasheet, section 8.7).
 
 `doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` are the slicer-input eyes of the sign-off run of ff34e09, `doc/plots/model_margin_ss_hot.png` the model's worst-case eye and margin against sampling phase at ss_hot (blocks bench on the tree of commit 3353334), `doc/plots/training_tt.png` the training trace of C and line S on the tt model set, `doc/plots/wire2x_margins.png` the margins against wire scale, and `doc/plots/channel_loss.png` the channel model.
 
