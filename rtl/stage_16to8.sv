@@ -28,8 +28,8 @@ module stage_16to8 #(
       turn <= ~turn;
   end
 
-  // The word has no reset: it is taken on the first middle edge after
-  // reset, a word clock after it is loaded.
+  // The word has no reset: it is loaded on every word edge, reset or not,
+  // and first taken on the middle edge half a word clock later.
   always_ff @(posedge clk)
     word_held <= word;
 
