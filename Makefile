@@ -9,7 +9,7 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLIST := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 XHOME   := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist lane blocks logic flow model-cases crossed slicer_pattern tx-char tx-eye pd_scan dead_zone strobe_gate dr1 drift wire2x test signoff plots clean
+.PHONY: all netlist lane blocks logic flow model-cases crossed slicer_pattern tx-char tx-eye pd_scan dead_zone strobe_gate strobe_gate_mismatch dr1 drift wire2x test signoff plots clean
 
 all: netlist
 
@@ -132,6 +132,20 @@ strobe_gate: netlist
 	        --plot build/run/strobe_gate_$$c/plots --record tests/cases/strobe_gate.json \
 	        --run "commit $$(git rev-parse --short HEAD)" || status=1; done; \
 	exit $$status
+
+# strobe gate over mismatch seeds: stb_rx with a threshold draw on every
+# device from fixed seeds, the en edge at both end offsets of the static
+# word (-1 UI and +1 UI), one deck of all seeds a corner and at most three
+# ngspice runs at once, the corners where a parked pad is most at risk
+# first, outside CI. The corners' entries in tests/cases/strobe_gate_mismatch.json
+# are replaced, failures too, each corner's worst seed is plotted in its run
+# folder, a summary is printed, and the target fails on any wrong phase.
+STROBE_GATE_MISMATCH_SEEDS ?= 40
+STROBE_GATE_MISMATCH_CORNERS ?= ss_cold,ss_hot,ff_hot,ff_cold,tt
+strobe_gate_mismatch: netlist
+	$(PYTHON) -m nairn.blocks.strobe_gate --mismatch-seeds $(STROBE_GATE_MISMATCH_SEEDS) \
+	    --corners $(STROBE_GATE_MISMATCH_CORNERS) --jobs 3 --workdir build/run/strobe_gate_mismatch \
+	    --record tests/cases/strobe_gate_mismatch.json --run "make strobe_gate_mismatch"
 
 # one Vernier cell at every corner: ss/ff range ratio and step ratio
 dr1: netlist

@@ -164,7 +164,7 @@ tx_half         output     72     clk_tx             eight bits of each of the n
 rx_half         input      72     rx_clk             eight bits of each pin from the demux trees, in the order of tx_half
 dec             input      1      asynchronous       detector decision, synchronised by two flops
 flag            input      1      asynchronous       detector's fresh-decision flag, synchronised with dec
-flag_clr        output     1      clk                clears the detector's flag once it has been captured
+flag_clr        output     1      clk                clears the detector's flag: high in the first half of every word, so each word's rise clears it
 stb_toggle      output     1      clk                strobe toggling when high, static at differential low when low
 stb_park        output     1      clk                parks both strobe legs low
 dq_park         output     1      clk                parks the data drivers low
@@ -285,10 +285,10 @@ Address    Name          Access           Reset   Meaning
 20         vref_default  R/W              32      VREF code loaded at training start and restored when step 6 fails, bits 5:0
 21         timeout1      R/W              64      time-out of step 1 in word clocks
 22         timeout2      R/W              4096    time-out of step 2 in word clocks
-23         timeout3      R/W              2048    time-out of step 3 in word clocks, and the missing-data time-out of steps 2 and 3
+23         timeout3      R/W              2048    time-out of step 3 in word clocks, the missing-data time-out of steps 2 and 3, and 16 times that of steps 4 to 7
 24         timeout4      R/W              1536    time-out of step 4 in word clocks
 25         timeout5      R/W              2048    time-out of step 5 in word clocks
-26         timeout6      R/W              1536    time-out of step 6 in word clocks
+26         timeout6      R/W              1536    margin of step 6's time-out, which adds to it 128 times (address 59 + 8) and three times address 60, for each search
 27         timeout7      R/W              512     time-out of step 7 in word clocks
 28         trim_limit0   R/W              21      largest UI at the widest trim, in mean codes, for which trim 0 is chosen, bits 6:0
 29         trim_limit1   R/W              25      the same for trim 1
@@ -321,7 +321,11 @@ Address    Name          Access           Reset   Meaning
 56         idle_status   R                0x0000  idle status bits (section 5.3)
 57         wake_words    R                0       word clocks of the last wake, from the request to its end
 58         idles         R                0       idles entered since reset
-59 to 63   reserved      R                0       read as 0
+59         vref_dwell    R/W              8       word clocks at each VREF code of step 6 before its check
+60         vref_wait     R/W              384     word clocks at the first code of each VREF sweep and after the search, five time constants of the slowest corner's DAC and more
+61         vref_inset    R/W              1       codes inside the edge of step 4's error-free run at which line S is held for the VREF search, bits 5:0
+62         vref_line_s   R                0       line S code of the last VREF search
+63         reserved      R                0       read as 0
 64         data_path     R/W              0x0004  bits 1:0 pattern source (section 4.6), bit 2 DBI-AC on, bit 3 PRBS15 checked
 65         pin_errors    R/W1C            0       bits 8:0 pins that saw a pattern error, bit 8 the DBI pin, cleared by writing ones, and any write also clears address 66
 66         error_words   R                0       words with a pattern error on any pin, saturating at 0xFFFF
@@ -342,7 +346,7 @@ Bit       Meaning                                         Set in
 2         UI not measured                                 step 2
 3         restarted after a saturation                    step 3
 4         second saturation                               steps 3 and 5
-5         missing data                                    steps 2 and 3
+5         missing data                                    steps 2 to 7
 6         missing strobe                                  steps 2 and 3
 7         no error-free line S code                       step 4
 8         no error-free VREF code                         step 6
@@ -350,7 +354,8 @@ Bit       Meaning                                         Set in
 10        tracking guard                                  step 6 onwards
 11        tracking saturation                             step 6 onwards
 12        eye-centre fallback used                        step 4
-13 to 15  read as 0
+13        VREF run not bounded on both sides              step 6
+14, 15    read as 0
 ========  ==============================================  ===============
 
 The output trained is bit 0 set with bit 1 clear, train_fail is bit 1, and track_flag is bit 10 or bit 11.
@@ -382,7 +387,7 @@ The output wake_fail is bit 2 or bit 3.
 6.1 Steps
 ---------
 
-Training starts on train_start and runs the seven steps below in order. Each step has a time-out register counted in word clocks. A time-out of step n sets bit n of address 1 and ends the training with bit 1 of address 0. Flags 2 and 4 to 9 also end the training, while flags 3 and 12 only report.
+Training starts on train_start and runs the seven steps below in order. Each step has a time-out register counted in word clocks. A time-out of step n sets bit n of address 1 and ends the training with bit 1 of address 0. Flags 2, 4 to 9 and 13 also end the training, while flags 3 and 12 only report.
 
 ====  =====================================  ================  ====================  =====================
 Step  Action                                 Time-out address  Default, word clocks  Flags, address 0 bits
@@ -390,20 +395,20 @@ Step  Action                                 Time-out address  Default, word clo
 1     receive reset and strobe start         21                64                    time-out only
 2     UI measurement at the widest trim      22                4096                  2, 5, 6
 3     lock from C = 32                       23                2048                  3, 4, 5, 6
-4     line S sweep and eye centre            24                1536                  7, 12
-5     lock point nearest the eye and offset  25                2048                  4
-6     VREF sweep                             26                1536                  8
-7     word alignment and skew window         27                512                   9
+4     line S sweep and eye centre            24                1536                  5, 7, 12
+5     lock point nearest the eye and offset  25                2048                  4, 5
+6     VREF search                            26                4736 a search         5, 8, 13
+7     word alignment and skew window         27                512                   5, 9
 ====  =====================================  ================  ====================  =====================
 
 The steps work as follows.
 
 1. The receive dividers, the 8:16 stage and the FIFO's write side are released from reset with the strobe gated, after one interval of address 18. The gate opens in the middle of the word before the strobe starts to toggle, after two intervals, so that the dividers count from a word boundary as at wake, and the slip count of step 7 does not depend on the phase of the reset release. Step 2 starts after three intervals.
 2. With the loop open at the widest trim, trim 3, C is swept from 0 to 63 with one vote per code. Two like transitions of the decisions give one UI in codes (address 8) and, through the step table, in mean codes (address 53). The trim is the narrowest at which one UI spans at most 32 codes, chosen through the limits at addresses 28 to 30, and the UI at that trim (address 9) follows from the scales at addresses 31 to 34. A sweep with no UP decision flags a missing strobe.
-3. The loop locks from C = 32 at the chosen trim. Lock is a reversal of the vote's direction or eight holding votes in a row. A saturation restarts the lock once, one UI of delay from the end that was hit, and a second saturation ends the training. No fresh decision within the time-out of address 23 flags missing data, and a walk of C down by one UI of delay with no UP flags a missing strobe.
+3. The loop locks from C = 32 at the chosen trim. Lock is a reversal of the vote's direction or eight holding votes in a row. A saturation restarts the lock once, one UI of delay from the end that was hit, and a second saturation ends the training. No fresh decision within the time-out of address 23 flags missing data, and a walk of C down by one UI of delay with no UP flags a missing strobe. From step 4 to step 7, whose patterns carry a data edge every word, a sixteenth of that time-out without a fresh decision flags missing data and ends the training with C held.
 4. With C held, line S is swept from 0 to 63, and the PRBS7 checker is read for 8 words a code after the settling interval. The eye centre is the middle, in delay through the step table and to 1/16 of a code, of the error-free run bounded on both sides that lies nearest mid-range. Where no run is bounded, the middle of the error run plus or minus half a UI is taken, whichever lies in range with more room, and the fallback flag is set.
 5. Where step 3 locked away from the eye, C is first moved towards it in steps of one UI of codes, and the loop is closed at the lock point nearest the eye centre. The offset (address 5) is the eye centre less the mean of C over 16 votes, rounded to a code. A saturation returns once to the lock point of step 3.
-6. With the loop tracking, the VREF code is swept from 0 to 63 for 8 words a code and set to the middle of the longest error-free run.
+6. At the eye centre the eye is taller than the DAC's range, so VREF is searched with line S held at a code inside an edge of step 4's error-free run (address 61; the low edge, or the high one where the run reaches code 0), where the eye is shorter, while C goes on tracking. VREF is swept up from 0 to 63 and down again into one error map, 8 words a code after the dwell of address 59, so that the lag of the DAC's settling into the byte's filters cancels in the middle of the run; the first code of each sweep and the code found are held for the words of address 60. VREF is set to the middle of the longest error-free run. A search with no error-free code is made again a code further into the eye, one whose run is not bounded on both sides a code further out, and after three searches training ends on flag 8 or 13. Address 62 holds line S's code of the search, the instant at which VREF is centred; the eye's middle there differs from its middle at the trained instant, which the voltage margin pays (section 8.4).
 7. The alignment word is sent on the loop source and its rotation read after the settling interval. When one rotation is seen four times in a row, the 8:16 stage is slipped by that many bits. With no rotation left, the total skew is written to address 13 and checked against the window of addresses 35 and 36.
 
 6.2 Tracking
@@ -414,12 +419,12 @@ After step 7 the loop tracks, and line S follows C plus the offset, saturating a
 6.3 Training time
 -----------------
 
-The training time below is the logic in Icarus, trained from reset on the model of each corner in the lane bench of the sign-off run of commit de2dec3.
+The training time below is the logic in Icarus, trained from reset on the model of each corner in the lane bench of the sign-off run of commit 48fee9a. The VREF search of step 6, two sweeps of 64 codes at 16 words a code and three waits of 384 words, takes 4.3 µs of it (design notes, 10.12).
 
 =================  ===============  =============  ====  ======  =======  ======  =======
 Figure             Kind             Limit          tt    ss_hot  ss_cold  ff_hot  ff_cold
 =================  ===============  =============  ====  ======  =======  ======  =======
-Training time, µs  model and logic  ≤ 8 (stretch)  6.04  6.16    5.78     5.79    6.35
+Training time, µs  model and logic  ≤ 8 (stretch)  9.03  9.15    8.77     8.78    9.34
 =================  ===============  =============  ====  ======  =======  ======  =======
 
 7. Idle and wake
@@ -456,14 +461,15 @@ The number of flush words is set at address 54, 3 by default, and the wake time-
 7.2 Wake time and strobe gate
 -----------------------------
 
-The wake time and the strobe-gate figures are given below. The wake is the logic, trained, idled and woken on the model of each corner in the lane bench of the sign-off run of commit de2dec3, with the line S settling that ``make strobe_gate`` recorded at that corner on transistors on commit a9ff27c. The gate check is the blocks bench of the same sign-off run.
+The wake time and the strobe-gate figures are given below. The wake is the logic, trained, idled and woken on the model of each corner in the lane bench of the sign-off run of commit 48fee9a, with the line S settling that ``make strobe_gate`` recorded at that corner on transistors on commit a9ff27c. The gate check is the lane bench of the sign-off run of commit 48fee9a, where it moved from the blocks bench.
 
 ===========================================================  ===============  =====  =====  ======  =======  ======  =======
 Figure                                                       Kind             Limit  tt     ss_hot  ss_cold  ff_hot  ff_cold
 ===========================================================  ===============  =====  =====  ======  =======  ======  =======
 Wake from idle to the first error-free word, word clocks     model and logic  ≤ 64   11     11      11       11      11
 Line S settling, first cycle after wake, code 0, rising, ps  schematic               +0.81  +1.08   +0.57    +0.72   +0.51
-Strobe gate, en offsets of 3 with a wrong divider phase      schematic               0      0       0        0       0
+Strobe gate, en offsets with a wrong divider phase           schematic        0      0      0       0        0       0
+Strobe gate, en offsets run                                  schematic        ≥ 3    3      3       3        3       3
 ===========================================================  ===============  =====  =====  ======  =======  ======  =======
 
 ``make strobe_gate`` on commit a9ff27c swept the en edge over 85 offsets across 2 UI at each corner on transistors, and no offset gained or lost a strobe edge. Line S came within 0.7 ps of its settled delay by the fourth cycle after wake, inside the preamble, with at most +6.3 ps (ff_hot) in the first cycle over the codes run (design notes, 11.3). In the logic bench of commit 4c0e652, a lost and an added strobe cycle were both flagged as a rotated marker 7 word clocks after the request (design notes, 10.5).
@@ -474,7 +480,7 @@ Strobe gate, en offsets of 3 with a wrong divider phase      schematic          
 8.1 Runs and conditions
 -----------------------
 
-The figures of this section are from the sign-off run ``signoff run signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit de2dec3 on 8 cores, unless a table names another run. The sign-off run of commit 24d0412, whose code is that of commit d309620, after the data registers lost their reset and the eye centre's fallback was registered, gave the same value for every row but those of the flow bench (section 8.7) and for every other figure printed by the lane, blocks and logic benches but their CPU and wall seconds (section 9.3). Each figure is tagged with one of the kinds below.
+The figures of this section are from the sign-off run ``signoff run signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit 48fee9a on 8 cores, unless a table names another run. The clean-clone runs of commits 6adb1e7 and 64827c2 gave the same value for every row and every figure but CPU and wall seconds (section 9.3), with the strobe-gate check in the blocks bench. Each figure is tagged with one of the kinds below.
 
 =========  ========================================================================
 Kind       Meaning
@@ -486,7 +492,7 @@ logic      the RTL in Icarus, trained on the model of the same corner
 
 Each lane run carries 128 PRBS7 bits a corner (13.4 ns) through the transmitter, the pads, the coupled channel with both neighbours running PRBS7 of other seeds, and the whole receiver on transistors, with the codes that the logic trained on the model of the same corner. The bits are judged at the demux outputs. A run this short proves no low error rate.
 
-The model's margins are worst-case peak distortion with DBI-AC on and both neighbours at their worst alignment, less the slicer's sensitivity, the 3σ offset of the worse slicer pair and one VREF step. The timing margin also budgets the dead zone, the duty-cycle error of clk_e against clk_o, the drift of the unmatched paths, the centring and 0.5 ps rms of random jitter at an estimated 1e-12 (Q = 7). Error rates from the model are estimates.
+The model's margins are worst-case peak distortion with DBI-AC on and both neighbours at their worst alignment, taken at the codes the logic trains to on the model. The voltage margin is the trained VREF's distance to the nearer boundary of the worst-case eye at the worse slicer's trained sampling instant, less the slicer's sensitivity, the 3σ offset of the worse slicer pair and one VREF step. The timing margin is half the worst-case eye's width less the trained centring (the worse slicer's instant at the trained codes against the model's eye centre), the dead zone, the duty-cycle error of clk_e against clk_o, the drift of the unmatched paths and 0.5 ps rms of random jitter at an estimated 1e-12 (Q = 7). Where training fails, both are taken at the codes the logic ended with. Error rates from the model are estimates.
 
 8.2 Lane
 --------
@@ -499,12 +505,12 @@ Figure                                             Kind       Limit             
 PRBS7 bit errors                                   schematic  0                   0       0       0        0       0
 Bits compared                                      schematic  ≥ 127               128     128     128      128     128
 Eye height at the slicer input, mV                 schematic  ≥ 300               642     508     591      708     725
-Eye width at VREF, UI                              schematic                      0.90    0.73    0.82     0.93    0.95
-Centring error with the trained codes, signed, UI  schematic  ≤ 0.1 in magnitude  -0.039  -0.084  -0.032   +0.055  -0.046
-Transistor eye-centre code of line S               schematic                      28.3    37.3    22.9     30.5    42.2
-VREF error at the sampling instants, mV            schematic                      13.89   11.98   12.16    13.40   12.57
-VREF kick against a four-period mean, mV           schematic                      1.81    1.19    1.25     2.90    2.82
-VREF start-up drift over the window, mV            schematic                      19.7    18.6    19.2     16.3    15.0
+Eye width at VREF, UI                              schematic                      0.86    0.68    0.80     0.91    0.94
+Centring error with the trained codes, signed, UI  schematic  ≤ 0.1 in magnitude  -0.016  -0.054  -0.072   -0.022  -0.048
+Transistor eye-centre code of line S               schematic                      28.6    37.4    23.1     31.7    42.2
+VREF error at the sampling instants, mV            schematic                      12.40   10.38   11.21    12.57   12.36
+VREF kick against a four-period mean, mV           schematic                      1.67    1.12    1.15     2.78    2.67
+VREF start-up drift over the window, mV            schematic                      18.1    16.4    18.1     15.6    15.0
 Energy, pJ/bit                                     schematic  ≤ 1.2 at tt         0.206   0.166   0.176    0.241   0.241
 =================================================  =========  ==================  ======  ======  =======  ======  =======
 
@@ -527,7 +533,12 @@ Trim in use, bench rule                                schematic                
 Slicer resolution of ±15 mV, ps                        schematic  ≤ 70 at ss_hot, ss_cold  13.5    18.7    15.8     13.5    10.6
 Slicer offset, 3σ of the worse slicer, mV              schematic                           29.7    32.6    29.0     33.9    29.8
 Detector half-UI delay, ps                             schematic                           24.5    34.7    29.9     21.0    18.1
-Strobe-path centring at the trained codes, signed, UI  schematic                           -0.024  -0.054  -0.014   +0.041  -0.021
+Strobe-path centring at the trained codes, signed, UI  schematic                           +0.011  -0.016  -0.050   +0.007  -0.021
+Edge flag, words read wrong, clear pulse each word     schematic                           0       0       0        0       0
+VREF settling into a byte, τ at code 0 to 1, ns        schematic                           28.8    47.0    40.8     20.0    17.4
+VREF settling into a byte, τ at code 31 to 32, ns      schematic                           48.7    79.4    88.7     28.2    27.4
+VREF settling into a byte, τ at code 62 to 63, ns      schematic                           27.5    49.3    39.9     18.4    15.0
+VREF settling, code 31 to 32, to a quarter step, ns    schematic                           67.0    109.6   123.0    38.5    37.5
 =====================================================  =========  =======================  ======  ======  =======  ======  =======
 
 The Vernier figures are taken on the rising edge, with an ideal control voltage at each code's tap. The rows' present wording asks for the control voltage from rdac64 and the worse of the two edges (section 10, vernier_dac_edges). The centring row is the strobe path's sampling instant at the codes trained on the model, against the model's eye centre.
@@ -540,20 +551,23 @@ The model figures below are the peak-distortion model on the blocks figures of e
 ===========================================  =====  ===============  =====  ========  =======  ======  =======
 Figure                                       Kind   Limit            tt     ss_hot    ss_cold  ff_hot  ff_cold
 ===========================================  =====  ===============  =====  ========  =======  ======  =======
-Peak-distortion voltage margin, mV           model  ≥ 80             185    158       191      181     165
-Peak-distortion timing margin, UI            model  ≥ 0.15           0.308  0.220     0.286    0.318   0.334
+Peak-distortion voltage margin, mV           model  ≥ 80             146    146       171      149     142
+Trained VREF to the nearer boundary, mV      model                   181    183       204      188     177
+Half the worst-case eye at its middle, mV    model                   219    195       224      220     199
+Peak-distortion timing margin, UI            model  ≥ 0.15           0.317  0.223     0.255    0.330   0.334
+Trained centring in the timing budget, ps    model                   0.93   1.37      4.20     0.61    1.71
 Timing margin at 14 Gb/s, UI                 model  ≥ 0.1 (stretch)  0.261  0.190     0.250    0.273   0.296
 Worst-case eye height, mV                    model                   441    446       449      445     417
 Worst-case eye width, UI                     model                   0.84   0.78      0.83     0.87    0.88
 Dead-zone half width in the budget, ps       model                   0.55   4.08 (a)  1.10     0.65    0.75
 Eye height on the lane's patterns, mV        model                   625    534       568      698     713
-Eye height against the transistor lane's, %  model  ≤ 20             2.6    5.0       3.9      1.4     1.8
+Eye height against the transistor lane's, %  model  ≤ 20             2.6    5.1       3.9      1.3     1.8
 Eye-centre code of line S                    model                   28     36        22       31      41
 ===========================================  =====  ===============  =====  ========  =======  ======  =======
 
 (a) At ss_hot the dead zone is the transistor scan of ``make dead_zone`` on the resized driver on commit c1dd387 (schematic), wider than the model's derivation, which the other corners use (design notes, 4.7, and section 10, dead_zone).
 
-The voltage margin is taken at the middle of the eye and does not charge a misplaced VREF (section 10, margin_trained_vref).
+The voltage margin is taken at the trained VREF. Against half the worst-case eye at its middle it is 12 to 39 mV less, since the VREF search centres VREF at the line S code it searched, where the eye's middle lies up to 17 mV from its middle at the trained instant (design notes, 9.3 and 10.9).
 
 8.5 Logic
 ---------
@@ -563,31 +577,39 @@ The codes below are those that the logic trained on the model of each corner, wh
 ==================  =====  =====  =======  =======  =======  =======  =======
 Figure              Kind   Limit  tt       ss_hot   ss_cold  ff_hot   ff_cold
 ==================  =====  =====  =======  =======  =======  =======  =======
-Trained C / line S  logic         29 / 27  45 / 35  31 / 22  31 / 32  40 / 41
+Trained C / line S  logic         30 / 28  45 / 36  30 / 21  31 / 31  40 / 41
 Trained trim        logic         2        0        1        2        3
-Trained VREF code   logic         31       31       31       31       31
+Trained VREF code   logic         23       24       27       25       27
 ==================  =====  =====  =======  =======  =======  =======  =======
 
-The VREF search runs at the trained phase, where the eye is taller than the DAC's range, and returns the middle code at all five corners (section 10, vref_centre_error). The training time is given in section 6.3 and the wake time in section 7.2.
+The VREF search, with the model's VREF following the settling of the blocks bench, is judged against the middle of the model's PRBS7 eye at the line S code it searched (16, 25, 7, 18 and 30 at the five corners).
+
+============================================  ===============  ================  =====  ======  =======  ======  =======
+Figure                                        Kind             Limit             tt     ss_hot  ss_cold  ff_hot  ff_cold
+============================================  ===============  ================  =====  ======  =======  ======  =======
+VREF found less the eye's middle, signed, mV  model and logic  ≤ 9 in magnitude  -3.78  -0.74   -1.21    -0.90   -4.23
+============================================  ===============  ================  =====  ======  =======  ======  =======
+
+The training time is given in section 6.3 and the wake time in section 7.2.
 
 The logic bench closes both loops of the logic around the model on the parameter sets of all five corners and runs once. Its figures in the sign-off run are below.
 
 ==================================================  =====  =====  ========================
 Figure                                              Kind   Limit  Value
 ==================================================  =====  =====  ========================
-Cases run                                           logic  ≥ 6    34
-Listed misses                                       logic  0      4
+Cases run                                           logic  ≥ 6    37
+Listed misses                                       logic  0      5
 Skew beyond the line's range timed out and flagged  logic  ≥ 1    1
 Outputs unknown after reset                         logic  0      0
 Outputs checked by the reset test                   logic  ≥ 1    19
 ==================================================  =====  =====  ========================
 
-The four misses are listed in section 10 under logic_failures.
+The five misses are listed in section 10 under logic_failures.
 
 8.6 Doubled wire loads, crossed corners and supply drift
 --------------------------------------------------------
 
-The rows below were made by the blocks bench with wire_scale 2 in the sign-off run of commit de2dec3. They equal those of the run of commit 080ad7b that the doubled wire loads report records, but for the centring at tt, +0.010 UI against −0.031 UI, which moved with the sequencer's wait for the registered trim choice (design notes, 12.1). They are stretch rows and gate nothing. The step, range and resolution are schematic, the margins are the model's on those figures, and the centring is the logic's training on that model against the strobe path's measured delays.
+The rows below were made by the blocks bench with wire_scale 2 in the sign-off run of commit 48fee9a; the margins are now taken at the trained codes (section 8.1), and the other rows equal those of the run of commit de2dec3. They equal those of the run of commit 080ad7b that the doubled wire loads report records, but for the centring at tt, +0.010 UI against −0.031 UI, which moved with the sequencer's wait for the registered trim choice (design notes, 12.1). They are stretch rows and gate nothing. The step, range and resolution are schematic, the margins are the model's on those figures, and the centring is the logic's training on that model against the strobe path's measured delays.
 
 =============================================  =======================  ======  ======  =======
 Figure                                         Limit                    tt      ss_hot  ss_cold
@@ -595,12 +617,12 @@ Figure                                         Limit                    tt      
 Largest Vernier step, ps                       ≤ 5                      3.10    3.54    3.59
 Vernier range at the trim in use, ps           ≥ 90                     169.1   192.2   183.1
 Strobe-path centring at the trained codes, UI  ≤ 0.1                    +0.010  +0.035  -0.008
-Peak-distortion voltage margin, mV             ≥ 80                     185     159     192
-Peak-distortion timing margin, UI              ≥ 0.15                   0.304   0.239   0.260
+Peak-distortion voltage margin, mV             ≥ 80                     151     153     167
+Peak-distortion timing margin, UI              ≥ 0.15                   0.313   0.225   0.273
 Slicer resolution of ±15 mV, ps                ≤ 70 at ss_hot, ss_cold  15.1    21.3    18.4
 =============================================  =======================  ======  ======  =======
 
-The timing margin is what shrinks with doubled loads, most at ss_cold, and the voltage margin does not move. At ss_hot the doubled-load margin budgets the derived dead zone, since no scan is recorded there.
+With doubled loads the trained codes, and so both margins, move with the blocks; every doubled-load row is met. At ss_hot the doubled-load margin budgets the derived dead zone, since no scan is recorded there.
 
 ``make crossed`` on the tree of commit 544ddac ran the blocks bench, the model and the logic at the four crossings of section 2.2. All figures met their limits, and the centring was at most 0.061 UI (slow_fast_passives). The transistor lane was not run at the crossings.
 
@@ -609,7 +631,7 @@ The timing margin is what shrinks with doubled loads, most at ss_cold, and the v
 8.7 Logic layout
 ----------------
 
-The logic, ``lane_logic`` with its data path, is synthesised and laid out by the stock OpenROAD flow on the kit's super-low-threshold cells, repaired at the slow and fast library corners. It maps to about 20,000 cells and lays out to about 26,000 instances with the tap cells, tie cells and hold buffers. In CI the flow bench stops after global routing and times the layout at each library corner, with that corner's libraries alone, on parasitics estimated from the routing guides, with 4 threads. ``make flow`` runs the whole flow, detailed routing, extraction and the same timing included; it was run outside CI with 6 threads on commit d309620 in 47 minutes. The table below gives the flow bench's figures from a run of the same tree outside CI with CI's 4 threads, which are layout figures before detailed routing, beside those of that ``make flow`` run on the extracted layout. The placement differs between the two thread counts, so the two columns are two layouts of the same logic (design notes, 12.12).
+The logic, ``lane_logic`` with its data path, is synthesised and laid out by the stock OpenROAD flow on the kit's super-low-threshold cells, repaired at the slow and fast library corners. It maps to about 20,000 cells and lays out to about 26,000 instances with the tap cells, tie cells and hold buffers. In CI the flow bench stops after global routing and times the layout at each library corner, with that corner's libraries alone, on parasitics estimated from the routing guides, with 4 threads. ``make flow`` runs the whole flow, detailed routing, extraction and the same timing included; it was run outside CI with 6 threads on commit d309620 in 47 minutes. The table below gives the flow bench's figures from the sign-off run of commit 48fee9a, with the loop logic of the per-word flag clear and the VREF search, which are layout figures before detailed routing, beside those of that ``make flow`` run on the extracted layout, made before those changes. The placement differs between the two thread counts, so the two columns are two layouts of the same logic (design notes, 12.12).
 
 ====================================================  ===========  ========================  ========================
 Figure                                                Limit        Flow bench                ``make flow``, extracted
@@ -617,12 +639,12 @@ Figure                                                Limit        Flow bench   
 Detailed-route violations, markers                    0            not counted (section 10)  0
 Word-clock period in the constraints, ns              ≤ 1.334      1.333                     1.333
 Timing derate, early and late, %                      ≥ 5          5                         5
-Setup slack at the slow library corner, ns            ≥ 0          +0.014                    +0.054
-Hold slack at the slow library corner, ns             ≥ 0          +0.009                    +0.029
-Setup slack at the fast library corner, ns            ≥ 0          +0.137                    +0.158
-Hold slack at the fast library corner, ns             ≥ 0          +0.008                    +0.007
-Arrival spread of the DAC code bits, slow / fast, ps               65 / 37                   61 / 37
-CPU seconds                                           900 planned  1,718                     13,337
+Setup slack at the slow library corner, ns            ≥ 0          +0.023                    +0.054
+Hold slack at the slow library corner, ns             ≥ 0          +0.008                    +0.029
+Setup slack at the fast library corner, ns            ≥ 0          +0.140                    +0.158
+Hold slack at the fast library corner, ns             ≥ 0          +0.007                    +0.007
+Arrival spread of the DAC code bits, slow / fast, ps               57 / 35                   61 / 37
+CPU seconds                                           900 planned  2,141                     13,337
 ====================================================  ===========  ========================  ========================
 
 The detailed routing of ``make flow`` took 10,015 CPU s (30 minutes of 6 threads, 8.6 GB at its peak) over four iterations and a pass on the guides' tiles, with 6,346, 535, 325, 7 and 0 violations after them, more than a whole CI run's budget, which is why CI stops after global routing (design notes, 12.8, and the three attempts recorded under doc/attempts, flow_route_1 to flow_route_3). The picture below, ``doc/plots/flow_layout.png``, is drawn by ``make flow`` from the routed layout of that run, with the routing layers M2 to M7 and the power straps.
@@ -642,21 +664,21 @@ The constraints hold the 1.5 GHz transmit and receive clocks at 666.5 ps beside 
 
 The sign-off runs the four benches below.
 
-======  =============================  ===========================================================  =============================================================
+======  =============================  ===========================================================  =========================================================================
 Bench   Command                        Runs                                                         Judges
-======  =============================  ===========================================================  =============================================================
+======  =============================  ===========================================================  =========================================================================
 blocks  python3 -m nairn.bench blocks  five corners, and tt, ss_hot and ss_cold with doubled loads  block, model and doubled-load rows
-lane    python3 -m nairn.bench lane    five corners                                                 lane rows, running the blocks and the wake on the model first
+lane    python3 -m nairn.bench lane    five corners                                                 lane rows and the strobe gate, after the blocks and the wake on the model
 logic   python3 -m nairn.logic         once                                                         logic rows
 flow    python3 -m nairn.flow          once                                                         logic layout rows
-======  =============================  ===========================================================  =============================================================
+======  =============================  ===========================================================  =========================================================================
 
 The flow bench takes the lane logic through the stock OpenROAD flow up to global routing, with 4 threads, and times it at the slow and fast library corners, one at a time, on parasitics estimated from the routing guides. The whole flow, detailed routing and extraction included, is ``make flow``, which CI does not run (sections 8.7 and 10, flow_violations).
 
 9.2 Planted faults
 ------------------
 
-The faults below are patches, planted or tried, that sign-off must catch. The catches are those of the release run of commit 24d0412 (section 9.4).
+The faults below are patches, planted or tried, that sign-off must catch. The catches are those of the release run of commit 24d0412 (section 9.4), before the changes of the loop in this run (per-word flag clear, VREF search, margins at the trained codes); the logic fault was caught again, and the slicer fault caught, by the sign-off run of commit 48fee9a; the two release-only faults have not been run on the new margins.
 
 ========================  ===============  ===================  ===================================================================
 Fault                     Aimed at         Runs                 Result
@@ -664,30 +686,30 @@ Fault                     Aimed at         Runs                 Result
 train_words_unreset       reset_unknowns   each CI run          caught, 1 output unknown after reset
 predrv_turn_on_fins       margin_timing    with --release only  caught, 0.034 UI at ss_hot and 3 of 5 corners below 0.15 UI
 flow_fast_corner_dropped  flow_hold_fast   with --release only  caught, hold slack −0.008 ns at the fast library corner
-StrongARM tail slip       slicer_resolve   taken out            the bench stops on the only slip that fails the row (no value)
+strongarm_tail_one_fin    slicer_resolve   each CI run          caught, 75 ps (the read window) at ss_hot and ss_cold
 ========================  ===============  ===================  ===================================================================
 
-The first is the training word counter left out of the sequencer's reset, the second the pre-driver's pull-up turn-on device drawn with its neighbour's fin count, and the third the flow settings with the slow library corner alone, so that hold is repaired at the slow corner only (section 10, fault_circuit_model, fault_circuit_blocks and fault_layout, and design notes, 3.8 and 12.9).
+The first is the training word counter left out of the sequencer's reset, the second the pre-driver's pull-up turn-on device drawn with its neighbour's fin count, the third the flow settings with the slow library corner alone, so that hold is repaired at the slow corner only, and the fourth the StrongARM's tail drawn with 1 fin for 16, so that the slicer resolves nothing within its read window; its check reruns the blocks bench at ss_hot and ss_cold, which with a dead slicer prints the read window as the resolve time, a lower bound, and leaves the model out (section 10, fault_circuit_model and fault_layout, and design notes, 3.8 and 12.9).
 
 9.3 CPU time
 ------------
 
-The sign-off run of commit 24d0412 cost 12,145 CPU s for all bench runs and the logic fault's rerun, against a budget of 12,000 CPU s, and took 44 minutes on 8 cores, with another sign-off run of the same commit on the machine for most of that time. The cost of each run is given below.
+The sign-off run of commit 48fee9a cost 14,797 CPU s for all bench runs and the two faults' reruns, against a budget of 12,000 CPU s, 2,797 s over, and took 48 minutes on 8 cores, with one other simulation of at most two ngspice processes on the machine. The cost of each run is given below.
 
-=============================================  ========  ========  ========  ========  ========
-Figure                                         tt        ss_hot    ss_cold   ff_hot    ff_cold
-=============================================  ========  ========  ========  ========  ========
-Lane bench CPU, s                              1315      1290      1316      1366      1480
-Lane CPU per simulated bit, s                  6.9       6.7       6.9       7.3       8.1
-Blocks bench CPU, s (of which the gate check)  494 (69)  494 (68)  509 (78)  406 (65)  440 (85)
-=============================================  ========  ========  ========  ========  ========
+===========================================  =========  =========  =========  =========  =========
+Figure                                       tt         ss_hot     ss_cold    ff_hot     ff_cold
+===========================================  =========  =========  =========  =========  =========
+Lane bench CPU, s (of which the gate check)  1545 (89)  1519 (92)  1586 (92)  1552 (94)  1761 (93)
+Lane CPU per simulated bit, s                8.3        8.1        8.6        8.3        9.8
+Blocks bench CPU, s                          381        373        371        436        445
+===========================================  =========  =========  =========  =========  =========
 
-The three blocks runs with doubled loads cost 343 to 381 CPU s, the logic bench 157 CPU s and its fault's rerun 135 CPU s, and the flow bench 1,650 CPU s. The sign-off run of commit de2dec3 cost 12,363 CPU s beside a release run, and a clean-clone run of commit c5ce733, whose code is that of de2dec3, 14,059 CPU s alone on the machine, with the same value for every row. The CPU seconds of the same simulations vary by up to a fifth between runs, and every sum so far is over the budget. The blocks runs and the flow bench cost more than planned (section 10, cpu_budget).
+The three blocks runs with doubled loads cost 429 to 473 CPU s, the logic bench 265 CPU s and its fault's rerun 268 CPU s, the slicer fault's reruns at ss_hot and ss_cold 389 and 404 CPU s, and the flow bench 2,141 CPU s. The gate check moved from the blocks bench to the lane bench, and costs the same there. The run of commit 64827c2, with the gate check in the blocks bench and no slicer fault, cost 13,710 CPU s alone on the machine, and that of commit 6adb1e7 13,488 CPU s, 415 s of it the logic bench and 365 s its fault's rerun, before the model kept its samples cached while VREF settles; every row value of the three runs is the same. Training on the model now takes about 9 µs against 6 µs, and the blocks bench runs the VREF settling sub-bench (10 to 13 CPU s) and the edge-flag check (about 6 s). The sign-off run of commit 24d0412 cost 12,145 CPU s beside another run, and a clean-clone run of commit c5ce733 14,059 CPU s alone on the machine. The CPU seconds of the same simulations vary by up to a fifth between runs, and every sum so far is over the budget. The blocks runs and the flow bench cost more than planned (section 10, cpu_budget).
 
 9.4 Release
 -----------
 
-``signoff run signoff/lane.toml --release`` was run on a clean clone of commit 24d0412, whose code is that of commit d309620, on 8 cores, alone on the machine after the CI run of the same commit. It ended ``SIGNOFF FAIL``, as a release run must while rows stand on the pending list: the spec check failed on the five rows of section 10 that are not met or not printed (logic_failures, gate_phase, gate_offsets, vref_centre_error and flow_violations), and the faults check caught all three planted faults (section 9.2). The run took 59 minutes and 16,616 CPU s, of which 4,822 s were the three faults' reruns; its bench runs without the faults cost 11,794 CPU s. A release run of commit de2dec3, beside that commit's CI run, had ended the same way, with the layout fault caught at −0.017 ns. No release is cut.
+``signoff run signoff/lane.toml --release`` was run on a clean clone of commit 24d0412, whose code is that of commit d309620, on 8 cores, alone on the machine after the CI run of the same commit. It ended ``SIGNOFF FAIL``, as a release run must while rows stand on the pending list: the spec check failed on the five rows that were then not met or not printed (logic_failures, gate_phase, gate_offsets, vref_centre_error and flow_violations), and the faults check caught all three planted faults (section 9.2). No release run has been made since the changes of the loop, the first of which is commit 5fbb210. The run took 59 minutes and 16,616 CPU s, of which 4,822 s were the three faults' reruns; its bench runs without the faults cost 11,794 CPU s. A release run of commit de2dec3, beside that commit's CI run, had ended the same way, with the layout fault caught at −0.017 ns. No release is cut.
 
 10. Open items
 ==============
@@ -702,68 +724,38 @@ The rows and items that stand on the pending list are given below with their sta
      - Status
      - Reason
    * - logic_failures
-     - spec, failed
-     - Four of 34 logic cases miss, all of the loop, on the model sets made from the blocks bench on commit 11fbba0: the skew sweeps over one UI end 1.62 codes (ss_cold and ff_cold) from the model's eye-centre code against 1, the restart case at ff_cold's narrowest trim ends 2 codes from it, and the trim choice takes trim 2 where the rule gives 1 at two of 16 ss_cold skews, whose UI at trim 1 (30.8 codes) lies within the 0.78-code measurement error of the 32-code limit. After three attempts at the centring, one step table of the mean shape cannot follow each corner's shape and each corner's own table still leaves 1.25 codes from whole-code rounding, so a table loaded per temperature with a line S finer than one code, or a more linear step, remains, as does an untried guard on the trim limits (design notes, 10.1, 10.8 and 12.1).
-   * - gate_phase
-     - spec, no figure
-     - The lane bench does not run the strobe gate yet, so lane.gate_phase_errors is not printed. The short check of three en offsets (middle and both ends of the static word) runs in the blocks bench instead, and its move into the lane is not built.
-   * - gate_offsets
-     - spec, no figure
-     - As for gate_phase, lane.gate_offsets_run is not printed until the strobe-gate check moves into the lane bench.
-   * - vref_centre_error
-     - spec, not built
-     - The training's VREF search is not judged, and blocks.vref_centre_error_mv is not printed. The search runs at the trained phase, where the eye is taller than the DAC's range, and the model's VREF does not carry the DAC's settling into a byte of filters.
+     - spec, out of reach
+     - Five of 37 logic cases miss, on the model sets made from the blocks bench of commit 5fbb210, out of reach after the attempts recorded in doc/attempts (logic_centring_1 to logic_centring_3, logic_trim_guard, logic_vernier_linear). The skew sweeps over one UI end 1.72 (ss_cold) and 1.38 (ff_cold) codes from the model's eye-centre code against 1, since one step table cannot follow each corner's curve shape; the restart case at ff_cold's narrowest trim ends 2 codes from it; the trim choice takes trim 2 where the rule gives 1 at two of 16 ss_cold skews, which measure the same 26 mean codes as tt, where the rule gives 2; and the case trained at tt and moved to 125 °C reads 8.4 ps against 8.33 ps, which depends on where C's dither ends the training (design notes, 10.1, 10.8 and 10.13). Best figure 4 listed misses, in the sign-off run of commit 24d0412.
    * - flow_violations
      - spec, no figure
      - Out of reach in CI after three recorded attempts (doc/attempts, flow_route_1 to flow_route_3). The flow bench in CI stops after global routing and counts no detailed-route violations, because the detailed routing of the lane logic on asap7 costs more than a whole CI run. Best figure 0 violations, from ``make flow`` with 6 threads on commit d309620, whose detailed routing took 10,015 CPU s and the whole flow 13,337 CPU s, against the 900 CPU s planned for the flow bench (section 8.7, design notes 12.8).
    * - fault_circuit_model
      - fault, release only
      - The fault predrv_turn_on_fins runs only with --release, because its check reruns the blocks bench at all five corners, about 2,300 CPU s, which the 12,000 CPU s of a CI run do not hold beside the lanes (9,922 s in the sign-off run of d2b11cd). A signoff run --release on a clean clone of commit 2d00c7f caught it by margin_timing, with 0.030 UI at ss_hot and 4 of 5 corners below 0.15, the training having failed at tt, where the row read 0.120. The release runs of commits de2dec3 and 24d0412 caught it again by margin_timing (0.034 UI at ss_hot, 3 of 5 corners below 0.15 UI).
-   * - fault_circuit_blocks
-     - fault, not built
-     - A second circuit fault aimed at slicer_resolve (ss_hot, ss_cold), a StrongARM tail of 1 fin for 16, stops the blocks bench, which the sign-off of commit 86ba8d4 counted as no value rather than a failed row, so it was not caught. Slips that leave the bench running (tail or input pair at 2 fins, latch, precharge or SR-latch input devices at 24 fins, other threshold flavours) resolve in at most 68 ps at ss_hot, inside the row's 70 ps (design notes, 3.8).
    * - fault_layout
      - fault, release only
      - The fault flow_fast_corner_dropped, the flow settings with the slow library corner alone, runs only with --release, because its rerun of the flow bench cost 1,227 to 1,731 CPU s, which with the flow bench's own 1,400 to 1,816 s takes a CI run past 12,000 CPU s. The release run of commit de2dec3 caught it by flow_hold_fast (−0.017 ns), and that of commit 24d0412 by the same row (−0.008 ns), its rerun costing 1,821 CPU s.
    * - vernier_dac_edges
      - open
      - Rows vernier_range, vernier_step and vernier_monotonic now read the curve with vctl from rdac64 through line S's tap tree, on the worse of the two edges. The blocks bench still measures the rising edge with an ideal vctl source at each code's tap voltage, so its figures meet the rows' former wording only.
-   * - margin_trained_vref
-     - open
-     - Row margin_voltage is now taken at the trained VREF, as its distance to the nearer boundary of the worst-case eye. The model still takes half the eye at its middle, so blocks.pda_margin_mv does not charge a misplaced VREF.
    * - code_skew
      - open
      - The flow holds every DAC code bit between 40 and 350 ps after the word-clock edge at both library corners, and the bits of one step arrived within 65 ps of each other at the slow corner and 37 ps at the fast one after global routing, and within 61 and 37 ps on the extracted layout of ``make flow`` (section 8.7). What a skew of that size does to the control voltage behind the tap trees is not simulated, and the codes do not step in Gray order (design notes, 12.7).
-   * - gate_mismatch
-     - open, not built
-     - The strobe-gate sweep of make strobe_gate runs without mismatch, and the offset of stb_rx over the mismatch seeds, which decides what a parked pad passes, is not swept (design review, DR-6).
    * - vref_start
      - open
-     - The lane starts from zero with its supplies ramped, and during the ramp the tap-tree nodes of the VREF DAC pull its output down to about 230 mV although the VREF nodes start at the code's tap, from which VREF recovers over several ns. vref_error_mv (11.97 mV at ss_hot and 12.11 mV at ss_cold, lanes on the tree of commit 544ddac) therefore holds a start-up drift of 18.6 to 19.2 mV while the kick at the sampling instants is 1.20 to 1.25 mV, and starting all DAC nodes from an operating point was tried and dropped (design notes, 3.7).
-   * - vref_settling
-     - open
-     - The VREF DAC's 13 to 55 kΩ output with the per-bit filters settles a one-code step in 9 to 14 ns for one bit and in about 93 ns for a byte at ss_hot, longer than the 8 words a code of the training's VREF sweep (design notes, 3.6).
+     - The lane starts from zero with its supplies ramped, and during the ramp the tap-tree nodes of the VREF DAC pull its output down to about 230 mV although the VREF nodes start at the code's tap, from which VREF recovers over several ns. vref_error_mv therefore holds a start-up drift of 15 to 20 mV across the window, while the kick at the sampling instants is 1 to 3 mV (design notes, 3.7). The VREF search cancels the DAC's settling in training (design notes, 10.9) and leaves the lane's own start as it was.
    * - dead_zone
      - open
      - The transistor dead-zone scan is recorded at ss_hot with wire_scale 1 only (half width 4.08 ps against the derived 1.75 ps, which it replaces there), and the other corners and doubled loads budget the derived figure, which takes the edge receiver as an ideal sampler, and need a scan each of about 1,600 CPU s (design notes, 4.7). The ss_hot record was measured before flop R moved one reference cell behind the B clock, which moved the A and B sampling instants by at most 0.026 ps (design notes, 4.6).
    * - cpu_budget
      - open, over budget
-     - In the sign-off run of commit 080ad7b a blocks run cost 363 to 453 CPU s with the short strobe-gate check (64 to 95 s of it) and 307 to 322 s without it at doubled loads, against the plan's 200 s (Vernier about 130 s, strobe path about 170 s, slicer about 55 s), and a lane with its blocks part cost 1,128 to 1,314 s against 1,400 s, with 1,462 s at ff_cold in the run of 86ba8d4 an hour earlier. The whole run cost 9,246 s against 10,356 s in that earlier run, the circuit fault predrv_turn_on_fins adds about 2,300 s with --release only, and the strobe-path deck keeps the whole DAC, since a source in its place moved the code-32 delays by 0.6 to 0.9 ps, beyond the 0.2 ps allowed. The flow bench, stopped after global routing, cost 1,400 to 1,859 CPU s against the 900 CPU s planned. The sign-off run of commit de2dec3 cost 12,363 CPU s beside a release run, a run of the same code alone on the machine 14,059 CPU s, and the sign-off run of commit 24d0412 12,145 CPU s, 145 s over, with another sign-off run on the machine for most of its time (section 9.3). The data registers without reset cut the layout's instances by 7 % and a 1-thread flow bench cost no less (design notes, 12.10 and 12.11). Levers left: the lane's tap trees cut to their selected paths, and the blocks parts the rows do not need.
+     - In the sign-off run of commit 080ad7b a blocks run cost 363 to 453 CPU s with the short strobe-gate check (64 to 95 s of it) and 307 to 322 s without it at doubled loads, against the plan's 200 s (Vernier about 130 s, strobe path about 170 s, slicer about 55 s), and a lane with its blocks part cost 1,128 to 1,314 s against 1,400 s, with 1,462 s at ff_cold in the run of 86ba8d4 an hour earlier. The whole run cost 9,246 s against 10,356 s in that earlier run, the circuit fault predrv_turn_on_fins adds about 2,300 s with --release only, and the strobe-path deck keeps the whole DAC, since a source in its place moved the code-32 delays by 0.6 to 0.9 ps, beyond the 0.2 ps allowed. The flow bench, stopped after global routing, cost 1,400 to 1,859 CPU s against the 900 CPU s planned. The sign-off run of commit de2dec3 cost 12,363 CPU s beside a release run, a run of the same code alone on the machine 14,059 CPU s, and the sign-off run of commit 24d0412 12,145 CPU s, 145 s over, with another sign-off run on the machine for most of its time (section 9.3). The data registers without reset cut the layout's instances by 7 % and a 1-thread flow bench cost no less (design notes, 12.10 and 12.11). Levers left: the lane's tap trees cut to their selected paths, and the blocks parts the rows do not need. The clean-clone sign-off run of commit 64827c2, with the per-word flag clear, the VREF search and its settling sub-bench, cost 13,710 CPU s in 42 minutes, 1,710 s over, and that of commit 48fee9a, with the slicer fault's two reruns in CI, 14,797 CPU s in 48 minutes, 2,797 s over: training on the model takes about 9 µs where it took 6 µs, and the blocks bench gained the VREF settling sub-bench and the edge-flag check; the levers left are the lane's tap trees cut to their selected paths and the blocks parts the rows do not need.
+   * - known_answers
+     - open, not built
+     - The lane's own measurements (eye height, centring error, energy and PRBS count of the lane bench) and the Vernier curve's figures have no known-answer tests, and the README's results table is typed from a run (design review, RL-8).
    * - case_r2_5
      - case, not built
      - The logic opens the strobe gate in the middle of the word before the strobe starts, so that edges count from a word boundary as at wake, and the logic case releases its reset at three phases with the same slips. The lane logic's 8:16 stage resets with the receive reset while the gate is closed, but the reset-phase case runs the loop logic around the model, whose 8:16 stage is the model's own.
-   * - arch_trim_units
-     - description outside the project
-     - The Vernier cell has trim units of 19, 27, 35 and 43 fins on the switched node, switched by their gates, whose ranges step by 1.12 to 1.17, where a description outside this project gives 17, 24, 32 and 39 fins behind switches (design notes, 8.1).
-   * - arch_retime_clock
-     - description outside the project
-     - Flop R is clocked one reference cell after the B clock and B reaches the XOR through a matching cell, where the same description has A retimed on the B clock (design notes, 4.6).
-   * - arch_restart
-     - description outside the project
-     - After a restart at code 0, line S on the present cell is slower by at most 5.6 ps and within 0.7 ps by the fourth cycle, where the same description has it up to 33 ps faster for the first four strobe cycles (design notes, 11.3).
-   * - arch_logic_rules
-     - description outside the project
-     - The logic counts in delay through a step table in registers 37 to 52 and converts the measured UI to mean codes (register 53), where the same description gives its first rules of a missing strobe after 16 times the UI in codes of decisions, a restart one UI of codes away and a trim choice from range ratios in codes (design notes, 10.1, 10.2 and 10.4).
 
 11. Limitations
 ===============

@@ -58,13 +58,16 @@ Each failure met while building the lane is listed below with its cause and the 
    The VREF node ran from the DAC's tap tree straight to both StrongARM inputs, the edge receiver and the replica's dummy slicer. On the short tt lane deck it moved 185 mV peak to peak, and the worse slicer's threshold was 95.6 mV off its mean at its sampling instants (78.4 mV at ss_hot). The eye was measured against the mean, so no figure showed it. Each bit now has its own filter (10 kΩ and 120 fF for the slicers, 10 kΩ and 20 fF for the edge receiver, which keeps the pad-driven kick of dq_edge_rx off the slicers), and the replica's dummy slicer reaches the DAC through its own 10 kΩ and 20 fF. Whole lanes with the filter, outside sign-off, gave 2.91 mV at tt and 3.93 mV at ff_cold at the sampling instants, within one step (4.4 mV). A capacitor from each slicer input to its clock, to cancel the kick, made the error worse and was dropped.
 
 3.6 VREF settling after a code change
-   The DAC's output resistance is 13 to 55 kΩ over codes and corners, and with the filter capacitance a one-code step takes 9.1 ns at tt and 13.9 ns at ss_hot to settle within a quarter step, and about 93 ns in a byte with nine filters on one DAC. Training sweeps VREF at 8 words (10.7 ns) a code, so at ss the sweep reads each code before it has settled. Not fixed yet. A DAC output of about 2 kΩ or less (a buffer per byte, or a lower-resistance tree) would settle the byte in about 3 ns; until then the sweep's dwell must grow.
+   The DAC's output resistance is 13 to 55 kΩ over codes and corners, and with the filter capacitance a one-code step takes 9.1 ns at tt and 13.9 ns at ss_hot to settle within a quarter step, and about 93 ns in a byte with nine filters on one DAC. Training sweeps VREF at 8 words (10.7 ns) a code, so at ss the sweep reads each code before it has settled. A DAC output of about 2 kΩ or less (a buffer per byte, or a lower-resistance tree) would settle the byte in about 3 ns, but a follower over 0.3 to 0.7 of a 0.665 V supply needs a rail-to-rail input stage; the search cancels the lag instead (10.9), and the settling of a byte is now measured at every corner (3.9).
 
 3.7 VREF start-up drift in the lane
    The lane's vref_error_mv read 10.8 to 12.5 mV in the sign-off run of 6337f97 while the kick at the sampling instants was 1 to 2 mV. The run starts from zero, and the filtered VREF was still rising through the measured window. Starting the VREF nodes at the code's tap (``.ic``) did not help: during the 50 ps supply ramp the tap tree's inner nodes, still at zero, pull the DAC node down to about 230 mV, and it recovers through the DAC's output resistance over several ns (ss_hot, on the tree of 7a95fda with that start: 11.98 mV). Starting all 338 DAC nodes from a separate operating point was tried and dropped, because the devices' internal nodes still start at zero and the node fell to 232 to 257 mV again. The lane now also prints the kick apart from the drift: vref_ripple_mv against a local mean over four clock periods, and vref_drift_mv, the change of that mean across the window. On the same ss_hot waveform they are 0.77 mV and 18.6 mV. vref_error_mv still counts the drift; the start-up stays an open item.
 
 3.8 A slicer slip for the planted fault
-   The second circuit fault was to be a slip in the StrongARM that fails slicer_resolve, the blocks row with the fewest corners. The cell is robust to single slips: at ss_hot (ss_cold) the resolve time of ±15 mV read 56.7 (49.4) ps with the tail at 2 fins for 16, 34.7 (30.3) ps at 4 fins, 67.7 (64.3) ps with the input pair at 2 fins for 24, 23 to 29 ps with the precharge, latch or SR-latch input devices at 24 fins, and 19 to 40 ps with other threshold flavours, all inside the row's 70 ps; asymmetric slips gave wrong decisions. With the tail at 1 fin the slicer resolves no decision within the clock's high phase, the offset search reads none either, and the blocks bench stops; in the sign-off run of commit 86ba8d4 that counted as no value for the row, not as a failed row, so the fault was not caught and was taken out (pending list, fault_circuit_blocks). The slips were tried with the resolve sub-bench alone, outside CI, on the cell of commit bdc0d7f, which is unchanged since. While planting them, the resolve bench read a mid-rail crossing of the clock pin during the supply ramp as a clock edge with a 2-fin tail; clock edges are now read after the ramp.
+   The second circuit fault was to be a slip in the StrongARM that fails slicer_resolve, the blocks row with the fewest corners. The cell is robust to single slips: at ss_hot (ss_cold) the resolve time of ±15 mV read 56.7 (49.4) ps with the tail at 2 fins for 16, 34.7 (30.3) ps at 4 fins, 67.7 (64.3) ps with the input pair at 2 fins for 24, 23 to 29 ps with the precharge, latch or SR-latch input devices at 24 fins, and 19 to 40 ps with other threshold flavours, all inside the row's 70 ps; asymmetric slips gave wrong decisions. With the tail at 1 fin the slicer resolves no decision within the clock's high phase, the offset search reads none either, and the blocks bench stops; in the sign-off run of commit 86ba8d4 that counted as no value for the row, not as a failed row, so the fault was not caught and was taken out (pending list, fault_circuit_blocks). The slips were tried with the resolve sub-bench alone, outside CI, on the cell of commit bdc0d7f, which is unchanged since. While planting them, the resolve bench read a mid-rail crossing of the clock pin during the supply ramp as a clock edge with a 2-fin tail; clock edges are now read after the ramp. The resolve measure now tests each cycle for no resolution before it reads the decision, which the SR latch then still shows from the cycle before, and a cycle that does not resolve, or decides wrongly, reads the read window (75 ps) as its resolve time, a lower bound that fails the row; the slicer prints slicer_resolved = 0 and the counts, leaves out the aperture, sensitivity and offset, which need a decision, and the blocks bench goes on with the other blocks and without the model. With the tail at 1 fin the blocks bench at ss_hot on a patched copy of the tree of this change read 75 ps with all four cycles unresolved and ended normally in 288 CPU s, so the tail is now the planted fault strongarm_tail_one_fin, run in CI.
+
+3.9 VREF settling of a byte, measured
+   The figures of 3.6 were estimates from one bit. The blocks bench now steps the DAC by one code into a byte of filters: the DAC with its transistor tap tree drives the nine slicer branches, the edge branch of DQ0 (the bit with the detector) and the replica's branch, at the bottom (code 0 to 1), the middle (31 to 32) and the top (62 to 63) of the range. Code 32, where all six bits switch, has the tree's highest output resistance (48.7 kΩ at ss_hot against 35.5 kΩ at code 31) and is the slowest step. In the blocks runs that made the model sets of this change (schematic, the tree of the change), the time constant at the slicers is 28.8, 48.7 and 27.5 ns at tt, 47.0, 79.4 and 49.3 ns at ss_hot, 40.8, 88.7 and 39.9 ns at ss_cold, and 15 to 28 ns at ff; the middle step reaches a quarter step after 67 ns at tt, 110 ns at ss_hot and 123 ns at ss_cold. After the code edge the DAC node kicks for under 1 ns (up to ±2.8 mV there, 0.05 mV at the slicers), and the rest is a single exponential to 1e-4 of the step. The sub-bench costs 10 to 13 CPU s a corner with a 1 ns step limit, which moved τ by 0.1 % against a 50 ps limit. Its slicer and receiver inputs are capacitors of 0.08 fF a fin, the largest gate capacitance found on the kit's devices over the corners, since those gate-only nodes gave singular matrices at the cold corners; they are 2 to 4 % of the load. The model's VREF follows a first-order lag with these time constants, interpolated in code between the three steps.
 
 4. Phase detector
 =================
@@ -89,6 +92,9 @@ Each failure met while building the lane is listed below with its cause and the 
 
 4.7 Dead zone on the first driver's waveform
    The dead-zone bench (``make dead_zone``) drives phase_det at ss_hot with a PRBS7 pad waveform recorded from the transmitter, pads and channel, repeated every PRBS7 period, and steps the strobe about the lock point. On the first driver's waveform (38 ps crossing spread) the half width for a 12-of-16 vote read 8.0 ps, and 7.3 ps with doubled loads, against 2 ps in the budget. With the resized driver a scan from −16 to +16 ps on the tree of commit 544ddac failed: P(UP) fell only from 1.0 to 0.32, and a second scan from 0 to 36 ps gave P(UP) 0.61 at 0 ps where the first had read 0.88. The bench resampled the pad on a 2 ps grid whose whole number of steps made the repeated period 0.67 ps longer than 127 UI, so the data slid about 11 ps against the strobe over a 17-step scan, which widened and shifted every scan, the first driver's too. The grid now divides the period exactly, a unit test holds it to the period, and the run's last decision is read before the run ends (both scans above stopped on that too). With the fix, the bench of commit c1dd387 at ss_hot on the resized driver (schematic; 22.8 ps crossing spread at the pad, steps −12 to +12 ps by 3), P(UP) falls from 1.0 to 0.06 and the half width is 4.08 ps, centred 2.2 ps after the lock point; the model's derivation, which takes the edge receiver as an ideal sampler, gives 1.75 ps. The result goes to ``tests/cases/dead_zone.json``, and the blocks bench's model budgets the wider of the two at a corner with a record, so margin_timing at ss_hot now carries 4.08 ps. Only ss_hot at wire_scale 1 has a record.
+
+4.8 Edge flag cleared once
+   loop_retime drove ``clr`` from the synchroniser's first flop, which stays high while every word's flag is captured, and edge_flag clears only on a rising ``clr`` (4.3): from the second word on the flag was never cleared, every word counted as a fresh decision and a word without data edges voted the last decision again. On the logic of commit a7ba454 with a model that clears on a rising clear, data that stops in steps 4 to 7 walked C from 30 to 0 and ended on a second saturation or a tracking saturation with no missing-data flag, and a DQ held static for 64 words while tracking moved C by 4 codes. The model had cleared the flag on the level, so no case showed it. ``clr`` is now the exclusive-or of a flop that toggles on the word clock's rising edge and its copy on the falling edge: high in the first half of every word, a clock-to-output after the edge at which the first flop took the flag, and glitch-free, since one input moves at a time. The model clears only on a rising clear, taken from ``clr`` in both halves of each word. In steps 4 to 7, whose patterns put a data edge in every word, 128 words (a sixteenth of the lock time-out) without a fresh decision now flag missing data and end the training. On transistors, the detector's short check in the blocks bench runs the flag cell with its clear driver, a copy of the late-edge clock and flop C's load through four words with a clear pulse each (two with an edge, two without): no wrong flag at any corner, with the clear pulse above half swing for 17 to 18 ps at ff_hot and 22 ps at tt (the pulse of 4.3 reached 8 ps); with ``clr`` held high the same deck reads one wrong word (pd_flag_clear_errors). The extra deck costs about 6 CPU s a blocks run; the same words in the detector's own deck cost 29 s.
 
 5. Transmitter
 ==============
@@ -189,11 +195,14 @@ Each failure met while building the lane is listed below with its cause and the 
 9.2 Drift of the unmatched paths
    The plan budgets 3.5 ps of drift for a 5 % supply move on about 70 ps of unmatched delay. With the first detector the unmatched path (B sampling instant plus aperture) was 93 ps at ss_hot and the item 4.7 ps. With the shorter chain of 4.4 it is 71 ps at ss_hot and the item 3.5 ps. The item takes delay as moving in proportion to the supply, which is stated and not measured.
 
+9.3 Margins at the trained codes
+   The voltage margin was half the worst-case eye at the middle of its opening, and the timing margin charged half the largest Vernier step for centring. Training neither puts VREF at the eye's middle nor centres within half a step: the search places VREF at the middle of the eye at the phase it searched, up to 17 mV from the middle at the trained phase, and the logic's centring measured 5.8 ps at ss_cold in the lane against 1.7 ps charged. Both margins are now taken at the codes the logic trains to on the model (or, where training fails, at the codes it ended with, and training_failed reads 1): each slicer's instant at the trained line S code, from the strobe-path bench and the trained trim's curve, is placed on the worst-case eye; the voltage margin is the trained VREF's distance to the nearer boundary there, for the worse slicer, less sensitivity, the 3σ offset and one VREF step, and the timing margin charges the worse slicer's distance from the PRBS7 eye centre (budget_centring_ps) in place of half a step. In the blocks runs that made the model sets of this change the voltage margin is 146, 146, 171, 149 and 142 mV at tt, ss_hot, ss_cold, ff_hot and ff_cold, against 185, 158, 191, 181 and 165 mV at the eye's middle, and the timing margin 0.317, 0.223, 0.255, 0.330 and 0.334 UI, with 0.9, 1.4, 4.2, 0.6 and 1.7 ps of centring.
+
 10. Logic
 =========
 
 10.1 Eye centre in codes on an uneven curve
-   The logic took the eye centre as the middle, in codes, of the error-free run of the line S sweep. The Vernier step varies by about three to one over the codes, so the middle in codes lay 1 to 2 codes from the middle in delay, and the skew sweeps over one UI ended up to 2.1 codes from the model's eye centre against the case's limit of one code. A longer settling after each code change helped, and the offset taken from the mean of C over eight votes did not (first attempt). Second attempt: the logic now counts in delay through a table of the 64 code steps in 1/8 of a mean code, held in 16 writable registers (addresses 37 to 52) whose defaults are the mean curve shape over the five corner sets (``python3 -m nairn.logic.defaults``). The eye centre is the middle of the error-free run in delay, interpolated to 1/16 of a code, and the offset is taken against the mean of C over 16 votes after the loop has locked again, which adds about 0.34 µs to training. In the logic bench of commit 4f9c75b on the model sets of commit 659fcd4 the worst sweep errors fell to 0.88 (tt), 0.88 (ss_cold) and 1.00 (ff_cold) codes. In the logic bench of commit 544ddac, on the sets regenerated from the blocks bench on the tree of commit 3353334, whose other trims pass through measured points (7.9), they are 1.12 codes at tt and 1.75 at ff_cold, two listed misses: one mean table cannot follow each corner's shape, which bows by about ±2.7 codes between cold and hot. Third attempt, on the tree of commit 544ddac, worked on a copy of the eye-centre arithmetic that gives the logic's result in all 48 sweep runs, and on bench runs that load other tables: with each corner's own curve as its table the sweeps still miss at ss_cold (1.25 codes), because the model's eye-centre code is whole (up to half a code off), the offset is whole (up to half a code of rounding), and the sweep finds the eye's edges to half a code, which together use the whole bound. Calibrating the table in training with line R as a ruler, from spans one UI apart, left shape errors 3 to 12 times too large; a table per trim does not help, since the shape follows temperature more than trim; a table from trims 1 to 3 alone left one miss at tt with ff_cold exactly at the bound and was not kept. Not fixed: it needs a table loaded per temperature by the controller and line S finer than one code, or a more nearly linear Vernier step. Row logic_failures stays on the pending list with these two misses.
+   The logic took the eye centre as the middle, in codes, of the error-free run of the line S sweep. The Vernier step varies by about three to one over the codes, so the middle in codes lay 1 to 2 codes from the middle in delay, and the skew sweeps over one UI ended up to 2.1 codes from the model's eye centre against the case's limit of one code. A longer settling after each code change helped, and the offset taken from the mean of C over eight votes did not (first attempt). Second attempt: the logic now counts in delay through a table of the 64 code steps in 1/8 of a mean code, held in 16 writable registers (addresses 37 to 52) whose defaults are the mean curve shape over the five corner sets (``python3 -m nairn.logic.defaults``). The eye centre is the middle of the error-free run in delay, interpolated to 1/16 of a code, and the offset is taken against the mean of C over 16 votes after the loop has locked again, which adds about 0.34 µs to training. In the logic bench of commit 4f9c75b on the model sets of commit 659fcd4 the worst sweep errors fell to 0.88 (tt), 0.88 (ss_cold) and 1.00 (ff_cold) codes. In the logic bench of commit 544ddac, on the sets regenerated from the blocks bench on the tree of commit 3353334, whose other trims pass through measured points (7.9), they are 1.12 codes at tt and 1.75 at ff_cold, two listed misses: one mean table cannot follow each corner's shape, which bows by about ±2.7 codes between cold and hot. Third attempt, on the tree of commit 544ddac, worked on a copy of the eye-centre arithmetic that gives the logic's result in all 48 sweep runs, and on bench runs that load other tables: with each corner's own curve as its table the sweeps still miss at ss_cold (1.25 codes), because the model's eye-centre code is whole (up to half a code off), the offset is whole (up to half a code of rounding), and the sweep finds the eye's edges to half a code, which together use the whole bound. Calibrating the table in training with line R as a ruler, from spans one UI apart, left shape errors 3 to 12 times too large; a table per trim does not help, since the shape follows temperature more than trim; a table from trims 1 to 3 alone left one miss at tt with ff_cold exactly at the bound and was not kept. Not fixed: it needs a table loaded per temperature by the controller and line S finer than one code, or a more nearly linear Vernier step, which was tried later and is not enough (10.8). Row logic_failures stays on the pending list with these misses.
 
 10.2 Saturation restart behind the missing-strobe flag
    The missing-strobe flag fired after 16 times the UI in codes of fresh decisions with no UP, at most 512. A walk from code 32 down to 0 takes 512 decisions, so the flag always fired before the saturation that would restart the lock one UI away, and the case that forces trim 0 to saturate was a listed miss. The flag now fires when C has walked down one UI of delay (through the step table of 10.1) with no UP, however many decisions that takes, and a restart after saturation lands one UI of delay from the end that was hit. In the logic bench of commit 4f9c75b the forced case restarts and locks with no second saturation (S 53 against the model's 54), and a new case, a strobe lost after the UI measurement at tt and at ff_cold on trim 0, is flagged in step 3.
@@ -212,6 +221,24 @@ Each failure met while building the lane is listed below with its cause and the 
 
 10.7 Cold-to-hot drift at ss stays inside the default guard
    Trained on the ss_cold set at its lowest eye nearest mid-range (line S 19), warming to the ss_hot set drifts line S to about 5, inside the default guard of 4 codes from the end, so the flag never rises and no move is needed; the centring stays within 5.2 ps. The RB-3 case of that direction therefore sets the guard to 8 codes to exercise the move at idle. The hot-to-cold direction (line S from 44 towards saturation) raises the flag at the default guard, and the move there holds the centring within 7.7 ps (logic bench of commit 4c0e652).
+
+10.8 Logic misses after the trim units changed
+   With the model sets made again from the blocks bench on commit 11fbba0, after the Vernier cell's trim units changed (8.1), the logic bench went from 2 to 4 listed misses of 28. The skew sweeps now end 1.50 (ss_cold) and 1.62 (ff_cold) codes from the model's eye-centre code, as 10.1 explains; tt now passes. The restart case forced to ff_cold's narrowest trim, which spans 114 ps now against 90 ps before, ends 2 codes from the eye centre. And the trim choice takes trim 2 where the bench rule gives 1 at two of 16 ss_cold skews: one UI spans 30.8 codes at trim 1 there, within the logic's 0.78-code error of measuring the UI at the widest trim and scaling it by the trim ratios in its registers, from the 32-code limit. Not fixed (pending list, logic_failures). The two levers left were tried and recorded under doc/attempts: a guard on the trim limits moves the trim miss from ss_cold to every tt skew, since both measure the same 26 mean codes at the widest trim where the rule wants different trims (logic_trim_guard), and a string graded for a linear mean step leaves the sweeps 1.50 and 1.09 codes from the eye centre (logic_vernier_linear). With the per-word flag clear and the VREF search (4.8, 10.9) the sweeps end 1.72 (ss_cold) and 1.38 (ff_cold) codes from it, since every step after step 5 takes different words, and a fifth miss is the case of 10.13.
+
+10.9 VREF search without boundaries, and its settling
+   At the eye centre the PRBS7 eye spans about 6 to 31 mV up to 563 to 718 mV in every model set, while the DAC covers 0.3 to 0.7 of vdd (199 to 461 mV at ss), so the sweep of step 6 found every code clean and set VREF to the middle of the range, 32 to 46 mV above the eye's middle at ss_hot, with no flag; and VREF lagged the sweep by several codes (3.6, 3.9). The search is now made with line S held a code (register 61) inside the low edge of step 4's error-free run, found by walking from C_eye over the clean codes, or inside the high edge where the run reaches code 0; there the eye is 60 to 220 mV tall and both boundaries fall inside the range at every corner. C goes on tracking meanwhile. VREF is swept up from code 0 and down from 63 into one error map, so that the lag, which puts VREF below its code going up and above it going down, cancels in the run's middle; the first code of each sweep and the code found are held for 384 words (register 60; 5.8 time constants of ss_cold's middle step), and each code for 8 words (register 59) before its check. The step's time-out is the two sweeps, the three waits and register 26's margin. A run without an error-free code searches a code further in, a run not bounded on both sides a code further out, and after three searches the training stops on the VREF flag or the new unbounded-VREF flag (status bit 13). In the blocks runs that made the model sets of this change the VREF found lies 0.7 to 4.2 mV from the middle of the model's PRBS7 eye at the line S code searched (row vref_centre_error, 9 mV), with the model's VREF following the measured settling; without the settling it lay within 1.2 mV. The eye's middle at the searched phase lies up to 17 mV from its middle at the trained phase (at ss_hot 299 mV against 282 mV), which margin_voltage now pays (9.3).
+
+10.10 Dither of C under the VREF search
+   The first version of the search moved line S to the search code through the offset, so line S still followed C. C dithers a code about its lock point, and at tt line S spent part of the sweep one code outside the search code, where the eye is 70 mV shorter; those words put errors into the map at codes that were clean at the search code, and VREF landed two codes high, 9.3 mV from the eye's middle (logic on the tt set, no settling in the model). Line S is now held at the search code by the override of step 4 while C tracks, and the error at tt fell to 0.6 mV.
+
+10.11 Tracking flag raised by the search's line S
+   With line S held away from the eye centre during the search, the guard watch read line S's code for one word after the search let it go, and at ss_cold (eye low, guard 8) that code lay inside the guard, so the tracking flag rose at the end of training and the case of the one-UI move at idle moved both lines at once. The watch now takes C from step 6 and line S from step 7.
+
+10.12 Training time with the VREF search
+   The two sweeps of 64 codes at 16 words a code and three waits of 384 words take 4.3 µs where one sweep took 1.4 µs, and training takes 8.8 to 9.3 µs on the model sets (logic bench on the tree of this change) against the 8 µs of the stretch row training_time. A dwell of 4 words cuts 0.7 µs, but the check then starts while words sent at the code before are still in the receive path and the checker; 5 time constants of the slowest corner are 333 words, against the 384 taken.
+
+10.13 Centring after a move to 125 °C at tt
+   The case trained at tt and tracked to 125 °C passed with a worst centring of 6.7 ps before the VREF search changed, and now reads 8.4 ps against 8.33 ps (0.1 UI) and is a listed miss. The training ends with C one code lower (29 against 30) in its dither about the lock point, since every step after step 5 takes different words; the trained centring is −1.1 ps against +1.1 ps, and the move adds the same 6 to 7 ps in both runs. The eye's middle at the trained VREF moved by under 1 ps. Which side of its dither C ends on decides whether this case passes; not fixed.
 
 11. Idle and wake on transistors
 ================================
@@ -232,10 +259,10 @@ Each failure met while building the lane is listed below with its cause and the 
    The arrival run first took the rise delay from a running strobe, and at ss_hot the first preamble rise came 4.9 ps later than that, so the en rise offsets landed 4.9 ps early (0.57 ps late at tt; circuits of commit bdc0d7f). The arrival run now reads the first rise after the same static word and park, and en lands within 0.05 ps; the first ss_hot sweep (3,968 CPU s) was discarded for it.
 
 11.6 Cost of the short gate check
-   One idle and wake cycle, the middle offset judged on the dividers and both ends on stb_rx's output, costs 83 to 122 CPU s a corner against the 30 to 40 s aimed at, because the static words and the preamble alone are 4 ns at the lane's 1.5 ps step. A 3 ps step saved 30 % but moved the settled delay by 3 ps and was not taken. The check runs in the blocks bench at the five corners only, not in the lane's blocks part or the doubled-load runs (first attempt; cpu_budget).
+   One idle and wake cycle, the middle offset judged on the dividers and both ends on stb_rx's output, costs 83 to 122 CPU s a corner against the 30 to 40 s aimed at, because the static words and the preamble alone are 4 ns at the lane's 1.5 ps step. A 3 ps step saved 30 % but moved the settled delay by 3 ps and was not taken. The check ran in the blocks bench at the five corners only, not in the lane's blocks part or the doubled-load runs (first attempt; cpu_budget). It now runs in the lane bench at the five corners, whose rows gate_phase and gate_offsets read it, and not in the blocks bench, so a fault that reruns the blocks bench does not pay for it.
 
-10.8 Logic misses after the trim units changed
-   With the model sets made again from the blocks bench on commit 11fbba0, after the Vernier cell's trim units changed (8.1), the logic bench went from 2 to 4 listed misses of 28. The skew sweeps now end 1.50 (ss_cold) and 1.62 (ff_cold) codes from the model's eye-centre code, as 10.1 explains; tt now passes. The restart case forced to ff_cold's narrowest trim, which spans 114 ps now against 90 ps before, ends 2 codes from the eye centre. And the trim choice takes trim 2 where the bench rule gives 1 at two of 16 ss_cold skews: one UI spans 30.8 codes at trim 1 there, within the logic's 0.78-code error of measuring the UI at the widest trim and scaling it by the trim ratios in its registers, from the 32-code limit. Not fixed; a guard on the trim limits is the lever left (pending list, logic_failures).
+11.7 Strobe gate with mismatch
+   ``make strobe_gate_mismatch`` draws delvtrand for all 28 devices of stb_rx, the gate among them, from 40 fixed seeds (6101 on) with the slicer loop's σ, and runs the gate deck at every corner with the en edge at both ends of the static word, −1 UI and +1 UI from its middle: one receiver on the real pads judged on its dividers, the other seeds on copies of the pad voltages judged on stb_rx's output. On the tree of commit a7ba454 with this sweep (schematic, 3,916 CPU s), no seed gained or lost an edge at either offset at any corner (0 of 400), and the output stayed within 1.2 mV of ground while the gate was closed. With the gate held open, a parked pair sends stb_rx high in 10 of 40 seeds at ss_hot (input offset +30 mV mean, 47 mV σ), 4 at ss_cold, 3 at tt, 2 at ff_hot and none at ff_cold, so the gate is what stops a parked pad's edge: it closed at least 639 ps before any internal node crossed mid-rail in the park and opened at least 585 ps after it fell back. The record is tests/cases/strobe_gate_mismatch.json.
 
 12. Data-path logic and its layout
 ==================================

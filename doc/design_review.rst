@@ -66,7 +66,7 @@ The findings of the first review are listed below with the fix taken and the tes
      - high
      - The strobe is held at differential low for one word, and ``en`` switches in the middle of it. An eight-cycle preamble gives 16 edges before data. Both legs park low only after the gate closes, and the FIFO pointers are held (Architecture, section 4).
      - A transistor bench from pads to rx_clkgen sweeps the ``en`` edge over 2 UI in 2 ps steps at every corner and mismatch seed and checks the divider phase across idle. A cocotb case adds and removes one strobe cycle.
-     - partly covered: ``make strobe_gate`` sweeps the ``en`` edge over 85 offsets at every corner on transistors and records the divider phase and the line S settling after wake in tests/cases/strobe_gate.json; on commit a9ff27c no offset gained or lost an edge at any corner, and line S settled within 0.7 ps by the fourth cycle after wake (design notes, section 11); the blocks bench checks three offsets at each corner; the logic bench flags one added and one removed strobe cycle at wake as a rotated marker (design notes, 10.5). The sweep over mismatch seeds is not built (gate_mismatch)
+     - covered: ``make strobe_gate`` sweeps the ``en`` edge over 85 offsets at every corner on transistors and records the divider phase and the line S settling after wake in tests/cases/strobe_gate.json; on commit a9ff27c no offset gained or lost an edge at any corner, and line S settled within 0.7 ps by the fourth cycle after wake (design notes, section 11); the blocks bench checks three offsets at each corner; the logic bench flags one added and one removed strobe cycle at wake as a rotated marker (design notes, 10.5); ``make strobe_gate_mismatch`` ran stb_rx with 40 mismatch seeds at every corner with the ``en`` edge at both ends of the static word, and no seed gained or lost an edge (design notes, 11.7, tests/cases/strobe_gate_mismatch.json). the short check of three offsets runs in the lane bench at every corner (rows gate_phase and gate_offsets)
    * - DR-7
      - The first detector left about 160 ps of its path unmatched to the slicer clock. A 5 % supply move after training stretches that by 8.8 ps (0.106 UI) while the loop stays locked.
      - medium
@@ -260,7 +260,71 @@ A budget review of the revised plan found five further faults, listed below.
      - Logic case sweeping the skew over one UI at ff_cold with no missing-strobe flag.
      - covered
 
-6. Pending keys
+6. Review of the trained lane
+=============================
+
+The trained lane was reviewed as landed, from its netlists, benches, logic, model, pending list, design notes and sign-off figures, by reading and arithmetic on the committed model sets; no simulation was run for the review. The plan was fixed where a case held, the locked limits gained rows gate_phase, gate_offsets and vref_centre_error, and the Vernier rows and the voltage margin were reworded. Eight faults were found. They are listed below with the fix taken and the test that covers each one; the figures of each test are printed by every sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - RL-1
+     - The edge flag is cleared once and then stays set, so a word without data edges votes the last decision again and static data walks the loop.
+     - high
+     - ``flag_clr`` is high in the first half of every word and low in the second, so edge_flag sees a rising clear each word; the model clears only on a rising clear; in steps 4 to 7 a lack of fresh decisions flags missing data (design notes, 4.8).
+     - Logic cases "RL-1 data stops after lock, in steps 4 to 7" and "RL-1 DQ static for 64 words while tracking"; the blocks bench's detector check runs the flag cell with a clear pulse each word at every corner (pd_flag_clear_errors).
+     - covered
+   * - RL-2
+     - The VREF search at the trained phase sees no eye boundary, since the eye is taller than the DAC's range, and returns mid-code with no flag; the voltage margin taken at the eye's middle does not charge it.
+     - high
+     - The search is made with line S held a code inside an edge of step 4's error-free run, where both boundaries fit; a run not bounded on both sides moves the search a code outwards, and after three searches flags and stops the training (design notes, 10.9).
+     - Row vref_centre_error at every corner (blocks bench); row margin_voltage at the trained VREF; logic case "RL-2 eye taller than the VREF DAC's range is flagged".
+     - covered
+   * - RL-3
+     - VREF settles a one-code step into a byte of filters with a time constant of tens of ns, against a dwell of 10.7 ns a code, so the sweep reads VREF codes away from its code.
+     - high
+     - The search sweeps up and down into one error map, with a dwell register and a wait of five time constants at the first code of each sweep and after the last code; the step's time-out scales with them; the model's VREF follows the settling measured on transistors (design notes, 3.9 and 10.9).
+     - The blocks bench's VREF settling sub-bench at every corner (vref_tau_*, vref_quarter_step_*); row vref_centre_error.
+     - covered
+   * - RL-4
+     - An ideal source stands in for rdac64 behind the Vernier curve of three rows.
+     - high
+     - The curve is to be measured with the control voltage from rdac64 through line S's tap tree.
+     - Rows vernier_range, vernier_step and vernier_monotonic.
+     - not built (vernier_dac_edges)
+   * - RL-5
+     - The Vernier rows judge the rising edge only, while the odd slicers ride the falling edge.
+     - medium
+     - The curve run is to read both edges, and each row to take the worse.
+     - Rows vernier_range, vernier_step and vernier_monotonic.
+     - not built (vernier_dac_edges)
+   * - RL-6
+     - A slicer that never resolves stops the bench, so no fault on slicer_resolve can be caught.
+     - medium
+     - A slicer that does not resolve prints its read window as its resolve time, a lower bound that fails the row, and the blocks bench goes on without the model (design notes, 3.8).
+     - The circuit fault strongarm_tail_one_fin (the tail at 1 fin) on slicer_resolve in CI.
+     - covered
+   * - RL-7
+     - The timing margin charges half a step for centring, less than training delivers.
+     - medium
+     - The timing margin charges the trained centring, the worse slicer's instant at the trained codes against the model's eye centre (design notes, 9.3).
+     - Row margin_timing, printing budget_centring_ps.
+     - covered
+   * - RL-8
+     - The lane's own measurements have no known-answer tests, and the results tables are typed.
+     - medium
+     - Known-answer tests for each measurement, and results tables generated from the sign-off values.
+     - The unit tests themselves.
+     - not built (known_answers)
+
+7. Pending keys
 ===============
 
 The keys used above stand on the pending list until the part is built and its test runs in CI. They are listed below.
@@ -272,11 +336,14 @@ The keys used above stand on the pending list until the part is built and its te
    * - Key
      - Part not built yet
      - Findings
-   * - gate_mismatch
-     - The strobe-gate sweep over mismatch seeds
-     - DR-6
    * - cpu_budget
      - A blocks run within 200 CPU s
      - RB-1
+   * - vernier_dac_edges
+     - The Vernier curve through rdac64, on both edges
+     - RL-4, RL-5
+   * - known_answers
+     - Known-answer tests of the lane's measurements, and generated results tables
+     - RL-8
 
 The cases of the second review that wait on those parts also stand on the pending list on their own, under the keys case_r2_5 and case_r2_6, each with the rule that the part must follow.

@@ -42,16 +42,18 @@ def run_blocks(corner, gate=False):
     of the characterisation is in make targets. No row or model input reads
     the transmitter bench (impedance, pattern, launch skew), so it runs in
     make tx-char, and the lane carries the transmitter's function. With gate,
-    the short strobe-gate check (DR-6) runs too; the blocks mode asks for it
-    at the five corners, and the lane and the doubled-load runs, whose rows
-    do not read it, leave it to the blocks run of their corner.
+    the short strobe-gate check (DR-6) runs too; the lane asks for it, whose
+    rows gate_phase and gate_offsets read it, and the blocks runs, which a
+    fault on a block row reruns, leave it out. A slicer that does not
+    resolve leaves the model and the training out, since they need its
+    offset, and the other blocks are still measured.
     """
-    from .blocks import edges, phase_det, slicer, strobe_path, vernier
+    from .blocks import edges, phase_det, slicer, strobe_path, vernier, vref_settle
 
     # the slicer first: a slicer that resolves nothing stops the bench before
-    # the costlier sub-benches run
+    # the costlier sub-benches run; the VREF settling feeds the model's VREF
     figures, cpu = {}, {}
-    for module in (slicer, vernier, phase_det, edges):
+    for module in (slicer, vernier, phase_det, edges, vref_settle):
         name = module.__name__.rsplit(".", 1)[1]
         start = time.process_time(), _child_cpu()
         figures.update(module.measure(sub_corner(corner, name)))
@@ -80,8 +82,15 @@ def run_blocks(corner, gate=False):
         (Path(corner.workdir) / "vernier_curve.json").write_text(json.dumps(curve))
 
     start = time.process_time(), _child_cpu()
-    out, trained = model_and_training(corner, figures)
-    figures.update(out)
+    if figures.get("slicer_resolved", 1.0):
+        out, trained = model_and_training(corner, figures)
+        figures.update(out)
+        figures["model_skipped"] = 0
+    else:
+        print(f"at {corner.name}: the slicer does not resolve, so there is no model, training or margin",
+              file=sys.stderr)
+        trained = None
+        figures["model_skipped"] = 1
     figures["trained"] = trained
     cpu["model_training"] = _child_cpu() - start[1] + time.process_time() - start[0]
     for name, seconds in cpu.items():
@@ -90,18 +99,22 @@ def run_blocks(corner, gate=False):
 
 
 def model_and_training(corner, figures):
-    """Model figures, the logic trained on the model, and the centring there.
+    """Model figures, the logic trained on the model, and both margins there.
 
     The centring error is the strobe path's sampling instant at the trained
     line S code, composed from the strobe-path bench's delays and the Vernier
-    curve of the trained trim, against the model's eye centre.
+    curve of the trained trim, against the model's eye centre. The voltage
+    margin is taken at the trained VREF and the timing margin charges that
+    centring. Where the training fails, both margins, the centring and the
+    VREF search's error are taken at the codes the logic ended with, and
+    training_failed says so, so the rows fail by their figures.
     """
     from . import model
     from .logic import train
     from .logic.train import TrainingFailed
     from .model import params as model_params
 
-    out = model.run(figures)
+    out, eyes = model.evaluate(figures)
     merged = {**figures, **out}
     params = model_params.from_figures(merged, corner.name,
                                        generator=f"blocks bench at {corner.name}")
@@ -109,10 +122,20 @@ def model_and_training(corner, figures):
     try:
         trained = train(params, skew_ps=0.0, seed=corner.seed, workdir=Path(corner.workdir) / "logic_train")
     except TrainingFailed as err:
-        # the model's figures stand; there are no codes, so no centring
         out["training_failed"] = 1
         out["training_fail_step"] = err.step
-        print(f"at {corner.name}: {err}; no trained codes, so no centring figure", file=sys.stderr)
+        if err.codes is None:
+            print(f"at {corner.name}: {err}; the logic's end codes were not read, so no margin at "
+                  f"trained codes", file=sys.stderr)
+            return out, None
+        print(f"at {corner.name}: {err}; margins, centring and VREF error at the codes the logic "
+              f"ended with", file=sys.stderr)
+        ended = err.codes
+        out.update(at_codes(params, eyes, figures, out, ended))
+        out["vref_centre_error_signed_mv"] = ended["vref_centre_error_mv"]
+        out["vref_centre_error_mv"] = abs(ended["vref_centre_error_mv"])
+        for name in ("code_c", "offset", "code_s", "trim", "vref_code", "vref_line_s"):
+            out[f"ended_{name}"] = ended[name]
         return out, None
     out["training_failed"] = 0
     out["trained_code_c"] = trained["code_c"]
@@ -122,10 +145,21 @@ def model_and_training(corner, figures):
     out["trained_vref_code"] = trained["vref_code"]
     out["training_time_us"] = trained["training_time_us"]
     out["model_eye_code_trained"] = trained["model_eye_code"]
-    signed = centring_ui(params, trained, out["model_eye_centre_ps"])
-    out["centre_error_signed_ui"] = signed
-    out["centre_error_ui"] = abs(signed)
+    out["trained_vref_line_s"] = trained["vref_line_s"]
+    out["vref_centre_error_signed_mv"] = trained["vref_centre_error_mv"]
+    out["vref_centre_error_mv"] = abs(trained["vref_centre_error_mv"])
+    out.update(at_codes(params, eyes, figures, out, trained))
     return out, trained
+
+
+def at_codes(params, eyes, figures, out, codes):
+    """Centring and both margins at a set of codes; the half-step item goes."""
+    from . import model
+
+    signed = centring_ui(params, codes, out["model_eye_centre_ps"])
+    margins = model.trained_margins(figures, eyes, params, codes)
+    out.pop("budget_rounding_ps", None)
+    return {"centre_error_signed_ui": signed, "centre_error_ui": abs(signed), **margins}
 
 
 def wake_figures(corner):
@@ -209,9 +243,16 @@ def main(argv=None):
         print(f"the lane never runs with doubled wire loads (wire_scale {corner.wire_scale:g})", file=sys.stderr)
         return 1
     try:
-        figures = run_blocks(corner, gate=args.mode == "blocks" and corner.wire_scale == 1)
+        figures = run_blocks(corner, gate=args.mode == "lane")
         if args.mode == "lane" and figures["trained"] is None:
-            raise RuntimeError("the logic's training failed on the model, so the lane has no codes to run")
+            # a failed training still runs the lane, at the codes the logic
+            # ended with, so the lane's rows fail by their figures
+            if "ended_code_c" not in figures:
+                raise RuntimeError("the logic's training failed on the model and its end codes were not read, "
+                                   "so the lane has no codes to run")
+            figures["trained"] = {name: int(figures[f"ended_{name}"])
+                                  for name in ("code_c", "code_s", "trim", "vref_code")}
+            print(f"at {corner.name}: the lane runs the codes the failed training ended with", file=sys.stderr)
         if args.mode == "lane":
             # the lane judges the centring on its own waveforms
             from . import lane

@@ -32,6 +32,7 @@ module loop_regs (
   input  logic [15:0]        idle_status,
   input  logic [15:0]        wake_words,
   input  logic [15:0]        idles,
+  input  logic [5:0]         vref_line_s,
 
   // settings
   output logic [4:0]         threshold,
@@ -51,7 +52,10 @@ module loop_regs (
   output logic [15:0]        skew_max,
   output logic [255:0]       steps,
   output logic [15:0]        flush_words,
-  output logic [15:0]        wake_timeout
+  output logic [15:0]        wake_timeout,
+  output logic [15:0]        vref_dwell,
+  output logic [15:0]        vref_wait,
+  output logic [5:0]         vref_inset
 );
 
   // --------------------------------------------------------------------------
@@ -163,17 +167,48 @@ module loop_regs (
   end
 
   // --------------------------------------------------------------------------
+  // VREF search settings, addresses 59 to 61
+  // --------------------------------------------------------------------------
+  // The DAC settles a one-code step into a byte of filters with a time
+  // constant of up to about 86 ns (ss_hot), so the search sweeps up and down
+  // into one error map, which cancels a steady lag, and waits five time
+  // constants (VREF_WAIT_DEFAULT words of 1.333 ns) at the first code of each
+  // sweep and after the last. The dwell before each code's check lets the
+  // received words of the code before leave the checker. The search is made
+  // VREF_INSET_DEFAULT codes inside an edge of line S's error-free run, where
+  // the eye is shorter than the DAC's range.
+  localparam logic [15:0] VREF_DWELL_DEFAULT = 16'd8;
+  localparam logic [15:0] VREF_WAIT_DEFAULT  = 16'd384;
+  localparam logic [5:0]  VREF_INSET_DEFAULT = 6'd1;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      vref_dwell <= VREF_DWELL_DEFAULT;
+      vref_wait  <= VREF_WAIT_DEFAULT;
+      vref_inset <= VREF_INSET_DEFAULT;
+    end else if (write && address == 6'd59) begin
+      vref_dwell <= write_data;
+    end else if (write && address == 6'd60) begin
+      vref_wait <= write_data;
+    end else if (write && address == 6'd61) begin
+      vref_inset <= write_data[5:0];
+    end
+  end
+
+  // --------------------------------------------------------------------------
   // Read mux
   // --------------------------------------------------------------------------
   // Status bits from 0: done, fail, UI not measured, restarted, second
   // saturation, missing data, missing strobe, no error-free line S code,
   // no error-free VREF code, skew outside the window, tracking guard,
-  // tracking saturation, eye-centre fallback used. Address 8 holds the UI
+  // tracking saturation, eye-centre fallback used, VREF run not bounded on
+  // both sides. Address 8 holds the UI
   // in codes between like transitions as found, 53 the same in mean codes
   // through the step table, which the trim choice takes. Idle status bits
   // from 0 (address 56): parked, wake done, wake timed out, wake marker
   // rotated, lines moved up at the last idle, moved down, and the idle
-  // state in bits 11 to 8.
+  // state in bits 11 to 8. Address 62 holds line S's code when the VREF
+  // search ended, the sampling instant it searched at.
   logic [15:0] offset_wide;
 
   assign offset_wide = {{9{offset[6]}}, offset};
@@ -202,6 +237,10 @@ module loop_regs (
       6'd56:   read_data = idle_status;
       6'd57:   read_data = wake_words;
       6'd58:   read_data = idles;
+      6'd59:   read_data = vref_dwell;
+      6'd60:   read_data = vref_wait;
+      6'd61:   read_data = {10'd0, vref_inset};
+      6'd62:   read_data = {10'd0, vref_line_s};
       default: read_data = address < 6'd16 + WRITABLE[5:0] ? stored[slot * 16 +: 16] : 16'd0;
     endcase
   end

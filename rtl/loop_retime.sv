@@ -25,9 +25,30 @@ module loop_retime (
     end
   end
 
-  // The clear is taken from the first flop, so a flag is cleared once it has
-  // been captured and the next word's edge counts as a new decision.
-  assign flag_clr = first[1];
+  // edge_flag clears on a rising edge of clr, so clr must fall inside every
+  // word: it is high from each word clock's rising edge to its falling edge.
+  // It is the XOR of a flop that toggles on the rising edge and its copy on
+  // the falling edge, so only one input moves at a time (no glitch), and it
+  // rises a clock-to-output after the edge at which the first flop has taken
+  // the flag, so the word's edges are counted before they are cleared.
+  logic clr_rise;
+  logic clr_fall;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      clr_rise <= 1'b0;
+    else
+      clr_rise <= ~clr_rise;
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      clr_fall <= 1'b0;
+    else
+      clr_fall <= clr_rise;
+  end
+
+  assign flag_clr = clr_rise ^ clr_fall;
 
   // unflagged decisions dropped
   assign fresh    = second[1];

@@ -95,6 +95,11 @@ module loop_top (
   logic               vref_done;
   logic               vref_found;
   logic [5:0]         vref_middle;
+  logic               vref_bounded;
+  logic [5:0]         vref_line_s;
+  logic [15:0]        vref_dwell;
+  logic [15:0]        vref_wait;
+  logic [5:0]         vref_inset;
   logic               divide_start;
   logic               divide_done;
   logic [10:0]        line_s_fraction;
@@ -278,13 +283,14 @@ module loop_top (
   );
 
   run_middle vref_run (
-    .clk    (clk),
-    .rst_n  (reset_n),
-    .start  (vref_start),
-    .errors (sweep_errors),
-    .done   (vref_done),
-    .found  (vref_found),
-    .middle (vref_middle)
+    .clk     (clk),
+    .rst_n   (reset_n),
+    .start   (vref_start),
+    .errors  (sweep_errors),
+    .done    (vref_done),
+    .found   (vref_found),
+    .middle  (vref_middle),
+    .bounded (vref_bounded)
   );
 
   skew_divide line_s_delay (
@@ -332,6 +338,10 @@ module loop_top (
     .vref_done       (vref_done),
     .vref_found      (vref_found),
     .vref_middle     (vref_middle),
+    .vref_bounded    (vref_bounded),
+    .vref_dwell      (vref_dwell),
+    .vref_wait       (vref_wait),
+    .vref_inset      (vref_inset),
     .divide_start    (divide_start),
     .divide_done     (divide_done),
     .line_s_fraction (line_s_fraction),
@@ -369,7 +379,8 @@ module loop_top (
     .slips           (slips),
     .total_skew      (total_skew),
     .train_words     (train_words),
-    .lock_words      (lock_words)
+    .lock_words      (lock_words),
+    .vref_line_s     (vref_line_s)
   );
 
   // --------------------------------------------------------------------------
@@ -490,7 +501,11 @@ module loop_top (
     .wake_words   (wake_words),
     .idles        (idles),
     .flush_words  (flush_words),
-    .wake_timeout (wake_timeout)
+    .wake_timeout (wake_timeout),
+    .vref_dwell   (vref_dwell),
+    .vref_wait    (vref_wait),
+    .vref_inset   (vref_inset),
+    .vref_line_s  (vref_line_s)
   );
 
   assign trained    = done && !fail;

@@ -41,6 +41,7 @@ module train_seq (
   input  logic               vref_done,
   input  logic               vref_found,
   input  logic [5:0]         vref_middle,
+  input  logic               vref_bounded,
 
   // line S delay in 1/32 UI
   output logic               divide_start,
@@ -53,6 +54,9 @@ module train_seq (
   input  logic [111:0]       timeouts,
   input  logic [5:0]         guard,
   input  logic [5:0]         vref_default,
+  input  logic [15:0]        vref_dwell,
+  input  logic [15:0]        vref_wait,
+  input  logic [5:0]         vref_inset,
   input  logic [15:0]        skew_min,
   input  logic [15:0]        skew_max,
   input  logic               guard_clear,
@@ -86,7 +90,8 @@ module train_seq (
   output logic [3:0]         slips,
   output logic [15:0]        total_skew,
   output logic [15:0]        train_words,
-  output logic [15:0]        lock_words
+  output logic [15:0]        lock_words,
+  output logic [5:0]         vref_line_s
 );
 
   // --------------------------------------------------------------------------
@@ -115,6 +120,10 @@ module train_seq (
   localparam logic [4:0] RESTART_FIND  = 5'd20;
   localparam logic [4:0] REBASE_MEAN   = 5'd21;
   localparam logic [4:0] TRIM_WAIT     = 5'd22;
+  localparam logic [4:0] VREF_EDGE     = 5'd23;
+  localparam logic [4:0] VREF_PLACE    = 5'd24;
+  localparam logic [4:0] VREF_WAIT     = 5'd25;
+  localparam logic [4:0] VREF_FINAL    = 5'd26;
 
   localparam int UI_FAIL        = 0;
   localparam int RESTARTED      = 1;
@@ -127,6 +136,10 @@ module train_seq (
   localparam int TRACK_GUARD    = 8;
   localparam int TRACK_SAT      = 9;
   localparam int EYE_FALLBACK   = 10;
+  localparam int VREF_UNBOUNDED = 11;
+
+  // VREF searches at one line S code, then one code further in or out
+  localparam logic [1:0] VREF_TRIES = 2'd3;
 
   localparam logic [1:0] LEVEL_NONE = 2'd0;
   localparam logic [1:0] LEVEL_DOWN = 2'd1;
@@ -182,6 +195,16 @@ module train_seq (
   logic [9:0]  c_sum;
   logic [9:0]  c_eye_fine;
 
+  // VREF search: the edge of line S's error-free run it is made beside, the
+  // codes inside that edge, the searches made, the sweep's direction, and
+  // the step's time-out, which scales with the dwell
+  logic [5:0]  edge_code;
+  logic        edge_high;
+  logic [5:0]  search_inset;
+  logic [1:0]  vref_tries;
+  logic        sweep_down;
+  logic [15:0] vref_timeout;
+
   // alignment
   logic [2:0]  agree;
   logic [3:0]  last_shift;
@@ -203,13 +226,29 @@ module train_seq (
   logic signed [9:0] ui_signed;
   logic [15:0] lock_timeout;
   logic        watching;
+  logic        after_lock;
   logic        missing_data_now;
   logic        missing_strobe_now;
   logic        any_up;
   logic        active;
   logic [15:0] total_now;
 
-  assign timeout_now = step == 3'd0 ? 16'hffff : timeouts[{step - 3'd1, 4'd0} +: 16];
+  assign timeout_now = step == 3'd0 ? 16'hffff
+                     : step == 3'd6 ? vref_timeout
+                     : timeouts[{step - 3'd1, 4'd0} +: 16];
+
+  // Line S code of the search, inset codes inside the run's edge; line S is
+  // held there while C goes on tracking, since C's dither of a code about
+  // its lock point would move the eye under the sweep. The time-out of one
+  // search is its two sweeps of dwell and check at 64 codes, three waits,
+  // and the register's margin.
+  logic [6:0]  search_code;
+  logic [19:0] search_words;
+
+  assign search_code  = edge_high ? {1'b0, edge_code} - {1'b0, search_inset}
+                                  : {1'b0, edge_code} + {1'b0, search_inset};
+  assign search_words = {({4'd0, vref_dwell} + 20'd8), 7'd0} + 20'({4'd0, vref_wait} * 3)
+                      + {4'd0, timeouts[5*16 +: 16]};
 
   // step-table delay from a code to the next
   function automatic logic [3:0] step_after(input logic [255:0] step_table, input logic [5:0] code);
@@ -250,11 +289,27 @@ module train_seq (
   assign gap_twice = $signed({3'b000, c_eye, 1'b0}) - $signed({3'b000, target, 1'b0});
   assign ui_signed = $signed({3'b000, ui_codes});
 
-  // no fresh decision within the lock time-out, in steps 2 and 3
+  // No fresh decision within the lock time-out, in steps 2 and 3. After
+  // lock the training's own patterns (PRBS7, then the alignment word) put a
+  // data edge in every word, so in steps 4 to 7 a sixteenth of that time-out
+  // without one is data that stopped, flagged before the sweeps read it as a
+  // closed eye. Tracking has no such watch: DBI-AC may hold a wire static.
   assign lock_timeout     = timeouts[2*16 +: 16];
   assign watching         = state == UI_SETTLE || state == UI_VOTE || state == UI_NEXT || state == LOCK;
-  assign missing_data_now = watching && since_fresh >= lock_timeout;
+  assign after_lock       = step >= 3'd4 && active;
+  assign missing_data_now = (watching && since_fresh >= lock_timeout)
+                         || (after_lock && since_fresh >= {4'd0, lock_timeout[15:4]});
   assign active           = state != IDLE && state != DONE && state != FAIL;
+
+  // C tracks from step 6; line S follows it from step 7, once the VREF
+  // search has let it go and the wait after the search has passed
+  logic tracking_c;
+  logic tracking_s;
+
+  assign tracking_s = state == ALIGN_FIND || state == ALIGN_SLIP || state == ALIGN_TOTAL || state == DONE;
+  assign tracking_c = tracking_s || state == VREF_EDGE || state == VREF_PLACE || state == VREF_WAIT
+                   || state == VREF_SETTLE || state == VREF_CHECK || state == VREF_SCAN
+                   || state == VREF_FINAL;
 
   // A lock that walks down passes the UP window within the DOWN window,
   // less than one UI of delay; a walk of a whole UI with no UP decision
@@ -316,6 +371,13 @@ module train_seq (
       agree           <= 3'd0;
       last_shift      <= 4'd0;
       to_slip         <= 4'd0;
+      edge_code       <= 6'd0;
+      edge_high       <= 1'b0;
+      search_inset    <= 6'd0;
+      vref_tries      <= 2'd0;
+      sweep_down      <= 1'b0;
+      vref_timeout    <= 16'hffff;
+      vref_line_s     <= 6'd0;
       sweep_errors    <= 64'd0;
       eye_start       <= 1'b0;
       vref_start      <= 1'b0;
@@ -362,8 +424,8 @@ module train_seq (
       if (active && train_words != 16'hffff)
         train_words <= train_words + 16'd1;
 
-      // fresh decisions in steps 2 and 3
-      if (watching) begin
+      // fresh decisions in steps 2 to 7
+      if (watching || after_lock) begin
         since_fresh <= fresh ? 16'd0 : since_fresh + 16'd1;
         if (fresh && decision)
           any_up <= 1'b1;
@@ -373,10 +435,12 @@ module train_seq (
         end
       end
 
-      // tracking watch once line S follows C, cleared by a move at idle
-      if (state == VREF_CHECK || state == VREF_SCAN
-          || state == ALIGN_FIND || state == ALIGN_SLIP || state == ALIGN_TOTAL || state == DONE) begin
-        if (code_c < guard || code_c > 6'd63 - guard || code_s < guard || code_s > 6'd63 - guard)
+      // tracking watch once line S follows C, cleared by a move at idle; line
+      // S is watched once the VREF search has put it back at the eye centre
+      if (tracking_c) begin
+        if (code_c < guard || code_c > 6'd63 - guard)
+          flags[TRACK_GUARD] <= 1'b1;
+        if (tracking_s && (code_s < guard || code_s > 6'd63 - guard))
           flags[TRACK_GUARD] <= 1'b1;
         if (line_saturated || saturate_up || saturate_down)
           flags[TRACK_SAT] <= 1'b1;
@@ -550,6 +614,7 @@ module train_seq (
           end else if (lock_event) begin
             c_lock          <= code_c;
             lock_words      <= step_words;
+            since_fresh     <= 16'd0;
             loop_enable     <= 1'b0;
             state           <= EYE_SETTLE;
             step            <= 3'd4;
@@ -696,14 +761,17 @@ module train_seq (
             flags[SECOND_SAT] <= 1'b1;
             state             <= FAIL;
           end else if (vote_done && mean_votes == MEAN_VOTES) begin
-            offset     <= offset_mean;
-            s_override <= 1'b0;
-            state      <= VREF_SETTLE;
-            step       <= 3'd6;
-            step_words <= 16'd0;
-            wait_words <= 16'd0;
-            sweep_code <= 6'd0;
-            vref_code  <= 6'd0;
+            offset       <= offset_mean;
+            s_override   <= 1'b0;
+            state        <= VREF_EDGE;
+            step         <= 3'd6;
+            step_words   <= 16'd0;
+            wait_words   <= 16'd0;
+            vref_timeout <= 16'hffff;
+            edge_code    <= c_eye;
+            edge_high    <= 1'b0;
+            search_inset <= vref_inset;
+            vref_tries   <= 2'd0;
           end else if (vote_done) begin
             mean_votes <= mean_votes + 4'd1;
             c_sum      <= c_sum + {4'd0, next_c};
@@ -713,45 +781,121 @@ module train_seq (
         // --------------------------------------------------------------------
         // Step 6, VREF swept with the loop tracking
         // --------------------------------------------------------------------
-        VREF_SETTLE: begin
+        // At the eye centre the eye is taller than the DAC's range, so the
+        // search is made near an edge of line S's error-free run from step 4,
+        // found by walking from C_eye over the clean codes, one a clock: the
+        // low edge, or the high one where the run reaches code 0.
+        VREF_EDGE: begin
+          if (!edge_high && edge_code != 6'd0 && !sweep_errors[edge_code - 6'd1]) begin
+            edge_code <= edge_code - 6'd1;
+          end else if (!edge_high && edge_code == 6'd0) begin
+            edge_high <= 1'b1;
+            edge_code <= c_eye;
+          end else if (edge_high && edge_code != 6'd63 && !sweep_errors[edge_code + 6'd1]) begin
+            edge_code <= edge_code + 6'd1;
+          end else begin
+            state <= VREF_PLACE;
+          end
+        end
+
+        // Line S held at the search code, the map cleared, VREF to code 0.
+        // A search code beyond the range, or a run clean from end to end,
+        // leaves line S at the eye centre, where the search must then find
+        // both boundaries or flag.
+        VREF_PLACE: begin
+          s_override <= 1'b1;
+          if (search_code <= 7'd63 && !(edge_high && edge_code == 6'd63)) begin
+            s_override_code <= search_code[5:0];
+            vref_line_s     <= search_code[5:0];
+          end else begin
+            s_override_code <= c_eye;
+            vref_line_s     <= c_eye;
+          end
+          sweep_errors <= 64'd0;
+          sweep_code   <= 6'd0;
+          sweep_down   <= 1'b0;
+          vref_code    <= 6'd0;
+          step_words   <= 16'd0;
+          vref_timeout <= search_words > 20'h0ffff ? 16'hffff : search_words[15:0];
+          wait_words   <= 16'd0;
+          state        <= VREF_WAIT;
+        end
+
+        // five time constants at the first code of each sweep, and line S's
+        // own settling
+        VREF_WAIT: begin
           vref_code <= sweep_code;
-          if (wait_words >= settle_words) begin
+          if (wait_words >= vref_wait && wait_words >= settle_words) begin
             state        <= VREF_CHECK;
             wait_words   <= 16'd0;
             check_errors <= 1'b0;
           end
         end
 
+        VREF_SETTLE: begin
+          vref_code <= sweep_code;
+          if (wait_words >= vref_dwell) begin
+            state        <= VREF_CHECK;
+            wait_words   <= 16'd0;
+            check_errors <= 1'b0;
+          end
+        end
+
+        // A code's errors from both sweeps go into one map: the sweep up
+        // reads VREF below its code and the sweep down above it, so the
+        // run between the two sets of boundaries is centred on the eye.
         VREF_CHECK: begin
           check_errors <= check_errors | word_error;
           if (wait_words == 16'd7) begin
-            sweep_errors[sweep_code] <= check_errors | word_error;
+            sweep_errors[sweep_code] <= sweep_errors[sweep_code] | check_errors | word_error;
             wait_words               <= 16'd0;
-            if (sweep_code == 6'd63) begin
+            if (!sweep_down && sweep_code == 6'd63) begin
+              sweep_down <= 1'b1;
+              state      <= VREF_WAIT;
+            end else if (sweep_down && sweep_code == 6'd0) begin
               state      <= VREF_SCAN;
               vref_start <= 1'b1;
             end else begin
-              sweep_code <= sweep_code + 6'd1;
+              sweep_code <= sweep_down ? sweep_code - 6'd1 : sweep_code + 6'd1;
               state      <= VREF_SETTLE;
             end
           end
         end
 
+        // No clean code: search one code further into the eye. A run not
+        // bounded on both sides: one code further out, where the eye is
+        // shorter. Each after three searches flags and stops.
         VREF_SCAN: begin
           if (vref_done) begin
-            if (!vref_found) begin
-              flags[VREF_FAIL] <= 1'b1;
-              vref_code        <= vref_default;
-              state            <= FAIL;
+            if (vref_found && vref_bounded) begin
+              vref_code   <= vref_middle;
+              s_override  <= 1'b0;
+              wait_words <= 16'd0;
+              state      <= VREF_FINAL;
+            end else if (vref_tries != VREF_TRIES - 2'd1
+                         && (!vref_found || search_inset != 6'd0)) begin
+              vref_tries   <= vref_tries + 2'd1;
+              search_inset <= vref_found ? search_inset - 6'd1 : search_inset + 6'd1;
+              state        <= VREF_PLACE;
             end else begin
-              vref_code      <= vref_middle;
-              state          <= ALIGN_FIND;
-              step           <= 3'd7;
-              step_words     <= 16'd0;
-              wait_words     <= 16'd0;
-              pattern_select <= 1'b1;
-              agree          <= 3'd0;
+              flags[VREF_FAIL]      <= !vref_found;
+              flags[VREF_UNBOUNDED] <= vref_found;
+              vref_code             <= vref_default;
+              s_override            <= 1'b0;
+              state                 <= FAIL;
             end
+          end
+        end
+
+        // VREF settles to the code found, and line S returns to C + offset
+        VREF_FINAL: begin
+          if (wait_words >= vref_wait && wait_words >= settle_words) begin
+            state          <= ALIGN_FIND;
+            step           <= 3'd7;
+            step_words     <= 16'd0;
+            wait_words     <= 16'd0;
+            pattern_select <= 1'b1;
+            agree          <= 3'd0;
           end
         end
 
@@ -828,6 +972,10 @@ module train_seq (
 
       endcase
 
+      // data that stopped after lock ends the training in whatever state
+      if (after_lock && missing_data_now)
+        state <= FAIL;
+
       // step time-out, missing data taking precedence
       if (active && !missing_data_now && step_words >= timeout_now) begin
         timed_out[step] <= 1'b1;
@@ -850,6 +998,7 @@ module train_seq (
         pattern_select <= 1'b0;
         offset         <= 7'sd0;
         vref_code      <= vref_default;
+        vref_line_s    <= 6'd0;
         slips          <= 4'd0;
         done           <= 1'b0;
         fail           <= 1'b0;

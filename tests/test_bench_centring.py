@@ -61,7 +61,7 @@ def test_failed_training_keeps_the_model_figures(monkeypatch, tmp_path):
     def failing(*args, **kwargs):
         raise TrainingFailed(2, ["ui_fail"])
 
-    monkeypatch.setattr(model, "run", lambda figures: {"pda_margin_ui": 0.12, "model_eye_centre_ps": 40.0})
+    monkeypatch.setattr(model, "evaluate", lambda figures: ({"pda_margin_ui": 0.12, "model_eye_centre_ps": 40.0}, {}))
     monkeypatch.setattr(model_params, "from_figures", lambda *a, **k: "set")
     monkeypatch.setattr(model_params, "save", lambda *a, **k: None)
     monkeypatch.setattr(logic, "train", failing)
@@ -81,10 +81,43 @@ def test_a_crashed_training_is_not_a_failed_one(monkeypatch, tmp_path):
     def crashing(*args, **kwargs):
         raise LogicError("Icarus build failed")
 
-    monkeypatch.setattr(model, "run", lambda figures: {"model_eye_centre_ps": 40.0})
+    monkeypatch.setattr(model, "evaluate", lambda figures: ({"model_eye_centre_ps": 40.0}, {}))
     monkeypatch.setattr(model_params, "from_figures", lambda *a, **k: "set")
     monkeypatch.setattr(model_params, "save", lambda *a, **k: None)
     monkeypatch.setattr(logic, "train", crashing)
     corner = SimpleNamespace(name="tt", seed=1, workdir=tmp_path)
     with pytest.raises(LogicError, match="Icarus"):
         bench.model_and_training(corner, {})
+
+
+def test_failed_training_takes_the_margins_at_the_end_codes(monkeypatch, tmp_path):
+    from nairn import model, logic
+    from nairn.logic.train import TrainingFailed
+    from nairn.model import params as model_params
+
+    ended = {"code_c": 30, "offset": -2, "code_s": 10, "trim": 2, "vref_code": 32, "vref_line_s": 0,
+             "vref_centre_error_mv": -40.0}
+
+    def failing(*args, **kwargs):
+        raise TrainingFailed(6, ["vref_unbounded"], ended)
+
+    seen = {}
+
+    def margins(figures, eyes, params, codes):
+        seen.update(codes)
+        return {"pda_margin_mv": 31.0, "pda_margin_ui": 0.11}
+
+    monkeypatch.setattr(model, "evaluate", lambda figures: ({"model_eye_centre_ps": 120.0 - UI_PS,
+                                                             "budget_rounding_ps": 1.7}, {}))
+    monkeypatch.setattr(model, "trained_margins", margins)
+    monkeypatch.setattr(model_params, "from_figures", lambda *a, **k: params(100.0, 100.0))
+    monkeypatch.setattr(model_params, "save", lambda *a, **k: None)
+    monkeypatch.setattr(logic, "train", failing)
+    corner = SimpleNamespace(name="tt", seed=1, workdir=tmp_path)
+    out, codes = bench.model_and_training(corner, {})
+    assert codes is None and seen["code_s"] == 10 and seen["vref_code"] == 32
+    assert out["training_failed"] == 1 and out["training_fail_step"] == 6
+    assert out["pda_margin_mv"] == 31.0 and out["pda_margin_ui"] == 0.11
+    assert out["vref_centre_error_mv"] == 40.0 and out["vref_centre_error_signed_mv"] == -40.0
+    assert out["centre_error_ui"] == pytest.approx(0.0, abs=1e-12)
+    assert "budget_rounding_ps" not in out

@@ -2,6 +2,7 @@
 # test_loop.py : loop model decisions, received bits and checks
 # ----------------------------------------------------------------------------
 import dataclasses
+import math
 import json
 from pathlib import Path
 
@@ -70,6 +71,24 @@ def test_flag_follows_edges_and_clear():
     assert model.step(0xFFFF, 15, 0, 0, 32)[1] == 1
     # cleared, still no edge
     assert model.step(0xFFFF, 15, 0, 0, 32, flag_clr=True)[1] == 0
+
+
+def test_flag_clears_only_on_a_rising_clear():
+    # a clear held high clears once: the next edge sets the flag for good
+    model = loop.LoopModel(simple())
+    assert model.step(one_edge_word(), 15, 0, 0, 32)[1] == 1
+    assert model.step(0xFFFF, 15, 0, 0, 32, flag_clr=True)[1] == 0
+    assert model.step(one_edge_word(), 15, 0, 0, 32, flag_clr=True)[1] == 1
+    assert model.step(0xFFFF, 15, 0, 0, 32, flag_clr=True)[1] == 1
+    assert model.step(0xFFFF, 15, 0, 0, 32, flag_clr=True, clr_before=True)[1] == 1
+
+
+def test_flag_clears_every_word_with_a_pulse():
+    # clr high in each word's first half and low at its end: a rising clear every word
+    model = loop.LoopModel(simple())
+    for word in (one_edge_word(), 0xFFFF, one_edge_word(), 0xFFFF, 0xFFFF):
+        expected = 1 if word != 0xFFFF else 0
+        assert model.step(word, 15, 0, 0, 32, flag_clr=True, clr_before=False)[1] == expected
 
 
 def test_static_data_sets_no_flag():
@@ -379,3 +398,87 @@ def test_restart_file_missing_or_empty_raises(tmp_path):
     (tmp_path / "empty.json").write_text("{}")
     with pytest.raises(model_params.ParamError, match="holds no"):
         model_params.with_restart(simple(), tmp_path / "empty.json")
+
+
+# ----------------------------------------------------------------------------
+# VREF settling
+# ----------------------------------------------------------------------------
+def test_vref_follows_its_time_constant():
+    # 10 ns everywhere: half a word after a step from code 0 to 63 VREF has
+    # moved 1 - exp(-0.667/10) of the way, and the level at the word's end
+    # is the start of the next word's lag
+    params = simple(vref_tau_codes=[0.0, 63.0], vref_tau_ns=[10.0, 10.0])
+    model = loop.LoopModel(params)
+    model.step(0x5A5A, 0, 0, 0, 0)
+    low, high = params.vref_mv[0], params.vref_mv[63]
+    assert model.history[-1][3] == pytest.approx(low)
+    model.step(0x5A5A, 0, 0, 0, 63)
+    half = 16 * UI / 2000.0
+    assert model.history[-1][3] == pytest.approx(high + (low - high) * math.exp(-half / 10.0), rel=1e-9)
+    assert model.vref_level == pytest.approx(high + (low - high) * math.exp(-2 * half / 10.0), rel=1e-9)
+    # a time constant twice as long moves half as far, near enough, in one step
+    slow = loop.LoopModel(simple(vref_tau_codes=[0.0, 63.0], vref_tau_ns=[20.0, 20.0]))
+    slow.step(0x5A5A, 0, 0, 0, 0)
+    slow.step(0x5A5A, 0, 0, 0, 63)
+    assert slow.history[-1][3] - low == pytest.approx((model.history[-1][3] - low) / 2, rel=0.05)
+
+
+def test_vref_steps_at_once_without_a_measurement():
+    model = loop.LoopModel(simple())
+    model.step(0x5A5A, 0, 0, 0, 0)
+    model.step(0x5A5A, 0, 0, 0, 63)
+    assert model.history[-1][3] == pytest.approx(model.first.vref_mv[63])
+
+
+def test_vref_tau_interpolates_in_code_and_rejects_a_half_record():
+    params = simple(vref_tau_codes=[0.0, 31.5, 63.0], vref_tau_ns=[10.0, 40.0, 20.0])
+    assert loop.vref_tau_ns(params, 0) == pytest.approx(10.0)
+    assert loop.vref_tau_ns(params, 63) == pytest.approx(20.0)
+    assert loop.vref_tau_ns(params, 47) == pytest.approx(40.0 - 20.0 * 15.5 / 31.5)
+    with pytest.raises(model_params.ParamError):
+        model_params.vref_settling([0.0, 63.0], None)
+    with pytest.raises(model_params.ParamError):
+        model_params.vref_settling([63.0, 0.0], [1.0, 1.0])
+    with pytest.raises(model_params.ParamError):
+        model_params.vref_settling([0.0, 63.0], [1.0, -1.0])
+
+
+# ----------------------------------------------------------------------------
+# VREF search judgement
+# ----------------------------------------------------------------------------
+def flat_eye(top_even, bottom_even, top_odd, bottom_odd):
+    # even slicer samples at 100 ps + 2 ps a code, odd 40 ps later; each
+    # half of the UI carries one flat eye
+    params = simple(strobe_s_fixed_ps={"even": 100.0, "odd": 140.0})
+    phase = [0.0, 41.0, 42.0, 83.0]
+    # 100 ps folds to 16.7 ps, 140 ps to 56.7 ps
+    return dataclasses.replace(params, eye_phase_ps=phase, eye_top_mv=[top_even, top_even, top_odd, top_odd],
+                               eye_bottom_mv=[bottom_even, bottom_even, bottom_odd, bottom_odd])
+
+
+def test_eye_at_code_takes_the_lower_top_and_the_higher_bottom():
+    params = flat_eye(500.0, 100.0, 450.0, 150.0)
+    assert loop.eye_at_code(params, 0.0, 0, 0) == pytest.approx((450.0, 150.0))
+    params = flat_eye(450.0, 150.0, 500.0, 100.0)
+    assert loop.eye_at_code(params, 0.0, 0, 0) == pytest.approx((450.0, 150.0))
+
+
+def test_vref_centre_error_is_vref_less_the_middle():
+    params = flat_eye(500.0, 100.0, 500.0, 200.0)
+    middle = (500.0 + 200.0) / 2
+    for code in (0, 40):
+        assert loop.vref_centre_error_mv(params, 0.0, 0, 0, code) == pytest.approx(params.vref_mv[code] - middle)
+    assert loop.vref_centre_error_mv(params, 0.0, 0, 0, 0) < 0 < loop.vref_centre_error_mv(params, 0.0, 0, 0, 63)
+
+
+def test_taller_eye_keeps_the_middle_and_scales_the_height():
+    params = flat_eye(500.0, 100.0, 450.0, 150.0)
+    taller = model_params.taller_eye(params, 10.0)
+    assert taller.eye_top_mv[0] == pytest.approx(300.0 + 10 * 200.0)
+    assert taller.eye_bottom_mv[3] == pytest.approx(300.0 - 10 * 150.0)
+    closed = flat_eye(100.0, 300.0, 100.0, 300.0)
+    assert model_params.taller_eye(closed, 10.0).eye_top_mv[0] == pytest.approx(200.0 - 10 * 100.0)
+    with pytest.raises(model_params.ParamError):
+        model_params.taller_eye(params, 0.0)
+    with pytest.raises(model_params.ParamError):
+        model_params.taller_eye(params, float("nan"))

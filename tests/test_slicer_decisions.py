@@ -61,3 +61,53 @@ def test_missing_clock_edge_fails():
     w["v(clk)"] = np.zeros_like(T)
     with pytest.raises(SimError):
         slicer.decisions(CORNER, w, 4)
+
+
+# ----------------------------------------------------------------------------
+# Resolve figures
+# ----------------------------------------------------------------------------
+VALUES = (-slicer.PRIOR_V, slicer.RESOLVE_V, slicer.PRIOR_V, -slicer.RESOLVE_V)
+
+
+def cycle(value, delay):
+    # edge time unused; q is the decision the latch shows at the read
+    return (0.0, value > 0, delay)
+
+
+def test_resolve_takes_the_worse_small_input():
+    cycles = [cycle(v, d) for v, d in zip(VALUES, (5e-12, 19e-12, 6e-12, 23e-12))]
+    assert slicer.resolve_figures(VALUES, cycles) == (pytest.approx(23e-12), 0, 0)
+    cycles = [cycle(v, d) for v, d in zip(VALUES, (5e-12, 23e-12, 6e-12, 19e-12))]
+    assert slicer.resolve_figures(VALUES, cycles)[0] == pytest.approx(23e-12)
+
+
+def test_an_unresolved_cycle_reads_the_window_before_its_stale_decision():
+    # the latch still shows the prior decision, which is wrong for this input
+    cycles = [cycle(v, d) for v, d in zip(VALUES, (5e-12, 19e-12, 6e-12, None))]
+    cycles[3] = (0.0, True, None)
+    worst, unresolved, wrong = slicer.resolve_figures(VALUES, cycles)
+    assert worst == pytest.approx(slicer.READ_WINDOW)
+    assert (unresolved, wrong) == (1, 0)
+    assert worst * 1e12 > 70
+
+
+def test_a_wrong_decision_reads_the_window():
+    cycles = [cycle(v, d) for v, d in zip(VALUES, (5e-12, 19e-12, 6e-12, 20e-12))]
+    cycles[1] = (0.0, False, 19e-12)
+    worst, unresolved, wrong = slicer.resolve_figures(VALUES, cycles)
+    assert worst == pytest.approx(slicer.READ_WINDOW) and (unresolved, wrong) == (0, 1)
+
+
+def test_an_unresolved_prior_cycle_is_counted_but_not_timed():
+    cycles = [cycle(v, d) for v, d in zip(VALUES, (None, 19e-12, 6e-12, 20e-12))]
+    worst, unresolved, wrong = slicer.resolve_figures(VALUES, cycles)
+    assert worst == pytest.approx(20e-12) and unresolved == 1
+
+
+def test_resolve_figures_refuse_garbled_input():
+    with pytest.raises(ValueError):
+        slicer.resolve_figures(VALUES, [cycle(VALUES[0], 5e-12)])
+    with pytest.raises(ValueError):
+        slicer.resolve_figures((), [])
+    with pytest.raises(ValueError):
+        slicer.resolve_figures((slicer.PRIOR_V,), [cycle(slicer.PRIOR_V, 5e-12)])

@@ -4,7 +4,7 @@
 import numpy as np
 
 from .. import kitcells, spice
-from ..measure import crossings, sample
+from ..measure import _array, crossings, sample
 
 UI = 1 / 12e9
 RAMP = 20e-12
@@ -25,6 +25,26 @@ READ_AFTER = 2e-12
 # because the sampling instant moves by a few ps with polarity.
 CHECK_OFFSETS = np.arange(-6e-12, 20.1e-12, 2e-12)
 SCAN = np.arange(-10e-12, 10.1e-12, 1.25e-12)
+
+# The lane logic pulses clr in every word: clr rises a clock-to-output after
+# the word clock's rising edge and falls as late after its falling edge, so
+# it is high for the first half of the word.
+WORD = 1 / 750e6
+CLEAR_AFTER = 30e-12
+
+# Words of the clear deck, each the place in the word of its one edge of
+# the flag's clock (a data edge, as the late edge carries it), or None for a
+# word without edges. A word without edges follows each word with an edge, so
+# that each has a set flag to clear and a clear that works only once fails
+# the second. The first edge comes while clr is still high, which a clear on
+# the falling edge or on the level would lose; the second comes after clr
+# fell.
+FLAG_WORDS = (None, 0.25, None, 0.6)
+
+# The flag is set once before the words, after the supply ramp and the first
+# clear, and the words start when it has settled at every corner.
+FLAG_SET = 120e-12
+FLAG_START = 300e-12
 
 
 # ----------------------------------------------------------------------------
@@ -311,6 +331,169 @@ def late_position(pair_clock, up_change, late, late_clock, ui=UI):
 
 
 # ----------------------------------------------------------------------------
+# Edge flag under the word clock's clear
+# ----------------------------------------------------------------------------
+def clear_segment(start, words=FLAG_WORDS):
+    """Word clock rising edges (one more than the words), clr source edges,
+    flag clock edges and which words hold one, for words from start.
+
+    The clr source reaches the detector through an inverter, and pwl()
+    toggles at each edge from a high start, so its falls are clr's rises.
+    """
+    bounds = start + WORD * np.arange(len(words) + 1)
+    clear = [edge for begin in bounds[:-1] for edge in (begin + CLEAR_AFTER, begin + WORD / 2 + CLEAR_AFTER)]
+    data = [bounds[k] + place * WORD for k, place in enumerate(words) if place is not None]
+    edged = np.array([place is not None for place in words])
+    return bounds, clear, data, edged
+
+
+def _waveform(values, name, size=None):
+    array = _array(values, name)
+    if array.size < 2:
+        raise ValueError(f"{name} must be one row of two or more samples")
+    if size is not None and array.size != size:
+        raise ValueError(f"{name} has {array.size} samples and time {size}")
+    return array
+
+
+def flag_clears(t, clr, flag, vdd, bounds, edged):
+    """The edge flag over words that each begin with a clear pulse.
+
+    bounds holds the word clock's rising edges, one more than the words:
+    word k runs from bounds[k] to bounds[k + 1], where the flag is read,
+    before the next word's clear acts. edged[k] is true where a data edge
+    follows word k's clear, so the flag must read above HIGH there, and
+    below LOW in a word without edges, cleared by its pulse and not set
+    again; anything else, a half level too, is an error.
+
+    A word's clear starts at clr's first rise through half swing inside
+    it; a word without one is taken from its start, so that a clr held high
+    reads as flags not cleared rather than as no reading. The flag's lowest
+    level from there to the word's end is how far that clear pulled it down:
+    a weak clear that leaves the latch near its trip point and lets it fall
+    back shows as a level near or above half swing. The level is read after
+    the clear and not from the word's start, where an edge just before the
+    clear may have found the flag low.
+
+    Returns the figures pd_flag_clear_words, pd_flag_clear_errors and
+    pd_flag_clear_low_mv (the highest of those lowest levels over the words
+    without edges), and the lowest level and end level of each word, in V.
+    ValueError only where the waveforms or words are missing or garbled.
+    """
+    t = _waveform(t, "time")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time does not increase strictly")
+    clr = _waveform(clr, "clr", t.size)
+    flag = _waveform(flag, "flag", t.size)
+    try:
+        vdd = float(vdd)
+    except (TypeError, ValueError) as err:
+        raise ValueError(f"vdd is not a number: {vdd!r}") from err
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise ValueError(f"vdd is {vdd}")
+    bounds = _waveform(bounds, "word bounds")
+    if np.any(np.diff(bounds) <= 0):
+        raise ValueError("word bounds do not increase strictly")
+    if bounds[0] < t[0] or bounds[-1] > t[-1]:
+        raise ValueError(f"words reach outside the waveform, {t[0]:.4g} s to {t[-1]:.4g} s")
+    edged = np.asarray(edged)
+    if edged.dtype != bool or edged.shape != (bounds.size - 1,):
+        raise ValueError(f"edged must be true or false for each of the {bounds.size - 1} words")
+    if np.all(edged):
+        raise ValueError("no word without edges to read the clear from")
+
+    rises = crossings(t, clr, vdd / 2, "rise")
+    lows, reads = [], []
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        cleared = rises[(rises >= begin) & (rises < end)]
+        start = cleared[0] if cleared.size else begin
+        inside = flag[(t > start) & (t < end)]
+        ends = np.interp([start, end], t, flag)
+        lows.append(min(ends.min(), inside.min()) if inside.size else ends.min())
+        reads.append(ends[1])
+    lows, reads = np.array(lows), np.array(reads)
+    wrong = np.where(edged, reads <= HIGH * vdd, reads >= LOW * vdd)
+    figures = {
+        "pd_flag_clear_words": float(edged.size),
+        "pd_flag_clear_errors": float(np.count_nonzero(wrong)),
+        "pd_flag_clear_low_mv": float(lows[~edged].max() * 1e3),
+    }
+    return figures, lows, reads
+
+
+def flag_figures(wave, vdd, bounds, edged):
+    """flag_clears() on a run, as figures."""
+    try:
+        figures, _, _ = flag_clears(wave["time"], wave["v(clr)"], wave["v(flag)"], vdd, bounds, edged)
+    except (KeyError, ValueError) as err:
+        raise spice.SimError(f"clear deck: {err}") from err
+    return figures
+
+
+def flag_body(corner, late, clear, stop):
+    """Deck of the edge flag alone, between the drivers and loads it has in
+    the detector. At a 1 ps step limit the CPU goes with the devices, about
+    a fifth of the detector's here, and the words of the clear check are
+    long and mostly quiet."""
+    vdd = corner.vdd
+    return f"""
+.include "kitcells.spice"
+
+Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP * 1e12:.0f}p {vdd})
+Vss vss 0 0
+
+* late edge, one for each data edge, from the detector's last two 2-fin
+* inverters, loaded by flop C's clock pin (two inverters of 2 and 2 fins),
+* here dummy gates of 4 and 4 fins
+Vlate latesrc 0 {late}
+Rlate latesrc late0 50
+Nnl6  l6   late0 vss vss nmos_lvt nfin=2
+Npl6  l6   late0 vdd vdd pmos_lvt nfin=2
+Nnl7  late l6    vss vss nmos_lvt nfin=2
+Npl7  late l6    vdd vdd pmos_lvt nfin=2
+Nlcn  vss  late  vss vss nmos_lvt nfin=4
+Nlcp  vdd  late  vdd vdd pmos_lvt nfin=4
+Cw10  l6   vss '0.15f*cap_scale*wire_scale'
+Cw11  late vss '0.15f*cap_scale*wire_scale'
+
+* clear from the logic, as in the detector's deck
+Vclr clrsrc 0 {clear}
+Rclr clrsrc clr0 50
+Xc vss vdd clr0 clr INVx2_ASAP7_75t_R
+
+Xf late clr flag vdd vss edge_flag
+
+* retiming flop input
+Xl2 vss vdd flag flagl INVxp67_ASAP7_75t_R
+
+.tran 1p {stop * 1e12:.1f}p 0 1p uic
+"""
+
+
+FLAG_VECTORS = "v(latesrc) v(late) v(clr) v(flag) v(xf.rst) v(xf.sb)"
+
+
+def flag_run(corner, title="pd_flag", words=FLAG_WORDS):
+    """Clear deck run: the flag set once, then words with clr pulsing in
+    each. Returns the waveform, the word bounds and the edged words."""
+    vdd = corner.vdd
+    bounds, clear_edges, data, edged = clear_segment(FLAG_START, words)
+    # the bench's first clear, during the supply ramp, as in the detector's deck
+    clear = pwl([20e-12, 80e-12] + clear_edges, vdd, start_high=True)
+    late = pwl([FLAG_SET] + data, vdd)
+    result = spice.run(corner, title, flag_body(corner, late, clear, bounds[-1] + 5e-12),
+                       f"run\nwrdata {title}.dat {FLAG_VECTORS}")
+    return result.wave(title), bounds, edged
+
+
+def flag_check(corner):
+    """pd_flag_clear_words, pd_flag_clear_errors and pd_flag_clear_low_mv
+    on transistors, clr pulsing every word as the lane logic drives it."""
+    wave, bounds, edged = flag_run(corner)
+    return flag_figures(wave, corner.vdd, bounds, edged)
+
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 def place(edges, bench):
@@ -376,7 +559,8 @@ def window_figures(t, wave, vdd, late, first, toggled):
 
 def check(corner, edges, bench):
     """Sampling instants of A and B with data toggling every UI, and the
-    decisions made meanwhile: UP exactly where A and B differ."""
+    decisions made meanwhile: UP exactly where A and B differ. The edge flag
+    is checked in its own short deck, flag_check()."""
     vdd = corner.vdd
     clock_a, clock_b, pad_delay, strobe_delay = place(edges, bench)
     pattern = Pattern(150e-12, pad_delay, strobe_delay)
@@ -424,6 +608,7 @@ def check(corner, edges, bench):
     if np.any((early[railed] > vdd / 2)[steady_a] != (pair[0][railed] > vdd / 2)[steady_a]):
         figures["pd_up_correct"] = figures["pd_down_correct"] = 0.0
     figures.update(window_figures(t, wave, vdd, late, pattern.data[0], scanned))
+    figures.update(flag_check(corner))
     return figures
 
 

@@ -23,6 +23,8 @@ INPUT_RAMP = 10e-12
 RESOLVE_V = 15e-3
 PRIOR_V = 100e-3
 LOSER_LEVEL = 0.1
+# a decision is read this long after its clock edge, before the next edge
+READ_WINDOW = 0.45 * PERIOD
 
 # aperture: a step of 2 x STEP_V swept across the clock edge
 STEP_V = 10e-3
@@ -171,7 +173,7 @@ def decisions(corner, wave, cycles):
         raise spice.SimError(f"expected {cycles} clock edges, found {rises.size}")
     out = []
     for k, edge in enumerate(rises):
-        end = edge + 0.45 * PERIOD
+        end = edge + READ_WINDOW
         q = sample(t, wave["v(q)"], end) > vdd / 2
         loser = wave["v(outn)"] if q else wave["v(outp)"]
         falls = crossings(t, loser, LOSER_LEVEL * vdd, "fall")
@@ -180,22 +182,45 @@ def decisions(corner, wave, cycles):
     return out
 
 
+def resolve_figures(values, cycles, window=READ_WINDOW):
+    """(resolve time in s, unresolved cycles, wrong decisions) of a resolve run.
+
+    values are the inputs of the cycles and cycles what decisions() read of
+    them. The time is the worse of the cycles at +-RESOLVE_V. A cycle whose
+    losing output never fell within the read window did not resolve, which is
+    tested first, since the SR latch then still shows the decision before;
+    it reads the window, a lower bound of its resolve time. A resolved cycle
+    that decided wrongly reads the window too, so either fails the row by a
+    figure.
+    """
+    if len(cycles) != len(values) or not values:
+        raise ValueError(f"{len(cycles)} decisions read for {len(values)} inputs")
+    times, unresolved, wrong = [], 0, 0
+    for value, (_, q, delay) in zip(values, cycles):
+        if delay is None:
+            unresolved += 1
+            taken = window
+        elif q != (value > 0):
+            wrong += 1
+            taken = window
+        else:
+            taken = delay
+        if abs(value) == RESOLVE_V:
+            times.append(taken)
+    if not times:
+        raise ValueError(f"no input of +-{RESOLVE_V * 1e3:.0f} mV among the cycles")
+    return max(times), unresolved, wrong
+
+
 def resolve_ps(corner):
-    """Clock crossing to the losing output at 10 % of vdd, worse of +-15 mV."""
+    """Clock crossing to the losing output at 10 % of vdd, worse of +-15 mV,
+    in ps, with the unresolved cycles, the wrong decisions and the CPU s."""
     values = (-PRIOR_V, RESOLVE_V, PRIOR_V, -RESOLVE_V)
     levels = [(0.0, 0.0, values[0])]
     levels += [(edge_time(k) - PERIOD / 4, INPUT_RAMP, v) for k, v in enumerate(values) if k]
     result, wave = slicer_run(corner, "slicer_resolve", levels, len(values))
-
-    times = []
-    for k, (edge, q, delay) in enumerate(decisions(corner, wave, len(values))):
-        if q != (values[k] > 0):
-            raise spice.SimError(f"slicer decided wrongly on {values[k] * 1e3:+.0f} mV")
-        if delay is None:
-            raise spice.SimError(f"slicer did not resolve {values[k] * 1e3:+.0f} mV")
-        if abs(values[k]) == RESOLVE_V:
-            times.append(delay)
-    return max(times) * 1e12, result.cpu_s
+    worst, unresolved, wrong = resolve_figures(values, decisions(corner, wave, len(values)))
+    return worst * 1e12, unresolved, wrong, result.cpu_s
 
 
 def aperture_ps(corner):
@@ -578,10 +603,24 @@ def offset_figures(corner):
 # Block figures
 # ----------------------------------------------------------------------------
 def measure(corner):
+    """Slicer figures. A slicer that does not resolve, or decides wrongly,
+    prints its read window as the resolve time (a lower bound), counts of
+    the failed cycles and slicer_resolved = 0, and the figures that need a
+    decision (aperture, sensitivity, offset) are not measured."""
     kitcells.write(corner.workdir, KIT)
     figures, cpu = {}, {}
     try:
-        figures["slicer_resolve_ps"], cpu["resolve"] = resolve_ps(corner)
+        resolve, unresolved, wrong, cpu["resolve"] = resolve_ps(corner)
+        figures["slicer_resolve_ps"] = resolve
+        figures["slicer_unresolved_cycles"] = float(unresolved)
+        figures["slicer_wrong_decisions"] = float(wrong)
+        figures["slicer_resolved"] = float(unresolved == 0 and wrong == 0)
+        if not figures["slicer_resolved"]:
+            print(f"at {corner.name}: the slicer left {unresolved} cycles unresolved and decided {wrong} "
+                  f"wrongly; slicer_resolve_ps is its read window of {READ_WINDOW * 1e12:.1f} ps, a lower "
+                  f"bound, and its aperture, sensitivity and offset are not measured", file=sys.stderr)
+            figures["slicer_resolve_cpu_s"] = cpu["resolve"]
+            return figures
         figures["slicer_aperture_ps"], cpu["aperture"] = aperture_ps(corner)
         figures["slicer_sensitivity_mv"], cpu["sensitivity"] = sensitivity_mv(corner)
         offsets = offset_figures(corner)

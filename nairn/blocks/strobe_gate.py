@@ -1133,6 +1133,646 @@ def read_record(path):
 
 
 # ----------------------------------------------------------------------------
+# Mismatch
+# ----------------------------------------------------------------------------
+# stb_rx over threshold draws at both end offsets of the static word (en at
+# -1 UI and +1 UI from its middle), as the slicer's offset loop draws them:
+# delvtrand on every device from a fixed seed, sigma 20 mV at two fins times
+# sqrt(2 / nfin).
+#
+# Which devices set what a parked pad passes: with both legs parked low
+# both pads sit at 0 V, the input n devices (Nn1p, Nn1n) are off, and the
+# input p devices (Np1p, Np1n) pull ap and an up together against the n
+# devices of the first cross-couple (Nn2p to Np2n). The stage has little
+# gain at that common mode, so ap and an, and behind the second stage and
+# its cross-couple (Nn3p to Np4n) bp and bn, settle at middle levels that
+# the draws of all of these devices set. The gate is inside stb_rx, not a
+# cell of its own: its bp devices (Np5a, Nn5a) set the bp level above which
+# out would follow with en high, its en devices (Np5b, Nn5b) hold out low
+# while en is low, and Np6 and Nn6 drive out. The dummy gate and output
+# (Np7a to Nn8) load bn as the gate loads bp. Every one of the 28 devices
+# therefore takes a draw. The Vernier cells after stb_rx see an edge or
+# none and take no draw.
+MISMATCH_OFFSETS_PS = (SHORT_OFFSETS_PS[0], SHORT_OFFSETS_PS[-1])
+# fixed seeds of this loop, apart from the slicer's; a seed is the same
+# receiver at every corner, since its draws follow the netlist's device order
+MISMATCH_SEEDS = tuple(range(6101, 6165))
+# the corners where a parked pad is most at risk first: at the ss corners
+# the input p devices and the cross-couples have the least overdrive, so a
+# threshold draw moves the balance of the park furthest against the gate's
+# threshold; ff_hot has the most leakage on the middle-level nodes
+MISMATCH_CORNERS = ("ss_cold", "ss_hot", "ff_hot")
+MISMATCH_LEAD_CYCLES = SHORT_LEAD_CYCLES
+SIGMA_2FIN_MV = 20.0
+
+# the offset run: stb_rx of every seed with en high on ideal pads. padp
+# stays at 0 V and padn starts at vdd, as in the static word; padn falls to
+# 0 V as the park does and is held there, which gives the level out would
+# pass with the gate open, and goes back to vdd. Then the pads move apart
+# about the parked common mode of 0 V, padp - padn from -span to +span and
+# back, slowly. The cross-couples give stb_rx hysteresis, so the ramps read
+# a threshold from the low state, which is what the park meets coming from
+# the static word, and one from the high state; the input offset is their
+# mean. Both lag by the receiver's delay times the ramp rate (about
+# 0.17 mV/ps), which the mean cancels.
+RAMP_SPAN_V = 0.25
+RAMP_PS = 3000.0
+OFFSET_PARK_PS = 400.0
+OFFSET_PARK_HOLD_PS = 600.0
+OFFSET_STATIC_PS = 300.0
+OFFSET_SETTLE_PS = 100.0
+OFFSET_EDGE_PS = 15.0
+
+
+def seed_tag(seed):
+    return f"s{int(seed)}"
+
+
+def seeded_stb_rx(text, seeds):
+    """A copy of stb_rx for each seed, named stb_rx_s<seed>, with its own
+    threshold draws taken from that seed alone."""
+    from .slicer import mismatched
+    return "".join(mismatched(text, f"stb_rx_{seed_tag(seed)}", np.random.default_rng(int(seed)))
+                   for seed in seeds)
+
+
+def stb_rx_text(corner):
+    from .slicer import subckt_text
+    text = subckt_text(corner.netlist, "stb_rx")
+    if text is None:
+        raise spice.SimError(f"no stb_rx in {corner.netlist}")
+    return text
+
+
+def write_seeds(corner, seeds):
+    """The seeded copies in the corner's folder; the path to include."""
+    try:
+        text = seeded_stb_rx(stb_rx_text(corner), seeds)
+    except ValueError as err:
+        raise spice.SimError(f"stb_rx seeds: {err}") from err
+    path = Path(corner.workdir) / "stb_rx_seeds.spice"
+    path.write_text(text)
+    return path
+
+
+def mismatch_cycles(count):
+    """One idle/wake cycle for each end offset, every receiver at that offset."""
+    return [Cycle((offset,) * count, GATE_IDLE_UI, GATE_CODE, GATE_DATA_CYCLES, run_in_cycles=0)
+            for offset in MISMATCH_OFFSETS_PS]
+
+
+def mismatch_deck(sched, trim, taps, seeds):
+    """The gate deck with receiver i on seed i's stb_rx.
+
+    Receiver 0 is whole, judged on its dividers, and sits on the pads as the
+    lane's one stb_rx does. The others are stb_rx with the Vernier inputs as
+    load and see the pads through ideal voltage copies, so that a deck of
+    many seeds loads the pads no more than the lane; what each loses is its
+    own kick back onto the pads, which the driver holds low in the park.
+    """
+    import re
+    count = len(seeds)
+    if count < 1 or count != len(sched.falls_ps):
+        raise ValueError(f"{count} seeds for {len(sched.falls_ps)} receivers")
+    body, control, cells = deck(sched, trim, taps, full=[True] + [False] * (count - 1))
+    for i, seed in enumerate(seeds):
+        pattern = re.compile(rf"^xstb{i}\s+rx_sp rx_sn en{i} stb{i} vdd_stb 0 stb_rx[ \t]*$", re.M)
+        if i == 0:
+            text = f"xstb{i}  rx_sp rx_sn en{i} stb{i} vdd_stb 0 stb_rx_{seed_tag(seed)}"
+        else:
+            text = (f"esp{i} rx_sp{i} 0 rx_sp 0 1\nesn{i} rx_sn{i} 0 rx_sn 0 1\n"
+                    f"xstb{i}  rx_sp{i} rx_sn{i} en{i} stb{i} vdd_stb 0 stb_rx_{seed_tag(seed)}")
+        body, found = pattern.subn(lambda _: text, body)
+        if found != 1:
+            raise spice.SimError(f"the gate deck has {found} stb_rx lines for receiver {i}, not one")
+    last = control.splitlines()[-1]
+    if not last.startswith("wrdata "):
+        raise spice.SimError("the gate deck's control no longer ends in its wrdata line")
+    control += " " + " ".join(f"v(xstb{i}.bp) v(xstb{i}.bn)" for i in range(count))
+    return body, control, cells
+
+
+def simulate_mismatch(corner, seeds, trim, taps, arrival_ps, title="gate_mismatch"):
+    """The gate deck of the seeds at both end offsets; returns (wave, schedule, CPU s)."""
+    cycles = mismatch_cycles(len(seeds))
+    sched = schedule(cycles, MISMATCH_LEAD_CYCLES, arrival_ps)
+    sched.full = [True] + [False] * (len(seeds) - 1)
+    body, control, cells = mismatch_deck(sched, trim, taps, seeds)
+    kit = kitcells.write(corner.workdir, cells)
+    seeded = write_seeds(corner, seeds)
+    control = control.replace("gate.dat", f"{title}.dat")
+    result = spice.run(corner, title, f'.include "{kit}"\n.include "{seeded}"\n' + body, control,
+                       levels=LEVELS, timeout=12 * 3600)
+    return result.wave(title), sched, result.cpu_s
+
+
+@dataclass
+class SeedVerdict:
+    ok: bool
+    reason: str
+    parked_bp_v: float        # bp, the gate's data input, at the end of the park
+    parked_bp_peak_v: float   # bp's highest level in the park
+    gated_out_peak_v: float   # stb_rx's output at its highest while en is low
+
+
+def judge_seed(t, padp, padn, out, en, bp, vdd, cycle, before_cycles=JUDGED_BEFORE,
+               after_cycles=PREAMBLE_CYCLES + GATE_DATA_CYCLES):
+    """One seed's stb_rx across idle `cycle`, judged as the short check
+    judges an end offset: each pad edge of the judged cycles gives one output
+    edge and the output makes no other edge and no runt (judge_output). With
+    it, the levels of the park: bp (what out follows while en is high) at the
+    end of the stretch where both pads are low, its peak there, and out's
+    peak while en is low.
+    """
+    t = np.asarray(t, dtype=float)
+    names = ("padp", "padn", "out", "en", "bp")
+    traces = [np.asarray(x, dtype=float) for x in (padp, padn, out, en, bp)]
+    if t.ndim != 1 or t.size < 2:
+        raise ValueError("time must be one row of two or more samples")
+    for name, trace in zip(names, traces):
+        if trace.shape != t.shape:
+            raise ValueError(f"{name} has {trace.size} samples for {t.size} times")
+        if not np.all(np.isfinite(trace)):
+            raise ValueError(f"{name} holds NaN or infinite samples")
+    padp, padn, out, en, bp = traces
+    period = PERIOD_PS * 1e-12
+    h = PAD_HYSTERESIS * vdd
+    rises, _ = full_edges(t, padp - padn, -h, h, "rise")
+    falls, _ = full_edges(t, padp - padn, -h, h, "fall")
+    if rises.size < 2:
+        raise ValueError("the pads make fewer than two strobe cycles")
+    verdict = judge_output(t, rises, falls, out, vdd, period, cycle, before_cycles, after_cycles)
+    runs = strobe_runs(rises, period)
+    gap = (t > rises[runs == cycle][-1]) & (t < rises[runs == cycle + 1][0])
+    parked = gap & (padp < h) & (padn < h)
+    if not parked.any():
+        raise ValueError(f"the pads never park in idle {cycle}")
+    closed = gap & (en < vdd / 2)
+    if not closed.any():
+        raise ValueError(f"en never goes low in idle {cycle}")
+    last = np.flatnonzero(parked)[-1]
+    return SeedVerdict(verdict.ok, verdict.reason, float(bp[last]), float(bp[parked].max()),
+                       float(out[closed].max()))
+
+
+def analyse_mismatch(wave, sched, vdd, seeds):
+    """Per seed, per end offset: the verdict and the park levels.
+
+    Receiver 0 is judged on its dividers, as the gate sweep judges a cycle,
+    and on its output; the others on their outputs, as the short check
+    judges the end offsets, which is stricter than the dividers.
+    """
+    entries = analyse(wave, sched, vdd)
+    t = vector(wave, "time")
+    padp, padn = vector(wave, "v(rx_sp)"), vector(wave, "v(rx_sn)")
+    out = []
+    for r, seed in enumerate(seeds):
+        row = []
+        for k, cycle in enumerate(sched.cycles):
+            entry = entries[k][r]
+            seen = judge_seed(t, padp, padn, vector(wave, f"v(stb{r})"), vector(wave, f"v(en{r})"),
+                              vector(wave, f"v(xstb{r}.bp)"), vdd, k,
+                              after_cycles=PREAMBLE_CYCLES + cycle.data_cycles)
+            reasons = []
+            for reason in (entry["reason"], seen.reason):
+                if reason and reason not in reasons:
+                    reasons.append(reason)
+            row.append({"seed": int(seed), "offset_ps": entry["offset_ps"], "ok": bool(entry["ok"] and seen.ok),
+                        "reason": "; ".join(reasons),
+                        "judged_on": "dividers and stb_rx output" if r == 0 else "stb_rx output",
+                        "shift_div2": entry["shift_div2"], "shift_div4": entry["shift_div4"],
+                        "en_fall_offset_ps": entry["en_fall_offset_ps"],
+                        "en_rise_offset_ps": entry["en_rise_offset_ps"],
+                        "parked_bp_v": seen.parked_bp_v, "parked_bp_peak_v": seen.parked_bp_peak_v,
+                        "gated_out_peak_v": seen.gated_out_peak_v})
+        out.append(row)
+    return out
+
+
+# ----------------------------------------------------------------------------
+# Mismatch: stb_rx's thresholds at the park
+# ----------------------------------------------------------------------------
+def offset_times():
+    """(park fall, park read, ramp up start, ramp down start, stop), ps."""
+    park = OFFSET_PARK_PS
+    read = park + OFFSET_PARK_HOLD_PS - 10.0
+    up = park + OFFSET_PARK_HOLD_PS + OFFSET_STATIC_PS + OFFSET_SETTLE_PS
+    down = up + RAMP_PS
+    return park, read, up, down, down + RAMP_PS + 50.0
+
+
+def pad_pwls(vdd):
+    """padp and padn sources of the offset run."""
+    park, _, up, down, _ = offset_times()
+    e = OFFSET_EDGE_PS
+    back = park + OFFSET_PARK_HOLD_PS
+    apart = up - OFFSET_SETTLE_PS
+    half = RAMP_SPAN_V / 2
+    padp = [(0.0, 0.0), (apart - e / 2, 0.0), (apart + e / 2, -half), (up, -half), (down, half),
+            (down + RAMP_PS, -half)]
+    padn = [(0.0, 0.0), (SUPPLY_RAMP_PS, vdd), (park - e / 2, vdd), (park + e / 2, 0.0),
+            (back - e / 2, 0.0), (back + e / 2, vdd), (apart - e / 2, vdd), (apart + e / 2, half), (up, half),
+            (down, -half), (down + RAMP_PS, half)]
+    return tuple("PWL(" + " ".join(f"{t:.3f}p {v:.6f}" for t, v in points) + ")" for points in (padp, padn))
+
+
+def offset_run_deck(vdd, seeds):
+    """stb_rx of every seed with en high on one pair of ideal pads."""
+    _, _, _, _, stop = offset_times()
+    lines = [f"vdd vdd 0 PWL(0 0 {SUPPLY_RAMP_PS:.0f}p {vdd})",
+             f"ven en 0 PWL(0 0 {SUPPLY_RAMP_PS:.0f}p {vdd})",
+             f"vpadp padp 0 {pad_pwls(vdd)[0]}",
+             f"vpadn padn 0 {pad_pwls(vdd)[1]}"]
+    for i, seed in enumerate(seeds):
+        lines.append(f"xo{i} padp padn en o{i} vdd 0 stb_rx_{seed_tag(seed)}")
+    lines += [f".option method={METHOD} {SOLVER}",
+              f".tran {STEP_PS:g}p {stop:.0f}p 0 {STEP_PS:g}p uic"]
+    vectors = ["v(padp)", "v(padn)"] + [f"v(o{i}) v(xo{i}.bp)" for i in range(len(seeds))]
+    return "\n".join(lines) + "\n", "run\nwrdata stb_rx_offset.dat " + " ".join(vectors)
+
+
+def ramp_threshold(t, vd, out, vdd, start, stop, direction):
+    """Differential input at which out makes its first full edge of
+    `direction` between start and stop, while vd ramps up (rise) or down
+    (fall), in V.
+
+    A rise is looked for from the low state: -inf where out is already above
+    the high level at start, +inf where it makes no rise. A fall is looked
+    for from the high state: nan where out is below the low level at start,
+    -inf where it makes no fall.
+    """
+    t, vd, out = (np.asarray(x, dtype=float) for x in (t, vd, out))
+    if t.ndim != 1 or t.shape != vd.shape or t.shape != out.shape or t.size < 2:
+        raise ValueError("time, input and output must be matching rows of two or more samples")
+    if not stop > start:
+        raise ValueError(f"window {start} to {stop} is empty")
+    inside = (t >= start) & (t <= stop)
+    if inside.sum() < 2:
+        raise ValueError("fewer than two samples in the ramp window")
+    lo, hi = LOW * vdd, HIGH * vdd
+    tw, ow = t[inside], out[inside]
+    edges, _ = full_edges(tw, ow, lo, hi, direction)
+    if direction == "rise":
+        if ow[0] >= hi:
+            return float("-inf")
+        return float(np.interp(edges[0], t, vd)) if edges.size else float("inf")
+    if ow[0] <= lo:
+        return float("nan")
+    return float(np.interp(edges[0], t, vd)) if edges.size else float("-inf")
+
+
+def inside_ramp(value):
+    return bool(np.isfinite(value) and abs(value) < RAMP_SPAN_V)
+
+
+def offset_results(wave, vdd, seeds):
+    """Per seed: thresholds from the low and the high state, their mean,
+    and out and bp after the park with the gate open."""
+    _, read, up, down, stop = offset_times()
+    t = vector(wave, "time")
+    vd = vector(wave, "v(padp)") - vector(wave, "v(padn)")
+    out = []
+    for i, seed in enumerate(seeds):
+        o = vector(wave, f"v(o{i})")
+        low = ramp_threshold(t, vd, o, vdd, up * 1e-12, down * 1e-12, "rise")
+        high = ramp_threshold(t, vd, o, vdd, down * 1e-12, stop * 1e-12, "fall")
+        out.append({"seed": int(seed), "threshold_from_low_v": low, "threshold_from_high_v": high,
+                    "offset_v": (low + high) / 2 if inside_ramp(low) and inside_ramp(high) else float("nan"),
+                    "parked_open_out_v": float(np.interp(read * 1e-12, t, o)),
+                    "parked_open_bp_v": float(np.interp(read * 1e-12, t, vector(wave, f"v(xo{i}.bp)")))})
+    return out
+
+
+def offset_run(corner, seeds):
+    """The offset run of the seeds at a corner; returns (per seed results, CPU s)."""
+    seeded = write_seeds(corner, seeds)
+    body, control = offset_run_deck(corner.vdd, seeds)
+    result = spice.run(corner, "stb_rx_offset", f'.include "{seeded}"\n' + body, control, timeout=4 * 3600)
+    return offset_results(result.wave("stb_rx_offset"), corner.vdd, seeds), result.cpu_s
+
+
+# ----------------------------------------------------------------------------
+# Mismatch: runs, record and summary
+# ----------------------------------------------------------------------------
+def _run_mismatch_corner(args):
+    """Worker: one corner's arrival run, offset run and gate deck, in its folder."""
+    corner, seeds, trim = args
+    arrival_ps, cpu_arrival = arrival(corner)
+    thresholds, cpu_offset = offset_run(corner, seeds)
+    taps = string_taps(corner.vdd)
+    wave, sched, cpu_gate = simulate_mismatch(corner, seeds, trim, taps, arrival_ps)
+    gate = analyse_mismatch(wave, sched, corner.vdd, seeds)
+    return {"corner": corner.name, "vdd": corner.vdd, "trim": trim, "arrival_ps": arrival_ps, "seeds": list(seeds),
+            "gate": gate, "thresholds": thresholds,
+            "cpu_s": {"arrival": cpu_arrival, "offset": cpu_offset, "gate": cpu_gate},
+            "wave": str(Path(corner.workdir) / "gate_mismatch.dat")}
+
+
+def mismatch_sweep(corners_list, seeds, workdir, trims=None, jobs=3):
+    """Every corner's runs, one worker a corner, up to jobs at once; corners
+    run in WORKDIR_<corner>."""
+    from concurrent.futures import ProcessPoolExecutor
+    trims = trims or {}
+    tasks = []
+    for name in corners_list:
+        corner = corners.local(name, Path(f"{workdir}_{name}").resolve())
+        tasks.append((corner, tuple(seeds), trims[name] if name in trims else trim_of(name)))
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(_run_mismatch_corner, tasks))
+
+
+def ramp_mv(value):
+    """A threshold for the record, mV: held at the ramp's ends where it lies
+    at or beyond them, None where there was no edge to read."""
+    value = float(value)
+    if np.isnan(value):
+        return None
+    span = RAMP_SPAN_V * 1e3
+    return round(float(np.clip(value * 1e3, -span, span)), 2)
+
+
+def worst_seed(seeds, passes, parked_peaks):
+    """The seed nearest to passing a parked pad: the first seed that failed
+    at any offset, else the one whose bp, which out follows while en is
+    high, rises highest in the park at any offset. The park's first edge
+    undershoots at the pads and moves them apart for a moment, so the peak
+    holds more than the settled level does."""
+    if not len(seeds) or len(seeds) != len(passes) or len(seeds) != len(parked_peaks):
+        raise ValueError("seeds, passes and park levels differ in length")
+    failed = [s for s, p in zip(seeds, passes) if not all(p)]
+    if failed:
+        return int(failed[0])
+    peaks = [max(float(x) for x in row) for row in parked_peaks]
+    if not np.all(np.isfinite(peaks)):
+        raise ValueError("a park level is not finite")
+    return int(seeds[int(np.argmax(peaks))])
+
+
+def mismatch_entry(result, run, source):
+    """A corner's record entry from its runs."""
+    gate = result["gate"]
+    seeds = [int(s) for s in result["seeds"]]
+    thresholds = {r["seed"]: r for r in result["thresholds"]}
+    lows = [ramp_mv(thresholds[s]["threshold_from_low_v"]) for s in seeds]
+    passes = [[bool(e["ok"]) for e in row] for row in gate]
+    return {
+        "run": run,
+        "source": source,
+        "trim": int(result["trim"]),
+        "gate_code": GATE_CODE,
+        "gate_idle_ui": GATE_IDLE_UI,
+        "sigma_mv_2fin": SIGMA_2FIN_MV,
+        "mismatched": "every device of stb_rx, the gate and its dummy included",
+        "seed_rule": "numpy default_rng(seed), one normal draw a device in the netlist's device order",
+        "arrival_ps": {k: round(v, 3) for k, v in result["arrival_ps"].items()},
+        "offsets_ps": [round(x, 3) for x in MISMATCH_OFFSETS_PS],
+        "seeds": seeds,
+        "judged_on": [row[0]["judged_on"] for row in gate],
+        "pass": passes,
+        "reasons": [[e["reason"] for e in row] for row in gate],
+        "divider_shift_cycles": {"seed": seeds[0],
+                                 "div2": [round(float(e["shift_div2"]), 4) for e in gate[0]],
+                                 "div4": [round(float(e["shift_div4"]), 4) for e in gate[0]]},
+        "en_fall_offset_ps": [[round(e["en_fall_offset_ps"], 3) for e in row] for row in gate],
+        "en_rise_offset_ps": [[round(e["en_rise_offset_ps"], 3) for e in row] for row in gate],
+        "parked_bp_v": [[round(e["parked_bp_v"], 4) for e in row] for row in gate],
+        "parked_bp_peak_v": [[round(e["parked_bp_peak_v"], 4) for e in row] for row in gate],
+        "gated_out_peak_v": [[round(e["gated_out_peak_v"], 4) for e in row] for row in gate],
+        "threshold_from_low_mv": lows,
+        "threshold_from_high_mv": [ramp_mv(thresholds[s]["threshold_from_high_v"]) for s in seeds],
+        "offset_mv": [None if np.isnan(thresholds[s]["offset_v"]) else round(thresholds[s]["offset_v"] * 1e3, 2)
+                      for s in seeds],
+        "parked_open_out_v": [round(thresholds[s]["parked_open_out_v"], 4) for s in seeds],
+        "threshold_note": (f"padp - padn at which stb_rx's output switches, en high, the pads about the parked "
+                           f"common mode of 0 V, ramped from -{RAMP_SPAN_V * 1e3:.0f} mV to "
+                           f"+{RAMP_SPAN_V * 1e3:.0f} mV and back over {RAMP_PS:.0f} ps each way, after the "
+                           f"static word and the park; a threshold at +-{RAMP_SPAN_V * 1e3:.0f} mV lies at or "
+                           f"beyond the ramp's end, null has no edge to read, and the offset is the mean of "
+                           f"both thresholds where both lie inside the ramp"),
+        "wrong_phases": int(sum(not p for row in passes for p in row)),
+        "worst_seed": worst_seed(seeds, passes, [[e["parked_bp_peak_v"] for e in row] for row in gate]),
+        "cpu_s": {k: round(v, 1) for k, v in result["cpu_s"].items()},
+    }
+
+
+MISMATCH_NOTE = ("generated by python3 -m nairn.blocks.strobe_gate --mismatch-seeds N --record "
+                 "(make strobe_gate_mismatch); stb_rx with a threshold draw on every device from fixed "
+                 "seeds, the strobe gate at both end offsets of the static word on transistors, judged "
+                 "per seed and offset on the dividers (receiver 0) and on stb_rx's output, with stb_rx's "
+                 "thresholds at the park, by corner")
+MISMATCH_KEYS = ("pass", "reasons", "judged_on", "en_fall_offset_ps", "en_rise_offset_ps", "parked_bp_v",
+                 "parked_bp_peak_v", "gated_out_peak_v", "threshold_from_low_mv", "threshold_from_high_mv",
+                 "offset_mv", "parked_open_out_v")
+
+
+def read_mismatch_record(path):
+    """{corner: entry} of a mismatch record; a missing or garbled file raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no strobe-gate mismatch record at {path}")
+    try:
+        data = json.loads(path.read_text())
+        if not str(data["generated"]).startswith("generated by"):
+            raise ValueError("it does not say how it was generated")
+        found = data["corners"]
+        if not isinstance(found, dict) or not found:
+            raise TypeError("corners is not a table of one or more corners")
+        for name, entry in found.items():
+            check_mismatch_entry(name, entry)
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as err:
+        raise ValueError(f"{path}: not a strobe-gate mismatch record ({err})") from err
+    return found
+
+
+def check_mismatch_entry(name, entry):
+    """Raise ValueError or KeyError where a corner's entry is not whole."""
+    seeds = entry["seeds"]
+    offsets = entry["offsets_ps"]
+    if not seeds or not offsets:
+        raise ValueError(f"{name} holds no seed or no offset")
+    for key in MISMATCH_KEYS:
+        if len(entry[key]) != len(seeds):
+            raise ValueError(f"{name}.{key} has {len(entry[key])} rows for {len(seeds)} seeds")
+    for row in entry["pass"]:
+        if len(row) != len(offsets) or any(not isinstance(p, bool) for p in row):
+            raise ValueError(f"{name}.pass needs true or false at each of {len(offsets)} offsets")
+    if int(entry["wrong_phases"]) != sum(not p for row in entry["pass"] for p in row):
+        raise ValueError(f"{name}.wrong_phases does not count the failed seeds and offsets")
+    if int(entry["worst_seed"]) not in seeds:
+        raise ValueError(f"{name}.worst_seed is not one of its seeds")
+
+
+def write_mismatch_record(path, entries):
+    """Replace the given corners' entries of the record, keep the others."""
+    path = Path(path)
+    record = read_mismatch_record(path) if path.is_file() else {}
+    for name, entry in entries.items():
+        check_mismatch_entry(name, entry)
+        record[name] = entry
+    path.write_text(json.dumps({"generated": MISMATCH_NOTE, "corners": record}, indent=1) + "\n")
+
+
+def mismatch_summary(entries):
+    """Seeds, offsets, corners, runs and wrong phases of record entries,
+    with each corner's worst seed and the lowest threshold from low."""
+    if not isinstance(entries, dict) or not entries:
+        raise ValueError("no corner to summarise")
+    out = {"corners": list(entries), "seeds": {}, "offsets_ps": None, "runs": 0, "wrong_phases": 0,
+           "failures": [], "worst": {}}
+    for name, entry in entries.items():
+        try:
+            check_mismatch_entry(name, entry)
+        except KeyError as err:
+            raise ValueError(f"{name} has no {err}") from err
+        seeds = entry["seeds"]
+        offsets = [float(x) for x in entry["offsets_ps"]]
+        if out["offsets_ps"] is None:
+            out["offsets_ps"] = offsets
+        elif out["offsets_ps"] != offsets:
+            raise ValueError(f"{name} ran other offsets than {out['offsets_ps']}")
+        out["seeds"][name] = len(seeds)
+        out["runs"] += len(seeds) * len(offsets)
+        out["wrong_phases"] += int(entry["wrong_phases"])
+        for seed, row, reasons in zip(seeds, entry["pass"], entry["reasons"]):
+            for offset, ok, reason in zip(offsets, row, reasons):
+                if not ok:
+                    out["failures"].append((name, int(seed), offset, reason))
+        worst = int(entry["worst_seed"])
+        k = seeds.index(worst)
+        out["worst"][name] = {"seed": worst, "threshold_from_low_mv": entry["threshold_from_low_mv"][k],
+                              "offset_mv": entry["offset_mv"][k],
+                              "parked_bp_v": max(entry["parked_bp_v"][k]),
+                              "parked_bp_peak_v": max(entry["parked_bp_peak_v"][k]),
+                              "lowest_threshold_from_low_mv": min(
+                                  (x for x in entry["threshold_from_low_mv"] if x is not None), default=None),
+                              "gated_out_peak_v": max(max(row) for row in entry["gated_out_peak_v"])}
+    return out
+
+
+def summary_lines(summary):
+    lines = [f"strobe gate over mismatch: corners {', '.join(summary['corners'])}; seeds "
+             + ", ".join(f"{n} at {c}" for c, n in summary["seeds"].items())
+             + "; en offsets " + ", ".join(f"{x:+.3f}" for x in summary["offsets_ps"]) + " ps",
+             f"  {summary['runs']} seed and offset runs, {summary['wrong_phases']} wrong phases"]
+    for name, seed, offset, reason in summary["failures"]:
+        lines.append(f"  {name} seed {seed} en {offset:+.1f} ps: {reason}")
+    for name, worst in summary["worst"].items():
+        low = worst["threshold_from_low_mv"]
+        off = worst["offset_mv"]
+        lowest = worst["lowest_threshold_from_low_mv"]
+        lines.append(f"  {name}: worst seed {worst['seed']}, bp in the park up to {worst['parked_bp_peak_v']:.3f} V "
+                     f"(settled {worst['parked_bp_v']:.3f} V), threshold from low "
+                     + ("unread" if low is None else f"{low:+.1f} mV")
+                     + ", offset " + ("unread" if off is None else f"{off:+.1f} mV")
+                     + "; lowest threshold from low of the corner "
+                     + ("unread" if lowest is None else f"{lowest:+.1f} mV")
+                     + f", gated output peak {worst['gated_out_peak_v'] * 1e3:.1f} mV")
+    return lines
+
+
+def source_state(root=None):
+    """The commit the run was made on, and which of the bench's own inputs
+    differ from it in the working tree."""
+    import subprocess
+    root = Path(__file__).resolve().parents[2] if root is None else Path(root)
+    inputs = ["nairn/blocks/strobe_gate.py", "nairn/blocks/slicer.py", "nairn/lane.py", "nairn/spice.py",
+              "nairn/corners.py", "nairn/kitcells.py", "nairn/txsource.py", "nairn/measure.py", "cells", "spice"]
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", *inputs], cwd=root, capture_output=True,
+                                 text=True, check=True).stdout.split("\n")
+    except (OSError, subprocess.CalledProcessError):
+        return "no git state"
+    changed = [line[3:] for line in changed if line.strip()]
+    return f"commit {commit}" + (f", uncommitted changes in {', '.join(changed)}" if changed else "")
+
+
+def plot_seed(wave, vdd, path, title, receiver):
+    """Pads, en and park, stb_rx's output and bp and bn of one receiver
+    around each idle: the -1 UI offset left, +1 UI right."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    t = vector(wave, "time")
+    en = vector(wave, f"v(en{receiver})")
+    falls = crossings(t, en, vdd / 2, "fall")
+    # the first rise of en is the supply ramp's; each gate opens at the first rise after it closes
+    rises = crossings(t, en, vdd / 2, "rise")
+    rises = np.array([rises[rises > fall][0] for fall in falls if np.any(rises > fall)])
+    if falls.size != len(MISMATCH_OFFSETS_PS) or rises.size != falls.size:
+        raise spice.SimError(f"receiver {receiver}'s en closes {falls.size} times and opens {rises.size} times")
+    r = receiver
+    rows = [(("v(rx_sp)", "padp"), ("v(rx_sn)", "padn")), ((f"v(en{r})", "en"), ("v(park)", "park")),
+            ((f"v(stb{r})", "stb_rx out"),), ((f"v(xstb{r}.bp)", "bp"), (f"v(xstb{r}.bn)", "bn"))]
+    if f"v(div2{r})" in wave:
+        rows.append(((f"v(div2{r})", "div2"), (f"v(div4{r})", "div4")))
+    figure, axes = plt.subplots(len(rows), 2, figsize=(13, 2.1 * len(rows) + 1), sharex="col")
+    for column, (fall, rise, offset) in enumerate(zip(falls, rises, MISMATCH_OFFSETS_PS)):
+        # from the last strobe cycles before idle to the first of the preamble
+        chosen = (t >= fall - 0.9e-9) & (t <= rise + 1.1e-9)
+        for axis, row in zip(axes[:, column], rows):
+            for name, label in row:
+                axis.plot(t[chosen] * 1e9, vector(wave, name)[chosen], lw=0.8, label=label)
+            axis.set_ylim(-0.15, vdd * 1.2)
+            axis.grid(alpha=0.3)
+            axis.legend(loc="upper right", fontsize=7)
+        axes[0, column].set_title(f"{title}, en {offset:+.1f} ps", fontsize=9)
+        axes[-1, column].set_xlabel("ns")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def run_mismatch(args):
+    """The mismatch mode of main: runs, record, plots and summary."""
+    count = int(args.mismatch_seeds)
+    if not 1 <= count <= len(MISMATCH_SEEDS):
+        raise ValueError(f"--mismatch-seeds takes 1 to {len(MISMATCH_SEEDS)}")
+    seeds = MISMATCH_SEEDS[:count]
+    names = [c.strip() for c in args.corners.split(",") if c.strip()] if args.corners else list(MISMATCH_CORNERS)
+    trims = {name: args.trim for name in names} if args.trim is not None else None
+    started = time.time()
+    results = mismatch_sweep(names, seeds, args.workdir, trims=trims, jobs=args.jobs)
+    source = source_state()
+    entries = {}
+    for result in results:
+        name = result["corner"]
+        entry = mismatch_entry(result, args.run, source)
+        entries[name] = entry
+        print(f"{name}, trim {entry['trim']}: {entry['wrong_phases']} wrong of {len(seeds)} seeds at "
+              f"{len(MISMATCH_OFFSETS_PS)} offsets; CPU s " + ", ".join(f"{k} {v:.0f}" for k, v in entry["cpu_s"].items()))
+        for k, seed in enumerate(entry["seeds"]):
+            low, high, off = (entry[key][k] for key in ("threshold_from_low_mv", "threshold_from_high_mv", "offset_mv"))
+            def text(x):
+                return "unread" if x is None else f"{x:+7.1f}"
+            print(f"  seed {seed}: threshold from low {text(low)} mV, from high {text(high)} mV, "
+                  f"offset {text(off)} mV; gate open in the park: out {entry['parked_open_out_v'][k]:.3f} V; "
+                  f"gated: bp in the park " + ", ".join(f"{x:.3f}" for x in entry["parked_bp_v"][k])
+                  + " V, out peak " + ", ".join(f"{x * 1e3:.1f}" for x in entry["gated_out_peak_v"][k]) + " mV"
+                  + "".join(f"; en {o:+.1f} ps: {reason}" for o, ok, reason in
+                            zip(entry["offsets_ps"], entry["pass"][k], entry["reasons"][k]) if not ok))
+        # the worst seed's waveforms, in the corner's run folder or the plot folder
+        folder = Path(args.plot) if args.plot else Path(f"{args.workdir}_{name}")
+        folder.mkdir(parents=True, exist_ok=True)
+        worst = entry["worst_seed"]
+        path = folder / f"strobe_gate_mismatch_worst_{name}.png"
+        plot_seed(spice.read_wave(result["wave"]), result["vdd"], path, f"{name}, seed {worst}",
+                  entry["seeds"].index(worst))
+        print(f"  plot of seed {worst}: {path}")
+    if args.record:
+        write_mismatch_record(args.record, entries)
+    summary = mismatch_summary(entries)
+    for line in summary_lines(summary):
+        print(line)
+    cpu = sum(sum(e["cpu_s"].values()) for e in entries.values())
+    print(f"cpu_seconds = {cpu:.1f}")
+    print(f"wall_seconds = {time.time() - started:.1f}")
+    return 1 if summary["wrong_phases"] else 0
+
+
+# ----------------------------------------------------------------------------
 # Entry
 # ----------------------------------------------------------------------------
 def main(argv=None):
@@ -1150,7 +1790,19 @@ def main(argv=None):
     parser.add_argument("--record", help="record file whose entry for this corner the result replaces")
     parser.add_argument("--run", default="", help="what the run was made on, for the record")
     parser.add_argument("--plot", help="folder for the idle and wake plots")
+    parser.add_argument("--mismatch-seeds", type=int, metavar="N",
+                        help="instead, stb_rx over the first N fixed mismatch seeds at both end offsets; "
+                        "each corner runs in WORKDIR_<corner>, where its worst seed's plot goes too")
+    parser.add_argument("--corners", help="with --mismatch-seeds, corners comma separated, instead of "
+                        + ",".join(MISMATCH_CORNERS))
     args = parser.parse_args(argv)
+
+    if args.mismatch_seeds is not None:
+        try:
+            return run_mismatch(args)
+        except (spice.SimError, ValueError) as err:
+            print(f"strobe gate over mismatch failed: {err}", file=sys.stderr)
+            return 1
 
     workdir = Path(args.workdir).resolve()
     corner = corners.local(args.corner, workdir)

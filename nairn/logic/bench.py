@@ -32,12 +32,13 @@ READ_ONLY = {
     "train_words":   14,
     "lock_words":    15,
     "ui_mean":       53,
+    "vref_line_s":   62,
 }
 
 # status bits above done and fail
 FLAGS = ("ui_fail", "restarted", "second_saturation", "missing_data", "missing_strobe",
          "calibration_fail", "vref_fail", "skew_window", "track_guard", "track_saturation",
-         "eye_fallback")
+         "eye_fallback", "vref_unbounded")
 
 
 # ----------------------------------------------------------------------------
@@ -154,8 +155,9 @@ class Lane:
         fifo_hold = request >> 46 & 1
         dec, flag, rx_word = self.model.step(
             tx_word, *codes(request),
-            stb_en=request >> 37 & 1, flag_clr=request >> 36 & 1, slip=request >> 38 & 1,
-            strobe=strobe, dq_park=bool(dq_park), fifo_hold=bool(fifo_hold), slip_back=bool(request >> 47 & 1))
+            stb_en=request >> 37 & 1, flag_clr=request >> 36 & 1, clr_before=request >> 50 & 1,
+            slip=request >> 38 & 1, strobe=strobe, dq_park=bool(dq_park), fifo_hold=bool(fifo_hold),
+            slip_back=bool(request >> 47 & 1))
         dut.answer.value = self.wake_request << 19 | self.idle_request << 18 | dec << 17 | flag << 16 | rx_word
 
         # one register write a word, taken on the next rising edge
@@ -283,6 +285,8 @@ async def run_job(dut, job):
     params = model_params.load(job["params"])
     if job.get("restart"):
         params = model_params.with_restart(params, job["restart"])
+    if job.get("eye_scale"):
+        params = model_params.taller_eye(params, job["eye_scale"])
     model = loop.LoopModel(params, skew_ps=job.get("skew_ps", 0.0), seed=job.get("seed", 1),
                            strobe_missing=job.get("strobe_missing", False),
                            data_static=job.get("data_static", False))
@@ -308,12 +312,31 @@ async def run_job(dut, job):
     trace = []
     last_code_r = None
 
+    # data that stops at the first word of a training step, and a stretch
+    # of static data while tracking
+    stop_step = job.get("data_stops_at_step")
+    static = job.get("static_in_tracking")
+
     # word loop
     count = 0
     while count < word_limit + track_words:
         request, flag = await lane.clock()
         code_r, code_s, trim, vref_code = codes(request)
         trained, failed, track_flag = request >> 40 & 1, request >> 41 & 1, request >> 42 & 1
+        if stop_step is not None and "data_stopped" not in result and not (trained or failed):
+            step = await read_register(dut, READ_ONLY["step"])
+            if step == int(stop_step):
+                model.data_static = True
+                result["data_stopped"] = {"word": count, "step": step, "code_c": code_r}
+        if static is not None and ended_at is not None:
+            tracked = count - ended_at
+            if tracked == int(static["start"]):
+                model.data_static = True
+                result["static"] = {"code_c_before": code_r, "codes_c": []}
+            elif tracked == int(static["start"]) + int(static["words"]):
+                model.data_static = False
+            if "static" in result and tracked >= int(static["start"]):
+                result["static"]["codes_c"].append(code_r)
 
         # strobe lost once step 3 loads C = 32 after the sweep of step 2
         if job.get("strobe_lost_at_lock") and last_code_r == 63 and code_r == 32:
@@ -374,18 +397,28 @@ async def run_job(dut, job):
     if not result["ended"]:
         result["registers"] = await read_all(dut)
     result["final_registers"] = await read_all(dut)
+    result["final_flags"] = status_flags(result["final_registers"]["status"],
+                                         result["final_registers"]["timeout_flags"])
     registers = result["registers"]
     result["flags"] = status_flags(registers["status"], registers["timeout_flags"])
     result["words"] = model.word
     result["edge_words"] = edges
     result["trace"] = trace
     result["gate_hazards"] = model.gate_hazards
+    if result["ended"]:
+        # the VREF search judged at the line S code it searched; where the
+        # training failed before step 6, at the line S code it ended with
+        searched = registers["vref_line_s"] if registers["step"] >= 6 else registers["code_s"]
+        result["vref_centre_error_mv"] = loop.vref_centre_error_mv(
+            model.first, model.skew_ps, registers["trim"], searched, registers["vref_code"])
     if result["ended"] and not result["flags"]["fail"]:
         first = model.first
         trim, vref_code, code_s = registers["trim"], registers["vref_code"], registers["code_s"]
         result["model_eye_code"] = loop.eye_centre_code(first, model.skew_ps, trim, vref_code, near=code_s)
         result["centring_error_ps"] = loop.centring_error_ps(first, model.skew_ps, trim, code_s, vref_code)
         result["step_ps"] = step_size(first, trim, code_s)
+    if "data_stopped" in result:
+        result["data_stopped"]["code_c_end"] = result["final_registers"]["code_c"]
     result["model_ui_wide"] = loop.measured_ui_codes(model.first, model.skew_ps)
     result["model_ui_codes"] = [loop.codes_per_ui(model.first, t) for t in range(4)]
     return result

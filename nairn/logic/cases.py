@@ -204,6 +204,53 @@ def judge_missing_strobe(case):
                    f"stopped in step {result['registers']['step']}")
 
 
+def judge_data_stops(case):
+    """Data that stops in steps 4 to 7 is flagged as missing data, with C held and no other flag."""
+    parts = []
+    ok = len(case.results) == len(case.jobs)
+    for result in case.results:
+        stopped = result.get("data_stopped")
+        if stopped is None:
+            ok = False
+            parts.append(f"{result['name']}: the training never reached its step")
+            continue
+        flags = result["flags"]
+        others = [name for name in raised(result) if name != "missing_data"]
+        held = stopped["code_c_end"] == stopped["code_c"]
+        ok &= result["ended"] and flags["fail"] and flags["missing_data"] and held and not others
+        parts.append(f"{result['name']}: missing data {flags['missing_data']}, C {stopped['code_c']} to "
+                     f"{stopped['code_c_end']}, other flags {others or 'none'}")
+    case.passed = ok
+    case.detail = "; ".join(parts) or "no run"
+
+
+def judge_static_tracking(case):
+    """A DQ held static while tracking sets no flag, and C stays within one code of its value before."""
+    result = case.results[0]
+    static = result.get("static")
+    if not trained(result) or static is None:
+        case.passed = False
+        case.detail = f"not trained or never tracked ({', '.join(raised(result)) or 'no flag'})"
+        return
+    before = static["code_c_before"]
+    furthest = max(abs(code - before) for code in static["codes_c"])
+    flags = [name for name in raised(result)]
+    final = status_after(result)
+    case.passed = furthest <= 1 and not flags and not final
+    case.detail = (f"C {before} before, at most {furthest} code(s) away over {len(static['codes_c'])} words, "
+                   f"flags at the end of training {flags or 'none'}, after tracking {final or 'none'}")
+
+
+def status_after(result):
+    """Flags standing at the end of the run, tracking included."""
+    flags = result.get("final_flags")
+    if flags is None:
+        return ["no final status"]
+    names = [name for name, value in flags.items()
+             if value is True and name not in ("done", "eye_fallback", "track_guard")]
+    return names + [f"timeout_step{step}" for step in flags["timed_out_steps"]]
+
+
 def judge_sides(case):
     parts = []
     sides = set()
@@ -540,6 +587,15 @@ def all_cases():
         Case("RV-5 missing data, static data",
              [job("tt static data", "tt", data_static=True)], judge_flag("missing_data")),
         Case("RB-5 no false missing strobe over the ff_cold sweep", [], judge_no_false_strobe(sweeps[2])),
+        Case("RL-1 data stops after lock, in steps 4 to 7",
+             [job(f"tt data stops in step {step}", "tt", data_stops_at_step=step) for step in (4, 5, 6, 7)],
+             judge_data_stops),
+        Case("RL-2 eye taller than the VREF DAC's range is flagged",
+             [job("tt eye ten times taller", "tt", eye_scale=10.0)], judge_flag("vref_unbounded")),
+        Case("RL-1 DQ static for 64 words while tracking",
+             [job("tt static 64 words in tracking", "tt", track_words=320,
+                  static_in_tracking={"start": 128, "words": 64})],
+             judge_static_tracking),
         Case("R2-4 fallback eye centre stays in range, eye_centre block", [], judge_unit,
              units=[("eye_centre", "eye_centre_rule")]),
     ]

@@ -10,7 +10,7 @@ module loop_bench (
   input  logic [15:0] reg_write_data,
   input  logic        reg_write,
   output logic [15:0] reg_read_data,
-  output logic [49:0] request
+  output logic [50:0] request
 );
 
   // The word clock runs here rather than in cocotb, and one vector each way
@@ -83,8 +83,24 @@ module loop_bench (
       gate_seen <= stb_en;
   end
 
-  assign request = {wake_fail, idle, slip_back, fifo_hold, dq_park, stb_park, stb_toggle,
-                    track_flag, train_fail, trained, rx_reset, slip, gate_seen, flag_clr,
+  // edge_flag clears on a rising clr, so the model needs clr in both halves
+  // of the word: taken a quarter word into this word's first half, and a
+  // quarter word into the last word's second half. Bench timing only.
+  logic clr_first_half;
+  logic clr_second_half;
+  initial begin
+    clr_first_half  = 1'b0;
+    clr_second_half = 1'b0;
+  end
+  always @(posedge clk) begin
+    #333 clr_first_half = flag_clr;
+  end
+  always @(negedge clk) begin
+    #333 clr_second_half = flag_clr;
+  end
+
+  assign request = {clr_second_half, wake_fail, idle, slip_back, fifo_hold, dq_park, stb_park, stb_toggle,
+                    track_flag, train_fail, trained, rx_reset, slip, gate_seen, clr_first_half,
                     tx_word, vref_code, trim, code_s, code_r};
 
 endmodule

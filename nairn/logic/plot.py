@@ -10,7 +10,7 @@ from .wake import wake
 
 
 def trace_plot(params_path, png, workdir):
-    """C and the line S code against time through one training."""
+    """C, the line S code and the VREF code against time through one training."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -23,13 +23,14 @@ def trace_plot(params_path, png, workdir):
     fig, axis = plt.subplots(figsize=(6.4, 3.2))
     axis.step(time_us, [code_r for _, code_r, *_ in points], where="post", lw=1.0, label="C (line R)")
     axis.step(time_us, [code_s for _, _, code_s, *_ in points], where="post", lw=1.0, label="line S")
+    axis.step(time_us, [vref for *_, vref in points], where="post", lw=0.6, color="0.55", label="VREF code")
     axis.axvline(result["training_time_us"], color="0.5", ls=":", lw=0.8)
     axis.set_xlabel("time after reset (µs)")
     axis.set_ylabel("code")
     axis.set_ylim(-2, 65)
     axis.set_title(f"training on {params_path}: C {result['code_c']}, S {result['code_s']}, "
-                   f"trim {result['trim']}, {result['training_time_us']:.2f} µs", fontsize=8)
-    axis.legend(loc="lower right", fontsize=8)
+                   f"trim {result['trim']}, VREF {result['vref_code']}, {result['training_time_us']:.2f} µs", fontsize=8)
+    axis.legend(loc="lower right", fontsize=7, framealpha=0.7)
     fig.tight_layout()
     fig.savefig(png, dpi=100)
     return result

@@ -8,14 +8,21 @@ from .runner import WORD_NS, LogicError, build, default_workdir, simulate
 
 WORD_LIMIT = 12000
 
+# registers that place the lines and VREF
+CODE_REGISTERS = ("code_c", "offset", "code_s", "trim", "vref_code", "vref_line_s")
+
 
 class TrainingFailed(LogicError):
-    """The logic ended the training with its fail flag: a design outcome, not a crash."""
+    """The logic ended the training with its fail flag: a design outcome, not a crash.
 
-    def __init__(self, step, raised):
+    codes holds the registers the logic ended with, where the bench read them.
+    """
+
+    def __init__(self, step, raised, codes=None):
         super().__init__(f"training failed in step {step}: {', '.join(raised) or 'no flag'}")
         self.step = step
         self.raised = raised
+        self.codes = codes
 
 
 def parameter_file(params, workdir):
@@ -43,7 +50,10 @@ def one_job(workdir, job, word_limit):
     if flags["fail"]:
         raised = [name for name, value in flags.items() if value is True and name not in ("done", "fail")]
         raised += [f"timeout_step{step}" for step in flags["timed_out_steps"]]
-        raise TrainingFailed(result["registers"]["step"], raised)
+        registers = result["registers"]
+        codes = {name: registers[name] for name in CODE_REGISTERS}
+        codes["vref_centre_error_mv"] = result.get("vref_centre_error_mv")
+        raise TrainingFailed(registers["step"], raised, codes)
     return result
 
 
@@ -63,7 +73,7 @@ def train(params, skew_ps=0.0, seed=1, workdir=None, registers=None, word_limit=
     registers = result["registers"]
     out = {name: registers[name] for name in ("code_c", "offset", "code_s", "trim", "vref_code",
                                               "ui_wide", "ui_mean", "ui_codes", "c_lock", "c_eye",
-                                              "slips", "total_skew")}
+                                              "slips", "total_skew", "vref_line_s")}
     out["training_time_us"] = registers["train_words"] * WORD_NS / 1000.0
     out["lock_time_us"] = registers["lock_words"] * WORD_NS / 1000.0
     out["flags"] = flags
@@ -71,6 +81,7 @@ def train(params, skew_ps=0.0, seed=1, workdir=None, registers=None, word_limit=
     out["restarted"] = flags["restarted"]
     out["model_eye_code"] = result["model_eye_code"]
     out["centring_error_ps"] = result["centring_error_ps"]
+    out["vref_centre_error_mv"] = result["vref_centre_error_mv"]
     if trace:
         out["trace"] = result["trace"]
     return out

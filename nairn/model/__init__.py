@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 import time
 
+import numpy as np
+
 from . import budget, eye, pda
 from .pda import ModelError
 
@@ -41,6 +43,11 @@ def margins(channel, figures, ui_ps, measured_zone_ps=None):
 
 def run(figures):
     """Printable model figures from the blocks bench's figures at one corner."""
+    return evaluate(figures)[0]
+
+
+def evaluate(figures):
+    """(printable figures, eyes) at one corner; the eyes serve trained_margins."""
     start = time.process_time()
     channel = pda.channel_from_figures(figures)
     out = {}
@@ -51,6 +58,7 @@ def run(figures):
     if "dz_transistor_half_width_ps" in figures:
         measured = pda.number(figures, "dz_transistor_half_width_ps")
     worst, found, zone, volts, times = margins(channel, figures, UI_PS, measured)
+    eyes = {"worst": worst, "found": found, "zone_ps": zone[0] if measured is None else max(zone[0], measured)}
     out.update({name: value for name, value in volts.items() if name.startswith("budget_")})
     out.update({name: value for name, value in times.items() if name.startswith("budget_")})
     out["pda_margin_mv"] = volts["margin_mv"]
@@ -101,7 +109,42 @@ def run(figures):
     out["budget_dead_zone_14g_ps"] = zone[0]
 
     out["model_cpu_s"] = time.process_time() - start
+    return out, eyes
+
+
+def trained_margins(figures, eyes, params, codes):
+    """Both margins at the codes training found, or ended with.
+
+    Each slicer samples at the strobe path's instant at the trained line S
+    code (params, composed from the blocks bench), which lies that far from
+    the PRBS7 eye's mean crossing; the worst-case eye is read there. The
+    voltage margin is the trained VREF's distance to the nearer boundary of
+    that eye, the worse slicer's, and the timing margin charges the trained
+    centring, the worse slicer's instant against the PRBS7 eye centre.
+    """
+    worst, found = eyes["worst"], eyes["found"]
+    ui = worst.ui_ps
+    curve = params.vernier_curves_ps[codes["trim"]]
+    vref = params.vref_mv[codes["vref_code"]]
+    sides = {}
+    for side in ("even", "odd"):
+        instant = params.strobe_skew_ps + params.strobe_s_fixed_ps[side] + curve[codes["code_s"]]
+        centring = float(eye.wrap(instant - found.centre_ps, ui))
+        phase = nearest_phase(instant + found.mean_crossing_ps, worst.centre_ps, ui)
+        one = float(np.interp(phase, worst.phase_ps, worst.one_mv))
+        zero = float(np.interp(phase, worst.phase_ps, worst.zero_mv))
+        sides[side] = (min(one - vref, vref - zero), one, zero, centring, phase - worst.centre_ps)
+    side = min(sides, key=lambda name: sides[name][0])
+    _, one, zero, _, _ = sides[side]
+    centring = max((sides[name][3] for name in sides), key=abs)
+    volts = budget.voltage_at_vref(one, zero, vref, figures)
+    times = budget.timing(worst.width_ps / 2, eyes["zone_ps"], figures, ui, centring_ps=centring)
+    out = {name: value for name, value in {**volts, **times}.items() if name.startswith("budget_")}
+    out["budget_instant_even_ps"] = sides["even"][4]
+    out["budget_instant_odd_ps"] = sides["odd"][4]
+    out["pda_margin_mv"] = volts["margin_mv"]
+    out["pda_margin_ui"] = times["margin_ui"]
     return out
 
 
-__all__ = ["run", "ModelError", "budget", "eye", "pda"]
+__all__ = ["run", "evaluate", "trained_margins", "ModelError", "budget", "eye", "pda"]

@@ -58,6 +58,25 @@ def voltage(eye_height_mv, figures):
     return out
 
 
+def voltage_at_vref(one_mv, zero_mv, vref_mv, figures):
+    """Distance from the trained VREF to the nearer boundary of the
+    worst-case eye at the trained instant, less the slicer and VREF items.
+
+    one_mv and zero_mv are the worst-case eye's lowest one and highest zero
+    at the instant. A VREF outside the eye gives a negative distance.
+    """
+    for name, value in (("one_mv", one_mv), ("zero_mv", zero_mv), ("vref_mv", vref_mv)):
+        if not np.isfinite(value):
+            raise ModelError(f"{name} is not a finite number: {value}")
+    out = voltage(2 * min(one_mv - vref_mv, vref_mv - zero_mv), figures)
+    out["budget_vref_trained_mv"] = vref_mv
+    out["budget_eye_one_mv"] = one_mv
+    out["budget_eye_zero_mv"] = zero_mv
+    out["budget_vref_distance_mv"] = min(one_mv - vref_mv, vref_mv - zero_mv)
+    del out["budget_half_eye_mv"]
+    return out
+
+
 # ----------------------------------------------------------------------------
 # Dead zone
 # ----------------------------------------------------------------------------
@@ -124,16 +143,25 @@ def detector_crossings(crossings_ps, rising, figures):
 # ----------------------------------------------------------------------------
 # Timing
 # ----------------------------------------------------------------------------
-def timing(half_eye_ps, dead_zone_ps, figures, ui_ps):
+def timing(half_eye_ps, dead_zone_ps, figures, ui_ps, centring_ps=None):
     """Worst-case half eye less every timing item, each printed.
 
     The duty-cycle item is half the largest difference between the even and
     odd strobe-path delays, pad to clock: training centres the pair, so each
-    slicer then sits that far from the centre.
+    slicer then sits that far from the centre. Where training has found its
+    codes, centring_ps is the trained centring (the worse slicer's instant
+    at those codes against the eye centre) and is charged in place of half
+    the largest step.
     """
     unmatched = number(figures, "pd_sample_b_ps") + number(figures, "slicer_aperture_ps")
+    if centring_ps is None:
+        centring = {"budget_rounding_ps": number(figures, "vernier_step_max_ps") / 2}
+    elif not np.isfinite(centring_ps):
+        raise ModelError(f"the trained centring is not a finite number: {centring_ps}")
+    else:
+        centring = {"budget_centring_ps": abs(float(centring_ps))}
     items = {
-        "budget_rounding_ps": number(figures, "vernier_step_max_ps") / 2,
+        **centring,
         "budget_dead_zone_ps": dead_zone_ps,
         "budget_duty_ps": number(figures, "strobe_even_odd_ps") / 2,
         "budget_jitter_ps": JITTER_RMS_PS * Q_1E12,

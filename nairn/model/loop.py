@@ -138,6 +138,46 @@ def restart_deviation_ps(params, code, cycle):
     return float(np.interp(code, params.vernier_restart_codes, column))
 
 
+def vref_tau_ns(params, vref_code):
+    """Time constant of VREF at a code, interpolated between the codes measured; None where not measured."""
+    if params.vref_tau_codes is None:
+        return None
+    return float(np.interp(vref_code, params.vref_tau_codes, params.vref_tau_ns))
+
+
+def vref_settled(params, level_mv, vref_code, ns, tau=None):
+    """VREF after ns at a code, from level_mv, as a first-order lag; tau,
+    where given, is vref_tau_ns at the code."""
+    target = params.vref_mv[vref_code]
+    if tau is None:
+        tau = vref_tau_ns(params, vref_code)
+    if level_mv is None or tau is None:
+        return target
+    return target + (level_mv - target) * math.exp(-ns / tau)
+
+
+def eye_at_code(params, skew_ps, trim, code_s):
+    """(top, bottom) of the PRBS7 eye both slicers see at a line S code, in mV.
+
+    The even and odd slicers sample a few ps apart, and a VREF search reads
+    errors from both, so the eye it finds is the lower top over the higher
+    bottom.
+    """
+    ui = params.ui_ps
+    tops, bottoms = [], []
+    for side in ("even", "odd"):
+        phase = strobe_delay(params, skew_ps, trim, code_s, side) % ui
+        tops.append(float(np.interp(phase, params.eye_phase_ps, params.eye_top_mv, period=ui)))
+        bottoms.append(float(np.interp(phase, params.eye_phase_ps, params.eye_bottom_mv, period=ui)))
+    return min(tops), max(bottoms)
+
+
+def vref_centre_error_mv(params, skew_ps, trim, code_s, vref_code):
+    """VREF at a code less the middle of the eye at the line S code searched, signed."""
+    top, bottom = eye_at_code(params, skew_ps, trim, code_s)
+    return params.vref_mv[vref_code] - (top + bottom) / 2
+
+
 def eye_middle(params, vref_code):
     opening = eye_opening(params, vref_code)
     if opening is None:
@@ -257,11 +297,14 @@ class LoopModel:
         self.previous_bit = 0
         self.crossing = 0
         self.flag = False
+        self.clr_level = False
+        self.vref_level = None
         self.dec = False
         self.slips = 0
         self.history = []
         self.blends = {}
         self.samples = {}
+        self.taus = {}
 
         # strobe edges through the gate, as the UI of the transmitted edge
         # (None for a spurious one), and the first edge of each restart
@@ -360,9 +403,13 @@ class LoopModel:
     # ------------------------------------------------------------------------
     # Slicers, demux, 8:16 stage and FIFO
     # ------------------------------------------------------------------------
-    def sample(self, params, trim, code_s, vref_code, side, deviation_ps=0.0):
-        """(whole UI of delay, VREF outside the eye) of one slicer."""
-        key = (id(params), trim, code_s, vref_code, side, deviation_ps)
+    def sample(self, params, trim, code_s, vref_mv, side, deviation_ps=0.0):
+        """(whole UI of delay, VREF outside the eye) of one slicer, VREF at vref_mv.
+
+        The eye at the sampling phase is kept apart from VREF, which moves
+        every word while it settles.
+        """
+        key = (id(params), trim, code_s, side, deviation_ps)
         if key not in self.samples:
             ui = params.ui_ps
             delay = strobe_delay(params, self.skew_ps, trim, code_s, side) + deviation_ps
@@ -370,9 +417,9 @@ class LoopModel:
             phase = delay - whole * ui
             top = float(np.interp(phase, params.eye_phase_ps, params.eye_top_mv, period=ui))
             bottom = float(np.interp(phase, params.eye_phase_ps, params.eye_bottom_mv, period=ui))
-            vref = params.vref_mv[vref_code]
-            self.samples[key] = (whole, not bottom < vref < top)
-        return self.samples[key]
+            self.samples[key] = (whole, top, bottom)
+        whole, top, bottom = self.samples[key]
+        return whole, not bottom < vref_mv < top
 
     def slot(self, first_edge):
         """Word of 16 edges from first_edge; an edge before the first or a spurious one reads 0."""
@@ -382,11 +429,11 @@ class LoopModel:
             if edge < 0 or self.edge_ui[edge] is None:
                 continue
             ui = self.edge_ui[edge]
-            params, trim, code_s, vref_code = self.history[ui // WORD_BITS]
+            params, trim, code_s, vref_mv = self.history[ui // WORD_BITS]
             deviation = (0.0 if params.vernier_restart_ps is None
                          else restart_deviation_ps(params, code_s, self.cycle_of(edge)))
             side = "even" if edge % 2 == 0 else "odd"
-            whole, outside = self.sample(params, trim, code_s, vref_code, side, deviation)
+            whole, outside = self.sample(params, trim, code_s, vref_mv, side, deviation)
             index = ui + whole
             if index >= len(self.sent):
                 raise RuntimeError(f"strobe delay of {whole} UI outruns the model's receive latency")
@@ -419,12 +466,15 @@ class LoopModel:
     # One word clock
     # ------------------------------------------------------------------------
     def step(self, tx_word, code_r, code_s, trim, vref_code, stb_en=True, flag_clr=False, slip=False,
-             strobe="toggle", dq_park=False, fifo_hold=False, slip_back=False):
+             strobe="toggle", dq_park=False, fifo_hold=False, slip_back=False, clr_before=None):
         """(dec, flag, rx_word) at the end of the present word.
 
         stb_en is the gate from the middle of the last word to the middle of
         this one, strobe this word's strobe mode, dq_park the data driver
-        parked low, fifo_hold the FIFO's read pointer held.
+        parked low, fifo_hold the FIFO's read pointer held. flag_clr is the
+        edge flag's clear in the first half of this word and clr_before its
+        level at the end of the last word (where None, the last flag_clr
+        given): the flag clears only on a rising clear, as edge_flag does.
         """
         for name, value, top in (("code_r", code_r, CODES), ("code_s", code_s, CODES),
                                  ("trim", trim, TRIMS), ("vref_code", vref_code, CODES)):
@@ -446,9 +496,11 @@ class LoopModel:
         self.previous_mode, self.previous_gate = strobe, gate
         strobe_on = strobe == "toggle" and gate
 
-        # edge flag cleared, then set by this word's data edges
-        if flag_clr:
+        # edge flag cleared on a rising clear, then set by this word's data edges
+        before = self.clr_level if clr_before is None else bool(clr_before)
+        if flag_clr and not before:
             self.flag = False
+        self.clr_level = bool(flag_clr)
         last = None
         last_bit = 0
         for i in range(WORD_BITS):
@@ -467,8 +519,16 @@ class LoopModel:
                 deviation = restart_deviation_ps(params, code_r, self.cycle_of(edge))
             self.dec = self.decide(params, last, trim, code_r, strobe_on, deviation)
 
-        # receive path
-        self.history.append((params, trim, code_s, vref_code))
+        # receive path, VREF taken at the middle of the word as it settles
+        # toward the code's tap through the DAC and the byte of filters
+        half_word_ns = WORD_BITS * params.ui_ps / 2000.0
+        tau_key = (id(params), vref_code)
+        if tau_key not in self.taus:
+            self.taus[tau_key] = vref_tau_ns(params, vref_code)
+        tau = self.taus[tau_key]
+        middle = vref_settled(params, self.vref_level, vref_code, half_word_ns, tau)
+        self.vref_level = vref_settled(params, middle, vref_code, half_word_ns, tau)
+        self.history.append((params, trim, code_s, middle))
         if slip:
             self.slips += 1
         if slip_back:

@@ -17,7 +17,7 @@ POINT_CODES = (0, 16, 32, 48, 63)
 
 
 # fields that a set may leave out
-OPTIONAL = ("generator", "vernier_restart_codes", "vernier_restart_ps")
+OPTIONAL = ("generator", "vernier_restart_codes", "vernier_restart_ps", "vref_tau_codes", "vref_tau_ns")
 
 
 class ParamError(ValueError):
@@ -60,6 +60,11 @@ class ModelParams:
     # in cycles 1 to N (either sign). Absent where no record exists.
     vernier_restart_codes: list = None
     vernier_restart_ps: list = None
+    # VREF settling of a one-code step at the slowest slicer of a byte of
+    # filters, from the blocks bench: codes measured and the time constant
+    # at each. Absent where none was measured, and VREF then steps at once.
+    vref_tau_codes: list = None
+    vref_tau_ns: list = None
 
 
 def _finite(name, value):
@@ -119,6 +124,7 @@ def validate(raw):
     )
     params.vernier_restart_codes, params.vernier_restart_ps = restart_record(
         raw.get("vernier_restart_codes"), raw.get("vernier_restart_ps"))
+    params.vref_tau_codes, params.vref_tau_ns = vref_settling(raw.get("vref_tau_codes"), raw.get("vref_tau_ns"))
     if params.ui_ps <= 0 or params.dead_zone_ps < 0:
         raise ParamError("ui_ps must be positive and dead_zone_ps not negative")
     if params.pd_sample_b_ps <= params.pd_sample_a_ps:
@@ -145,6 +151,40 @@ def restart_record(codes, deviations):
     if len({len(row) for row in rows}) != 1:
         raise ParamError("vernier_restart_ps rows must cover the same number of cycles")
     return [int(c) for c in codes], rows
+
+
+def vref_settling(codes, taus):
+    """(codes, time constants) of the VREF settling, checked; (None, None) where absent."""
+    if codes is None and taus is None:
+        return None, None
+    if codes is None or taus is None:
+        raise ParamError("vref_tau_codes and vref_tau_ns go together")
+    codes = _series("vref_tau_codes", codes)
+    taus = _series("vref_tau_ns", taus, len(codes))
+    if any(not 0 <= c <= CODES - 1 for c in codes) or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ParamError(f"vref_tau_codes must increase within 0 to {CODES - 1}")
+    if any(t <= 0 for t in taus):
+        raise ParamError("vref_tau_ns must be positive")
+    return codes, taus
+
+
+def taller_eye(params, factor):
+    """params with the eye opened by factor about its middle at every phase.
+
+    The eye's crossings stay where they are, and its height grows by factor
+    wherever it is open, so a factor of ten puts both boundaries outside the
+    VREF DAC's range at every phase where the eye is open at mid-range.
+    """
+    factor = _finite("factor", factor)
+    if factor <= 0:
+        raise ParamError("an eye is scaled by a positive factor")
+    top, bottom = [], []
+    for high, low in zip(params.eye_top_mv, params.eye_bottom_mv):
+        middle = (high + low) / 2
+        top.append(middle + factor * (high - middle))
+        bottom.append(middle + factor * (low - middle))
+    return replace(params, eye_top_mv=top, eye_bottom_mv=bottom,
+                   generator=f"{params.generator}; eye scaled by {factor:g} about its middle")
 
 
 def with_restart(params, path):
@@ -264,6 +304,27 @@ def from_figures(figures, corner, generator=""):
             "slicer_offset_3sigma_mv": offset,
             "generator": generator,
         }
+        raw.update(vref_settling_figures(figures))
     except pda.ModelError as err:
         raise ParamError(f"{corner}: {err}") from err
     return validate(raw)
+
+
+# one-code steps of the VREF settling bench, and the code between each pair
+VREF_STEP_CODES = {"bottom": 0.5, "middle": 31.5, "top": 62.5}
+
+
+def vref_settling_figures(figures):
+    """vref_tau_codes and vref_tau_ns from the blocks bench's VREF settling
+    figures (the slowest slicer's time constant at each step), or nothing
+    where the bench did not measure them."""
+    from . import pda
+
+    names = [f"vref_tau_{where}_ns" for where in VREF_STEP_CODES]
+    present = [name in figures for name in names]
+    if not any(present):
+        return {}
+    if not all(present):
+        raise ParamError(f"VREF settling needs all of {', '.join(names)}")
+    return {"vref_tau_codes": list(VREF_STEP_CODES.values()),
+            "vref_tau_ns": [pda.number(figures, name) for name in names]}
