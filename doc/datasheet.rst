@@ -419,7 +419,7 @@ After step 7 the loop tracks, and line S follows C plus the offset, saturating a
 6.3 Training time
 -----------------
 
-The training time below is the logic in Icarus, trained from reset on the model of each corner in the lane bench of the sign-off run of commit 48fee9a. The VREF search of step 6, two sweeps of 64 codes at 16 words a code and three waits of 384 words, takes 4.3 µs of it (design notes, 10.12).
+The training time below is the logic in Icarus, trained from reset on the model of each corner in the lane bench of the sign-off run of commit 984639c. The VREF search of step 6, two sweeps of 64 codes at 16 words a code and three waits of 384 words, takes 4.3 µs of it (design notes, 10.12).
 
 =================  ===============  =============  ====  ======  =======  ======  =======
 Figure             Kind             Limit          tt    ss_hot  ss_cold  ff_hot  ff_cold
@@ -461,7 +461,7 @@ The number of flush words is set at address 54, 3 by default, and the wake time-
 7.2 Wake time and strobe gate
 -----------------------------
 
-The wake time and the strobe-gate figures are given below. The wake is the logic, trained, idled and woken on the model of each corner in the lane bench of the sign-off run of commit 48fee9a, with the line S settling that ``make strobe_gate`` recorded at that corner on transistors on commit a9ff27c. The gate check is the lane bench of the sign-off run of commit 48fee9a, where it moved from the blocks bench.
+The wake time and the strobe-gate figures are given below. The wake is the logic, trained, idled and woken on the model of each corner in the lane bench of the sign-off run of commit 984639c, with the line S settling that ``make strobe_gate`` recorded at that corner on transistors on commit a9ff27c. The gate check is the lane bench of the sign-off run of commit 984639c, where it moved from the blocks bench.
 
 ===========================================================  ===============  =====  =====  ======  =======  ======  =======
 Figure                                                       Kind             Limit  tt     ss_hot  ss_cold  ff_hot  ff_cold
@@ -480,7 +480,7 @@ Strobe gate, en offsets run                                  schematic        �
 8.1 Runs and conditions
 -----------------------
 
-The figures of this section are from the sign-off run ``signoff run signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit 48fee9a on 8 cores, unless a table names another run. The clean-clone runs of commits 6adb1e7 and 64827c2 gave the same value for every row and every figure but CPU and wall seconds (section 9.3), with the strobe-gate check in the blocks bench. Each figure is tagged with one of the kinds below.
+The figures of this section are from the sign-off run ``signoff run signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit 984639c on 8 cores, unless a table names another run. Three clean-clone runs of earlier states of the same change, made before it was committed, gave the same value for every row and every figure but CPU and wall seconds (section 9.3), two of them with the strobe-gate check in the blocks bench. Each figure is tagged with one of the kinds below.
 
 =========  ========================================================================
 Kind       Meaning
@@ -609,7 +609,7 @@ The five misses are listed in section 10 under logic_failures.
 8.6 Doubled wire loads, crossed corners and supply drift
 --------------------------------------------------------
 
-The rows below were made by the blocks bench with wire_scale 2 in the sign-off run of commit 48fee9a; the margins are now taken at the trained codes (section 8.1), and the other rows equal those of the run of commit de2dec3. They equal those of the run of commit 080ad7b that the doubled wire loads report records, but for the centring at tt, +0.010 UI against −0.031 UI, which moved with the sequencer's wait for the registered trim choice (design notes, 12.1). They are stretch rows and gate nothing. The step, range and resolution are schematic, the margins are the model's on those figures, and the centring is the logic's training on that model against the strobe path's measured delays.
+The rows below were made by the blocks bench with wire_scale 2 in the sign-off run of commit 984639c; the margins are now taken at the trained codes (section 8.1), and the other rows equal those of the run of commit de2dec3. They equal those of the run of commit 080ad7b that the doubled wire loads report records, but for the centring at tt, +0.010 UI against −0.031 UI, which moved with the sequencer's wait for the registered trim choice (design notes, 12.1). They are stretch rows and gate nothing. The step, range and resolution are schematic, the margins are the model's on those figures, and the centring is the logic's training on that model against the strobe path's measured delays.
 
 =============================================  =======================  ======  ======  =======
 Figure                                         Limit                    tt      ss_hot  ss_cold
@@ -631,7 +631,7 @@ With doubled loads the trained codes, and so both margins, move with the blocks;
 8.7 Logic layout
 ----------------
 
-The logic, ``lane_logic`` with its data path, is synthesised and laid out by the stock OpenROAD flow on the kit's super-low-threshold cells, repaired at the slow and fast library corners. It maps to about 20,000 cells and lays out to about 26,000 instances with the tap cells, tie cells and hold buffers. In CI the flow bench stops after global routing and times the layout at each library corner, with that corner's libraries alone, on parasitics estimated from the routing guides, with 4 threads. ``make flow`` runs the whole flow, detailed routing, extraction and the same timing included; it was run outside CI with 6 threads on commit d309620 in 47 minutes. The table below gives the flow bench's figures from the sign-off run of commit 48fee9a, with the loop logic of the per-word flag clear and the VREF search, which are layout figures before detailed routing, beside those of that ``make flow`` run on the extracted layout, made before those changes. The placement differs between the two thread counts, so the two columns are two layouts of the same logic (design notes, 12.12).
+The logic, ``lane_logic`` with its data path, is synthesised and laid out by the stock OpenROAD flow on the kit's super-low-threshold cells, repaired at the slow and fast library corners. It maps to about 20,000 cells and lays out to about 26,000 instances with the tap cells, tie cells and hold buffers. In CI the flow bench stops after global routing and times the layout at each library corner, with that corner's libraries alone, on parasitics estimated from the routing guides, with 4 threads. ``make flow`` runs the whole flow, detailed routing, extraction and the same timing included; it was run outside CI with 6 threads on commit d309620 in 47 minutes. The table below gives the flow bench's figures from the sign-off run of commit 984639c, with the loop logic of the per-word flag clear and the VREF search, which are layout figures before detailed routing, beside those of that ``make flow`` run on the extracted layout, made before those changes. The placement differs between the two thread counts, so the two columns are two layouts of the same logic (design notes, 12.12).
 
 ====================================================  ===========  ========================  ========================
 Figure                                                Limit        Flow bench                ``make flow``, extracted
@@ -644,7 +644,7 @@ Hold slack at the slow library corner, ns             ≥ 0          +0.008     
 Setup slack at the fast library corner, ns            ≥ 0          +0.140                    +0.158
 Hold slack at the fast library corner, ns             ≥ 0          +0.007                    +0.007
 Arrival spread of the DAC code bits, slow / fast, ps               57 / 35                   61 / 37
-CPU seconds                                           900 planned  2,141                     13,337
+CPU seconds                                           900 planned  1,995                     13,337
 ====================================================  ===========  ========================  ========================
 
 The detailed routing of ``make flow`` took 10,015 CPU s (30 minutes of 6 threads, 8.6 GB at its peak) over four iterations and a pass on the guides' tiles, with 6,346, 535, 325, 7 and 0 violations after them, more than a whole CI run's budget, which is why CI stops after global routing (design notes, 12.8, and the three attempts recorded under doc/attempts, flow_route_1 to flow_route_3). The picture below, ``doc/plots/flow_layout.png``, is drawn by ``make flow`` from the routed layout of that run, with the routing layers M2 to M7 and the power straps.
@@ -678,7 +678,7 @@ The flow bench takes the lane logic through the stock OpenROAD flow up to global
 9.2 Planted faults
 ------------------
 
-The faults below are patches, planted or tried, that sign-off must catch. The catches are those of the release run of commit 24d0412 (section 9.4), before the changes of the loop in this run (per-word flag clear, VREF search, margins at the trained codes); the logic fault was caught again, and the slicer fault caught, by the sign-off run of commit 48fee9a; the two release-only faults have not been run on the new margins.
+The faults below are patches, planted or tried, that sign-off must catch. The catches are those of the release run of commit 24d0412 (section 9.4), before the changes of the loop in this run (per-word flag clear, VREF search, margins at the trained codes); the logic fault was caught again, and the slicer fault caught, by the sign-off run of commit 984639c; the two release-only faults have not been run on the new margins.
 
 ========================  ===============  ===================  ===================================================================
 Fault                     Aimed at         Runs                 Result
@@ -694,22 +694,22 @@ The first is the training word counter left out of the sequencer's reset, the se
 9.3 CPU time
 ------------
 
-The sign-off run of commit 48fee9a cost 14,797 CPU s for all bench runs and the two faults' reruns, against a budget of 12,000 CPU s, 2,797 s over, and took 48 minutes on 8 cores, with one other simulation of at most two ngspice processes on the machine. The cost of each run is given below.
+The sign-off run of commit 984639c cost 14,644 CPU s for all bench runs and the two faults' reruns, against a budget of 12,000 CPU s, 2,644 s over, and took 48 minutes on 8 cores, beside one to three other ngspice runs for most of its time. The cost of each run is given below.
 
-===========================================  =========  =========  =========  =========  =========
-Figure                                       tt         ss_hot     ss_cold    ff_hot     ff_cold
-===========================================  =========  =========  =========  =========  =========
-Lane bench CPU, s (of which the gate check)  1545 (89)  1519 (92)  1586 (92)  1552 (94)  1761 (93)
-Lane CPU per simulated bit, s                8.3        8.1        8.6        8.3        9.8
-Blocks bench CPU, s                          381        373        371        436        445
-===========================================  =========  =========  =========  =========  =========
+===========================================  =========  ==========  =========  ==========  =========
+Figure                                       tt         ss_hot      ss_cold    ff_hot      ff_cold
+===========================================  =========  ==========  =========  ==========  =========
+Lane bench CPU, s (of which the gate check)  1572 (96)  1514 (101)  1572 (90)  1547 (103)  1683 (95)
+Lane CPU per simulated bit, s                8.0        7.7         8.0        7.9         8.7
+Blocks bench CPU, s                          439        425         443        421         437
+===========================================  =========  ==========  =========  ==========  =========
 
-The three blocks runs with doubled loads cost 429 to 473 CPU s, the logic bench 265 CPU s and its fault's rerun 268 CPU s, the slicer fault's reruns at ss_hot and ss_cold 389 and 404 CPU s, and the flow bench 2,141 CPU s. The gate check moved from the blocks bench to the lane bench, and costs the same there. The run of commit 64827c2, with the gate check in the blocks bench and no slicer fault, cost 13,710 CPU s alone on the machine, and that of commit 6adb1e7 13,488 CPU s, 415 s of it the logic bench and 365 s its fault's rerun, before the model kept its samples cached while VREF settles; every row value of the three runs is the same. Training on the model now takes about 9 µs against 6 µs, and the blocks bench runs the VREF settling sub-bench (10 to 13 CPU s) and the edge-flag check (about 6 s). The sign-off run of commit 24d0412 cost 12,145 CPU s beside another run, and a clean-clone run of commit c5ce733 14,059 CPU s alone on the machine. The CPU seconds of the same simulations vary by up to a fifth between runs, and every sum so far is over the budget. The blocks runs and the flow bench cost more than planned (section 10, cpu_budget).
+The three blocks runs with doubled loads cost 395 to 412 CPU s, the logic bench 200 CPU s and its fault's rerun 276 CPU s, the slicer fault's reruns at ss_hot and ss_cold 439 and 464 CPU s, and the flow bench 1,995 CPU s. The gate check moved from the blocks bench to the lane bench, and costs the same there. Three clean-clone runs of earlier states of the same change cost 13,488 to 14,797 CPU s with the same row values, the first 415 s of it in the logic bench and 365 s in its fault's rerun, before the model kept its samples cached while VREF settles. Training on the model now takes about 9 µs against 6 µs, and the blocks bench runs the VREF settling sub-bench (10 to 13 CPU s) and the edge-flag check (about 6 s). The sign-off run of commit 24d0412 cost 12,145 CPU s beside another run, and a clean-clone run of commit c5ce733 14,059 CPU s alone on the machine. The CPU seconds of the same simulations vary by up to a fifth between runs, and every sum so far is over the budget. The blocks runs and the flow bench cost more than planned (section 10, cpu_budget).
 
 9.4 Release
 -----------
 
-``signoff run signoff/lane.toml --release`` was run on a clean clone of commit 24d0412, whose code is that of commit d309620, on 8 cores, alone on the machine after the CI run of the same commit. It ended ``SIGNOFF FAIL``, as a release run must while rows stand on the pending list: the spec check failed on the five rows that were then not met or not printed (logic_failures, gate_phase, gate_offsets, vref_centre_error and flow_violations), and the faults check caught all three planted faults (section 9.2). No release run has been made since the changes of the loop, the first of which is commit 5fbb210. The run took 59 minutes and 16,616 CPU s, of which 4,822 s were the three faults' reruns; its bench runs without the faults cost 11,794 CPU s. A release run of commit de2dec3, beside that commit's CI run, had ended the same way, with the layout fault caught at −0.017 ns. No release is cut.
+``signoff run signoff/lane.toml --release`` was run on a clean clone of commit 24d0412, whose code is that of commit d309620, on 8 cores, alone on the machine after the CI run of the same commit. It ended ``SIGNOFF FAIL``, as a release run must while rows stand on the pending list: the spec check failed on the five rows that were then not met or not printed (logic_failures, gate_phase, gate_offsets, vref_centre_error and flow_violations), and the faults check caught all three planted faults (section 9.2). No release run has been made since the changes of the loop of commit 984639c. The run took 59 minutes and 16,616 CPU s, of which 4,822 s were the three faults' reruns; its bench runs without the faults cost 11,794 CPU s. A release run of commit de2dec3, beside that commit's CI run, had ended the same way, with the layout fault caught at −0.017 ns. No release is cut.
 
 10. Open items
 ==============
@@ -725,7 +725,7 @@ The rows and items that stand on the pending list are given below with their sta
      - Reason
    * - logic_failures
      - spec, out of reach
-     - Five of 37 logic cases miss, on the model sets made from the blocks bench of commit 5fbb210, out of reach after the attempts recorded in doc/attempts (logic_centring_1 to logic_centring_3, logic_trim_guard, logic_vernier_linear). The skew sweeps over one UI end 1.72 (ss_cold) and 1.38 (ff_cold) codes from the model's eye-centre code against 1, since one step table cannot follow each corner's curve shape; the restart case at ff_cold's narrowest trim ends 2 codes from it; the trim choice takes trim 2 where the rule gives 1 at two of 16 ss_cold skews, which measure the same 26 mean codes as tt, where the rule gives 2; and the case trained at tt and moved to 125 °C reads 8.4 ps against 8.33 ps, which depends on where C's dither ends the training (design notes, 10.1, 10.8 and 10.13). Best figure 4 listed misses, in the sign-off run of commit 24d0412.
+     - Five of 37 logic cases miss, on the model sets committed with commit 984639c, out of reach after the attempts recorded in doc/attempts (logic_centring_1 to logic_centring_3, logic_trim_guard, logic_vernier_linear). The skew sweeps over one UI end 1.72 (ss_cold) and 1.38 (ff_cold) codes from the model's eye-centre code against 1, since one step table cannot follow each corner's curve shape; the restart case at ff_cold's narrowest trim ends 2 codes from it; the trim choice takes trim 2 where the rule gives 1 at two of 16 ss_cold skews, which measure the same 26 mean codes as tt, where the rule gives 2; and the case trained at tt and moved to 125 °C reads 8.4 ps against 8.33 ps, which depends on where C's dither ends the training (design notes, 10.1, 10.8 and 10.13). Best figure 4 listed misses, in the sign-off run of commit 24d0412.
    * - flow_violations
      - spec, no figure
      - Out of reach in CI after three recorded attempts (doc/attempts, flow_route_1 to flow_route_3). The flow bench in CI stops after global routing and counts no detailed-route violations, because the detailed routing of the lane logic on asap7 costs more than a whole CI run. Best figure 0 violations, from ``make flow`` with 6 threads on commit d309620, whose detailed routing took 10,015 CPU s and the whole flow 13,337 CPU s, against the 900 CPU s planned for the flow bench (section 8.7, design notes 12.8).
@@ -749,7 +749,7 @@ The rows and items that stand on the pending list are given below with their sta
      - The transistor dead-zone scan is recorded at ss_hot with wire_scale 1 only (half width 4.08 ps against the derived 1.75 ps, which it replaces there), and the other corners and doubled loads budget the derived figure, which takes the edge receiver as an ideal sampler, and need a scan each of about 1,600 CPU s (design notes, 4.7). The ss_hot record was measured before flop R moved one reference cell behind the B clock, which moved the A and B sampling instants by at most 0.026 ps (design notes, 4.6).
    * - cpu_budget
      - open, over budget
-     - In the sign-off run of commit 080ad7b a blocks run cost 363 to 453 CPU s with the short strobe-gate check (64 to 95 s of it) and 307 to 322 s without it at doubled loads, against the plan's 200 s (Vernier about 130 s, strobe path about 170 s, slicer about 55 s), and a lane with its blocks part cost 1,128 to 1,314 s against 1,400 s, with 1,462 s at ff_cold in the run of 86ba8d4 an hour earlier. The whole run cost 9,246 s against 10,356 s in that earlier run, the circuit fault predrv_turn_on_fins adds about 2,300 s with --release only, and the strobe-path deck keeps the whole DAC, since a source in its place moved the code-32 delays by 0.6 to 0.9 ps, beyond the 0.2 ps allowed. The flow bench, stopped after global routing, cost 1,400 to 1,859 CPU s against the 900 CPU s planned. The sign-off run of commit de2dec3 cost 12,363 CPU s beside a release run, a run of the same code alone on the machine 14,059 CPU s, and the sign-off run of commit 24d0412 12,145 CPU s, 145 s over, with another sign-off run on the machine for most of its time (section 9.3). The data registers without reset cut the layout's instances by 7 % and a 1-thread flow bench cost no less (design notes, 12.10 and 12.11). Levers left: the lane's tap trees cut to their selected paths, and the blocks parts the rows do not need. The clean-clone sign-off run of commit 64827c2, with the per-word flag clear, the VREF search and its settling sub-bench, cost 13,710 CPU s in 42 minutes, 1,710 s over, and that of commit 48fee9a, with the slicer fault's two reruns in CI, 14,797 CPU s in 48 minutes, 2,797 s over: training on the model takes about 9 µs where it took 6 µs, and the blocks bench gained the VREF settling sub-bench and the edge-flag check; the levers left are the lane's tap trees cut to their selected paths and the blocks parts the rows do not need.
+     - In the sign-off run of commit 080ad7b a blocks run cost 363 to 453 CPU s with the short strobe-gate check (64 to 95 s of it) and 307 to 322 s without it at doubled loads, against the plan's 200 s (Vernier about 130 s, strobe path about 170 s, slicer about 55 s), and a lane with its blocks part cost 1,128 to 1,314 s against 1,400 s, with 1,462 s at ff_cold in the run of 86ba8d4 an hour earlier. The whole run cost 9,246 s against 10,356 s in that earlier run, the circuit fault predrv_turn_on_fins adds about 2,300 s with --release only, and the strobe-path deck keeps the whole DAC, since a source in its place moved the code-32 delays by 0.6 to 0.9 ps, beyond the 0.2 ps allowed. The flow bench, stopped after global routing, cost 1,400 to 1,859 CPU s against the 900 CPU s planned. The sign-off run of commit de2dec3 cost 12,363 CPU s beside a release run, a run of the same code alone on the machine 14,059 CPU s, and the sign-off run of commit 24d0412 12,145 CPU s, 145 s over, with another sign-off run on the machine for most of its time (section 9.3). The data registers without reset cut the layout's instances by 7 % and a 1-thread flow bench cost no less (design notes, 12.10 and 12.11). Levers left: the lane's tap trees cut to their selected paths, and the blocks parts the rows do not need. Clean-clone sign-off runs of earlier states of the change committed as 984639c cost 13,488 to 14,797 CPU s, and that of commit 984639c, with the per-word flag clear, the VREF search and its settling sub-bench, and the slicer fault's two reruns in CI, 14,644 CPU s in 48 minutes, 2,644 s over: training on the model takes about 9 µs where it took 6 µs, and the blocks bench gained the VREF settling sub-bench and the edge-flag check; the levers left are the lane's tap trees cut to their selected paths and the blocks parts the rows do not need.
    * - known_answers
      - open, not built
      - The lane's own measurements (eye height, centring error, energy and PRBS count of the lane bench) and the Vernier curve's figures have no known-answer tests, and the README's results table is typed from a run (design review, RL-8).

@@ -20,7 +20,7 @@ The strobe is placed by a semi-digital delay-locked loop. Its phase detector ove
 
 ## 2. Results
 
-The figures below are from the sign-off run `signoff run signoff/lane.toml` made by `.ci/run` on a clean clone of commit 48fee9a on 8 cores, with one other simulation of two ngspice processes at most on the machine. Its row values equal those of the clean-clone runs of commits 6adb1e7 and 64827c2 before it, where the strobe-gate check ran in the blocks bench and printed the same figures; only CPU and wall seconds differ. The lane rows and the block rows (Vernier, slicer, detector, VREF settling, strobe gate) are schematic simulations in ngspice 45 on the ASAP7 models with estimated wire loads. The peak-distortion margins, the worst-case eye, the dead zone, the model eye, the trained codes, the VREF search's error, the training time and the wake come from the model and the logic, the latter in Icarus. Nothing here is from an extracted layout. The limits are the specification's.
+The figures below are from the sign-off run `signoff run signoff/lane.toml` made by `.ci/run` on a clean clone of commit 984639c on 8 cores, beside one to three other ngspice runs for most of its time. Its row values equal those of three clean-clone runs of earlier states of the same change, made before it was committed, in two of which the strobe-gate check ran in the blocks bench and printed the same figures; only CPU and wall seconds differ. The lane rows and the block rows (Vernier, slicer, detector, VREF settling, strobe gate) are schematic simulations in ngspice 45 on the ASAP7 models with estimated wire loads. The peak-distortion margins, the worst-case eye, the dead zone, the model eye, the trained codes, the VREF search's error, the training time and the wake come from the model and the logic, the latter in Icarus. Nothing here is from an extracted layout. The limits are the specification's.
 
 The lane carries PRBS7 through the transmitter, pads, the coupled channel with both neighbours running their own PRBS7, and the whole receiver on transistors, with the codes that the logic trained on the model of the same corner. It is judged on the bits that the demux outputs deliver.
 
@@ -43,8 +43,8 @@ The lane carries PRBS7 through the transmitter, pads, the coupled channel with b
 | VREF search against the middle of the model's eye at the line S code searched, signed, mV | ≤ 9 in magnitude | -3.78 | -0.74 | -1.21 | -0.90 | -4.23 |
 | Line S code of the VREF search |  | 16 | 25 | 7 | 18 | 30 |
 | Model / transistor eye-centre code of line S |  | 28 / 28.6 | 36 / 37.4 | 22 / 23.1 | 31 / 31.7 | 41 / 42.2 |
-| Lane CPU per simulated bit, s |  | 8.3 | 8.1 | 8.6 | 8.3 | 9.8 |
-| Lane bench CPU, s (of which the gate check) |  | 1545 (89) | 1519 (92) | 1586 (92) | 1552 (94) | 1761 (93) |
+| Lane CPU per simulated bit, s |  | 8.0 | 7.7 | 8.0 | 7.9 | 8.7 |
+| Lane bench CPU, s (of which the gate check) |  | 1572 (96) | 1514 (101) | 1572 (90) | 1547 (103) | 1683 (95) |
 | Peak-distortion voltage margin at the trained VREF, mV | ≥ 80 | 146 | 146 | 171 | 149 | 142 |
 | of which the trained VREF's distance to the nearer boundary, mV |  | 181 | 183 | 204 | 188 | 177 |
 | Peak-distortion timing margin with the trained centring, UI | ≥ 0.15 | 0.317 | 0.223 | 0.255 | 0.330 | 0.334 |
@@ -65,7 +65,7 @@ The lane carries PRBS7 through the transmitter, pads, the coupled channel with b
 | Strobe gate in the lane bench, en offsets with a wrong divider phase | 0 | 0 | 0 | 0 | 0 | 0 |
 | Strobe gate, en offsets run | ≥ 3 | 3 | 3 | 3 | 3 | 3 |
 | Line S settling in the first cycle after wake, code 0, rising, ps |  | +0.81 | +1.08 | +0.57 | +0.72 | +0.51 |
-| Blocks bench CPU, s |  | 381 | 373 | 371 | 436 | 445 |
+| Blocks bench CPU, s |  | 439 | 425 | 443 | 421 | 437 |
 
 Each lane run simulates 128 PRBS7 bits (13.4 ns), which proves no low error rate. The model's margins are worst-case peak distortion with both neighbours at their worst alignment and assume 0.5 ps rms of random jitter at an estimated 1e-12 (Q = 7). They are taken at the codes the logic trains to on the model: the voltage margin is the trained VREF's distance to the nearer boundary of the worst-case eye at the worse slicer's trained instant, less sensitivity, the 3σ offset and one VREF step, and the timing margin charges the trained centring in place of half a step (design notes, 9.3). Every binding row of the lane and the blocks is met at every corner. The wake is the logic on the corner's model set, trained, idled and woken, with the line S settling after wake that `make strobe_gate` recorded at that corner on transistors. The VREF error counts the lane's start-up drift of the DAC node, which the row beside it separates from the kick at the sampling instants (design notes, 3.7; pending list, vref_start). The dead zone at ss_hot is the transistor scan of `make dead_zone` on the resized driver (design notes, 4.7), wider than the model's derivation, which the other corners still use.
 
@@ -83,9 +83,9 @@ The flow bench of the same run took `lane_logic` through the stock OpenROAD flow
 | Setup / hold slack at the slow library corner, ns | ≥ 0 | +0.023 / +0.008 | +0.054 / +0.029 |
 | Setup / hold slack at the fast library corner, ns | ≥ 0 | +0.140 / +0.007 | +0.158 / +0.007 |
 | Spread of the DAC code bits' arrivals, slow / fast corner, ps |  | 57 / 35 | 61 / 37 |
-| CPU, s | 900 planned | 2,141 | 13,337 |
+| CPU, s | 900 planned | 1,995 | 13,337 |
 
-The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns, and the slicer fault (tests/faults/strongarm_tail_one_fin.patch, the StrongARM's tail at 1 fin for 16) by row slicer_resolve, which read 75 ps, the read window, at ss_hot and ss_cold with every cycle unresolved (design notes, 3.8). The layout fault (tests/faults/flow_fast_corner_dropped.patch, the slow library corner alone in the flow settings) and the circuit fault (tests/faults/predrv_turn_on_fins.patch) run only with `--release` for their CPU. A `signoff run --release` on a clean clone of commit 24d0412, alone on the machine after the CI run, caught all three faults (flow_hold_fast at −0.008 ns, margin_timing at 0.034 UI at ss_hot with 3 of 5 corners below 0.15 UI, reset_unknowns with 1 output) and ended SIGNOFF FAIL, as a release run must while rows stand on the pending list, in 59 minutes and 16,616 CPU s, of which 4,822 s were the three faults' reruns (datasheet, section 9.4). The CI run ended SIGNOFF OPEN, every failed item on the pending list (logic_failures, flow_violations), in 48 minutes, with 14,797 CPU s for all bench runs and the two faults' reruns against the budget of 12,000, 2,797 s over (pending list, cpu_budget); the slicer fault's reruns cost 389 and 404 CPU s. The runs of commits 6adb1e7 and 64827c2 before it, without the slicer fault, cost 13,488 and 13,710 CPU s. The release run of commit 24d0412 predates the changes of this run. The CPU seconds of the same simulations vary by up to a fifth between runs. The detailed routing of the logic, which CI leaves to `make flow`, was run on commit d309620 outside CI: 0 violations, setup and hold met at both library corners on the extracted layout, and the picture `doc/plots/flow_layout.png` (datasheet, section 8.7).
+The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns, and the slicer fault (tests/faults/strongarm_tail_one_fin.patch, the StrongARM's tail at 1 fin for 16) by row slicer_resolve, which read 75 ps, the read window, at ss_hot and ss_cold with every cycle unresolved (design notes, 3.8). The layout fault (tests/faults/flow_fast_corner_dropped.patch, the slow library corner alone in the flow settings) and the circuit fault (tests/faults/predrv_turn_on_fins.patch) run only with `--release` for their CPU. A `signoff run --release` on a clean clone of commit 24d0412, alone on the machine after the CI run, caught all three faults (flow_hold_fast at −0.008 ns, margin_timing at 0.034 UI at ss_hot with 3 of 5 corners below 0.15 UI, reset_unknowns with 1 output) and ended SIGNOFF FAIL, as a release run must while rows stand on the pending list, in 59 minutes and 16,616 CPU s, of which 4,822 s were the three faults' reruns (datasheet, section 9.4). The CI run ended SIGNOFF OPEN, every failed item on the pending list (logic_failures, flow_violations), in 48 minutes, with 14,644 CPU s for all bench runs and the two faults' reruns against the budget of 12,000, 2,644 s over (pending list, cpu_budget); the slicer fault's reruns cost 439 and 464 CPU s. Three clean-clone runs of earlier states of the same change, before it was committed, cost 13,488 to 14,797 CPU s. The release run of commit 24d0412 predates the changes of this run. The CPU seconds of the same simulations vary by up to a fifth between runs. The detailed routing of the logic, which CI leaves to `make flow`, was run on commit d309620 outside CI: 0 violations, setup and hold met at both library corners on the extracted layout, and the picture `doc/plots/flow_layout.png` (datasheet, section 8.7).
 
 `doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` are the slicer-input eyes of the sign-off run of ff34e09, `doc/plots/model_margin_ss_hot.png` the model's worst-case eye and margin against sampling phase at ss_hot (blocks bench on the tree of commit 3353334), `doc/plots/training_tt.png` the training trace of C, line S and the VREF code on the tt model set (logic on the set of commit 6adb1e7), `doc/plots/wire2x_margins.png` the margins against wire scale, and `doc/plots/channel_loss.png` the channel model.
 
