@@ -9,7 +9,7 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLIST := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 XHOME   := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist lane blocks logic flow model-cases crossed slicer_pattern tx-char tx-eye pd_scan dead_zone strobe_gate strobe_gate_mismatch dr1 drift wire2x test signoff plots clean
+.PHONY: all netlist lane blocks logic flow model-cases vernier_dac tap_path crossed slicer_pattern tx-char tx-eye pd_scan dead_zone strobe_gate strobe_gate_mismatch dr1 drift wire2x test signoff plots clean
 
 all: netlist
 
@@ -146,6 +146,31 @@ strobe_gate_mismatch: netlist
 	$(PYTHON) -m nairn.blocks.strobe_gate --mismatch-seeds $(STROBE_GATE_MISMATCH_SEEDS) \
 	    --corners $(STROBE_GATE_MISMATCH_CORNERS) --jobs 3 --workdir build/run/strobe_gate_mismatch \
 	    --record tests/cases/strobe_gate_mismatch.json --run "make strobe_gate_mismatch"
+
+# the lane's DAC tap trees cut to their selected paths against the whole
+# trees at one corner, outside CI: the strobe-path delays (even, odd,
+# replica) with both lines' code bits held at 0, 32 and 63, and vref_dac's
+# level and clocked kick into a byte of filters at codes 0, 32 and 63; the
+# target fails on a difference over its allowance. The trim is the tt
+# blocks bench's.
+TAP_PATH_CORNER ?= tt
+TAP_PATH_TRIM ?= 2
+tap_path: netlist
+	@mkdir -p build/run
+	$(PYTHON) -m nairn.blocks.tap_path_check --corner $(TAP_PATH_CORNER) --trim $(TAP_PATH_TRIM) \
+	    --workdir build/run/tap_path_$(TAP_PATH_CORNER) | tee build/run/tap_path_$(TAP_PATH_CORNER).figures
+
+# Vernier curve through rdac64 at one corner, outside CI: the blocks bench's
+# forced curve and the curve with an ideal source at each tap, both edges,
+# against a run that holds every code ten periods; the record and plot go
+# to tests/cases/ and doc/plots/
+VERNIER_DAC_CORNER ?= ss_hot
+vernier_dac: netlist
+	@mkdir -p doc/plots
+	$(PYTHON) -m nairn.blocks.vernier --corner $(VERNIER_DAC_CORNER) --jobs 3 \
+	    --workdir build/run/vernier_dac_$(VERNIER_DAC_CORNER) \
+	    --record tests/cases/vernier_dac_$(VERNIER_DAC_CORNER).json \
+	    --plot doc/plots/vernier_dac_$(VERNIER_DAC_CORNER).png --run "commit $$(git rev-parse --short HEAD)"
 
 # one Vernier cell at every corner: ss/ff range ratio and step ratio
 dr1: netlist

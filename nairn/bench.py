@@ -46,7 +46,9 @@ def run_blocks(corner, gate=False):
     rows gate_phase and gate_offsets read it, and the blocks runs, which a
     fault on a block row reruns, leave it out. A slicer that does not
     resolve leaves the model and the training out, since they need its
-    offset, and the other blocks are still measured.
+    offset, and a Vernier line that loses edges leaves out the strobe path,
+    the model and the training, which need its curve; the other blocks are
+    still measured.
     """
     from .blocks import edges, phase_det, slicer, strobe_path, vernier, vref_settle
 
@@ -59,11 +61,18 @@ def run_blocks(corner, gate=False):
         figures.update(module.measure(sub_corner(corner, name)))
         cpu[name] = _child_cpu() - start[1] + time.process_time() - start[0]
 
-    start = _child_cpu()
-    figures.update(strobe_path.measure(sub_corner(corner, "strobe_path"), figures))
-    cpu["strobe_path"] = _child_cpu() - start
+    # the strobe path and the model stand on the Vernier curve; a line that
+    # lost edges has none, and its rows fail by the Vernier figures
+    line_whole = "vernier_curve_ps" in figures
+    if line_whole:
+        start = _child_cpu()
+        figures.update(strobe_path.measure(sub_corner(corner, "strobe_path"), figures))
+        cpu["strobe_path"] = _child_cpu() - start
+    else:
+        print(f"at {corner.name}: the Vernier line lost edges, so there is no strobe path, model, training "
+              f"or margin", file=sys.stderr)
 
-    if gate:
+    if gate and line_whole:
         from .blocks import strobe_gate
         start = _child_cpu()
         checked, _ = strobe_gate.short(sub_corner(corner, "strobe_gate"), figures)
@@ -77,18 +86,20 @@ def run_blocks(corner, gate=False):
     if measured is not None:
         figures["dz_transistor_half_width_ps"] = measured
 
-    curve = figures.get("vernier_curve_ps")
-    if curve is not None:
-        (Path(corner.workdir) / "vernier_curve.json").write_text(json.dumps(curve))
+    for name in ("vernier_curve", "vernier_fall_curve"):
+        curve = figures.get(f"{name}_ps")
+        if curve is not None:
+            (Path(corner.workdir) / f"{name}.json").write_text(json.dumps(curve))
 
     start = time.process_time(), _child_cpu()
-    if figures.get("slicer_resolved", 1.0):
+    if figures.get("slicer_resolved", 1.0) and line_whole:
         out, trained = model_and_training(corner, figures)
         figures.update(out)
         figures["model_skipped"] = 0
     else:
-        print(f"at {corner.name}: the slicer does not resolve, so there is no model, training or margin",
-              file=sys.stderr)
+        if line_whole:
+            print(f"at {corner.name}: the slicer does not resolve, so there is no model, training or margin",
+                  file=sys.stderr)
         trained = None
         figures["model_skipped"] = 1
     figures["trained"] = trained
@@ -207,9 +218,10 @@ def with_restart_record(params, corner_name, record=None):
 def centring_ui(params, trained, eye_centre_ps):
     """Worse slicer's sampling instant at the trained codes against the eye centre, in UI."""
     from .lane import wrap_ui
-    curve = params.vernier_curves_ps[trained["trim"]]
+    from .model.params import side_curve
     errors = []
     for side in ("even", "odd"):
+        curve = side_curve(params, trained["trim"], side)
         instant = params.strobe_skew_ps + params.strobe_s_fixed_ps[side] + curve[trained["code_s"]]
         errors.append(float(wrap_ui(instant - eye_centre_ps)) / UI_PS)
     return max(errors, key=abs)

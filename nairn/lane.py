@@ -24,6 +24,16 @@ READ_BEFORE = 5e-12
 RX_ORDER = (0, 1, 2, 3, 4, 5, 6, 7)
 LEVELS = ("ser_tree8", "lane_tx", "channel1", "channel3", "rdac64", "vernier_line",
           "vref_dac", "vref_filter", "clk_split", "rx_clkgen", "rx_strobe", "rx_slice", "phase_det", "lane_rx")
+# The codes are held for the whole run, so rdac64 and vref_dac come from the
+# run folder with each tap tree cut to its selected path (blocks/tap_path.py):
+# 13 or 14 of each tree's 140 devices stay, and the lane at tt took 20 % less
+# CPU. Against the whole trees (make tap_path, tt) the strobe-path delays at
+# codes 0, 32 and 63 stay within 0.06 ps and VREF's level and clocked kick
+# within 0.02 mV. Only the start from zero differs: the DAC node recovers
+# sooner from the supply ramp (at tt 2.0 mV higher at 1 ns, 0.5 mV at 8 ns),
+# so vref_drift_mv read 1.2 mV and vref_error_mv 0.8 mV less (pending list,
+# vref_start).
+CUT_TREES = True
 NEIGHBOUR_SEEDS = (0x35, 0x5A)
 
 # Transient step limit, method and solver of the lane. The strobe-path and
@@ -165,14 +175,16 @@ xflagl 0 vdd_b flag flagl INVx1_ASAP7_75t_R
     return body, control, cells, bits, stop_ps
 
 
-def run(corner, figures):
+def run(corner, figures, cut_trees=CUT_TREES):
     from .bench import sub_corner
+    from .blocks import tap_path
     work = sub_corner(corner, "lane")
     codes = trained_codes(figures)
     body, control, cells, bits, stop_ps = deck(codes, vref_v=vref_level(figures, codes["vref_code"]))
     kit = kitcells.write(work.workdir, cells)
     body = f'.include "{kit}"\n' + body
-    result = spice.run(work, "lane", body, control, levels=LEVELS)
+    levels = tap_path.levels(LEVELS, tap_path.write(work.workdir, codes)) if cut_trees else LEVELS
+    result = spice.run(work, "lane", body, control, levels=levels)
     wave = result.wave("lane")
     out = analyse(wave, bits, corner.vdd, figures, codes)
     # the row bounds the distance from the eye centre, so it reads the magnitude

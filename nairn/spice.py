@@ -52,6 +52,11 @@ class Result:
         return read_wave(self.deck.parent / f"{name}.dat")
 
 
+def level_path(level):
+    """A level of spice/ by its name, or a file written into a run folder by its path."""
+    return Path(level) if isinstance(level, Path) else LEVELS / (level + ".sp")
+
+
 def deck_text(corner, title, body, control, levels=()):
     lines = [
         f"* {title}",
@@ -59,7 +64,7 @@ def deck_text(corner, title, body, control, levels=()):
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
     ]
-    lines += [f'.include "{LEVELS / (lvl + ".sp")}"' for lvl in levels]
+    lines += [f'.include "{level_path(lvl)}"' for lvl in levels]
     lines += [body.strip(), "", ".control",
               f"pre_osdi {pdk_root()}/asap7/models/osdi/bsimcmg.osdi",
               "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",

@@ -10,10 +10,11 @@ from nairn import bench
 UI_PS = bench.UI_PS
 
 
-def params(even_ps, odd_ps, skew_ps=0.0):
+def params(even_ps, odd_ps, skew_ps=0.0, fall_per_code=2.0):
     curve = [2.0 * code for code in range(64)]
-    return SimpleNamespace(vernier_curves_ps=[curve] * 4, strobe_skew_ps=skew_ps,
-                           strobe_s_fixed_ps={"even": even_ps, "odd": odd_ps})
+    fall = [fall_per_code * code for code in range(64)]
+    return SimpleNamespace(vernier_curves_ps=[curve] * 4, vernier_fall_curves_ps=[fall] * 4,
+                           strobe_skew_ps=skew_ps, strobe_s_fixed_ps={"even": even_ps, "odd": odd_ps})
 
 
 def trained(code_s=10, trim=2):
@@ -41,6 +42,14 @@ def test_worse_slicer_in_both_orders():
 def test_code_moves_the_instant():
     centre = 120.0 - UI_PS
     assert bench.centring_ui(params(100.0, 100.0), trained(code_s=12), centre) == pytest.approx(4.0 / UI_PS)
+
+
+def test_odd_slicer_rides_the_falling_curve():
+    # at code 10 the falling curve gives 10 ps where the rising one gives 20,
+    # so the odd slicer samples 10 ps earlier and is the worse one
+    centre = 120.0 - UI_PS
+    error = bench.centring_ui(params(100.0, 100.0, fall_per_code=1.0), trained(), centre)
+    assert error == pytest.approx(-10.0 / UI_PS)
 
 
 def test_missing_side_fails():

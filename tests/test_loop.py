@@ -20,6 +20,7 @@ def simple(**changes):
     base = model_params.load(CASES / "logic_tt.json")
     values = dict(
         vernier_curves_ps=[[2.0 * code for code in range(64)] for _ in range(4)],
+        vernier_fall_curves_ps=[[2.0 * code for code in range(64)] for _ in range(4)],
         strobe_s_fixed_ps={"even": 100.0, "odd": 100.0},
         strobe_r_fixed_ps=0.0, pd_sample_a_ps=20.0, pd_sample_b_ps=60.0,
         dead_zone_ps=0.0, data_crossings_ps=[0.0], strobe_skew_ps=0.0,

@@ -60,12 +60,16 @@ def test_lane_patterns_are_the_lane_deck_patterns():
 # ----------------------------------------------------------------------------
 # Eye-centre code
 # ----------------------------------------------------------------------------
-def strobe_figures(skew=0.0, even_at_zero=120.0, odd_extra=0.0):
+def strobe_figures(skew=0.0, even_at_zero=120.0, odd_extra=0.0, fall_scale=1.0):
+    """Strobe-path figures on a straight curve; the odd side rides the falling
+    curve, fall_scale times the rising one."""
     curve = np.linspace(0.0, 126.0, 64)
-    figures = {"vernier_curve_ps": curve.tolist(), "slicer_aperture_ps": 4.0, "strobe_skew_ps": skew}
+    fall = fall_scale * curve
+    figures = {"vernier_curve_ps": curve.tolist(), "vernier_fall_curve_ps": fall.tolist(),
+               "slicer_aperture_ps": 4.0, "strobe_skew_ps": skew}
     for code in (0, 32, 63):
         figures[f"strobe_even_code{code}_ps"] = even_at_zero + curve[code]
-        figures[f"strobe_odd_code{code}_ps"] = even_at_zero + odd_extra + curve[code]
+        figures[f"strobe_odd_code{code}_ps"] = even_at_zero + odd_extra + fall[code]
         figures[f"strobe_replica_code{code}_ps"] = even_at_zero - 5.0 + curve[code]
     return figures
 
@@ -115,3 +119,22 @@ def test_missing_strobe_figures_raise():
         eye.strobe_fixed_ps(figures, "odd")
     with pytest.raises(ModelError, match="vernier_curve_ps"):
         eye.strobe_fixed_ps(dict(strobe_figures(), vernier_curve_ps=[1.0] * 63), "even")
+
+
+def test_odd_side_rides_the_falling_curve():
+    # the falling curve rises half as fast; the odd side's fixed part stays
+    # 120 ps only when its delays are taken against that curve
+    figures = strobe_figures(fall_scale=0.5)
+    assert eye.strobe_fixed_ps(figures, "odd") == pytest.approx(120.0)
+    assert eye.strobe_fixed_ps(figures, "even") == pytest.approx(120.0)
+    odd = eye.sampling_instants(figures, "odd")
+    even = eye.sampling_instants(figures, "even")
+    assert odd[63] - odd[0] == pytest.approx(63.0)
+    assert even[63] - even[0] == pytest.approx(126.0)
+
+
+def test_missing_falling_curve_raises():
+    figures = strobe_figures()
+    del figures["vernier_fall_curve_ps"]
+    with pytest.raises(Exception, match="vernier_fall_curve_ps"):
+        eye.strobe_fixed_ps(figures, "odd")

@@ -15,10 +15,10 @@ from test_model_eye import ramp_figures, strobe_figures
 CASES = Path(__file__).parent / "cases"
 
 
-def linear_points(ranges):
+def linear_points(ranges, edge="rise"):
     """Point figures of trims whose curves rise straight from 0 over their ranges."""
-    return {f"vernier_point_trim{t}_code{k}_ps": span * k / 63
-            for t, span in ranges.items() for k in params.POINT_CODES}
+    name = "vernier_point_trim{t}_code{k}_ps" if edge == "rise" else "vernier_point_fall_trim{t}_code{k}_ps"
+    return {name.format(t=t, k=k): span * k / 63 for t, span in ranges.items() for k in params.POINT_CODES}
 
 
 def blocks_figures():
@@ -31,6 +31,7 @@ def blocks_figures():
         "vernier_range_trim2_ps": 189.0,
         "vernier_range_trim3_ps": 252.0,
         **linear_points({0: 100.0, 2: 189.0, 3: 252.0}),
+        **linear_points({0: 90.0, 2: 170.0, 3: 230.0}, "fall"),
         "pd_sample_a_ps": 12.0,
         "pd_sample_b_ps": 52.0,
         "pd_clk_a_rise_ps": 20.0,
@@ -114,3 +115,29 @@ def test_generated_sets_load(corner):
     assert built.corner == corner
     assert "nairn.model.cases" in built.generator
     assert 0 < built.pd_sample_b_ps - built.pd_sample_a_ps < built.ui_ps
+
+
+def test_falling_curves_come_from_the_falling_figures():
+    figures = blocks_figures()
+    figures["vernier_fall_curve_ps"] = np.linspace(0.0, 110.0, 64).tolist()
+    built = params.from_figures(figures, "tt")
+    # the trim in use takes the measured falling curve, the others their points
+    assert built.vernier_fall_curves_ps[1][63] == pytest.approx(110.0)
+    assert built.vernier_fall_curves_ps[3][63] == pytest.approx(230.0)
+    assert built.vernier_curves_ps[3][63] == pytest.approx(252.0)
+    # even rides the rising curve and odd the falling one
+    assert params.side_curve(built, 1, "even")[63] == pytest.approx(126.0)
+    assert params.side_curve(built, 1, "odd")[63] == pytest.approx(110.0)
+    with pytest.raises(ValueError, match="neither even nor odd"):
+        params.side_curve(built, 1, "replica")
+
+
+def test_set_without_falling_curves_is_refused():
+    built = params.from_figures(blocks_figures(), "tt")
+    raw = {name: getattr(built, name) for name in built.__dataclass_fields__}
+    del raw["vernier_fall_curves_ps"]
+    with pytest.raises(ParamError, match="vernier_fall_curves_ps"):
+        params.validate(raw)
+    raw["vernier_fall_curves_ps"] = built.vernier_fall_curves_ps[:3]
+    with pytest.raises(ParamError, match="vernier_fall_curves_ps needs 4 trims"):
+        params.validate(raw)

@@ -31,7 +31,7 @@ def eyes(centre_ps=0.0):
 def params(even_ps=20.0, odd_ps=25.0, vref_mv=280.0):
     curve = [float(code) for code in range(64)]
     taps = [vref_mv + 4.4 * (code - 32) for code in range(64)]
-    return SimpleNamespace(vernier_curves_ps=[curve] * 4, strobe_skew_ps=0.0,
+    return SimpleNamespace(vernier_curves_ps=[curve] * 4, vernier_fall_curves_ps=[curve] * 4, strobe_skew_ps=0.0,
                            strobe_s_fixed_ps={"even": even_ps, "odd": odd_ps}, vref_mv=taps)
 
 

@@ -53,7 +53,10 @@ def code_sources(prefix, node, codes, starts_ps):
     return "\n".join(lines)
 
 
-def deck(trim, vref_v):
+def deck(trim, vref_v, held=None):
+    """The strobe path stepping through CODES; with held, the same run with
+    both lines' code bits held at that code from the start, as in the lane,
+    so that every segment reads the one code."""
     bits = strobe_bits()
     first = START_PS
     pos, _ = txsource.neighbour(bits, "tx_sp", first, vdd="vdd_b", prefix="sp")
@@ -61,6 +64,10 @@ def deck(trim, vref_v):
     starts = [segment_start(i) for i in range(len(CODES))]
     stop = segment_start(len(CODES)) + 4 * UI_PS
     trim_lines = static_bits("tr", trim, 2, "trim")
+    if held is None:
+        code_lines = code_sources("cs", "cs", CODES, starts) + "\n" + code_sources("cr", "cr", CODES, starts)
+    else:
+        code_lines = static_bits("cs", held, 6, "cs")
     body = f"""
 vstb  vdd_stb  0 PWL(0 0 50p {{vdd}})
 vdq   vdd_dq   0 PWL(0 0 50p {{vdd}})
@@ -73,8 +80,7 @@ xchp tx_sp rx_sp channel1
 xchn tx_sn rx_sn channel1
 crx_sp rx_sp 0 '{PAD_F}'
 crx_sn rx_sn 0 '{PAD_F}'
-{code_sources("cs", "cs", CODES, starts)}
-{code_sources("cr", "cr", CODES, starts)}
+{code_lines}
 {trim_lines}
 ven en 0 PWL(0 0 50p {{vdd}})
 vrst rst 0 PWL(0 0 50p {{vdd}} 200p {{vdd}} 215p 0)

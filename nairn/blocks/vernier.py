@@ -30,11 +30,6 @@ START = 0.4e-9
 SETTLE = 30e-12
 MARGIN = 15e-12
 EDGE_IN = 20e-12  # source edge to the line input through the two kit inverters
-# time from a curve code's change to the rising edge measured on it. Against
-# whole-period slots with about 127 ps of lead, every curve point moved by at
-# most 0.04 ps at tt and 0.07 ps at ss_hot, the range by 0.04 and 0.07 ps and
-# the largest step by under 0.01 ps, for a curve run a quarter shorter.
-CURVE_LEAD = 50e-12
 # added to the curve transits interpolated from the trim's points, which
 # stay within 3.3 ps of the curve at tt
 CURVE_TRANSIT_MARGIN = 10e-12
@@ -47,9 +42,9 @@ OPTIONS = f".option method={METHOD} {SOLVER}\n"
 # corners, so static inputs come through a resistor, as from a logic gate.
 TRIM_OHM = 1e3
 
-# The curve drives vctl at each code's tap voltage from the DAC's operating
-# point. Both tap trees in the deck would more than triple the run, and
-# dac_loop_check compares the two drives at a few codes.
+# The trim points drive vctl at each code's tap voltage from the DAC's
+# operating point behind this resistance; the curve of the trim in use has
+# the DAC itself (dac_curve), and make vernier_dac compares the two drives.
 VCTL_OHM = 200.0
 
 # Every deck starts from zero volts (uic). The first Newton pass of an
@@ -215,38 +210,10 @@ def slot_plan(periods, warmup=2):
     return changes, windows, START + cycle * PERIOD + 60e-12
 
 
-def edge_plan(transits, lead, warmup=2):
-    """Code change times, windows and stop time for one rising edge per code.
-
-    Each code changes lead before the rising edge it is measured on enters
-    the line, at the first such edge after the last code's edge has left
-    (its transit plus MARGIN). A slot thus spans whole periods only as the
-    transit needs, and every measured edge follows its code by the same time.
-    """
-    if lead < SETTLE:
-        raise ValueError(f"a lead of {lead * 1e12:.0f} ps is shorter than SETTLE")
-    changes = []
-    free, edge = 0.0, warmup
-    for transit in transits:
-        edge = max(edge, int(np.ceil((free + lead - START - EDGE_IN) / PERIOD - 1e-9)))
-        entry = START + edge * PERIOD + EDGE_IN
-        changes.append(entry - lead)
-        free = entry + transit + MARGIN
-        edge += 1
-    ends = changes[1:] + [free + MARGIN]
-    windows = [(change + SETTLE, end - MARGIN) for change, end in zip(changes, ends)]
-    changes[0] = 0.0
-    return changes, windows, free + MARGIN
-
-
-def run_line(corner, title, trims, vctls, periods, fall=False, plan=None):
-    """One transient of the line over a list of (trim, vctl) slots.
-
-    periods gives whole-period slots (slot_plan); plan, from edge_plan,
-    replaces them.
-    """
+def run_line(corner, title, trims, vctls, periods, fall=False):
+    """One transient of the line over a list of (trim, vctl) slots of whole periods."""
     vdd = corner.vdd
-    changes, windows, stop = plan if plan is not None else slot_plan(periods)
+    changes, windows, stop = slot_plan(periods)
     bits = [[vdd * ((t >> b) & 1) for t in trims] for b in (0, 1)]
     trim_src = [pwl(changes, bits[0]), pwl(changes, bits[1])]
     kitcells.write(corner.workdir, KIT)
@@ -280,6 +247,206 @@ def ref_delay(corner):
 
 
 # ----------------------------------------------------------------------------
+# Curve through the DAC, both edges
+# ----------------------------------------------------------------------------
+# Line S's control voltage comes from rdac64 through line S's whole tap tree,
+# with line R's tree beside it on the same string at code 32. Behind the
+# tree's 13 to 55 kohm vctl settles with a time constant of about 190 ps, and
+# the tree's own complement of code bit 0, a 1-fin inverter on 32 switch
+# gates, takes about 200 ps to swing at ss_hot, so a code changed shortly
+# before its edges would be read unsettled. At each code change bench
+# switches therefore hold every node of line S's tree and its complement
+# bits at the new code's settled levels for FORCE_S, and vctl at its value
+# one period earlier plus the code's step, which keeps the ripple of the
+# line's kick (force_sources). They then open, and the line runs on the
+# tree alone for the rest of SETTLE_DAC before its falling edge enters, and
+# the rising edge half a period later. Against a run that holds every code
+# ten periods with the tree alone, the curve read so lies within 0.3 ps
+# (rising) and 0.6 ps (falling) at ss_hot (make vernier_dac; design notes,
+# 7.10), where an ideal source at each tap read up to 1.2 ps off.
+FORCE_S = 40e-12
+FORCE_OHM = 10.0
+SETTLE_DAC = 110e-12
+# periods the strobe runs before the first code is read, with the switches
+# open from its first edge: about seven of the tree's time constants, in
+# which vctl's ripple grows to its steady state once
+FORCED_WARMUP = 8
+# the reference: each code held ten periods, about nine time constants
+SETTLED_S = 10 * PERIOD
+LINE_R_CODE = 32
+
+
+def entry_time(edge, direction):
+    """Arrival of the source's edge number edge at the line input."""
+    half = 0.0 if direction == "rise" else PERIOD / 2
+    return START + edge * PERIOD + half + EDGE_IN
+
+
+def dac_plan(transits, settle, warmup=2):
+    """Code changes and the entries of the falling and rising edge read at each code.
+
+    Each code changes settle before the falling edge read on it enters; the
+    rising edge half a period later follows, and the next code changes only
+    after that rising edge has left the line (its transit plus MARGIN).
+    """
+    changes, falls, rises = [], [], []
+    free, edge = 0.0, warmup
+    for transit in transits:
+        edge = max(edge, int(np.ceil((free + settle - entry_time(0, "fall")) / PERIOD - 1e-9)))
+        fall = entry_time(edge, "fall")
+        rise = entry_time(edge + 1, "rise")
+        changes.append(fall - settle)
+        falls.append(fall)
+        rises.append(rise)
+        free = rise + transit + MARGIN
+        edge += 1
+    changes[0] = 0.0
+    return changes, falls, rises, free + MARGIN
+
+
+def delays_at(t, vin, vout, vdd, entries, ends, direction):
+    """Delay of the input edge at each planned entry to its output edge.
+
+    Input and output edges are paired by count. An entry whose output edge
+    has not left the line by its end (the next code change) reads NaN, so an
+    edge the line loses, and every edge after it, is missing rather than
+    paired with the wrong one. An entry with no input edge within a quarter
+    period means the bench's source failed, which raises.
+    """
+    start = crossings(t, vin, vdd / 2, direction)
+    start = start[start > START - 0.05e-9]
+    if start.size == 0:
+        raise spice.SimError(f"no {direction} edge reached the line")
+    stop = crossings(t, vout, vdd / 2, direction)
+    stop = stop[stop > start[0]]
+    delays = []
+    for entry, end in zip(entries, ends, strict=True):
+        near = np.flatnonzero(np.abs(start - entry) < PERIOD / 4)
+        if near.size == 0:
+            raise spice.SimError(f"no {direction} edge entered the line near {entry * 1e9:.3f} ns")
+        i = int(near[0])
+        ok = i < stop.size and 0 < stop[i] - start[i] and stop[i] < end
+        delays.append(stop[i] - start[i] if ok else np.nan)
+    return np.array(delays)
+
+
+def tree_levels(taps, code, vdd):
+    """Settled voltage of every node of a tap tree at a code, output last.
+
+    Node n<L>_<i> of rdac_tap joins the taps i * 2**L to (i + 1) * 2**L - 1
+    and passes the one that the code's L low bits select; codeb<j> is the
+    tree's own complement of code bit j.
+    """
+    if not 0 <= code < CODES:
+        raise ValueError(f"code {code} is not 0 to {CODES - 1}")
+    levels = {f"codeb{j}": vdd * (1 - ((code >> j) & 1)) for j in range(6)}
+    for level in range(1, 6):
+        low = code % 2 ** level
+        for i in range(CODES >> level):
+            levels[f"n{level}_{i}"] = taps[i * 2 ** level + low]
+    levels["out"] = taps[code]
+    return levels
+
+
+def force_sources(changes, first_release, taps, vdd, tree="xdac.xs", out="vctl"):
+    """Bench switches that start line S's tree and vctl where they would settle.
+
+    At each change every node of the tree and its complement bits are held
+    at the new code's settled levels (tree_levels) for FORCE_S. vctl is held
+    at the value it had one period before the switches open, at the code
+    before, plus the step between the two codes' taps: the line's kick makes
+    vctl ripple by some mV behind the tree, and the ripple, which a held tap
+    would have to build again with the tree's time constant, is carried
+    across the change at the phase where the switches open. At the first
+    code everything is held at its settled level until first_release, while
+    the string and trees charge from zero. Codes run 0 to 63 in order, one a
+    change.
+    """
+    opens = [first_release] + [c + FORCE_S for c in changes[1:]]
+    times = [x for c, o in zip(changes, opens) for x in (c, o)]
+    closed = [vdd if k % 2 == 0 else 0.0 for k in range(len(times))]
+    text = (f"Vfctl fctl 0 {pwl(times, closed, ramp=2e-12)}\n"
+            f".model swforce sw vt={vdd / 2:.4f} vh=0 ron={FORCE_OHM:g} roff=1e12\n")
+    per_code = [tree_levels(taps, code, vdd) for code in range(len(changes))]
+    # the first code holds its tap, which the read starts at; each later one
+    # adds its step from the code before
+    steps = [0.0] + [taps[k] - taps[k - 1] for k in range(1, len(changes))]
+    for k, node in enumerate(per_code[0]):
+        if node == "out":
+            text += (f"Vstep vstep 0 {pwl(changes, steps)}\n"
+                     f"Ef{k} vf{k} 0 vol='v(held) + v(vstep)'\n"
+                     f"Sf{k} {out} vf{k} fctl 0 swforce\n")
+        else:
+            levels = pwl(changes, [code_levels[node] for code_levels in per_code])
+            text += f"Vf{k} vf{k} 0 {levels}\nSf{k} {tree}.{node} vf{k} fctl 0 swforce\n"
+    # vctl read one period before each release and held until it; the read
+    # holds the first code's tap until the first release
+    reads, tracking = [0.0, first_release + 5e-12], [0.0, vdd]
+    for release in opens[1:]:
+        reads += [release - PERIOD, release + 5e-12]
+        tracking += [0.0, vdd]
+    text += f"""Eread vread 0 {out} 0 1
+Vrd rd 0 {pwl(reads, tracking, ramp=2e-12)}
+Srd vread held rd 0 swforce
+Chd held 0 100f IC={taps[0]:.6f}
+"""
+    return text
+
+
+def dac_curve(corner, trim, taps, transits, mode="forced", title="vernier_dac_curve"):
+    """Falling and rising delay of the line at each code, codes 0 to 63 in order.
+
+    mode "forced" is the bench's: vctl from rdac64 through line S's tree,
+    the bench switch starting it at each code (force_sources). "settled"
+    holds each code SETTLED_S before its falling edge with the tree alone,
+    the reference the forced curve is judged against. "ideal" drives vctl
+    from each code's tap voltage behind VCTL_OHM with no DAC, as the curve
+    was first measured. taps are the string's tap voltages (dac_levels).
+    """
+    if mode not in ("forced", "settled", "ideal"):
+        raise ValueError(f"mode {mode!r} is not forced, settled or ideal")
+    vdd = corner.vdd
+    settle = SETTLED_S if mode == "settled" else SETTLE_DAC
+    changes, falls, rises, stop = dac_plan(transits, settle, FORCED_WARMUP if mode == "forced" else 2)
+    kitcells.write(corner.workdir, KIT)
+    body = clock_and_line(line=False) + f"""
+Vt1 t1src 0 {vdd * (trim >> 1)}
+Rt1 t1src t1 {TRIM_OHM:g}
+Vt0 t0src 0 {vdd * (trim & 1)}
+Rt0 t0src t0 {TRIM_OHM:g}
+Xline lin vctl t1 t0 lout vdd vss vernier_line
+Xload vss vdd lout lnext INVx2_ASAP7_75t_R
+"""
+    if mode == "ideal":
+        body += (f"Vctl vctlsrc 0 {pwl(changes, list(taps))}\n"
+                 f"Rctl vctlsrc vctl {VCTL_OHM:g}\n")
+    else:
+        body += "".join(
+            f"Vcs{b} cs{b}src 0 {pwl(changes, [vdd * ((c >> b) & 1) for c in range(CODES)])}\n"
+            f"Rcs{b} cs{b}src cs{b} {TRIM_OHM:g}\n" for b in range(6))
+        body += "".join(f"Vcr{b} cr{b} 0 {vdd * ((LINE_R_CODE >> b) & 1):g}\n" for b in range(6))
+        body += "Xdac cs0 cs1 cs2 cs3 cs4 cs5 cr0 cr1 cr2 cr3 cr4 cr5 vctl vctl_r vdd vss rdac64\n"
+    if mode == "forced":
+        body += force_sources(changes, START, list(taps), vdd)
+    body += OPTIONS
+    control = (f"tran {STEP} {stop * 1e12:.1f}p uic\n"
+               "wrdata dac_curve.dat v(lin) v(lout) v(vctl)")
+    result = spice.run(corner, title, body, control,
+                       levels=("vernier_line",) if mode == "ideal" else ("rdac64", "vernier_line"))
+    wave = result.wave("dac_curve")
+    t = wave["time"]
+    ends = changes[1:] + [stop]
+    return {
+        "fall": delays_at(t, wave["v(lin)"], wave["v(lout)"], vdd, falls, ends, "fall"),
+        "rise": delays_at(t, wave["v(lin)"], wave["v(lout)"], vdd, rises, ends, "rise"),
+        "fall_bound": np.array(ends) - np.array(falls),
+        "rise_bound": np.array(ends) - np.array(rises),
+        "cpu": result.cpu_s,
+        "wave": wave,
+    }
+
+
+# ----------------------------------------------------------------------------
 # Trim and curve figures
 # ----------------------------------------------------------------------------
 def choose_trim(ranges_ps, floor_ps=TRIM_FLOOR_PS):
@@ -294,7 +461,11 @@ def choose_trim(ranges_ps, floor_ps=TRIM_FLOOR_PS):
 
 
 def curve_figures(curve_ps):
-    """Range, largest step and reversals of a 64-code curve."""
+    """Range, largest step and reversals of a 64-code curve.
+
+    A step whose delay does not increase counts as a reversal, as row
+    vernier_monotonic reads.
+    """
     curve_ps = np.asarray(curve_ps, dtype=float)
     if curve_ps.shape != (CODES,) or not np.all(np.isfinite(curve_ps)):
         raise ValueError("the curve needs 64 finite codes")
@@ -302,27 +473,58 @@ def curve_figures(curve_ps):
     return {
         "vernier_range_ps": float(curve_ps[-1] - curve_ps[0]),
         "vernier_step_max_ps": float(steps.max()),
-        "vernier_reversals": float(np.sum(steps < 0)),
+        "vernier_reversals": float(np.sum(steps <= 0)),
     }
+
+
+def edge_figures(rise_ps, fall_ps, rise_bound_ps, fall_bound_ps):
+    """Rows on the worse of the rising and falling curves, and each edge's figures.
+
+    A code whose edge never left the line (NaN) takes its read window as a
+    lower bound on its delay, so that a dead or swallowing line fails the
+    rows by figures; vernier_codes counts the codes read on both edges.
+    """
+    per = {}
+    for name, curve, bound in (("rise", rise_ps, rise_bound_ps), ("fall", fall_ps, fall_bound_ps)):
+        curve = np.asarray(curve, dtype=float)
+        bound = np.asarray(bound, dtype=float)
+        if curve.shape != (CODES,) or bound.shape != (CODES,) or not np.all(np.isfinite(bound)):
+            raise ValueError(f"the {name} curve needs 64 codes and 64 finite read windows")
+        per[name] = (np.where(np.isfinite(curve), curve, bound), np.isfinite(curve))
+    both = per["rise"][1] & per["fall"][1]
+    edge = {name: curve_figures(curve) for name, (curve, _) in per.items()}
+    flat = (np.diff(per["rise"][0]) <= 0) | (np.diff(per["fall"][0]) <= 0)
+    figures = {
+        "vernier_range_ps": min(edge["rise"]["vernier_range_ps"], edge["fall"]["vernier_range_ps"]),
+        "vernier_step_max_ps": max(edge["rise"]["vernier_step_max_ps"], edge["fall"]["vernier_step_max_ps"]),
+        "vernier_reversals": float(np.sum(flat)),
+        "vernier_codes": float(np.sum(both)),
+        "vernier_edges_lost": float(2 * CODES - np.sum(per["rise"][1]) - np.sum(per["fall"][1])),
+    }
+    for name in ("rise", "fall"):
+        figures[f"vernier_{name}_range_ps"] = edge[name]["vernier_range_ps"]
+        figures[f"vernier_{name}_step_max_ps"] = edge[name]["vernier_step_max_ps"]
+        figures[f"vernier_{name}_reversals"] = edge[name]["vernier_reversals"]
+    return figures
 
 
 # ----------------------------------------------------------------------------
 # Block measurement
 # ----------------------------------------------------------------------------
-def measure(corner, trim=None):
-    vctl_s, vref, drop, cpu = dac_levels(corner)
+def trim_points(corner, taps, trim=None):
+    """Every trim at the point codes on both edges, from the taps behind 200 ohm.
 
-    # every trim at a few codes, with both edges: its range from the end
-    # codes, and the points that shape its curve in the model. The slots run
-    # in order of rising delay, since a sudden large decrease squeezes the
-    # pulses in flight together and can swallow one.
+    Its range from the end codes chooses the trim in use, and the points
+    shape the other trims' curves in the model. The slots run in order of
+    rising delay, since a sudden large decrease squeezes the pulses in
+    flight together and can swallow one.
+    """
     order = sorted(((t, k) for t in range(4) for k in POINT_CODES),
                    key=lambda slot: slot[1] * TRIM_WEIGHT[slot[0]])
     trims = [t for t, _ in order]
-    vctls = [vctl_s[k] for _, k in order]
+    vctls = [taps[k] for _, k in order]
     periods = [SLOT_PERIODS[k] for _, k in order]
     points = run_line(corner, "vernier_trims", trims, vctls, periods, fall=True)
-    cpu += points["cpu"]
     rise, fall, high = (np.zeros((4, len(POINT_CODES))) for _ in range(3))
     for slot, (t, k) in enumerate(order):
         j = POINT_CODES.index(k)
@@ -332,26 +534,45 @@ def measure(corner, trim=None):
         trim = choose_trim(ranges)
     elif trim not in range(4):
         raise ValueError(f"trim {trim} is not 0 to 3")
+    return {"rise": rise, "fall": fall, "high": high, "ranges": ranges, "trim": trim, "cpu": points["cpu"]}
 
-    # all codes at the trim in use, each slot long enough for its transit
-    transit = np.interp(np.arange(CODES), POINT_CODES, rise[trim]) + CURVE_TRANSIT_MARGIN
-    plan = edge_plan(transit, CURVE_LEAD)
-    line = run_line(corner, "vernier_curve", [trim] * CODES, vctl_s, None, plan=plan)
+
+def curve_transits(rise_points):
+    """Rising transit at every code from a trim's points, with CURVE_TRANSIT_MARGIN."""
+    return np.interp(np.arange(CODES), POINT_CODES, rise_points) + CURVE_TRANSIT_MARGIN
+
+
+def measure(corner, trim=None):
+    vctl_s, vref, drop, cpu = dac_levels(corner)
+    found = trim_points(corner, vctl_s, trim)
+    cpu += found["cpu"]
+    rise, fall, high, ranges, trim = (found[k] for k in ("rise", "fall", "high", "ranges", "trim"))
+
+    # all codes at the trim in use with vctl from rdac64, both edges, each
+    # code held long enough for its rising edge's transit
+    line = dac_curve(corner, trim, vctl_s, curve_transits(rise[trim]))
     cpu += line["cpu"]
 
-    ref_rise, _, ref_cpu = ref_delay(corner)
+    ref_rise, ref_fall, ref_cpu = ref_delay(corner)
     cpu += ref_cpu
     curve = (line["rise"] - ref_rise) * 1e12
+    fall_curve = (line["fall"] - ref_fall) * 1e12
+    figures = edge_figures(curve, fall_curve, (line["rise_bound"] - ref_rise) * 1e12,
+                           (line["fall_bound"] - ref_fall) * 1e12)
+    if figures["vernier_edges_lost"]:
+        import sys
+        print(f"at {corner.name}: {figures['vernier_edges_lost']:.0f} of {2 * CODES} line edges never "
+              f"left the line within their read window, which stands as a lower bound on their delay",
+              file=sys.stderr)
 
-    figures = curve_figures(curve)
     figures.update({
-        "vernier_codes": float(CODES),
         "vernier_trim": float(trim),
         "vernier_range_widest_ps": float(ranges[WIDEST]),
-        "vernier_fall_range_ps": float((fall[trim, -1] - fall[trim, 0]) * 1e12),
+        "vernier_points_fall_range_ps": float((fall[trim, -1] - fall[trim, 0]) * 1e12),
         "vernier_high_code63_ps": float(high[trim, -1] * 1e12),
         "vernier_high_widest_ps": float(high[WIDEST, -1] * 1e12),
         "vernier_ref_ps": float(ref_rise * 1e12),
+        "vernier_ref_fall_ps": float(ref_fall * 1e12),
         "vernier_codes_per_ui": float(UI_PS / (figures["vernier_range_ps"] / (CODES - 1))),
         "vref_step_mv": float(np.max(np.diff(vref)) * 1e3),
         "vernier_tree_drop_mv": float(drop * 1e3),
@@ -361,7 +582,10 @@ def measure(corner, trim=None):
         figures[f"vernier_range_trim{t}_ps"] = float(ranges[t])
         for j, k in enumerate(POINT_CODES):
             figures[f"vernier_point_trim{t}_code{k}_ps"] = float((rise[t, j] - ref_rise) * 1e12)
-    figures["vernier_curve_ps"] = [float(x) for x in curve]
+            figures[f"vernier_point_fall_trim{t}_code{k}_ps"] = float((fall[t, j] - ref_fall) * 1e12)
+    if figures["vernier_codes"] == CODES:
+        figures["vernier_curve_ps"] = [float(x) for x in curve]
+        figures["vernier_fall_curve_ps"] = [float(x) for x in fall_curve]
     figures["vref_taps_mv"] = [float(x) * 1e3 for x in vref]
     return figures
 
@@ -428,47 +652,125 @@ def design_check(workroot, names=("tt", "ff_cold", "ff_hot", "ss_cold", "ss_hot"
 
 
 # ----------------------------------------------------------------------------
-# Check of the curve bench against the whole DAC
+# Accuracy of the bench's curve, outside CI (make vernier_dac)
 # ----------------------------------------------------------------------------
-def dac_loop_check(corner, trim, codes=(0, 31, 63), periods=6):
-    """Line delay with rdac64 driving vctl, against the curve bench's tap drive.
+MODES = ("forced", "settled", "ideal")
 
-    The curve bench sets vctl at each code's tap voltage through 200 ohm. Here
-    the string and both trees drive it instead, so the line's kick onto vctl
-    and the tree's resistance are present. Returns the two delays per code.
+
+def _one_mode(args):
+    corner, mode, trim, taps, transits = args
+    line = dac_curve(corner, trim, taps, transits, mode=mode, title=f"vernier_{mode}")
+    return mode, {"rise": line["rise"].tolist(), "fall": line["fall"].tolist(), "cpu": line["cpu"],
+                  "time": line["wave"]["time"], "vctl": line["wave"]["v(vctl)"]}
+
+
+def compare(curves):
+    """Each curve against the settled one on both edges: largest difference, range and step."""
+    settled = curves["settled"]
+    out = {}
+    for mode, curve in curves.items():
+        for edge in ("rise", "fall"):
+            values = np.asarray(curve[edge], dtype=float)
+            if values.shape != (CODES,) or not np.all(np.isfinite(values)):
+                raise spice.SimError(f"the {mode} curve lost {edge} edges")
+            out[f"{mode}_{edge}_range_ps"] = float(values[-1] - values[0])
+            out[f"{mode}_{edge}_step_max_ps"] = float(np.max(np.diff(values)))
+            if mode != "settled":
+                error = values - np.asarray(settled[edge], dtype=float)
+                out[f"{mode}_{edge}_error_max_ps"] = float(np.max(np.abs(error)))
+                out[f"{mode}_{edge}_error_mean_ps"] = float(np.mean(error))
+    return out
+
+
+def dac_check(corner, jobs=3, plot=None):
+    """The bench's forced curve and the ideal-source curve against a settled one.
+
+    All three run at the bench's trim at the corner, each in its own folder
+    and ngspice process; figures are in ps against the reference chain.
     """
-    vdd = corner.vdd
+    import dataclasses
+    from concurrent.futures import ProcessPoolExecutor
+    from pathlib import Path
+
     taps, _, _, cpu = dac_levels(corner)
-    changes, windows, stop = slot_plan([periods] * len(codes))
-    kitcells.write(corner.workdir, KIT)
-    bits = "".join(
-        f"Vcs{b} cs{b}src 0 {pwl(changes, [vdd * ((c >> b) & 1) for c in codes])}\n"
-        f"Rcs{b} cs{b}src cs{b} {TRIM_OHM:g}\n" for b in range(6))
-    body = clock_and_line(line=False) + bits + f"""
-Vt1 t1src 0 {vdd * (trim >> 1)}
-Rt1 t1src t1 {TRIM_OHM:g}
-Vt0 t0src 0 {vdd * (trim & 1)}
-Rt0 t0src t0 {TRIM_OHM:g}
-Xdac cs0 cs1 cs2 cs3 cs4 cs5 vss vss vss vss vss vss vctl vctl_r vdd vss rdac64
-Xline lin vctl t1 t0 lout vdd vss vernier_line
-Xload vss vdd lout lnext INVx2_ASAP7_75t_R
-Xliner lin vctl_r t1 t0 rlout vdd vss vernier_line
-Xloadr vss vdd rlout rlnext INVx2_ASAP7_75t_R
-""" + OPTIONS
-    control = f"tran {STEP} {stop * 1e12:.1f}p uic\nwrdata loop.dat v(lin) v(lout) v(vctl)"
-    result = spice.run(corner, "vernier_dac_loop", body, control, levels=("rdac64", "vernier_line"))
-    wave = result.wave("loop")
-    with_dac = edge_delays(wave["time"], wave["v(lin)"], wave["v(lout)"], vdd, windows)
-    ripple = []
-    for valid_from, end in windows:
-        pick = (wave["time"] > valid_from + PERIOD) & (wave["time"] < end)
-        ripple.append(float(np.ptp(wave["v(vctl)"][pick])))
-    tap_drive = run_line(corner, "vernier_tap_drive", [trim] * len(codes), [taps[c] for c in codes],
-                         [periods] * len(codes))
-    return {
-        "codes": list(codes),
-        "with_dac_ps": (with_dac * 1e12).tolist(),
-        "tap_drive_ps": (tap_drive["rise"] * 1e12).tolist(),
-        "vctl_ripple_mv": [r * 1e3 for r in ripple],
-        "cpu_s": cpu + result.cpu_s + tap_drive["cpu"],
-    }
+    found = trim_points(corner, taps)
+    cpu += found["cpu"]
+    transits = curve_transits(found["rise"][found["trim"]])
+    work = []
+    for mode in MODES:
+        sub = Path(corner.workdir) / mode
+        sub.mkdir(parents=True, exist_ok=True)
+        work.append((dataclasses.replace(corner, workdir=sub), mode, found["trim"], taps, transits))
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        runs = dict(pool.map(_one_mode, work))
+    ref_rise, ref_fall, ref_cpu = ref_delay(corner)
+    curves = {mode: {"rise": ((np.asarray(r["rise"]) - ref_rise) * 1e12).tolist(),
+                     "fall": ((np.asarray(r["fall"]) - ref_fall) * 1e12).tolist()} for mode, r in runs.items()}
+    figures = compare(curves)
+    for mode in MODES:
+        figures[f"{mode}_cpu_s"] = float(runs[mode]["cpu"])
+    figures["trim"] = float(found["trim"])
+    figures["other_cpu_s"] = float(cpu + ref_cpu)
+    if plot:
+        _plot_check(curves, runs, corner.name, plot)
+    return figures, curves
+
+
+def _plot_check(curves, runs, name, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, axes = plt.subplots(2, 1, figsize=(7.5, 6.0))
+    codes = np.arange(CODES)
+    for mode, style in (("forced", "-"), ("ideal", "--")):
+        for edge, colour in (("rise", "C0"), ("fall", "C3")):
+            error = np.asarray(curves[mode][edge]) - np.asarray(curves["settled"][edge])
+            axes[0].plot(codes, error, style, color=colour, label=f"{mode}, {edge}")
+    axes[0].set_xlabel("line S code")
+    axes[0].set_ylabel("against settled, ps")
+    axes[0].set_title(f"Vernier curve through rdac64 at {name}: bench and ideal source against settled")
+    axes[0].legend(fontsize=7, ncol=2)
+    axes[0].grid(alpha=0.3)
+    for mode, colour in (("forced", "C0"), ("settled", "C2")):
+        t = np.asarray(runs[mode]["time"])
+        axes[1].plot(t * 1e9, np.asarray(runs[mode]["vctl"]) * 1e3, color=colour, lw=0.4, label=mode)
+    axes[1].set_xlabel("time, ns")
+    axes[1].set_ylabel("vctl, mV")
+    axes[1].legend(fontsize=7)
+    axes[1].grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
+def main(argv=None):
+    import argparse
+    import json
+    from pathlib import Path
+
+    from .. import corners
+
+    parser = argparse.ArgumentParser(prog="nairn.blocks.vernier",
+                                     description="accuracy of the Vernier curve through rdac64 at one corner")
+    parser.add_argument("--corner", default="ss_hot")
+    parser.add_argument("--workdir", required=True)
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--record", help="JSON file for the figures and curves")
+    parser.add_argument("--plot", help="PNG of the differences and of vctl")
+    parser.add_argument("--run", default="", help="name of the run, kept in the record")
+    args = parser.parse_args(argv)
+    corner = corners.local(args.corner, args.workdir, cells=["rdac_tap", "vernier_cell", "vernier_ref"])
+    figures, curves = dac_check(corner, jobs=args.jobs, plot=args.plot)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if args.record:
+        record = {"generator": "generated by make vernier_dac (nairn.blocks.vernier)", "run": args.run,
+                  "corner": args.corner, "kind": "schematic", "figures": figures, "curves_ps": curves}
+        Path(args.record).write_text(json.dumps(record, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

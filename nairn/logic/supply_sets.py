@@ -42,6 +42,7 @@ def moved(params, sign):
         corner=name,
         vdd=round(NOMINAL_VDD * volts, 6),
         vernier_curves_ps=[[delay * x for x in curve] for curve in params.vernier_curves_ps],
+        vernier_fall_curves_ps=[[delay * x for x in curve] for curve in params.vernier_fall_curves_ps],
         strobe_s_fixed_ps={side: delay * x for side, x in params.strobe_s_fixed_ps.items()},
         strobe_r_fixed_ps=delay * params.strobe_r_fixed_ps,
         pd_sample_a_ps=delay * params.pd_sample_a_ps,

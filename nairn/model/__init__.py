@@ -6,6 +6,7 @@ import time
 import numpy as np
 
 from . import budget, eye, pda
+from .params import side_curve
 from .pda import ModelError
 
 UI_PS = pda.UI_PS
@@ -124,10 +125,10 @@ def trained_margins(figures, eyes, params, codes):
     """
     worst, found = eyes["worst"], eyes["found"]
     ui = worst.ui_ps
-    curve = params.vernier_curves_ps[codes["trim"]]
     vref = params.vref_mv[codes["vref_code"]]
     sides = {}
     for side in ("even", "odd"):
+        curve = side_curve(params, codes["trim"], side)
         instant = params.strobe_skew_ps + params.strobe_s_fixed_ps[side] + curve[codes["code_s"]]
         centring = float(eye.wrap(instant - found.centre_ps, ui))
         phase = nearest_phase(instant + found.mean_crossing_ps, worst.centre_ps, ui)

@@ -68,7 +68,7 @@ def read_json(path):
 
 
 def load_figures(figures_dir, corner, edges_dir=None):
-    """Blocks figures of a corner with its Vernier curve, VREF taps and edges.
+    """Blocks figures of a corner with its Vernier curves on both edges, VREF taps and edges.
 
     The edge responses are lists, which a bench does not print, so they come
     from the edges sub-bench's edges.json: in the blocks run's own folder,
@@ -77,6 +77,7 @@ def load_figures(figures_dir, corner, edges_dir=None):
     work = Path(figures_dir) / f"blocks_{corner}"
     figures = read_printed(Path(figures_dir) / f"blocks_{corner}.out")
     figures["vernier_curve_ps"] = read_json(work / "vernier_curve.json")
+    figures["vernier_fall_curve_ps"] = read_json(work / "vernier_fall_curve.json")
     figures["vref_taps_mv"] = read_vref_taps(work / "vernier" / "vernier_dac.log")
     edges = work / "edges" if edges_dir is None else Path(edges_dir) / f"edges_{corner}"
     figures.update(read_json(edges / "edges.json"))

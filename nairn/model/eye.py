@@ -142,15 +142,23 @@ def strobe_codes(figures, kind):
     return np.array(codes), np.array(delays)
 
 
+def edge_curve(figures, kind):
+    """Line curve of the edge a strobe kind rides: the falling one for odd."""
+    name = "vernier_fall_curve_ps" if kind == "odd" else "vernier_curve_ps"
+    curve = series(figures, name, 64)
+    if curve.size != 64:
+        raise ModelError(f"{name} has {curve.size} codes, not 64")
+    return curve
+
+
 def strobe_fixed_ps(figures, kind):
     """Strobe pad crossing to the line's output edge, less the Vernier curve.
 
-    The curve gives the shape over all codes; the absolute delay is the mean
-    of the strobe-path bench's codes, as in the lane's strobe_curve.
+    The curve of the kind's edge gives the shape over all codes; the
+    absolute delay is the mean of the strobe-path bench's codes, as in the
+    lane's strobe_curve.
     """
-    curve = series(figures, "vernier_curve_ps", 64)
-    if curve.size != 64:
-        raise ModelError(f"vernier_curve_ps has {curve.size} codes, not 64")
+    curve = edge_curve(figures, kind)
     codes, delays = strobe_codes(figures, kind)
     if codes.max() > 63:
         raise ModelError(f"strobe code {codes.max()} is beyond 63")
@@ -159,8 +167,7 @@ def strobe_fixed_ps(figures, kind):
 
 def sampling_instants(figures, kind):
     """Strobe pad crossing to each slicer's sampling instant, all 64 codes."""
-    curve = series(figures, "vernier_curve_ps", 64)
-    return strobe_fixed_ps(figures, kind) + number(figures, "slicer_aperture_ps") + curve
+    return strobe_fixed_ps(figures, kind) + number(figures, "slicer_aperture_ps") + edge_curve(figures, kind)
 
 
 def wrap(delay_ps, ui_ps=UI_PS):

@@ -8,7 +8,7 @@ from dataclasses import fields
 
 import numpy as np
 
-from .params import CODES, TRIMS, ModelParams, ParamError, load
+from .params import CODES, TRIMS, ModelParams, ParamError, load, side_curve
 
 WORD_BITS = 16
 
@@ -36,8 +36,10 @@ def checked(params):
         raise ParamError(f"a loop model needs ModelParams, not {type(params).__name__}")
     if params.pd_sample_b_ps - params.pd_sample_a_ps >= params.ui_ps:
         raise ParamError("the detector's UP window is not shorter than one UI")
-    if len(params.vernier_curves_ps) != TRIMS or any(len(c) != CODES for c in params.vernier_curves_ps):
-        raise ParamError(f"vernier_curves_ps needs {TRIMS} trims of {CODES} codes")
+    for name in ("vernier_curves_ps", "vernier_fall_curves_ps"):
+        curves = getattr(params, name)
+        if len(curves) != TRIMS or any(len(c) != CODES for c in curves):
+            raise ParamError(f"{name} needs {TRIMS} trims of {CODES} codes")
     if len(params.vref_mv) != CODES:
         raise ParamError(f"vref_mv needs {CODES} codes")
     if not params.data_crossings_ps:
@@ -71,8 +73,9 @@ def blend(first, second, fraction):
             values[field.name] = mix(a, b)
         else:
             values[field.name] = a
-    values["vernier_curves_ps"] = [[mix(a, b) for a, b in zip(ca, cb)]
-                                   for ca, cb in zip(first.vernier_curves_ps, second.vernier_curves_ps)]
+    for name in ("vernier_curves_ps", "vernier_fall_curves_ps"):
+        values[name] = [[mix(a, b) for a, b in zip(ca, cb)]
+                        for ca, cb in zip(getattr(first, name), getattr(second, name))]
     values["strobe_s_fixed_ps"] = {k: mix(first.strobe_s_fixed_ps[k], second.strobe_s_fixed_ps[k])
                                    for k in ("even", "odd")}
     values["data_crossings_ps"] = crossings
@@ -122,7 +125,7 @@ def wrapped(value, ui):
 def strobe_delay(params, skew_ps, trim, code, side):
     """Strobe pad mean crossing to a slicer's sampling instant."""
     return (params.strobe_skew_ps + skew_ps + params.strobe_s_fixed_ps[side]
-            + params.vernier_curves_ps[trim][code])
+            + side_curve(params, trim, side)[code])
 
 
 def restart_deviation_ps(params, code, cycle):

@@ -30,10 +30,12 @@ class ModelParams:
     vdd: float
     temp: float
     ui_ps: float
-    # Vernier line delay less its reference chain, [trim][code]
+    # Vernier line delay less its reference chain, [trim][code], on the
+    # line's rising edge (even slicers, replica) and its falling edge (odd)
     vernier_curves_ps: list
-    # strobe pad crossing to each slicer's sampling instant, less the curve:
-    # instant = strobe_s_fixed_ps[side] + vernier_curves_ps[trim][code]
+    vernier_fall_curves_ps: list
+    # strobe pad crossing to each slicer's sampling instant, less the curve
+    # of its edge: instant = strobe_s_fixed_ps[side] + side_curve(side)[code]
     strobe_s_fixed_ps: dict
     # strobe pad crossing to the replica strobe edge at the detector flops,
     # less the curve, on line R at code C
@@ -82,6 +84,26 @@ def _series(name, value, length=None):
     return out
 
 
+def _curves(name, value):
+    if not isinstance(value, list) or len(value) != TRIMS:
+        raise ParamError(f"{name} needs {TRIMS} trims")
+    return [_series(f"{name}[{t}]", c, CODES) for t, c in enumerate(value)]
+
+
+def side_curve(params, trim, side):
+    """Line S's curve at a trim on the edge a slicer side samples on.
+
+    clk_e follows line S's rising edge and clk_o its falling edge through an
+    odd number of inversions, so the even slicers ride the rising curve and
+    the odd slicers the falling one.
+    """
+    if side == "even":
+        return params.vernier_curves_ps[trim]
+    if side == "odd":
+        return params.vernier_fall_curves_ps[trim]
+    raise ValueError(f"side {side!r} is neither even nor odd")
+
+
 def validate(raw):
     """ModelParams from a parsed set, with every field checked."""
     if not isinstance(raw, dict):
@@ -94,10 +116,7 @@ def validate(raw):
     if unknown:
         raise ParamError(f"unknown {', '.join(unknown)}")
 
-    curves = raw["vernier_curves_ps"]
-    if not isinstance(curves, list) or len(curves) != TRIMS:
-        raise ParamError(f"vernier_curves_ps needs {TRIMS} trims")
-    curves = [_series(f"vernier_curves_ps[{t}]", c, CODES) for t, c in enumerate(curves)]
+    curves, falls = (_curves(name, raw[name]) for name in ("vernier_curves_ps", "vernier_fall_curves_ps"))
     sides = raw["strobe_s_fixed_ps"]
     if not isinstance(sides, dict) or set(sides) != {"even", "odd"}:
         raise ParamError("strobe_s_fixed_ps needs even and odd")
@@ -108,6 +127,7 @@ def validate(raw):
         temp=_finite("temp", raw["temp"]),
         ui_ps=_finite("ui_ps", raw["ui_ps"]),
         vernier_curves_ps=curves,
+        vernier_fall_curves_ps=falls,
         strobe_s_fixed_ps={k: _finite(f"strobe_s_fixed_ps.{k}", v) for k, v in sides.items()},
         strobe_r_fixed_ps=_finite("strobe_r_fixed_ps", raw["strobe_r_fixed_ps"]),
         pd_sample_a_ps=_finite("pd_sample_a_ps", raw["pd_sample_a_ps"]),
@@ -230,8 +250,8 @@ def save(params, path):
 # ----------------------------------------------------------------------------
 # Builder from the blocks bench
 # ----------------------------------------------------------------------------
-def vernier_curves(figures):
-    """Curves of all four trims, in ps against the reference chain.
+def vernier_curves(figures, edge="rise"):
+    """Curves of all four trims on one edge, in ps against the reference chain.
 
     The trim in use is measured at every code. Each other trim is measured
     at the Vernier bench's point codes: its curve is the measured one scaled
@@ -240,9 +260,13 @@ def vernier_curves(figures):
     """
     from .pda import number, series
 
-    curve = series(figures, "vernier_curve_ps", CODES)
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge {edge!r} is neither rise nor fall")
+    name, point = (("vernier_curve_ps", "vernier_point_trim{t}_code{k}_ps") if edge == "rise" else
+                   ("vernier_fall_curve_ps", "vernier_point_fall_trim{t}_code{k}_ps"))
+    curve = series(figures, name, CODES)
     if curve.size != CODES:
-        raise ParamError(f"vernier_curve_ps has {curve.size} codes, not {CODES}")
+        raise ParamError(f"{name} has {curve.size} codes, not {CODES}")
     trim = int(number(figures, "vernier_trim"))
     if trim not in range(TRIMS):
         raise ParamError(f"vernier_trim {trim} is not 0 to {TRIMS - 1}")
@@ -252,9 +276,10 @@ def vernier_curves(figures):
         if t == trim:
             curves.append([float(x) for x in curve])
             continue
-        points = np.array([number(figures, f"vernier_point_trim{t}_code{k}_ps") for k in POINT_CODES])
+        points = np.array([number(figures, point.format(t=t, k=k)) for k in POINT_CODES])
         if points[-1] <= points[0]:
-            raise ParamError(f"trim {t} does not rise from code 0 to code 63: {np.round(points, 1)}")
+            raise ParamError(f"trim {t} does not rise from code 0 to code 63 on the {edge} edge: "
+                             f"{np.round(points, 1)}")
         scaled = points[0] + (curve - curve[0]) * (points[-1] - points[0]) / (curve[-1] - curve[0])
         correction = np.interp(np.arange(CODES), codes, points - scaled[codes])
         curves.append([float(x) for x in scaled + correction])
@@ -289,7 +314,8 @@ def from_figures(figures, corner, generator=""):
             "vdd": vdd,
             "temp": temp,
             "ui_ps": pda.UI_PS,
-            "vernier_curves_ps": vernier_curves(figures),
+            "vernier_curves_ps": vernier_curves(figures, "rise"),
+            "vernier_fall_curves_ps": vernier_curves(figures, "fall"),
             "strobe_s_fixed_ps": {side: eye.strobe_fixed_ps(figures, side) + aperture for side in ("even", "odd")},
             "strobe_r_fixed_ps": eye.strobe_fixed_ps(figures, "replica"),
             "pd_sample_a_ps": sample_a,
