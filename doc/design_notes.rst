@@ -147,6 +147,9 @@ Each failure met while building the lane is listed below with its cause and the 
 6.8 Drift lane at 0.665 V
    ``make drift`` (design review, DR-7) trains the logic on the tt model set, tracks it while the supply falls to 0.665 V (the set made by the supply rule of ``nairn.logic.supply_sets``), and runs the transistor lane at tt and 0.665 V with the codes held at the end. On commit 351747b (schematic lane, 128 PRBS7 bits, seed 1, outside CI): the logic trained to C 30 and line S 28 at 0.70 V and held C 27 and line S 25 on trim 2 at 0.665 V, where the model put the centring at +3.7 ps; the transistor lane had no bit error, a 610 mV eye and a centring error of +0.029 UI (2.4 ps). A training at 0.665 V itself would have chosen trim 1 and line S 26. The run took 21.5 minutes on one core, 906 CPU s of it in the lane transient.
 
+6.9 Lane tap trees cut to their selected paths
+   The lane holds its DAC codes for the whole run, yet each of its three tap trees held 140 devices, each costing the same CPU in every Newton iteration whether it switched or not. The lane now writes rdac64 and vref_dac into its run folder with each tree cut to the selected path of its held code: the on switches from the tap to the output and, beside each node of that path, the off switch (or gate pair) that joins it to its sibling branch, whose far terminal is tied to the tap that branch passes; 13 or 14 devices stay of each 140, and the twelve code inverters go, their outputs held at the rails (``nairn/blocks/tap_path.py``). ``make tap_path`` at tt, on the tree of commit 984639c with this change (schematic), compared each cut tree with the whole one: the strobe-path delays (even, odd, replica) with both lines' codes held at 0, 32 and 63 moved by at most 0.051 ps, and vref_dac's level and its clocked kick into a byte of filters at codes 0, 32 and 63 by at most 0.0004 and 0.010 mV (0.016 mV at ff_hot, 0.005 mV at ss_hot). A tt lane with the cut trees gave the same bits and block figures, a centring within 0.01 ps and an eye width within 0.064 ps of the whole-tree lane of commit 984639c's sign-off run; its VREF start-up figures moved, since the whole tree's other nodes no longer charge while the supplies ramp: vref_drift_mv read 16.9 against 18.1 mV and vref_error_mv 11.6 against 12.4 mV (pending list, vref_start). The lane deck took 20 % less CPU, 861 against 1,080 CPU s when both ran side by side. The same comparison found that the strobe-path bench, which steps both lines' codes through 0, 32 and 63 in one run, reads code 32 0.33 to 0.58 ps early against the codes held from the start, while codes 0 and 63 agree within 0.01 ps (pending list, strobe_path_settling).
+
 7. Vernier line and DACs
 ========================
 
@@ -176,6 +179,9 @@ Each failure met while building the lane is listed below with its cause and the 
 
 7.9 Curves of the trims not in use
    The model took the curve of a trim not measured at every code as the measured trim's curve scaled to its range, with code 0 kept. At ss_hot, where the logic trained on trim 2 while the bench measured trim 1, a full curve at trim 2 (Vernier bench forced to trim 2, tree of commit 7a95fda, schematic) differed from the scaled one by up to 3.0 ps (2.0 ps near code 30, where the codes were trained), and code 0 differed by 0.7 ps; the strobe sampled that much earlier than the model had it. The Vernier bench now measures every trim at codes 0, 16, 32, 48 and 63 in one run, its slots ordered by rising delay, and the model's curve of each other trim is the scaled curve plus a piecewise-linear correction through those points. Against that full trim-2 curve the error is now at most 0.61 ps (0.1 ps at code 30), with the points from the Vernier bench of commit 508845e at ss_hot. The extra slots cost no measurable CPU: 203.7 s for the whole Vernier bench at ss_hot in that run, against 204.0 s in the lane run on the tree of 7a95fda.
+
+7.10 An ideal control voltage in the Vernier curve
+   The curve behind rows vernier_range, vernier_step and vernier_monotonic, and the model's curves, drove vctl from an ideal source at each code's tap behind 200 Ω and read rising edges only, while the odd slicers ride line S's falling edge (design review, RL-4 and RL-5). The curve now comes from rdac64 through line S's whole tap tree, with line R's tree on the same string at code 32, and reads the falling and the rising edge of every code. Behind the tree's 13 to 55 kΩ a code changed 50 ps before its edge does not settle, and a run that holds every code ten periods with the tree alone, the reference, costs 1,663 CPU s at ss_hot. The tries, each a curve at ss_hot at trim 0 on the working tree before commit 2d1f96a (schematic), against that reference: a bench switch holding vctl at the new tap for 40 ps after each change read up to 6.5 ps off (rising) and 6.1 ps (falling), in a pattern that followed the number of code bits that changed, because the tree's own complement of bit 0, a 1-fin inverter on 32 switch gates, swings in about 200 ps at ss_hot, after the switch had opened; holding every node of the tree too read up to 11.5 ps off; holding the complement bits as well removed the pattern and left a smooth error of up to 1.1 ps (rising) and 2.0 ps (falling), largest at codes 24 to 47, where the tree's resistance is highest: the line's kick makes vctl ripple by about ±10 mV, and a held level builds that ripple again with the tree's time constant, although the mean of vctl over a period equals its tap within 0.2 mV, so that carrying the mean across the change changed nothing. The bench now holds vctl at its own value one period before the switch opens, at the code before, plus the step between the two taps, which carries the ripple at the phase where the switch opens. Against the reference that reads within 0.29 ps (rising) and 0.60 ps (falling), the range 0.05 and 0.11 ps long and the largest step 0.05 and 0.13 ps large, where the ideal source read up to 1.2 ps off; code 1 read 0.5 and 0.9 ps early until the hold started at code 0's tap rather than at zero. Carrying every node of the tree the same way was stopped after 980 CPU s, more than three times the cost. The Vernier part of a blocks run now costs 331 to 357 CPU s, against 129 to 139 s with the ideal source in the sign-off run of commit 984639c, and a blocks run 541 to 574 CPU s (the seven blocks runs of commit 2d1f96a that made the model sets, side by side on 8 cores with three other ngspice runs), against the 400 s allowed (pending list, cpu_budget). ``make vernier_dac`` repeats the comparison at one corner with the reference and the ideal source and records it (tests/cases/vernier_dac_ss_hot.json, doc/plots/vernier_dac_ss_hot.png). The model's odd slicers now sample on the falling curve; in the blocks runs of commit 2d1f96a the falling range is 2.9 to 4.5 ps shorter than the rising one, and every corner meets the rows on both edges (range 164.9 to 174.6 ps on the falling edge, largest step 3.29 to 3.68 ps on the rising one, no reversal). The other trims' curves are still the measured curve scaled through their points, which the points run reads on the ideal source, on each edge.
 
 8. Doubled wire loads
 =====================

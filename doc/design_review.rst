@@ -296,15 +296,15 @@ The trained lane was reviewed as landed, from its netlists, benches, logic, mode
    * - RL-4
      - An ideal source stands in for rdac64 behind the Vernier curve of three rows.
      - high
-     - The curve is to be measured with the control voltage from rdac64 through line S's tap tree.
-     - Rows vernier_range, vernier_step and vernier_monotonic.
-     - not built (vernier_dac_edges)
+     - The curve is measured with the control voltage from rdac64 through line S's whole tap tree, line R's tree beside it; bench switches start the tree and vctl where they would settle at each code, so each code is read 110 ps after its change (design notes, 7.10). The model's curves of the trim in use are this curve.
+     - Rows vernier_range, vernier_step and vernier_monotonic at every corner (blocks bench); ``make vernier_dac`` states the curve's accuracy against a run with every code settled, at ss_hot.
+     - covered
    * - RL-5
      - The Vernier rows judge the rising edge only, while the odd slicers ride the falling edge.
      - medium
-     - The curve run is to read both edges, and each row to take the worse.
-     - Rows vernier_range, vernier_step and vernier_monotonic.
-     - not built (vernier_dac_edges)
+     - The curve run reads the falling and the rising edge of every code, each row takes the worse edge, and a flat step counts as a reversal; the model's odd slicers sample on the falling curve (design notes, 7.10).
+     - Rows vernier_range, vernier_step and vernier_monotonic on both edges; unit tests of the worse-edge rule in both orders.
+     - covered
    * - RL-6
      - A slicer that never resolves stops the bench, so no fault on slicer_resolve can be caught.
      - medium
@@ -339,9 +339,6 @@ The keys used above stand on the pending list until the part is built and its te
    * - cpu_budget
      - A blocks run within 200 CPU s
      - RB-1
-   * - vernier_dac_edges
-     - The Vernier curve through rdac64, on both edges
-     - RL-4, RL-5
    * - known_answers
      - Known-answer tests of the lane's measurements, and generated results tables
      - RL-8
