@@ -419,12 +419,12 @@ After step 7 the loop tracks, and line S follows C plus the offset, saturating a
 6.3 Training time
 -----------------
 
-The training time below is the logic in Icarus, trained from reset on the model of each corner in the lane bench of the sign-off run of commit 984639c. The VREF search of step 6, two sweeps of 64 codes at 16 words a code and three waits of 384 words, takes 4.3 µs of it (design notes, 10.12).
+The training time below is the logic in Icarus, trained from reset on the model of each corner in the lane bench of the sign-off run of commit a5bda4b. The VREF search of step 6, two sweeps of 64 codes at 16 words a code and three waits of 384 words, takes 4.3 µs of it (design notes, 10.12).
 
 =================  ===============  =============  ====  ======  =======  ======  =======
 Figure             Kind             Limit          tt    ss_hot  ss_cold  ff_hot  ff_cold
 =================  ===============  =============  ====  ======  =======  ======  =======
-Training time, µs  model and logic  ≤ 8 (stretch)  9.03  9.15    8.77     8.78    9.34
+Training time, µs  model and logic  ≤ 8 (stretch)  8.86  9.27    8.79     8.95    9.19
 =================  ===============  =============  ====  ======  =======  ======  =======
 
 7. Idle and wake
@@ -461,7 +461,7 @@ The number of flush words is set at address 54, 3 by default, and the wake time-
 7.2 Wake time and strobe gate
 -----------------------------
 
-The wake time and the strobe-gate figures are given below. The wake is the logic, trained, idled and woken on the model of each corner in the lane bench of the sign-off run of commit 984639c, with the line S settling that ``make strobe_gate`` recorded at that corner on transistors on commit a9ff27c. The gate check is the lane bench of the sign-off run of commit 984639c, where it moved from the blocks bench.
+The wake time and the strobe-gate figures are given below. The wake is the logic, trained, idled and woken on the model of each corner in the lane bench of the sign-off run of commit a5bda4b, with the line S settling that ``make strobe_gate`` recorded at that corner on transistors on commit a9ff27c. The gate check is the lane bench of the sign-off run of commit a5bda4b.
 
 ===========================================================  ===============  =====  =====  ======  =======  ======  =======
 Figure                                                       Kind             Limit  tt     ss_hot  ss_cold  ff_hot  ff_cold
@@ -480,7 +480,7 @@ Strobe gate, en offsets run                                  schematic        �
 8.1 Runs and conditions
 -----------------------
 
-The figures of this section are from the sign-off run ``signoff run signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit 984639c on 8 cores, unless a table names another run. Three clean-clone runs of earlier states of the same change, made before it was committed, gave the same value for every row and every figure but CPU and wall seconds (section 9.3), two of them with the strobe-gate check in the blocks bench. Each figure is tagged with one of the kinds below.
+The figures of this section are from the sign-off run ``signoff run signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit a5bda4b on 8 cores, beside a release run of the same commit (section 9.4), unless a table names another run. Its Vernier curves come through rdac64 on both edges, and the model sets it trains on were made from those curves (design notes, 7.10 and 10.14). Each figure is tagged with one of the kinds below.
 
 =========  ========================================================================
 Kind       Meaning
@@ -506,12 +506,12 @@ PRBS7 bit errors                                   schematic  0                 
 Bits compared                                      schematic  ≥ 127               128     128     128      128     128
 Eye height at the slicer input, mV                 schematic  ≥ 300               642     508     591      708     725
 Eye width at VREF, UI                              schematic                      0.86    0.68    0.80     0.91    0.94
-Centring error with the trained codes, signed, UI  schematic  ≤ 0.1 in magnitude  -0.016  -0.054  -0.072   -0.022  -0.048
-Transistor eye-centre code of line S               schematic                      28.6    37.4    23.1     31.7    42.2
-VREF error at the sampling instants, mV            schematic                      12.40   10.38   11.21    12.57   12.36
-VREF kick against a four-period mean, mV           schematic                      1.67    1.12    1.15     2.78    2.67
-VREF start-up drift over the window, mV            schematic                      18.1    16.4    18.1     15.6    15.0
-Energy, pJ/bit                                     schematic  ≤ 1.2 at tt         0.206   0.166   0.176    0.241   0.241
+Centring error with the trained codes, signed, UI  schematic  ≤ 0.1 in magnitude  -0.043  -0.056  -0.072   -0.022  -0.087
+Transistor eye-centre code of line S               schematic                      28.4    37.4    23.1     31.7    42.2
+VREF error at the sampling instants, mV            schematic                      11.58   9.78    10.63    11.66   11.56
+VREF kick against a four-period mean, mV           schematic                      1.64    1.11    1.16     2.80    2.66
+VREF start-up drift over the window, mV            schematic                      16.9    15.5    17.1     14.2    13.6
+Energy, pJ/bit                                     schematic  ≤ 1.2 at tt         0.206   0.166   0.176    0.240   0.241
 =================================================  =========  ==================  ======  ======  =======  ======  =======
 
 The VREF error counts the start-up drift of the DAC node, which the two rows below it separate from the kick at the sampling instants (section 10, vref_start).
@@ -523,25 +523,27 @@ The energy per bit counts one data bit plus one ninth of the strobe path, over w
 
 The block figures below are schematic simulations in the blocks bench with wire_scale 1.
 
-=====================================================  =========  =======================  ======  ======  =======  ======  =======
-Figure                                                 Kind       Limit                    tt      ss_hot  ss_cold  ff_hot  ff_cold
-=====================================================  =========  =======================  ======  ======  =======  ======  =======
-Vernier range at the trim in use, ps                   schematic  ≥ 90                     179.7   178.3   170.3    173.8   170.5
-Largest Vernier step, ps                               schematic  ≤ 5                      3.44    3.20    3.34     3.25    3.37
-Vernier reversals over 64 codes                        schematic  0                        0       0       0        0       0
-Trim in use, bench rule                                schematic                           2       0       1        2       3
-Slicer resolution of ±15 mV, ps                        schematic  ≤ 70 at ss_hot, ss_cold  13.5    18.7    15.8     13.5    10.6
-Slicer offset, 3σ of the worse slicer, mV              schematic                           29.7    32.6    29.0     33.9    29.8
-Detector half-UI delay, ps                             schematic                           24.5    34.7    29.9     21.0    18.1
-Strobe-path centring at the trained codes, signed, UI  schematic                           +0.011  -0.016  -0.050   +0.007  -0.021
-Edge flag, words read wrong, clear pulse each word     schematic                           0       0       0        0       0
-VREF settling into a byte, τ at code 0 to 1, ns        schematic                           28.8    47.0    40.8     20.0    17.4
-VREF settling into a byte, τ at code 31 to 32, ns      schematic                           48.7    79.4    88.7     28.2    27.4
-VREF settling into a byte, τ at code 62 to 63, ns      schematic                           27.5    49.3    39.9     18.4    15.0
-VREF settling, code 31 to 32, to a quarter step, ns    schematic                           67.0    109.6   123.0    38.5    37.5
-=====================================================  =========  =======================  ======  ======  =======  ======  =======
+=====================================================  =========  =======================  =============  =============  =============  =============  =============
+Figure                                                 Kind       Limit                    tt             ss_hot         ss_cold        ff_hot         ff_cold
+=====================================================  =========  =======================  =============  =============  =============  =============  =============
+Vernier range, worse edge, ps                          schematic  ≥ 90                     174.6          173.5          164.9          169.9          165.5
+Vernier range, rising / falling edge, ps               schematic                           178.6 / 174.6  178.0 / 173.5  169.2 / 164.9  172.8 / 169.9  169.7 / 165.5
+Largest Vernier step, worse edge, ps                   schematic  ≤ 5                      3.60           3.31           3.40           3.57           3.68
+Largest step, rising / falling edge, ps                schematic                           3.60 / 3.56    3.31 / 3.25    3.40 / 3.37    3.57 / 3.55    3.68 / 3.60
+Vernier steps that do not rise, either edge            schematic  0                        0              0              0              0              0
+Trim in use, bench rule                                schematic                           2              0              1              2              3
+Slicer resolution of ±15 mV, ps                        schematic  ≤ 70 at ss_hot, ss_cold  13.5           18.7           15.8           13.5           10.6
+Slicer offset, 3σ of the worse slicer, mV              schematic                           29.7           32.6           29.0           33.9           29.8
+Detector half-UI delay, ps                             schematic                           24.5           34.7           29.9           21.0           18.1
+Strobe-path centring at the trained codes, signed, UI  schematic                           -0.021         -0.019         -0.044         +0.020         -0.083
+Edge flag, words read wrong, clear pulse each word     schematic                           0              0              0              0              0
+VREF settling into a byte, τ at code 0 to 1, ns        schematic                           28.8           47.0           40.8           20.0           17.4
+VREF settling into a byte, τ at code 31 to 32, ns      schematic                           48.7           79.4           88.7           28.2           27.4
+VREF settling into a byte, τ at code 62 to 63, ns      schematic                           27.5           49.3           39.9           18.4           15.0
+VREF settling, code 31 to 32, to a quarter step, ns    schematic                           67.0           109.6          123.0          38.5           37.5
+=====================================================  =========  =======================  =============  =============  =============  =============  =============
 
-The Vernier figures are taken on the rising edge, with an ideal control voltage at each code's tap. The rows' present wording asks for the control voltage from rdac64 and the worse of the two edges (section 10, vernier_dac_edges). The centring row is the strobe path's sampling instant at the codes trained on the model, against the model's eye centre.
+The Vernier figures are taken with the control voltage from rdac64 through line S's whole tap tree, line R's tree beside it, on the falling and the rising edge of every code, and each row takes the worse edge; bench switches start the tree and vctl where they would settle at each code, which reads within 0.3 ps (rising) and 0.6 ps (falling) of a run that holds every code ten periods at ss_hot (design notes, 7.10). The centring row is the strobe path's sampling instant at the codes trained on the model, against the model's eye centre.
 
 8.4 Model
 ---------
@@ -551,12 +553,12 @@ The model figures below are the peak-distortion model on the blocks figures of e
 ===========================================  =====  ===============  =====  ========  =======  ======  =======
 Figure                                       Kind   Limit            tt     ss_hot    ss_cold  ff_hot  ff_cold
 ===========================================  =====  ===============  =====  ========  =======  ======  =======
-Peak-distortion voltage margin, mV           model  ≥ 80             146    146       171      149     142
-Trained VREF to the nearer boundary, mV      model                   181    183       204      188     177
+Peak-distortion voltage margin, mV           model  ≥ 80             146    141       171      149     145
+Trained VREF to the nearer boundary, mV      model                   181    178       204      188     179
 Half the worst-case eye at its middle, mV    model                   219    195       224      220     199
-Peak-distortion timing margin, UI            model  ≥ 0.15           0.317  0.223     0.255    0.330   0.334
-Trained centring in the timing budget, ps    model                   0.93   1.37      4.20     0.61    1.71
-Timing margin at 14 Gb/s, UI                 model  ≥ 0.1 (stretch)  0.261  0.190     0.250    0.273   0.296
+Peak-distortion timing margin, UI            model  ≥ 0.15           0.308  0.220     0.262    0.318   0.272
+Trained centring in the timing budget, ps    model                   1.75   1.61      3.64     1.65    6.89
+Timing margin at 14 Gb/s, UI                 model  ≥ 0.1 (stretch)  0.260  0.189     0.250    0.271   0.294
 Worst-case eye height, mV                    model                   441    446       449      445     417
 Worst-case eye width, UI                     model                   0.84   0.78      0.83     0.87    0.88
 Dead-zone half width in the budget, ps       model                   0.55   4.08 (a)  1.10     0.65    0.75
@@ -567,7 +569,7 @@ Eye-centre code of line S                    model                   28     36  
 
 (a) At ss_hot the dead zone is the transistor scan of ``make dead_zone`` on the resized driver on commit c1dd387 (schematic), wider than the model's derivation, which the other corners use (design notes, 4.7, and section 10, dead_zone).
 
-The voltage margin is taken at the trained VREF. Against half the worst-case eye at its middle it is 12 to 39 mV less, since the VREF search centres VREF at the line S code it searched, where the eye's middle lies up to 17 mV from its middle at the trained instant (design notes, 9.3 and 10.9).
+The voltage margin is taken at the trained VREF. Against the same budget at the middle of the worst-case eye it is 17 to 39 mV less, since the VREF search centres VREF at the line S code it searched, where the eye's middle lies up to 17 mV from its middle at the trained instant (design notes, 9.3 and 10.9).
 
 8.5 Logic
 ---------
@@ -577,9 +579,9 @@ The codes below are those that the logic trained on the model of each corner, wh
 ==================  =====  =====  =======  =======  =======  =======  =======
 Figure              Kind   Limit  tt       ss_hot   ss_cold  ff_hot   ff_cold
 ==================  =====  =====  =======  =======  =======  =======  =======
-Trained C / line S  logic         30 / 28  45 / 36  30 / 21  31 / 31  40 / 41
+Trained C / line S  logic         29 / 27  45 / 36  30 / 21  29 / 31  39 / 40
 Trained trim        logic         2        0        1        2        3
-Trained VREF code   logic         23       24       27       25       27
+Trained VREF code   logic         23       23       27       25       28
 ==================  =====  =====  =======  =======  =======  =======  =======
 
 The VREF search, with the model's VREF following the settling of the blocks bench, is judged against the middle of the model's PRBS7 eye at the line S code it searched (16, 25, 7, 18 and 30 at the five corners).
@@ -587,7 +589,7 @@ The VREF search, with the model's VREF following the settling of the blocks benc
 ============================================  ===============  ================  =====  ======  =======  ======  =======
 Figure                                        Kind             Limit             tt     ss_hot  ss_cold  ff_hot  ff_cold
 ============================================  ===============  ================  =====  ======  =======  ======  =======
-VREF found less the eye's middle, signed, mV  model and logic  ≤ 9 in magnitude  -3.78  -0.74   -1.21    -0.90   -4.23
+VREF found less the eye's middle, signed, mV  model and logic  ≤ 9 in magnitude  -3.48  -4.33   -0.74    -0.28   0.45
 ============================================  ===============  ================  =====  ======  =======  ======  =======
 
 The training time is given in section 6.3 and the wake time in section 7.2.
@@ -609,16 +611,16 @@ The five misses are listed in section 10 under logic_failures.
 8.6 Doubled wire loads, crossed corners and supply drift
 --------------------------------------------------------
 
-The rows below were made by the blocks bench with wire_scale 2 in the sign-off run of commit 984639c; the margins are now taken at the trained codes (section 8.1), and the other rows equal those of the run of commit de2dec3. They equal those of the run of commit 080ad7b that the doubled wire loads report records, but for the centring at tt, +0.010 UI against −0.031 UI, which moved with the sequencer's wait for the registered trim choice (design notes, 12.1). They are stretch rows and gate nothing. The step, range and resolution are schematic, the margins are the model's on those figures, and the centring is the logic's training on that model against the strobe path's measured delays.
+The rows below were made by the blocks bench with wire_scale 2 in the sign-off run of commit a5bda4b, with the Vernier curve through rdac64 on the worse edge and the margins at the trained codes (section 8.1); the doubled wire loads report records an earlier run (commit 080ad7b), before both changes. They are stretch rows and gate nothing. The step, range and resolution are schematic, the margins are the model's on those figures, and the centring is the logic's training on that model against the strobe path's measured delays.
 
 =============================================  =======================  ======  ======  =======
 Figure                                         Limit                    tt      ss_hot  ss_cold
 =============================================  =======================  ======  ======  =======
-Largest Vernier step, ps                       ≤ 5                      3.10    3.54    3.59
-Vernier range at the trim in use, ps           ≥ 90                     169.1   192.2   183.1
-Strobe-path centring at the trained codes, UI  ≤ 0.1                    +0.010  +0.035  -0.008
-Peak-distortion voltage margin, mV             ≥ 80                     151     153     167
-Peak-distortion timing margin, UI              ≥ 0.15                   0.313   0.225   0.273
+Largest Vernier step, ps                       ≤ 5                      3.27    3.56    3.63
+Vernier range at the trim in use, ps           ≥ 90                     164.0   187.9   176.6
+Strobe-path centring at the trained codes, UI  ≤ 0.1                    -0.020  +0.038  -0.045
+Peak-distortion voltage margin, mV             ≥ 80                     146     158     172
+Peak-distortion timing margin, UI              ≥ 0.15                   0.302   0.222   0.237
 Slicer resolution of ±15 mV, ps                ≤ 70 at ss_hot, ss_cold  15.1    21.3    18.4
 =============================================  =======================  ======  ======  =======
 
@@ -694,17 +696,17 @@ The first is the training word counter left out of the sequencer's reset, the se
 9.3 CPU time
 ------------
 
-The sign-off run of commit 984639c cost 14,644 CPU s for all bench runs and the two faults' reruns, against a budget of 12,000 CPU s, 2,644 s over, and took 48 minutes on 8 cores, beside one to three other ngspice runs for most of its time. The cost of each run is given below.
+The sign-off run of commit a5bda4b cost 15,075 CPU s for all bench runs and the two faults' reruns, against a budget of 12,000 CPU s, 3,075 s over, and took 65 minutes on 8 cores, beside a release run of the same commit for most of its time. The cost of each run is given below.
 
-===========================================  =========  ==========  =========  ==========  =========
-Figure                                       tt         ss_hot      ss_cold    ff_hot      ff_cold
-===========================================  =========  ==========  =========  ==========  =========
-Lane bench CPU, s (of which the gate check)  1572 (96)  1514 (101)  1572 (90)  1547 (103)  1683 (95)
-Lane CPU per simulated bit, s                8.0        7.7         8.0        7.9         8.7
-Blocks bench CPU, s                          439        425         443        421         437
-===========================================  =========  ==========  =========  ==========  =========
+===========================================  =========  =========  =========  =========  =========
+Figure                                       tt         ss_hot     ss_cold    ff_hot     ff_cold
+===========================================  =========  =========  =========  =========  =========
+Lane bench CPU, s (of which the gate check)  1376 (70)  1350 (68)  1390 (73)  1420 (75)  1479 (84)
+Lane CPU per simulated bit, s                5.2        5.0        5.2        5.4        5.7
+Blocks bench CPU, s                          625        634        650        680        692
+===========================================  =========  =========  =========  =========  =========
 
-The three blocks runs with doubled loads cost 395 to 412 CPU s, the logic bench 200 CPU s and its fault's rerun 276 CPU s, the slicer fault's reruns at ss_hot and ss_cold 439 and 464 CPU s, and the flow bench 1,995 CPU s. The gate check moved from the blocks bench to the lane bench, and costs the same there. Three clean-clone runs of earlier states of the same change cost 13,488 to 14,797 CPU s with the same row values, the first 415 s of it in the logic bench and 365 s in its fault's rerun, before the model kept its samples cached while VREF settles. Training on the model now takes about 9 µs against 6 µs, and the blocks bench runs the VREF settling sub-bench (10 to 13 CPU s) and the edge-flag check (about 6 s). The sign-off run of commit 24d0412 cost 12,145 CPU s beside another run, and a clean-clone run of commit c5ce733 14,059 CPU s alone on the machine. The CPU seconds of the same simulations vary by up to a fifth between runs, and every sum so far is over the budget. The blocks runs and the flow bench cost more than planned (section 10, cpu_budget).
+The three blocks runs with doubled loads cost 615 to 659 CPU s, the logic bench 162 CPU s and its fault's rerun 192 CPU s, the slicer fault's reruns at ss_hot and ss_cold 511 and 517 CPU s, and the flow bench 1,498 CPU s. The Vernier curve through rdac64 costs a blocks run about 200 to 330 CPU s more than the ideal source did (the Vernier part 405 to 464 CPU s in this run against 129 to 139 s in that of commit 984639c), in the lanes' blocks part too, and the tap trees cut to their selected paths save the lane transient about a fifth (644 to 728 CPU s against 1,028 s at tt before). The sign-off run of commit 984639c, with the ideal source and the whole trees, cost 14,644 CPU s beside other ngspice runs, and that of commit c5ce733 14,059 CPU s alone on the machine. The CPU seconds of the same simulations vary by up to a fifth between runs, and every sum so far is over the budget. The blocks runs and the flow bench cost more than planned (section 10, cpu_budget).
 
 9.4 Release
 -----------
@@ -725,7 +727,7 @@ The rows and items that stand on the pending list are given below with their sta
      - Reason
    * - logic_failures
      - spec, out of reach
-     - Five of 37 logic cases miss, on the model sets committed with commit 984639c, out of reach after the attempts recorded in doc/attempts (logic_centring_1 to logic_centring_3, logic_trim_guard, logic_vernier_linear). The skew sweeps over one UI end 1.72 (ss_cold) and 1.38 (ff_cold) codes from the model's eye-centre code against 1, since one step table cannot follow each corner's curve shape; the restart case at ff_cold's narrowest trim ends 2 codes from it; the trim choice takes trim 2 where the rule gives 1 at two of 16 ss_cold skews, which measure the same 26 mean codes as tt, where the rule gives 2; and the case trained at tt and moved to 125 °C reads 8.4 ps against 8.33 ps, which depends on where C's dither ends the training (design notes, 10.1, 10.8 and 10.13). Best figure 4 listed misses, in the sign-off run of commit 24d0412.
+     - Five of 37 logic cases miss in the logic bench of commit a5bda4b, on the model sets made from the blocks bench of commit 2d1f96a with the Vernier curves through rdac64 on both edges, out of reach after the attempts recorded in doc/attempts (logic_centring_1 to logic_centring_3, logic_trim_guard, logic_vernier_linear). The skew sweeps over one UI end 1.25 (ss_cold) and 1.47 (ff_cold) codes from the model's eye-centre code against 1, since one step table cannot follow each corner's curve shape; the restart case at ff_cold's narrowest trim ends 2 codes from it; the trim choice takes trim 2 where the rule gives 1 at two of 16 ss_cold skews, which measure the same 26 mean codes as tt, where the rule gives 2; and data that stops at the first word of step 5 at tt is flagged as missing data, but C ends one code from its value at the stop, where the case asks that C be held (design notes, 10.1, 10.8, 10.13 and 10.14). Best figure 4 listed misses, in the sign-off run of commit 24d0412.
    * - flow_violations
      - spec, no figure
      - Out of reach in CI after three recorded attempts (doc/attempts, flow_route_1 to flow_route_3). The flow bench in CI stops after global routing and counts no detailed-route violations, because the detailed routing of the lane logic on asap7 costs more than a whole CI run. Best figure 0 violations, from ``make flow`` with 6 threads on commit d309620, whose detailed routing took 10,015 CPU s and the whole flow 13,337 CPU s, against the 900 CPU s planned for the flow bench (section 8.7, design notes 12.8).
@@ -735,9 +737,6 @@ The rows and items that stand on the pending list are given below with their sta
    * - fault_layout
      - fault, release only
      - The fault flow_fast_corner_dropped, the flow settings with the slow library corner alone, runs only with --release, because its rerun of the flow bench cost 1,227 to 1,731 CPU s, which with the flow bench's own 1,400 to 1,816 s takes a CI run past 12,000 CPU s. The release run of commit de2dec3 caught it by flow_hold_fast (−0.017 ns), and that of commit 24d0412 by the same row (−0.008 ns), its rerun costing 1,821 CPU s.
-   * - vernier_dac_edges
-     - open
-     - Rows vernier_range, vernier_step and vernier_monotonic now read the curve with vctl from rdac64 through line S's tap tree, on the worse of the two edges. The blocks bench still measures the rising edge with an ideal vctl source at each code's tap voltage, so its figures meet the rows' former wording only.
    * - code_skew
      - open
      - The flow holds every DAC code bit between 40 and 350 ps after the word-clock edge at both library corners, and the bits of one step arrived within 65 ps of each other at the slow corner and 37 ps at the fast one after global routing, and within 61 and 37 ps on the extracted layout of ``make flow`` (section 8.7). What a skew of that size does to the control voltage behind the tap trees is not simulated, and the codes do not step in Gray order (design notes, 12.7).
@@ -748,11 +747,17 @@ The rows and items that stand on the pending list are given below with their sta
      - open
      - The transistor dead-zone scan is recorded at ss_hot with wire_scale 1 only (half width 4.08 ps against the derived 1.75 ps, which it replaces there), and the other corners and doubled loads budget the derived figure, which takes the edge receiver as an ideal sampler, and need a scan each of about 1,600 CPU s (design notes, 4.7). The ss_hot record was measured before flop R moved one reference cell behind the B clock, which moved the A and B sampling instants by at most 0.026 ps (design notes, 4.6).
    * - cpu_budget
-     - open, over budget
-     - In the sign-off run of commit 080ad7b a blocks run cost 363 to 453 CPU s with the short strobe-gate check (64 to 95 s of it) and 307 to 322 s without it at doubled loads, against the plan's 200 s (Vernier about 130 s, strobe path about 170 s, slicer about 55 s), and a lane with its blocks part cost 1,128 to 1,314 s against 1,400 s, with 1,462 s at ff_cold in the run of 86ba8d4 an hour earlier. The whole run cost 9,246 s against 10,356 s in that earlier run, the circuit fault predrv_turn_on_fins adds about 2,300 s with --release only, and the strobe-path deck keeps the whole DAC, since a source in its place moved the code-32 delays by 0.6 to 0.9 ps, beyond the 0.2 ps allowed. The flow bench, stopped after global routing, cost 1,400 to 1,859 CPU s against the 900 CPU s planned. The sign-off run of commit de2dec3 cost 12,363 CPU s beside a release run, a run of the same code alone on the machine 14,059 CPU s, and the sign-off run of commit 24d0412 12,145 CPU s, 145 s over, with another sign-off run on the machine for most of its time (section 9.3). The data registers without reset cut the layout's instances by 7 % and a 1-thread flow bench cost no less (design notes, 12.10 and 12.11). Levers left: the lane's tap trees cut to their selected paths, and the blocks parts the rows do not need. Clean-clone sign-off runs of earlier states of the change committed as 984639c cost 13,488 to 14,797 CPU s, and that of commit 984639c, with the per-word flag clear, the VREF search and its settling sub-bench, and the slicer fault's two reruns in CI, 14,644 CPU s in 48 minutes, 2,644 s over: training on the model takes about 9 µs where it took 6 µs, and the blocks bench gained the VREF settling sub-bench and the edge-flag check; the levers left are the lane's tap trees cut to their selected paths and the blocks parts the rows do not need.
+     - open, out of reach
+     - The clean-clone sign-off run of commit a5bda4b cost 15,075 CPU s in 65 minutes on 8 cores, beside a release run, against 12,000 CPU s and 30 minutes, 3,075 s over; a blocks run cost 625 to 692 CPU s against the 400 s allowed with the DAC in the Vernier curve, of which the curve through rdac64 is about 320 s and the strobe path about 170 s. The lanes' tap trees cut to their selected paths save a fifth of a lane deck, but each of the five lanes repeats the blocks its training needs. Out of reach after three recorded attempts (doc/attempts, cpu_budget_1 to cpu_budget_3); section 9.3.
+   * - retime_race
+     - open
+     - In the detector's full function scan at ss_cold with doubled loads, flop A's output changed 4.0 ps after flop R's clock pin, and R's sampling instant a few ps after its pin still took the settled value, so the scan passed; the margin of that race is not measured (design notes, 4.6).
+   * - strobe_path_settling
+     - open
+     - The strobe-path bench steps both lines' codes through 0, 32 and 63 in one run; with the codes held from the start, the code-32 delays read 0.33 to 0.58 ps later at tt, beyond the 0.2 ps the project allows itself, while codes 0 and 63 agree within 0.01 ps (design notes, 6.9). About a third of it reaches the model's fixed strobe delays, which take the mean over the three codes. Not mended.
    * - known_answers
      - open, not built
-     - The lane's own measurements (eye height, centring error, energy and PRBS count of the lane bench) and the Vernier curve's figures have no known-answer tests, and the README's results table is typed from a run (design review, RL-8).
+     - The lane's own measurements (eye height, centring error, energy and PRBS count of the lane bench) have no known-answer tests, and the README's results table is typed from a run (design review, RL-8). The Vernier curve's figures have them: delays on both edges, the worse edge in both orders, a flat step as a reversal and a lost edge.
    * - case_r2_5
      - case, not built
      - The logic opens the strobe gate in the middle of the word before the strobe starts, so that edges count from a word boundary as at wake, and the logic case releases its reset at three phases with the same slips. The lane logic's 8:16 stage resets with the receive reset while the gate is closed, but the reset-phase case runs the loop logic around the model, whose 8:16 stage is the model's own.

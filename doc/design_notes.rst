@@ -181,7 +181,7 @@ Each failure met while building the lane is listed below with its cause and the 
    The model took the curve of a trim not measured at every code as the measured trim's curve scaled to its range, with code 0 kept. At ss_hot, where the logic trained on trim 2 while the bench measured trim 1, a full curve at trim 2 (Vernier bench forced to trim 2, tree of commit 7a95fda, schematic) differed from the scaled one by up to 3.0 ps (2.0 ps near code 30, where the codes were trained), and code 0 differed by 0.7 ps; the strobe sampled that much earlier than the model had it. The Vernier bench now measures every trim at codes 0, 16, 32, 48 and 63 in one run, its slots ordered by rising delay, and the model's curve of each other trim is the scaled curve plus a piecewise-linear correction through those points. Against that full trim-2 curve the error is now at most 0.61 ps (0.1 ps at code 30), with the points from the Vernier bench of commit 508845e at ss_hot. The extra slots cost no measurable CPU: 203.7 s for the whole Vernier bench at ss_hot in that run, against 204.0 s in the lane run on the tree of 7a95fda.
 
 7.10 An ideal control voltage in the Vernier curve
-   The curve behind rows vernier_range, vernier_step and vernier_monotonic, and the model's curves, drove vctl from an ideal source at each code's tap behind 200 Ω and read rising edges only, while the odd slicers ride line S's falling edge (design review, RL-4 and RL-5). The curve now comes from rdac64 through line S's whole tap tree, with line R's tree on the same string at code 32, and reads the falling and the rising edge of every code. Behind the tree's 13 to 55 kΩ a code changed 50 ps before its edge does not settle, and a run that holds every code ten periods with the tree alone, the reference, costs 1,663 CPU s at ss_hot. The tries, each a curve at ss_hot at trim 0 on the working tree before commit 2d1f96a (schematic), against that reference: a bench switch holding vctl at the new tap for 40 ps after each change read up to 6.5 ps off (rising) and 6.1 ps (falling), in a pattern that followed the number of code bits that changed, because the tree's own complement of bit 0, a 1-fin inverter on 32 switch gates, swings in about 200 ps at ss_hot, after the switch had opened; holding every node of the tree too read up to 11.5 ps off; holding the complement bits as well removed the pattern and left a smooth error of up to 1.1 ps (rising) and 2.0 ps (falling), largest at codes 24 to 47, where the tree's resistance is highest: the line's kick makes vctl ripple by about ±10 mV, and a held level builds that ripple again with the tree's time constant, although the mean of vctl over a period equals its tap within 0.2 mV, so that carrying the mean across the change changed nothing. The bench now holds vctl at its own value one period before the switch opens, at the code before, plus the step between the two taps, which carries the ripple at the phase where the switch opens. Against the reference that reads within 0.29 ps (rising) and 0.60 ps (falling), the range 0.05 and 0.11 ps long and the largest step 0.05 and 0.13 ps large, where the ideal source read up to 1.2 ps off; code 1 read 0.5 and 0.9 ps early until the hold started at code 0's tap rather than at zero. Carrying every node of the tree the same way was stopped after 980 CPU s, more than three times the cost. The Vernier part of a blocks run now costs 331 to 357 CPU s, against 129 to 139 s with the ideal source in the sign-off run of commit 984639c, and a blocks run 541 to 574 CPU s (the seven blocks runs of commit 2d1f96a that made the model sets, side by side on 8 cores with three other ngspice runs), against the 400 s allowed (pending list, cpu_budget). ``make vernier_dac`` repeats the comparison at one corner with the reference and the ideal source and records it (tests/cases/vernier_dac_ss_hot.json, doc/plots/vernier_dac_ss_hot.png). The model's odd slicers now sample on the falling curve; in the blocks runs of commit 2d1f96a the falling range is 2.9 to 4.5 ps shorter than the rising one, and every corner meets the rows on both edges (range 164.9 to 174.6 ps on the falling edge, largest step 3.29 to 3.68 ps on the rising one, no reversal). The other trims' curves are still the measured curve scaled through their points, which the points run reads on the ideal source, on each edge.
+   The curve behind rows vernier_range, vernier_step and vernier_monotonic, and the model's curves, drove vctl from an ideal source at each code's tap behind 200 Ω and read rising edges only, while the odd slicers ride line S's falling edge (design review, RL-4 and RL-5). The curve now comes from rdac64 through line S's whole tap tree, with line R's tree on the same string at code 32, and reads the falling and the rising edge of every code. Behind the tree's 13 to 55 kΩ a code changed 50 ps before its edge does not settle, and a run that holds every code ten periods with the tree alone, the reference, costs 1,200 to 1,663 CPU s at ss_hot. The tries, each a curve at ss_hot at trim 0 on the working tree before commit 2d1f96a (schematic), against that reference: a bench switch holding vctl at the new tap for 40 ps after each change read up to 6.5 ps off (rising) and 6.1 ps (falling), in a pattern that followed the number of code bits that changed, because the tree's own complement of bit 0, a 1-fin inverter on 32 switch gates, swings in about 200 ps at ss_hot, after the switch had opened; holding every node of the tree too read up to 11.5 ps off; holding the complement bits as well removed the pattern and left a smooth error of up to 1.1 ps (rising) and 2.0 ps (falling), largest at codes 24 to 47, where the tree's resistance is highest: the line's kick makes vctl ripple by about ±10 mV, and a held level builds that ripple again with the tree's time constant, although the mean of vctl over a period equals its tap within 0.2 mV, so that carrying the mean across the change changed nothing. The bench now holds vctl at its own value one period before the switch opens, at the code before, plus the step between the two taps, which carries the ripple at the phase where the switch opens. Against the reference that reads within 0.29 ps (rising) and 0.60 ps (falling), the range 0.05 and 0.11 ps long and the largest step 0.05 and 0.13 ps large, where the ideal source, read on both edges in the same way, is up to 1.19 ps slow (rising) and 1.09 ps fast (falling), since it misses the ripple (``make vernier_dac`` on commit 2d1f96a, schematic, trim 0; bench curve 318 CPU s, ideal source 74 s, reference 1,200 s); code 1 read 0.5 and 0.9 ps early until the hold started at code 0's tap rather than at zero. Carrying every node of the tree the same way was stopped after 980 CPU s, more than three times the cost. The Vernier part of a blocks run now costs 331 to 357 CPU s, against 129 to 139 s with the ideal source in the sign-off run of commit 984639c, and a blocks run 541 to 574 CPU s (the seven blocks runs of commit 2d1f96a that made the model sets, side by side on 8 cores with three other ngspice runs), against the 400 s allowed (pending list, cpu_budget). The record of ``make vernier_dac`` is tests/cases/vernier_dac_ss_hot.json, with doc/plots/vernier_dac_ss_hot.png; ss_cold was not run. The model's odd slicers now sample on the falling curve; in the blocks runs of commit 2d1f96a the falling range is 2.9 to 4.5 ps shorter than the rising one, and every corner meets the rows on both edges (range 164.9 to 174.6 ps on the falling edge, largest step 3.29 to 3.68 ps on the rising one, no reversal). The other trims' curves are still the measured curve scaled through their points, which the points run reads on the ideal source, on each edge.
 
 8. Doubled wire loads
 =====================
@@ -244,7 +244,10 @@ Each failure met while building the lane is listed below with its cause and the 
    The two sweeps of 64 codes at 16 words a code and three waits of 384 words take 4.3 µs where one sweep took 1.4 µs, and training takes 8.8 to 9.3 µs on the model sets (logic bench on the tree of this change) against the 8 µs of the stretch row training_time. A dwell of 4 words cuts 0.7 µs, but the check then starts while words sent at the code before are still in the receive path and the checker; 5 time constants of the slowest corner are 333 words, against the 384 taken.
 
 10.13 Centring after a move to 125 °C at tt
-   The case trained at tt and tracked to 125 °C passed with a worst centring of 6.7 ps before the VREF search changed, and now reads 8.4 ps against 8.33 ps (0.1 UI) and is a listed miss. The training ends with C one code lower (29 against 30) in its dither about the lock point, since every step after step 5 takes different words; the trained centring is −1.1 ps against +1.1 ps, and the move adds the same 6 to 7 ps in both runs. The eye's middle at the trained VREF moved by under 1 ps. Which side of its dither C ends on decides whether this case passes; not fixed.
+   The case trained at tt and tracked to 125 °C passed with a worst centring of 6.7 ps before the VREF search changed, and now reads 8.4 ps against 8.33 ps (0.1 UI) and is a listed miss. The training ends with C one code lower (29 against 30) in its dither about the lock point, since every step after step 5 takes different words; the trained centring is −1.1 ps against +1.1 ps, and the move adds the same 6 to 7 ps in both runs. The eye's middle at the trained VREF moved by under 1 ps. Which side of its dither C ends on decides whether this case passes; not fixed. On the model sets made with the curves through rdac64 (10.14) it passes again, at 6.9 ps.
+
+10.14 Logic cases on the curves through rdac64
+   The model sets were made again from the blocks bench of commit 2d1f96a, whose Vernier curves come through rdac64 and whose odd slicers ride the falling curve (7.10); the step-table defaults and the supply sets followed. The logic bench of commit a5bda4b on them ran 37 cases with 5 listed misses, as before, but not the same five. The skew sweeps end 1.25 codes (ss_cold) and 1.47 codes (ff_cold) from the model's eye-centre code, against 1.72 and 1.38 before; the restart case forced to ff_cold's narrowest trim ends 2 codes from it (S 45 against 47); the trim choice takes trim 2 where the bench rule gives 1 at the same two of 16 ss_cold skews; the case trained at tt and moved to 125 °C passes at 6.9 ps. A case that passed before now misses: RL-1, data that stops at the first word of step 5 at tt, is flagged as missing data with no other flag, but C ends one code lower than at the stop (30 to 29), where the case asks that C be held exactly; the stops in steps 4, 6 and 7 hold C. Whether the move comes from a decision of the words before the stop, still in the detector's and the loop's pipeline, or from a vote after it, was not traced; not fixed.
 
 11. Idle and wake on transistors
 ================================

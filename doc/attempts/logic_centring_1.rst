@@ -20,3 +20,6 @@ The figures
 
 What it shows
    The Vernier step varies by about three to one over the codes, so the middle of a run in codes lies 1 to 2 codes from its middle in delay: the centre must be taken in delay (second attempt).
+
+On the present curves
+   The Vernier curves now come through rdac64 and the odd slicers ride the falling curve (design notes, 7.10). On the model sets made from the blocks bench of commit 2d1f96a, the logic bench of commit a5bda4b, with the logic as it stands after the attempts recorded here, ends the skew sweeps 1.00 (tt), 1.25 (ss_cold) and 1.47 (ff_cold) codes from the model's eye-centre code, so the ss_cold and ff_cold cases still miss the one-code bound (design notes, 10.14).

@@ -20,3 +20,6 @@ The figures
 
 What it shows
    Even a corner's own table leaves up to 1.25 codes: the model's eye-centre code is whole (up to half a code off), the offset is whole (up to half a code of rounding), and the sweep finds the eye's edges to half a code, which together use the whole bound. Closing the cases needs a table loaded per temperature by the controller and line S finer than one code; the two levers left after that, a guard on the trim limits and a linear mean step, are the fourth and fifth attempts (logic_trim_guard, logic_vernier_linear).
+
+On the present curves
+   The Vernier curves now come through rdac64 and the odd slicers ride the falling curve (design notes, 7.10). On the model sets made from the blocks bench of commit 2d1f96a, the logic bench of commit a5bda4b, with the logic as it stands after the attempts recorded here, ends the skew sweeps 1.00 (tt), 1.25 (ss_cold) and 1.47 (ff_cold) codes from the model's eye-centre code, so the ss_cold and ff_cold cases still miss the one-code bound (design notes, 10.14).

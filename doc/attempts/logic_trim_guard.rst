@@ -20,3 +20,6 @@ The figures
 
 What it shows
    The logic sees one UI at the widest trim in mean codes, and tt and ss_cold give the same count (26) where the rule wants trim 2 at tt and trim 1 at ss_cold, because the ratio of trim 1's range to the widest trim's is 0.802 at tt and 0.819 at ss_cold. No limit on that count serves both; a guard moves the miss from one corner to the other. What would serve is a measurement at the candidate trim itself where the count lies within the measurement's error of a limit, a second sweep of about 2.7 µs, not tried. The default limit stays, and the case stays a listed miss.
+
+On the present curves
+   The Vernier curves now come through rdac64 and the odd slicers ride the falling curve (design notes, 7.10). On the model sets made from the blocks bench of commit 2d1f96a, the logic bench of commit a5bda4b, without the guard, takes trim 2 where the bench rule gives 1 at the same two of 16 ss_cold skews, with a worst UI measurement error of 0.75 codes, so the case still misses (design notes, 10.14).

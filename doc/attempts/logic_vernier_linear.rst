@@ -20,3 +20,6 @@ The figures
 
 What it shows
    A linear mean step does not close the centring misses, which come from the corners' different shapes, and it costs range at ff_cold and precision in the UI measurement. The present string stays. What is left is a step table loaded per temperature by the controller, with line S finer than one code, or a cell whose shape follows temperature less (design notes, 10.1).
+
+On the present curves
+   The Vernier curves now come through rdac64 and the odd slicers ride the falling curve (design notes, 7.10). On the model sets made from the blocks bench of commit 2d1f96a, the logic bench of commit a5bda4b, with the logic as it stands after the attempts recorded here, ends the skew sweeps 1.00 (tt), 1.25 (ss_cold) and 1.47 (ff_cold) codes from the model's eye-centre code, so the ss_cold and ff_cold cases still miss the one-code bound (design notes, 10.14).

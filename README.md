@@ -20,7 +20,7 @@ The strobe is placed by a semi-digital delay-locked loop. Its phase detector ove
 
 ## 2. Results
 
-The figures below are from the sign-off run `signoff run signoff/lane.toml` made by `.ci/run` on a clean clone of commit 984639c on 8 cores, beside one to three other ngspice runs for most of its time. Its row values equal those of three clean-clone runs of earlier states of the same change, made before it was committed, in two of which the strobe-gate check ran in the blocks bench and printed the same figures; only CPU and wall seconds differ. The lane rows and the block rows (Vernier, slicer, detector, VREF settling, strobe gate) are schematic simulations in ngspice 45 on the ASAP7 models with estimated wire loads. The peak-distortion margins, the worst-case eye, the dead zone, the model eye, the trained codes, the VREF search's error, the training time and the wake come from the model and the logic, the latter in Icarus. Nothing here is from an extracted layout. The limits are the specification's.
+The figures below are from the sign-off run `signoff run signoff/lane.toml` made by `.ci/run` on a clean clone of commit a5bda4b on 8 cores, beside a `signoff run --release` of the same commit for most of its time. The lane rows and the block rows (Vernier, slicer, detector, VREF settling, strobe gate) are schematic simulations in ngspice 45 on the ASAP7 models with estimated wire loads. The peak-distortion margins, the worst-case eye, the dead zone, the model eye, the trained codes, the VREF search's error, the training time and the wake come from the model and the logic, the latter in Icarus. Nothing here is from an extracted layout. The limits are the specification's.
 
 The lane carries PRBS7 through the transmitter, pads, the coupled channel with both neighbours running their own PRBS7, and the whole receiver on transistors, with the codes that the logic trained on the model of the same corner. It is judged on the bits that the demux outputs deliver.
 
@@ -30,48 +30,48 @@ The lane carries PRBS7 through the transmitter, pads, the coupled channel with b
 | Bits compared | ≥ 127 | 128 | 128 | 128 | 128 | 128 |
 | Eye height at the slicer input, mV | ≥ 300 | 642 | 508 | 591 | 708 | 725 |
 | Eye width at the trained VREF, UI |  | 0.86 | 0.68 | 0.80 | 0.91 | 0.94 |
-| Centring error with the trained codes, signed, UI | ≤ 0.1 in magnitude | -0.016 | -0.054 | -0.072 | -0.022 | -0.048 |
+| Centring error with the trained codes, signed, UI | ≤ 0.1 in magnitude | -0.043 | -0.056 | -0.072 | -0.022 | -0.087 |
 | Model eye height against the transistors', % | ≤ 20 | 2.6 | 5.1 | 3.9 | 1.3 | 1.8 |
 | Model eye height (lane patterns), mV |  | 625 | 534 | 568 | 698 | 713 |
-| VREF error at the sampling instants, mV |  | 12.40 | 10.38 | 11.21 | 12.57 | 12.36 |
-| of which kick against a 4-period mean / start-up drift over the window, mV |  | 1.67 / 18.1 | 1.12 / 16.4 | 1.15 / 18.1 | 2.78 / 15.6 | 2.67 / 15.0 |
-| Energy, pJ/bit | ≤ 1.2 at tt | 0.206 | 0.166 | 0.176 | 0.241 | 0.241 |
-| Training time on the model, µs | ≤ 8 (stretch) | 9.03 | 9.15 | 8.77 | 8.78 | 9.34 |
+| VREF error at the sampling instants, mV |  | 11.58 | 9.78 | 10.63 | 11.66 | 11.56 |
+| of which kick against a 4-period mean / start-up drift over the window, mV |  | 1.64 / 16.9 | 1.11 / 15.5 | 1.16 / 17.1 | 2.80 / 14.2 | 2.66 / 13.6 |
+| Energy, pJ/bit | ≤ 1.2 at tt | 0.206 | 0.166 | 0.176 | 0.240 | 0.241 |
+| Training time on the model, µs | ≤ 8 (stretch) | 8.86 | 9.27 | 8.79 | 8.95 | 9.19 |
 | Wake from idle to the first error-free word, model and logic, word clocks | ≤ 64 | 11 | 11 | 11 | 11 | 11 |
-| Trained C / line S |  | 30 / 28 | 45 / 36 | 30 / 21 | 31 / 31 | 40 / 41 |
-| Trained trim / VREF code |  | 2 / 23 | 0 / 24 | 1 / 27 | 2 / 25 | 3 / 27 |
-| VREF search against the middle of the model's eye at the line S code searched, signed, mV | ≤ 9 in magnitude | -3.78 | -0.74 | -1.21 | -0.90 | -4.23 |
+| Trained C / line S |  | 29 / 27 | 45 / 36 | 30 / 21 | 29 / 31 | 39 / 40 |
+| Trained trim / VREF code |  | 2 / 23 | 0 / 23 | 1 / 27 | 2 / 25 | 3 / 28 |
+| VREF search against the middle of the model's eye at the line S code searched, signed, mV | ≤ 9 in magnitude | -3.48 | -4.33 | -0.74 | -0.28 | 0.45 |
 | Line S code of the VREF search |  | 16 | 25 | 7 | 18 | 30 |
-| Model / transistor eye-centre code of line S |  | 28 / 28.6 | 36 / 37.4 | 22 / 23.1 | 31 / 31.7 | 41 / 42.2 |
-| Lane CPU per simulated bit, s |  | 8.0 | 7.7 | 8.0 | 7.9 | 8.7 |
-| Lane bench CPU, s (of which the gate check) |  | 1572 (96) | 1514 (101) | 1572 (90) | 1547 (103) | 1683 (95) |
-| Peak-distortion voltage margin at the trained VREF, mV | ≥ 80 | 146 | 146 | 171 | 149 | 142 |
-| of which the trained VREF's distance to the nearer boundary, mV |  | 181 | 183 | 204 | 188 | 177 |
-| Peak-distortion timing margin with the trained centring, UI | ≥ 0.15 | 0.317 | 0.223 | 0.255 | 0.330 | 0.334 |
-| of which the trained centring, ps |  | 0.93 | 1.37 | 4.20 | 0.61 | 1.71 |
-| Timing margin at 14 Gb/s, UI | ≥ 0.1 (stretch) | 0.261 | 0.190 | 0.250 | 0.273 | 0.296 |
+| Model / transistor eye-centre code of line S |  | 27 / 28.4 | 36 / 37.4 | 22 / 23.1 | 31 / 31.7 | 42 / 42.2 |
+| Lane CPU per simulated bit, s |  | 5.2 | 5.0 | 5.2 | 5.4 | 5.7 |
+| Lane bench CPU, s (of which the gate check) |  | 1376 (70) | 1350 (68) | 1390 (73) | 1420 (75) | 1479 (84) |
+| Peak-distortion voltage margin at the trained VREF, mV | ≥ 80 | 146 | 141 | 171 | 149 | 145 |
+| of which the trained VREF's distance to the nearer boundary, mV |  | 181 | 178 | 204 | 188 | 179 |
+| Peak-distortion timing margin with the trained centring, UI | ≥ 0.15 | 0.308 | 0.220 | 0.262 | 0.318 | 0.272 |
+| of which the trained centring, ps |  | 1.75 | 1.61 | 3.64 | 1.65 | 6.89 |
+| Timing margin at 14 Gb/s, UI | ≥ 0.1 (stretch) | 0.260 | 0.189 | 0.250 | 0.271 | 0.294 |
 | Worst-case eye, mV / UI |  | 441 / 0.84 | 446 / 0.78 | 449 / 0.83 | 445 / 0.87 | 417 / 0.88 |
 | Dead zone half width in the budget, ps |  | 0.55 | 4.08 (transistor scan; 1.75 derived) | 1.10 | 0.65 | 0.75 |
 | Slicer offset, 3σ of the worse slicer, mV |  | 29.7 | 32.6 | 29.0 | 33.9 | 29.8 |
-| Vernier range at the trim in use, ps | ≥ 90 | 179.7 | 178.3 | 170.3 | 173.8 | 170.5 |
-| Largest Vernier step, ps | ≤ 5 | 3.44 | 3.20 | 3.34 | 3.25 | 3.37 |
-| Vernier reversals over 64 codes | 0 | 0 | 0 | 0 | 0 | 0 |
+| Vernier range at the trim in use, worse edge (rising / falling), ps | ≥ 90 | 174.6 (178.6 / 174.6) | 173.5 (178.0 / 173.5) | 164.9 (169.2 / 164.9) | 169.9 (172.8 / 169.9) | 165.5 (169.7 / 165.5) |
+| Largest Vernier step, worse edge (rising / falling), ps | ≤ 5 | 3.60 (3.60 / 3.56) | 3.31 (3.31 / 3.25) | 3.40 (3.40 / 3.37) | 3.57 (3.57 / 3.55) | 3.68 (3.68 / 3.60) |
+| Vernier steps that do not rise over 64 codes, either edge | 0 | 0 | 0 | 0 | 0 | 0 |
 | Trim in use (bench rule) |  | 2 | 0 | 1 | 2 | 3 |
 | Slicer resolution of ±15 mV, ps | ≤ 70 at ss | 13.5 | 18.7 | 15.8 | 13.5 | 10.6 |
 | Detector half-UI delay, ps |  | 24.5 | 34.7 | 29.9 | 21.0 | 18.1 |
 | Edge flag, words read wrong with a clear pulse each word |  | 0 | 0 | 0 | 0 | 0 |
 | VREF settling into a byte, τ at the bottom / middle / top step, ns |  | 28.8 / 48.7 / 27.5 | 47.0 / 79.4 / 49.3 | 40.8 / 88.7 / 39.9 | 20.0 / 28.2 / 18.4 | 17.4 / 27.4 / 15.0 |
-| Blocks centring at the trained codes, signed, UI |  | +0.011 | -0.016 | -0.050 | +0.007 | -0.021 |
+| Blocks centring at the trained codes, signed, UI |  | -0.021 | -0.019 | -0.044 | +0.020 | -0.083 |
 | Strobe gate in the lane bench, en offsets with a wrong divider phase | 0 | 0 | 0 | 0 | 0 | 0 |
 | Strobe gate, en offsets run | ≥ 3 | 3 | 3 | 3 | 3 | 3 |
 | Line S settling in the first cycle after wake, code 0, rising, ps |  | +0.81 | +1.08 | +0.57 | +0.72 | +0.51 |
-| Blocks bench CPU, s |  | 439 | 425 | 443 | 421 | 437 |
+| Blocks bench CPU, s (of which the Vernier curve and points) |  | 625 (405) | 634 (424) | 650 (425) | 680 (464) | 692 (460) |
 
 Each lane run simulates 128 PRBS7 bits (13.4 ns), which proves no low error rate. The model's margins are worst-case peak distortion with both neighbours at their worst alignment and assume 0.5 ps rms of random jitter at an estimated 1e-12 (Q = 7). They are taken at the codes the logic trains to on the model: the voltage margin is the trained VREF's distance to the nearer boundary of the worst-case eye at the worse slicer's trained instant, less sensitivity, the 3σ offset and one VREF step, and the timing margin charges the trained centring in place of half a step (design notes, 9.3). Every binding row of the lane and the blocks is met at every corner. The wake is the logic on the corner's model set, trained, idled and woken, with the line S settling after wake that `make strobe_gate` recorded at that corner on transistors. The VREF error counts the lane's start-up drift of the DAC node, which the row beside it separates from the kick at the sampling instants (design notes, 3.7; pending list, vref_start). The dead zone at ss_hot is the transistor scan of `make dead_zone` on the resized driver (design notes, 4.7), wider than the model's derivation, which the other corners still use.
 
-This run follows three changes of the loop. The edge flag's clear is a pulse in every word, where it was a level that cleared the flag once, and the model clears only on a rising clear (design notes, 4.8). VREF is searched with line S held a code inside an edge of the eye, where the eye is shorter than the DAC's range, by a sweep up and a sweep down into one error map with waits of five time constants, and the model's VREF follows the settling that the blocks bench measures on a byte of filters (design notes, 3.9 and 10.9); VREF now trains to codes 23 to 27 (299 to 345 mV) where every corner took code 31 (328 to 363 mV) before, near the middle of the DAC's range, as the search saw no boundary. Both margins are taken at the trained codes (design notes, 9.3): the voltage margin fell by 12 to 39 mV against the half eye at its middle, the timing margin at ss_cold by 0.031 UI with 4.2 ps of trained centring. Training takes 8.8 to 9.3 µs against 5.8 to 6.4 µs, over the 8 µs of the stretch row (design notes, 10.12). With the new codes the lane's centring moved by up to 0.077 UI (ff_hot, from +0.055 to −0.022 UI) and its eye width at VREF by up to 0.05 UI; eye heights, agreement and energy moved by at most 0.1 %. The strobe-gate check of three `en` offsets moved from the blocks bench into the lane bench, which prints rows gate_phase and gate_offsets (no wrong divider phase, three offsets, at every corner), and a slicer that does not resolve now fails slicer_resolve by a figure, its read window, while the blocks bench goes on (design notes, 3.8 and 11.6). With doubled wire loads the blocks bench runs at tt, ss_hot and ss_cold, and every doubled-load row is met (voltage margin 151 to 167 mV, timing margin 0.225 to 0.313 UI). `make strobe_gate` on commit a9ff27c found no `en` offset of 85 over 2 UI that gained or lost a strobe edge at any corner, and `make strobe_gate_mismatch` on commit a7ba454 with its sweep found none over 40 mismatch seeds of stb_rx at both end offsets of the static word at any corner (design notes, 11.7). `make drift` on commit 351747b ran the transistor lane at 0.665 V with the codes the logic held after tracking from 0.70 V on the model: no bit error in 128, a 610 mV eye and a centring error of +0.029 UI (design notes, 6.8).
+This run follows two changes. The Vernier curve behind rows vernier_range, vernier_step and vernier_monotonic, and behind the model's curves, is read with the control voltage from rdac64 through line S's whole tap tree, line R's tree beside it, on the falling and the rising edge of every code; each row takes the worse edge, and the odd slicers, which ride line S's falling edge, sample on the falling curve in the model. Bench switches start the tree and vctl where they would settle at each code, which reads within 0.29 ps (rising) and 0.60 ps (falling) of a run that holds every code ten periods, where the ideal source used before was up to 1.19 ps off (`make vernier_dac` at ss_hot; design notes, 7.10). The falling curve's range is 2.9 to 4.5 ps shorter than the rising one's and is the worse edge for range at every corner. The model sets, the step-table defaults and the supply sets were made again from these curves, and the training now ends on other codes at tt, ss_hot, ff_hot and ff_cold; the lane's centring moved from −0.048 to −0.087 UI at ff_cold, where the trained centring in the timing margin is 6.9 ps, and from −0.016 to −0.043 UI at tt. The lane now runs each DAC tap tree cut to the selected path of its held code, with the off switch beside each node of the path (13 or 14 of 140 devices a tree): against the whole trees at tt (`make tap_path`) the strobe-path delays at codes 0, 32 and 63 moved by at most 0.051 ps and the VREF DAC's level and clocked kick by at most 0.010 mV, and the lane deck costs a fifth less (design notes, 6.9). Only the lane's start from zero differs: the DAC node recovers sooner from the supply ramp, so the VREF start-up drift reads 13.6 to 17.1 mV against 15.0 to 18.1 mV (pending list, vref_start). With doubled wire loads the blocks bench runs at tt, ss_hot and ss_cold, and every doubled-load row is met (voltage margin 146 to 172 mV, timing margin 0.222 to 0.302 UI, Vernier range 164.0 to 187.9 ps on the worse edge). `make strobe_gate` on commit a9ff27c found no `en` offset of 85 over 2 UI that gained or lost a strobe edge at any corner, and `make strobe_gate_mismatch` on commit a7ba454 with its sweep found none over 40 mismatch seeds of stb_rx at both end offsets of the static word at any corner (design notes, 11.7). `make drift` on commit 351747b ran the transistor lane at 0.665 V with the codes the logic held after tracking from 0.70 V on the model: no bit error in 128, a 610 mV eye and a centring error of +0.029 UI (design notes, 6.8).
 
-The logic bench ran 37 cases, of which 5 are listed misses, all of the loop: the skew sweeps over one UI end 1.72 (ss_cold) and 1.38 (ff_cold) codes from the model's eye-centre code against one code, the restart case at ff_cold's narrowest trim ends 2 codes from it, the trim choice takes trim 2 where the bench rule gives 1 at two of 16 ss_cold skews, and the case trained at tt and moved to 125 °C reads a worst centring of 8.4 ps against 8.33 ps (design notes, 10.1, 10.8 and 10.13). The row is recorded out of reach after five attempts (doc/attempts, logic_centring_1 to logic_centring_3, logic_trim_guard and logic_vernier_linear; pending list, logic_failures). The new cases pass: data that stops in steps 4 to 7 is flagged as missing data with C held, a DQ held static for 64 words while tracking leaves C within one code, and an eye ten times taller than the DAC's range ends the training on the unbounded-VREF flag. The six data-path cases pass: DBI-AC against its rule on random and worst-case words with at most four of nine wires toggling, the decoder and the round trip, PRBS15, the 16:8 stage, word alignment after slips over all 16 positions both ways, and the FIFO across its clock crossing at the phase limits, with drift and hold. The reset test found no unknown output of `lane_logic` among its 19 outputs and 128 register addresses.
+The logic bench ran 37 cases on the new model sets, of which 5 are listed misses, all of the loop: the skew sweeps over one UI end 1.25 (ss_cold) and 1.47 (ff_cold) codes from the model's eye-centre code against one code, the restart case at ff_cold's narrowest trim ends 2 codes from it, the trim choice takes trim 2 where the bench rule gives 1 at two of 16 ss_cold skews, and data that stops at the first word of step 5 at tt is flagged as missing data but ends with C one code from its value at the stop, where the case asks that C be held (design notes, 10.1, 10.8, 10.13 and 10.14). The case trained at tt and moved to 125 °C, a miss before, passes at 6.9 ps. The row is recorded out of reach after five attempts (doc/attempts, logic_centring_1 to logic_centring_3, logic_trim_guard and logic_vernier_linear; pending list, logic_failures). Data that stops in steps 4, 6 and 7 is flagged as missing data with C held, a DQ held static for 64 words while tracking leaves C within one code, and an eye ten times taller than the DAC's range ends the training on the unbounded-VREF flag. The six data-path cases pass: DBI-AC against its rule on random and worst-case words with at most four of nine wires toggling, the decoder and the round trip, PRBS15, the 16:8 stage, word alignment after slips over all 16 positions both ways, and the FIFO across its clock crossing at the phase limits, with drift and hold. The reset test found no unknown output of `lane_logic` among its 19 outputs and 128 register addresses.
 
 The flow bench of the same run took `lane_logic` through the stock OpenROAD flow to global routing on the kit's super-low-threshold cells with 4 threads and timed it at each library corner on parasitics estimated from the routing guides. These are layout figures of the logic before detailed routing. Beside them stand the figures of `make flow` on commit d309620 with 6 threads, before the changes of this run to the loop logic, on the extracted layout after detailed routing, made outside CI; the two thread counts place the logic differently, so they are two layouts of the same logic (design notes, 12.12).
 
@@ -80,14 +80,14 @@ The flow bench of the same run took `lane_logic` through the stock OpenROAD flow
 | Detailed-route violations | 0 | not counted in CI (pending list, flow_violations) | 0 |
 | Word-clock period in the constraints, ns | ≤ 1.334 | 1.333 | 1.333 |
 | Derate, early and late, % | ≥ 5 | 5 | 5 |
-| Setup / hold slack at the slow library corner, ns | ≥ 0 | +0.023 / +0.008 | +0.054 / +0.029 |
-| Setup / hold slack at the fast library corner, ns | ≥ 0 | +0.140 / +0.007 | +0.158 / +0.007 |
-| Spread of the DAC code bits' arrivals, slow / fast corner, ps |  | 57 / 35 | 61 / 37 |
-| CPU, s | 900 planned | 1,995 | 13,337 |
+| Setup / hold slack at the slow library corner, ns | ≥ 0 | +0.018 / +0.007 | +0.054 / +0.029 |
+| Setup / hold slack at the fast library corner, ns | ≥ 0 | +0.138 / +0.007 | +0.158 / +0.007 |
+| Spread of the DAC code bits' arrivals, slow / fast corner, ps |  | 58 / 33 | 61 / 37 |
+| CPU, s | 900 planned | 1,498 | 13,337 |
 
-The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns, and the slicer fault (tests/faults/strongarm_tail_one_fin.patch, the StrongARM's tail at 1 fin for 16) by row slicer_resolve, which read 75 ps, the read window, at ss_hot and ss_cold with every cycle unresolved (design notes, 3.8). The layout fault (tests/faults/flow_fast_corner_dropped.patch, the slow library corner alone in the flow settings) and the circuit fault (tests/faults/predrv_turn_on_fins.patch) run only with `--release` for their CPU. A `signoff run --release` on a clean clone of commit 24d0412, alone on the machine after the CI run, caught all three faults (flow_hold_fast at −0.008 ns, margin_timing at 0.034 UI at ss_hot with 3 of 5 corners below 0.15 UI, reset_unknowns with 1 output) and ended SIGNOFF FAIL, as a release run must while rows stand on the pending list, in 59 minutes and 16,616 CPU s, of which 4,822 s were the three faults' reruns (datasheet, section 9.4). The CI run ended SIGNOFF OPEN, every failed item on the pending list (logic_failures, flow_violations), in 48 minutes, with 14,644 CPU s for all bench runs and the two faults' reruns against the budget of 12,000, 2,644 s over (pending list, cpu_budget); the slicer fault's reruns cost 439 and 464 CPU s. Three clean-clone runs of earlier states of the same change, before it was committed, cost 13,488 to 14,797 CPU s. The release run of commit 24d0412 predates the changes of this run. The CPU seconds of the same simulations vary by up to a fifth between runs. The detailed routing of the logic, which CI leaves to `make flow`, was run on commit d309620 outside CI: 0 violations, setup and hold met at both library corners on the extracted layout, and the picture `doc/plots/flow_layout.png` (datasheet, section 8.7).
+The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns, and the slicer fault (tests/faults/strongarm_tail_one_fin.patch, the StrongARM's tail at 1 fin for 16) by row slicer_resolve, which read 75 ps, the read window, at ss_hot and ss_cold with every cycle unresolved (design notes, 3.8). The layout fault (tests/faults/flow_fast_corner_dropped.patch, the slow library corner alone in the flow settings) and the circuit fault (tests/faults/predrv_turn_on_fins.patch) run only with `--release` for their CPU. A `signoff run --release` on a clean clone of commit 24d0412, alone on the machine after the CI run, caught all three faults (flow_hold_fast at −0.008 ns, margin_timing at 0.034 UI at ss_hot with 3 of 5 corners below 0.15 UI, reset_unknowns with 1 output) and ended SIGNOFF FAIL, as a release run must while rows stand on the pending list, in 59 minutes and 16,616 CPU s, of which 4,822 s were the three faults' reruns (datasheet, section 9.4). The CI run ended SIGNOFF OPEN, every failed item on the pending list (logic_failures, flow_violations), in 65 minutes beside a release run of the same commit, with 15,075 CPU s for all bench runs and the two faults' reruns against the budget of 12,000, 3,075 s over (pending list, cpu_budget, out of reach after three recorded attempts under doc/attempts); the slicer fault's reruns cost 511 and 517 CPU s. The Vernier curve through rdac64 costs a blocks run about 200 to 330 CPU s more than the ideal source did, in the lanes' blocks parts too, and the tap trees cut to their selected paths save a fifth of a lane deck; the run of commit 984639c, with the ideal source and the whole trees, cost 14,644 CPU s. The CPU seconds of the same simulations vary by up to a fifth between runs. The detailed routing of the logic, which CI leaves to `make flow`, was run on commit d309620 outside CI: 0 violations, setup and hold met at both library corners on the extracted layout, and the picture `doc/plots/flow_layout.png` (datasheet, section 8.7).
 
-`doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` are the slicer-input eyes of the sign-off run of ff34e09, `doc/plots/model_margin_ss_hot.png` the model's worst-case eye and margin against sampling phase at ss_hot (blocks bench on the tree of commit 3353334), `doc/plots/training_tt.png` the training trace of C, line S and the VREF code on the tt model set (logic on the set of commit 6adb1e7), `doc/plots/wire2x_margins.png` the margins against wire scale, and `doc/plots/channel_loss.png` the channel model.
+`doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` are the slicer-input eyes of the sign-off run of ff34e09, `doc/plots/model_margin_ss_hot.png` the model's worst-case eye and margin against sampling phase at ss_hot (blocks bench on the tree of commit 3353334), `doc/plots/training_tt.png` the training trace of C, line S and the VREF code on the tt model set (logic of commit a5bda4b on its set), `doc/plots/vernier_dac_ss_hot.png` the Vernier curve as the blocks bench reads it and with an ideal source, against a settled run, and vctl (`make vernier_dac` on commit 2d1f96a), `doc/plots/wire2x_margins.png` the margins against wire scale, and `doc/plots/channel_loss.png` the channel model.
 
 ## 3. Set-up
 
@@ -100,7 +100,7 @@ Two commands do all the work on a machine with the tools of section 4.
 
 `.ci/run` installs the Python packages of `requirements.txt` and calls `make test`.
 
-Characterisation that CI does not run is kept in make targets, whose results are recorded in the design notes: `make tx-char` and `make tx-eye` (transmitter impedance across the swing, PRBS7 through the transmitter, and its eye through the channel), `make slicer_pattern`, `make pd_scan` and `make dead_zone` (the detector's full function scan and its dead zone on a PRBS7 pad waveform), `make crossed` (the blocks bench at the crossed corners, recorded in `doc/crossed_corners.rst`), `make wire2x` (the blocks bench with single and doubled wire loads at tt, ss_hot and ss_cold, and the report in `doc/wire_loads.rst`), `make strobe_gate` (idle and wake on transistors, the `en` edge swept over 2 UI at every corner and the line S settling after wake, recorded in `tests/cases/strobe_gate.json`), `make strobe_gate_mismatch` (the strobe gate with stb_rx over 40 mismatch seeds at every corner and both end offsets of the static word, recorded in `tests/cases/strobe_gate_mismatch.json`; no seed gained or lost an edge, design notes 11.7), `make drift` (the transistor lane at 0.665 V with the codes the logic held after tracking from 0.70 V on the model), `make dr1`, `make logic`, `make flow` (the lane logic through the whole stock OpenROAD flow, detailed routing and extraction included, which the sign-off's flow bench stops after global routing, with the picture `doc/plots/flow_layout.png`, which it draws; run on commit d309620 with 6 threads: 0 detailed-route violations, slack met at both corners on the extracted layout, 13,337 CPU s) and `make model-cases` (the model parameter sets under `tests/cases`, generated from the blocks bench at every corner and at tt at both temperature ends).
+Characterisation that CI does not run is kept in make targets, whose results are recorded in the design notes: `make tx-char` and `make tx-eye` (transmitter impedance across the swing, PRBS7 through the transmitter, and its eye through the channel), `make slicer_pattern`, `make pd_scan` and `make dead_zone` (the detector's full function scan and its dead zone on a PRBS7 pad waveform), `make crossed` (the blocks bench at the crossed corners, recorded in `doc/crossed_corners.rst`), `make wire2x` (the blocks bench with single and doubled wire loads at tt, ss_hot and ss_cold, and the report in `doc/wire_loads.rst`), `make strobe_gate` (idle and wake on transistors, the `en` edge swept over 2 UI at every corner and the line S settling after wake, recorded in `tests/cases/strobe_gate.json`), `make strobe_gate_mismatch` (the strobe gate with stb_rx over 40 mismatch seeds at every corner and both end offsets of the static word, recorded in `tests/cases/strobe_gate_mismatch.json`; no seed gained or lost an edge, design notes 11.7), `make drift` (the transistor lane at 0.665 V with the codes the logic held after tracking from 0.70 V on the model), `make vernier_dac` (the Vernier curve through rdac64 as the blocks bench reads it, and with an ideal source at each tap, against a run that holds every code ten periods, at ss_hot, recorded in `tests/cases/vernier_dac_ss_hot.json`), `make tap_path` (the lane's tap trees cut to their selected paths against the whole trees at tt: the strobe-path delays with the codes held at 0, 32 and 63 within 0.051 ps, and the VREF DAC's level and clocked kick within 0.010 mV; design notes 6.9), `make dr1`, `make logic`, `make flow` (the lane logic through the whole stock OpenROAD flow, detailed routing and extraction included, which the sign-off's flow bench stops after global routing, with the picture `doc/plots/flow_layout.png`, which it draws; run on commit d309620 with 6 threads: 0 detailed-route violations, slack met at both corners on the extracted layout, 13,337 CPU s) and `make model-cases` (the model parameter sets under `tests/cases`, generated from the blocks bench at every corner and at tt at both temperature ends).
 
 ## 4. Tools
 
