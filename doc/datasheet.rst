@@ -680,14 +680,14 @@ The flow bench takes the lane logic through the stock OpenROAD flow up to global
 9.2 Planted faults
 ------------------
 
-The faults below are patches, planted or tried, that sign-off must catch. The catches are those of the release run of commit 24d0412 (section 9.4), before the changes of the loop in this run (per-word flag clear, VREF search, margins at the trained codes); the logic fault was caught again, and the slicer fault caught, by the sign-off run of commit 984639c; the two release-only faults have not been run on the new margins.
+The faults below are patches, planted or tried, that sign-off must catch. The catches are those of the release run of commit a5bda4b (section 9.4); the CI run of the same commit caught the two faults that run in CI in the same way.
 
 ========================  ===============  ===================  ===================================================================
 Fault                     Aimed at         Runs                 Result
 ========================  ===============  ===================  ===================================================================
 train_words_unreset       reset_unknowns   each CI run          caught, 1 output unknown after reset
-predrv_turn_on_fins       margin_timing    with --release only  caught, 0.034 UI at ss_hot and 3 of 5 corners below 0.15 UI
-flow_fast_corner_dropped  flow_hold_fast   with --release only  caught, hold slack −0.008 ns at the fast library corner
+predrv_turn_on_fins       margin_timing    with --release only  caught, −0.353 UI at tt and 3 of 5 corners below 0.15 UI
+flow_fast_corner_dropped  flow_hold_fast   with --release only  caught, hold slack −0.007 ns at the fast library corner
 strongarm_tail_one_fin    slicer_resolve   each CI run          caught, 75 ps (the read window) at ss_hot and ss_cold
 ========================  ===============  ===================  ===================================================================
 
@@ -711,7 +711,7 @@ The three blocks runs with doubled loads cost 615 to 659 CPU s, the logic bench 
 9.4 Release
 -----------
 
-``signoff run signoff/lane.toml --release`` was run on a clean clone of commit 24d0412, whose code is that of commit d309620, on 8 cores, alone on the machine after the CI run of the same commit. It ended ``SIGNOFF FAIL``, as a release run must while rows stand on the pending list: the spec check failed on the five rows that were then not met or not printed (logic_failures, gate_phase, gate_offsets, vref_centre_error and flow_violations), and the faults check caught all three planted faults (section 9.2). No release run has been made since the changes of the loop of commit 984639c. The run took 59 minutes and 16,616 CPU s, of which 4,822 s were the three faults' reruns; its bench runs without the faults cost 11,794 CPU s. A release run of commit de2dec3, beside that commit's CI run, had ended the same way, with the layout fault caught at −0.017 ns. No release is cut.
+``signoff run signoff/lane.toml --release`` was run on a clean clone of commit a5bda4b on 8 cores, beside the CI run of the same commit. It ended ``SIGNOFF FAIL``, as a release run must while rows stand on the pending list: the spec check failed on the two rows not met or not printed, logic_failures and flow_violations, and the faults check caught all four planted faults (section 9.2). It took 81 minutes and 18,593 CPU s, of which 5,101 s were the four faults' reruns (the circuit fault 2,712 s, the layout fault 1,270 s, the slicer fault 947 s, the logic fault 171 s); its bench runs gave the same row values as the CI run's. The release runs of commits 24d0412 and de2dec3, before the changes of the loop and of the Vernier curve, had ended the same way. No release is cut.
 
 10. Open items
 ==============
@@ -733,16 +733,16 @@ The rows and items that stand on the pending list are given below with their sta
      - Out of reach in CI after three recorded attempts (doc/attempts, flow_route_1 to flow_route_3). The flow bench in CI stops after global routing and counts no detailed-route violations, because the detailed routing of the lane logic on asap7 costs more than a whole CI run. Best figure 0 violations, from ``make flow`` with 6 threads on commit d309620, whose detailed routing took 10,015 CPU s and the whole flow 13,337 CPU s, against the 900 CPU s planned for the flow bench (section 8.7, design notes 12.8).
    * - fault_circuit_model
      - fault, release only
-     - The fault predrv_turn_on_fins runs only with --release, because its check reruns the blocks bench at all five corners, about 2,300 CPU s, which the 12,000 CPU s of a CI run do not hold beside the lanes (9,922 s in the sign-off run of d2b11cd). A signoff run --release on a clean clone of commit 2d00c7f caught it by margin_timing, with 0.030 UI at ss_hot and 4 of 5 corners below 0.15, the training having failed at tt, where the row read 0.120. The release runs of commits de2dec3 and 24d0412 caught it again by margin_timing (0.034 UI at ss_hot, 3 of 5 corners below 0.15 UI).
+     - The fault predrv_turn_on_fins runs only with --release, because its check reruns the blocks bench at all five corners, 2,712 CPU s in the release run of commit a5bda4b, which a CI run does not hold: the sign-off run of that commit cost 15,075 CPU s without it. That release run caught it by margin_timing (−0.353 UI at tt, 3 of 5 corners below 0.15 UI), as those of commits 2d00c7f, de2dec3 and 24d0412 had (0.030 to 0.034 UI at ss_hot).
    * - fault_layout
      - fault, release only
-     - The fault flow_fast_corner_dropped, the flow settings with the slow library corner alone, runs only with --release, because its rerun of the flow bench cost 1,227 to 1,731 CPU s, which with the flow bench's own 1,400 to 1,816 s takes a CI run past 12,000 CPU s. The release run of commit de2dec3 caught it by flow_hold_fast (−0.017 ns), and that of commit 24d0412 by the same row (−0.008 ns), its rerun costing 1,821 CPU s.
+     - The fault flow_fast_corner_dropped, the flow settings with the slow library corner alone, runs only with --release, because its rerun of the flow bench cost 1,270 CPU s in the release run of commit a5bda4b, which a CI run of 15,075 CPU s without it does not hold. That release run caught it by flow_hold_fast (−0.007 ns at the fast library corner), as those of commits de2dec3 (−0.017 ns) and 24d0412 (−0.008 ns) had.
    * - code_skew
      - open
      - The flow holds every DAC code bit between 40 and 350 ps after the word-clock edge at both library corners, and the bits of one step arrived within 65 ps of each other at the slow corner and 37 ps at the fast one after global routing, and within 61 and 37 ps on the extracted layout of ``make flow`` (section 8.7). What a skew of that size does to the control voltage behind the tap trees is not simulated, and the codes do not step in Gray order (design notes, 12.7).
    * - vref_start
      - open
-     - The lane starts from zero with its supplies ramped, and during the ramp the tap-tree nodes of the VREF DAC pull its output down to about 230 mV although the VREF nodes start at the code's tap, from which VREF recovers over several ns. vref_error_mv therefore holds a start-up drift of 15 to 20 mV across the window, while the kick at the sampling instants is 1 to 3 mV (design notes, 3.7). The VREF search cancels the DAC's settling in training (design notes, 10.9) and leaves the lane's own start as it was.
+     - The lane starts from zero with its supplies ramped, and during the ramp the tap-tree nodes of the VREF DAC pull its output down to about 230 mV although the VREF nodes start at the code's tap, from which VREF recovers over several ns. vref_error_mv therefore holds a start-up drift of 13.6 to 17.1 mV across the window, while the kick at the sampling instants is 1.1 to 2.8 mV (design notes, 3.7); with the lane's tap trees cut to their selected paths the node recovers sooner, and the drift read 15.0 to 18.1 mV with the whole trees (design notes, 6.9). The VREF search cancels the DAC's settling in training (design notes, 10.9) and leaves the lane's own start as it was.
    * - dead_zone
      - open
      - The transistor dead-zone scan is recorded at ss_hot with wire_scale 1 only (half width 4.08 ps against the derived 1.75 ps, which it replaces there), and the other corners and doubled loads budget the derived figure, which takes the edge receiver as an ideal sampler, and need a scan each of about 1,600 CPU s (design notes, 4.7). The ss_hot record was measured before flop R moved one reference cell behind the B clock, which moved the A and B sampling instants by at most 0.026 ps (design notes, 4.6).

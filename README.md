@@ -85,7 +85,7 @@ The flow bench of the same run took `lane_logic` through the stock OpenROAD flow
 | Spread of the DAC code bits' arrivals, slow / fast corner, ps |  | 58 / 33 | 61 / 37 |
 | CPU, s | 900 planned | 1,498 | 13,337 |
 
-The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns, and the slicer fault (tests/faults/strongarm_tail_one_fin.patch, the StrongARM's tail at 1 fin for 16) by row slicer_resolve, which read 75 ps, the read window, at ss_hot and ss_cold with every cycle unresolved (design notes, 3.8). The layout fault (tests/faults/flow_fast_corner_dropped.patch, the slow library corner alone in the flow settings) and the circuit fault (tests/faults/predrv_turn_on_fins.patch) run only with `--release` for their CPU. A `signoff run --release` on a clean clone of commit 24d0412, alone on the machine after the CI run, caught all three faults (flow_hold_fast at −0.008 ns, margin_timing at 0.034 UI at ss_hot with 3 of 5 corners below 0.15 UI, reset_unknowns with 1 output) and ended SIGNOFF FAIL, as a release run must while rows stand on the pending list, in 59 minutes and 16,616 CPU s, of which 4,822 s were the three faults' reruns (datasheet, section 9.4). The CI run ended SIGNOFF OPEN, every failed item on the pending list (logic_failures, flow_violations), in 65 minutes beside a release run of the same commit, with 15,075 CPU s for all bench runs and the two faults' reruns against the budget of 12,000, 3,075 s over (pending list, cpu_budget, out of reach after three recorded attempts under doc/attempts); the slicer fault's reruns cost 511 and 517 CPU s. The Vernier curve through rdac64 costs a blocks run about 200 to 330 CPU s more than the ideal source did, in the lanes' blocks parts too, and the tap trees cut to their selected paths save a fifth of a lane deck; the run of commit 984639c, with the ideal source and the whole trees, cost 14,644 CPU s. The CPU seconds of the same simulations vary by up to a fifth between runs. The detailed routing of the logic, which CI leaves to `make flow`, was run on commit d309620 outside CI: 0 violations, setup and hold met at both library corners on the extracted layout, and the picture `doc/plots/flow_layout.png` (datasheet, section 8.7).
+The planted logic fault (tests/faults/train_words_unreset.patch) was caught by row reset_unknowns, and the slicer fault (tests/faults/strongarm_tail_one_fin.patch, the StrongARM's tail at 1 fin for 16) by row slicer_resolve, which read 75 ps, the read window, at ss_hot and ss_cold with every cycle unresolved (design notes, 3.8). The layout fault (tests/faults/flow_fast_corner_dropped.patch, the slow library corner alone in the flow settings) and the circuit fault (tests/faults/predrv_turn_on_fins.patch) run only with `--release` for their CPU. A `signoff run --release` on a clean clone of commit a5bda4b, beside its CI run, caught all four faults (flow_hold_fast at −0.007 ns, margin_timing at −0.353 UI at tt with 3 of 5 corners below 0.15 UI, slicer_resolve at 75 ps, reset_unknowns with 1 output) and ended SIGNOFF FAIL, as a release run must while rows stand on the pending list (logic_failures, flow_violations), in 81 minutes and 18,593 CPU s, of which 5,101 s were the four faults' reruns (datasheet, section 9.4). The CI run ended SIGNOFF OPEN, every failed item on the pending list (logic_failures, flow_violations), in 65 minutes beside a release run of the same commit, with 15,075 CPU s for all bench runs and the two faults' reruns against the budget of 12,000, 3,075 s over (pending list, cpu_budget, out of reach after three recorded attempts under doc/attempts); the slicer fault's reruns cost 511 and 517 CPU s. The Vernier curve through rdac64 costs a blocks run about 200 to 330 CPU s more than the ideal source did, in the lanes' blocks parts too, and the tap trees cut to their selected paths save a fifth of a lane deck; the run of commit 984639c, with the ideal source and the whole trees, cost 14,644 CPU s. The CPU seconds of the same simulations vary by up to a fifth between runs. The detailed routing of the logic, which CI leaves to `make flow`, was run on commit d309620 outside CI: 0 violations, setup and hold met at both library corners on the extracted layout, and the picture `doc/plots/flow_layout.png` (datasheet, section 8.7).
 
 `doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` are the slicer-input eyes of the sign-off run of ff34e09, `doc/plots/model_margin_ss_hot.png` the model's worst-case eye and margin against sampling phase at ss_hot (blocks bench on the tree of commit 3353334), `doc/plots/training_tt.png` the training trace of C, line S and the VREF code on the tt model set (logic of commit a5bda4b on its set), `doc/plots/vernier_dac_ss_hot.png` the Vernier curve as the blocks bench reads it and with an ideal source, against a settled run, and vctl (`make vernier_dac` on commit 2d1f96a), `doc/plots/wire2x_margins.png` the margins against wire scale, and `doc/plots/channel_loss.png` the channel model.
 
