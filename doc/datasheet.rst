@@ -633,7 +633,7 @@ With doubled loads the trained codes, and so both margins, move with the blocks;
 8.7 Logic layout
 ----------------
 
-The logic, ``lane_logic`` with its data path, is synthesised and laid out by the stock OpenROAD flow on the kit's super-low-threshold cells, repaired at the slow and fast library corners. It maps to about 20,000 cells and lays out to about 26,000 instances with the tap cells, tie cells and hold buffers. In CI the flow bench stops after global routing and times the layout at each library corner, with that corner's libraries alone, on parasitics estimated from the routing guides, with 4 threads. ``make flow`` runs the whole flow, detailed routing, extraction and the same timing included; it was run outside CI with 6 threads on commit d309620 in 47 minutes. The table below gives the flow bench's figures from the sign-off run of commit 984639c, with the loop logic of the per-word flag clear and the VREF search, which are layout figures before detailed routing, beside those of that ``make flow`` run on the extracted layout, made before those changes. The placement differs between the two thread counts, so the two columns are two layouts of the same logic (design notes, 12.12).
+The logic, ``lane_logic`` with its data path, is synthesised and laid out by the stock OpenROAD flow on the kit's super-low-threshold cells, repaired at the slow and fast library corners. It maps to about 20,000 cells and lays out to about 26,000 instances with the tap cells, tie cells and hold buffers. In CI the flow bench stops after global routing and times the layout at each library corner, with that corner's libraries alone, on parasitics estimated from the routing guides, with 4 threads. ``make flow`` runs the whole flow, detailed routing, extraction and the same timing included; it was run outside CI with 6 threads on commit d309620 in 47 minutes. The table below gives the flow bench's figures from the sign-off run of commit a5bda4b, with the loop logic of the per-word flag clear and the VREF search and the step-table defaults of the curves through rdac64, which are layout figures before detailed routing, beside those of that ``make flow`` run on the extracted layout, made before those changes. The placement differs between the two thread counts, so the two columns are two layouts of the same logic (design notes, 12.12).
 
 ====================================================  ===========  ========================  ========================
 Figure                                                Limit        Flow bench                ``make flow``, extracted
@@ -641,12 +641,12 @@ Figure                                                Limit        Flow bench   
 Detailed-route violations, markers                    0            not counted (section 10)  0
 Word-clock period in the constraints, ns              ≤ 1.334      1.333                     1.333
 Timing derate, early and late, %                      ≥ 5          5                         5
-Setup slack at the slow library corner, ns            ≥ 0          +0.023                    +0.054
-Hold slack at the slow library corner, ns             ≥ 0          +0.008                    +0.029
-Setup slack at the fast library corner, ns            ≥ 0          +0.140                    +0.158
+Setup slack at the slow library corner, ns            ≥ 0          +0.018                    +0.054
+Hold slack at the slow library corner, ns             ≥ 0          +0.007                    +0.029
+Setup slack at the fast library corner, ns            ≥ 0          +0.138                    +0.158
 Hold slack at the fast library corner, ns             ≥ 0          +0.007                    +0.007
-Arrival spread of the DAC code bits, slow / fast, ps               57 / 35                   61 / 37
-CPU seconds                                           900 planned  1,995                     13,337
+Arrival spread of the DAC code bits, slow / fast, ps               58 / 33                   61 / 37
+CPU seconds                                           900 planned  1,498                     13,337
 ====================================================  ===========  ========================  ========================
 
 The detailed routing of ``make flow`` took 10,015 CPU s (30 minutes of 6 threads, 8.6 GB at its peak) over four iterations and a pass on the guides' tiles, with 6,346, 535, 325, 7 and 0 violations after them, more than a whole CI run's budget, which is why CI stops after global routing (design notes, 12.8, and the three attempts recorded under doc/attempts, flow_route_1 to flow_route_3). The picture below, ``doc/plots/flow_layout.png``, is drawn by ``make flow`` from the routed layout of that run, with the routing layers M2 to M7 and the power straps.
