@@ -9,7 +9,7 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLIST := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 XHOME   := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist lane blocks logic flow model-cases vernier_dac tap_path crossed slicer_pattern tx-char tx-eye pd_scan dead_zone strobe_gate strobe_gate_mismatch dr1 drift wire2x test signoff plots clean
+.PHONY: all netlist lane blocks logic flow model-cases vernier_dac tap_path track_step crossed slicer_pattern tx-char tx-eye pd_scan dead_zone strobe_gate strobe_gate_mismatch dr1 drift wire2x test signoff plots clean
 
 all: netlist
 
@@ -160,6 +160,20 @@ tap_path: netlist
 	$(PYTHON) -m nairn.blocks.tap_path_check --corner $(TAP_PATH_CORNER) --trim $(TAP_PATH_TRIM) \
 	    --workdir build/run/tap_path_$(TAP_PATH_CORNER) | tee build/run/tap_path_$(TAP_PATH_CORNER).figures
 
+# the transistor lane at ff_hot with both rdac64 tap trees whole while line
+# S steps 30 -> 31 -> 32 -> 31 (line R with it) on word-clock edges, the
+# code bits skewed as the flow measured at the fast library corner, outside
+# CI (RR-1); the record, failures too, goes to tests/cases/ and the plot to
+# the run folder
+TRACK_STEP_DIR ?= build/run/track_step
+TRACK_STEP_RUN ?= commit $$(git rev-parse --short HEAD)
+TRACK_STEP_ARGS ?=
+track_step: netlist
+	@mkdir -p $(TRACK_STEP_DIR)
+	NAIRN_PROGRESS=1 $(PYTHON) -m nairn.track_step --workdir $(TRACK_STEP_DIR) \
+	    --record tests/cases/track_step_ff_hot.json --plot $(TRACK_STEP_DIR)/track_step_ff_hot.png \
+	    --run "$(TRACK_STEP_RUN)" $(TRACK_STEP_ARGS) | tee $(TRACK_STEP_DIR)/track_step.figures
+
 # Vernier curve through rdac64 at one corner, outside CI: the blocks bench's
 # forced curve and the curve with an ideal source at each tap, both edges,
 # against a run that holds every code ten periods; the record and plot go
@@ -190,9 +204,10 @@ test: netlist
 
 signoff: netlist
 	@mkdir -p build
-	status=0; signoff run signoff/lane.toml > build/signoff.log 2>&1 || status=$$?; \
-	cat build/signoff.log; \
+	status=0; start=$$(date +%s); signoff run signoff/lane.toml > build/signoff.log 2>&1 || status=$$?; \
+	wall=$$(( $$(date +%s) - start )); cat build/signoff.log; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	echo "---- CPU seconds per bench run"; \
 	$(PYTHON) -m nairn.cputime build/signoff/lane || status=1; \
+	echo "wall time of the sign-off run: $$(( wall / 60 )) min $$(( wall % 60 )) s"; \
 	exit $$status

@@ -48,7 +48,8 @@ def run_blocks(corner, gate=False):
     resolve leaves the model and the training out, since they need its
     offset, and a Vernier line that loses edges leaves out the strobe path,
     the model and the training, which need its curve; the other blocks are
-    still measured.
+    still measured. Line S's code step (code_step) runs in the blocks runs
+    at single wire loads, not in the lane's.
     """
     from .blocks import edges, phase_det, slicer, strobe_path, vernier, vref_settle
 
@@ -69,8 +70,17 @@ def run_blocks(corner, gate=False):
         figures.update(strobe_path.measure(sub_corner(corner, "strobe_path"), figures))
         cpu["strobe_path"] = _child_cpu() - start
     else:
-        print(f"at {corner.name}: the Vernier line lost edges, so there is no strobe path, model, training "
-              f"or margin", file=sys.stderr)
+        print(f"at {corner.name}: the Vernier curve lacks codes (lost edges, or tree outputs off their taps), "
+              f"so there is no strobe path, model, training or margin", file=sys.stderr)
+
+    # the code step runs in the blocks bench alone, whose row reads it, and
+    # only at single wire loads, which its row takes
+    if not gate and corner.wire_scale == 1 and "vernier_trim" in figures:
+        from .blocks import code_step
+        start = _child_cpu()
+        stepped, _ = code_step.measure(sub_corner(corner, "code_step"), figures)
+        figures.update(stepped)
+        cpu["code_step"] = _child_cpu() - start
 
     if gate and line_whole:
         from .blocks import strobe_gate

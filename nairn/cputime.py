@@ -6,7 +6,7 @@ import resource
 import sys
 from pathlib import Path
 
-BUDGET_S = 12000.0
+BUDGET_S = 13000.0
 FIGURE = re.compile(r"^(cpu_seconds|cpu_s_per_bit|prbs_bits)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 

@@ -110,7 +110,10 @@ def vref_level(figures, code):
     return level
 
 
-def deck(codes, words=WORDS, vref_v=None):
+def deck(codes, words=WORDS, vref_v=None, code_lines=None, probes=()):
+    """The lane deck. code_lines, where given, replaces line S's and line R's
+    held code bits (a run that steps them), and probes adds vectors to the
+    recorded waveform; the defaults are the sign-off lane."""
     bits = prbs.prbs7(8 * words)
     left = prbs.prbs7(8 * words + 8, seed=NEIGHBOUR_SEEDS[0])[8:]
     right = prbs.prbs7(8 * words + 16, seed=NEIGHBOUR_SEEDS[1])[16:]
@@ -122,6 +125,7 @@ def deck(codes, words=WORDS, vref_v=None):
     stop_ps = txsource.bit_start_ps(8 * words, T0_PS) + TAIL_UI * UI_PS
     if vref_v is None:
         raise ValueError("the lane deck needs the VREF code's tap voltage")
+    held_lines = static_bits("cs", codes["code_s"], 6, "cs") + "\n" + static_bits("cr", codes["code_r"], 6, "cr")
     body = f"""
 * supplies: data bit, strobe path, bench and dummy loads
 * The run starts from zero with the supplies ramping, because the latches
@@ -147,8 +151,7 @@ ren  en_src  en 50
 vrst rst_src 0 PWL(0 {{vdd}} {RESET_PS}p {{vdd}} {RESET_PS + 15}p 0)
 rrst rst_src rst 50
 vclr clr 0 0
-{static_bits("cs", codes["code_s"], 6, "cs")}
-{static_bits("cr", codes["code_r"], 6, "cr")}
+{held_lines if code_lines is None else code_lines.strip()}
 {static_bits("tr", codes["trim"], 2, "trim")}
 {static_bits("vr", codes["vref_code"], 6, "vr")}
 xrx rx_dq rx_sp rx_sn en rst clr cs0 cs1 cs2 cs3 cs4 cs5 cr0 cr1 cr2 cr3 cr4 cr5 trim1 trim0
@@ -171,7 +174,8 @@ xflagl 0 vdd_b flag flagl INVx1_ASAP7_75t_R
     cells = sorted(set(cells_a + cells_b + ["INVx1_ASAP7_75t_R"]))
     control = ("run\nwrdata lane.dat v(rx_dq) v(tx_dq) v(rx_sp) v(rx_sn) v(xrx.vref) v(xrx.vref_bit) "
                "v(xrx.vref_edge) v(xrx.clk_e) v(xrx.clk_o) "
-               "v(xrx.div4) " + " ".join(f"v(q{i})" for i in range(8)) + " i(vdq) i(vstb)")
+               "v(xrx.div4) " + " ".join(f"v(q{i})" for i in range(8)) + " i(vdq) i(vstb)"
+               + "".join(f" {probe}" for probe in probes))
     return body, control, cells, bits, stop_ps
 
 

@@ -127,13 +127,13 @@ def test_cpu_table_fails_with_no_logs(tmp_path):
 
 
 def test_cpu_table_prints_the_sum_against_the_budget(tmp_path, capsys):
-    for run, cpu in (("tt", 7000.0), ("ss_hot", 5500.0)):
+    for run, cpu in (("tt", 7000.0), ("ss_hot", 6500.0)):
         folder = tmp_path / "spec" / "lane" / run
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(f"cpu_seconds = {cpu}\n")
     assert cputime.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "12500.0" in out
+    assert "13500.0" in out
     assert "OVER by 500 s" in out
 
 

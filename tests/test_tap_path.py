@@ -180,3 +180,20 @@ def _fails(tree, code):
 def test_missing_netlist_raises():
     with pytest.raises(FileNotFoundError, match="make netlist"):
         tap_path.read_tree(CASES / "no_such_tree.spice")
+
+
+def test_a_whole_tree_stays_beside_a_cut_one(tree):
+    text = tap_path.block_text("rdac64", {"code_s": tap_path.WHOLE, "code_r": 32}, tree)
+    assert re.search(r"^xs t0 .*", text, re.M)
+    assert "rdac64_tap_xs" not in text
+    joined = " ".join(tap_path.statements(text))
+    assert re.search(r"xs t0 t1 .* cs5 vctl_s vdd vss rdac_tap", joined)
+    assert re.search(r"xr t0 t1 .* cr5 vctl_r vdd vss rdac64_tap_xr", joined)
+    assert "xs whole" in text and "xr code 32" in text
+    line_r, _ = subckt(text, "rdac64_tap_xr")
+    assert len(line_r) < 20
+
+
+def test_every_tree_whole_is_refused(tree):
+    with pytest.raises(ValueError, match="whole"):
+        tap_path.block_text("vref_dac", {"vref_code": tap_path.WHOLE}, tree)

@@ -215,9 +215,13 @@ def test_tree_levels_refuse_a_code_out_of_range(code):
         vernier.tree_levels(TAPS, code, VDD)
 
 
+def levels_of(codes):
+    return [vernier.tree_levels(TAPS, code, VDD) for code in codes]
+
+
 def test_switches_close_at_each_change_for_the_force_time():
     changes = [0.0, 1.0e-9, 1.5e-9]
-    text = vernier.force_sources(changes, 0.8e-9, TAPS, VDD)
+    text = vernier.force_sources(changes, 0.8e-9, levels_of(range(3)), VDD)
     control = pwl_points(text, "Vfctl")
     # closed through the first code's start, then FORCE_S after each change
     assert level_at(control, 0.5e-9) == pytest.approx(VDD)
@@ -244,7 +248,7 @@ def test_switches_close_at_each_change_for_the_force_time():
 
 def test_carried_ripple_is_read_one_period_before_each_release():
     changes = [0.0, 1.5e-9, 2.0e-9]
-    text = vernier.force_sources(changes, 0.8e-9, TAPS, VDD)
+    text = vernier.force_sources(changes, 0.8e-9, levels_of(range(3)), VDD)
     read = pwl_points(text, "Vrd")
     # holds zero until the first release, so the first code starts at its tap
     assert level_at(read, 0.5e-9) == pytest.approx(0.0)

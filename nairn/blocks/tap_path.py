@@ -35,6 +35,8 @@ NETLIST = ROOT / "build" / "netlist" / "rdac_tap.spice"
 BITS = 6
 CODES = 1 << BITS
 TOP = "out"
+# a code that keeps its tree whole in a block file
+WHOLE = "whole"
 # the tree instances of each block file and the code each one takes
 BLOCKS = {
     "rdac64": {"xs": "code_s", "xr": "code_r"},
@@ -253,18 +255,22 @@ def block_text(block, codes, tree=None, source=None):
     """One block's file: the string as in spice/, each tree its cut path.
 
     codes maps the names in BLOCKS[block] (code_s, code_r, vref_code) to the
-    held codes.
+    held codes. A name given as WHOLE keeps its tree whole, for a run that
+    steps that code.
     """
     if block not in BLOCKS:
         raise ValueError(f"no tap trees known in block {block}")
     tree = read_tree() if tree is None else tree
     source = LEVELS / f"{block}.sp" if source is None else Path(source)
-    wanted = {inst: check_code(codes.get(key)) for inst, key in BLOCKS[block].items()}
+    whole = {inst for inst, key in BLOCKS[block].items() if codes.get(key) is WHOLE}
+    if len(whole) == len(BLOCKS[block]):
+        raise ValueError(f"every tree of {block} would stay whole")
+    wanted = {inst: check_code(codes.get(key)) for inst, key in BLOCKS[block].items() if inst not in whole}
     lines = statements(source.read_text())
     # the source's banner (its first three lines) gives way to this file's
     if len(lines) < 3 or not all(line.startswith("* ---") for line in (lines[0], lines[2])):
         raise ValueError(f"{source}: no banner at the top")
-    held = ", ".join(f"{inst} code {code}" for inst, code in wanted.items())
+    held = ", ".join([f"{inst} code {code}" for inst, code in wanted.items()] + [f"{inst} whole" for inst in sorted(whole)])
     trees = "trees" if len(wanted) > 1 else "tree"
     out = ["* " + "-" * 76,
            f"* {block} with its tap {trees} cut to the selected path ({held})",
@@ -277,6 +283,10 @@ def block_text(block, codes, tree=None, source=None):
         fields = line.split()
         if fields and fields[0].lower().startswith("x") and fields[-1] == "rdac_tap":
             inst = fields[0]
+            if inst in whole:
+                found.add(inst)
+                body.append(line)
+                continue
             if inst not in wanted:
                 raise ValueError(f"{source}: tree instance {inst} is not one of {sorted(wanted)}")
             found.add(inst)
@@ -285,8 +295,8 @@ def block_text(block, codes, tree=None, source=None):
             body += ["+ " + " ".join(words[i:i + 16]) for i in range(16, len(words), 16)]
         else:
             body.append(line)
-    if found != set(wanted):
-        raise ValueError(f"{source}: tree instances {sorted(found)}, not {sorted(wanted)}")
+    if found != set(wanted) | whole:
+        raise ValueError(f"{source}: tree instances {sorted(found)}, not {sorted(set(wanted) | whole)}")
     out += body
     for inst, code in wanted.items():
         out += ["", subckt_text(tree, code, f"{block}_tap_{inst}")]

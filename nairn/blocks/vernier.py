@@ -1,8 +1,12 @@
 # ----------------------------------------------------------------------------
 # vernier.py : Vernier line curve, trim and DAC steps
 # ----------------------------------------------------------------------------
+from dataclasses import dataclass
+from pathlib import Path
+
 import numpy as np
 
+from . import tap_path
 from .. import kitcells, spice
 from ..lane import METHOD, SOLVER, STEP_PS
 from ..measure import crossings
@@ -42,9 +46,8 @@ OPTIONS = f".option method={METHOD} {SOLVER}\n"
 # corners, so static inputs come through a resistor, as from a logic gate.
 TRIM_OHM = 1e3
 
-# The trim points drive vctl at each code's tap voltage from the DAC's
-# operating point behind this resistance; the curve of the trim in use has
-# the DAC itself (dac_curve), and make vernier_dac compares the two drives.
+# make vernier_dac's ideal curve drives vctl at each code's tap voltage
+# behind this resistance; the trim points and the curve have the DAC itself
 VCTL_OHM = 200.0
 
 # Every deck starts from zero volts (uic). The first Newton pass of an
@@ -75,8 +78,9 @@ Xb2 vss vdd clk1 lin INVx2_ASAP7_75t_R
 """
 
 
-def clock_and_line(trim_src=None, vctl_src=None, line=True, refs=False):
-    """Strobe at 6 GHz through two kit inverters into the line, line into an INVx2."""
+def clock_and_line(trim_src=None, line=True, refs=False):
+    """Strobe at 6 GHz through two kit inverters into the line, line into an
+    INVx2; the caller drives vctl."""
     text = f"""
 {STROBE_SOURCE}"""
     if line:
@@ -85,8 +89,6 @@ Vt1 t1src 0 {trim_src[1]}
 Rt1 t1src t1 {TRIM_OHM:g}
 Vt0 t0src 0 {trim_src[0]}
 Rt0 t0src t0 {TRIM_OHM:g}
-Vctl vctlsrc 0 {vctl_src}
-Rctl vctlsrc vctl {VCTL_OHM:g}
 Xline lin vctl t1 t0 lout vdd vss vernier_line
 Xload vss vdd lout lnext INVx2_ASAP7_75t_R
 """
@@ -189,6 +191,176 @@ def _printed(text):
     return values
 
 
+def vref_levels(corner):
+    """Tap voltages of the vref_dac string and its output's drop at code 32."""
+    body = """
+Vdd vdd 0 'vdd'
+Vss vss 0 0
+Vlow lo 0 0
+Vhigh hi 0 'vdd'
+Xref lo lo lo lo lo hi vref vdd vss vref_dac
+"""
+    names = [f"v(xref.t{k})" for k in range(CODES)]
+    control = "op\n" + "\n".join(f"print {n}" for n in names + ["v(vref)"])
+    result = spice.run(corner, "vernier_vref", body, control, levels=("vref_dac",))
+    values = _printed(result.log.read_text())
+    missing = [n for n in names + ["v(vref)"] if n not in values]
+    if missing:
+        raise spice.SimError(f"{result.log}: no value for {missing[0]}")
+    ref_taps = np.array([values[n] for n in names])
+    drop = ref_taps[32] - values["v(vref)"]
+    if abs(drop) > 2e-3:
+        raise spice.SimError(f"the VREF tree output is {drop * 1e3:.2f} mV off its tap")
+    if np.any(np.diff(ref_taps) <= 0):
+        raise spice.SimError("VREF taps are not monotonic")
+    return ref_taps, drop, result.cpu_s
+
+
+# ----------------------------------------------------------------------------
+# DAC operating points at each code
+# ----------------------------------------------------------------------------
+# The bench switches of the curve and the trim points start line S's tree at
+# these levels, read from the circuit itself at each code, so a broken tree
+# (an open switch, a dead complement inverter) starts where it would settle
+# and the check below throws its codes out.
+LINE_R_CODE = 32
+# an output further than this from its tap is no reading
+TREE_OFF_V = 2e-3
+OP_MARK = "nairn_op_code"
+# line S's tree nodes in tree_levels' order, the output last
+TREE_NODES = tuple([f"codeb{j}" for j in range(6)]
+                   + [f"n{level}_{i}" for level in range(1, 6) for i in range(CODES >> level)] + ["out"])
+
+
+@dataclass(frozen=True)
+class DacOp:
+    levels: dict       # code -> line S's tree nodes as tree_levels gives them; out is vctl_s
+    vctl_r: dict       # code -> line R's output
+    taps: dict         # code -> the 64 string taps
+    line_r_code: int
+    cpu_s: float = 0.0
+
+
+def op_vectors():
+    """Printed vector of each value the operating point reads, by its name."""
+    vectors = {node: ("v(vctl)" if node == "out" else f"v(xdac.xs.{node})") for node in TREE_NODES}
+    vectors["vctl_r"] = "v(vctl_r)"
+    vectors.update({f"t{k}": f"v(xdac.t{k})" for k in range(CODES)})
+    return vectors
+
+
+def code_bits(code, vdd):
+    return [vdd * ((code >> b) & 1) for b in range(6)]
+
+
+def line_r_cut(corner, name, line_r_code=LINE_R_CODE):
+    """rdac64 with line S's tree whole and line R's cut to its path at
+    line_r_code, written as name into the run folder; returns its path."""
+    path = Path(corner.workdir) / name
+    path.write_text(tap_path.block_text("rdac64", {"code_s": tap_path.WHOLE, "code_r": line_r_code}))
+    return path
+
+
+def dac_op_levels(corner, codes, line_r_code=LINE_R_CODE, title="vernier_dac_op"):
+    """rdac64 at each of line S's codes: one ngspice run, an op per code.
+
+    Line S's tree is whole, its code bits through TRIM_OHM as in the curve
+    deck; line R's tree is cut to its selected path at line_r_code
+    (tap_path). Returns a DacOp holding, per code, every node of line S's
+    tree in tree_levels' form (out is vctl_s), vctl_r and the 64 taps.
+    """
+    codes = [tap_path.check_code(int(code)) for code in codes]
+    if not codes or len(set(codes)) != len(codes):
+        raise ValueError(f"codes {codes} are empty or repeat")
+    vdd = corner.vdd
+    dac = line_r_cut(corner, f"{title}_rdac64.sp", line_r_code)
+    first = code_bits(codes[0], vdd)
+    body = ("Vdd vdd 0 'vdd'\nVss vss 0 0\n"
+            + "".join(f"Vcs{b} cs{b}src 0 {first[b]:g}\nRcs{b} cs{b}src cs{b} {TRIM_OHM:g}\n" for b in range(6))
+            + "".join(f"Vcr{b} cr{b} 0 {level:g}\n" for b, level in enumerate(code_bits(line_r_code, vdd)))
+            + "Xdac cs0 cs1 cs2 cs3 cs4 cs5 cr0 cr1 cr2 cr3 cr4 cr5 vctl vctl_r vdd vss rdac64\n")
+    vectors = op_vectors()
+    # from zero Newton fails at every code before gmin stepping converges,
+    # so it is skipped; source stepping alone hangs at ss_cold
+    lines = ["option noopiter"]
+    for code in codes:
+        lines += [f"alter vcs{b} dc = {level:g}" for b, level in enumerate(code_bits(code, vdd))]
+        lines += ["op", f"echo {OP_MARK} {code}"]
+        lines += [f"print {v}" for v in vectors.values()]
+    result = spice.run(corner, title, body, "\n".join(lines), levels=(dac,))
+    read = read_op(result.log.read_text(), codes, list(vectors.values()))
+    levels, vctl_r, taps = {}, {}, {}
+    for code in codes:
+        values = read[code]
+        levels[code] = {node: values[vectors[node]] for node in TREE_NODES}
+        vctl_r[code] = values[vectors["vctl_r"]]
+        taps[code] = np.array([values[vectors[f"t{k}"]] for k in range(CODES)])
+    return DacOp(levels, vctl_r, taps, line_r_code, result.cpu_s)
+
+
+def read_op(text, codes, names):
+    """Printed operating points by code: {code: {vector: volts}}.
+
+    Each code's values follow its OP_MARK line. A code or a value missing,
+    repeated or not a number raises, so that nothing reads as zero.
+    """
+    blocks, code = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == [OP_MARK]:
+            if len(fields) != 2 or not fields[1].isdigit():
+                raise spice.SimError(f"garbled operating point mark {line.strip()!r}")
+            code = int(fields[1])
+            if code in blocks:
+                raise spice.SimError(f"operating point of code {code} printed twice")
+            blocks[code] = {}
+            continue
+        parts = line.split("=")
+        if code is None or len(parts) != 2 or not parts[0].strip().lower().startswith("v("):
+            continue
+        name = parts[0].strip().lower()
+        try:
+            value = float(parts[1])
+        except ValueError:
+            raise spice.SimError(f"operating point of code {code}: {line.strip()!r} is not a number") from None
+        if not np.isfinite(value) or name in blocks[code]:
+            raise spice.SimError(f"operating point of code {code}: {line.strip()!r} is not finite or repeats")
+        blocks[code][name] = value
+    if sorted(blocks) != sorted(codes):
+        raise spice.SimError(f"operating points printed for codes {sorted(blocks)}, not {sorted(codes)}")
+    for code, values in blocks.items():
+        missing = [name for name in names if name.lower() not in values]
+        if missing:
+            raise spice.SimError(f"operating point of code {code} lacks {len(missing)} of {len(names)} "
+                                 f"values, {missing[0]} first")
+    return blocks
+
+
+def op_drops(op):
+    """Tap less output of each line at each code: {code: (line S, line R)}."""
+    return {code: (op.taps[code][code] - op.levels[code]["out"], op.taps[code][op.line_r_code] - op.vctl_r[code])
+            for code in op.levels}
+
+
+def op_off_codes(op, limit=TREE_OFF_V):
+    """Codes whose operating point is no reading, each with its reason.
+
+    At each code line S's output must lie within limit of its own tap and
+    line R's of tap line_r_code, and the string's taps must rise.
+    """
+    off = {}
+    for code, drops in sorted(op_drops(op).items()):
+        reasons = []
+        if np.any(~(np.diff(op.taps[code]) > 0)):
+            reasons.append("string taps do not rise")
+        for name, drop, tap in zip(("vctl_s", "vctl_r"), drops, (code, op.line_r_code)):
+            if not abs(drop) <= limit:
+                reasons.append(f"{name} {-drop * 1e3:+.2f} mV from tap {tap}")
+        if reasons:
+            off[code] = "; ".join(reasons)
+    return off
+
+
 # ----------------------------------------------------------------------------
 # Line runs
 # ----------------------------------------------------------------------------
@@ -210,17 +382,24 @@ def slot_plan(periods, warmup=2):
     return changes, windows, START + cycle * PERIOD + 60e-12
 
 
-def run_line(corner, title, trims, vctls, periods, fall=False):
-    """One transient of the line over a list of (trim, vctl) slots of whole periods."""
+def run_line(corner, title, trims, codes, periods, op, fall=False):
+    """One transient of the line over a list of (trim, code) slots of whole periods.
+
+    vctl comes from rdac64 through line S's tree, the bench switches
+    starting it at each slot's code from op, a DacOp (force_sources), and
+    holding it FORCE_TRIM.
+    """
     vdd = corner.vdd
     changes, windows, stop = slot_plan(periods)
     bits = [[vdd * ((t >> b) & 1) for t in trims] for b in (0, 1)]
     trim_src = [pwl(changes, bits[0]), pwl(changes, bits[1])]
     kitcells.write(corner.workdir, KIT)
-    body = clock_and_line(trim_src, pwl(changes, list(vctls))) + OPTIONS
+    dac, level = dac_source(corner, (changes, codes))
+    per_code = [op.levels[k] for k in codes]
+    body = clock_and_line(trim_src) + dac + force_sources(changes, START, per_code, vdd, hold=FORCE_TRIM) + OPTIONS
     control = (f"tran {STEP} {stop * 1e12:.1f}p uic\n"
-               "wrdata line.dat v(lin) v(lout)")
-    result = spice.run(corner, title, body, control, levels=("vernier_line",))
+               "wrdata line.dat v(lin) v(lout) v(vctl)")
+    result = spice.run(corner, title, body, control, levels=(level, "vernier_line"))
     wave = result.wave("line")
     t = wave["time"]
     figures = {"rise": edge_delays(t, wave["v(lin)"], wave["v(lout)"], vdd, windows, "rise")}
@@ -250,13 +429,17 @@ def ref_delay(corner):
 # Curve through the DAC, both edges
 # ----------------------------------------------------------------------------
 # Line S's control voltage comes from rdac64 through line S's whole tap tree,
-# with line R's tree beside it on the same string at code 32. Behind the
+# with line R's tree beside it on the same string at code 32, cut to its
+# selected path (tap_path): against the whole tree it moves no code by more
+# than 0.05 ps and saves 28 % of the deck's CPU at tt (line_r_cut_check,
+# tests/cases/vernier_line_r_cut_tt.json). Behind the
 # tree's 13 to 55 kohm vctl settles with a time constant of about 190 ps, and
 # the tree's own complement of code bit 0, a 1-fin inverter on 32 switch
 # gates, takes about 200 ps to swing at ss_hot, so a code changed shortly
 # before its edges would be read unsettled. At each code change bench
 # switches therefore hold every node of line S's tree and its complement
-# bits at the new code's settled levels for FORCE_S, and vctl at its value
+# bits for FORCE_S at the new code's levels, read from the circuit's own
+# operating point at that code (dac_op_levels), and vctl at its value
 # one period earlier plus the code's step, which keeps the ripple of the
 # line's kick (force_sources). They then open, and the line runs on the
 # tree alone for the rest of SETTLE_DAC before its falling edge enters, and
@@ -266,6 +449,13 @@ def ref_delay(corner):
 # 7.10), where an ideal source at each tap read up to 1.2 ps off.
 FORCE_S = 40e-12
 FORCE_OHM = 10.0
+# A trim point's slot changes the trim with the code, and the trim gates,
+# behind TRIM_OHM, kick vctl through the line's switched loads by up to
+# 15 mV for some 200 ps, which the tree restores only slowly, so the trim
+# points hold the switches longer. Against slots three times as long, the
+# points so read lie within 1.3 ps at tt, where FORCE_S read up to 3.8 ps
+# off and an ideal source at each tap 1.5 ps.
+FORCE_TRIM = 150e-12
 SETTLE_DAC = 110e-12
 # periods the strobe runs before the first code is read, with the switches
 # open from its first edge: about seven of the tree's time constants, in
@@ -273,7 +463,6 @@ SETTLE_DAC = 110e-12
 FORCED_WARMUP = 8
 # the reference: each code held ten periods, about nine time constants
 SETTLED_S = 10 * PERIOD
-LINE_R_CODE = 32
 
 
 def entry_time(edge, direction):
@@ -331,11 +520,12 @@ def delays_at(t, vin, vout, vdd, entries, ends, direction):
 
 
 def tree_levels(taps, code, vdd):
-    """Settled voltage of every node of a tap tree at a code, output last.
+    """Ideal settled voltage of every node of a tap tree at a code, output last.
 
-    Node n<L>_<i> of rdac_tap joins the taps i * 2**L to (i + 1) * 2**L - 1
-    and passes the one that the code's L low bits select; codeb<j> is the
-    tree's own complement of code bit j.
+    The bench starts the tree from dac_op_levels instead, which reads the
+    circuit. Node n<L>_<i> of rdac_tap joins the taps i * 2**L to
+    (i + 1) * 2**L - 1 and passes the one that the code's L low bits select;
+    codeb<j> is the tree's own complement of code bit j.
     """
     if not 0 <= code < CODES:
         raise ValueError(f"code {code} is not 0 to {CODES - 1}")
@@ -348,30 +538,36 @@ def tree_levels(taps, code, vdd):
     return levels
 
 
-def force_sources(changes, first_release, taps, vdd, tree="xdac.xs", out="vctl"):
+def force_sources(changes, first_release, per_code, vdd, tree="xdac.xs", out="vctl", hold=FORCE_S):
     """Bench switches that start line S's tree and vctl where they would settle.
 
-    At each change every node of the tree and its complement bits are held
-    at the new code's settled levels (tree_levels) for FORCE_S. vctl is held
-    at the value it had one period before the switches open, at the code
-    before, plus the step between the two codes' taps: the line's kick makes
-    vctl ripple by some mV behind the tree, and the ripple, which a held tap
-    would have to build again with the tree's time constant, is carried
-    across the change at the phase where the switches open. At the first
-    code everything is held at its settled level until first_release, while
-    the string and trees charge from zero. Codes run 0 to 63 in order, one a
-    change.
+    per_code holds one dict of levels in tree_levels' form for each change,
+    from the circuit's own operating point at that change's code
+    (dac_op_levels). At each change every node of the tree and its
+    complement bits are held at the new code's levels for hold. vctl is
+    held at the value it had one period before the switches open, at the
+    code before, plus the step between the two codes' outputs: the line's
+    kick makes vctl ripple by some mV behind the tree, and the ripple, which
+    a held level would have to build again with the tree's time constant, is
+    carried across the change at the phase where the switches open. At the
+    first code everything is held at its level until first_release, while
+    the string and trees charge from zero.
     """
-    opens = [first_release] + [c + FORCE_S for c in changes[1:]]
+    if len(per_code) != len(changes):
+        raise ValueError(f"{len(per_code)} sets of levels for {len(changes)} changes")
+    nodes = list(per_code[0])
+    if nodes[-1] != "out" or any(list(levels) != nodes for levels in per_code):
+        raise ValueError("each code's levels need the same tree nodes, the output last")
+    opens = [first_release] + [c + hold for c in changes[1:]]
     times = [x for c, o in zip(changes, opens) for x in (c, o)]
     closed = [vdd if k % 2 == 0 else 0.0 for k in range(len(times))]
     text = (f"Vfctl fctl 0 {pwl(times, closed, ramp=2e-12)}\n"
             f".model swforce sw vt={vdd / 2:.4f} vh=0 ron={FORCE_OHM:g} roff=1e12\n")
-    per_code = [tree_levels(taps, code, vdd) for code in range(len(changes))]
-    # the first code holds its tap, which the read starts at; each later one
-    # adds its step from the code before
-    steps = [0.0] + [taps[k] - taps[k - 1] for k in range(1, len(changes))]
-    for k, node in enumerate(per_code[0]):
+    outputs = [levels["out"] for levels in per_code]
+    # the first code holds its output, which the read starts at; each later
+    # one adds its step from the code before
+    steps = [0.0] + list(np.diff(outputs))
+    for k, node in enumerate(nodes):
         if node == "out":
             text += (f"Vstep vstep 0 {pwl(changes, steps)}\n"
                      f"Ef{k} vf{k} 0 vol='v(held) + v(vstep)'\n"
@@ -380,7 +576,7 @@ def force_sources(changes, first_release, taps, vdd, tree="xdac.xs", out="vctl")
             levels = pwl(changes, [code_levels[node] for code_levels in per_code])
             text += f"Vf{k} vf{k} 0 {levels}\nSf{k} {tree}.{node} vf{k} fctl 0 swforce\n"
     # vctl read one period before each release and held until it; the read
-    # holds the first code's tap until the first release
+    # holds the first code's output until the first release
     reads, tracking = [0.0, first_release + 5e-12], [0.0, vdd]
     for release in opens[1:]:
         reads += [release - PERIOD, release + 5e-12]
@@ -388,23 +584,43 @@ def force_sources(changes, first_release, taps, vdd, tree="xdac.xs", out="vctl")
     text += f"""Eread vread 0 {out} 0 1
 Vrd rd 0 {pwl(reads, tracking, ramp=2e-12)}
 Srd vread held rd 0 swforce
-Chd held 0 100f IC={taps[0]:.6f}
+Chd held 0 100f IC={outputs[0]:.6f}
 """
     return text
 
 
-def dac_curve(corner, trim, taps, transits, mode="forced", title="vernier_dac_curve"):
+def dac_source(corner, codes_at, line_r_whole=False):
+    """Code bits of line S through TRIM_OHM, line R held at LINE_R_CODE, and
+    rdac64; returns the deck's lines and its rdac64 level.
+
+    codes_at is (changes, codes). Line R's tree is cut to its selected path
+    (tap_path) unless line_r_whole.
+    """
+    vdd = corner.vdd
+    changes, codes = codes_at
+    text = "".join(
+        f"Vcs{b} cs{b}src 0 {pwl(changes, [vdd * ((c >> b) & 1) for c in codes])}\n"
+        f"Rcs{b} cs{b}src cs{b} {TRIM_OHM:g}\n" for b in range(6))
+    text += "".join(f"Vcr{b} cr{b} 0 {level:g}\n" for b, level in enumerate(code_bits(LINE_R_CODE, vdd)))
+    text += "Xdac cs0 cs1 cs2 cs3 cs4 cs5 cr0 cr1 cr2 cr3 cr4 cr5 vctl vctl_r vdd vss rdac64\n"
+    return text, "rdac64" if line_r_whole else line_r_cut(corner, "rdac64_line_r_cut.sp")
+
+
+def dac_curve(corner, trim, op, transits, mode="forced", title="vernier_dac_curve", line_r_whole=False):
     """Falling and rising delay of the line at each code, codes 0 to 63 in order.
 
     mode "forced" is the bench's: vctl from rdac64 through line S's tree,
-    the bench switch starting it at each code (force_sources). "settled"
-    holds each code SETTLED_S before its falling edge with the tree alone,
-    the reference the forced curve is judged against. "ideal" drives vctl
-    from each code's tap voltage behind VCTL_OHM with no DAC, as the curve
-    was first measured. taps are the string's tap voltages (dac_levels).
+    the bench switches starting it at each code from op, the DacOp of all 64
+    codes (force_sources). "settled" holds each code SETTLED_S before its
+    falling edge with the tree alone, the reference the forced curve is
+    judged against. "ideal" drives vctl from each code's tap voltage in op
+    behind VCTL_OHM with no DAC, as the curve was first measured. Line R's
+    tree is cut to its path at LINE_R_CODE unless line_r_whole.
     """
     if mode not in ("forced", "settled", "ideal"):
         raise ValueError(f"mode {mode!r} is not forced, settled or ideal")
+    if sorted(op.levels) != list(range(CODES)) or op.line_r_code != LINE_R_CODE:
+        raise ValueError(f"the curve needs the operating points of all {CODES} codes with line R at {LINE_R_CODE}")
     vdd = corner.vdd
     settle = SETTLED_S if mode == "settled" else SETTLE_DAC
     changes, falls, rises, stop = dac_plan(transits, settle, FORCED_WARMUP if mode == "forced" else 2)
@@ -417,22 +633,22 @@ Rt0 t0src t0 {TRIM_OHM:g}
 Xline lin vctl t1 t0 lout vdd vss vernier_line
 Xload vss vdd lout lnext INVx2_ASAP7_75t_R
 """
+    probes = "v(lin) v(lout) v(vctl)"
     if mode == "ideal":
-        body += (f"Vctl vctlsrc 0 {pwl(changes, list(taps))}\n"
+        body += (f"Vctl vctlsrc 0 {pwl(changes, [op.taps[c][c] for c in range(CODES)])}\n"
                  f"Rctl vctlsrc vctl {VCTL_OHM:g}\n")
+        levels = ("vernier_line",)
     else:
-        body += "".join(
-            f"Vcs{b} cs{b}src 0 {pwl(changes, [vdd * ((c >> b) & 1) for c in range(CODES)])}\n"
-            f"Rcs{b} cs{b}src cs{b} {TRIM_OHM:g}\n" for b in range(6))
-        body += "".join(f"Vcr{b} cr{b} 0 {vdd * ((LINE_R_CODE >> b) & 1):g}\n" for b in range(6))
-        body += "Xdac cs0 cs1 cs2 cs3 cs4 cs5 cr0 cr1 cr2 cr3 cr4 cr5 vctl vctl_r vdd vss rdac64\n"
+        text, dac = dac_source(corner, (changes, range(CODES)), line_r_whole)
+        body += text
+        levels = (dac, "vernier_line")
+        probes += " v(vctl_r)"
     if mode == "forced":
-        body += force_sources(changes, START, list(taps), vdd)
+        body += force_sources(changes, START, [op.levels[c] for c in range(CODES)], vdd)
     body += OPTIONS
     control = (f"tran {STEP} {stop * 1e12:.1f}p uic\n"
-               "wrdata dac_curve.dat v(lin) v(lout) v(vctl)")
-    result = spice.run(corner, title, body, control,
-                       levels=("vernier_line",) if mode == "ideal" else ("rdac64", "vernier_line"))
+               f"wrdata dac_curve.dat {probes}")
+    result = spice.run(corner, title, body, control, levels=levels)
     wave = result.wave("dac_curve")
     t = wave["time"]
     ends = changes[1:] + [stop]
@@ -441,6 +657,7 @@ Xload vss vdd lout lnext INVx2_ASAP7_75t_R
         "rise": delays_at(t, wave["v(lin)"], wave["v(lout)"], vdd, rises, ends, "rise"),
         "fall_bound": np.array(ends) - np.array(falls),
         "rise_bound": np.array(ends) - np.array(rises),
+        "changes": np.array(changes),
         "cpu": result.cpu_s,
         "wave": wave,
     }
@@ -477,20 +694,29 @@ def curve_figures(curve_ps):
     }
 
 
-def edge_figures(rise_ps, fall_ps, rise_bound_ps, fall_bound_ps):
+def edge_figures(rise_ps, fall_ps, rise_bound_ps, fall_bound_ps, off=()):
     """Rows on the worse of the rising and falling curves, and each edge's figures.
 
-    A code whose edge never left the line (NaN) takes its read window as a
-    lower bound on its delay, so that a dead or swallowing line fails the
-    rows by figures; vernier_codes counts the codes read on both edges.
+    A code whose edge never left the line (NaN), and every code in off (a
+    tree output off its tap, op_off_codes), takes its read window as a
+    lower bound on its delay, so that a dead or swallowing line or a broken
+    tree fails the rows by figures; vernier_codes counts the codes read on
+    both edges.
     """
-    per = {}
+    off = sorted(set(int(code) for code in off))
+    if any(not 0 <= code < CODES for code in off):
+        raise ValueError(f"off codes {off} are not 0 to {CODES - 1}")
+    reading = np.ones(CODES, dtype=bool)
+    reading[off] = False
+    per, lost = {}, 0
     for name, curve, bound in (("rise", rise_ps, rise_bound_ps), ("fall", fall_ps, fall_bound_ps)):
         curve = np.asarray(curve, dtype=float)
         bound = np.asarray(bound, dtype=float)
         if curve.shape != (CODES,) or bound.shape != (CODES,) or not np.all(np.isfinite(bound)):
             raise ValueError(f"the {name} curve needs 64 codes and 64 finite read windows")
-        per[name] = (np.where(np.isfinite(curve), curve, bound), np.isfinite(curve))
+        read = np.isfinite(curve) & reading
+        per[name] = (np.where(read, curve, bound), read)
+        lost += int(np.sum(~np.isfinite(curve)))
     both = per["rise"][1] & per["fall"][1]
     edge = {name: curve_figures(curve) for name, (curve, _) in per.items()}
     flat = (np.diff(per["rise"][0]) <= 0) | (np.diff(per["fall"][0]) <= 0)
@@ -499,7 +725,8 @@ def edge_figures(rise_ps, fall_ps, rise_bound_ps, fall_bound_ps):
         "vernier_step_max_ps": max(edge["rise"]["vernier_step_max_ps"], edge["fall"]["vernier_step_max_ps"]),
         "vernier_reversals": float(np.sum(flat)),
         "vernier_codes": float(np.sum(both)),
-        "vernier_edges_lost": float(2 * CODES - np.sum(per["rise"][1]) - np.sum(per["fall"][1])),
+        "vernier_edges_lost": float(lost),
+        "vernier_tree_off_codes": float(len(off)),
     }
     for name in ("rise", "fall"):
         figures[f"vernier_{name}_range_ps"] = edge[name]["vernier_range_ps"]
@@ -511,30 +738,35 @@ def edge_figures(rise_ps, fall_ps, rise_bound_ps, fall_bound_ps):
 # ----------------------------------------------------------------------------
 # Block measurement
 # ----------------------------------------------------------------------------
-def trim_points(corner, taps, trim=None):
-    """Every trim at the point codes on both edges, from the taps behind 200 ohm.
+def trim_points(corner, op, trim=None):
+    """Every trim at the point codes on both edges, vctl from rdac64.
 
-    Its range from the end codes chooses the trim in use, and the points
-    shape the other trims' curves in the model. The slots run in order of
-    rising delay, since a sudden large decrease squeezes the pulses in
-    flight together and can swallow one.
+    op is a DacOp of at least the point codes; the bench switches start line
+    S's tree at each slot's code from it. Its range from the end codes
+    chooses the trim in use, and the points shape the other trims' curves in
+    the model. The slots run in order of rising delay, since a sudden large
+    decrease squeezes the pulses in flight together and can swallow one. A
+    point code whose tree output is off its tap (op_off_codes) is no
+    reading, so the widest trim stands unless one is given.
     """
     order = sorted(((t, k) for t in range(4) for k in POINT_CODES),
                    key=lambda slot: slot[1] * TRIM_WEIGHT[slot[0]])
     trims = [t for t, _ in order]
-    vctls = [taps[k] for _, k in order]
+    codes = [k for _, k in order]
     periods = [SLOT_PERIODS[k] for _, k in order]
-    points = run_line(corner, "vernier_trims", trims, vctls, periods, fall=True)
+    points = run_line(corner, "vernier_trims", trims, codes, periods, op, fall=True)
     rise, fall, high = (np.zeros((4, len(POINT_CODES))) for _ in range(3))
     for slot, (t, k) in enumerate(order):
         j = POINT_CODES.index(k)
         rise[t, j], fall[t, j], high[t, j] = points["rise"][slot], points["fall"][slot], points["high"][slot]
     ranges = (rise[:, -1] - rise[:, 0]) * 1e12
+    off = sorted(set(op_off_codes(op)) & set(POINT_CODES))
     if trim is None:
-        trim = choose_trim(ranges)
+        trim = WIDEST if off else choose_trim(ranges)
     elif trim not in range(4):
         raise ValueError(f"trim {trim} is not 0 to 3")
-    return {"rise": rise, "fall": fall, "high": high, "ranges": ranges, "trim": trim, "cpu": points["cpu"]}
+    return {"rise": rise, "fall": fall, "high": high, "ranges": ranges, "trim": trim, "off": off,
+            "cpu": points["cpu"]}
 
 
 def curve_transits(rise_points):
@@ -543,14 +775,19 @@ def curve_transits(rise_points):
 
 
 def measure(corner, trim=None):
-    vctl_s, vref, drop, cpu = dac_levels(corner)
-    found = trim_points(corner, vctl_s, trim)
+    import sys
+
+    op = dac_op_levels(corner, range(CODES))
+    off = op_off_codes(op)
+    vref, vref_drop, vref_cpu = vref_levels(corner)
+    cpu = op.cpu_s + vref_cpu
+    found = trim_points(corner, op, trim)
     cpu += found["cpu"]
     rise, fall, high, ranges, trim = (found[k] for k in ("rise", "fall", "high", "ranges", "trim"))
 
     # all codes at the trim in use with vctl from rdac64, both edges, each
     # code held long enough for its rising edge's transit
-    line = dac_curve(corner, trim, vctl_s, curve_transits(rise[trim]))
+    line = dac_curve(corner, trim, op, curve_transits(rise[trim]))
     cpu += line["cpu"]
 
     ref_rise, ref_fall, ref_cpu = ref_delay(corner)
@@ -558,13 +795,23 @@ def measure(corner, trim=None):
     curve = (line["rise"] - ref_rise) * 1e12
     fall_curve = (line["fall"] - ref_fall) * 1e12
     figures = edge_figures(curve, fall_curve, (line["rise_bound"] - ref_rise) * 1e12,
-                           (line["fall_bound"] - ref_fall) * 1e12)
+                           (line["fall_bound"] - ref_fall) * 1e12, off)
     if figures["vernier_edges_lost"]:
-        import sys
         print(f"at {corner.name}: {figures['vernier_edges_lost']:.0f} of {2 * CODES} line edges never "
               f"left the line within their read window, which stands as a lower bound on their delay",
               file=sys.stderr)
+    if off:
+        shown = ", ".join(f"{code} ({why})" for code, why in list(off.items())[:6])
+        print(f"at {corner.name}: vernier_tree_off_codes = {len(off)}: at {len(off)} of {CODES} codes a tap "
+              f"tree output of rdac64 is more than {TREE_OFF_V * 1e3:g} mV off its tap or the string does not "
+              f"rise, so the tree is broken there; these codes are no reading, count out of vernier_codes and "
+              f"stand at their read window as a lower bound: {shown}{' ...' if len(off) > 6 else ''}",
+              file=sys.stderr)
+    if found["off"]:
+        print(f"at {corner.name}: point codes {found['off']} are off their taps, so the trim points are no "
+              f"reading and trim {trim} stands", file=sys.stderr)
 
+    drops = [d for pair in op_drops(op).values() for d in pair] + [vref_drop]
     figures.update({
         "vernier_trim": float(trim),
         "vernier_range_widest_ps": float(ranges[WIDEST]),
@@ -575,7 +822,7 @@ def measure(corner, trim=None):
         "vernier_ref_fall_ps": float(ref_fall * 1e12),
         "vernier_codes_per_ui": float(UI_PS / (figures["vernier_range_ps"] / (CODES - 1))),
         "vref_step_mv": float(np.max(np.diff(vref)) * 1e3),
-        "vernier_tree_drop_mv": float(drop * 1e3),
+        "vernier_tree_drop_mv": float(max(drops, key=abs) * 1e3),
         "vernier_cpu_s": float(cpu),
     })
     for t in range(4):
@@ -658,8 +905,8 @@ MODES = ("forced", "settled", "ideal")
 
 
 def _one_mode(args):
-    corner, mode, trim, taps, transits = args
-    line = dac_curve(corner, trim, taps, transits, mode=mode, title=f"vernier_{mode}")
+    corner, mode, trim, op, transits = args
+    line = dac_curve(corner, trim, op, transits, mode=mode, title=f"vernier_{mode}")
     return mode, {"rise": line["rise"].tolist(), "fall": line["fall"].tolist(), "cpu": line["cpu"],
                   "time": line["wave"]["time"], "vctl": line["wave"]["v(vctl)"]}
 
@@ -690,17 +937,16 @@ def dac_check(corner, jobs=3, plot=None):
     """
     import dataclasses
     from concurrent.futures import ProcessPoolExecutor
-    from pathlib import Path
 
-    taps, _, _, cpu = dac_levels(corner)
-    found = trim_points(corner, taps)
-    cpu += found["cpu"]
+    op = dac_op_levels(corner, range(CODES))
+    found = trim_points(corner, op)
+    cpu = op.cpu_s + found["cpu"]
     transits = curve_transits(found["rise"][found["trim"]])
     work = []
     for mode in MODES:
         sub = Path(corner.workdir) / mode
         sub.mkdir(parents=True, exist_ok=True)
-        work.append((dataclasses.replace(corner, workdir=sub), mode, found["trim"], taps, transits))
+        work.append((dataclasses.replace(corner, workdir=sub), mode, found["trim"], op, transits))
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         runs = dict(pool.map(_one_mode, work))
     ref_rise, ref_fall, ref_cpu = ref_delay(corner)
@@ -714,6 +960,58 @@ def dac_check(corner, jobs=3, plot=None):
     if plot:
         _plot_check(curves, runs, corner.name, plot)
     return figures, curves
+
+
+def _line_r_run(args):
+    corner, whole, trim, op, transits = args
+    line = dac_curve(corner, trim, op, transits, title="vernier_line_r_" + ("whole" if whole else "cut"),
+                     line_r_whole=whole)
+    return whole, {"rise": line["rise"], "fall": line["fall"], "cpu": line["cpu"]}
+
+
+def line_r_cut_check(corner, record=None, jobs=2, run=""):
+    """The bench's forced curve with line R's tree cut to its path at
+    LINE_R_CODE against the same curve with it whole, code by code.
+
+    One deck each, in their own folders and ngspice processes, at the trim
+    the trim points choose; record, if given, is the JSON file written,
+    with run, the name of the run.
+    """
+    import dataclasses
+    import json
+    from concurrent.futures import ProcessPoolExecutor
+
+    op = dac_op_levels(corner, range(CODES))
+    found = trim_points(corner, op)
+    transits = curve_transits(found["rise"][found["trim"]])
+    work = []
+    for whole in (False, True):
+        sub = Path(corner.workdir) / ("line_r_whole" if whole else "line_r_cut")
+        sub.mkdir(parents=True, exist_ok=True)
+        work.append((dataclasses.replace(corner, workdir=sub), whole, found["trim"], op, transits))
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        runs = dict(pool.map(_line_r_run, work))
+    figures = {"trim": found["trim"]}
+    for edge in ("rise", "fall"):
+        cut, whole = runs[False][edge], runs[True][edge]
+        if not (np.all(np.isfinite(cut)) and np.all(np.isfinite(whole))):
+            raise spice.SimError(f"a {edge} curve lost edges")
+        error = (cut - whole) * 1e12
+        figures[f"{edge}_difference_max_ps"] = float(np.max(np.abs(error)))
+        figures[f"{edge}_difference_mean_ps"] = float(np.mean(error))
+        figures[f"{edge}_difference_code"] = int(np.argmax(np.abs(error)))
+        figures[f"{edge}_range_cut_ps"] = float((cut[-1] - cut[0]) * 1e12)
+        figures[f"{edge}_range_whole_ps"] = float((whole[-1] - whole[0]) * 1e12)
+    figures["cut_cpu_s"] = float(runs[False]["cpu"])
+    figures["whole_cpu_s"] = float(runs[True]["cpu"])
+    figures["cpu_saved"] = 1.0 - figures["cut_cpu_s"] / figures["whole_cpu_s"]
+    if record:
+        Path(record).write_text(json.dumps({
+            "generator": "generated by nairn.blocks.vernier.line_r_cut_check", "run": run,
+            "corner": corner.name, "kind": "schematic",
+            "about": f"forced curve, line R's tree cut to its path at code {LINE_R_CODE} against whole; "
+                     "differences cut less whole", "figures": figures}, indent=1) + "\n")
+    return figures
 
 
 def _plot_check(curves, runs, name, path):
@@ -747,7 +1045,6 @@ def _plot_check(curves, runs, name, path):
 def main(argv=None):
     import argparse
     import json
-    from pathlib import Path
 
     from .. import corners
 

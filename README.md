@@ -100,7 +100,7 @@ Two commands do all the work on a machine with the tools of section 4.
 
 `.ci/run` installs the Python packages of `requirements.txt` and calls `make test`.
 
-Characterisation that CI does not run is kept in make targets, whose results are recorded in the design notes: `make tx-char` and `make tx-eye` (transmitter impedance across the swing, PRBS7 through the transmitter, and its eye through the channel), `make slicer_pattern`, `make pd_scan` and `make dead_zone` (the detector's full function scan and its dead zone on a PRBS7 pad waveform), `make crossed` (the blocks bench at the crossed corners, recorded in `doc/crossed_corners.rst`), `make wire2x` (the blocks bench with single and doubled wire loads at tt, ss_hot and ss_cold, and the report in `doc/wire_loads.rst`), `make strobe_gate` (idle and wake on transistors, the `en` edge swept over 2 UI at every corner and the line S settling after wake, recorded in `tests/cases/strobe_gate.json`), `make strobe_gate_mismatch` (the strobe gate with stb_rx over 40 mismatch seeds at every corner and both end offsets of the static word, recorded in `tests/cases/strobe_gate_mismatch.json`; no seed gained or lost an edge, design notes 11.7), `make drift` (the transistor lane at 0.665 V with the codes the logic held after tracking from 0.70 V on the model), `make vernier_dac` (the Vernier curve through rdac64 as the blocks bench reads it, and with an ideal source at each tap, against a run that holds every code ten periods, at ss_hot, recorded in `tests/cases/vernier_dac_ss_hot.json`), `make tap_path` (the lane's tap trees cut to their selected paths against the whole trees at tt: the strobe-path delays with the codes held at 0, 32 and 63 within 0.051 ps, and the VREF DAC's level and clocked kick within 0.010 mV; design notes 6.9), `make dr1`, `make logic`, `make flow` (the lane logic through the whole stock OpenROAD flow, detailed routing and extraction included, which the sign-off's flow bench stops after global routing, with the picture `doc/plots/flow_layout.png`, which it draws; run on commit d309620 with 6 threads: 0 detailed-route violations, slack met at both corners on the extracted layout, 13,337 CPU s) and `make model-cases` (the model parameter sets under `tests/cases`, generated from the blocks bench at every corner and at tt at both temperature ends).
+Characterisation that CI does not run is kept in make targets, whose results are recorded in the design notes: `make tx-char` and `make tx-eye` (transmitter impedance across the swing, PRBS7 through the transmitter, and its eye through the channel), `make slicer_pattern`, `make pd_scan` and `make dead_zone` (the detector's full function scan and its dead zone on a PRBS7 pad waveform), `make crossed` (the blocks bench at the crossed corners, recorded in `doc/crossed_corners.rst`), `make wire2x` (the blocks bench with single and doubled wire loads at tt, ss_hot and ss_cold, and the report in `doc/wire_loads.rst`), `make strobe_gate` (idle and wake on transistors, the `en` edge swept over 2 UI at every corner and the line S settling after wake, recorded in `tests/cases/strobe_gate.json`), `make strobe_gate_mismatch` (the strobe gate with stb_rx over 40 mismatch seeds at every corner and both end offsets of the static word, recorded in `tests/cases/strobe_gate_mismatch.json`; no seed gained or lost an edge, design notes 11.7), `make drift` (the transistor lane at 0.665 V with the codes the logic held after tracking from 0.70 V on the model), `make vernier_dac` (the Vernier curve through rdac64 as the blocks bench reads it, and with an ideal source at each tap, against a run that holds every code ten periods, at ss_hot, recorded in `tests/cases/vernier_dac_ss_hot.json`), `make tap_path` (the lane's tap trees cut to their selected paths against the whole trees at tt: the strobe-path delays with the codes held at 0, 32 and 63 within 0.051 ps, and the VREF DAC's level and clocked kick within 0.010 mV; design notes 6.9), `make track_step` (the transistor lane at ff_hot with both rdac64 tap trees whole while line S steps 30, 31, 32, 31 on word-clock edges and line R with it, the code bits skewed as the flow measured at the fast library corner: PRBS7 errors and line S's edges against the band between the codes' settled delays, recorded in `tests/cases/track_step_ff_hot.json`; design review RR-1), `make dr1`, `make logic`, `make flow` (the lane logic through the whole stock OpenROAD flow, detailed routing and extraction included, which the sign-off's flow bench stops after global routing, with the picture `doc/plots/flow_layout.png`, which it draws; run on commit d309620 with 6 threads: 0 detailed-route violations, slack met at both corners on the extracted layout, 13,337 CPU s) and `make model-cases` (the model parameter sets under `tests/cases`, generated from the blocks bench at every corner and at tt at both temperature ends).
 
 ## 4. Tools
 
