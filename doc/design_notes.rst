@@ -183,6 +183,11 @@ Each failure met while building the lane is listed below with its cause and the 
 7.10 An ideal control voltage in the Vernier curve
    The curve behind rows vernier_range, vernier_step and vernier_monotonic, and the model's curves, drove vctl from an ideal source at each code's tap behind 200 Ω and read rising edges only, while the odd slicers ride line S's falling edge (design review, RL-4 and RL-5). The curve now comes from rdac64 through line S's whole tap tree, with line R's tree on the same string at code 32, and reads the falling and the rising edge of every code. Behind the tree's 13 to 55 kΩ a code changed 50 ps before its edge does not settle, and a run that holds every code ten periods with the tree alone, the reference, costs 1,200 to 1,663 CPU s at ss_hot. The tries, each a curve at ss_hot at trim 0 on the working tree before commit 2d1f96a (schematic), against that reference: a bench switch holding vctl at the new tap for 40 ps after each change read up to 6.5 ps off (rising) and 6.1 ps (falling), in a pattern that followed the number of code bits that changed, because the tree's own complement of bit 0, a 1-fin inverter on 32 switch gates, swings in about 200 ps at ss_hot, after the switch had opened; holding every node of the tree too read up to 11.5 ps off; holding the complement bits as well removed the pattern and left a smooth error of up to 1.1 ps (rising) and 2.0 ps (falling), largest at codes 24 to 47, where the tree's resistance is highest: the line's kick makes vctl ripple by about ±10 mV, and a held level builds that ripple again with the tree's time constant, although the mean of vctl over a period equals its tap within 0.2 mV, so that carrying the mean across the change changed nothing. The bench now holds vctl at its own value one period before the switch opens, at the code before, plus the step between the two taps, which carries the ripple at the phase where the switch opens. Against the reference that reads within 0.29 ps (rising) and 0.60 ps (falling), the range 0.05 and 0.11 ps long and the largest step 0.05 and 0.13 ps large, where the ideal source, read on both edges in the same way, is up to 1.19 ps slow (rising) and 1.09 ps fast (falling), since it misses the ripple (``make vernier_dac`` on commit 2d1f96a, schematic, trim 0; bench curve 318 CPU s, ideal source 74 s, reference 1,200 s); code 1 read 0.5 and 0.9 ps early until the hold started at code 0's tap rather than at zero. Carrying every node of the tree the same way was stopped after 980 CPU s, more than three times the cost. The Vernier part of a blocks run now costs 331 to 357 CPU s, against 129 to 139 s with the ideal source in the sign-off run of commit 984639c, and a blocks run 541 to 574 CPU s (the seven blocks runs of commit 2d1f96a that made the model sets, side by side on 8 cores with three other ngspice runs), against the 400 s allowed (pending list, cpu_budget). The record of ``make vernier_dac`` is tests/cases/vernier_dac_ss_hot.json, with doc/plots/vernier_dac_ss_hot.png; ss_cold was not run. The model's odd slicers now sample on the falling curve; in the blocks runs of commit 2d1f96a the falling range is 2.9 to 4.5 ps shorter than the rising one, and every corner meets the rows on both edges (range 164.9 to 174.6 ps on the falling edge, largest step 3.29 to 3.68 ps on the rising one, no reversal). The other trims' curves are still the measured curve scaled through their points, which the points run reads on the ideal source, on each edge.
 
+7.11 Code steps through the binary tap tree
+   The DAC codes step while the strobe runs, and each tap tree decodes its six bits in binary, so a step such as 31 to 32 switches every level of the tree at once (design review, RR-1). The blocks bench now steps line S between codes 31 and 32 through rdac64 with line S's whole tree, line R's tree cut to code 32, and the line's own load (clk_split driving the clock pins of nine slicer pairs), with the code bits through 1 kΩ and 15 ps edges, bit 5 at one end of the 40 to 350 ps window that the logic's constraints allow after the word clock and the other bits at the other, both ways round and in both directions (``nairn/blocks/code_step.py``). Each of its two decks starts from rdac64's operating point at its first code, reads that code's delays before its first step, and holds each step two word clocks; every output edge from the first bit change on is read against the band between the two codes' held delays, and a step that does not end within 0.2 ps of the new code's delay, or loses an edge, reads one UI. On today's tree the line leaves the band by CODESTEP_TODAY (blocks runs of RUN_TODAY, schematic): with bit 5 early the tree passes tap 63 for 310 ps and vctl rises up to 216 mV, with bit 5 late it passes tap 0. With all six bits arriving together at tt, as a register beside the tree would give them, the line still leaves the band by 10.8 ps and vctl by 26 mV (the same deck with every bit at 195 ps, on the working tree before commit NEXT_COMMIT): the nodes of the newly selected branch hold the taps of the old code's low bits (n5_1 holds tap 63 before 31 to 32) and share that charge with vctl. ``make track_step`` ran the transistor lane at ff_hot with line S stepping 30, 31, 32 and 31 on word-clock edges, bit 5 37 ps ahead of the others, the fast library corner's spread: no bit error in 160, but clk_e moved 3.2, 11.2 and 27.7 ps (0.33 UI, early) outside the band at the three steps, and vctl_s 71 mV below its band at 32 to 31 (tests/cases/track_step_ff_hot.json, schematic, 929 CPU s).
+
+   The cure was tried on prototype decks outside the repository, each the code-step deck at tt or ff_hot on the working tree before commit NEXT_COMMIT (schematic). A string at a quarter or a tenth of its resistance, one tree, bits together: 10.2 and 9.8 ps, so the stale charge of the tree, not the string, sets the glitch. Two tap trees for line S on the same string with a 2:1 transmission-gate mux (2-fin nmos, 4-fin pmos) at their outputs, the idle tree taking the new code a word clock before the mux swaps to it: 2.7 ps at tt with the bits together and 3.1 ps at ff_hot with bit 5 37 ps early. The rest came from the string: the idle tree's leaf switches, 64 gates on each code bit and its 1-fin complement, kick every tap by −82 and then +18 mV, which the 16 kΩ string takes about 400 ps to recover, and line S's tree passes that to vctl. With the same two trees and the string at a quarter of its resistance (tap levels unchanged, about 120 µW a string, under 1 fJ a bit with a ninth of it counted) the line stays within 1.3 ps of the band at tt, with the bits together and with bit 5 310 ps early, and within 1.25 ps at ff_hot; a swap between two trees that already hold neighbouring codes, which is every step of C's dither, moves the line within 0.01 ps of the band. Double-buffered trees with a stiffer string are the cure taken forward; they are not built yet, so row code_step stands on the pending list with its figures.
+
 8. Doubled wire loads
 =====================
 

@@ -324,7 +324,71 @@ The trained lane was reviewed as landed, from its netlists, benches, logic, mode
      - The unit tests themselves.
      - not built (known_answers)
 
-7. Pending keys
+7. Review of the repaired lane
+==============================
+
+The lane was reviewed again after the repairs of RL-1 to RL-7 landed, from its netlists, benches, logic, model, flow settings, pending list and the figures of a clean-clone sign-off run, with single short decks or logic jobs where a case needed a number. The locked limits gained rows pd_up, pd_down, pd_flag_clear, pd_flag_words and code_step, and put the flow and logic rows first. Eight faults were found. They are listed below with the fix taken so far and the test that covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - RR-1
+     - A step of a DAC code while the strobe runs glitches the control voltage behind the binary tap tree: with the code bits skewed across the window the logic's constraints allow, the tree passes tap 63 or tap 0, and with the bits together the stale charge of the newly selected branch still moves the line outside the band between the two codes.
+     - high
+     - The code-step deck measures it at every corner (design notes, 7.11). Double-buffered tap trees with the string at a quarter of its resistance, the idle tree set a word clock before a mux swaps to it, met 1.3 ps on prototype decks at tt and ff_hot; not built yet, nor its settling in the benches, the model and the vote.
+     - Row code_step at every corner (blocks bench, wire_scale 1); ``make track_step`` at ff_hot.
+     - open (code_step)
+   * - RR-2
+     - The Vernier curve's bench switches start line S's tree from levels computed from one operating point at code 0, so a broken tree passes the Vernier rows, and the trim points use an ideal source.
+     - high
+     - Each code's forced levels come from an operating point of rdac64 at that code with line R at 32, a code whose tree output lies more than 2 mV off its tap is no reading, and the trim points come through rdac64 with the same start; line R's tree in the curve deck is cut to its selected path (design notes, 7.12).
+     - Rows vernier_codes, vernier_range, vernier_step and vernier_monotonic at every corner; a unit test in which a tree with one switch open fails the check through ngspice.
+     - covered
+   * - RR-3
+     - The detector's function and flag checks on transistors stand in no row.
+     - high
+     - Rows pd_up, pd_down, pd_flag_clear and pd_flag_words read the figures the blocks bench prints.
+     - The four rows at every corner; unit tests of the flag check's judging with one word not cleared (one wrong word) and with no word free of edges (refused).
+     - covered
+   * - RR-4
+     - The timing margin measures centring from the PRBS7 eye's centre, not from the worst-case eye's.
+     - medium
+     - Not built yet.
+     - Row margin_timing.
+     - open
+   * - RR-5
+     - The lock code is taken before the lock vote's own step.
+     - medium
+     - Not built yet.
+     - The logic case of data stopping in step 5 (a listed miss, logic_failures).
+     - open
+   * - RR-6
+     - The VREF search's waits are never exercised, and training runs past 8 µs.
+     - medium
+     - Not built yet.
+     - Row training_time (stretch).
+     - open
+   * - RR-7
+     - The logic is not routed in CI, so flow_violations has no value in any run.
+     - medium
+     - The flow and logic rows stand first in the lock; the routed variant is not built yet.
+     - Row flow_violations (pending).
+     - open (flow_violations)
+   * - RR-8
+     - Reruns that nothing reads, a tree that nothing uses, wires that do not scale.
+     - low
+     - Line R's tree in the Vernier curve deck is cut to its selected path (RR-2); the rest is not built yet.
+     - The CI's CPU sum (cpu_budget).
+     - open (cpu_budget)
+
+8. Pending keys
 ===============
 
 The keys used above stand on the pending list until the part is built and its test runs in CI. They are listed below.

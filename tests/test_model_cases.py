@@ -28,7 +28,7 @@ def test_missing_output_raises(tmp_path):
 
 
 def test_vref_taps_in_order_and_millivolts(tmp_path):
-    log = tmp_path / "vernier_dac.log"
+    log = tmp_path / "vernier_vref.log"
     log.write_text("".join(f"v(xref.t{k}) = {0.2 + 0.004 * k:.6e}\n" for k in reversed(range(64))))
     taps = cases.read_vref_taps(log)
     assert taps[0] == pytest.approx(200.0) and taps[63] == pytest.approx(452.0)

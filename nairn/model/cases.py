@@ -78,7 +78,7 @@ def load_figures(figures_dir, corner, edges_dir=None):
     figures = read_printed(Path(figures_dir) / f"blocks_{corner}.out")
     figures["vernier_curve_ps"] = read_json(work / "vernier_curve.json")
     figures["vernier_fall_curve_ps"] = read_json(work / "vernier_fall_curve.json")
-    figures["vref_taps_mv"] = read_vref_taps(work / "vernier" / "vernier_dac.log")
+    figures["vref_taps_mv"] = read_vref_taps(work / "vernier" / "vernier_vref.log")
     edges = work / "edges" if edges_dir is None else Path(edges_dir) / f"edges_{corner}"
     figures.update(read_json(edges / "edges.json"))
     return figures
