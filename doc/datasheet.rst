@@ -545,6 +545,20 @@ VREF settling, code 31 to 32, to a quarter step, ns    schematic                
 
 The Vernier figures are taken with the control voltage from rdac64 through line S's whole tap tree, line R's tree beside it, on the falling and the rising edge of every code, and each row takes the worse edge; bench switches start the tree and vctl where they would settle at each code, which reads within 0.3 ps (rising) and 0.6 ps (falling) of a run that holds every code ten periods at ss_hot (design notes, 7.10). The centring row is the strobe path's sampling instant at the codes trained on the model, against the model's eye centre.
 
+Since commit 2fb40f3 the bench switches take their levels from an operating point of rdac64 at each code, a code whose tree output lies more than 2 mV off its tap counts out of vernier_codes, the trim points come through rdac64 too, and line R's tree in the curve deck is cut to its selected path (design notes, 7.12). The blocks bench also steps line S between codes 31 and 32 with bit 5 and the other code bits at opposite ends of the 40 to 350 ps window that the logic's constraints allow (design notes, 7.11). The table below gives those figures from the blocks runs of commit 2fb40f3 that made the model sets (schematic). The code step's row is not met: the double-buffered tap trees that met it on prototype decks are not built yet (section 10).
+
+=====================================================  =========  =====  ======  ======  =======  ======  =======
+Figure                                                 Kind       Limit  tt      ss_hot  ss_cold  ff_hot  ff_cold
+=====================================================  =========  =====  ======  ======  =======  ======  =======
+Vernier range, worse edge, ps                          schematic  ≥ 90   174.6   173.5   164.9    169.9   165.5
+Largest Vernier step, worse edge, ps                   schematic  ≤ 5    3.57    3.27    3.38     3.54    3.64
+Codes read, tree output within 2 mV of its tap         schematic  64     64      64      64       64      64
+Code step 31 to 32, largest move outside the band, ps  schematic  ≤ 2    84.7    72.1    83.4     77.8    88.0
+Code step, vctl outside the two codes' range, mV       schematic         202     175     187      216     208
+=====================================================  =========  =====  ======  ======  =======  ======  =======
+
+The detector's function check (every decision with the strobe between the two sampling instants read as UP, every one outside read as DOWN) and its flag check over four words, each with a clear pulse, are judged by rows pd_up, pd_down, pd_flag_clear and pd_flag_words at every corner.
+
 8.4 Model
 ---------
 
@@ -727,7 +741,7 @@ The rows and items that stand on the pending list are given below with their sta
      - Reason
    * - logic_failures
      - spec, out of reach
-     - Five of 37 logic cases miss in the logic bench of commit a5bda4b, on the model sets made from the blocks bench of commit 2d1f96a with the Vernier curves through rdac64 on both edges, out of reach after the attempts recorded in doc/attempts (logic_centring_1 to logic_centring_3, logic_trim_guard, logic_vernier_linear). The skew sweeps over one UI end 1.25 (ss_cold) and 1.47 (ff_cold) codes from the model's eye-centre code against 1, since one step table cannot follow each corner's curve shape; the restart case at ff_cold's narrowest trim ends 2 codes from it; the trim choice takes trim 2 where the rule gives 1 at two of 16 ss_cold skews, which measure the same 26 mean codes as tt, where the rule gives 2; and data that stops at the first word of step 5 at tt is flagged as missing data, but C ends one code from its value at the stop, where the case asks that C be held (design notes, 10.1, 10.8, 10.13 and 10.14). Best figure 4 listed misses, in the sign-off run of commit 24d0412.
+     - Six of 37 logic cases miss in the logic bench run on the model sets made from the blocks runs of commit 2fb40f3, whose Vernier curves start each code from rdac64's operating point, out of reach after the attempts recorded in doc/attempts (logic_centring_1 to logic_centring_3, logic_trim_guard and logic_vernier_linear): the skew sweeps over one UI end 1.12 codes from the model's eye-centre code at tt and ff_cold against 1, the restart case forced to ff_cold's narrowest trim ends 3 codes from it, the trim choice takes trim 2 where the rule gives 1 at two of 16 ss_cold skews, data that stops at the first word of step 5 moves C by one code (design review, RR-5), and the case trained at tt and moved to 125 °C ends 8.9 ps from the eye centre against 8.33 ps (design notes, 10.13 to 10.15).
    * - flow_violations
      - spec, no figure
      - Out of reach in CI after three recorded attempts (doc/attempts, flow_route_1 to flow_route_3). The flow bench in CI stops after global routing and counts no detailed-route violations, because the detailed routing of the lane logic on asap7 costs more than a whole CI run. Best figure 0 violations, from ``make flow`` with 6 threads on commit d309620, whose detailed routing took 10,015 CPU s and the whole flow 13,337 CPU s, against the 900 CPU s planned for the flow bench (section 8.7, design notes 12.8).
@@ -737,6 +751,12 @@ The rows and items that stand on the pending list are given below with their sta
    * - fault_layout
      - fault, release only
      - The fault flow_fast_corner_dropped, the flow settings with the slow library corner alone, runs only with --release, because its rerun of the flow bench cost 1,270 CPU s in the release run of commit a5bda4b, which a CI run of 15,075 CPU s without it does not hold. That release run caught it by flow_hold_fast (−0.007 ns at the fast library corner), as those of commits de2dec3 (−0.017 ns) and 24d0412 (−0.008 ns) had.
+   * - code_step
+     - spec, unmet
+     - Line S leaves the band between codes 31 and 32 by 72.1 to 88.0 ps at the five corners with the code bits skewed across the window the logic's constraints allow, and by 10.8 ps at tt with the bits together, from the stale charge of the tree's newly selected branch (design notes, 7.11). Double-buffered tap trees with the string at a quarter of its resistance met 1.06 to 1.38 ps on prototype decks at the five corners; they are not built yet, nor their settling in the benches, the idle move, the model and the vote.
+   * - vref_trained_offset
+     - spec, stretch, no figure
+     - The blocks bench does not yet print the trained VREF's offset from the middle of the worst-case eye at each slicer's trained instant.
    * - code_skew
      - open
      - The flow holds every DAC code bit between 40 and 350 ps after the word-clock edge at both library corners, and the bits of one step arrived within 65 ps of each other at the slow corner and 37 ps at the fast one after global routing, and within 61 and 37 ps on the extracted layout of ``make flow`` (section 8.7). What a skew of that size does to the control voltage behind the tap trees is not simulated, and the codes do not step in Gray order (design notes, 12.7).

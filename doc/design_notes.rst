@@ -184,9 +184,12 @@ Each failure met while building the lane is listed below with its cause and the 
    The curve behind rows vernier_range, vernier_step and vernier_monotonic, and the model's curves, drove vctl from an ideal source at each code's tap behind 200 Ω and read rising edges only, while the odd slicers ride line S's falling edge (design review, RL-4 and RL-5). The curve now comes from rdac64 through line S's whole tap tree, with line R's tree on the same string at code 32, and reads the falling and the rising edge of every code. Behind the tree's 13 to 55 kΩ a code changed 50 ps before its edge does not settle, and a run that holds every code ten periods with the tree alone, the reference, costs 1,200 to 1,663 CPU s at ss_hot. The tries, each a curve at ss_hot at trim 0 on the working tree before commit 2d1f96a (schematic), against that reference: a bench switch holding vctl at the new tap for 40 ps after each change read up to 6.5 ps off (rising) and 6.1 ps (falling), in a pattern that followed the number of code bits that changed, because the tree's own complement of bit 0, a 1-fin inverter on 32 switch gates, swings in about 200 ps at ss_hot, after the switch had opened; holding every node of the tree too read up to 11.5 ps off; holding the complement bits as well removed the pattern and left a smooth error of up to 1.1 ps (rising) and 2.0 ps (falling), largest at codes 24 to 47, where the tree's resistance is highest: the line's kick makes vctl ripple by about ±10 mV, and a held level builds that ripple again with the tree's time constant, although the mean of vctl over a period equals its tap within 0.2 mV, so that carrying the mean across the change changed nothing. The bench now holds vctl at its own value one period before the switch opens, at the code before, plus the step between the two taps, which carries the ripple at the phase where the switch opens. Against the reference that reads within 0.29 ps (rising) and 0.60 ps (falling), the range 0.05 and 0.11 ps long and the largest step 0.05 and 0.13 ps large, where the ideal source, read on both edges in the same way, is up to 1.19 ps slow (rising) and 1.09 ps fast (falling), since it misses the ripple (``make vernier_dac`` on commit 2d1f96a, schematic, trim 0; bench curve 318 CPU s, ideal source 74 s, reference 1,200 s); code 1 read 0.5 and 0.9 ps early until the hold started at code 0's tap rather than at zero. Carrying every node of the tree the same way was stopped after 980 CPU s, more than three times the cost. The Vernier part of a blocks run now costs 331 to 357 CPU s, against 129 to 139 s with the ideal source in the sign-off run of commit 984639c, and a blocks run 541 to 574 CPU s (the seven blocks runs of commit 2d1f96a that made the model sets, side by side on 8 cores with three other ngspice runs), against the 400 s allowed (pending list, cpu_budget). The record of ``make vernier_dac`` is tests/cases/vernier_dac_ss_hot.json, with doc/plots/vernier_dac_ss_hot.png; ss_cold was not run. The model's odd slicers now sample on the falling curve; in the blocks runs of commit 2d1f96a the falling range is 2.9 to 4.5 ps shorter than the rising one, and every corner meets the rows on both edges (range 164.9 to 174.6 ps on the falling edge, largest step 3.29 to 3.68 ps on the rising one, no reversal). The other trims' curves are still the measured curve scaled through their points, which the points run reads on the ideal source, on each edge.
 
 7.11 Code steps through the binary tap tree
-   The DAC codes step while the strobe runs, and each tap tree decodes its six bits in binary, so a step such as 31 to 32 switches every level of the tree at once (design review, RR-1). The blocks bench now steps line S between codes 31 and 32 through rdac64 with line S's whole tree, line R's tree cut to code 32, and the line's own load (clk_split driving the clock pins of nine slicer pairs), with the code bits through 1 kΩ and 15 ps edges, bit 5 at one end of the 40 to 350 ps window that the logic's constraints allow after the word clock and the other bits at the other, both ways round and in both directions (``nairn/blocks/code_step.py``). Each of its two decks starts from rdac64's operating point at its first code, reads that code's delays before its first step, and holds each step two word clocks; every output edge from the first bit change on is read against the band between the two codes' held delays, and a step that does not end within 0.2 ps of the new code's delay, or loses an edge, reads one UI. On today's tree the line leaves the band by CODESTEP_TODAY (blocks runs of RUN_TODAY, schematic): with bit 5 early the tree passes tap 63 for 310 ps and vctl rises up to 216 mV, with bit 5 late it passes tap 0. With all six bits arriving together at tt, as a register beside the tree would give them, the line still leaves the band by 10.8 ps and vctl by 26 mV (the same deck with every bit at 195 ps, on the working tree before commit NEXT_COMMIT): the nodes of the newly selected branch hold the taps of the old code's low bits (n5_1 holds tap 63 before 31 to 32) and share that charge with vctl. ``make track_step`` ran the transistor lane at ff_hot with line S stepping 30, 31, 32 and 31 on word-clock edges, bit 5 37 ps ahead of the others, the fast library corner's spread: no bit error in 160, but clk_e moved 3.2, 11.2 and 27.7 ps (0.33 UI, early) outside the band at the three steps, and vctl_s 71 mV below its band at 32 to 31 (tests/cases/track_step_ff_hot.json, schematic, 929 CPU s).
+   The DAC codes step while the strobe runs, and each tap tree decodes its six bits in binary, so a step such as 31 to 32 switches every level of the tree at once (design review, RR-1). The blocks bench now steps line S between codes 31 and 32 through rdac64 with line S's whole tree, line R's tree cut to code 32, and the line's own load (clk_split driving the clock pins of nine slicer pairs), with the code bits through 1 kΩ and 15 ps edges, bit 5 at one end of the 40 to 350 ps window that the logic's constraints allow after the word clock and the other bits at the other, both ways round and in both directions (``nairn/blocks/code_step.py``). Each of its two decks starts from rdac64's operating point at its first code, reads that code's delays before its first step, and holds each step two word clocks; every output edge from the first bit change on is read against the band between the two codes' held delays, and a step that does not end within 0.2 ps of the new code's delay, or loses an edge, reads one UI. On the present tree the line leaves the band by 84.7 ps at tt, 72.1 ps at ss_hot, 83.4 ps at ss_cold, 77.8 ps at ff_hot and 88.0 ps at ff_cold (the blocks runs of commit 2fb40f3 that made the model sets, schematic; the decks cost 126 to 151 CPU s a corner): with bit 5 early the tree passes tap 63 for 310 ps and vctl rises up to 216 mV, with bit 5 late it passes tap 0. With all six bits arriving together at tt, as a register beside the tree would give them, the line still leaves the band by 10.8 ps and vctl by 26 mV (the same deck with every bit at 195 ps, on the working tree before commit 2fb40f3): the nodes of the newly selected branch hold the taps of the old code's low bits (n5_1 holds tap 63 before 31 to 32) and share that charge with vctl. ``make track_step`` ran the transistor lane at ff_hot with line S stepping 30, 31, 32 and 31 on word-clock edges, bit 5 37 ps ahead of the others, the fast library corner's spread: no bit error in 160, but clk_e moved 3.2, 11.2 and 27.7 ps (0.33 UI, early) outside the band at the three steps, and vctl_s 71 mV below its band at 32 to 31 (tests/cases/track_step_ff_hot.json, schematic, 929 CPU s).
 
-   The cure was tried on prototype decks outside the repository, each the code-step deck at tt or ff_hot on the working tree before commit NEXT_COMMIT (schematic). A string at a quarter or a tenth of its resistance, one tree, bits together: 10.2 and 9.8 ps, so the stale charge of the tree, not the string, sets the glitch. Two tap trees for line S on the same string with a 2:1 transmission-gate mux (2-fin nmos, 4-fin pmos) at their outputs, the idle tree taking the new code a word clock before the mux swaps to it: 2.7 ps at tt with the bits together and 3.1 ps at ff_hot with bit 5 37 ps early. The rest came from the string: the idle tree's leaf switches, 64 gates on each code bit and its 1-fin complement, kick every tap by −82 and then +18 mV, which the 16 kΩ string takes about 400 ps to recover, and line S's tree passes that to vctl. With the same two trees and the string at a quarter of its resistance (tap levels unchanged, about 120 µW a string, under 1 fJ a bit with a ninth of it counted) the line stays within 1.3 ps of the band at tt, with the bits together and with bit 5 310 ps early, and within 1.25 ps at ff_hot; a swap between two trees that already hold neighbouring codes, which is every step of C's dither, moves the line within 0.01 ps of the band. Double-buffered trees with a stiffer string are the cure taken forward; they are not built yet, so row code_step stands on the pending list with its figures.
+   The cure was tried on prototype decks outside the repository, each the code-step deck at one corner on the working tree before commit 2fb40f3 (schematic). A string at a quarter or a tenth of its resistance, one tree, bits together: 10.2 and 9.8 ps, so the stale charge of the tree, not the string, sets the glitch. Two tap trees for line S on the same string with a 2:1 transmission-gate mux (2-fin nmos, 4-fin pmos) at their outputs, the idle tree taking the new code a word clock before the mux swaps to it: 2.7 ps at tt with the bits together and 3.1 ps at ff_hot with bit 5 37 ps early. The rest came from the string: the idle tree's leaf switches, 64 gates on each code bit and its 1-fin complement, kick every tap by −82 and then +18 mV, which the 16 kΩ string takes about 400 ps to recover, and line S's tree passes that to vctl. With the same two trees and the string at a quarter of its resistance (tap levels unchanged, about 120 µW a string, under 1 fJ a bit with a ninth of it counted) the line stays within 1.32 ps of the band at tt, 1.33 ps at ss_hot, 1.38 ps at ss_cold, 1.25 ps at ff_hot and 1.13 ps at ff_cold with the bits together, and within 1.06 to 1.18 ps with bit 5 310 ps early (tt, ss_hot, ss_cold, ff_cold); a swap between two trees that already hold neighbouring codes, which is every step of C's dither, moves the line within 0.01 ps of the band. Double-buffered trees with a stiffer string are the cure taken forward; they are not built yet, so row code_step stands on the pending list with its figures.
+
+7.12 A forced start that hid a broken tree
+   The curve's bench switches started line S's tree from levels computed from the taps of one operating point, taken with line S at code 0 and line R at 63, while the curve ran line R at 32, and the trim points drove vctl from an ideal source at each tap (design review, RR-2). An open tap switch, or a dead complement inverter, was then forced to the right level, held it on its own capacitance, and the Vernier rows passed. Each code's levels now come from an operating point of rdac64 at that code with line R at 32, one ngspice run with an ``op`` a code, and a code whose output lies more than 2 mV off its own tap, or line R's off tap 32, is no reading: it counts out of vernier_codes and stands at its read window on the curve, as a lost edge does. With one switch of the tree removed (Npb3_1) the check flags codes 12 and 15, 166 and 126 mV off, in a unit test through ngspice; the Vernier bench at tt with Npa3_6 removed ran to its end with codes 48 to 51 thrown out (13 to 15 mV off), vernier_codes 60 and four reversals. A dead complement inverter of bit 0 is caught narrowly, because its floating gate settles near 0.52 V and codes 1 and 3 read 2.3 to 3 mV off. From zero volts Newton failed at every code before gmin stepping converged, about 0.4 CPU s a code, so the first Newton pass is skipped; source stepping alone hung at ss_cold. The trim points now come through rdac64 with the same start. A trim change kicks vctl through the line's switched loads by up to 15 mV for about 200 ps, which the tree restores slowly, so the trim slots hold the bench switches 150 ps: against slots three times as long they read within 1.24 ps (rising) and 1.06 ps (falling) at tt, where a 40 ps hold read up to 3.8 ps off and the ideal source 1.5 ps. Line R's tree in the curve deck is cut to its selected path at code 32; against the whole tree at tt the curve moved by at most 0.042 ps (rising) and 0.019 ps (falling), and the deck cost 239 against 334 CPU s (tests/cases/vernier_line_r_cut_tt.json, schematic). The same runs show vctl_r, line R's output, taking a 6 mV spike of about 20 ps at each change of several of line S's bits (15 to 16, 31 to 32, 47 to 48) through the string the two trees share. In the blocks runs of commit 2fb40f3 (schematic) every code lies within 0.5 mV of its tap and no code is thrown out, the worse edge gives a range of 164.9 to 174.6 ps and a largest step of 3.27 to 3.64 ps with no reversal at the five corners, and the trim in use is unchanged. The Vernier part alone cost 293 CPU s at tt on an idle machine, against about 405 s before; in those seven blocks runs side by side on 8 cores it cost 494 to 534 s.
 
 8. Doubled wire loads
 =====================
@@ -253,6 +256,9 @@ Each failure met while building the lane is listed below with its cause and the 
 
 10.14 Logic cases on the curves through rdac64
    The model sets were made again from the blocks bench of commit 2d1f96a, whose Vernier curves come through rdac64 and whose odd slicers ride the falling curve (7.10); the step-table defaults and the supply sets followed. The logic bench of commit a5bda4b on them ran 37 cases with 5 listed misses, as before, but not the same five. The skew sweeps end 1.25 codes (ss_cold) and 1.47 codes (ff_cold) from the model's eye-centre code, against 1.72 and 1.38 before; the restart case forced to ff_cold's narrowest trim ends 2 codes from it (S 45 against 47); the trim choice takes trim 2 where the bench rule gives 1 at the same two of 16 ss_cold skews; the case trained at tt and moved to 125 °C passes at 6.9 ps. A case that passed before now misses: RL-1, data that stops at the first word of step 5 at tt, is flagged as missing data with no other flag, but C ends one code lower than at the stop (30 to 29), where the case asks that C be held exactly; the stops in steps 4, 6 and 7 hold C. Whether the move comes from a decision of the words before the stop, still in the detector's and the loop's pipeline, or from a vote after it, was not traced; not fixed.
+
+10.15 Logic cases on the curves started from the DAC's operating point
+   The model sets were made again from the blocks runs of commit 2fb40f3, whose Vernier curves and trim points start each code from rdac64's operating point at that code (7.12), and the step-table defaults and the supply sets followed. The curves moved by tenths of a picosecond, and the trained line S code at tt by one (28 against 27). The logic bench on them ran 37 cases with 6 listed misses, one more than before. The skew sweeps end 1.12 codes from the model's eye-centre code at tt and at ff_cold, against 1 allowed, where ss_cold now passes at 1.00 and ff_cold read 1.47 before; the restart case forced to ff_cold's narrowest trim ends 3 codes from it (S 44 against 47); the trim choice takes trim 2 where the bench rule gives 1 at the same two of 16 ss_cold skews; data that stops at the first word of step 5 at tt still moves C from 30 to 29 (design review, RR-5); and the case trained at tt and moved to 125 °C misses again, at 8.9 ps against 8.33 ps, as in 10.13, with C ending its dither one code lower. No fix was made for these; the row stays recorded out of reach (pending list, logic_failures).
 
 11. Idle and wake on transistors
 ================================

@@ -342,7 +342,7 @@ The lane was reviewed again after the repairs of RL-1 to RL-7 landed, from its n
    * - RR-1
      - A step of a DAC code while the strobe runs glitches the control voltage behind the binary tap tree: with the code bits skewed across the window the logic's constraints allow, the tree passes tap 63 or tap 0, and with the bits together the stale charge of the newly selected branch still moves the line outside the band between the two codes.
      - high
-     - The code-step deck measures it at every corner (design notes, 7.11). Double-buffered tap trees with the string at a quarter of its resistance, the idle tree set a word clock before a mux swaps to it, met 1.3 ps on prototype decks at tt and ff_hot; not built yet, nor its settling in the benches, the model and the vote.
+     - The code-step deck measures it at every corner (design notes, 7.11). Double-buffered tap trees with the string at a quarter of its resistance, the idle tree set a word clock before a mux swaps to it, met 1.06 to 1.38 ps on prototype decks at the five corners; not built yet, nor its settling in the benches, the model and the vote.
      - Row code_step at every corner (blocks bench, wire_scale 1); ``make track_step`` at ff_hot.
      - open (code_step)
    * - RR-2

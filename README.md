@@ -96,7 +96,7 @@ Two commands do all the work on a machine with the tools of section 4.
 | Command | What it does |
 |---|---|
 | `make lane` | netlists the cells and runs the main job at tt (`CORNER=ss_hot` for another corner): the blocks, the model, the logic's training on the model and the transistor lane with the trained codes, printing its progress, its figures, and its CPU and wall time, and writing `doc/plots/eye_tt.png` |
-| `make test` | installs nothing, runs the unit tests, then `signoff run signoff/lane.toml` whole, prints `signoff/pending` and the CPU seconds of every bench run with their sum against the 12,000 s budget, and fails on a FAIL or ERROR verdict |
+| `make test` | installs nothing, runs the unit tests, then `signoff run signoff/lane.toml` whole, prints `signoff/pending`, the CPU seconds of every bench run with their sum against the 13,000 s budget and the run's wall time, and fails on a FAIL or ERROR verdict |
 
 `.ci/run` installs the Python packages of `requirements.txt` and calls `make test`.
 
@@ -126,7 +126,7 @@ The project needs ngspice 45 with OSDI, xschem 3.4, Icarus Verilog 13, Yosys wit
 
 `python3 -m nairn.bench blocks` and `python3 -m nairn.bench lane` are the two command benches of the sign-off at every corner, and `python3 -m nairn.logic` (the logic bench) and `python3 -m nairn.flow` (the flow bench) run once. Each writes its own decks, which include the corner header and the cell netlist that signoff gives, and prints `name = number` lines. Outside signoff, `--corner NAME` runs either bench at one corner or crossed corner.
 
-The blocks bench measures what the rows and the model need: the Vernier line over all 64 codes at the trim in use and five codes of every trim, through which the model draws the curves of the other trims, the slicer's resolution, aperture and sensitivity, its offset over 30 fixed seeds, the detector's sampling instants and a short function check, the edge responses of victim and neighbours through driver, pads, channel and receiver load, the strobe path's delays at three codes, and a short check of the strobe gate at idle and wake (three `en` offsets, not in the lane's blocks part or the doubled-load runs). The transmitter's impedance and pattern, which no row or model input reads, are in `make tx-char`. The model then gives the peak-distortion margins, and the logic trains on the model in Icarus. The blocks bench prints the codes it trained and its centring error, the strobe path's sampling instant at those codes against the model's eye centre. Where the logic fails the training on the model, the blocks bench still prints the model's figures, with training_failed = 1, and no centring figure, so that row fails; the lane then has no codes and stops with an error. The lane bench runs the blocks first, because benches share no results, then idle and wake of the logic on the corner's model with the line S settling that `make strobe_gate` recorded there (`lane.wake_words`), and then the whole transistor lane of the corner with the trained codes. The lane never runs with doubled wire loads.
+The blocks bench measures what the rows and the model need: the Vernier line over all 64 codes at the trim in use and five codes of every trim, each code started from rdac64's operating point at that code, through which the model draws the curves of the other trims, the slicer's resolution, aperture and sensitivity, its offset over 30 fixed seeds, the detector's sampling instants and a short function check, the edge responses of victim and neighbours through driver, pads, channel and receiver load, the strobe path's delays at three codes, line S's step between codes 31 and 32 through rdac64 with its code bits skewed across the window that the logic's constraints allow (at single wire loads, not in the lane's blocks part), and a short check of the strobe gate at idle and wake (three `en` offsets, not in the lane's blocks part or the doubled-load runs). The transmitter's impedance and pattern, which no row or model input reads, are in `make tx-char`. The model then gives the peak-distortion margins, and the logic trains on the model in Icarus. The blocks bench prints the codes it trained and its centring error, the strobe path's sampling instant at those codes against the model's eye centre. Where the logic fails the training on the model, the blocks bench still prints the model's figures, with training_failed = 1, and no centring figure, so that row fails; the lane then has no codes and stops with an error. The lane bench runs the blocks first, because benches share no results, then idle and wake of the logic on the corner's model with the line S settling that `make strobe_gate` recorded there (`lane.wake_words`), and then the whole transistor lane of the corner with the trained codes. The lane never runs with doubled wire loads.
 
 The logic bench closes both loops of the logic around the model on the parameter sets under `tests/cases`, runs the known-answer cases of the data-path blocks (DBI-AC, PRBS15, the 16:8 and 8:16 stages with bit slip, the FIFO across its clock crossing), and runs a reset test of `lane_logic` that fails on any unknown output. A case that fails stays in and is printed as a listed miss.
 
