@@ -35,6 +35,8 @@ LEVELS = ("ser_tree8", "lane_tx", "channel1", "channel3", "rdac64", "vernier_lin
 # vref_start).
 CUT_TREES = True
 NEIGHBOUR_SEEDS = (0x35, 0x5A)
+# line S's control voltage, behind its tap tree
+VCTL_S = "v(xrx.xstrobe.vctl_s)"
 
 # Transient step limit, method and solver of the lane. The strobe-path and
 # Vernier benches use the same, because the codes they set must suit this
@@ -174,7 +176,7 @@ xflagl 0 vdd_b flag flagl INVx1_ASAP7_75t_R
     cells = sorted(set(cells_a + cells_b + ["INVx1_ASAP7_75t_R"]))
     control = ("run\nwrdata lane.dat v(rx_dq) v(tx_dq) v(rx_sp) v(rx_sn) v(xrx.vref) v(xrx.vref_bit) "
                "v(xrx.vref_edge) v(xrx.clk_e) v(xrx.clk_o) "
-               "v(xrx.div4) " + " ".join(f"v(q{i})" for i in range(8)) + " i(vdq) i(vstb)"
+               f"v(xrx.div4) {VCTL_S} " + " ".join(f"v(q{i})" for i in range(8)) + " i(vdq) i(vstb)"
                + "".join(f" {probe}" for probe in probes))
     return body, control, cells, bits, stop_ps
 
@@ -299,6 +301,11 @@ def analyse(wave, bits, vdd, figures, codes):
                   wave.get("v(xrx.clk_o)"), vdd / 2, aperture, steady)
     out["vref_ripple_mv"] = kick.ripple_mv
     out["vref_drift_mv"] = kick.drift_mv
+    # line S's control voltage across the same window: what its tree still
+    # settles from the start, measured as VREF's drift is
+    line = ripple(t, wave.get(VCTL_S), wave.get("v(xrx.clk_e)"), wave.get("v(xrx.clk_o)"),
+                  vdd / 2, aperture, steady)
+    out["vctl_drift_mv"] = line.drift_mv
 
     received = received_bits(wave, RX_ORDER, vdd / 2)
     alignment = prbs.align(bits, received)

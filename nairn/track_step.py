@@ -1,19 +1,6 @@
 # ----------------------------------------------------------------------------
 # track_step.py : transistor lane while line S's code steps
 # ----------------------------------------------------------------------------
-# python3 -m nairn.track_step --workdir build/run/track_step   (make track_step)
-#
-# Design review RR-1. The lane of lane.py at one corner with both tap trees
-# of rdac64 whole, while line S steps through a path of codes during PRBS7
-# and line R steps with it, a trained offset below. Each step starts at a
-# word-clock edge and its six code bits reach rdac64 through 1 kohm with
-# 15 ps edges at their own arrival times, as the logic would step them. The
-# VREF DAC holds its code and keeps its cut tree (blocks/tap_path.py).
-#
-# Figures: PRBS7 errors and where they lie, and line S around each step:
-# the delay from every strobe pad edge to clk_e's (rising pad) and clk_o's
-# (falling pad) rising edge against the band between the settled delays
-# of the two codes, and vctl_s against its two settled levels.
 import argparse
 import json
 import sys
@@ -58,9 +45,10 @@ SETTLED_PS = 0.2
 # pad edges read from here, after the reset and the supply ramp
 PAIR_FROM_PS = 1000.0
 
-VCTL_S = "v(xrx.xstrobe.vctl_s)"
+VCTL_S = lane.VCTL_S
 VCTL_R = "v(xrx.xstrobe.vctl_r)"
-PROBES = (VCTL_S, VCTL_R) + tuple(f"v(cs{bit})" for bit in range(6))
+# the lane's own waveform holds vctl_s already
+PROBES = (VCTL_R,) + tuple(f"v(cs{bit})" for bit in range(6))
 TITLE = "track_step"
 # lane.deck writes its waveform to lane.dat
 WAVE = "lane"

@@ -218,7 +218,7 @@ def test_the_deck_steps_both_lines_and_records_vctl():
     assert "v(xrx.xstrobe.vctl_s)" in control and len(bits) == 8 * track_step.WORDS
     held = lane.deck({"code_s": 31, "code_r": 29, "trim": 2, "vref_code": 25}, vref_v=0.335)
     assert stop <= 1.5 * held[4]
-    assert "vctl" not in held[1]
+    assert lane.VCTL_S in held[1] and "vctl_r" not in held[1] and "v(cs0)" not in held[1]
 
 
 def test_vref_tap_from_the_string_matches_the_model_set():
