@@ -189,7 +189,7 @@ Each failure met while building the lane is listed below with its cause and the 
    The cure was tried on prototype decks outside the repository, each the code-step deck at one corner on the working tree before commit 2fb40f3 (schematic). A string at a quarter or a tenth of its resistance, one tree, bits together: 10.2 and 9.8 ps, so the stale charge of the tree, not the string, sets the glitch. Two tap trees for line S on the same string with a 2:1 transmission-gate mux (2-fin nmos, 4-fin pmos) at their outputs, the idle tree taking the new code a word clock before the mux swaps to it: 2.7 ps at tt with the bits together and 3.1 ps at ff_hot with bit 5 37 ps early. The rest came from the string: the idle tree's leaf switches, 64 gates on each code bit and its 1-fin complement, kick every tap by −82 and then +18 mV, which the 16 kΩ string takes about 400 ps to recover, and line S's tree passes that to vctl. With the same two trees and the string at a quarter of its resistance (tap levels unchanged, about 120 µW a string, under 1 fJ a bit with a ninth of it counted) the line stays within 1.32 ps of the band at tt, 1.33 ps at ss_hot, 1.38 ps at ss_cold, 1.25 ps at ff_hot and 1.13 ps at ff_cold with the bits together, and within 1.06 to 1.18 ps with bit 5 310 ps early (tt, ss_hot, ss_cold, ff_cold); a swap between two trees that already hold neighbouring codes, which is every step of C's dither, moves the line within 0.01 ps of the band. Double-buffered trees with a stiffer string are the cure taken forward; they are not built yet, so row code_step stands on the pending list with its figures.
 
 7.12 A forced start that hid a broken tree
-   The curve's bench switches started line S's tree from levels computed from the taps of one operating point, taken with line S at code 0 and line R at 63, while the curve ran line R at 32, and the trim points drove vctl from an ideal source at each tap (design review, RR-2). An open tap switch, or a dead complement inverter, was then forced to the right level, held it on its own capacitance, and the Vernier rows passed. Each code's levels now come from an operating point of rdac64 at that code with line R at 32, one ngspice run with an ``op`` a code, and a code whose output lies more than 2 mV off its own tap, or line R's off tap 32, is no reading: it counts out of vernier_codes and stands at its read window on the curve, as a lost edge does. With one switch of the tree removed (Npb3_1) the check flags codes 12 and 15, 166 and 126 mV off, in a unit test through ngspice; the Vernier bench at tt with Npa3_6 removed ran to its end with codes 48 to 51 thrown out (13 to 15 mV off), vernier_codes 60 and four reversals. A dead complement inverter of bit 0 is caught narrowly, because its floating gate settles near 0.52 V and codes 1 and 3 read 2.3 to 3 mV off. From zero volts Newton failed at every code before gmin stepping converged, about 0.4 CPU s a code, so the first Newton pass is skipped; source stepping alone hung at ss_cold. The trim points now come through rdac64 with the same start. A trim change kicks vctl through the line's switched loads by up to 15 mV for about 200 ps, which the tree restores slowly, so the trim slots hold the bench switches 150 ps: against slots three times as long they read within 1.24 ps (rising) and 1.06 ps (falling) at tt, where a 40 ps hold read up to 3.8 ps off and the ideal source 1.5 ps. Line R's tree in the curve deck is cut to its selected path at code 32; against the whole tree at tt the curve moved by at most 0.042 ps (rising) and 0.019 ps (falling), and the deck cost 239 against 334 CPU s (tests/cases/vernier_line_r_cut_tt.json, schematic). The same runs show vctl_r, line R's output, taking a 6 mV spike of about 20 ps at each change of several of line S's bits (15 to 16, 31 to 32, 47 to 48) through the string the two trees share. In the blocks runs of commit 2fb40f3 (schematic) every code lies within 0.5 mV of its tap and no code is thrown out, the worse edge gives a range of 164.9 to 174.6 ps and a largest step of 3.27 to 3.64 ps with no reversal at the five corners, and the trim in use is unchanged. The Vernier part alone cost 293 CPU s at tt on an idle machine, against about 405 s before; in those seven blocks runs side by side on 8 cores it cost 494 to 534 s.
+   The curve's bench switches started line S's tree from levels computed from the taps of one operating point, taken with line S at code 0 and line R at 63, while the curve ran line R at 32, and the trim points drove vctl from an ideal source at each tap (design review, RR-2). An open tap switch, or a dead complement inverter, was then forced to the right level, held it on its own capacitance, and the Vernier rows passed. Each code's levels now come from an operating point of rdac64 at that code with line R at 32, one ngspice run with an ``op`` a code, and a code whose output lies more than 2 mV off its own tap, or line R's off tap 32, is no reading: it counts out of vernier_codes and stands at its read window on the curve, as a lost edge does. With one switch of the tree removed (Npb3_1) the check flags codes 12 and 15, 166 and 126 mV off, in a unit test through ngspice; the Vernier bench at tt with Npa3_6 removed ran to its end with codes 48 to 51 thrown out (13 to 15 mV off), vernier_codes 60 and four reversals. A dead complement inverter of bit 0 is caught narrowly, because its floating gate settles near 0.52 V and codes 1 and 3 read 2.3 to 3 mV off. From zero volts Newton failed at every code before gmin stepping converged, about 0.4 CPU s a code, so the first Newton pass is skipped; source stepping alone hung at ss_cold. The trim points now come through rdac64 with the same start. A trim change kicks vctl through the line's switched loads by up to 15 mV for about 200 ps, which the tree restores slowly, so the trim slots hold the bench switches 150 ps: against slots three times as long they read within 1.24 ps (rising) and 1.06 ps (falling) at tt, where a 40 ps hold read up to 3.8 ps off and the ideal source 1.5 ps. Line R's tree in the curve deck is cut to its selected path at code 32; against the whole tree at tt the curve moved by at most 0.042 ps (rising) and 0.019 ps (falling), and the deck cost 239 against 334 CPU s (tests/cases/vernier_line_r_cut_tt.json, schematic). The same runs show vctl_r, line R's output, taking a 6 mV spike of about 20 ps at each change of several of line S's bits (15 to 16, 31 to 32, 47 to 48) through the string the two trees share. In the blocks runs of commit 2fb40f3 (schematic) every code lies within 0.5 mV of its tap and no code is thrown out, the worse edge gives a range of 164.9 to 174.6 ps and a largest step of 3.27 to 3.64 ps with no reversal at the five corners, and the trim in use is unchanged. The Vernier part cost 293 CPU s at tt with the machine otherwise lightly loaded (operating points 28 s, trim deck 66 s against 30 s with the ideal source, curve 198 s, reference chain 1 s); in those seven blocks runs side by side on 8 cores it cost 494 to 534 s, against 405 to 464 s in the sign-off run of commit a5bda4b, so under load the operating points and the trim deck through rdac64 take back more than the cut tree of line R saves. The CPU seconds of the same deck grow by up to three quarters between a lightly loaded machine and eight runs side by side.
 
 8. Doubled wire loads
 =====================

@@ -45,22 +45,30 @@ def run_blocks(corner, gate=False):
     the short strobe-gate check (DR-6) runs too; the lane asks for it, whose
     rows gate_phase and gate_offsets read it, and the blocks runs, which a
     fault on a block row reruns, leave it out. A slicer that does not
-    resolve leaves the model and the training out, since they need its
-    offset, and a Vernier line that loses edges leaves out the strobe path,
+    resolve ends the bench after its own figures, since the model and the
+    training need its offset and its row reads nothing else (design review,
+    RR-8), and a Vernier line that loses edges leaves out the strobe path,
     the model and the training, which need its curve; the other blocks are
     still measured. Line S's code step (code_step) runs in the blocks runs
     at single wire loads, not in the lane's.
     """
     from .blocks import edges, phase_det, slicer, strobe_path, vernier, vref_settle
 
-    # the slicer first: a slicer that resolves nothing stops the bench before
-    # the costlier sub-benches run; the VREF settling feeds the model's VREF
+    # the slicer first: a slicer that resolves nothing ends the bench with
+    # its own figures, since every other figure of the blocks either needs
+    # its offset or is read by no row that such a slicer leaves standing;
+    # the VREF settling feeds the model's VREF
     figures, cpu = {}, {}
     for module in (slicer, vernier, phase_det, edges, vref_settle):
         name = module.__name__.rsplit(".", 1)[1]
         start = time.process_time(), _child_cpu()
         figures.update(module.measure(sub_corner(corner, name)))
         cpu[name] = _child_cpu() - start[1] + time.process_time() - start[0]
+        if module is slicer and not figures.get("slicer_resolved", 1.0):
+            print(f"at {corner.name}: the slicer does not resolve, so the bench ends with its figures",
+                  file=sys.stderr)
+            figures.update({"trained": None, "model_skipped": 1, "cpu_slicer_s": cpu[name]})
+            return figures
 
     # the strobe path and the model stand on the Vernier curve; a line that
     # lost edges has none, and its rows fail by the Vernier figures
