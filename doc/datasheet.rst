@@ -722,6 +722,8 @@ Blocks bench CPU, s                          625        634        650        68
 
 The three blocks runs with doubled loads cost 615 to 659 CPU s, the logic bench 162 CPU s and its fault's rerun 192 CPU s, the slicer fault's reruns at ss_hot and ss_cold 511 and 517 CPU s, and the flow bench 1,498 CPU s. The Vernier curve through rdac64 costs a blocks run about 200 to 330 CPU s more than the ideal source did (the Vernier part 405 to 464 CPU s in this run against 129 to 139 s in that of commit 984639c), in the lanes' blocks part too, and the tap trees cut to their selected paths save the lane transient about a fifth (644 to 728 CPU s against 1,028 s at tt before). The sign-off run of commit 984639c, with the ideal source and the whole trees, cost 14,644 CPU s beside other ngspice runs, and that of commit c5ce733 14,059 CPU s alone on the machine. The CPU seconds of the same simulations vary by up to a fifth between runs, and every sum so far is over the budget. The blocks runs and the flow bench cost more than planned (section 10, cpu_budget).
 
+The sign-off run of commit ace9e8a, on a clean clone alone on the machine, cost 14,064 CPU s against the present budget of 13,000 CPU s, 1,064 s over, and its sign-off took 35 minutes on 8 cores: lanes 1,345 to 1,487 CPU s (4.6 to 5.1 CPU s a simulated bit), blocks runs 650 to 791 s, of which the code step 86 to 117 s, doubled-load blocks runs 441 to 452 s, the flow bench 1,844 s, the logic bench 229 s and its fault's rerun 134 s. The slicer fault's reruns cost 0.9 s each, because the blocks bench now ends after a slicer that does not resolve, once its figures are printed.
+
 9.4 Release
 -----------
 
@@ -754,9 +756,6 @@ The rows and items that stand on the pending list are given below with their sta
    * - code_step
      - spec, unmet
      - Line S leaves the band between codes 31 and 32 by 72.1 to 88.0 ps at the five corners with the code bits skewed across the window the logic's constraints allow, and by 10.8 ps at tt with the bits together, from the stale charge of the tree's newly selected branch (design notes, 7.11). Double-buffered tap trees with the string at a quarter of its resistance met 1.06 to 1.38 ps on prototype decks at the five corners; they are not built yet, nor their settling in the benches, the idle move, the model and the vote.
-   * - vref_trained_offset
-     - spec, stretch, no figure
-     - The blocks bench does not yet print the trained VREF's offset from the middle of the worst-case eye at each slicer's trained instant.
    * - code_skew
      - open
      - The flow holds every DAC code bit between 40 and 350 ps after the word-clock edge at both library corners, and the bits of one step arrived within 65 ps of each other at the slow corner and 37 ps at the fast one after global routing, and within 61 and 37 ps on the extracted layout of ``make flow`` (section 8.7). What a skew of that size does to the control voltage behind the tap trees is not simulated, and the codes do not step in Gray order (design notes, 12.7).
@@ -766,9 +765,12 @@ The rows and items that stand on the pending list are given below with their sta
    * - dead_zone
      - open
      - The transistor dead-zone scan is recorded at ss_hot with wire_scale 1 only (half width 4.08 ps against the derived 1.75 ps, which it replaces there), and the other corners and doubled loads budget the derived figure, which takes the edge receiver as an ideal sampler, and need a scan each of about 1,600 CPU s (design notes, 4.7). The ss_hot record was measured before flop R moved one reference cell behind the B clock, which moved the A and B sampling instants by at most 0.026 ps (design notes, 4.6).
+   * - vref_trained_offset
+     - stretch row, not built
+     - The blocks bench does not yet print the trained VREF's offset from the middle of the worst-case eye at each slicer's trained instant. A stretch row without a figure fails nothing, so it stands on the pending list under its own key.
    * - cpu_budget
      - open, out of reach
-     - The clean-clone sign-off run of commit a5bda4b cost 15,075 CPU s in 65 minutes on 8 cores, beside a release run, against 12,000 CPU s and 30 minutes, 3,075 s over; a blocks run cost 625 to 692 CPU s against the 400 s allowed with the DAC in the Vernier curve, of which the curve through rdac64 is about 320 s and the strobe path about 170 s. The lanes' tap trees cut to their selected paths save a fifth of a lane deck, but each of the five lanes repeats the blocks its training needs. Out of reach after three recorded attempts (doc/attempts, cpu_budget_1 to cpu_budget_3); section 9.3.
+     - The clean-clone sign-off run of commit ace9e8a cost 14,064 CPU s against 13,000 CPU s, 1,064 s over, in a sign-off of 35 minutes on 8 cores (section 9.3). Before it, the run of commit a5bda4b cost 15,075 CPU s in 65 minutes on 8 cores, beside a release run, against 12,000 CPU s and 30 minutes, 3,075 s over; a blocks run cost 625 to 692 CPU s against the 400 s allowed with the DAC in the Vernier curve, of which the curve through rdac64 is about 320 s and the strobe path about 170 s. The lanes' tap trees cut to their selected paths save a fifth of a lane deck, but each of the five lanes repeats the blocks its training needs. Out of reach after three recorded attempts (doc/attempts, cpu_budget_1 to cpu_budget_3); section 9.3.
    * - retime_race
      - open
      - In the detector's full function scan at ss_cold with doubled loads, flop A's output changed 4.0 ps after flop R's clock pin, and R's sampling instant a few ps after its pin still took the settled value, so the scan passed; the margin of that race is not measured (design notes, 4.6).

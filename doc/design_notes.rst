@@ -258,7 +258,7 @@ Each failure met while building the lane is listed below with its cause and the 
    The model sets were made again from the blocks bench of commit 2d1f96a, whose Vernier curves come through rdac64 and whose odd slicers ride the falling curve (7.10); the step-table defaults and the supply sets followed. The logic bench of commit a5bda4b on them ran 37 cases with 5 listed misses, as before, but not the same five. The skew sweeps end 1.25 codes (ss_cold) and 1.47 codes (ff_cold) from the model's eye-centre code, against 1.72 and 1.38 before; the restart case forced to ff_cold's narrowest trim ends 2 codes from it (S 45 against 47); the trim choice takes trim 2 where the bench rule gives 1 at the same two of 16 ss_cold skews; the case trained at tt and moved to 125 °C passes at 6.9 ps. A case that passed before now misses: RL-1, data that stops at the first word of step 5 at tt, is flagged as missing data with no other flag, but C ends one code lower than at the stop (30 to 29), where the case asks that C be held exactly; the stops in steps 4, 6 and 7 hold C. Whether the move comes from a decision of the words before the stop, still in the detector's and the loop's pipeline, or from a vote after it, was not traced; not fixed.
 
 10.15 Logic cases on the curves started from the DAC's operating point
-   The model sets were made again from the blocks runs of commit 2fb40f3, whose Vernier curves and trim points start each code from rdac64's operating point at that code (7.12), and the step-table defaults and the supply sets followed. The curves moved by tenths of a picosecond, and the trained line S code at tt by one (28 against 27). The logic bench on them ran 37 cases with 6 listed misses, one more than before. The skew sweeps end 1.12 codes from the model's eye-centre code at tt and at ff_cold, against 1 allowed, where ss_cold now passes at 1.00 and ff_cold read 1.47 before; the restart case forced to ff_cold's narrowest trim ends 3 codes from it (S 44 against 47); the trim choice takes trim 2 where the bench rule gives 1 at the same two of 16 ss_cold skews; data that stops at the first word of step 5 at tt still moves C from 30 to 29 (design review, RR-5); and the case trained at tt and moved to 125 °C misses again, at 8.9 ps against 8.33 ps, as in 10.13, with C ending its dither one code lower. No fix was made for these; the row stays recorded out of reach (pending list, logic_failures).
+   The model sets were made again from the blocks runs of commit 2fb40f3, whose Vernier curves and trim points start each code from rdac64's operating point at that code (7.12), and the step-table defaults and the supply sets followed. The curves moved by tenths of a picosecond, and the trained line S code at tt by one (28 against 27). The logic bench on them ran 37 cases with 6 listed misses, one more than before. The skew sweeps end 1.12 codes from the model's eye-centre code at tt and at ff_cold, against 1 allowed, where ss_cold now passes at 1.00 and ff_cold read 1.47 before; the restart case forced to ff_cold's narrowest trim ends 3 codes from it (S 44 against 47); the trim choice takes trim 2 where the bench rule gives 1 at the same two of 16 ss_cold skews; data that stops at the first word of step 5 at tt still moves C from 30 to 29 (design review, RR-5); and the case trained at tt and moved to 125 °C misses again, at 8.9 ps against 8.33 ps, as in 10.13, with C ending its dither one code lower. No fix was made for these; the row stays recorded out of reach (pending list, logic_failures). The new step-table defaults also change a trained code on the blocks' own model: in the sign-off run of commit ace9e8a the training at ss_hot chooses trim 1 where the bench rule gives 0, as the logic bench's trim-choice case does at two ss_cold skews, and trains C 41 and line S 34 against 45 and 36 in the blocks runs of commit 2fb40f3, which ran with the defaults before; the timing margin there reads 0.192 UI against 0.220 UI and the lane's centring +0.025 UI, both within their limits.
 
 11. Idle and wake on transistors
 ================================
