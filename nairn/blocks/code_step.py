@@ -6,13 +6,11 @@ import numpy as np
 from .. import kitcells, spice
 from ..lane import METHOD, SOLVER, STEP_PS
 from ..measure import crossings
-from . import tap_path
-from .vernier import KIT, PERIOD, START, STROBE_SOURCE, TRIM_OHM
+from .vernier import KIT, LINE_R_CODE, PERIOD, START, STROBE_SOURCE, TRIM_OHM, line_r_cut
 
 UI_PS = 1e12 / 12e9
 WORD = 1 / 750e6
 LOW, HIGH = 31, 32
-LINE_R_CODE = 32
 
 # the logic's constraints hold every DAC code bit between these two times
 # after the word clock (flow/lane_logic.sdc)
@@ -272,12 +270,11 @@ def combine(rows):
 # ----------------------------------------------------------------------------
 def run_deck(corner, start, moves, trim, levels, window=WINDOW):
     steps = plan(moves, window)
-    written = tap_path.write(corner.workdir, {"code_s": tap_path.WHOLE, "code_r": LINE_R_CODE},
-                             blocks=("rdac64",))
+    dac = line_r_cut(corner, "rdac64_line_r_cut.sp")
     body, control, stop = deck(start, steps, trim, levels, corner.vdd)
     kit = kitcells.write(corner.workdir, KIT + ("INVx2_ASAP7_75t_R",))
     result = spice.run(corner, f"code_step_from{start}", f'.include "{kit}"\n' + body, control,
-                       levels=(written["rdac64"],) + LEVELS)
+                       levels=(dac,) + LEVELS)
     return result.wave("code_step"), steps, result.cpu_s
 
 
