@@ -160,11 +160,12 @@ tap_path: netlist
 	$(PYTHON) -m nairn.blocks.tap_path_check --corner $(TAP_PATH_CORNER) --trim $(TAP_PATH_TRIM) \
 	    --workdir build/run/tap_path_$(TAP_PATH_CORNER) | tee build/run/tap_path_$(TAP_PATH_CORNER).figures
 
-# the transistor lane at ff_hot with both rdac64 tap trees whole while line
-# S steps 30 -> 31 -> 32 -> 31 (line R with it) on word-clock edges, the
-# code bits skewed as the flow measured at the fast library corner, outside
-# CI (RR-1); the record, failures too, goes to tests/cases/ and the plot to
-# the run folder
+# the transistor lane at ff_hot with all four rdac64 tap trees whole while
+# line S steps 30 -> 31 -> 32 -> 31 (line R a word ahead), each step written
+# into the idle tree on a word-clock edge with the code bits skewed as the
+# flow measured at the fast library corner and swapped in a word later, as
+# the logic's ping-pong does, outside CI (RR-1); the record, failures too,
+# goes to tests/cases/ and the plot to the run folder
 TRACK_STEP_DIR ?= build/run/track_step
 TRACK_STEP_RUN ?= commit $$(git rev-parse --short HEAD)
 TRACK_STEP_ARGS ?=

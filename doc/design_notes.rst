@@ -191,6 +191,15 @@ Each failure met while building the lane is listed below with its cause and the 
 7.12 A forced start that hid a broken tree
    The curve's bench switches started line S's tree from levels computed from the taps of one operating point, taken with line S at code 0 and line R at 63, while the curve ran line R at 32, and the trim points drove vctl from an ideal source at each tap (design review, RR-2). An open tap switch, or a dead complement inverter, was then forced to the right level, held it on its own capacitance, and the Vernier rows passed. Each code's levels now come from an operating point of rdac64 at that code with line R at 32, one ngspice run with an ``op`` a code, and a code whose output lies more than 2 mV off its own tap, or line R's off tap 32, is no reading: it counts out of vernier_codes and stands at its read window on the curve, as a lost edge does. With one switch of the tree removed (Npb3_1) the check flags codes 12 and 15, 166 and 126 mV off, in a unit test through ngspice; the Vernier bench at tt with Npa3_6 removed ran to its end with codes 48 to 51 thrown out (13 to 15 mV off), vernier_codes 60 and four reversals. A dead complement inverter of bit 0 is caught narrowly, because its floating gate settles near 0.52 V and codes 1 and 3 read 2.3 to 3 mV off. From zero volts Newton failed at every code before gmin stepping converged, about 0.4 CPU s a code, so the first Newton pass is skipped; source stepping alone hung at ss_cold. The trim points now come through rdac64 with the same start. A trim change kicks vctl through the line's switched loads by up to 15 mV for about 200 ps, which the tree restores slowly, so the trim slots hold the bench switches 150 ps: against slots three times as long they read within 1.24 ps (rising) and 1.06 ps (falling) at tt, where a 40 ps hold read up to 3.8 ps off and the ideal source 1.5 ps. Line R's tree in the curve deck is cut to its selected path at code 32; against the whole tree at tt the curve moved by at most 0.042 ps (rising) and 0.019 ps (falling), and the deck cost 239 against 334 CPU s (tests/cases/vernier_line_r_cut_tt.json, schematic). The same runs show vctl_r, line R's output, taking a 6 mV spike of about 20 ps at each change of several of line S's bits (15 to 16, 31 to 32, 47 to 48) through the string the two trees share. In the blocks runs of commit 2fb40f3 (schematic) every code lies within 0.5 mV of its tap and no code is thrown out, the worse edge gives a range of 164.9 to 174.6 ps and a largest step of 3.27 to 3.64 ps with no reversal at the five corners, and the trim in use is unchanged. The Vernier part cost 293 CPU s at tt with the machine otherwise lightly loaded (operating points 28 s, trim deck 66 s against 30 s with the ideal source, curve 198 s, reference chain 1 s); in those seven blocks runs side by side on 8 cores it cost 494 to 534 s, against 405 to 464 s in the sign-off run of commit a5bda4b, so under load the operating points and the trim deck through rdac64 take back more than the cut tree of line R saves. The CPU seconds of the same deck grow by up to three quarters between a lightly loaded machine and eight runs side by side.
 
+7.13 Double-buffered tap trees
+   The cure of 7.11 is built. Each output of rdac64 (line S and line R) and of the VREF DAC has two tap trees on its string and a 2:1 transmission-gate mux at their outputs (2-fin nmos_slvt, 4-fin pmos_lvt, a local complement of sel), and the logic drives them through ``rtl/dac_pingpong.sv``: on a word-clock edge where the code differs from the driving tree's, the new code goes into the idle tree, and on the next edge sel flips to it, so the driving tree's bits never move, the idle tree has a word to settle, and a step is one edge of one bit that no skew splits across two word clocks. A register beside a single tree was not taken: with the bits together the stale charge of the newly selected branch alone moved line S 10.8 ps outside the band at tt (7.11). A filter on vctl would have had to hold its time constant within a stated range behind a tree of 13 to 55 kΩ at every code and corner.
+
+   Writing the idle tree still disturbs the line: its leaf gates kick the string's taps, and the driving tree passes the kick to vctl. The coupling is through the string, not through the off mux (the same deck with the idle side's mux removed read the same to 0.01 ps), and the excursion scales with the string's resistance: on one deck at tt (32 to 31, bit 5 early, the working tree before the commit that built the trees, schematic) the line moved 1.96 ps before the swap with the string at 4 kΩ, 1.02 ps at 2 kΩ and 0.55 ps at 1 kΩ. The string is at 2 kΩ, an eighth of the single-tree string, with its taps unchanged: about 245 µW, under 3 fJ a bit of the byte. The VREF DAC keeps its 16 kΩ string, since it steps only in training, whose search waits hundreds of words after each step.
+
+   The code-step deck now writes tree B of line S with the other code, bit 5 at one end of the 40 to 350 ps window and the other bits at the other, both ways round and in both directions (four decks), and flips sel a word later at 40 ps, the window's early end, which leaves the idle tree the least time to settle; tree A, which holds its code, runs cut to its path. The swap a word after the write is the whole of a step of C's dither between two codes the trees already hold, and of every step back. On the working tree (schematic, one run a corner side by side on 8 cores) the line stays within 1.02 ps of the band at tt, 0.73 ps at ss_hot, 0.84 ps at ss_cold, 1.07 ps at ff_hot and 1.18 ps at ff_cold, every step ends within 0.03 ps of the new code's delay, and the swap itself is monotone: the line approaches the new delay with a time constant of 78 to 140 ps (code_step_tau_ps) and lies within 0.2 ps of it 350 to 521 ps after sel (code_step_lag_ps). Seven time constants are at most 980 ps, under one word clock, so every wait of a word or more after a swap covers them. The four decks cost 133 to 142 CPU s a corner.
+
+   ``make track_step`` on the same tree, the transistor lane at ff_hot with all four trees of rdac64 whole, line S stepping 30, 31, 32 and 31 through its ping-pong (bits 0 to 4 at 77 ps, bit 5 at 40 ps, sel at 40 ps a word later, line R a word ahead): no bit error in 160, clk_e within 0.49 ps and clk_o within 0.31 ps of the band between the codes' settled delays at every step, against 27.7 ps before the cure (tests/cases/track_step_ff_hot.json, and the run before the cure in tests/cases/track_step_ff_hot_single_tree.json; 936 CPU s).
+
 8. Doubled wire loads
 =====================
 

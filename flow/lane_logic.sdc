@@ -31,10 +31,15 @@ set_output_delay 133 -clock clk_tx [get_ports tx_half*]
 set_load 2 [all_outputs]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_SL -pin Y [all_inputs]
 
-# The DAC codes change while the strobe runs, and a binary step passes
-# other taps while its bits are skewed, so every code bit must reach its
-# port between 40 and 350 ps after the word-clock edge at both corners;
-# report.tcl prints the spread within each corner.
+# The DAC codes change while the strobe runs. Each output's two tap trees
+# are double-buffered: a new code is written into the idle tree, whose
+# bits may pass other taps while skewed since they need only settle within
+# their word, and the mux's sel swaps the trees at the next word-clock
+# edge, so a step of a line or of VREF lands on sel's edge. Every code
+# port, both trees, sel and trim, must reach its port between 40 and
+# 350 ps after the word-clock edge at both corners. The loop model counts
+# a line's lag after a step from the late end (SEL_LATE_PS in
+# nairn/model/loop.py); report.tcl prints the spread within each corner.
 set code_ports [get_ports {code_r* code_s* vref_code* trim*}]
 set_output_delay -max [expr 1333 - 350] -clock clk $code_ports
 set_output_delay -min -40 -clock clk $code_ports

@@ -44,7 +44,9 @@ foreach {kind name} {max setup min hold} {
   puts "nairn $name slack [expr {$worst eq "" ? "INF" : [format %.2f $worst]}]"
 }
 
-# arrival of every DAC code bit, latest and earliest
+# arrival of every DAC code port, latest and earliest: both tap trees and
+# the mux select of line R, line S and VREF, and trim (41 ports, one
+# path each, within the 100 a group may list)
 set code_ports [get_ports {code_r* code_s* vref_code* trim*}]
 puts "nairn code arrivals max"
 report_checks -path_delay max -to $code_ports -format end -group_path_count 100 -endpoint_path_count 1

@@ -145,6 +145,12 @@ def model_and_training(corner, figures):
 
     out, eyes = model.evaluate(figures)
     merged = {**figures, **out}
+    if "code_step_lag_ps" not in merged:
+        lag, source = committed_lag(corner.name)
+        merged["code_step_lag_ps"] = lag
+        print(f"at {corner.name}: the code step does not run in this bench, so the model's line lag is "
+              f"{lag:.0f} ps from {source}", file=sys.stderr)
+    out["model_line_lag_ps"] = merged["code_step_lag_ps"]
     params = model_params.from_figures(merged, corner.name,
                                        generator=f"blocks bench at {corner.name}")
     model_params.save(params, Path(corner.workdir) / "model_params.json")
@@ -179,6 +185,26 @@ def model_and_training(corner, figures):
     out["vref_centre_error_mv"] = abs(trained["vref_centre_error_mv"])
     out.update(at_codes(params, eyes, figures, out, trained))
     return out, trained
+
+
+# The code step runs in the blocks bench alone at single wire loads (its
+# CPU), so a bench without it (the lane's blocks, doubled loads) gives its
+# model the lag of the committed model set at its corner, made from the
+# blocks runs that the set names, or, at a corner without a set, the largest
+# of the five corners' sets.
+LAG_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+
+
+def committed_lag(name, folder=None):
+    """(line_lag_ps, where it came from) for a bench without the code step."""
+    from .model import params as model_params
+
+    folder = Path(__file__).resolve().parent.parent / "tests" / "cases" if folder is None else Path(folder)
+    own = folder / f"model_{name}.json"
+    if own.is_file():
+        return model_params.load(own).line_lag_ps, f"tests/cases/{own.name}"
+    lags = [model_params.load(folder / f"model_{corner}.json").line_lag_ps for corner in LAG_CORNERS]
+    return max(lags), "the largest of the five corners' sets in tests/cases"
 
 
 def at_codes(params, eyes, figures, out, codes):

@@ -85,25 +85,44 @@ def derate_pct(sdc_text):
 SLACK_LINE = re.compile(r"^nairn (setup|hold) slack (-?[0-9.eE+-]+|INF)$", re.M)
 
 
-CODE_PORTS = 20
-ARRIVAL_LINE = re.compile(r"^(code_r|code_s|vref_code|trim)\[(\d+)\] \(output\)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+"
-                          r"(-?[0-9.]+) \((?:MET|VIOLATED)\)$", re.M)
+# Every DAC code port of lane_logic, 41 in all: the two tap trees of line R,
+# line S and VREF (6 bits each), the select of each output's mux, and the
+# two trim bits. A step of a line or of VREF now lands on its sel edge, so
+# the sel ports are the ones whose arrival matters most; the idle tree's
+# bits only need to settle within their word, before the swap a word later.
+# The SDC still holds every port to the same window, so all count.
+DAC_OUTPUTS = ("code_r", "code_s", "vref_code")
+DAC_TREES = ("a", "b")
+DAC_BITS = 6
+TRIM_BITS = 2
+CODE_PORTS = tuple([f"{output}_{tree}[{bit}]" for output in DAC_OUTPUTS for tree in DAC_TREES
+                    for bit in range(DAC_BITS)]
+                   + [f"{output}_sel" for output in DAC_OUTPUTS]
+                   + [f"trim[{bit}]" for bit in range(TRIM_BITS)])
+ARRIVAL_LINE = re.compile(r"^(\S+) \(output\)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+(-?[0-9.]+) \((?:MET|VIOLATED)\)$",
+                          re.M)
+MISSING_SHOWN = 6
+
+
+def code_arrivals(table, kind):
+    """Arrival (ps) of every code port in one table; FlowError naming the ports it lacks."""
+    found = {port: float(actual) for port, _, actual, _ in ARRIVAL_LINE.findall(table) if port in CODE_PORTS}
+    missing = [port for port in CODE_PORTS if port not in found]
+    if missing:
+        shown = ", ".join(missing[:MISSING_SHOWN]) + (", ..." if len(missing) > MISSING_SHOWN else "")
+        raise FlowError(f"{len(missing)} of the {len(CODE_PORTS)} code ports have no {kind} arrival "
+                        f"in the report: {shown}")
+    return found
 
 
 def code_skew_ps(text):
-    """Latest late arrival less earliest early arrival over the DAC code bits."""
+    """Latest late arrival less earliest early arrival over the DAC code ports."""
     try:
         late = text[text.index("nairn code arrivals max"):text.index("nairn code arrivals min")]
         early = text[text.index("nairn code arrivals min"):text.index("nairn code arrivals end")]
     except ValueError as err:
         raise FlowError("the report has no code arrival tables") from err
-    arrivals = {}
-    for kind, table in (("late", late), ("early", early)):
-        found = {f"{name}[{bit}]": float(actual) for name, bit, _, actual, _ in ARRIVAL_LINE.findall(table)}
-        if len(found) != CODE_PORTS:
-            raise FlowError(f"{len(found)} {kind} code arrivals in the report, not {CODE_PORTS}")
-        arrivals[kind] = found
-    return max(arrivals["late"].values()) - min(arrivals["early"].values())
+    return max(code_arrivals(late, "late").values()) - min(code_arrivals(early, "early").values())
 
 
 def slacks(text):

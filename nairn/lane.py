@@ -26,16 +26,24 @@ LEVELS = ("ser_tree8", "lane_tx", "channel1", "channel3", "rdac64", "vernier_lin
           "vref_dac", "vref_filter", "clk_split", "rx_clkgen", "rx_strobe", "rx_slice", "phase_det", "lane_rx")
 # The codes are held for the whole run, so rdac64 and vref_dac come from the
 # run folder with each tap tree cut to its selected path (blocks/tap_path.py):
-# 13 or 14 of each tree's 140 devices stay, and the lane at tt took 20 % less
-# CPU. Against the whole trees (make tap_path, tt) the strobe-path delays at
-# codes 0, 32 and 63 stay within 0.06 ps and VREF's level and clocked kick
-# within 0.02 mV. Only the start from zero differs: the DAC node recovers
-# sooner from the supply ramp (at tt 2.0 mV higher at 1 ns, 0.5 mV at 8 ns),
-# so vref_drift_mv read 1.2 mV and vref_error_mv 0.8 mV less (pending list,
-# vref_start).
+# 13 or 14 of each tree's 140 devices stay, and both trees of an output are
+# cut at its held code. Against the whole trees (make tap_path, tt, with the
+# two trees an output) the strobe-path delays at codes 0, 32 and 63 stay
+# within 0.005 ps, for 117 against 267 CPU s, and VREF's level and clocked
+# kick within 0.005 mV. On the single-tree DACs the cut saved 20 % of the
+# lane's CPU at tt; only the start from zero differed: the DAC node
+# recovered sooner from the supply ramp (at tt 2.0 mV higher at 1 ns, 0.5 mV
+# at 8 ns), so vref_drift_mv read 1.2 mV and vref_error_mv 0.8 mV less
+# (pending list, vref_start).
 CUT_TREES = True
+# lane_rx's DAC ports with the codes held: both trees of each output on the
+# same code nets and each sel at ground, so tree A drives and no tree's bits
+# move. Line S and line R first, then VREF.
+HELD_STROBE_PORTS = ("cs0 cs1 cs2 cs3 cs4 cs5 cs0 cs1 cs2 cs3 cs4 cs5 0 "
+                     "cr0 cr1 cr2 cr3 cr4 cr5 cr0 cr1 cr2 cr3 cr4 cr5 0")
+HELD_VREF_PORTS = "vr0 vr1 vr2 vr3 vr4 vr5 vr0 vr1 vr2 vr3 vr4 vr5 0"
 NEIGHBOUR_SEEDS = (0x35, 0x5A)
-# line S's control voltage, behind its tap tree
+# line S's control voltage, behind the mux of its two tap trees
 VCTL_S = "v(xrx.xstrobe.vctl_s)"
 
 # Transient step limit, method and solver of the lane. The strobe-path and
@@ -112,10 +120,14 @@ def vref_level(figures, code):
     return level
 
 
-def deck(codes, words=WORDS, vref_v=None, code_lines=None, probes=()):
+def deck(codes, words=WORDS, vref_v=None, code_lines=None, probes=(), strobe_ports=HELD_STROBE_PORTS):
     """The lane deck. code_lines, where given, replaces line S's and line R's
-    held code bits (a run that steps them), and probes adds vectors to the
-    recorded waveform; the defaults are the sign-off lane."""
+    held code bits (a run that steps them), strobe_ports the nets on
+    lane_rx's 26 ports from csa0 to rsel that those lines drive, and probes
+    adds vectors to the recorded waveform; the defaults are the sign-off
+    lane, whose codes are held."""
+    if len(strobe_ports.split()) != 26:
+        raise ValueError(f"lane_rx takes 26 nets from csa0 to rsel, not {len(strobe_ports.split())}")
     bits = prbs.prbs7(8 * words)
     left = prbs.prbs7(8 * words + 8, seed=NEIGHBOUR_SEEDS[0])[8:]
     right = prbs.prbs7(8 * words + 16, seed=NEIGHBOUR_SEEDS[1])[16:]
@@ -156,8 +168,9 @@ vclr clr 0 0
 {held_lines if code_lines is None else code_lines.strip()}
 {static_bits("tr", codes["trim"], 2, "trim")}
 {static_bits("vr", codes["vref_code"], 6, "vr")}
-xrx rx_dq rx_sp rx_sn en rst clr cs0 cs1 cs2 cs3 cs4 cs5 cr0 cr1 cr2 cr3 cr4 cr5 trim1 trim0
-+ vr0 vr1 vr2 vr3 vr4 vr5 q0 q1 q2 q3 q4 q5 q6 q7 dec flag vdd_dq vdd_stb 0 lane_rx
+xrx rx_dq rx_sp rx_sn en rst clr
++ {strobe_ports} trim1 trim0
++ {HELD_VREF_PORTS} q0 q1 q2 q3 q4 q5 q6 q7 dec flag vdd_dq vdd_stb 0 lane_rx
 
 * word-clock flops stand in as loads of the demux outputs
 {chr(10).join(f"xql{i} 0 vdd_b q{i} ql{i} INVx1_ASAP7_75t_R" for i in range(8))}

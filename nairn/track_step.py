@@ -23,11 +23,17 @@ VREF_CODE = 25
 
 # line S's path: the dither across 31/32 at the trained code
 PATH_STEPS = (-1, 0, 1, 0)
-# word-clock edges of the steps, counted from the first one
+# word-clock edges at which line S's ping-pong writes its idle tree,
+# counted from the first one; it swaps a word later (rtl/dac_pingpong.sv),
+# and line R, whose code C leads line S's by a word (rtl/line_offset.sv),
+# writes and swaps a word earlier
 STEP_WORDS = (2, 5, 8)
 # bits 0 to 5 after the word-clock edge, ps: the fast library corner's
 # spread of the code bits' arrivals, bit 5 37 ps early (flow bench)
 ARRIVAL_PS = (77.0, 77.0, 77.0, 77.0, 77.0, 40.0)
+# sel after the word-clock edge, ps: the early end of that spread, which
+# leaves the idle tree the least time to settle before the swap
+SEL_PS = 40.0
 CODE_OHM = 1000
 CODE_EDGE_PS = 15.0
 # 160 PRBS7 bits: 1.2 times the sign-off lane's run
@@ -48,7 +54,7 @@ PAIR_FROM_PS = 1000.0
 VCTL_S = lane.VCTL_S
 VCTL_R = "v(xrx.xstrobe.vctl_r)"
 # the lane's own waveform holds vctl_s already
-PROBES = (VCTL_R,) + tuple(f"v(cs{bit})" for bit in range(6))
+PROBES = (VCTL_R, "v(ssel)", "v(rsel)", "v(csa5)", "v(csb5)", "v(csa0)", "v(csb0)")
 TITLE = "track_step"
 # lane.deck writes its waveform to lane.dat
 WAVE = "lane"
@@ -85,6 +91,59 @@ def check_path(path):
     if any(not 0 <= c < 64 for c in codes):
         raise StepError(f"codes {codes} leave 0 to 63")
     return codes
+
+
+def pingpong_sources(line, path, edges_ps, arrival_ps, sel_ps=SEL_PS):
+    """One line's double-buffered DAC driven as the logic drives it.
+
+    line is "s" or "r". At each edge in edges_ps the idle tree takes the
+    path's next code, each bit that moves at its own arrival after the edge,
+    and a word later sel flips to it. Both trees start on the path's first
+    code with sel low (tree A drives). Returns (deck lines, the 13 nets on
+    lane_rx's ports for this line's trees and sel).
+    """
+    if line not in ("s", "r"):
+        raise StepError(f"line {line!r} is neither s nor r")
+    path = check_path(path)
+    arrival = check_arrivals(arrival_ps)
+    if not CODE_EDGE_PS / 2 <= float(sel_ps) <= WORD_CLOCK_PS - CODE_EDGE_PS:
+        raise StepError(f"sel arrives {sel_ps} ps after its word-clock edge, outside the word")
+    edges = [float(e) for e in edges_ps]
+    if len(edges) != len(path) - 1:
+        raise StepError(f"{len(path) - 1} steps but {len(edges)} word-clock edges")
+    if any(b - a < 2 * WORD_CLOCK_PS - 1e-6 for a, b in zip(edges, edges[1:])) or edges[0] <= lane.SUPPLY_RAMP_PS:
+        raise StepError("steps must fall on word-clock edges two words apart or more (a write and its swap), "
+                        "after the supply ramp")
+    held = {"a": path[0], "b": path[0]}
+    moves = {(tree, bit): [] for tree in "ab" for bit in range(6)}
+    swaps, driving = [], "a"
+    for edge, code in zip(edges, path[1:]):
+        idle = "b" if driving == "a" else "a"
+        for bit in range(6):
+            if (held[idle] >> bit) & 1 != (code >> bit) & 1:
+                moves[(idle, bit)].append(edge + arrival[bit])
+        held[idle] = code
+        swaps.append(edge + WORD_CLOCK_PS + float(sel_ps))
+        driving = idle
+
+    def source(name, node, start, times):
+        level = start
+        points = ["0 0", f"{lane.SUPPLY_RAMP_PS}p {'{vdd}' if level else '0'}"]
+        for middle in times:
+            points += [f"{middle - CODE_EDGE_PS / 2:.3f}p {'{vdd}' if level else '0'}",
+                       f"{middle + CODE_EDGE_PS / 2:.3f}p {'0' if level else '{vdd}'}"]
+            level = 1 - level
+        return [f"V{name} {name}_src 0 PWL({' '.join(points)})", f"R{name} {name}_src {node} {CODE_OHM}"]
+
+    lines, nets = [], []
+    for tree in "ab":
+        for bit in range(6):
+            node = f"c{line}{tree}{bit}"
+            lines += source(node, node, (path[0] >> bit) & 1, moves[(tree, bit)])
+            nets.append(node)
+    lines += source(f"{line}sel", f"{line}sel", 0, swaps)
+    nets.append(f"{line}sel")
+    return "\n".join(lines), nets
 
 
 def code_sources(prefix, node, path, edges_ps, arrival_ps):
@@ -169,6 +228,7 @@ class Plan:
     step_words: list
     arrival_ps: list
     words: int = WORDS
+    sel_ps: float = SEL_PS
 
     @property
     def offset(self):
@@ -186,12 +246,14 @@ class Plan:
 def build(plan, vref_v):
     """Deck body, control, kit cells, sent bits and stop time of the plan."""
     steps = plan.steps_ps
-    lines = (code_sources("cs", "cs", plan.path_s, steps, plan.arrival_ps) + "\n"
-             + code_sources("cr", "cr", plan.path_r, steps, plan.arrival_ps))
+    line_s, nets_s = pingpong_sources("s", plan.path_s, steps, plan.arrival_ps, plan.sel_ps)
+    line_r, nets_r = pingpong_sources("r", plan.path_r, [s - WORD_CLOCK_PS for s in steps], plan.arrival_ps,
+                                      plan.sel_ps)
     codes = {"code_s": plan.path_s[0], "code_r": plan.path_r[0], "trim": plan.trim, "vref_code": plan.vref_code}
     body, control, cells, bits, stop_ps = lane.deck(codes, words=plan.words, vref_v=vref_v,
-                                                    code_lines=lines, probes=PROBES)
-    if steps[-1] + max(plan.arrival_ps) + 8 * PERIOD_PS > stop_ps:
+                                                    code_lines=line_s + "\n" + line_r, probes=PROBES,
+                                                    strobe_ports=" ".join(nets_s + nets_r))
+    if steps[-1] + WORD_CLOCK_PS + plan.sel_ps + 8 * PERIOD_PS > stop_ps:
         raise StepError(f"the last step at {steps[-1]:.0f} ps leaves too little of the {stop_ps:.0f} ps run")
     return body, control, cells, bits, stop_ps
 
@@ -569,7 +631,9 @@ def record(path, plan, run, out=None, error=None, cpu_s=None, wall_s=None, vref_
     entry = {"generator": GENERATOR, "run": run, "corner": plan.corner, "kind": "schematic",
              "codes": {"code_c": plan.code_c, "code_s": plan.code_s, "offset": plan.offset, "trim": plan.trim,
                        "vref_code": plan.vref_code, "line_s_path": plan.path_s, "line_r_path": plan.path_r},
-             "trees": "rdac64 both tap trees whole; vref_dac cut at its held code",
+             "trees": "rdac64 with both trees of each line whole, double-buffered; vref_dac cut at its held code",
+             "swap_times_ns": [round((s + WORD_CLOCK_PS + plan.sel_ps) / 1e3, 4) for s in plan.steps_ps],
+             "sel_ps": plan.sel_ps,
              "word_clock_ps": WORD_CLOCK_PS, "step_word_clock_edges": plan.step_words,
              "step_times_ns": [round(s / 1e3, 4) for s in plan.steps_ps],
              "code_bits": {"arrival_ps_bits_0_to_5": plan.arrival_ps, "source_ohm": CODE_OHM,

@@ -15,6 +15,7 @@ module idle_wake (
   input  logic [5:0]  code_c,
   input  logic [5:0]  code_s,
   input  logic [6:0]  ui_codes,
+  input  logic        lines_settled,
 
   // received data
   input  logic        word_error,
@@ -69,7 +70,28 @@ module idle_wake (
 
   logic [15:0] count;
   logic        wake_pending;
+  logic        wake_waiting;
   logic [2:0]  marker_age;
+
+  // --------------------------------------------------------------------------
+  // Lines settled before the gate opens
+  // --------------------------------------------------------------------------
+  // A move of the lines at idle reaches each line through its DAC's
+  // ping-pong, which writes the idle tree and swaps the trees a word later;
+  // the line then settles for about seven time constants of the tree, which
+  // fit in one word. The wake's static word, whose middle opens the gate,
+  // starts only once both ping-pongs have been settled for MOVE_SETTLE_WORDS
+  // whole words, so the gate opens at least one and a half words after the
+  // last swap and the first strobe edges through it meet lines settled at
+  // their new codes. lines_settled is low from the load of C until line S's
+  // swap; it is steady through each word, and quiet counts the whole words
+  // before this one in which it was high.
+  localparam logic [2:0] MOVE_SETTLE_WORDS = 3'd1;
+
+  logic [1:0] quiet;
+  logic       lines_ready;
+
+  assign lines_ready = lines_settled && {1'b0, quiet} + 3'd1 >= MOVE_SETTLE_WORDS;
 
   // --------------------------------------------------------------------------
   // One-UI move at idle
@@ -115,6 +137,7 @@ module idle_wake (
       state           <= RUN;
       count           <= 16'd0;
       wake_pending    <= 1'b0;
+      wake_waiting    <= 1'b0;
       marker_age      <= 3'd0;
       vote_clear      <= 1'b0;
       c_load          <= 1'b0;
@@ -129,7 +152,14 @@ module idle_wake (
       moved_down      <= 1'b0;
       wake_words      <= 16'd0;
       idles           <= 16'd0;
+      quiet           <= 2'd0;
     end else begin
+
+      // whole words with both lines settled, from the last swap
+      if (!lines_settled)
+        quiet <= 2'd0;
+      else if (quiet != 2'd3)
+        quiet <= quiet + 2'd1;
 
       // pulses and the word count of each state
       vote_clear  <= 1'b0;
@@ -179,12 +209,22 @@ module idle_wake (
           end
         end
 
-        // both legs low, codes, dividers and FIFO pointers held
+        // Both legs low, codes, dividers and FIFO pointers held. A wake
+        // asked for while the lines still move waits for them, and the
+        // words it waits count towards the wake from the first of them.
         PARK: begin
           if (wake_request || wake_pending) begin
-            state        <= WAKE_STATIC;
-            count        <= 16'd1;
-            wake_pending <= 1'b0;
+            if (lines_ready) begin
+              state        <= WAKE_STATIC;
+              wake_pending <= 1'b0;
+              wake_waiting <= 1'b0;
+              if (!wake_waiting)
+                count <= 16'd1;
+            end else if (!wake_waiting) begin
+              wake_pending <= 1'b1;
+              wake_waiting <= 1'b1;
+              count        <= 16'd1;
+            end
           end
         end
 
@@ -246,6 +286,7 @@ module idle_wake (
       if (start) begin
         state        <= RUN;
         wake_pending <= 1'b0;
+        wake_waiting <= 1'b0;
       end
     end
   end

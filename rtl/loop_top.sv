@@ -23,10 +23,17 @@ module loop_top (
   output logic        fifo_hold,
   output logic        slip,
   output logic        slip_back,
-  output logic [5:0]  code_r,
-  output logic [5:0]  code_s,
+  // each DAC output's two tap trees and the select of its output mux
+  output logic [5:0]  code_r_a,
+  output logic [5:0]  code_r_b,
+  output logic        code_r_sel,
+  output logic [5:0]  code_s_a,
+  output logic [5:0]  code_s_b,
+  output logic        code_s_sel,
   output logic [1:0]  trim,
-  output logic [5:0]  vref_code,
+  output logic [5:0]  vref_code_a,
+  output logic [5:0]  vref_code_b,
+  output logic        vref_code_sel,
   output logic [15:0] tx_word,
 
   // register port
@@ -165,6 +172,18 @@ module loop_top (
   logic [15:0]        flush_words;
   logic [15:0]        wake_timeout;
   logic               gate_request;
+  logic [5:0]         code_c;
+  logic [5:0]         code_s;
+  logic [5:0]         vref_code;
+  logic [5:0]         code_r_active;
+  logic [5:0]         code_s_active;
+  logic [5:0]         vref_code_active;
+  logic               code_r_settled;
+  logic               code_s_settled;
+  logic               vref_code_settled;
+  logic               lines_settled;
+  logic               c_step;
+  logic [5:0]         discard_words;
 
   // --------------------------------------------------------------------------
   // Loop
@@ -179,6 +198,10 @@ module loop_top (
     .decision (decision)
   );
 
+  // C steps at the next edge: a load, or a vote the counter takes
+  assign c_step = c_load
+               || (loop_enable && ((vote_up && code_c != 6'd63) || (vote_down && code_c != 6'd0)));
+
   loop_vote vote (
     .clk       (clk),
     .rst_n     (reset_n),
@@ -186,6 +209,8 @@ module loop_top (
     .fresh     (fresh),
     .decision  (decision),
     .threshold (threshold),
+    .step      (c_step),
+    .discard   (discard_words),
     .done      (vote_done),
     .up        (vote_up),
     .down      (vote_down)
@@ -199,7 +224,7 @@ module loop_top (
     .enable        (loop_enable),
     .up            (vote_up),
     .down          (vote_down),
-    .code          (code_r),
+    .code          (code_c),
     .saturate_up   (saturate_up),
     .saturate_down (saturate_down)
   );
@@ -207,13 +232,58 @@ module loop_top (
   line_offset line_s (
     .clk           (clk),
     .rst_n         (reset_n),
-    .code_c        (code_r),
+    .code_c        (code_c),
     .offset        (offset),
     .override      (s_override),
     .override_code (s_override_code),
     .code_s        (code_s),
     .saturated     (line_saturated)
   );
+
+  // --------------------------------------------------------------------------
+  // DAC codes, each output's two tap trees written in turn
+  // --------------------------------------------------------------------------
+  // A new code goes into the idle tree and the output's mux swaps to it a
+  // word later, so the tree driving a line never sees its bits change. Every
+  // source of a code resets to 32, and so do both trees.
+  dac_pingpong #(.RESET_CODE(6'd32)) line_r_dac (
+    .clk     (clk),
+    .rst_n   (reset_n),
+    .code    (code_c),
+    .code_a  (code_r_a),
+    .code_b  (code_r_b),
+    .sel     (code_r_sel),
+    .active  (code_r_active),
+    .settled (code_r_settled)
+  );
+
+  dac_pingpong #(.RESET_CODE(6'd32)) line_s_dac (
+    .clk     (clk),
+    .rst_n   (reset_n),
+    .code    (code_s),
+    .code_a  (code_s_a),
+    .code_b  (code_s_b),
+    .sel     (code_s_sel),
+    .active  (code_s_active),
+    .settled (code_s_settled)
+  );
+
+  dac_pingpong #(.RESET_CODE(6'd32)) vref_dac (
+    .clk     (clk),
+    .rst_n   (reset_n),
+    .code    (vref_code),
+    .code_a  (vref_code_a),
+    .code_b  (vref_code_b),
+    .sel     (vref_code_sel),
+    .active  (vref_code_active),
+    .settled (vref_code_settled)
+  );
+
+  // Both lines at the codes asked for. A load of C is registered before
+  // the counter takes it, and line S follows C a clock later while line R's
+  // swap is still pending, so the lines read settled only once the last
+  // swap of a load has been made.
+  assign lines_settled = code_r_settled && code_s_settled && !c_load;
 
   trim_select trims (
     .clk      (clk),
@@ -315,7 +385,7 @@ module loop_top (
     .vote_done       (vote_done),
     .vote_up         (vote_up),
     .vote_down       (vote_down),
-    .code_c          (code_r),
+    .code_c          (code_c),
     .saturate_up     (saturate_up),
     .saturate_down   (saturate_down),
     .code_s          (code_s),
@@ -395,9 +465,10 @@ module loop_top (
     .trained         (trained),
     .guard_flag      (flags[8]),
     .guard           (guard),
-    .code_c          (code_r),
+    .code_c          (code_c),
     .code_s          (code_s),
     .ui_codes        (ui_codes),
+    .lines_settled   (lines_settled),
     .word_error      (word_error),
     .align_found     (align_found),
     .align_shift     (align_shift),
@@ -466,7 +537,7 @@ module loop_top (
     .flags        (flags),
     .timed_out    (timed_out),
     .step         (step),
-    .code_c       (code_r),
+    .code_c       (code_c),
     .code_s       (code_s),
     .offset       (offset),
     .trim         (trim),
@@ -505,7 +576,8 @@ module loop_top (
     .vref_dwell   (vref_dwell),
     .vref_wait    (vref_wait),
     .vref_inset   (vref_inset),
-    .vref_line_s  (vref_line_s)
+    .vref_line_s  (vref_line_s),
+    .discard_words (discard_words)
   );
 
   assign trained    = done && !fail;

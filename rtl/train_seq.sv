@@ -487,7 +487,14 @@ module train_seq (
         // Step 2, one UI in codes at the widest trim, loop open
         // --------------------------------------------------------------------
         // The detector answers within the synchroniser's two words, so half
-        // the receive path's settling is enough here.
+        // the receive path's settling is enough here. C is loaded at edge 1
+        // (counting from the edge that registers the load), line R's
+        // ping-pong writes its idle tree at edge 2 and swaps at edge 3, and
+        // the line settles over the word after the swap; the vote is cleared
+        // at edge h + 2 for a wait of h words and takes the decisions made
+        // from the word starting at edge h, so h must be at least 4. Half of
+        // the default 11 settle words is 5. The vote's own discard after the
+        // load drops the same decisions.
         UI_SETTLE: begin
           if (wait_words >= {1'b0, settle_words[15:1]}) begin
             state      <= UI_VOTE;
@@ -659,6 +666,18 @@ module train_seq (
         // --------------------------------------------------------------------
         // Step 4, line S swept with the PRBS7 checker, C held
         // --------------------------------------------------------------------
+        // Counting from the edge that moves the sweep code (edge 0), the
+        // override takes it at edge 1, line S's register at edge 2, its
+        // ping-pong writes the idle tree at edge 3 and swaps at edge 4, and
+        // the line settles over the word after the swap, so the first word
+        // sampled at the new code and settled starts at edge 5. The check
+        // reads the checker's error for the received words of the words from
+        // edge s - 1 for s settle words (the received word, its register and
+        // the checker's), whose first bits are predicted from the word before;
+        // the FIFO reads each word three words after its strobe edges, so the
+        // oldest sample checked was taken in the word from edge s - 5, and s
+        // must be at least 10. The default of 11 keeps the word of margin that
+        // 8 had before the ping-pong, when line S took its code at edge 2.
         EYE_SETTLE: begin
           s_override_code <= sweep_code;
           if (wait_words >= settle_words) begin

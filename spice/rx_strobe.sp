@@ -6,13 +6,15 @@
 * and precharge gates, which such a load presents to clk_split. The replica
 * split carries the same load as the main one, so both track over PVT.
 .subckt rx_strobe pad_sp pad_sn en rst
-+ cs0 cs1 cs2 cs3 cs4 cs5 cr0 cr1 cr2 cr3 cr4 cr5 trim1 trim0
++ csa0 csa1 csa2 csa3 csa4 csa5 csb0 csb1 csb2 csb3 csb4 csb5 ssel
++ cra0 cra1 cra2 cra3 cra4 cra5 crb0 crb1 crb2 crb3 crb4 crb5 rsel trim1 trim0
 + vref clk_e clk_o stb_r div2 div2b div4 div4b vdd vss
 
 * strobe receiver and control voltages; vref comes from the byte's VREF DAC
 * and feeds only the replica's dummy slicer here
 xstb   pad_sp pad_sn en stb vdd vss stb_rx
-xdac   cs0 cs1 cs2 cs3 cs4 cs5 cr0 cr1 cr2 cr3 cr4 cr5 vctl_s vctl_r vdd vss rdac64
+xdac   csa0 csa1 csa2 csa3 csa4 csa5 csb0 csb1 csb2 csb3 csb4 csb5 ssel
++ cra0 cra1 cra2 cra3 cra4 cra5 crb0 crb1 crb2 crb3 crb4 crb5 rsel vctl_s vctl_r vdd vss rdac64
 
 * line S to the slicer clocks
 xls    stb vctl_s trim1 trim0 line_s vdd vss vernier_line

@@ -2,7 +2,14 @@
 * vref_dac.sp : slicer reference, 64 steps from 0.3 to 0.7 vdd
 * ----------------------------------------------------------------------------
 * Unit 100 ohm: 16 kohm from vdd to vss, 4 kohm at the middle tap.
-.subckt vref_dac v0 v1 v2 v3 v4 v5 vref vdd vss
+*
+* VREF steps only in training, but its bits are retimed as the strobe DAC's
+* are (spice/rdac64.sp): two trees on the string and a 2:1 transmission-gate
+* mux, the logic writing the idle tree a word clock before it flips sel, so
+* the driving tree never passes other taps on a step. sel = 0 selects tree
+* A. The string stays at 16 kohm: the kick of writing the idle tree lands
+* only in training, whose search waits hundreds of words after each step.
+.subckt vref_dac va0 va1 va2 va3 va4 va5 vb0 vb1 vb2 vb3 vb4 vb5 vsel vref vdd vss
 
 * end resistors
 rbot vss t0  '4800*res_scale'
@@ -74,10 +81,24 @@ r61 t61 t62 '100*res_scale'
 r62 t62 t63 '100*res_scale'
 r63 t63 t64 '100*res_scale'
 
-* tap select
-xtap t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
+* trees A and B, and the mux onto vref
+xta t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
-+ v0 v1 v2 v3 v4 v5 vref vdd vss rdac_tap
++ va0 va1 va2 va3 va4 va5 outa vdd vss rdac_tap
+xtb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
++ t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
++ vb0 vb1 vb2 vb3 vb4 vb5 outb vdd vss rdac_tap
+Nma  vref vselb outa vss nmos_slvt nfin=2 ; passes the low taps; 2 fins as in rdac64
+Npa  vref vsel  outa vdd pmos_lvt  nfin=4 ; passes the high taps, twice the nmos for the weaker hole mobility
+Nmb  vref vsel  outb vss nmos_slvt nfin=2 ; as Nma
+Npb  vref vselb outb vdd pmos_lvt  nfin=4 ; as Npa
+Npi  vselb vsel vdd vdd pmos_lvt nfin=2 ; local complement, so both halves of each gate switch together
+Nni  vselb vsel vss vss nmos_lvt nfin=2 ; as Npi
+Cwa  outa vss '0.15f*cap_scale' ; wire from tree A to the mux
+Cwb  outb vss '0.15f*cap_scale' ; wire from tree B to the mux
+Cws  vselb vss '0.15f*cap_scale' ; wire of the complement
 .ends

@@ -45,7 +45,7 @@ def test_lane_runs_at_its_step_method_and_solver():
 
 
 def test_strobe_path_uses_the_lane_step():
-    body = strobe_path.deck(0, 0.35)[0]
+    body = strobe_path.deck(0, 0.35, 32, strobe_path.string_taps(0.7))[0]
     step, _, _, limit = tran(body)
     assert step == limit == f"{lane.STEP_PS:g}p"
     assert f".option method={lane.METHOD} {lane.SOLVER}" in body

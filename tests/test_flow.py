@@ -2,6 +2,7 @@
 # test_flow.py : flow bench report parsing and failures
 # ----------------------------------------------------------------------------
 import os
+import re
 import stat
 
 import pytest
@@ -26,20 +27,24 @@ violation type: Short
 \tbbox = ( 5.0, 2.0 ) - ( 5.1, 2.1 ) on Layer M2
 """
 
-CODE_PORTS = [f"{name}[{bit}]" for name, bits in (("code_r", 6), ("code_s", 6), ("vref_code", 6), ("trim", 2))
-              for bit in range(bits)]
+# lane_logic's DAC code ports written out by hand: two trees of six bits and
+# a sel for each of line R, line S and VREF, then trim
+CODE_PORTS = ([f"{line}_{tree}[{bit}]" for line in ("code_r", "code_s", "vref_code") for tree in "ab"
+               for bit in range(6)]
+              + ["code_r_sel", "code_s_sel", "vref_code_sel", "trim[0]", "trim[1]"])
 
 
-def arrival_table(arrivals, required):
-    lines = [f"{port} (output)                    {required:.2f}  {actual:.2f}   {actual - required:.2f} (MET)"
+def arrival_table(arrivals, required, violated=()):
+    lines = [f"{port} (output)                    {required:.2f}  {actual:.2f}   {actual - required:.2f} "
+             f"({'VIOLATED' if port in violated else 'MET'})"
              for port, actual in arrivals.items()]
     return "\n".join(lines)
 
 
-def report(late, early, setup="40.54", hold="-12.50"):
+def report(late, early, setup="40.54", hold="-12.50", violated=()):
     return (f"nairn setup slack {setup}\nnairn hold slack {hold}\n"
-            f"nairn code arrivals max\n{arrival_table(late, 330.0)}\n"
-            f"nairn code arrivals min\n{arrival_table(early, 120.0)}\n"
+            f"nairn code arrivals max\n{arrival_table(late, 330.0, violated)}\n"
+            f"nairn code arrivals min\n{arrival_table(early, 120.0, violated)}\n"
             "nairn code arrivals end\n")
 
 
@@ -70,18 +75,48 @@ def test_slacks_keep_their_sign_and_become_ns():
     assert found == {"setup": pytest.approx(0.04054), "hold": pytest.approx(-0.0125)}
 
 
+def test_bench_takes_every_code_port_of_the_netlist():
+    # 41 ports: the old 20 (code_r, code_s and vref_code of 6 bits, trim of
+    # 2) become two trees each and a sel
+    assert len(CODE_PORTS) == 41
+    assert sorted(flow.CODE_PORTS) == sorted(CODE_PORTS)
+
+
 def test_code_skew_is_latest_late_less_earliest_early():
     late = {port: 200.0 for port in CODE_PORTS}
     early = {port: 150.0 for port in CODE_PORTS}
-    late["code_s[3]"] = 230.0
+    late["code_s_b[3]"] = 230.0
     early["trim[1]"] = 140.0
     assert flow.code_skew_ps(report(late, early)) == pytest.approx(90.0)
     # the extremes on other bits, the other way round
     late = {port: 200.0 for port in CODE_PORTS}
     early = {port: 150.0 for port in CODE_PORTS}
     late["trim[1]"] = 230.0
-    early["code_s[3]"] = 140.0
+    early["code_s_a[3]"] = 140.0
     assert flow.code_skew_ps(report(late, early)) == pytest.approx(90.0)
+
+
+@pytest.mark.parametrize("late_port, early_port", [("code_r_sel", "vref_code_sel"), ("vref_code_sel", "code_s_sel"),
+                                                   ("code_s_sel", "vref_code_b[5]")])
+def test_code_skew_counts_the_sel_ports(late_port, early_port):
+    # a step lands on sel's edge, so a late or early sel alone sets the skew
+    late = {port: 200.0 for port in CODE_PORTS}
+    early = {port: 150.0 for port in CODE_PORTS}
+    late[late_port] = 261.5
+    early[early_port] = 112.0
+    assert flow.code_skew_ps(report(late, early)) == pytest.approx(149.5)
+
+
+def test_code_skew_reads_violated_rows_and_other_ports():
+    # a violated port still counts, and a port outside the DAC codes in the
+    # table is not taken for one
+    late = {port: 200.0 for port in CODE_PORTS}
+    early = {port: 150.0 for port in CODE_PORTS}
+    text = report(dict(late, code_r_sel=400.0), early, violated={"code_r_sel"})
+    assert "code_r_sel (output)" in text and "(VIOLATED)" in text
+    assert flow.code_skew_ps(text) == pytest.approx(250.0)
+    text = report(dict(late, stb_en=900.0), early)
+    assert flow.code_skew_ps(text) == pytest.approx(50.0)
 
 
 # ----------------------------------------------------------------------------
@@ -112,10 +147,28 @@ def test_missing_or_unconstrained_slack_fails():
 def test_short_arrival_table_fails():
     late = {port: 200.0 for port in CODE_PORTS}
     early = {port: 150.0 for port in CODE_PORTS[:-1]}
-    with pytest.raises(flow.FlowError):
+    with pytest.raises(flow.FlowError, match=r"1 of the 41 code ports have no early arrival in the report: trim\[1\]"):
         flow.code_skew_ps(report(late, early))
     with pytest.raises(flow.FlowError):
         flow.code_skew_ps("nairn setup slack 1.0\n")
+
+
+@pytest.mark.parametrize("port", ["code_r_sel", "code_s_sel", "vref_code_sel", "code_r_b[0]", "vref_code_a[5]"])
+def test_missing_code_port_fails_with_its_name(port):
+    late = {name: 200.0 for name in CODE_PORTS if name != port}
+    early = {name: 150.0 for name in CODE_PORTS}
+    with pytest.raises(flow.FlowError, match=rf"1 of the 41 code ports have no late arrival.*{re.escape(port)}"):
+        flow.code_skew_ps(report(late, early))
+
+
+def test_report_of_the_old_ports_fails():
+    # a report of the single-tree netlist (code_r[0] and so on) has none of
+    # the ports the bench now needs
+    old = [f"{name}[{bit}]" for name, bits in (("code_r", 6), ("code_s", 6), ("vref_code", 6), ("trim", 2))
+           for bit in range(bits)]
+    text = report({port: 200.0 for port in old}, {port: 150.0 for port in old})
+    with pytest.raises(flow.FlowError, match="39 of the 41 code ports have no late arrival"):
+        flow.code_skew_ps(text)
 
 
 def test_flavour_is_read_from_the_settings(tmp_path):

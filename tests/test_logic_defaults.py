@@ -11,6 +11,18 @@ from nairn.logic import defaults, supply_sets
 from nairn.model import params as model_params
 
 CASES = Path(__file__).parent / "cases"
+# a lag for sets made before the blocks bench measured one; a set that holds
+# its own keeps it
+LAG_PS = 350.0
+
+
+def loaded(corner, line_lag_ps=None):
+    """A corner set, with line_lag_ps added in memory (or replaced where given)."""
+    raw = json.loads((CASES / f"model_{corner}.json").read_text())
+    raw.setdefault("line_lag_ps", LAG_PS)
+    if line_lag_ps is not None:
+        raw["line_lag_ps"] = line_lag_ps
+    return model_params.validate(raw)
 
 
 def with_curves(params, ranges, shape=None):
@@ -21,7 +33,7 @@ def with_curves(params, ranges, shape=None):
 
 @pytest.fixture(scope="module")
 def tt():
-    return model_params.load(CASES / "model_tt.json")
+    return loaded("tt")
 
 
 # ----------------------------------------------------------------------------
@@ -78,6 +90,95 @@ def test_step_registers_pack_low_code_in_low_bits():
     assert words[15] >> 12 == 0
 
 
+# ----------------------------------------------------------------------------
+# Decisions dropped after a step of C
+# ----------------------------------------------------------------------------
+def lagged(tt, *lags):
+    """Hand-made sets, one a lag, on the tt set."""
+    return {f"set{k}": dataclasses.replace(tt, line_lag_ps=lag) for k, lag in enumerate(lags)}
+
+
+@pytest.mark.parametrize("lag, words", [
+    (0.0, 6),      # 350 ps of sel after the edge alone: one word of settling
+    (500.0, 6),    # 850 ps, within the word
+    (983.0, 6),    # 1333 ps, just within it
+    (984.0, 7),    # 1334 ps, past the word's end into the next
+    (1000.0, 7),   # 1350 ps
+    (2400.0, 8),   # 2750 ps, into a third word
+])
+def test_discard_is_the_pipeline_and_the_settling_words(tt, lag, words):
+    # five words to the swap, then ceil((350 + lag) / 1333.33)
+    assert defaults.discard_default(lagged(tt, lag)) == words
+
+
+def test_discard_of_todays_lags_is_six(tt):
+    # the blocks bench's code step measured 350 to 521 ps at the five corners
+    assert defaults.discard_default(lagged(tt, 350.0, 421.0, 521.0, 380.0, 400.0)) == 6
+
+
+@pytest.mark.parametrize("place", range(3))
+def test_discard_takes_the_largest_lag_whichever_set_holds_it(tt, place):
+    lags = [500.0, 500.0, 500.0]
+    lags[place] = 1000.0
+    assert defaults.discard_default(lagged(tt, *lags)) == 7
+    # and the largest below a word's end gives the shorter discard in any place
+    lags[place] = 900.0
+    assert defaults.discard_default(lagged(tt, *lags)) == 6
+
+
+@pytest.mark.parametrize("place", range(2))
+def test_set_without_a_lag_raises(tt, place):
+    sets = lagged(tt, 500.0, 500.0)
+    name = f"set{place}"
+    sets[name] = dataclasses.replace(tt, line_lag_ps=None)
+    with pytest.raises(model_params.ParamError, match=rf"{name}: the set holds no line_lag_ps"):
+        defaults.discard_default(sets)
+    with pytest.raises(model_params.ParamError, match="line_lag_ps"):
+        defaults.blocks(sets)
+
+
+def test_negative_lag_raises(tt):
+    with pytest.raises(model_params.ParamError, match="set1: line_lag_ps -5.0"):
+        defaults.discard_default(lagged(tt, 500.0, -5.0))
+
+
+def test_corner_set_file_without_a_lag_raises(tmp_path):
+    for corner in defaults.CORNERS:
+        raw = json.loads((CASES / f"model_{corner}.json").read_text())
+        raw.pop("line_lag_ps", None)
+        (tmp_path / f"model_{corner}.json").write_text(json.dumps(raw))
+    with pytest.raises(model_params.ParamError, match="missing line_lag_ps"):
+        defaults.corner_sets(tmp_path)
+
+
+def test_discard_block_written_and_checked(tmp_path, monkeypatch, capsys):
+    # the five corner sets with lags in memory, and a copy of the registers
+    regs = tmp_path / "loop_regs.sv"
+    original = defaults.REGS.read_text()
+    regs.write_text(original)
+    monkeypatch.setattr(defaults, "REGS", regs)
+    lags = {corner: 400.0 for corner in defaults.CORNERS}
+    monkeypatch.setattr(defaults, "corner_sets", lambda: {c: loaded(c, lags[c]) for c in defaults.CORNERS})
+    text = "\n".join(defaults.blocks(defaults.corner_sets())["discard"])
+    assert "localparam logic [5:0] DISCARD_DEFAULT = 6'd6;" in text
+
+    # printed with the other blocks
+    assert defaults.main([]) == 0
+    assert "DISCARD_DEFAULT = 6'd6;" in capsys.readouterr().out
+
+    # one corner's lag past the word: the block is stale, and rewritten alone
+    lags["ff_cold"] = 1000.0
+    assert defaults.main(["--check"]) == 1
+    assert "discard defaults differ" in capsys.readouterr().err
+    assert defaults.main(["--write"]) == 0
+    written = regs.read_text()
+    assert "  localparam logic [5:0] DISCARD_DEFAULT = 6'd7;" in written.splitlines()
+    changed = [(a, b) for a, b in zip(original.splitlines(), written.splitlines()) if a != b]
+    assert changed == [("  localparam logic [5:0] DISCARD_DEFAULT = 6'd6;",
+                        "  localparam logic [5:0] DISCARD_DEFAULT = 6'd7;")]
+    assert defaults.main(["--check"]) == 0
+
+
 def test_rtl_defaults_match_the_corner_sets():
     assert defaults.main(["--check"]) == 0, "rerun python3 -m nairn.logic.defaults --write"
 
@@ -119,6 +220,7 @@ def test_committed_supply_sets_are_current():
 
 def test_supply_sets_from_a_garbled_source_raise(tmp_path):
     raw = json.loads((CASES / "model_tt.json").read_text())
+    raw.setdefault("line_lag_ps", LAG_PS)
     raw["vernier_curves_ps"][1] = raw["vernier_curves_ps"][1][:10]
     (tmp_path / "model_tt.json").write_text(json.dumps(raw))
     with pytest.raises(model_params.ParamError, match="64"):
@@ -128,7 +230,9 @@ def test_supply_sets_from_a_garbled_source_raise(tmp_path):
 
 
 def test_supply_sets_written_where_stale(tmp_path, tt):
-    (tmp_path / "model_tt.json").write_text((CASES / "model_tt.json").read_text())
+    raw = json.loads((CASES / "model_tt.json").read_text())
+    raw.setdefault("line_lag_ps", LAG_PS)
+    (tmp_path / "model_tt.json").write_text(json.dumps(raw))
     assert supply_sets.main(["--check", "--folder", str(tmp_path)]) == 1
     assert supply_sets.main(["--folder", str(tmp_path)]) == 0
     assert supply_sets.main(["--check", "--folder", str(tmp_path)]) == 0

@@ -25,8 +25,9 @@ def test_train_on_the_tt_set(tmp_path):
     assert abs(out["ui_wide"] - loop.measured_ui_codes(params, 0.0)) <= 1.5
     # the same UI through the step table, in mean codes of the widest trim
     assert abs(out["ui_mean"] - loop.codes_per_ui(params, 3)) <= 1.0
-    # the VREF search alone is two sweeps of 64 codes at 16 words and three
-    # waits of 384 words, 4.27 us; the steps before it take about 4.5 us
+    # the VREF search alone is two sweeps of 64 codes at about 18 words (a
+    # dwell of 9 and a check of 8) and three waits of 384 words, 4.61 us;
+    # the steps before it take about 4.5 us
     assert 4.3 < out["training_time_us"] < 10.0
     assert 0 < out["lock_time_us"] < 1.4
     # VREF centred on the eye at the line S code it searched, within two steps

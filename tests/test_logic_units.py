@@ -15,6 +15,7 @@ from nairn.logic import runner
     ("idle_wake",   "idle_wake_rule"),
     ("idle_wake",   "idle_wake_failures"),
     ("idle_wake",   "idle_wake_move"),
+    ("idle_wake",   "idle_wake_waits_for_lines"),
 ])
 def test_block(tmp_path, top, testcase):
     runner.run_unit(tmp_path, top, testcase)

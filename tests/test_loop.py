@@ -13,17 +13,26 @@ from nairn.model import params as model_params
 
 CASES = Path(__file__).parent / "cases"
 UI = 1000.0 / 12.0
+# the lag of the hand-made sets, the low end of the five corners'
+LAG_PS = 350.0
+
+
+def raw_set(name):
+    """A stored set as parsed JSON, with a line lag added where it holds none."""
+    raw = json.loads((CASES / name).read_text())
+    raw.setdefault("line_lag_ps", LAG_PS)
+    return raw
 
 
 def simple(**changes):
     """tt hand-written set made linear, one crossing and no dead zone."""
-    base = model_params.load(CASES / "logic_tt.json")
+    base = model_params.validate(raw_set("logic_tt.json"))
     values = dict(
         vernier_curves_ps=[[2.0 * code for code in range(64)] for _ in range(4)],
         vernier_fall_curves_ps=[[2.0 * code for code in range(64)] for _ in range(4)],
         strobe_s_fixed_ps={"even": 100.0, "odd": 100.0},
         strobe_r_fixed_ps=0.0, pd_sample_a_ps=20.0, pd_sample_b_ps=60.0,
-        dead_zone_ps=0.0, data_crossings_ps=[0.0], strobe_skew_ps=0.0,
+        dead_zone_ps=0.0, data_crossings_ps=[0.0], strobe_skew_ps=0.0, line_lag_ps=LAG_PS,
     )
     values.update(changes)
     return dataclasses.replace(base, **values)
@@ -183,6 +192,135 @@ def test_even_and_odd_swap_with_one_ui():
 
 
 # ----------------------------------------------------------------------------
+# Lag of a line after its code changes
+# ----------------------------------------------------------------------------
+# Line R's edge is 2 ps a code after the crossing and flop A samples 20 ps
+# after it, flop B 60 ps: code 5 (10 ps) is DOWN, code 15 (30 ps) UP.
+DOWN_CODE, UP_CODE = 5, 15
+# Line S samples 100 + 2 ps a code after the strobe: code 12 (124 ps) takes
+# each edge's bit one UI later, code 54 (208 ps) two UI later, both near
+# the eye's middle.
+ONE_UI_CODE, TWO_UI_CODE = 12, 54
+# The last bit of a word that enters a line before SEL_LATE_PS + lag:
+# bit b enters at b UI after the word's edge, and 350 ps is 4.2 UI.
+LAGS = [(0.0, 4),      # 350 ps, bits 0 to 4 (333 ps) old, bit 5 (417 ps) new
+        (350.0, 8),    # 700 ps, bit 8 (667 ps) old, bit 9 (750 ps) new
+        (521.0, 10)]   # 871 ps, bit 10 (833 ps) old, bit 11 (917 ps) new
+WORDS = [0x1234, 0xBEEF, 0x0F0F, 0xA5A5, 0x3C3C, 0x9999, 0x7E81, 0x4242, 0x5AC3]
+
+
+def last_edge_at(bit):
+    """After a word that ends high: low below bit, high from it, so the word's last data edge is at bit."""
+    return (0xFFFF << bit) & 0xFFFF
+
+
+def decisions(lag, codes_r, last_bits, codes_s=None):
+    """Decision of each word, line R at its code and the word's last data edge at its bit."""
+    model = loop.LoopModel(simple(line_lag_ps=lag))
+    codes_s = codes_s or [0] * len(codes_r)
+    # a first word ending high, with line R at the first code
+    model.step(0xFF00, codes_r[0], codes_s[0], 0, 32)
+    return [model.step(last_edge_at(bit), code_r, code_s, 0, 32)[0]
+            for code_r, code_s, bit in zip(codes_r, codes_s, last_bits)]
+
+
+def test_in_lag_known_answers():
+    assert loop.SEL_LATE_PS == 350.0
+    for lag, last_old in LAGS:
+        params = simple(line_lag_ps=lag)
+        assert [loop.LoopModel.in_lag(params, bit) for bit in range(16)] == [bit <= last_old for bit in range(16)]
+
+
+@pytest.mark.parametrize("lag, last_old", LAGS)
+@pytest.mark.parametrize("old, new", [(DOWN_CODE, UP_CODE), (UP_CODE, DOWN_CODE)])
+def test_line_r_decides_with_the_old_code_through_its_lag(lag, last_old, old, new):
+    decision = {DOWN_CODE: 0, UP_CODE: 1}
+    # the step lands at the second word's edge: a last data edge within the
+    # lag is decided at the old code, one after it at the new
+    assert decisions(lag, [old, new], [1, last_old]) == [decision[old], decision[old]]
+    assert decisions(lag, [old, new], [1, last_old + 1]) == [decision[old], decision[new]]
+    # the word after the step is at the new code from its first bit
+    assert decisions(lag, [old, new, new], [1, last_old, 1]) == [decision[old], decision[old], decision[new]]
+    # and a code that steps back at once lags behind the code of the word before
+    assert decisions(lag, [old, new, old], [1, 15, last_old]) == [decision[old], decision[new], decision[new]]
+
+
+def test_line_r_without_a_change_has_no_lag():
+    # the same code held, or only line S's code changed: every bit at line R's code
+    assert decisions(LAG_PS, [UP_CODE, UP_CODE], [1, 1]) == [1, 1]
+    assert decisions(LAG_PS, [DOWN_CODE, DOWN_CODE], [1, 1]) == [0, 0]
+    assert decisions(LAG_PS, [UP_CODE, UP_CODE], [1, 1], codes_s=[ONE_UI_CODE, TWO_UI_CODE]) == [1, 1]
+    # the first word of a model has no code before it
+    model = loop.LoopModel(simple(line_lag_ps=900.0))
+    assert model.step(last_edge_at(8) ^ 0xFFFF, UP_CODE, 0, 0, 32)[0] == 1
+
+
+def received_bits(lag, codes_s, codes_r=None):
+    """Bits received over WORDS, line S at each word's code; the edges of word w
+    come back in word w + 3."""
+    model = loop.LoopModel(simple(line_lag_ps=lag))
+    codes_r = codes_r or [0] * len(codes_s)
+    out = [model.step(word, code_r, code_s, 0, 32)[2] for word, code_r, code_s in zip(WORDS, codes_r, codes_s)]
+    return bits(out[loop.LATENCY_WORDS:])
+
+
+def expected_bits(later):
+    """Sent bit of each edge, later(ui) UI after the edge's own."""
+    sent = bits(WORDS)
+    return [sent[ui + later(ui)] for ui in range(16 * (len(WORDS) - loop.LATENCY_WORDS))]
+
+
+@pytest.mark.parametrize("lag, last_old", LAGS)
+def test_line_s_samples_with_the_old_code_through_its_lag(lag, last_old):
+    change = 3
+    codes = [ONE_UI_CODE] * change + [TWO_UI_CODE] * (len(WORDS) - change)
+
+    def later(ui):
+        word, bit = divmod(ui, 16)
+        return 1 if word < change or (word == change and bit <= last_old) else 2
+
+    got = received_bits(lag, codes)
+    assert got == expected_bits(later)
+    # which differs from a step at the word's edge itself
+    assert got != expected_bits(lambda ui: 1 if ui < 16 * change else 2)
+
+    # and the other way, down from two UI to one
+    codes = [TWO_UI_CODE] * change + [ONE_UI_CODE] * (len(WORDS) - change)
+    assert received_bits(lag, codes) == expected_bits(lambda ui: 3 - later(ui))
+
+
+def test_a_lag_that_outlasts_its_word_is_refused():
+    # the model holds the old code within the word of the swap only
+    with pytest.raises(model_params.ParamError, match="outlasts a word"):
+        loop.LoopModel(simple(line_lag_ps=1000.0))
+
+
+def test_line_s_without_a_change_has_no_lag():
+    # line S held, with line R held or stepping: every edge at line S's code
+    held = [TWO_UI_CODE] * len(WORDS)
+    assert received_bits(900.0, held) == expected_bits(lambda ui: 2)
+    steps_r = [DOWN_CODE] * 3 + [UP_CODE] * (len(WORDS) - 3)
+    assert received_bits(900.0, held, codes_r=steps_r) == expected_bits(lambda ui: 2)
+    # the first word of a model has no code before it
+    assert received_bits(900.0, [ONE_UI_CODE] * len(WORDS)) == expected_bits(lambda ui: 1)
+
+
+@pytest.mark.parametrize("lag, message", [(None, "missing line_lag_ps"), (-1.0, "line_lag_ps must not be negative"),
+                                          ("slow", "line_lag_ps is not a finite number")])
+def test_set_without_a_lag_or_with_a_negative_one_raises(tmp_path, lag, message):
+    raw = raw_set("logic_tt.json")
+    if lag is None:
+        del raw["line_lag_ps"]
+    else:
+        raw["line_lag_ps"] = lag
+    (tmp_path / "set.json").write_text(json.dumps(raw))
+    with pytest.raises(model_params.ParamError, match=message):
+        loop.from_file(tmp_path / "set.json")
+    with pytest.raises(model_params.ParamError, match=message):
+        model_params.validate(raw)
+
+
+# ----------------------------------------------------------------------------
 # Judgement
 # ----------------------------------------------------------------------------
 def test_eye_centre_code_known_answer():
@@ -235,9 +373,10 @@ def test_missing_set_raises():
         loop.from_file(CASES / "logic_absent.json")
 
 
-def test_garbled_set_raises():
+def test_garbled_set_raises(tmp_path):
+    (tmp_path / "garbled.json").write_text(json.dumps(raw_set("logic_garbled.json")))
     with pytest.raises(model_params.ParamError, match="64"):
-        loop.from_file(CASES / "logic_garbled.json")
+        loop.from_file(tmp_path / "garbled.json")
 
 
 def test_not_a_parameter_set_raises():
@@ -257,7 +396,7 @@ def test_code_out_of_range_raises():
 
 
 def test_closed_eye_raises_for_centring():
-    params = model_params.load(CASES / "logic_tt_closed.json")
+    params = model_params.validate(raw_set("logic_tt_closed.json"))
     with pytest.raises(ValueError, match="closed"):
         loop.centring_error_ps(params, 0.0, 2, 20, 32)
 
@@ -386,7 +525,7 @@ def test_restart_record_round_trip(tmp_path):
     ({"vernier_restart_codes": [0], "vernier_restart_ps": [["fast"]]}, "finite"),
 ])
 def test_garbled_restart_record_raises(tmp_path, record, message):
-    raw = json.loads((CASES / "logic_tt.json").read_text())
+    raw = raw_set("logic_tt.json")
     raw.update(record)
     (tmp_path / "set.json").write_text(json.dumps(raw))
     with pytest.raises(model_params.ParamError, match=message):

@@ -38,6 +38,7 @@ def blocks_figures():
         "pd_clk_a_fall_ps": 21.0,
         "vref_taps_mv": (210.0 + 4.4 * np.arange(64)).tolist(),
         "slicer_offset_3sigma_mv": 33.0,
+        "code_step_lag_ps": 437.0,
     })
     return figures
 
@@ -47,6 +48,7 @@ def test_builder_fills_every_field():
     assert built.corner == "ss_hot"
     assert built.vdd == pytest.approx(0.665) and built.temp == 125
     assert built.slicer_offset_3sigma_mv == 33.0
+    assert built.line_lag_ps == 437.0
     assert built.strobe_skew_ps == -3.0
     # strobe pad to sampling instant is the fixed part, aperture and curve
     assert built.strobe_s_fixed_ps["even"] == pytest.approx(124.0)
@@ -96,11 +98,36 @@ def test_missing_offset_raises():
 
 
 @pytest.mark.parametrize("name", ["vref_taps_mv", "edge_right_fall_mv", "pd_sample_b_ps",
-                                  "vernier_point_trim2_code32_ps", "strobe_skew_ps"])
+                                  "vernier_point_trim2_code32_ps", "strobe_skew_ps", "code_step_lag_ps"])
 def test_missing_figures_raise_with_their_name(name):
     figures = blocks_figures()
     del figures[name]
     with pytest.raises(ParamError, match=name):
+        params.from_figures(figures, "tt")
+
+
+def raw_of(built):
+    return {name: getattr(built, name) for name in built.__dataclass_fields__}
+
+
+def test_line_lag_is_required_and_not_negative():
+    built = params.from_figures(blocks_figures(), "tt")
+    raw = raw_of(built)
+    del raw["line_lag_ps"]
+    with pytest.raises(ParamError, match="missing line_lag_ps"):
+        params.validate(raw)
+    for bad, message in ((-0.5, "line_lag_ps must not be negative"), (None, "line_lag_ps is not a finite number"),
+                         (float("nan"), "line_lag_ps is not a finite number")):
+        raw["line_lag_ps"] = bad
+        with pytest.raises(ParamError, match=message):
+            params.validate(raw)
+    # a lag of zero is allowed
+    raw["line_lag_ps"] = 0.0
+    assert params.validate(raw).line_lag_ps == 0.0
+    # a negative figure from the blocks bench is refused where the set is built
+    figures = blocks_figures()
+    figures["code_step_lag_ps"] = -20.0
+    with pytest.raises(ParamError, match="line_lag_ps must not be negative"):
         params.from_figures(figures, "tt")
 
 

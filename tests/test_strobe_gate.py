@@ -331,6 +331,65 @@ def test_string_taps_reject_a_broken_string(tmp_path):
         gate.string_taps(0.7, broken)
 
 
+def test_pingpong_writes_the_idle_tree_a_word_before_the_swap():
+    word = gate.WORD_CLOCK_UI
+    codes = [0] * 40 + [32] * 40 + [63] * 40
+    a, b, sel = gate.pingpong(codes)
+    # both trees start on the first code, tree A driving
+    assert a[0] == b[0] == 0 and sel[0] == 0
+    # 0 to 32: tree B takes 32 a word before sel swaps to it at the change
+    assert b[40 - word - 1] == 0 and b[40 - word] == 32
+    assert sel[39] == 0 and sel[40] == 1
+    assert a[:64] == [0] * 64
+    # 32 to 63: now tree A is idle and takes the code, and sel swaps back
+    assert a[80 - word - 1] == 0 and a[80 - word] == 63
+    assert sel[79] == 1 and sel[80] == 0
+    assert b[40 - word:] == [32] * (120 - 40 + word)
+    # the driving tree's bits never move, and the output follows the plan
+    driving = [bb if s else aa for aa, bb, s in zip(a, b, sel)]
+    assert driving == codes
+    for k in range(1, len(codes)):
+        if (a[k] != a[k - 1]) or (b[k] != b[k - 1]):
+            moved = "a" if a[k] != a[k - 1] else "b"
+            assert moved == ("b" if sel[k] == 0 else "a")
+
+
+def test_pingpong_holds_a_code_that_never_changes():
+    a, b, sel = gate.pingpong([5] * 30)
+    assert a == b == [5] * 30 and sel == [0] * 30
+
+
+def test_pingpong_needs_a_word_before_each_change():
+    word = gate.WORD_CLOCK_UI
+    with pytest.raises(ValueError, match="slot 10"):
+        gate.pingpong([0] * 10 + [1] * 40)
+    # a word to write the idle tree, but no word after the last swap
+    with pytest.raises(ValueError, match="idle tree"):
+        gate.pingpong([0] * 20 + [1] * (word + 5) + [2] * 40)
+    gate.pingpong([0] * 20 + [1] * (2 * word) + [2] * 40)
+
+
+def test_dac_control_voltages_step_line_s_through_its_idle_tree():
+    codes = [0] * 40 + [63] * 40
+    text = gate.control_voltages(codes, gate.string_taps(0.7), 32, dac=True)
+    lines = text.splitlines()
+    xdac = next(i for i, line in enumerate(lines) if line.startswith("xdac "))
+    nets = (lines[xdac] + " " + lines[xdac + 1].lstrip("+")).split()[1:]
+    assert nets[:13] == [f"csa{b}" for b in range(6)] + [f"csb{b}" for b in range(6)] + ["ssel"]
+    # line R held: both trees on one set of nets, sel at ground
+    assert nets[13:26] == [f"cr{b}" for b in range(6)] * 2 + ["0"]
+    assert nets[26:] == ["vctl_s", "vctl_r", "vdd_stb", "0", "rdac64"]
+    # tree A's bits never move; tree B's and sel's do
+    assert all("PWL(0 0)" in line or "PWL(0 {vdd})" in line for line in lines if line.startswith("vcsa"))
+    assert all(line.count("p ") == 2 for line in lines if line.startswith("vcsb"))
+    assert next(line for line in lines if line.startswith("vssel")).count("p ") == 2
+
+
+def test_ideal_control_voltages_have_no_dac():
+    text = gate.control_voltages([0] * 10, gate.string_taps(0.7), 32, dac=False)
+    assert "rdac64" not in text and "vctls" in text
+
+
 def test_trim_of_follows_the_rule(tmp_path):
     curves = [[0.0] * 63 + [r] for r in (120.0, 150.0, 170.0, 200.0)]
     (tmp_path / "model_tt.json").write_text(json.dumps({"vernier_curves_ps": curves}))

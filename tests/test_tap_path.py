@@ -52,7 +52,7 @@ def subckt(text, name):
 
 
 def written_line_s(tree, code):
-    return subckt(tap_path.block_text("rdac64", {"code_s": code, "code_r": 32}, tree), "rdac64_tap_xs")
+    return subckt(tap_path.block_text("rdac64", {"code_s": code, "code_r": 32}, tree), "rdac64_tap_xsa")
 
 
 @pytest.mark.parametrize("code", sorted(KNOWN))
@@ -140,15 +140,15 @@ def test_block_files_keep_the_strings_and_ports(tree, tmp_path):
         assert strings == [line for line in source.splitlines() if re.match(r"^r(bot|top|\d+)\s", line)]
         assert text.startswith("* ---")
         assert " rdac_tap" not in text.replace(" rdac_tap tree", "")
-    vref, _ = subckt(written["vref_dac"].read_text(), "vref_dac_tap_xtap")
+    vref, _ = subckt(written["vref_dac"].read_text(), "vref_dac_tap_xta")
     assert {"Npb1_11", "Npa1_11"} <= set(vref)
-    line_r, _ = subckt(written["rdac64"].read_text(), "rdac64_tap_xr")
+    line_r, _ = subckt(written["rdac64"].read_text(), "rdac64_tap_xra")
     assert {"Npb1_15", "Npa1_15"} <= set(line_r)
 
 
 def test_every_device_line_says_why_it_is_there(tree):
     text = tap_path.block_text("vref_dac", {"vref_code": 0}, tree)
-    body = re.search(r"^\.subckt vref_dac_tap_xtap .*?^\.ends", text, re.M | re.S).group(0)
+    body = re.search(r"^\.subckt vref_dac_tap_xta .*?^\.ends", text, re.M | re.S).group(0)
     for line in body.splitlines():
         if line[:1] in ("N", "C"):
             assert " ; " in line and len(line.split(" ; ")[1]) > 10, line
@@ -183,15 +183,29 @@ def test_missing_netlist_raises():
 
 
 def test_a_whole_tree_stays_beside_a_cut_one(tree):
-    text = tap_path.block_text("rdac64", {"code_s": tap_path.WHOLE, "code_r": 32}, tree)
-    assert re.search(r"^xs t0 .*", text, re.M)
-    assert "rdac64_tap_xs" not in text
+    text = tap_path.block_text("rdac64", {"code_s": tap_path.WHOLE, "code_sb": 31, "code_r": 32}, tree)
+    assert re.search(r"^xsa t0 .*", text, re.M)
+    assert "rdac64_tap_xsa" not in text
     joined = " ".join(tap_path.statements(text))
-    assert re.search(r"xs t0 t1 .* cs5 vctl_s vdd vss rdac_tap", joined)
-    assert re.search(r"xr t0 t1 .* cr5 vctl_r vdd vss rdac64_tap_xr", joined)
-    assert "xs whole" in text and "xr code 32" in text
-    line_r, _ = subckt(text, "rdac64_tap_xr")
+    assert re.search(r"xsa t0 t1 .* csa5 outsa vdd vss rdac_tap", joined)
+    assert re.search(r"xsb t0 t1 .* csb5 outsb vdd vss rdac64_tap_xsb", joined)
+    assert re.search(r"xra t0 t1 .* cra5 outra vdd vss rdac64_tap_xra", joined)
+    assert "xsa whole" in text and "xra code 32" in text and "xsb code 31" in text
+    line_r, _ = subckt(text, "rdac64_tap_xra")
     assert len(line_r) < 20
+
+
+def test_an_idle_tree_holds_its_own_code_or_its_driving_tree_s(tree):
+    # tree B takes code_sb where it is given and code_s where it is not
+    text = tap_path.block_text("rdac64", {"code_s": 31, "code_sb": 32, "code_r": 7}, tree)
+    assert "xsa code 31" in text and "xsb code 32" in text
+    assert "xra code 7" in text and "xrb code 7" in text
+    line_sb, _ = subckt(text, "rdac64_tap_xsb")
+    assert set(line_sb) == KNOWN[32][0] | set(KNOWN[32][1])
+    vref = tap_path.block_text("vref_dac", {"vref_code": 23}, tree)
+    assert "xta code 23" in vref and "xtb code 23" in vref
+    with pytest.raises(ValueError, match="tap code"):
+        tap_path.block_text("rdac64", {"code_s": 31, "code_sb": 64, "code_r": 7}, tree)
 
 
 def test_every_tree_whole_is_refused(tree):

@@ -188,37 +188,57 @@ def edges_of(line):
     return [(a + b) / 2 for a, b in zip(times[::2], times[1::2])]
 
 
-def test_code_bits_arrive_at_their_own_times():
+def test_the_idle_tree_takes_each_code_and_sel_swaps_a_word_later():
     edges = [track_step.word_edge_ps(n) for n in (2, 5, 8)]
-    text = track_step.code_sources("cs", "cs", [30, 31, 32, 31], edges, track_step.ARRIVAL_PS)
+    word = track_step.WORD_CLOCK_PS
+    text, nets = track_step.pingpong_sources("s", [30, 31, 32, 31], edges, track_step.ARRIVAL_PS)
     lines = {line.split()[0]: line for line in text.splitlines()}
-    assert edges_of(lines["Vcs5"]) == pytest.approx([edges[1] + 40, edges[2] + 40])
-    assert edges_of(lines["Vcs0"]) == pytest.approx([edges[0] + 77, edges[1] + 77, edges[2] + 77])
-    assert edges_of(lines["Vcs3"]) == pytest.approx([edges[1] + 77, edges[2] + 77])
-    assert "Rcs5 cs_src5 cs5 1000" in text
+    # 30 -> 31 into tree B: bit 0 alone rises
+    assert edges_of(lines["Vcsb0"]) == pytest.approx([edges[0] + 77])
+    assert all(edges_of(lines[f"Vcsb{bit}"]) == [] for bit in range(1, 6))
+    # 31 -> 32 into tree A, which holds 30: bits 1 to 4 fall, bit 5 rises early
+    assert edges_of(lines["Vcsa5"]) == pytest.approx([edges[1] + 40])
+    for bit in range(1, 5):
+        assert edges_of(lines[f"Vcsa{bit}"]) == pytest.approx([edges[1] + 77])
+    assert edges_of(lines["Vcsa0"]) == []
+    # 32 -> 31: tree B holds 31 already, so only sel moves; sel flips a word
+    # after each write, at SEL_PS
+    assert edges_of(lines["Vssel"]) == pytest.approx([e + word + track_step.SEL_PS for e in edges])
+    assert "PWL(0 0 50p 0 " in lines["Vssel"]
+    assert "Rcsb0 csb0_src csb0 1000" in text
+    assert nets == [f"csa{b}" for b in range(6)] + [f"csb{b}" for b in range(6)] + ["ssel"]
     assert track_step.word_edge_ps(1) - track_step.word_edge_ps(0) == pytest.approx(1333.333, abs=1e-3)
 
 
 def test_bad_steps_raise():
     edges = [track_step.word_edge_ps(n) for n in (2, 5, 8)]
     with pytest.raises(StepError, match="six"):
-        track_step.code_sources("cs", "cs", [30, 31, 32, 31], edges, (77, 40))
-    with pytest.raises(StepError, match="one word apart"):
-        track_step.code_sources("cs", "cs", [30, 31, 32, 31], [edges[0], edges[0] + 600, edges[2]],
-                                track_step.ARRIVAL_PS)
+        track_step.pingpong_sources("s", [30, 31, 32, 31], edges, (77, 40))
+    with pytest.raises(StepError, match="two words apart"):
+        track_step.pingpong_sources("s", [30, 31, 32, 31], [edges[0], edges[0] + 1400, edges[2]],
+                                    track_step.ARRIVAL_PS)
     with pytest.raises(StepError, match="0 to 63"):
-        track_step.code_sources("cs", "cs", [62, 63, 64, 63], edges, track_step.ARRIVAL_PS)
+        track_step.pingpong_sources("s", [62, 63, 64, 63], edges, track_step.ARRIVAL_PS)
+    with pytest.raises(StepError, match="neither"):
+        track_step.pingpong_sources("q", [30, 31, 32, 31], edges, track_step.ARRIVAL_PS)
+    with pytest.raises(StepError, match="outside the word"):
+        track_step.pingpong_sources("s", [30, 31, 32, 31], edges, track_step.ARRIVAL_PS, sel_ps=1400)
 
 
 def test_the_deck_steps_both_lines_and_records_vctl():
     plan = track_step.Plan("ff_hot", 29, 31, 2, 25, [30, 31, 32, 31], [2, 5, 8], list(track_step.ARRIVAL_PS))
     assert plan.path_r == [28, 29, 30, 29]
     body, control, _, bits, stop = track_step.build(plan, 0.335)
-    assert "Vcs0 cs_src0 0 PWL(0 0 50p 0 " in body and "Vcr1 cr_src1 0 PWL(0 0 50p 0 " in body
-    assert "v(xrx.xstrobe.vctl_s)" in control and len(bits) == 8 * track_step.WORDS
+    assert "Vcsb0 csb0_src 0 PWL(0 0 50p 0 " in body and "Vcra0 cra0_src 0 PWL(0 0 50p 0)" in body
+    # line R writes and swaps a word before line S
+    rsel = re.search(r"^Vrsel .*$", body, re.M).group(0)
+    ssel = re.search(r"^Vssel .*$", body, re.M).group(0)
+    assert edges_of(rsel)[0] == pytest.approx(edges_of(ssel)[0] - track_step.WORD_CLOCK_PS)
+    assert "+ csa0 csa1 csa2 csa3 csa4 csa5 csb0 csb1 csb2 csb3 csb4 csb5 ssel cra0" in body
+    assert "v(xrx.xstrobe.vctl_s)" in control and "v(ssel)" in control and len(bits) == 8 * track_step.WORDS
     held = lane.deck({"code_s": 31, "code_r": 29, "trim": 2, "vref_code": 25}, vref_v=0.335)
     assert stop <= 1.5 * held[4]
-    assert lane.VCTL_S in held[1] and "vctl_r" not in held[1] and "v(cs0)" not in held[1]
+    assert lane.VCTL_S in held[1] and "vctl_r" not in held[1] and "v(ssel)" not in held[1]
 
 
 def test_vref_tap_from_the_string_matches_the_model_set():

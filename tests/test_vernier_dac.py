@@ -234,15 +234,15 @@ def test_switches_close_at_each_change_for_the_force_time():
     switches = re.findall(r"^Sf(\d+) (\S+) vf\d+ fctl 0 swforce$", text, re.M)
     nodes = {node: int(k) for k, node in switches}
     assert len(nodes) == 63 + 6
-    assert "vctl" in nodes and "xdac.xs.n5_1" in nodes and "xdac.xs.codeb0" in nodes
+    assert "vctl" in nodes and "xdac.xsa.n5_1" in nodes and "xdac.xsa.codeb0" in nodes
     k = nodes["vctl"]
     assert f"Ef{k} vf{k} 0 vol='v(held) + v(vstep)'" in text
     # the read starts at code 0's tap, and each code adds its step
     assert re.search(rf"^Chd held 0 100f IC={TAPS[0]:.6f}$", text, re.M)
     steps = pwl_points(text, "Vstep")
     assert [level_at(steps, t) for t in (0.5e-9, 1.2e-9, 1.7e-9)] == pytest.approx([0.0, TAPS[1] - TAPS[0], TAPS[2] - TAPS[1]])
-    bit0 = pwl_points(text, f"Vf{nodes['xdac.xs.codeb0']}")
-    assert f"Ef{nodes['xdac.xs.codeb0']} " not in text
+    bit0 = pwl_points(text, f"Vf{nodes['xdac.xsa.codeb0']}")
+    assert f"Ef{nodes['xdac.xsa.codeb0']} " not in text
     assert [level_at(bit0, t) for t in (0.5e-9, 1.2e-9, 1.7e-9)] == pytest.approx([VDD, 0.0, VDD])
 
 

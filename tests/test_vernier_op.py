@@ -101,7 +101,7 @@ def test_force_sources_take_the_op_levels_as_read():
     per_code[1]["out"] += 4e-3
     text = vernier.force_sources([0.0, 1.0e-9, 1.5e-9], 0.8e-9, per_code, VDD)
     k = list(per_code[0]).index("n5_0")
-    assert f"Sf{k} xdac.xs.n5_0 vf{k} fctl 0 swforce" in text
+    assert f"Sf{k} xdac.xsa.n5_0 vf{k} fctl 0 swforce" in text
     source = next(line for line in text.splitlines() if line.startswith(f"Vf{k} "))
     assert " 0.12300)" in source or " 0.12300 " in source
     step = next(line for line in text.splitlines() if line.startswith("Vstep "))

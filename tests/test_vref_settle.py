@@ -238,15 +238,36 @@ def test_deck_holds_a_byte_of_filters_and_one_detector_load():
     assert all(line.split()[1] == "vref" and line.endswith("vref_filter") for line in filters)
     edge_loads = [line for line in text.splitlines() if line.startswith("C") and " edg" in line]
     assert len(edge_loads) == 1 and f"edg{vref_settle.DETECTOR_BIT} " in edge_loads[0]
-    assert "Xdac v0 v1 v2 v3 v4 v5 vref vdd_stb vss vref_dac" in text
+    assert "Xdac va0 va1 va2 va3 va4 va5 vb0 vb1 vb2 vb3 vb4 vb5 vsel vref vdd_stb vss vref_dac" in text
     assert "Rrep vref vref_rep" in text
 
 
-def test_code_sources_start_at_the_first_code_and_hold_the_second_for_op():
-    lines = [line for line in vref_settle.code_bits(31, 32, 0.7).splitlines() if line.startswith("Vb")]
-    for bit, line in enumerate(lines):
-        fields = line.split()
-        dc = float(fields[fields.index("dc") + 1])
-        at_zero = float(line.split("PWL(0 ")[1].split()[0])
-        assert dc == pytest.approx(0.7 if (32 >> bit) & 1 else 0.0)
-        assert at_zero == pytest.approx(0.7 if (31 >> bit) & 1 else 0.0)
+def test_trees_hold_their_codes_from_the_start():
+    # tree A on the first code, tree B on the second, neither moving: the
+    # step is the sel edge alone
+    lines = vref_settle.code_bits(31, 32, 0.7).splitlines()
+    for tree, code in (("a", 31), ("b", 32)):
+        sources = [line for line in lines if line.startswith(f"V{tree}")]
+        assert len(sources) == 6
+        for bit, line in enumerate(sources):
+            fields = line.split()
+            assert fields[:3] == [f"V{tree}{bit}", f"{tree}{bit}_src", "0"]
+            assert float(fields[3]) == pytest.approx(0.7 if (code >> bit) & 1 else 0.0)
+            assert "PWL" not in line
+        resistors = [line.split()[2] for line in lines if line.startswith(f"R{tree}")]
+        assert resistors == [f"v{tree}{bit}" for bit in range(6)]
+
+
+def test_sel_starts_on_tree_a_and_holds_tree_b_for_op():
+    lines = [line for line in vref_settle.code_bits(31, 32, 0.7).splitlines() if "sel" in line]
+    source = next(line for line in lines if line.startswith("Vsel"))
+    fields = source.split()
+    assert float(fields[fields.index("dc") + 1]) == pytest.approx(0.7)
+    points = [float(x.rstrip("n)")) for x in source.split("PWL(")[1].split()]
+    times, levels = points[0::2], points[1::2]
+    assert levels[0] == 0.0 and levels[-1] == pytest.approx(0.7)
+    # low up to the step, high one register edge after it
+    assert times[1] == pytest.approx(vref_settle.T_STEP * 1e9)
+    assert levels[1] == 0.0
+    assert times[2] == pytest.approx((vref_settle.T_STEP + vref_settle.BIT_EDGE) * 1e9)
+    assert any(line.startswith("Rsel sel_src vsel ") for line in lines)

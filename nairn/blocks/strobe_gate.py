@@ -47,6 +47,14 @@ CODES = (0, 32, 63)
 # after the previous wake's cycles have left the line
 RUN_IN_CYCLES = 12
 CODE_HOLD_CYCLES = 2
+# From rdac64 the code changes as the logic changes it (rtl/dac_pingpong.sv):
+# the new code goes into the idle tree one word clock before sel swaps the
+# trees, and the swap falls where the plan changes the code. A cycle whose
+# code differs therefore runs a word more of the previous code after the
+# hold, so that the write comes after the previous wake's cycles too: the
+# idle tree's code moves line S's settled delay by about 0.02 ps at code 32
+# (tt), and the write kicks vctl_s by about 13 mV for some 50 ps.
+WORD_CLOCK_UI = 16
 # cycles after the preamble: the dividers' edges of the last preamble cycle
 # come out, and the settled delay is read on the last SETTLED_CYCLES
 DATA_CYCLES = 4
@@ -75,6 +83,8 @@ LOW, HIGH = 0.3, 0.7
 # code behind 200 ohm, as the Vernier curve bench drives it
 VCTL_OHM = 200.0
 TRIM_OHM = 1e3
+# line R's code: only its first cell, which loads stb_rx, is in the deck
+LINE_R_CODE = 32
 
 
 # ----------------------------------------------------------------------------
@@ -136,6 +146,9 @@ def plan(cycles, lead_cycles):
         # have left the line
         hold = min(CODE_HOLD_CYCLES, cycle.run_in_cycles)
         running(hold, previous)
+        if cycle.code != previous:
+            # the new code waits a word in the idle tree
+            running(WORD_CLOCK_UI // 2, previous)
         out.code_change.append(len(out.clk6))
         running(cycle.run_in_cycles - hold, cycle.code)
         previous = cycle.code
@@ -299,27 +312,62 @@ def schedule(cycles, lead_cycles, arrival_ps):
     return Schedule(slots, list(cycles), falls, rises, middles, stop)
 
 
+def pingpong(codes_per_slot, word_slots=WORD_CLOCK_UI):
+    """Per-slot codes of line S's trees A and B and its sel, as the logic's
+    ping-pong makes them from the per-slot code: both trees hold the first
+    code with sel low, and where the code changes at a slot, the idle tree
+    takes the new code word_slots earlier and sel swaps the trees at that
+    slot. Returns (code A, code B, sel), each a list over slots."""
+    codes = [int(c) for c in codes_per_slot]
+    if not codes:
+        raise ValueError("no slots")
+    trees = {"a": [codes[0]] * len(codes), "b": [codes[0]] * len(codes)}
+    sel = [0] * len(codes)
+    swapped = None
+    for k in range(1, len(codes)):
+        if codes[k] == codes[k - 1]:
+            continue
+        write = k - word_slots
+        # the logic writes a tree only a word after its last swap
+        if write < 1 or (swapped is not None and write < swapped + word_slots):
+            raise ValueError(f"the code change at slot {k} leaves no word to write the idle tree")
+        idle = "b" if sel[k - 1] == 0 else "a"
+        trees[idle][write:] = [codes[k]] * (len(codes) - write)
+        sel[k:] = [1 - sel[k - 1]] * (len(codes) - k)
+        swapped = k
+    return trees["a"], trees["b"], sel
+
+
 def control_voltages(codes_per_slot, taps_v, code_r, dac):
     """Line S and line R control voltages: the DAC itself, or ideal sources
-    at the DAC's tap voltages behind 200 ohm as the Vernier curve bench has them."""
+    at the DAC's tap voltages behind 200 ohm as the Vernier curve bench has them.
+
+    From the DAC, line S's code steps as the logic steps it (pingpong), and
+    line R is held: both its trees on the same code nets and its sel at
+    ground, so tree A drives."""
     if not dac:
         return f"""* line S at the code's tap voltage, line R's first cell at code {code_r}
 vctls vctls_src 0 {vctl_pwl(codes_per_slot, taps_v)}
 rctls vctls_src vctl_s {VCTL_OHM:g}
 vctlr vctlr_src 0 PWL(0 0 50p {taps_v[code_r]:.5f})
 rctlr vctlr_src vctl_r {VCTL_OHM:g}"""
-    lines = ["* the DAC, its code bits from registers behind 1 kohm; line R at code " + str(code_r)]
+    code_a, code_b, sel = pingpong(codes_per_slot)
+    lines = ["* the DAC, its code bits and sel from registers behind 1 kohm; line R at code " + str(code_r)]
     for b in range(6):
-        bits = [(c >> b) & 1 for c in codes_per_slot]
-        lines.append(f"vcs{b} cs{b}_src 0 {level_pwl(bits)}")
-        lines.append(f"rcs{b} cs{b}_src cs{b} {TRIM_OHM:g}")
+        for tree, codes in (("a", code_a), ("b", code_b)):
+            bits = [(c >> b) & 1 for c in codes]
+            lines.append(f"vcs{tree}{b} cs{tree}{b}_src 0 {level_pwl(bits)}")
+            lines.append(f"rcs{tree}{b} cs{tree}{b}_src cs{tree}{b} {TRIM_OHM:g}")
         lines.append(f"vcr{b} cr{b}_src 0 {'PWL(0 0 50p {vdd})' if (code_r >> b) & 1 else '0'}")
         lines.append(f"rcr{b} cr{b}_src cr{b} {TRIM_OHM:g}")
-    lines.append("xdac cs0 cs1 cs2 cs3 cs4 cs5 cr0 cr1 cr2 cr3 cr4 cr5 vctl_s vctl_r vdd_stb 0 rdac64")
+    lines.append(f"vssel ssel_src 0 {level_pwl(sel)}")
+    lines.append(f"rssel ssel_src ssel {TRIM_OHM:g}")
+    lines.append("xdac csa0 csa1 csa2 csa3 csa4 csa5 csb0 csb1 csb2 csb3 csb4 csb5 ssel")
+    lines.append("+ cr0 cr1 cr2 cr3 cr4 cr5 cr0 cr1 cr2 cr3 cr4 cr5 0 vctl_s vctl_r vdd_stb 0 rdac64")
     return "\n".join(lines)
 
 
-def deck(sched, trim, taps_v, code_r=32, dac=False, full=None, step_ps=STEP_PS):
+def deck(sched, trim, taps_v, code_r=LINE_R_CODE, dac=False, full=None, step_ps=STEP_PS):
     """The whole deck: transmitter strobe legs with park, pads and channel,
     receivers and their controls. full[i] False makes receiver i stb_rx
     alone (every receiver is whole where full is None)."""
@@ -365,6 +413,8 @@ rrst rst_src rst 50
         if full[i]:
             vectors += [f"v(line_s{i})", f"v(clk_e{i})", f"v(div2{i})", f"v(div4{i})"]
     vectors += ["v(xls0.xc1.xmid)", "v(xls0.xc1.xout)", "v(vctl_s)"]
+    if dac:
+        vectors += ["v(vctl_r)", "v(ssel)", "v(xdac.outsa)", "v(xdac.outsb)"]
     control = "run\nwrdata gate.dat " + " ".join(vectors)
     return body, control, cells
 
@@ -724,6 +774,17 @@ def string_taps(vdd, path=None):
     return list(vdd * np.cumsum(ohms)[:64] / ohms.sum())
 
 
+def dac_level(corner, code_r=LINE_R_CODE):
+    """rdac64 for a deck that steps line S and holds line R: line S's two
+    trees whole, line R's cut to their path at code_r (tap_path), written
+    into the run folder; returns its path."""
+    from . import tap_path
+    path = Path(corner.workdir) / "rdac64_line_r_cut.sp"
+    path.write_text(tap_path.block_text("rdac64", {"code_s": tap_path.WHOLE, "code_sb": tap_path.WHOLE,
+                                                   "code_r": code_r}))
+    return path
+
+
 def simulate(corner, cycles, trim, taps, arrival_ps, lead_cycles=RUN_IN_CYCLES, title="gate", dac=False,
              full=None, step_ps=STEP_PS):
     """One transient of the cycles; returns (wave, schedule, CPU s)."""
@@ -732,7 +793,7 @@ def simulate(corner, cycles, trim, taps, arrival_ps, lead_cycles=RUN_IN_CYCLES, 
     body, control, cells = deck(sched, trim, taps, dac=dac, full=sched.full, step_ps=step_ps)
     kit = kitcells.write(corner.workdir, cells)
     control = control.replace("gate.dat", f"{title}.dat")
-    levels = LEVELS + (("rdac64",) if dac else ())
+    levels = LEVELS + ((dac_level(corner),) if dac else ())
     result = spice.run(corner, title, f'.include "{kit}"\n' + body, control, levels=levels,
                        timeout=12 * 3600)
     return result.wave(title), sched, result.cpu_s
@@ -919,6 +980,8 @@ def sweep(corner, offsets=SWEEP_OFFSETS_PS, codes=CODES, trim=None, jobs=3, rece
     The gate decks drive line S from a tap voltage, the settling deck from
     rdac64: the DAC's output moves with the line's kick while the strobe
     runs and recovers in idle, which is most of the settling at code 63.
+    The settling deck steps line S's code as the logic does, through the
+    idle tree and a swap a word later (pingpong).
     """
     import dataclasses
     from concurrent.futures import ProcessPoolExecutor
@@ -1012,7 +1075,9 @@ def plot(wave, vdd, path, title, cycle=0, receiver=0):
     r = receiver
     rows = ((("v(rx_sp)", "padp"), ("v(rx_sn)", "padn")), ((f"v(en{r})", "en"), ("v(park)", "park")),
             ((f"v(stb{r})", "stb_rx out"),), ((f"v(line_s{r})", "line S out"),), ((f"v(clk_e{r})", "clk_e"),),
-            ((f"v(div2{r})", "div2"), (f"v(div4{r})", "div4")), (("v(vctl_s)", "line S vctl"),))
+            ((f"v(div2{r})", "div2"), (f"v(div4{r})", "div4")),
+            (("v(vctl_s)", "line S vctl"),) + tuple((name, label) for name, label in (
+                ("v(xdac.outsa)", "tree A out"), ("v(xdac.outsb)", "tree B out")) if name in wave))
     figure, axes = plt.subplots(len(rows), 2, figsize=(12, 11.5), sharex="col")
     for column, (start, stop) in enumerate(windows):
         chosen = (t >= start) & (t <= stop)
@@ -1048,7 +1113,7 @@ def record_entry(result, run):
         "gate_idle_ui": GATE_IDLE_UI,
         "settle_idle_ui": SETTLE_IDLE_UI,
         "vctl_gate": "tap voltage behind 200 ohm",
-        "vctl_settling": "rdac64",
+        "vctl_settling": "rdac64, line S's code written into its idle tree a word clock before sel swaps to it",
         "arrival_ps": {k: round(v, 3) for k, v in result["arrival_ps"].items()},
         "offsets_ps": [round(e["offset_ps"], 3) for e in gate],
         "pass": [bool(e["ok"]) for e in gate],

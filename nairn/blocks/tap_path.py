@@ -37,11 +37,21 @@ CODES = 1 << BITS
 TOP = "out"
 # a code that keeps its tree whole in a block file
 WHOLE = "whole"
-# the tree instances of each block file and the code each one takes
+# the tree instances of each block file and the code each one takes: each
+# output has two trees behind a mux (spice/rdac64.sp), and the idle tree B
+# holds the driving tree's code unless its own name is given
 BLOCKS = {
-    "rdac64": {"xs": "code_s", "xr": "code_r"},
-    "vref_dac": {"xtap": "vref_code"},
+    "rdac64": {"xsa": "code_s", "xsb": "code_sb", "xra": "code_r", "xrb": "code_rb"},
+    "vref_dac": {"xta": "vref_code", "xtb": "vref_code_b"},
 }
+FALLBACK = {"code_sb": "code_s", "code_rb": "code_r", "vref_code_b": "vref_code"}
+
+
+def held(codes, key):
+    """The code a tree takes: its own name's, or for a B tree its A tree's."""
+    if key in codes:
+        return codes[key]
+    return codes.get(FALLBACK.get(key, key))
 
 
 @dataclass(frozen=True)
@@ -254,26 +264,27 @@ def statements(text):
 def block_text(block, codes, tree=None, source=None):
     """One block's file: the string as in spice/, each tree its cut path.
 
-    codes maps the names in BLOCKS[block] (code_s, code_r, vref_code) to the
-    held codes. A name given as WHOLE keeps its tree whole, for a run that
-    steps that code.
+    codes maps the names in BLOCKS[block] (code_s, code_r, vref_code, and
+    for the idle B trees code_sb, code_rb, vref_code_b, which default to
+    their A tree's) to the held codes. A name given as WHOLE keeps its tree
+    whole, for a run that steps that code.
     """
     if block not in BLOCKS:
         raise ValueError(f"no tap trees known in block {block}")
     tree = read_tree() if tree is None else tree
     source = LEVELS / f"{block}.sp" if source is None else Path(source)
-    whole = {inst for inst, key in BLOCKS[block].items() if codes.get(key) is WHOLE}
+    whole = {inst for inst, key in BLOCKS[block].items() if held(codes, key) is WHOLE}
     if len(whole) == len(BLOCKS[block]):
         raise ValueError(f"every tree of {block} would stay whole")
-    wanted = {inst: check_code(codes.get(key)) for inst, key in BLOCKS[block].items() if inst not in whole}
+    wanted = {inst: check_code(held(codes, key)) for inst, key in BLOCKS[block].items() if inst not in whole}
     lines = statements(source.read_text())
     # the source's banner (its first three lines) gives way to this file's
     if len(lines) < 3 or not all(line.startswith("* ---") for line in (lines[0], lines[2])):
         raise ValueError(f"{source}: no banner at the top")
-    held = ", ".join([f"{inst} code {code}" for inst, code in wanted.items()] + [f"{inst} whole" for inst in sorted(whole)])
+    kept = ", ".join([f"{inst} code {code}" for inst, code in wanted.items()] + [f"{inst} whole" for inst in sorted(whole)])
     trees = "trees" if len(wanted) > 1 else "tree"
     out = ["* " + "-" * 76,
-           f"* {block} with its tap {trees} cut to the selected path ({held})",
+           f"* {block} with its tap {trees} cut to the selected path ({kept})",
            "* " + "-" * 76,
            "* Written for one run whose codes are held (nairn/blocks/tap_path.py):",
            f"* spice/{block}.sp with each rdac_tap tree cut to its selected path.",

@@ -2,15 +2,17 @@
 # tap_path_check.py : DAC tap trees cut to their selected paths, against whole
 # ----------------------------------------------------------------------------
 # The lane runs rdac64 and vref_dac with each tap tree cut to the selected
-# path of its held code (tap_path.py). Two checks that the cut moves nothing
-# those DACs feed, at one corner, outside CI (make tap_path):
+# path of its held code (tap_path.py); both trees of an output hold its code
+# and tree A drives. Two checks that the cut moves nothing those DACs feed,
+# at one corner, outside CI (make tap_path):
 #
-# strobe  the strobe-path deck (strobe_path.py) with both lines' code bits
-#         held at one code from the start, as in the lane, once with the
-#         whole rdac64 and once with the cut one, at each of the bench's
-#         codes 0, 32 and 63. Line R takes the same code as line S, as in
-#         the strobe-path bench. The pad-to-clock delays (even, odd,
-#         replica) of each of the deck's three read windows are compared.
+# strobe  the strobe-path deck (strobe_path.py), both lines' code bits held
+#         at one code from the start and the DAC's nodes started at their
+#         levels, as in the strobe-path bench, once with the whole rdac64
+#         and once with the cut one, at each of the bench's codes 0, 32 and
+#         63. Line R takes the same code as line S, as in the strobe-path
+#         bench. The pad-to-clock delays (even, odd, replica) of the bench's
+#         read window and of two earlier windows are compared.
 # vref    vref_dac, whole and cut, at codes 0, 32 and 63 into a byte of
 #         filters (as vref_settle.py), with clocked loads on it: the
 #         strobe replica's dummy slicer behind its 10 kohm, as in
@@ -24,7 +26,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import corners, kitcells, spice
+from .. import corners, spice
 from ..bench import sub_corner
 from ..cputime import process_cpu_seconds
 from . import strobe_path, tap_path, vernier, vref_settle
@@ -50,17 +52,23 @@ GRID_PS = 0.25
 # ----------------------------------------------------------------------------
 # Strobe path
 # ----------------------------------------------------------------------------
+# read windows of each run, in UI after the first strobe edge: two earlier
+# than the bench's and the bench's own, which is compared last
+STROBE_WINDOWS_UI = (2, 8, strobe_path.READ_FROM_UI)
+
+
+def strobe_windows():
+    first = strobe_path.first_edge_ps()
+    ui_ps = strobe_path.UI_PS
+    return [((first + ui * ui_ps) * 1e-12, (first + (ui + strobe_path.READ_UI) * ui_ps) * 1e-12)
+            for ui in STROBE_WINDOWS_UI]
+
+
 def strobe_run(corner, code, cut, trim, vref_v):
     """Delays of the strobe-path deck with both codes held at code: {kind: [per window]}, CPU s."""
     work = sub_corner(corner, f"strobe_code{code}_{'cut' if cut else 'whole'}")
-    body, control, cells = strobe_path.deck(trim, vref_v, held=code)
-    kit = kitcells.write(work.workdir, cells)
-    levels = strobe_path.LEVELS
-    if cut:
-        written = tap_path.write(work.workdir, {"code_s": code, "code_r": code}, blocks=("rdac64",))
-        levels = tap_path.levels(levels, written)
-    result = spice.run(work, "strobe", f'.include "{kit}"\n' + body, control, levels=levels)
-    return strobe_path.measure_wave(result.wave("strobe"), corner.vdd), result.cpu_s
+    _, seconds, wave = strobe_path.run_code(work, code, trim, vref_v, cut=cut)
+    return strobe_path.measure_wave(wave, corner.vdd, strobe_windows()), seconds
 
 
 def strobe(corner, trim=TRIM, codes=strobe_path.CODES):
@@ -121,7 +129,8 @@ Vss  vss     0 0
 * code bits from the logic, held
 {chr(10).join(bits)}
 
-Xdac v0 v1 v2 v3 v4 v5 vref vdd_stb vss vref_dac
+* both trees on the same code nets and sel at vss, so tree A drives
+Xdac v0 v1 v2 v3 v4 v5 v0 v1 v2 v3 v4 v5 vss vref vdd_stb vss vref_dac
 
 * nine bits' filters; the other eight bits' slicer inputs as gate loads
 {chr(10).join(filters)}

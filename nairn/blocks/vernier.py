@@ -159,8 +159,8 @@ Vdd vdd 0 'vdd'
 Vss vss 0 0
 Vlow lo 0 0
 Vhigh hi 0 'vdd'
-Xdac lo lo lo lo lo lo hi hi hi hi hi hi vctl_s vctl_r vdd vss rdac64
-Xref lo lo lo lo lo hi vref vdd vss vref_dac
+Xdac lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi hi hi hi hi lo vctl_s vctl_r vdd vss rdac64
+Xref lo lo lo lo lo hi lo lo lo lo lo hi lo vref vdd vss vref_dac
 """
     names = [f"v(xdac.t{k})" for k in range(CODES)] + [f"v(xref.t{k})" for k in range(CODES)]
     control = "op\n" + "\n".join(f"print {n}" for n in names + ["v(vctl_s)", "v(vctl_r)", "v(vref)"])
@@ -198,7 +198,7 @@ Vdd vdd 0 'vdd'
 Vss vss 0 0
 Vlow lo 0 0
 Vhigh hi 0 'vdd'
-Xref lo lo lo lo lo hi vref vdd vss vref_dac
+Xref lo lo lo lo lo hi lo lo lo lo lo hi lo vref vdd vss vref_dac
 """
     names = [f"v(xref.t{k})" for k in range(CODES)]
     control = "op\n" + "\n".join(f"print {n}" for n in names + ["v(vref)"])
@@ -243,7 +243,7 @@ class DacOp:
 
 def op_vectors():
     """Printed vector of each value the operating point reads, by its name."""
-    vectors = {node: ("v(vctl)" if node == "out" else f"v(xdac.xs.{node})") for node in TREE_NODES}
+    vectors = {node: ("v(vctl)" if node == "out" else f"v(xdac.xsa.{node})") for node in TREE_NODES}
     vectors["vctl_r"] = "v(vctl_r)"
     vectors.update({f"t{k}": f"v(xdac.t{k})" for k in range(CODES)})
     return vectors
@@ -253,11 +253,20 @@ def code_bits(code, vdd):
     return [vdd * ((code >> b) & 1) for b in range(6)]
 
 
+# Decks that step line S's code through its driving tree A hold the idle
+# tree B at line R's code with its code ports on line R's code nets, and
+# both muxes on their A trees (sel low).
+DAC_LINE_S = ("Xdac cs0 cs1 cs2 cs3 cs4 cs5 cr0 cr1 cr2 cr3 cr4 cr5 0\n"
+              "+ cr0 cr1 cr2 cr3 cr4 cr5 cr0 cr1 cr2 cr3 cr4 cr5 0 vctl vctl_r vdd vss rdac64\n")
+
+
 def line_r_cut(corner, name, line_r_code=LINE_R_CODE):
-    """rdac64 with line S's tree whole and line R's cut to its path at
-    line_r_code, written as name into the run folder; returns its path."""
+    """rdac64 with line S's driving tree A whole, its idle tree B and both of
+    line R's trees cut to their paths at line_r_code, written as name into
+    the run folder; returns its path."""
     path = Path(corner.workdir) / name
-    path.write_text(tap_path.block_text("rdac64", {"code_s": tap_path.WHOLE, "code_r": line_r_code}))
+    path.write_text(tap_path.block_text("rdac64", {"code_s": tap_path.WHOLE, "code_sb": line_r_code,
+                                                   "code_r": line_r_code}))
     return path
 
 
@@ -278,7 +287,7 @@ def dac_op_levels(corner, codes, line_r_code=LINE_R_CODE, title="vernier_dac_op"
     body = ("Vdd vdd 0 'vdd'\nVss vss 0 0\n"
             + "".join(f"Vcs{b} cs{b}src 0 {first[b]:g}\nRcs{b} cs{b}src cs{b} {TRIM_OHM:g}\n" for b in range(6))
             + "".join(f"Vcr{b} cr{b} 0 {level:g}\n" for b, level in enumerate(code_bits(line_r_code, vdd)))
-            + "Xdac cs0 cs1 cs2 cs3 cs4 cs5 cr0 cr1 cr2 cr3 cr4 cr5 vctl vctl_r vdd vss rdac64\n")
+            + DAC_LINE_S)
     vectors = op_vectors()
     # from zero Newton fails at every code before gmin stepping converges,
     # so it is skipped; source stepping alone hangs at ss_cold
@@ -538,7 +547,7 @@ def tree_levels(taps, code, vdd):
     return levels
 
 
-def force_sources(changes, first_release, per_code, vdd, tree="xdac.xs", out="vctl", hold=FORCE_S):
+def force_sources(changes, first_release, per_code, vdd, tree="xdac.xsa", out="vctl", hold=FORCE_S):
     """Bench switches that start line S's tree and vctl where they would settle.
 
     per_code holds one dict of levels in tree_levels' form for each change,
@@ -602,7 +611,7 @@ def dac_source(corner, codes_at, line_r_whole=False):
         f"Vcs{b} cs{b}src 0 {pwl(changes, [vdd * ((c >> b) & 1) for c in codes])}\n"
         f"Rcs{b} cs{b}src cs{b} {TRIM_OHM:g}\n" for b in range(6))
     text += "".join(f"Vcr{b} cr{b} 0 {level:g}\n" for b, level in enumerate(code_bits(LINE_R_CODE, vdd)))
-    text += "Xdac cs0 cs1 cs2 cs3 cs4 cs5 cr0 cr1 cr2 cr3 cr4 cr5 vctl vctl_r vdd vss rdac64\n"
+    text += DAC_LINE_S
     return text, "rdac64" if line_r_whole else line_r_cut(corner, "rdac64_line_r_cut.sp")
 
 

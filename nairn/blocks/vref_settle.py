@@ -1,28 +1,35 @@
 # ----------------------------------------------------------------------------
 # vref_settle.py : VREF DAC settling after a one-code step into a byte of filters
 # ----------------------------------------------------------------------------
-# One deck a step: the DAC with its tap tree, at vdd_stb as in lane_rx, drives
-# the nine per-bit filters of a byte and the strobe replica's dummy-slicer
-# branch. Each deck starts from the operating point of the first code, and the
-# code bits step to the next code after a short flat stretch. The figures are
-# the time constant of the approach to the final level, the time to settle
-# within a quarter of the step at the slowest slicer node, the step itself and
-# the DAC's output resistance at the code it stepped to.
+# One deck a step: the DAC with its two tap trees and their mux, at vdd_stb as
+# in lane_rx, drives the nine per-bit filters of a byte and the strobe
+# replica's dummy-slicer branch. The step is made as the logic makes it
+# (rtl/dac_pingpong.sv): tree A drives the first code, the idle tree B holds
+# the next code from the start, settled, as it is after the words the
+# training waits at each code, and after a short flat stretch sel swaps the
+# output from tree A to tree B. The step is that sel edge; no tree's code
+# bits move. Each deck starts from the operating point with sel low. The
+# figures are the time constant of the approach to the final level, the time
+# to settle within a quarter of the step at the slowest slicer node, the step
+# itself and the DAC's output resistance at the code it stepped to, through
+# tree B and the mux.
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
 from .. import spice
 
 # Training sweeps VREF one code a dwell (train_seq, step 6). A step settles
-# through the switches of its new code, whose output resistance sets tau. The
-# middle step is 31->32: code 32 has the highest output resistance of all 64
-# codes (48.7 kohm at ss_hot, against 35.5 kohm at code 31; the falling
-# 32->31 gives tau 57.7 ns against 79.4 ns), and the step changes all six code
-# bits, so every level of the tree switches over at once and its inner nodes
-# share their charge with the output. 0->1 and 62->63, the first sweep's end
-# steps, sit on the nmos switches at the bottom of the tree and the pmos
-# switches at its top, where leakage is largest; their falling steps reach
+# through the switches of its new code and the mux, whose output resistance
+# sets tau. The middle step is 31->32: code 32 has the highest output
+# resistance of all 64 codes (48.7 kohm at ss_hot through a single tree,
+# against 35.5 kohm at code 31; the falling 32->31 gave tau 57.7 ns against
+# 79.4 ns). Until the trees were double-buffered that step changed all six
+# code bits of the one tree, whose inner nodes shared their charge with the
+# output; now it is the sel edge alone. 0->1 and 62->63, the first sweep's
+# end steps, sit on the nmos switches at the bottom of the tree and the pmos
+# switches at its top, where leakage is largest; their falling steps reached
 # the quarter-step band within 1 % of the same times at ss_hot.
 STEPS = {"bottom": (0, 1), "middle": (31, 32), "top": (62, 63)}
 
@@ -50,23 +57,23 @@ EDGE_FINS = 2 * 6
 REPLICA_FINS = 24
 GATE_F = 0.08e-15
 
-# The code bits come from the logic's register behind 1 kohm, as in the lane
-# deck, with edges of a register output.
+# The code bits and sel come from the logic's registers behind 1 kohm, as in
+# the lane deck, sel with the edge of a register output.
 BIT_OHM = 1e3
 BIT_EDGE = 20e-12
-# flat stretch from the operating point before the code changes, which shows
-# on the waveform that the start is settled
+# flat stretch from the operating point before the sel edge, which shows on
+# the waveform that the start is settled
 T_STEP = 2e-9
 # Window after the step. Tau reaches 89 ns (ss_cold, code 32), so the window
 # holds nine of them, and a single pole enters the quarter-step band after
 # ln 4 = 1.4 of them.
 WINDOW = 800e-9
-# Largest time step. The code edge is a breakpoint of the sources, where the
-# truncation-error control takes the small steps that the tree's kick needs;
-# after it the nodes move no faster than the filters' 1.4 ns. At ss_hot on the
-# middle step, 1 ns gives the same tau as 50 ps within 0.1 % and the
-# quarter-step time within 0.3 ns, and 50 ps costs fifteen times the CPU
-# (60 s for that step alone).
+# Largest time step. The sel edge is a breakpoint of the sources, where the
+# truncation-error control takes the small steps that the mux's kick needs;
+# after it the nodes move no faster than the filters' 1.4 ns. At ss_hot on
+# the middle step through a single tree, 1 ns gave the same tau as 50 ps
+# within 0.1 % and the quarter-step time within 0.3 ns, and 50 ps cost
+# fifteen times the CPU (60 s for that step alone).
 MAX_STEP = 1e-9
 # test current into the DAC node for its output resistance: it moves VREF by
 # 1.3 to 5.3 mV, about one step, so the switches stay at their operating point
@@ -202,16 +209,20 @@ def settle(t, v, t_step, v_final, band=BAND):
 # Deck
 # ----------------------------------------------------------------------------
 def code_bits(first, second, vdd):
-    """Code sources: the operating point of the transient holds the first code
-    (the value at time zero), and the DC value, which op takes, is the second."""
+    """Code and sel sources: tree A holds the first code and tree B the
+    second, both from the start, and sel swaps the output from A to B at
+    T_STEP. The operating point of the transient holds sel low (its value at
+    time zero), and the DC value of sel, which op takes, is high: tree B
+    driving, the final level."""
     lines = []
+    for tree, code in (("a", first), ("b", second)):
+        for i in range(6):
+            level = vdd if (code >> i) & 1 else 0.0
+            lines.append(f"V{tree}{i} {tree}{i}_src 0 {level:g}")
+            lines.append(f"R{tree}{i} {tree}{i}_src v{tree}{i} {BIT_OHM:g}")
     t_edge = T_STEP + BIT_EDGE
-    for i in range(6):
-        before = vdd if (first >> i) & 1 else 0.0
-        after = vdd if (second >> i) & 1 else 0.0
-        lines.append(f"Vb{i} b{i}_src 0 dc {after:g} PWL(0 {before:g} {T_STEP * 1e9:g}n {before:g} "
-                     f"{t_edge * 1e9:g}n {after:g})")
-        lines.append(f"Rb{i} b{i}_src v{i} {BIT_OHM:g}")
+    lines.append(f"Vsel sel_src 0 dc {vdd:g} PWL(0 0 {T_STEP * 1e9:g}n 0 {t_edge * 1e9:g}n {vdd:g})")
+    lines.append(f"Rsel sel_src vsel {BIT_OHM:g}")
     return "\n".join(lines)
 
 
@@ -228,10 +239,11 @@ Vstb vdd_stb 0 'vdd'
 Vdq  vdd_dq  0 'vdd'
 Vss  vss     0 0
 
-* code bits from the logic
+* code bits and sel from the logic
 {code_bits(first, second, vdd)}
 
-Xdac v0 v1 v2 v3 v4 v5 vref vdd_stb vss vref_dac
+* tree A on the first code, tree B on the second, sel from A to B
+Xdac va0 va1 va2 va3 va4 va5 vb0 vb1 vb2 vb3 vb4 vb5 vsel vref vdd_stb vss vref_dac
 
 * nine bits' filters, each slicer branch with its two slicer inputs
 {chr(10).join(filters)}
@@ -270,11 +282,23 @@ def control():
     return "\n".join(lines)
 
 
-def simulate(corner, position):
+# Neither tree's code bits move in a step, so each tree is cut to the path of
+# its code (tap_path.py): against both trees whole at tt the time constants
+# moved by under 0.05 % and the output resistances by under 0.01 %, and the
+# three steps cost 1.5 against 20 CPU s.
+CUT_TREES = True
+
+
+def simulate(corner, position, cut=CUT_TREES):
+    from . import tap_path
     first, second = STEPS[position]
     title = f"vref_step_{position}"
+    dac = "vref_dac"
+    if cut:
+        dac = Path(corner.workdir) / f"vref_dac_{position}.sp"
+        dac.write_text(tap_path.block_text("vref_dac", {"vref_code": first, "vref_code_b": second}))
     result = spice.run(corner, title, body(corner, first, second), control().format(title=title),
-                       levels=("vref_dac", "vref_filter"))
+                       levels=(dac, "vref_filter"))
     try:
         wave = result.wave(title)
     except ValueError as err:
@@ -347,7 +371,7 @@ def _measure(corner):
 def plot(traces, png, title=None):
     """For each step, the DAC node and the slowest slicer node in mV from their
     final levels with the quarter-step band: over the window, over the first
-    ns around the code change (the start and the tree's kick), and as the
+    ns around the sel edge (the start and the mux's kick), and as the
     distance to the final level on a log scale with the fitted time constants."""
     import matplotlib
     matplotlib.use("Agg")
@@ -368,7 +392,7 @@ def plot(traces, png, title=None):
             axis.plot(t_ns[shown], slicer_mv[shown], color="tab:blue", lw=1.0,
                       label=f"slicer node, bit {trace['bit']}")
             axis.axhspan(-band_mv, band_mv, color="tab:green", alpha=0.15, label="quarter step")
-            axis.set_xlabel("time from the code change (ns)")
+            axis.set_xlabel("time from the sel edge (ns)")
             axis.set_ylabel("from the final level (mV)")
         whole.axvline(node.quarter * 1e9, color="grey", lw=0.8, ls="--")
         whole.legend(fontsize=7, loc="lower right" if node.step > 0 else "upper right")
@@ -376,7 +400,7 @@ def plot(traces, png, title=None):
                         f"step {node.step * 1e3:.2f} mV, {'settled' if node.settled else 'NOT settled'}\n"
                         f"tau {node.tau * 1e9:.1f} ns (DAC node {dac.tau * 1e9:.1f} ns), "
                         f"quarter step {node.quarter * 1e9:.1f} ns", fontsize=9)
-        start.set_title("start and code change", fontsize=9)
+        start.set_title("start and sel edge", fontsize=9)
 
         for values, colour, fit in ((dac_mv, "tab:orange", dac), (slicer_mv, "tab:blue", node)):
             distance = np.abs(values) / abs(node.step * 1e3)
@@ -390,7 +414,7 @@ def plot(traces, png, title=None):
             log.axhline(level, color="grey", lw=0.5, ls="--")
         log.set_ylim(1e-4, 3)
         log.set_title("distance to the final level / step; dotted: exp(-t/tau)", fontsize=9)
-        log.set_xlabel("time from the code change (ns)")
+        log.set_xlabel("time from the sel edge (ns)")
     if title:
         figure.suptitle(title, fontsize=10)
     figure.tight_layout()
@@ -404,7 +428,6 @@ def plot(traces, png, title=None):
 def main(argv=None):
     import argparse
     import sys
-    from pathlib import Path
 
     from .. import corners
     from ..cputime import process_cpu_seconds

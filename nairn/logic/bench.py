@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # bench.py : cocotb loop closure of the logic around the model
 # ----------------------------------------------------------------------------
+import inspect
 import json
 import os
 from pathlib import Path
@@ -126,8 +127,30 @@ IDLE_BITS = ("parked", "wake_done", "wake_timed_out", "wake_misaligned", "moved_
 
 
 def codes(request):
-    """(code_r, code_s, trim, vref_code) of a request vector."""
+    """(code_r, code_s, trim, vref_code) of a request vector, each DAC at its selected tree's code."""
     return request & 0x3F, request >> 6 & 0x3F, request >> 12 & 0x3, request >> 14 & 0x3F
+
+
+def selects(request):
+    """(line R, line S, VREF) tree selects of a request vector."""
+    return request >> 51 & 1, request >> 52 & 1, request >> 53 & 1
+
+
+def swaps(last, request):
+    """(line R, line S, VREF) swapped at this word's clock edge: the select moved since the last word's."""
+    now = selects(request)
+    return (False,) * 3 if last is None else tuple(a != b for a, b in zip(now, last))
+
+
+def takes_swaps(model):
+    """Whether the model's step() takes swap_r and swap_s."""
+    try:
+        parameters = inspect.signature(model.step).parameters
+    except (TypeError, ValueError):
+        return False
+    if any(p.kind is inspect.Parameter.VAR_KEYWORD for p in parameters.values()):
+        return True
+    return "swap_r" in parameters and "swap_s" in parameters
 
 
 class Lane:
@@ -141,6 +164,8 @@ class Lane:
         self.writes = []
         self.writing = False
         self.log = None
+        self.takes_swaps = takes_swaps(model)
+        self.last_selects = None
 
     async def clock(self):
         """One word: outputs read half a word after the clock, the model's answer written."""
@@ -153,11 +178,17 @@ class Lane:
         tx_word = request >> 20 & 0xFFFF
         dq_park = request >> 45 & 1
         fifo_hold = request >> 46 & 1
+
+        # a line swapped trees, and so took its new code, at this word's clock
+        # edge where its select moved since the last word
+        swapped = swaps(self.last_selects, request)
+        self.last_selects = selects(request)
+        extra = {"swap_r": swapped[0], "swap_s": swapped[1]} if self.takes_swaps else {}
         dec, flag, rx_word = self.model.step(
             tx_word, *codes(request),
             stb_en=request >> 37 & 1, flag_clr=request >> 36 & 1, clr_before=request >> 50 & 1,
             slip=request >> 38 & 1, strobe=strobe, dq_park=bool(dq_park), fifo_hold=bool(fifo_hold),
-            slip_back=bool(request >> 47 & 1))
+            slip_back=bool(request >> 47 & 1), **extra)
         dut.answer.value = self.wake_request << 19 | self.idle_request << 18 | dec << 17 | flag << 16 | rx_word
 
         # one register write a word, taken on the next rising edge
@@ -326,8 +357,11 @@ async def run_job(dut, job):
         if stop_step is not None and "data_stopped" not in result and not (trained or failed):
             step = await read_register(dut, READ_ONLY["step"])
             if step == int(stop_step):
+                # C itself, as code_c_end is read: line R's tree follows it
+                # through the ping-pong two words later
                 model.data_static = True
-                result["data_stopped"] = {"word": count, "step": step, "code_c": code_r}
+                code_c = await read_register(dut, READ_ONLY["code_c"])
+                result["data_stopped"] = {"word": count, "step": step, "code_c": code_c}
         if static is not None and ended_at is not None:
             tracked = count - ended_at
             if tracked == int(static["start"]):

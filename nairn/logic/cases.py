@@ -33,6 +33,7 @@ EYE_LOW_SKEW_PS = 6.0
 WAKE_SETS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 DBI_UNITS = "nairn.logic.units_dbi"
 WORD_UNITS = "nairn.logic.units_words"
+DAC_UNITS = "nairn.logic.units_dac"
 IDLE_WORDS = 16
 
 
@@ -641,5 +642,21 @@ def all_cases():
              judge_units("words in order at every phase, drift beyond the room flagged, hold keeps the pointers"),
              units=[("word_fifo", "fifo_phase_limits", WORD_UNITS), ("word_fifo", "fifo_drift", WORD_UNITS),
                     ("word_fifo", "fifo_hold", WORD_UNITS)]),
+    ]
+
+    # double-buffered DAC codes and the decisions dropped while a step
+    # reaches line R, known answers in Icarus
+    cases += [
+        Case("DAC ping-pong, a code into the idle tree and a swap a word later", [],
+             judge_units("the selected tree never changes, a swap never meets a write, and a held code "
+                         "reaches the output"),
+             units=[("dac_pingpong", "pingpong_reset_values", DAC_UNITS),
+                    ("dac_pingpong", "pingpong_step", DAC_UNITS),
+                    ("dac_pingpong", "pingpong_random", DAC_UNITS)]),
+        Case("vote discard after a step of C, against line R's ping-pong", [],
+             judge_units("the vote drops exactly the discard's fresh decisions after a step, and the default "
+                         "leaves line R's swap and settling out of every window"),
+             units=[("loop_vote", "vote_discard", DAC_UNITS),
+                    ("loop_top", "discard_covers_line_r", DAC_UNITS)]),
     ]
     return cases

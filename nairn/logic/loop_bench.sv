@@ -10,7 +10,7 @@ module loop_bench (
   input  logic [15:0] reg_write_data,
   input  logic        reg_write,
   output logic [15:0] reg_read_data,
-  output logic [50:0] request
+  output logic [53:0] request
 );
 
   // The word clock runs here rather than in cocotb, and one vector each way
@@ -30,9 +30,18 @@ module loop_bench (
   logic        gate_seen;
   logic        rx_reset;
   logic        slip;
+  logic [5:0]  code_r_a;
+  logic [5:0]  code_r_b;
+  logic        code_r_sel;
+  logic [5:0]  code_s_a;
+  logic [5:0]  code_s_b;
+  logic        code_s_sel;
+  logic [1:0]  trim;
+  logic [5:0]  vref_code_a;
+  logic [5:0]  vref_code_b;
+  logic        vref_code_sel;
   logic [5:0]  code_r;
   logic [5:0]  code_s;
-  logic [1:0]  trim;
   logic [5:0]  vref_code;
   logic [15:0] tx_word;
   logic        trained;
@@ -57,10 +66,16 @@ module loop_bench (
     .fifo_hold      (fifo_hold),
     .slip           (slip),
     .slip_back      (slip_back),
-    .code_r         (code_r),
-    .code_s         (code_s),
+    .code_r_a       (code_r_a),
+    .code_r_b       (code_r_b),
+    .code_r_sel     (code_r_sel),
+    .code_s_a       (code_s_a),
+    .code_s_b       (code_s_b),
+    .code_s_sel     (code_s_sel),
     .trim           (trim),
-    .vref_code      (vref_code),
+    .vref_code_a    (vref_code_a),
+    .vref_code_b    (vref_code_b),
+    .vref_code_sel  (vref_code_sel),
     .tx_word        (tx_word),
     .reg_address    (reg_address),
     .reg_write_data (reg_write_data),
@@ -72,6 +87,12 @@ module loop_bench (
     .idle           (idle),
     .wake_fail      (wake_fail)
   );
+
+  // Each line takes the code of the tree its mux selects, so the model is
+  // given that code, and the selects, from which the bench sees a swap.
+  assign code_r    = code_r_sel ? code_r_b : code_r_a;
+  assign code_s    = code_s_sel ? code_s_b : code_s_a;
+  assign vref_code = vref_code_sel ? vref_code_b : vref_code_a;
 
   // The gate moves on the falling edge. Taken again on the rising edge, it
   // is the gate from the middle of the last word to the middle of this one,
@@ -99,7 +120,8 @@ module loop_bench (
     #333 clr_second_half = flag_clr;
   end
 
-  assign request = {clr_second_half, wake_fail, idle, slip_back, fifo_hold, dq_park, stb_park, stb_toggle,
+  assign request = {vref_code_sel, code_s_sel, code_r_sel,
+                    clr_second_half, wake_fail, idle, slip_back, fifo_hold, dq_park, stb_park, stb_toggle,
                     track_flag, train_fail, trained, rx_reset, slip, gate_seen, clr_first_half,
                     tx_word, vref_code, trim, code_s, code_r};
 

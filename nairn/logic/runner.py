@@ -18,7 +18,8 @@ REGISTERS = 128
 
 # every output port of the top, for the reset test
 OUTPUTS = ("rx_data", "rx_valid", "tx_half", "flag_clr", "stb_toggle", "stb_park", "dq_park", "stb_en",
-           "rx_reset", "code_r", "code_s", "trim", "vref_code", "reg_read_data", "trained", "train_fail",
+           "rx_reset", "code_r_a", "code_r_b", "code_r_sel", "code_s_a", "code_s_b", "code_s_sel", "trim",
+           "vref_code_a", "vref_code_b", "vref_code_sel", "reg_read_data", "trained", "train_fail",
            "track_flag", "idle", "wake_fail")
 
 
@@ -32,10 +33,11 @@ def default_workdir(name):
     return Path(base) / name if base else ROOT / "build" / name
 
 
-def sources():
-    files = sorted(RTL.glob("*.sv"))
+def sources(rtl=RTL):
+    """SystemVerilog sources of the logic, from rtl/ or a copy of it."""
+    files = sorted(Path(rtl).glob("*.sv"))
     if not files:
-        raise LogicError(f"no SystemVerilog sources under {RTL}")
+        raise LogicError(f"no SystemVerilog sources under {rtl}")
     return files
 
 
@@ -50,7 +52,7 @@ def parameter_set(corner):
 # ----------------------------------------------------------------------------
 # Build and run
 # ----------------------------------------------------------------------------
-def build(workdir, top=BENCH_TOP, always=True):
+def build(workdir, top=BENCH_TOP, always=True, rtl=RTL):
     from cocotb_tools.runner import get_runner
 
     workdir = Path(workdir).resolve()
@@ -58,7 +60,7 @@ def build(workdir, top=BENCH_TOP, always=True):
     runner = get_runner("icarus")
     try:
         extra = [BENCH_WRAPPER] if top == BENCH_TOP else []
-        runner.build(sources=sources() + extra, hdl_toplevel=top, build_args=["-g2012"],
+        runner.build(sources=sources(rtl) + extra, hdl_toplevel=top, build_args=["-g2012"],
                      timescale=("1ps", "1ps"), build_dir=workdir / "sim_build",
                      always=always, log_file=workdir / "build.log")
     except (SystemExit, Exception) as err:
@@ -110,10 +112,13 @@ def failed_tests(xml_file):
     return out
 
 
-def run_unit(workdir, top, testcase, module="nairn.logic.units"):
-    """Known-answer test of one block in a cocotb module; LogicError on a failure."""
+def run_unit(workdir, top, testcase, module="nairn.logic.units", rtl=RTL):
+    """Known-answer test of one block in a cocotb module; LogicError on a failure.
+
+    rtl is the folder of sources, rtl/ itself or a copy of it.
+    """
     workdir = Path(workdir).resolve() / top
-    runner = build(workdir, top=top)
+    runner = build(workdir, top=top, rtl=rtl)
     xml_file = workdir / f"{testcase}.xml"
     xml_file.unlink(missing_ok=True)
     env = {"PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))}

@@ -232,7 +232,7 @@ async def idle_inputs(dut, code_c=32, code_s=30, guard_flag=0, flush=3, timeout=
     Clock(dut.clk, PERIOD_PS, unit="ps").start()
     values = {"rst_n": 0, "start": 0, "idle_request": 0, "wake_request": 0, "trained": 1,
               "guard_flag": guard_flag, "guard": 4, "code_c": code_c, "code_s": code_s, "ui_codes": 28,
-              "word_error": 1, "align_found": 0, "align_shift": 0, "flush_words": flush,
+              "lines_settled": 1, "word_error": 1, "align_found": 0, "align_shift": 0, "flush_words": flush,
               "wake_timeout": timeout}
     for name, value in values.items():
         getattr(dut, name).value = value
@@ -355,3 +355,44 @@ async def idle_wake_move(dut):
     for _ in range(6):
         assert int(dut.c_load.value) == 0
         await FallingEdge(dut.clk)
+
+
+@cocotb.test()
+async def idle_wake_waits_for_lines(dut):
+    # A wake asked for while the lines' ping-pongs are still moving stays
+    # parked, and the gate stays shut, until both have been settled for a
+    # word; the words it waits count in the wake.
+    await idle_inputs(dut, code_c=50, code_s=52, guard_flag=1)
+    await pulse(dut, "idle_request")
+    for _ in range(4):
+        await FallingEdge(dut.clk)
+    assert lane_of(dut) == PARK
+    dut.lines_settled.value = 0
+    await pulse(dut, "wake_request")
+    for _ in range(5):
+        assert lane_of(dut) == PARK and int(dut.gate.value) == 0
+        await FallingEdge(dut.clk)
+    dut.lines_settled.value = 1
+    await FallingEdge(dut.clk)
+    assert lane_of(dut) == WAKE_STATIC
+
+    # the rest of the wake as ever, counted from the word that took the
+    # request: six parked words, then the ten of idle_wake_rule
+    for _ in range(5):
+        await FallingEdge(dut.clk)
+    dut.align_found.value = 1
+    await FallingEdge(dut.clk)
+    dut.align_found.value = 0
+    for _ in range(3):
+        await FallingEdge(dut.clk)
+    dut.word_error.value = 0
+    await FallingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    assert (int(dut.wake_done.value), int(dut.wake_words.value)) == (1, 16)
+
+    # settled lines let a wake through at once, as before
+    await idle_inputs(dut)
+    await to_park(dut)
+    await pulse(dut, "wake_request")
+    assert lane_of(dut) == WAKE_STATIC
+

@@ -27,6 +27,15 @@ BLEND_STEPS = 64
 
 EYE_GRID_PS = 0.25
 
+# Each line's DAC is double-buffered: a new code is written into the idle
+# tap tree and the mux swaps to it a word clock later, so the code a step
+# gives reaches the line at a word-clock edge. The logic's constraints hold
+# the mux's sel within this time after the edge (flow/lane_logic.sdc), and
+# the line then takes line_lag_ps to come within 0.2 ps of the new code's
+# delay (the blocks bench's code step). An edge that enters the line before
+# both have passed takes the old code's delay.
+SEL_LATE_PS = 350.0
+
 
 # ----------------------------------------------------------------------------
 # Parameter checks and blends
@@ -44,6 +53,12 @@ def checked(params):
         raise ParamError(f"vref_mv needs {CODES} codes")
     if not params.data_crossings_ps:
         raise ParamError("data_crossings_ps is empty")
+    lag = params.line_lag_ps
+    if isinstance(lag, bool) or not isinstance(lag, (int, float)) or not math.isfinite(lag) or lag < 0:
+        raise ParamError(f"line_lag_ps is not a time of 0 or more: {lag!r}")
+    # the model carries a swap's settling within the word of the swap only
+    if SEL_LATE_PS + lag >= WORD_BITS * params.ui_ps:
+        raise ParamError(f"a line lag of {lag:.0f} ps after sel at {SEL_LATE_PS:.0f} ps outlasts a word")
     return params
 
 
@@ -305,6 +320,7 @@ class LoopModel:
         self.dec = False
         self.slips = 0
         self.history = []
+        self.codes_before = None
         self.blends = {}
         self.samples = {}
         self.taus = {}
@@ -391,6 +407,12 @@ class LoopModel:
         self.edge_ui.extend(range(first_ui + skip, first_ui + count))
         self.passing = True
 
+    @staticmethod
+    def in_lag(params, bit):
+        """Whether bit `bit` of a word enters the line before a swap at the
+        word's clock edge has settled."""
+        return bit * params.ui_ps < SEL_LATE_PS + params.line_lag_ps
+
     def cycle_of(self, edge):
         """Strobe cycle, from 1, of an edge since the restart it follows."""
         start = self.restart_edges[max(bisect.bisect_right(self.restart_edges, edge) - 1, 0)]
@@ -432,7 +454,9 @@ class LoopModel:
             if edge < 0 or self.edge_ui[edge] is None:
                 continue
             ui = self.edge_ui[edge]
-            params, trim, code_s, vref_mv = self.history[ui // WORD_BITS]
+            params, trim, code_s, vref_mv, code_s_before = self.history[ui // WORD_BITS]
+            if code_s_before is not None and self.in_lag(params, ui % WORD_BITS):
+                code_s = code_s_before
             deviation = (0.0 if params.vernier_restart_ps is None
                          else restart_deviation_ps(params, code_s, self.cycle_of(edge)))
             side = "even" if edge % 2 == 0 else "odd"
@@ -514,8 +538,14 @@ class LoopModel:
                 self.crossing += 1
             self.previous_bit = bit
             self.sent.append(bit)
+        # a line whose code changed at this word's clock edge still has the
+        # old code's delay for the edges before its lag has passed
+        before_r, before_s = self.codes_before if self.codes_before is not None else (code_r, code_s)
+        self.codes_before = (code_r, code_s)
         if last is not None:
             self.flag = True
+            if before_r != code_r and self.in_lag(params, last_bit):
+                code_r = before_r
             deviation = 0.0
             if strobe_on and params.vernier_restart_ps is not None:
                 edge = len(self.edge_ui) - WORD_BITS // 2 + min(last_bit, WORD_BITS // 2 - 1)
@@ -531,7 +561,7 @@ class LoopModel:
         tau = self.taus[tau_key]
         middle = vref_settled(params, self.vref_level, vref_code, half_word_ns, tau)
         self.vref_level = vref_settled(params, middle, vref_code, half_word_ns, tau)
-        self.history.append((params, trim, code_s, middle))
+        self.history.append((params, trim, code_s, middle, before_s if before_s != code_s else None))
         if slip:
             self.slips += 1
         if slip_back:

@@ -67,6 +67,10 @@ class ModelParams:
     # at each. Absent where none was measured, and VREF then steps at once.
     vref_tau_codes: list = None
     vref_tau_ns: list = None
+    # time after the mux swaps a line's DAC trees until the line's delay
+    # lies within 0.2 ps of the new code's, from the blocks bench's code
+    # step (code_step_lag_ps); every set needs it
+    line_lag_ps: float = None
 
 
 def _finite(name, value):
@@ -141,10 +145,13 @@ def validate(raw):
         strobe_skew_ps=_finite("strobe_skew_ps", raw["strobe_skew_ps"]),
         slicer_offset_3sigma_mv=_finite("slicer_offset_3sigma_mv", raw["slicer_offset_3sigma_mv"]),
         generator=str(raw.get("generator", "")),
+        line_lag_ps=_finite("line_lag_ps", raw["line_lag_ps"]),
     )
     params.vernier_restart_codes, params.vernier_restart_ps = restart_record(
         raw.get("vernier_restart_codes"), raw.get("vernier_restart_ps"))
     params.vref_tau_codes, params.vref_tau_ns = vref_settling(raw.get("vref_tau_codes"), raw.get("vref_tau_ns"))
+    if params.line_lag_ps < 0:
+        raise ParamError("line_lag_ps must not be negative")
     if params.ui_ps <= 0 or params.dead_zone_ps < 0:
         raise ParamError("ui_ps must be positive and dead_zone_ps not negative")
     if params.pd_sample_b_ps <= params.pd_sample_a_ps:
@@ -328,6 +335,7 @@ def from_figures(figures, corner, generator=""):
             "vref_mv": [float(x) for x in pda.series(figures, "vref_taps_mv", CODES)],
             "strobe_skew_ps": pda.number(figures, "strobe_skew_ps"),
             "slicer_offset_3sigma_mv": offset,
+            "line_lag_ps": pda.number(figures, "code_step_lag_ps"),
             "generator": generator,
         }
         raw.update(vref_settling_figures(figures))
