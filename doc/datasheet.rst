@@ -545,16 +545,18 @@ VREF settling, code 31 to 32, to a quarter step, ns    schematic                
 
 The Vernier figures are taken with the control voltage from rdac64 through line S's whole tap tree, line R's tree beside it, on the falling and the rising edge of every code, and each row takes the worse edge; bench switches start the tree and vctl where they would settle at each code, which reads within 0.3 ps (rising) and 0.6 ps (falling) of a run that holds every code ten periods at ss_hot (design notes, 7.10). The centring row is the strobe path's sampling instant at the codes trained on the model, against the model's eye centre.
 
-Since commit 2fb40f3 the bench switches take their levels from an operating point of rdac64 at each code, a code whose tree output lies more than 2 mV off its tap counts out of vernier_codes, the trim points come through rdac64 too, and line R's tree in the curve deck is cut to its selected path (design notes, 7.12). The blocks bench also steps line S between codes 31 and 32 with bit 5 and the other code bits at opposite ends of the 40 to 350 ps window that the logic's constraints allow (design notes, 7.11). The table below gives those figures from the blocks runs of commit 2fb40f3 that made the model sets (schematic). The code step's row is not met: the double-buffered tap trees that met it on prototype decks are not built yet (section 10).
+Since commit 2fb40f3 the bench switches take their levels from an operating point of rdac64 at each code, a code whose tree output lies more than 2 mV off its tap counts out of vernier_codes, the trim points come through rdac64 too, and line R's tree in the curve deck is cut to its selected path (design notes, 7.12). Since commit b892b85 each DAC output has two tap trees behind a mux and rdac64's string is at 2 kΩ (design notes, 7.13): the blocks bench writes line S's idle tree with the other of codes 31 and 32, bit 5 and the other code bits at opposite ends of the 40 to 350 ps window that the logic's constraints allow, both ways round and in both directions, and swaps to it a word clock later, as the logic does. In those blocks runs the VREF settling is a step of sel, tree B holding the new code settled from the start, through tree B and the mux (design notes, 7.13): τ at code 31 to 32 reads 51.9, 84.8, 94.1, 30.2 and 29.2 ns at tt, ss_hot, ss_cold, ff_hot and ff_cold, against the single tree's figures in the table above. The table below gives the Vernier and code-step figures from the blocks runs of commit b892b85 (ss_cold: commit 3590467, which only starts the VREF settling deck's Newton at its tap) that made the model sets (schematic). The lag is the time from sel to the first edge from which the line stays within 0.2 ps of the new code's delay, and the time constant a fit of the line's approach after the swap, where three edges or more lie between 0.03 and 3 ps of it (none at ff_cold).
 
 =====================================================  =========  =====  ======  ======  =======  ======  =======
 Figure                                                 Kind       Limit  tt      ss_hot  ss_cold  ff_hot  ff_cold
 =====================================================  =========  =====  ======  ======  =======  ======  =======
-Vernier range, worse edge, ps                          schematic  ≥ 90   174.6   173.5   164.9    169.9   165.5
-Largest Vernier step, worse edge, ps                   schematic  ≤ 5    3.57    3.27    3.38     3.54    3.64
+Vernier range, worse edge, ps                          schematic  ≥ 90   174.6   173.3   164.9    169.9   165.5
+Largest Vernier step, worse edge, ps                   schematic  ≤ 5    3.46    3.27    3.35     3.28    3.39
 Codes read, tree output within 2 mV of its tap         schematic  64     64      64      64       64      64
-Code step 31 to 32, largest move outside the band, ps  schematic  ≤ 2    84.7    72.1    83.4     77.8    88.0
-Code step, vctl outside the two codes' range, mV       schematic         202     175     187      216     208
+Code step 31 to 32, largest move outside the band, ps  schematic  ≤ 2    1.02    0.73    0.84     1.07    1.18
+Code step, vctl outside the two codes' range, mV       schematic         4.9     4.8     4.2      2.5     6.7
+Code step, lag from sel to within 0.2 ps, ps           schematic         435     521     437      350     349
+Code step, time constant after the swap, ps            schematic         104     150     117      97      –
 =====================================================  =========  =====  ======  ======  =======  ======  =======
 
 The detector's function check (every decision with the strobe between the two sampling instants read as UP, every one outside read as DOWN) and its flag check over four words, each with a clear pulse, are judged by rows pd_up, pd_down, pd_flag_clear and pd_flag_words at every corner.
@@ -753,12 +755,6 @@ The rows and items that stand on the pending list are given below with their sta
    * - fault_layout
      - fault, release only
      - The fault flow_fast_corner_dropped, the flow settings with the slow library corner alone, runs only with --release, because its rerun of the flow bench cost 1,270 CPU s in the release run of commit a5bda4b, which a CI run of 15,075 CPU s without it does not hold. That release run caught it by flow_hold_fast (−0.007 ns at the fast library corner), as those of commits de2dec3 (−0.017 ns) and 24d0412 (−0.008 ns) had.
-   * - code_step
-     - spec, unmet
-     - Line S leaves the band between codes 31 and 32 by 72.1 to 88.0 ps at the five corners with the code bits skewed across the window the logic's constraints allow, and by 10.8 ps at tt with the bits together, from the stale charge of the tree's newly selected branch (design notes, 7.11). Double-buffered tap trees with the string at a quarter of its resistance met 1.06 to 1.38 ps on prototype decks at the five corners; they are not built yet, nor their settling in the benches, the idle move, the model and the vote.
-   * - code_skew
-     - open
-     - The flow holds every DAC code bit between 40 and 350 ps after the word-clock edge at both library corners, and the bits of one step arrived within 65 ps of each other at the slow corner and 37 ps at the fast one after global routing, and within 61 and 37 ps on the extracted layout of ``make flow`` (section 8.7). What a skew of that size does to the control voltage behind the tap trees is not simulated, and the codes do not step in Gray order (design notes, 12.7).
    * - vref_start
      - open
      - The lane starts from zero with its supplies ramped, and during the ramp the tap-tree nodes of the VREF DAC pull its output down to about 230 mV although the VREF nodes start at the code's tap, from which VREF recovers over several ns. vref_error_mv therefore holds a start-up drift of 13.6 to 17.1 mV across the window, while the kick at the sampling instants is 1.1 to 2.8 mV (design notes, 3.7); with the lane's tap trees cut to their selected paths the node recovers sooner, and the drift read 15.0 to 18.1 mV with the whole trees (design notes, 6.9). The VREF search cancels the DAC's settling in training (design notes, 10.9) and leaves the lane's own start as it was.
@@ -774,9 +770,6 @@ The rows and items that stand on the pending list are given below with their sta
    * - retime_race
      - open
      - In the detector's full function scan at ss_cold with doubled loads, flop A's output changed 4.0 ps after flop R's clock pin, and R's sampling instant a few ps after its pin still took the settled value, so the scan passed; the margin of that race is not measured (design notes, 4.6).
-   * - strobe_path_settling
-     - open
-     - The strobe-path bench steps both lines' codes through 0, 32 and 63 in one run; with the codes held from the start, the code-32 delays read 0.33 to 0.58 ps later at tt, beyond the 0.2 ps the project allows itself, while codes 0 and 63 agree within 0.01 ps (design notes, 6.9). About a third of it reaches the model's fixed strobe delays, which take the mean over the three codes. Not mended.
    * - known_answers
      - open, not built
      - The lane's own measurements (eye height, centring error, energy and PRBS count of the lane bench) have no known-answer tests, and the README's results table is typed from a run (design review, RL-8). The Vernier curve's figures have them: delays on both edges, the worse edge in both orders, a flat step as a reversal and a lost edge.

@@ -148,7 +148,7 @@ Each failure met while building the lane is listed below with its cause and the 
    ``make drift`` (design review, DR-7) trains the logic on the tt model set, tracks it while the supply falls to 0.665 V (the set made by the supply rule of ``nairn.logic.supply_sets``), and runs the transistor lane at tt and 0.665 V with the codes held at the end. On commit 351747b (schematic lane, 128 PRBS7 bits, seed 1, outside CI): the logic trained to C 30 and line S 28 at 0.70 V and held C 27 and line S 25 on trim 2 at 0.665 V, where the model put the centring at +3.7 ps; the transistor lane had no bit error, a 610 mV eye and a centring error of +0.029 UI (2.4 ps). A training at 0.665 V itself would have chosen trim 1 and line S 26. The run took 21.5 minutes on one core, 906 CPU s of it in the lane transient.
 
 6.9 Lane tap trees cut to their selected paths
-   The lane holds its DAC codes for the whole run, yet each of its three tap trees held 140 devices, each costing the same CPU in every Newton iteration whether it switched or not. The lane now writes rdac64 and vref_dac into its run folder with each tree cut to the selected path of its held code: the on switches from the tap to the output and, beside each node of that path, the off switch (or gate pair) that joins it to its sibling branch, whose far terminal is tied to the tap that branch passes; 13 or 14 devices stay of each 140, and the twelve code inverters go, their outputs held at the rails (``nairn/blocks/tap_path.py``). ``make tap_path`` at tt, on the tree of commit 984639c with this change (schematic), compared each cut tree with the whole one: the strobe-path delays (even, odd, replica) with both lines' codes held at 0, 32 and 63 moved by at most 0.051 ps, and vref_dac's level and its clocked kick into a byte of filters at codes 0, 32 and 63 by at most 0.0004 and 0.010 mV (0.016 mV at ff_hot, 0.005 mV at ss_hot). A tt lane with the cut trees gave the same bits and block figures, a centring within 0.01 ps and an eye width within 0.064 ps of the whole-tree lane of commit 984639c's sign-off run; its VREF start-up figures moved, since the whole tree's other nodes no longer charge while the supplies ramp: vref_drift_mv read 16.9 against 18.1 mV and vref_error_mv 11.6 against 12.4 mV (pending list, vref_start). The lane deck took 20 % less CPU, 861 against 1,080 CPU s when both ran side by side. The same comparison found that the strobe-path bench, which steps both lines' codes through 0, 32 and 63 in one run, reads code 32 0.33 to 0.58 ps early against the codes held from the start, while codes 0 and 63 agree within 0.01 ps (pending list, strobe_path_settling).
+   The lane holds its DAC codes for the whole run, yet each of its three tap trees held 140 devices, each costing the same CPU in every Newton iteration whether it switched or not. The lane now writes rdac64 and vref_dac into its run folder with each tree cut to the selected path of its held code: the on switches from the tap to the output and, beside each node of that path, the off switch (or gate pair) that joins it to its sibling branch, whose far terminal is tied to the tap that branch passes; 13 or 14 devices stay of each 140, and the twelve code inverters go, their outputs held at the rails (``nairn/blocks/tap_path.py``). ``make tap_path`` at tt, on the tree of commit 984639c with this change (schematic), compared each cut tree with the whole one: the strobe-path delays (even, odd, replica) with both lines' codes held at 0, 32 and 63 moved by at most 0.051 ps, and vref_dac's level and its clocked kick into a byte of filters at codes 0, 32 and 63 by at most 0.0004 and 0.010 mV (0.016 mV at ff_hot, 0.005 mV at ss_hot). A tt lane with the cut trees gave the same bits and block figures, a centring within 0.01 ps and an eye width within 0.064 ps of the whole-tree lane of commit 984639c's sign-off run; its VREF start-up figures moved, since the whole tree's other nodes no longer charge while the supplies ramp: vref_drift_mv read 16.9 against 18.1 mV and vref_error_mv 11.6 against 12.4 mV (pending list, vref_start). The lane deck took 20 % less CPU, 861 against 1,080 CPU s when both ran side by side. The same comparison found that the strobe-path bench, which steps both lines' codes through 0, 32 and 63 in one run, reads code 32 0.33 to 0.58 ps early against the codes held from the start, while codes 0 and 63 agree within 0.01 ps; the bench now holds each code from the start of its own run (7.13).
 
 7. Vernier line and DACs
 ========================
@@ -197,6 +197,10 @@ Each failure met while building the lane is listed below with its cause and the 
    Writing the idle tree still disturbs the line: its leaf gates kick the string's taps, and the driving tree passes the kick to vctl. The coupling is through the string, not through the off mux (the same deck with the idle side's mux removed read the same to 0.01 ps), and the excursion scales with the string's resistance: on one deck at tt (32 to 31, bit 5 early, the working tree before the commit that built the trees, schematic) the line moved 1.96 ps before the swap with the string at 4 kΩ, 1.02 ps at 2 kΩ and 0.55 ps at 1 kΩ. The string is at 2 kΩ, an eighth of the single-tree string, with its taps unchanged: about 245 µW, under 3 fJ a bit of the byte. The VREF DAC keeps its 16 kΩ string, since it steps only in training, whose search waits hundreds of words after each step.
 
    The code-step deck now writes tree B of line S with the other code, bit 5 at one end of the 40 to 350 ps window and the other bits at the other, both ways round and in both directions (four decks), and flips sel a word later at 40 ps, the window's early end, which leaves the idle tree the least time to settle; tree A, which holds its code, runs cut to its path. The swap a word after the write is the whole of a step of C's dither between two codes the trees already hold, and of every step back. On the working tree (schematic, one run a corner side by side on 8 cores) the line stays within 1.02 ps of the band at tt, 0.73 ps at ss_hot, 0.84 ps at ss_cold, 1.07 ps at ff_hot and 1.18 ps at ff_cold, every step ends within 0.03 ps of the new code's delay, and the swap itself is monotone: the line approaches the new delay with a time constant of 78 to 140 ps (code_step_tau_ps) and lies within 0.2 ps of it 350 to 521 ps after sel (code_step_lag_ps). Seven time constants are at most 980 ps, under one word clock, so every wait of a word or more after a swap covers them. The four decks cost 133 to 142 CPU s a corner.
+
+   The logic (``rtl/dac_pingpong.sv``, one for line R's C, one for line S after line_offset, one for VREF) moves a line's code one swap, a word, after its logical code, so line S follows C by two words. The vote now drops the decisions that reach it from before a step: after each step of C, or any load of C, it discards discard_words fresh decisions and restarts its window (``rtl/loop_vote.sv``). Counted through the RTL from the edge at which the vote registers its result, five words hold stale decisions (the two synchroniser words, the vote's own result word, the ping-pong's write word and the swap word), and the swap's word is stale up to sel (at most 350 ps after the edge) and the lag; ``python3 -m nairn.logic.defaults`` writes the register's default as 5 plus those two over a word clock, rounded up, which gives 6 with lags up to 983 ps. A test of the whole loop logic with a detector that says UP only once line R has settled after its swap votes right with 6 and fails with 5. The idle move of one UI keeps the gate shut until both lines' ping-pongs have settled and then one more word (``rtl/idle_wake.sv``), so the gate opens at least 1.5 words after the last swap, beyond seven time constants. The line S eye sweep's wait (settle_words) rose from 8 to 11 words for the two words of the ping-pong and the three of the FIFO, with the word of margin it had; the VREF dwell from 8 to 9 words, since 8 read the swap's own word. The model's line delays follow the active code, which the logic bench now passes it (the selected tree's code), and an edge that enters a line in the word of a swap before sel's late end (350 ps) and the set's line_lag_ps takes the old code's delay (``nairn/model/loop.py``). The code step runs in the blocks bench alone, so a bench without it (the lane's own blocks, doubled loads) gives its model the lag of the committed model set at its corner, and says so.
+
+   Benches that hold their codes hold both trees of an output at the code with sel low. The strobe-path bench now holds each code from the start of its own run, one run each for codes 0, 32 and 63 with every tree cut at that code and every tree node, tree output and vctl started at the code's level, and reads from 14 UI after the first strobe edge: at tt its code-32 delays lie within 0.006 ps of the held-code runs that found the stepping bench 0.33 to 0.58 ps early (even 217.977, odd 215.132, replica 218.200 ps), and the three runs cost 137 against 170 CPU s. The VREF settling bench now steps VREF as the logic does, tree B holding the new code settled from the start and the step the sel edge, with both trees cut to their paths: the mux adds 2.4 to 2.9 kΩ, and the time constants at tt read 32.6, 51.9 and 30.6 ns against 28.8, 48.7 and 27.5 ns through the single tree. The strobe-gate settling deck (``make strobe_gate``) writes each new code into the idle tree a word before the swap. A tt lane at the codes of the last single-tree training (C 30, S 28, trim 2, VREF 23) gave the same bits as the single-tree lane at those codes (no error in 128), an eye of 642.21 mV in both, a centring within 0.0001 UI, vref_error_mv 11.73 against 11.59 mV and 0.2077 against 0.2057 pJ/bit, the stiffer string's 214 µW with a ninth of it counted (schematic, working tree of this change).
 
    ``make track_step`` on the same tree, the transistor lane at ff_hot with all four trees of rdac64 whole, line S stepping 30, 31, 32 and 31 through its ping-pong (bits 0 to 4 at 77 ps, bit 5 at 40 ps, sel at 40 ps a word later, line R a word ahead): no bit error in 160, clk_e within 0.49 ps and clk_o within 0.31 ps of the band between the codes' settled delays at every step, against 27.7 ps before the cure (tests/cases/track_step_ff_hot.json, and the run before the cure in tests/cases/track_step_ff_hot_single_tree.json; 936 CPU s).
 
@@ -268,6 +272,9 @@ Each failure met while building the lane is listed below with its cause and the 
 
 10.15 Logic cases on the curves started from the DAC's operating point
    The model sets were made again from the blocks runs of commit 2fb40f3, whose Vernier curves and trim points start each code from rdac64's operating point at that code (7.12), and the step-table defaults and the supply sets followed. The curves moved by tenths of a picosecond, and the trained line S code at tt by one (28 against 27). The logic bench on them ran 37 cases with 6 listed misses, one more than before. The skew sweeps end 1.12 codes from the model's eye-centre code at tt and at ff_cold, against 1 allowed, where ss_cold now passes at 1.00 and ff_cold read 1.47 before; the restart case forced to ff_cold's narrowest trim ends 3 codes from it (S 44 against 47); the trim choice takes trim 2 where the bench rule gives 1 at the same two of 16 ss_cold skews; data that stops at the first word of step 5 at tt still moves C from 30 to 29 (design review, RR-5); and the case trained at tt and moved to 125 °C misses again, at 8.9 ps against 8.33 ps, as in 10.13, with C ending its dither one code lower. No fix was made for these; the row stays recorded out of reach (pending list, logic_failures). The new step-table defaults also change a trained code on the blocks' own model: in the sign-off run of commit ace9e8a the training at ss_hot chooses trim 1 where the bench rule gives 0, as the logic bench's trim-choice case does at two ss_cold skews, and trains C 41 and line S 34 against 45 and 36 in the blocks runs of commit 2fb40f3, which ran with the defaults before; the timing margin there reads 0.192 UI against 0.220 UI and the lane's centring +0.025 UI, both within their limits.
+
+10.16 Logic cases on the double-buffered trees
+   With the ping-pong registers, the vote's discard of six words, the longer settle waits and the model's swap lag (7.13), on the model sets made from the blocks runs of commit b892b85 (ss_cold on commit 3590467), the logic bench lists 4 misses of 39 cases (``make logic``, 236 CPU s): the skew sweep over one UI at ff_cold (1.12 codes against 1), the restart forced to ff_cold's narrowest trim (S 45 against the model's 47), the trim choice at two tt and two ss_cold skews, and the data stop in step 5 (RR-5). The tt skew sweep and the case trained at tt and moved to 125 °C, listed misses on the sets of commit 2fb40f3, now pass. On the RTL alone, before the sets were made again (the sets of commit 2fb40f3, no lag in the model), the same bench had listed 7 misses; a sweep of discard_words over 0, 6 and 7 moved the DR-2 worst by 0.3 to 0.5 code either way, so those cases sit on their one-code limit whatever the timing. Training takes 9.5 to 10.1 µs against 8.8 to 9.2 µs before, from the two words of each step through the ping-pong and the longer waits (row training_time is not locked; RR-6).
 
 11. Idle and wake on transistors
 ================================

@@ -342,9 +342,9 @@ The lane was reviewed again after the repairs of RL-1 to RL-7 landed, from its n
    * - RR-1
      - A step of a DAC code while the strobe runs glitches the control voltage behind the binary tap tree: with the code bits skewed across the window the logic's constraints allow, the tree passes tap 63 or tap 0, and with the bits together the stale charge of the newly selected branch still moves the line outside the band between the two codes.
      - high
-     - The code-step deck measures it at every corner (design notes, 7.11). Double-buffered tap trees with the string at a quarter of its resistance, the idle tree set a word clock before a mux swaps to it, met 1.06 to 1.38 ps on prototype decks at the five corners; not built yet, nor its settling in the benches, the model and the vote.
-     - Row code_step at every corner (blocks bench, wire_scale 1); ``make track_step`` at ff_hot.
-     - open (code_step)
+     - Double-buffered tap trees on every DAC output, a 2:1 transmission-gate mux at their outputs and rdac64's string at 2 kΩ: the logic writes the idle tree and swaps to it a word clock later (``rtl/dac_pingpong.sv``), so a step is one edge of sel; the vote discards the decisions from before a step, the idle move waits for the swap, and the model's line delays follow the swap and its lag (design notes, 7.11 and 7.13).
+     - Row code_step at every corner (blocks bench, wire_scale 1, four decks writing the idle tree with bit 5 and the other bits at opposite ends of the window, both ways round); ``make track_step`` at ff_hot (no error in 160 bits, clk_e within 0.49 ps of the band); unit tests of the ping-pong and the discard, with a planted swap in the write's word that they catch.
+     - met (code_step)
    * - RR-2
      - The Vernier curve's bench switches start line S's tree from levels computed from one operating point at code 0, so a broken tree passes the Vernier rows, and the trim points use an ideal source.
      - high

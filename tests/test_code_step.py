@@ -220,7 +220,7 @@ def test_the_idle_tree_takes_the_skewed_bits_and_sel_flips_a_word_later(start, o
     (first, code, bit5, others, swap), = code_step.plan(start, order)
     assert code == (32 if start == 31 else 31)
     early, late = code_step.WINDOW
-    assert (bit5, others) == ((first, first + late - early) if order == "early" else (first + late - early, first))
+    assert (bit5, others) == pytest.approx((first, first + late - early) if order == "early" else (first + late - early, first))
     clock = first - early
     assert swap == pytest.approx(clock + code_step.WORD + code_step.SEL_AT)
     text = code_step.bit_sources(start, [(first, code, bit5, others, swap)], VDD)

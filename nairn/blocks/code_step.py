@@ -37,8 +37,8 @@ DECKS = ((LOW, "early"), (LOW, "late"), (HIGH, "early"), (HIGH, "late"))
 # periods before the first step: the line and vctl's ripple settle from the
 # operating-point start in the first half, the held delays are read in the
 # second
-WARMUP_PERIODS = 6
-HELD_PERIODS = 4
+WARMUP_PERIODS = 5
+HELD_PERIODS = 3
 # the line runs this long after the last swap, for its end to be read
 TAIL = 0.75 * WORD
 

@@ -15,7 +15,7 @@ The strobe is placed by a semi-digital delay-locked loop. Its phase detector ove
  clk6 -> [ser_mux2] -> [tx_predrv] -> [tx_drv] x2 =pad= channel1 x2 =pad=> [stb_rx] -+-> [vernier_line S] -> [clk_split] -> slicers of nine bits, rx_clkgen
                                                                                       +-> [vernier_line R] -> [clk_split replica] -> phase_det strobe
                                                                   pad -> [phase_det: dq_edge_rx, det_flop A, half-UI chain, det_flop B, retimed A xor B, edge_flag] -> dec, flag
- rdac64: one graded 64-resistor string, tap trees for lines S (code C + offset) and R (code C)
+ rdac64: one graded 64-resistor string, two tap trees and a mux for each of lines S (code C + offset) and R (code C)
 ```
 
 ## 2. Results
@@ -102,7 +102,7 @@ Two commands do all the work on a machine with the tools of section 4.
 
 `.ci/run` installs the Python packages of `requirements.txt` and calls `make test`.
 
-Characterisation that CI does not run is kept in make targets, whose results are recorded in the design notes: `make tx-char` and `make tx-eye` (transmitter impedance across the swing, PRBS7 through the transmitter, and its eye through the channel), `make slicer_pattern`, `make pd_scan` and `make dead_zone` (the detector's full function scan and its dead zone on a PRBS7 pad waveform), `make crossed` (the blocks bench at the crossed corners, recorded in `doc/crossed_corners.rst`), `make wire2x` (the blocks bench with single and doubled wire loads at tt, ss_hot and ss_cold, and the report in `doc/wire_loads.rst`), `make strobe_gate` (idle and wake on transistors, the `en` edge swept over 2 UI at every corner and the line S settling after wake, recorded in `tests/cases/strobe_gate.json`), `make strobe_gate_mismatch` (the strobe gate with stb_rx over 40 mismatch seeds at every corner and both end offsets of the static word, recorded in `tests/cases/strobe_gate_mismatch.json`; no seed gained or lost an edge, design notes 11.7), `make drift` (the transistor lane at 0.665 V with the codes the logic held after tracking from 0.70 V on the model), `make vernier_dac` (the Vernier curve through rdac64 as the blocks bench reads it, and with an ideal source at each tap, against a run that holds every code ten periods, at ss_hot, recorded in `tests/cases/vernier_dac_ss_hot.json`), `make tap_path` (the lane's tap trees cut to their selected paths against the whole trees at tt: the strobe-path delays with the codes held at 0, 32 and 63 within 0.051 ps, and the VREF DAC's level and clocked kick within 0.010 mV; design notes 6.9), `make track_step` (the transistor lane at ff_hot with both rdac64 tap trees whole while line S steps 30, 31, 32, 31 on word-clock edges and line R with it, the code bits skewed as the flow measured at the fast library corner: PRBS7 errors and line S's edges against the band between the codes' settled delays, recorded in `tests/cases/track_step_ff_hot.json`; design review RR-1), `make dr1`, `make logic`, `make flow` (the lane logic through the whole stock OpenROAD flow, detailed routing and extraction included, which the sign-off's flow bench stops after global routing, with the picture `doc/plots/flow_layout.png`, which it draws; run on commit d309620 with 6 threads: 0 detailed-route violations, slack met at both corners on the extracted layout, 13,337 CPU s) and `make model-cases` (the model parameter sets under `tests/cases`, generated from the blocks bench at every corner and at tt at both temperature ends).
+Characterisation that CI does not run is kept in make targets, whose results are recorded in the design notes: `make tx-char` and `make tx-eye` (transmitter impedance across the swing, PRBS7 through the transmitter, and its eye through the channel), `make slicer_pattern`, `make pd_scan` and `make dead_zone` (the detector's full function scan and its dead zone on a PRBS7 pad waveform), `make crossed` (the blocks bench at the crossed corners, recorded in `doc/crossed_corners.rst`), `make wire2x` (the blocks bench with single and doubled wire loads at tt, ss_hot and ss_cold, and the report in `doc/wire_loads.rst`), `make strobe_gate` (idle and wake on transistors, the `en` edge swept over 2 UI at every corner and the line S settling after wake, recorded in `tests/cases/strobe_gate.json`), `make strobe_gate_mismatch` (the strobe gate with stb_rx over 40 mismatch seeds at every corner and both end offsets of the static word, recorded in `tests/cases/strobe_gate_mismatch.json`; no seed gained or lost an edge, design notes 11.7), `make drift` (the transistor lane at 0.665 V with the codes the logic held after tracking from 0.70 V on the model), `make vernier_dac` (the Vernier curve through rdac64 as the blocks bench reads it, and with an ideal source at each tap, against a run that holds every code ten periods, at ss_hot, recorded in `tests/cases/vernier_dac_ss_hot.json`), `make tap_path` (the lane's tap trees cut to their selected paths against the whole trees at tt: the strobe-path delays with the codes held at 0, 32 and 63 within 0.051 ps, and the VREF DAC's level and clocked kick within 0.010 mV; design notes 6.9), `make track_step` (the transistor lane at ff_hot with all four rdac64 tap trees whole while line S steps 30, 31, 32, 31 through its double-buffered trees as the logic steps them, and line R a word ahead, the code bits skewed as the flow measured at the fast library corner: PRBS7 errors and line S's edges against the band between the codes' settled delays, recorded in `tests/cases/track_step_ff_hot.json`, and the run before the trees were double-buffered in `tests/cases/track_step_ff_hot_single_tree.json`; design review RR-1), `make dr1`, `make logic`, `make flow` (the lane logic through the whole stock OpenROAD flow, detailed routing and extraction included, which the sign-off's flow bench stops after global routing, with the picture `doc/plots/flow_layout.png`, which it draws; run on commit d309620 with 6 threads: 0 detailed-route violations, slack met at both corners on the extracted layout, 13,337 CPU s) and `make model-cases` (the model parameter sets under `tests/cases`, generated from the blocks bench at every corner and at tt at both temperature ends).
 
 ## 4. Tools
 
@@ -128,7 +128,7 @@ The project needs ngspice 45 with OSDI, xschem 3.4, Icarus Verilog 13, Yosys wit
 
 `python3 -m nairn.bench blocks` and `python3 -m nairn.bench lane` are the two command benches of the sign-off at every corner, and `python3 -m nairn.logic` (the logic bench) and `python3 -m nairn.flow` (the flow bench) run once. Each writes its own decks, which include the corner header and the cell netlist that signoff gives, and prints `name = number` lines. Outside signoff, `--corner NAME` runs either bench at one corner or crossed corner.
 
-The blocks bench measures what the rows and the model need: the Vernier line over all 64 codes at the trim in use and five codes of every trim, each code started from rdac64's operating point at that code, through which the model draws the curves of the other trims, the slicer's resolution, aperture and sensitivity, its offset over 30 fixed seeds, the detector's sampling instants and a short function check, the edge responses of victim and neighbours through driver, pads, channel and receiver load, the strobe path's delays at three codes, line S's step between codes 31 and 32 through rdac64 with its code bits skewed across the window that the logic's constraints allow (at single wire loads, not in the lane's blocks part), and a short check of the strobe gate at idle and wake (three `en` offsets, not in the lane's blocks part or the doubled-load runs). The transmitter's impedance and pattern, which no row or model input reads, are in `make tx-char`. The model then gives the peak-distortion margins, and the logic trains on the model in Icarus. The blocks bench prints the codes it trained and its centring error, the strobe path's sampling instant at those codes against the model's eye centre. Where the logic fails the training on the model, the blocks bench still prints the model's figures, with training_failed = 1, and no centring figure, so that row fails; the lane then has no codes and stops with an error. The lane bench runs the blocks first, because benches share no results, then idle and wake of the logic on the corner's model with the line S settling that `make strobe_gate` recorded there (`lane.wake_words`), and then the whole transistor lane of the corner with the trained codes. The lane never runs with doubled wire loads.
+The blocks bench measures what the rows and the model need: the Vernier line over all 64 codes at the trim in use and five codes of every trim, each code started from rdac64's operating point at that code, through which the model draws the curves of the other trims, the slicer's resolution, aperture and sensitivity, its offset over 30 fixed seeds, the detector's sampling instants and a short function check, the edge responses of victim and neighbours through driver, pads, channel and receiver load, the strobe path's delays at three codes, each held from the start of its own run, line S's step between codes 31 and 32 through rdac64, written into the idle tap tree with its code bits skewed across the window that the logic's constraints allow and swapped in a word clock later (at single wire loads, not in the lane's blocks part), and a short check of the strobe gate at idle and wake (three `en` offsets, not in the lane's blocks part or the doubled-load runs). The transmitter's impedance and pattern, which no row or model input reads, are in `make tx-char`. The model then gives the peak-distortion margins, and the logic trains on the model in Icarus. The blocks bench prints the codes it trained and its centring error, the strobe path's sampling instant at those codes against the model's eye centre. Where the logic fails the training on the model, the blocks bench still prints the model's figures, with training_failed = 1, and no centring figure, so that row fails; the lane then has no codes and stops with an error. The lane bench runs the blocks first, because benches share no results, then idle and wake of the logic on the corner's model with the line S settling that `make strobe_gate` recorded there (`lane.wake_words`), and then the whole transistor lane of the corner with the trained codes. The lane never runs with doubled wire loads.
 
 The logic bench closes both loops of the logic around the model on the parameter sets under `tests/cases`, runs the known-answer cases of the data-path blocks (DBI-AC, PRBS15, the 16:8 and 8:16 stages with bit slip, the FIFO across its clock crossing), and runs a reset test of `lane_logic` that fails on any unknown output. A case that fails stays in and is printed as a listed miss.
 
