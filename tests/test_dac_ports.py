@@ -10,12 +10,12 @@ from types import SimpleNamespace
 import pytest
 
 from nairn import lane, spice
-from nairn.blocks import strobe_gate, strobe_path, tap_path_check, vref_settle
+from nairn.blocks import strobe_gate, strobe_path, tap_path, tap_path_check, vref_settle
 
 
 def ports(level):
     """Port names of a level's subckt of the same name."""
-    lines = statements((spice.LEVELS / f"{level}.sp").read_text())
+    lines = tap_path.statements((spice.LEVELS / f"{level}.sp").read_text())
     for line in lines:
         fields = line.split()
         if fields[:2] == [".subckt", level]:
@@ -23,20 +23,9 @@ def ports(level):
     raise AssertionError(f"no .subckt {level} in {level}.sp")
 
 
-def statements(text):
-    """Lines with their continuations joined."""
-    out = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and out:
-            out[-1] += " " + raw[1:].strip()
-        else:
-            out.append(raw)
-    return out
-
-
 def instance(text, name, level):
     """Nets of instance name of level in a deck."""
-    found = [line.split() for line in statements(text) if line.split()[:1] == [name]]
+    found = [line.split() for line in tap_path.statements(text) if line.split()[:1] == [name]]
     assert len(found) == 1, f"{len(found)} instances {name}"
     fields = found[0]
     assert fields[-1] == level
