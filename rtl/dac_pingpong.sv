@@ -20,7 +20,19 @@ module dac_pingpong #(
   output logic       settled
 );
 
-  logic pending;
+  // The registers hold the complement of each output. The kit's flops have
+  // only an inverted output, so a true register drives its port through an
+  // inverter as well as the port buffer, and behind the clock tree's 194 ps
+  // that inverter's 37 ps left sel 1 ps late of the 350 ps the constraints
+  // allow after the word clock (flow bench, slow library corner).
+  logic [5:0] code_a_n;
+  logic [5:0] code_b_n;
+  logic       sel_n;
+  logic       pending;
+
+  assign code_a = ~code_a_n;
+  assign code_b = ~code_b_n;
+  assign sel    = ~sel_n;
 
   // the code the output takes, from the tree sel selects
   assign active = sel ? code_b : code_a;
@@ -32,19 +44,19 @@ module dac_pingpong #(
   // trees then take the latest code, skipping any in between.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      code_a  <= RESET_CODE;
-      code_b  <= RESET_CODE;
-      sel     <= 1'b0;
-      pending <= 1'b0;
+      code_a_n <= ~RESET_CODE;
+      code_b_n <= ~RESET_CODE;
+      sel_n    <= 1'b1;
+      pending  <= 1'b0;
     end else if (pending) begin
-      sel     <= ~sel;
-      pending <= 1'b0;
+      sel_n    <= ~sel_n;
+      pending  <= 1'b0;
     end else if (code != active) begin
       if (sel)
-        code_a <= code;
+        code_a_n <= ~code;
       else
-        code_b <= code;
-      pending <= 1'b1;
+        code_b_n <= ~code;
+      pending  <= 1'b1;
     end
   end
 

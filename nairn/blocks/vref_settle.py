@@ -233,8 +233,6 @@ def body(corner, first, second):
         filters.append(f"Xf{bit} vref slc{bit} edg{bit} vss vref_filter")
         filters.append(f"Csl{bit} slc{bit} vss {SLICER_FINS * GATE_F * 1e15:g}f")
     stop = T_STEP + WINDOW
-    from .slicer import vref_fraction
-    start = vdd * vref_fraction(code=second)
     return f"""
 * supplies: DAC at vdd_stb as in lane_rx, receivers at vdd_dq
 Vstb vdd_stb 0 'vdd'
@@ -261,9 +259,11 @@ Cgrep vref_rep vss {REPLICA_FINS * GATE_F * 1e15:g}f
 * test current for the output resistance, zero in the transient
 Itest 0 vref dc 0
 
-* the DAC's output node and both tree outputs start Newton at the second
-* code's tap: from zero, gmin stepping met a singular matrix at ss_cold
-.nodeset v(vref)={start:.5f} v(xdac.outa)={start:.5f} v(xdac.outb)={start:.5f}
+* the operating points skip the first Newton pass, which fails from zero,
+* and go straight to gmin stepping, as the Vernier bench's do: from the
+* Newton pass, gmin stepping met a singular matrix at ss_cold, and with the
+* output nodes set to their tap at ff_hot and ff_cold
+.option noopiter
 
 * gear: the trapezoidal rule rang point to point on the DAC node, whose own
 * capacitance is tiny beside the filters', at these time steps
