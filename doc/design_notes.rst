@@ -200,6 +200,8 @@ Each failure met while building the lane is listed below with its cause and the 
 
    The logic (``rtl/dac_pingpong.sv``, one for line R's C, one for line S after line_offset, one for VREF) moves a line's code one swap, a word, after its logical code, so line S follows C by two words. The vote now drops the decisions that reach it from before a step: after each step of C, or any load of C, it discards discard_words fresh decisions and restarts its window (``rtl/loop_vote.sv``). Counted through the RTL from the edge at which the vote registers its result, five words hold stale decisions (the two synchroniser words, the vote's own result word, the ping-pong's write word and the swap word), and the swap's word is stale up to sel (at most 350 ps after the edge) and the lag; ``python3 -m nairn.logic.defaults`` writes the register's default as 5 plus those two over a word clock, rounded up, which gives 6 with lags up to 983 ps. A test of the whole loop logic with a detector that says UP only once line R has settled after its swap votes right with 6 and fails with 5. The idle move of one UI keeps the gate shut until both lines' ping-pongs have settled and then one more word (``rtl/idle_wake.sv``), so the gate opens at least 1.5 words after the last swap, beyond seven time constants. The line S eye sweep's wait (settle_words) rose from 8 to 11 words for the two words of the ping-pong and the three of the FIFO, with the word of margin it had; the VREF dwell from 8 to 9 words, since 8 read the swap's own word. The model's line delays follow the active code, which the logic bench now passes it (the selected tree's code), and an edge that enters a line in the word of a swap before sel's late end (350 ps) and the set's line_lag_ps takes the old code's delay (``nairn/model/loop.py``). The code step runs in the blocks bench alone, so a bench without it (the lane's own blocks, doubled loads) gives its model the lag of the committed model set at its corner, and says so.
 
+   In the clean-clone sign-off run of commit d52f19a two faults showed. The VREF settling deck's operating points met a singular matrix in gmin stepping at ff_hot and ff_cold, which voids a run, and so stopped the blocks bench and the lanes there; the same had happened at ss_cold in the blocks runs, where starting Newton at the tap had seemed to cure it. Over the 30 decks of the seven corners and the doubled loads, a start from zero failed twice (ss_cold at both wire loads), a start with the DAC's output nodes set to their tap twice (ff_hot and ff_cold, as in the sign-off run), and a start that skips the first Newton pass, as the Vernier bench's operating points do, never; the time constants read the same to 0.0001 ns at tt and ff_hot. And the flow bench timed vref_code_sel 1.1 ps past the 350 ps window at the slow library corner: 194 ps of clock tree, the flop's 71 ps, an inverter's 37 ps and the port buffer's 28 ps. The kit's flops have only an inverted output, so every code port carries that inverter and all of them lie within about 20 ps of the window's end; the ping-pong registers now hold the complement of each output, so that the flop's own inverted output drives the port buffer.
+
    Benches that hold their codes hold both trees of an output at the code with sel low. The strobe-path bench now holds each code from the start of its own run, one run each for codes 0, 32 and 63 with every tree cut at that code and every tree node, tree output and vctl started at the code's level, and reads from 14 UI after the first strobe edge: at tt its code-32 delays lie within 0.006 ps of the held-code runs that found the stepping bench 0.33 to 0.58 ps early (even 217.977, odd 215.132, replica 218.200 ps), and the three runs cost 137 against 170 CPU s. The VREF settling bench now steps VREF as the logic does, tree B holding the new code settled from the start and the step the sel edge, with both trees cut to their paths: the mux adds 2.4 to 2.9 kΩ, and the time constants at tt read 32.6, 51.9 and 30.6 ns against 28.8, 48.7 and 27.5 ns through the single tree. The strobe-gate settling deck (``make strobe_gate``) writes each new code into the idle tree a word before the swap. A tt lane at the codes of the last single-tree training (C 30, S 28, trim 2, VREF 23) gave the same bits as the single-tree lane at those codes (no error in 128), an eye of 642.21 mV in both, a centring within 0.0001 UI, vref_error_mv 11.73 against 11.59 mV and 0.2077 against 0.2057 pJ/bit, the stiffer string's 214 µW with a ninth of it counted (schematic, working tree of this change).
 
    ``make track_step`` on the same tree, the transistor lane at ff_hot with all four trees of rdac64 whole, line S stepping 30, 31, 32 and 31 through its ping-pong (bits 0 to 4 at 77 ps, bit 5 at 40 ps, sel at 40 ps a word later, line R a word ahead): no bit error in 160, clk_e within 0.49 ps and clk_o within 0.31 ps of the band between the codes' settled delays at every step, against 27.7 ps before the cure (tests/cases/track_step_ff_hot.json, and the run before the cure in tests/cases/track_step_ff_hot_single_tree.json; 936 CPU s).
@@ -338,3 +340,6 @@ Each failure met while building the lane is listed below with its cause and the 
 
 12.12 Thread count and the layout
    The stock flow's placement and routing are not the same for different thread counts, so the slack after global routing moves by tens of picoseconds between a 1-thread and a 4-thread run of the same tree (12.11). Each thread count gives the same layout run to run: the flow bench's figures were equal in two sign-off runs of the same code. CI's flow bench runs with 4 threads, and ``make flow`` with ``FLOW_JOBS`` threads (4 unless set), so a figure of either names its thread count where it differs.
+
+12.13 Setup slack of the double-buffered DAC registers
+   With the ping-pong registers in the lane logic, the flow bench's slow-corner setup slack on the routing guides' parasitics came out at −1.1 ps in the clean-clone sign-off run of commit d52f19a (vref_code_sel: 194 ps of clock tree, the flop's 71 ps, an inverter's 37 ps and the port buffer's 28 ps against the 350 ps window after the word clock), and at −3.0 ps on commit 239b884 (the training sequencer's restart search into c_load_value, a step-table look-up, an add and a compare in one word clock), where a run with one thread had given +16.7 ps. Every DAC code port carried the inverter, since the kit's flops have only an inverted output, so the ping-pong registers now hold each output's complement (7.13). For the rest, a setup margin of 40 ps at the repairs before routing left the −3.0 ps as it was, and the repair after global routing, which the flow had skipped for its CPU, gave +22.2 ps at the slow corner and +143 ps at the fast one, hold unchanged, for 1,718 against 1,684 CPU s (flow bench, 4 threads, on clones of commit 239b884 with each setting); it is on again.

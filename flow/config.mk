@@ -27,11 +27,15 @@ export SKIP_LAST_GASP     = 1
 export OR_SEED            = 7
 
 # The run is costed in CPU seconds on every landing, so the stages that
-# only report or retry are left out: metrics at each stage, the repair
-# after global routing and the drop analysis. The slack is judged
-# afterwards by report.tcl on the extracted layout.
+# only report or retry are left out: metrics at each stage and the drop
+# analysis. The slack is judged afterwards by report.tcl on the extracted
+# layout. The repair after global routing stays: without it the slow
+# corner's setup slack on the routing guides' parasitics came out between
+# -3 and +17 ps from run to run, with the double-buffered DAC registers,
+# and a margin of 40 ps at the earlier repairs did not move it; with it
+# +22 ps, for 34 CPU s more (design notes, 12.13).
 export REMOVE_ABC_BUFFERS      = 1
-export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_INCREMENTAL_REPAIR = 0
 export SKIP_REPORT_METRICS     = 1
 export PWR_NETS_VOLTAGES       =
 export GND_NETS_VOLTAGES       =
