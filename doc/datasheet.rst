@@ -724,7 +724,7 @@ Blocks bench CPU, s                          625        634        650        68
 
 The three blocks runs with doubled loads cost 615 to 659 CPU s, the logic bench 162 CPU s and its fault's rerun 192 CPU s, the slicer fault's reruns at ss_hot and ss_cold 511 and 517 CPU s, and the flow bench 1,498 CPU s. The Vernier curve through rdac64 costs a blocks run about 200 to 330 CPU s more than the ideal source did (the Vernier part 405 to 464 CPU s in this run against 129 to 139 s in that of commit 984639c), in the lanes' blocks part too, and the tap trees cut to their selected paths save the lane transient about a fifth (644 to 728 CPU s against 1,028 s at tt before). The sign-off run of commit 984639c, with the ideal source and the whole trees, cost 14,644 CPU s beside other ngspice runs, and that of commit c5ce733 14,059 CPU s alone on the machine. The CPU seconds of the same simulations vary by up to a fifth between runs, and every sum so far is over the budget. The blocks runs and the flow bench cost more than planned (section 10, cpu_budget).
 
-The sign-off run of commit ace9e8a, on a clean clone alone on the machine, cost 14,064 CPU s against the present budget of 13,000 CPU s, 1,064 s over, and its sign-off took 35 minutes on 8 cores: lanes 1,345 to 1,487 CPU s (4.6 to 5.1 CPU s a simulated bit), blocks runs 650 to 791 s, of which the code step 86 to 117 s, doubled-load blocks runs 441 to 452 s, the flow bench 1,844 s, the logic bench 229 s and its fault's rerun 134 s. The slicer fault's reruns cost 0.9 s each, because the blocks bench now ends after a slicer that does not resolve, once its figures are printed. The sign-off run of commit 1825e1b, which changes only documents and the pending list against ace9e8a, gave the same figures for every row and cost 12,366 CPU s, within the budget, in a sign-off of 32 minutes (lanes 1,147 to 1,248 s, blocks runs 606 to 652 s, doubled-load blocks runs 461 to 480 s, flow 1,594 s, logic 161 s and its fault 140 s), so the CPU seconds of the same simulations vary by an eighth between runs.
+The sign-off run of commit 331f83b, on a clean clone alone on the machine with the double-buffered DAC trees, cost 15,808 CPU s against the budget of 13,000 CPU s, 2,808 s over, and its sign-off took 40 minutes on 8 cores: lanes 1,480 to 1,581 CPU s (5.3 to 6.0 CPU s a simulated bit), blocks runs 794 to 873 s, of which the code step's four decks 113 to 143 s, doubled-load blocks runs 556 to 574 s, the flow bench 1,924 s with the repair after global routing (design notes, 12.13), the logic bench 257 s and its fault's rerun 167 s, the slicer fault's reruns 1.1 s each. The sign-off run of commit ace9e8a, on a clean clone alone on the machine, cost 14,064 CPU s against the present budget of 13,000 CPU s, 1,064 s over, and its sign-off took 35 minutes on 8 cores: lanes 1,345 to 1,487 CPU s (4.6 to 5.1 CPU s a simulated bit), blocks runs 650 to 791 s, of which the code step 86 to 117 s, doubled-load blocks runs 441 to 452 s, the flow bench 1,844 s, the logic bench 229 s and its fault's rerun 134 s. The slicer fault's reruns cost 0.9 s each, because the blocks bench now ends after a slicer that does not resolve, once its figures are printed. The sign-off run of commit 1825e1b, which changes only documents and the pending list against ace9e8a, gave the same figures for every row and cost 12,366 CPU s, within the budget, in a sign-off of 32 minutes (lanes 1,147 to 1,248 s, blocks runs 606 to 652 s, doubled-load blocks runs 461 to 480 s, flow 1,594 s, logic 161 s and its fault 140 s), so the CPU seconds of the same simulations vary by an eighth between runs.
 
 9.4 Release
 -----------
@@ -766,7 +766,7 @@ The rows and items that stand on the pending list are given below with their sta
      - The blocks bench does not yet print the trained VREF's offset from the middle of the worst-case eye at each slicer's trained instant. A stretch row without a figure fails nothing, so it stands on the pending list under its own key.
    * - cpu_budget
      - open, out of reach
-     - The clean-clone sign-off run of commit 1825e1b cost 12,366 CPU s against 13,000 CPU s in a sign-off of 32 minutes on 8 cores, and that of commit ace9e8a, with the same benches, 14,064 CPU s in 35 minutes, 1,064 s over (section 9.3), so the budget is not held with margin. Before it, the run of commit a5bda4b cost 15,075 CPU s in 65 minutes on 8 cores, beside a release run, against 12,000 CPU s and 30 minutes, 3,075 s over; a blocks run cost 625 to 692 CPU s against the 400 s allowed with the DAC in the Vernier curve, of which the curve through rdac64 is about 320 s and the strobe path about 170 s. The lanes' tap trees cut to their selected paths save a fifth of a lane deck, but each of the five lanes repeats the blocks its training needs. Out of reach after three recorded attempts (doc/attempts, cpu_budget_1 to cpu_budget_3); section 9.3.
+     - The clean-clone sign-off run of commit 331f83b cost 15,808 CPU s against 13,000 CPU s in a sign-off of 40 minutes on 8 cores, 2,808 s over. That of commit 1825e1b cost 12,366 CPU s in a sign-off of 32 minutes, and that of commit ace9e8a, with the same benches, 14,064 CPU s in 35 minutes, 1,064 s over (section 9.3), so the budget is not held with margin. Before it, the run of commit a5bda4b cost 15,075 CPU s in 65 minutes on 8 cores, beside a release run, against 12,000 CPU s and 30 minutes, 3,075 s over; a blocks run cost 625 to 692 CPU s against the 400 s allowed with the DAC in the Vernier curve, of which the curve through rdac64 is about 320 s and the strobe path about 170 s. The lanes' tap trees cut to their selected paths save a fifth of a lane deck, but each of the five lanes repeats the blocks its training needs. Out of reach after three recorded attempts (doc/attempts, cpu_budget_1 to cpu_budget_3); section 9.3.
    * - retime_race
      - open
      - In the detector's full function scan at ss_cold with doubled loads, flop A's output changed 4.0 ps after flop R's clock pin, and R's sampling instant a few ps after its pin still took the settled value, so the scan passed; the margin of that race is not measured (design notes, 4.6).
