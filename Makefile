@@ -203,12 +203,15 @@ test: netlist
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
+# the flow bench's last stage, carried in the run's name and folder: grt in
+# CI, final (detailed routing and extraction) for the routed variant
+STAGE ?= grt
 signoff: netlist
 	@mkdir -p build
-	status=0; start=$$(date +%s); signoff run signoff/lane.toml > build/signoff.log 2>&1 || status=$$?; \
+	status=0; start=$$(date +%s); signoff run signoff/lane.toml -D stage=$(STAGE) > build/signoff.log 2>&1 || status=$$?; \
 	wall=$$(( $$(date +%s) - start )); cat build/signoff.log; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	echo "---- CPU seconds per bench run"; \
-	$(PYTHON) -m nairn.cputime build/signoff/lane || status=1; \
+	$(PYTHON) -m nairn.cputime build/signoff/lane-$(STAGE) || status=1; \
 	echo "wall time of the sign-off run: $$(( wall / 60 )) min $$(( wall % 60 )) s"; \
 	exit $$status

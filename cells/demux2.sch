@@ -289,73 +289,73 @@ C {lab_pin.sym} 1680 1200 0 0 {name=l182 lab=q1b}
 C {lab_pin.sym} 1720 1230 0 1 {name=l183 lab=q1}
 C {lab_pin.sym} 1720 1200 0 1 {name=l184 lab=vdd}
 T {2 fins: output inverter} 1640 1245 0 0 0.15 0.15 {}
-C {capa.sym} 200 1500 0 0 {name=Cw1 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 200 1500 0 0 {name=Cw1 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 200 1470 0 1 {name=l185 lab=ckb}
 C {lab_pin.sym} 200 1530 0 1 {name=l186 lab=vss}
-C {capa.sym} 360 1500 0 0 {name=Cw2 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 360 1500 0 0 {name=Cw2 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 360 1470 0 1 {name=l187 lab=ck}
 C {lab_pin.sym} 360 1530 0 1 {name=l188 lab=vss}
-C {capa.sym} 520 1500 0 0 {name=Cw3 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 520 1500 0 0 {name=Cw3 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 520 1470 0 1 {name=l189 lab=xa}
 C {lab_pin.sym} 520 1530 0 1 {name=l190 lab=vss}
-C {capa.sym} 680 1500 0 0 {name=Cw4 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 680 1500 0 0 {name=Cw4 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 680 1470 0 1 {name=l191 lab=m0}
 C {lab_pin.sym} 680 1530 0 1 {name=l192 lab=vss}
-C {capa.sym} 840 1500 0 0 {name=Cw5 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 840 1500 0 0 {name=Cw5 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 840 1470 0 1 {name=l193 lab=ua}
 C {lab_pin.sym} 840 1530 0 1 {name=l194 lab=vss}
-C {capa.sym} 1000 1500 0 0 {name=Cw6 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 1000 1500 0 0 {name=Cw6 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 1000 1470 0 1 {name=l195 lab=va}
 C {lab_pin.sym} 1000 1530 0 1 {name=l196 lab=vss}
-C {capa.sym} 1160 1500 0 0 {name=Cw7 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 1160 1500 0 0 {name=Cw7 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 1160 1470 0 1 {name=l197 lab=xb}
 C {lab_pin.sym} 1160 1530 0 1 {name=l198 lab=vss}
-C {capa.sym} 1320 1500 0 0 {name=Cw8 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 1320 1500 0 0 {name=Cw8 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 1320 1470 0 1 {name=l199 lab=q0}
 C {lab_pin.sym} 1320 1530 0 1 {name=l200 lab=vss}
-C {capa.sym} 1480 1500 0 0 {name=Cw9 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 1480 1500 0 0 {name=Cw9 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 1480 1470 0 1 {name=l201 lab=ub}
 C {lab_pin.sym} 1480 1530 0 1 {name=l202 lab=vss}
-C {capa.sym} 1640 1500 0 0 {name=Cw10 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 1640 1500 0 0 {name=Cw10 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 1640 1470 0 1 {name=l203 lab=vb}
 C {lab_pin.sym} 1640 1530 0 1 {name=l204 lab=vss}
-C {capa.sym} 200 1660 0 0 {name=Cw11 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 200 1660 0 0 {name=Cw11 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 200 1630 0 1 {name=l205 lab=xc}
 C {lab_pin.sym} 200 1690 0 1 {name=l206 lab=vss}
-C {capa.sym} 360 1660 0 0 {name=Cw12 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 360 1660 0 0 {name=Cw12 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 360 1630 0 1 {name=l207 lab=m1}
 C {lab_pin.sym} 360 1690 0 1 {name=l208 lab=vss}
-C {capa.sym} 520 1660 0 0 {name=Cw13 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 520 1660 0 0 {name=Cw13 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 520 1630 0 1 {name=l209 lab=uc}
 C {lab_pin.sym} 520 1690 0 1 {name=l210 lab=vss}
-C {capa.sym} 680 1660 0 0 {name=Cw14 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 680 1660 0 0 {name=Cw14 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 680 1630 0 1 {name=l211 lab=vc}
 C {lab_pin.sym} 680 1690 0 1 {name=l212 lab=vss}
-C {capa.sym} 840 1660 0 0 {name=Cw15 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 840 1660 0 0 {name=Cw15 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 840 1630 0 1 {name=l213 lab=xe}
 C {lab_pin.sym} 840 1690 0 1 {name=l214 lab=vss}
-C {capa.sym} 1000 1660 0 0 {name=Cw16 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 1000 1660 0 0 {name=Cw16 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 1000 1630 0 1 {name=l215 lab=s1}
 C {lab_pin.sym} 1000 1690 0 1 {name=l216 lab=vss}
-C {capa.sym} 1160 1660 0 0 {name=Cw17 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 1160 1660 0 0 {name=Cw17 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 1160 1630 0 1 {name=l217 lab=ue}
 C {lab_pin.sym} 1160 1690 0 1 {name=l218 lab=vss}
-C {capa.sym} 1320 1660 0 0 {name=Cw18 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 1320 1660 0 0 {name=Cw18 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 1320 1630 0 1 {name=l219 lab=ve}
 C {lab_pin.sym} 1320 1690 0 1 {name=l220 lab=vss}
-C {capa.sym} 1480 1660 0 0 {name=Cw19 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 1480 1660 0 0 {name=Cw19 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 1480 1630 0 1 {name=l221 lab=xf}
 C {lab_pin.sym} 1480 1690 0 1 {name=l222 lab=vss}
-C {capa.sym} 1640 1660 0 0 {name=Cw20 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 1640 1660 0 0 {name=Cw20 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 1640 1630 0 1 {name=l223 lab=q1b}
 C {lab_pin.sym} 1640 1690 0 1 {name=l224 lab=vss}
-C {capa.sym} 200 1820 0 0 {name=Cw21 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 200 1820 0 0 {name=Cw21 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 200 1790 0 1 {name=l225 lab=uf}
 C {lab_pin.sym} 200 1850 0 1 {name=l226 lab=vss}
-C {capa.sym} 360 1820 0 0 {name=Cw22 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 360 1820 0 0 {name=Cw22 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 360 1790 0 1 {name=l227 lab=vf}
 C {lab_pin.sym} 360 1850 0 1 {name=l228 lab=vss}
-C {capa.sym} 520 1820 0 0 {name=Cw23 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 520 1820 0 0 {name=Cw23 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 520 1790 0 1 {name=l229 lab=q1}
 C {lab_pin.sym} 520 1850 0 1 {name=l230 lab=vss}
 T {wire load on every local net} 140 1420 0 0 0.2 0.2 {}

@@ -61,16 +61,16 @@ C {lab_pin.sym} 1080 320 0 0 {name=l30 lab=r_b}
 C {lab_pin.sym} 1120 350 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1120 320 0 1 {name=l32 lab=vss}
 T {2 fins: slicer input next to vss} 1040 365 0 0 0.15 0.15 {}
-C {capa.sym} 200 620 0 0 {name=Cw1 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 200 620 0 0 {name=Cw1 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 200 590 0 1 {name=l33 lab=q}
 C {lab_pin.sym} 200 650 0 1 {name=l34 lab=vss}
-C {capa.sym} 360 620 0 0 {name=Cw2 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 360 620 0 0 {name=Cw2 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 360 590 0 1 {name=l35 lab=qb}
 C {lab_pin.sym} 360 650 0 1 {name=l36 lab=vss}
-C {capa.sym} 520 620 0 0 {name=Cw3 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 520 620 0 0 {name=Cw3 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 520 590 0 1 {name=l37 lab=x1}
 C {lab_pin.sym} 520 650 0 1 {name=l38 lab=vss}
-C {capa.sym} 680 620 0 0 {name=Cw4 m=1 value="'0.15f*cap_scale'"}
+C {capa.sym} 680 620 0 0 {name=Cw4 m=1 value="'0.15f*cap_scale*wire_scale'"}
 C {lab_pin.sym} 680 590 0 1 {name=l39 lab=x2}
 C {lab_pin.sym} 680 650 0 1 {name=l40 lab=vss}
 T {wire load on every local net} 140 540 0 0 0.2 0.2 {}

@@ -378,14 +378,14 @@ The lane was reviewed again after the repairs of RL-1 to RL-7 landed, from its n
    * - RR-7
      - The logic is not routed in CI, so flow_violations has no value in any run.
      - medium
-     - The flow and logic rows stand first in the lock; the routed variant is not built yet.
-     - Row flow_violations (pending).
+     - The flow and logic rows stand first in the lock. The flow bench's stage is the configuration variable stage, carried in its name: lane-grt (global routing) in CI, whose pending row for flow_violations names that variant alone, and ``-D stage=final`` (detailed routing and extraction) for the routed variant and the release run. The routed variant has not been run yet.
+     - Row flow_violations in the routed variant; the CI's pending row lane-grt:spec:flow_violations.
      - open (flow_violations)
    * - RR-8
      - Reruns that nothing reads, a tree that nothing uses, wires that do not scale.
      - low
-     - Line R's tree in the Vernier curve deck is cut to its selected path (RR-2); the rest is not built yet.
-     - The CI's CPU sum (cpu_budget).
+     - Line R's tree in the Vernier curve deck is cut to its selected path (RR-2); the blocks bench ends after a slicer that does not resolve; the wire capacitors of the SR latch, the demux and the DAC tap trees and muxes scale with wire_scale (``doc/wire_loads.rst``). The CPU sum is still over the budget.
+     - The CI's CPU sum (cpu_budget); the doubled-load rows.
      - open (cpu_budget)
 
 8. Pending keys

@@ -40,7 +40,7 @@ def table(run_dir):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print("usage: python3 -m nairn.cputime build/signoff/lane", file=sys.stderr)
+        print("usage: python3 -m nairn.cputime build/signoff/lane-STAGE", file=sys.stderr)
         return 2
     try:
         rows = table(argv[0])

@@ -107,9 +107,9 @@ Nmsb  vctl_s ssel  outsb vss nmos_slvt nfin=2 ; as Nmsa
 Npsb  vctl_s sselb outsb vdd pmos_lvt  nfin=4 ; as Npsa
 Npis  sselb ssel vdd vdd pmos_lvt nfin=2 ; local complement, so both halves of each gate switch together
 Nnis  sselb ssel vss vss nmos_lvt nfin=2 ; as Npis
-Cwsa  outsa vss '0.15f*cap_scale' ; wire from tree A to the mux
-Cwsb  outsb vss '0.15f*cap_scale' ; wire from tree B to the mux
-Cwss  sselb vss '0.15f*cap_scale' ; wire of the complement
+Cwsa  outsa vss '0.15f*cap_scale*wire_scale' ; wire from tree A to the mux
+Cwsb  outsb vss '0.15f*cap_scale*wire_scale' ; wire from tree B to the mux
+Cwss  sselb vss '0.15f*cap_scale*wire_scale' ; wire of the complement
 
 * line R: trees A and B, and the mux onto vctl_r
 xra t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
@@ -128,7 +128,7 @@ Nmrb  vctl_r rsel  outrb vss nmos_slvt nfin=2 ; as Nmra
 Nprb  vctl_r rselb outrb vdd pmos_lvt  nfin=4 ; as Npra
 Npir  rselb rsel vdd vdd pmos_lvt nfin=2 ; local complement, so both halves of each gate switch together
 Nnir  rselb rsel vss vss nmos_lvt nfin=2 ; as Npir
-Cwra  outra vss '0.15f*cap_scale' ; wire from tree A to the mux
-Cwrb  outrb vss '0.15f*cap_scale' ; wire from tree B to the mux
-Cwrs  rselb vss '0.15f*cap_scale' ; wire of the complement
+Cwra  outra vss '0.15f*cap_scale*wire_scale' ; wire from tree A to the mux
+Cwrb  outrb vss '0.15f*cap_scale*wire_scale' ; wire from tree B to the mux
+Cwrs  rselb vss '0.15f*cap_scale*wire_scale' ; wire of the complement
 .ends

@@ -98,7 +98,7 @@ Nmb  vref vsel  outb vss nmos_slvt nfin=2 ; as Nma
 Npb  vref vselb outb vdd pmos_lvt  nfin=4 ; as Npa
 Npi  vselb vsel vdd vdd pmos_lvt nfin=2 ; local complement, so both halves of each gate switch together
 Nni  vselb vsel vss vss nmos_lvt nfin=2 ; as Npi
-Cwa  outa vss '0.15f*cap_scale' ; wire from tree A to the mux
-Cwb  outb vss '0.15f*cap_scale' ; wire from tree B to the mux
-Cws  vselb vss '0.15f*cap_scale' ; wire of the complement
+Cwa  outa vss '0.15f*cap_scale*wire_scale' ; wire from tree A to the mux
+Cwb  outb vss '0.15f*cap_scale*wire_scale' ; wire from tree B to the mux
+Cws  vselb vss '0.15f*cap_scale*wire_scale' ; wire of the complement
 .ends

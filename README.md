@@ -98,9 +98,11 @@ Two commands do all the work on a machine with the tools of section 4.
 | Command | What it does |
 |---|---|
 | `make lane` | netlists the cells and runs the main job at tt (`CORNER=ss_hot` for another corner): the blocks, the model, the logic's training on the model and the transistor lane with the trained codes, printing its progress, its figures, and its CPU and wall time, and writing `doc/plots/eye_tt.png` |
-| `make test` | installs nothing, runs the unit tests, then `signoff run signoff/lane.toml` whole, prints `signoff/pending`, the CPU seconds of every bench run with their sum against the 13,000 s budget and the run's wall time, and fails on a FAIL or ERROR verdict |
+| `make test` | installs nothing, runs the unit tests, then `signoff run signoff/lane.toml -D stage=grt` whole, prints `signoff/pending`, the CPU seconds of every bench run with their sum against the 13,000 s budget and the run's wall time, and fails on a FAIL or ERROR verdict |
 
 `.ci/run` installs the Python packages of `requirements.txt` and calls `make test`.
+
+The sign-off configuration carries the flow bench's last stage in `[vars]` and in its name: `stage = "grt"`, global routing, is the CI run, `lane-grt`, whose reports go to `build/signoff/lane-grt`. The routed variant runs the whole flow, detailed routing and extraction included, and judges flow_violations on the routed layout: `make signoff STAGE=final` (or `signoff run signoff/lane.toml -D stage=final`), and the release run is `signoff run signoff/lane.toml --release -D stage=final`. A release run with the CI's stage fails row flow_violations, which then has no value. In a release run the layout fault reruns the flow bench with the same stage, so a second whole flow; its cost is not measured yet (`make flow`, the whole flow with 6 threads, cost 13,337 CPU s on commit d309620).
 
 Characterisation that CI does not run is kept in make targets, whose results are recorded in the design notes: `make tx-char` and `make tx-eye` (transmitter impedance across the swing, PRBS7 through the transmitter, and its eye through the channel), `make slicer_pattern`, `make pd_scan` and `make dead_zone` (the detector's full function scan and its dead zone on a PRBS7 pad waveform), `make crossed` (the blocks bench at the crossed corners, recorded in `doc/crossed_corners.rst`), `make wire2x` (the blocks bench with single and doubled wire loads at tt, ss_hot and ss_cold, and the report in `doc/wire_loads.rst`), `make strobe_gate` (idle and wake on transistors, the `en` edge swept over 2 UI at every corner and the line S settling after wake, recorded in `tests/cases/strobe_gate.json`), `make strobe_gate_mismatch` (the strobe gate with stb_rx over 40 mismatch seeds at every corner and both end offsets of the static word, recorded in `tests/cases/strobe_gate_mismatch.json`; no seed gained or lost an edge, design notes 11.7), `make drift` (the transistor lane at 0.665 V with the codes the logic held after tracking from 0.70 V on the model), `make vernier_dac` (the Vernier curve through rdac64 as the blocks bench reads it, and with an ideal source at each tap, against a run that holds every code ten periods, at ss_hot, recorded in `tests/cases/vernier_dac_ss_hot.json`), `make tap_path` (the lane's tap trees cut to their selected paths against the whole trees at tt: the strobe-path delays with the codes held at 0, 32 and 63 within 0.051 ps, and the VREF DAC's level and clocked kick within 0.010 mV; design notes 6.9), `make track_step` (the transistor lane at ff_hot with all four rdac64 tap trees whole while line S steps 30, 31, 32, 31 through its double-buffered trees as the logic steps them, and line R a word ahead, the code bits skewed as the flow measured at the fast library corner: PRBS7 errors and line S's edges against the band between the codes' settled delays, recorded in `tests/cases/track_step_ff_hot.json`, and the run before the trees were double-buffered in `tests/cases/track_step_ff_hot_single_tree.json`; design review RR-1), `make dr1`, `make logic`, `make flow` (the lane logic through the whole stock OpenROAD flow, detailed routing and extraction included, which the sign-off's flow bench stops after global routing, with the picture `doc/plots/flow_layout.png`, which it draws; run on commit d309620 with 6 threads: 0 detailed-route violations, slack met at both corners on the extracted layout, 13,337 CPU s) and `make model-cases` (the model parameter sets under `tests/cases`, generated from the blocks bench at every corner and at tt at both temperature ends).
 
