@@ -150,6 +150,9 @@ Each failure met while building the lane is listed below with its cause and the 
 6.9 Lane tap trees cut to their selected paths
    The lane holds its DAC codes for the whole run, yet each of its three tap trees held 140 devices, each costing the same CPU in every Newton iteration whether it switched or not. The lane now writes rdac64 and vref_dac into its run folder with each tree cut to the selected path of its held code: the on switches from the tap to the output and, beside each node of that path, the off switch (or gate pair) that joins it to its sibling branch, whose far terminal is tied to the tap that branch passes; 13 or 14 devices stay of each 140, and the twelve code inverters go, their outputs held at the rails (``nairn/blocks/tap_path.py``). ``make tap_path`` at tt, on the tree of commit 984639c with this change (schematic), compared each cut tree with the whole one: the strobe-path delays (even, odd, replica) with both lines' codes held at 0, 32 and 63 moved by at most 0.051 ps, and vref_dac's level and its clocked kick into a byte of filters at codes 0, 32 and 63 by at most 0.0004 and 0.010 mV (0.016 mV at ff_hot, 0.005 mV at ss_hot). A tt lane with the cut trees gave the same bits and block figures, a centring within 0.01 ps and an eye width within 0.064 ps of the whole-tree lane of commit 984639c's sign-off run; its VREF start-up figures moved, since the whole tree's other nodes no longer charge while the supplies ramp: vref_drift_mv read 16.9 against 18.1 mV and vref_error_mv 11.6 against 12.4 mV (pending list, vref_start). The lane deck took 20 % less CPU, 861 against 1,080 CPU s when both ran side by side. The same comparison found that the strobe-path bench, which steps both lines' codes through 0, 32 and 63 in one run, reads code 32 0.33 to 0.58 ps early against the codes held from the start, while codes 0 and 63 agree within 0.01 ps; the bench now holds each code from the start of its own run (7.13).
 
+6.10 Where the CPU of a sign-off run goes
+   The clean-clone sign-off run of commit 331f83b cost 15,808 CPU s against the budget of 13,000 (pending list, cpu_budget). Read from the sub-bench figures that each bench prints: the five lanes cost 1,480 to 1,581 s each, about 800 s of it in the blocks their training needs (Vernier 443 to 473 s, strobe path 138 to 157 s, the short strobe-gate check 78 to 85 s, slicer 45 to 58 s, detector 30 to 33 s, edges 17 to 20 s) and about 700 s in the transistor lane itself; the five blocks runs 794 to 873 s (Vernier 419 to 499 s, strobe path 128 to 156 s, code step 113 to 143 s, slicer 44 to 62 s, detector 32 to 38 s, edges 18 to 26 s, VREF settling and the model under 6 s); the three doubled-load blocks runs 556 to 574 s (Vernier 354 to 376 s, strobe path 108 to 115 s); the flow bench 1,924 s; the logic bench 257 s and its fault 167 s. The Vernier curve is the largest single item, thirteen runs of about 440 s, 5,700 s of the run, and the lanes repeat the blocks runs' Vernier curve and strobe path at their own corners, about 3,000 s, because a bench cannot read another bench's figures from the same run. Every sub-bench of the doubled-load runs feeds one of their rows (the margins need the model, and the centring the strobe path and the training), so skipping sub-benches there gains nothing but the VREF settling's second. Not mended.
+
 7. Vernier line and DACs
 ========================
 
