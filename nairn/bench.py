@@ -192,18 +192,16 @@ def model_and_training(corner, figures):
 # model the lag of the committed model set at its corner, made from the
 # blocks runs that the set names, or, at a corner without a set, the largest
 # of the five corners' sets.
-LAG_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
-
-
 def committed_lag(name, folder=None):
     """(line_lag_ps, where it came from) for a bench without the code step."""
+    from .logic.defaults import CORNERS
     from .model import params as model_params
 
-    folder = Path(__file__).resolve().parent.parent / "tests" / "cases" if folder is None else Path(folder)
+    folder = corners.ROOT / "tests" / "cases" if folder is None else Path(folder)
     own = folder / f"model_{name}.json"
     if own.is_file():
         return model_params.load(own).line_lag_ps, f"tests/cases/{own.name}"
-    lags = [model_params.load(folder / f"model_{corner}.json").line_lag_ps for corner in LAG_CORNERS]
+    lags = [model_params.load(folder / f"model_{corner}.json").line_lag_ps for corner in CORNERS]
     return max(lags), "the largest of the five corners' sets in tests/cases"
 
 

@@ -146,33 +146,6 @@ def pingpong_sources(line, path, edges_ps, arrival_ps, sel_ps=SEL_PS):
     return "\n".join(lines), nets
 
 
-def code_sources(prefix, node, path, edges_ps, arrival_ps):
-    """Six code bits through 1 kohm, each edge centred at its word-clock
-    edge plus the bit's arrival time; the first code rises with the supply."""
-    path = check_path(path)
-    arrival = check_arrivals(arrival_ps)
-    edges = [float(e) for e in edges_ps]
-    if len(edges) != len(path) - 1:
-        raise StepError(f"{len(path) - 1} steps but {len(edges)} word-clock edges")
-    if any(b - a < WORD_CLOCK_PS - 1e-6 for a, b in zip(edges, edges[1:])) or edges[0] <= lane.SUPPLY_RAMP_PS:
-        raise StepError("steps must fall on word-clock edges one word apart or more, after the supply ramp")
-    lines = []
-    for bit in range(6):
-        level = (path[0] >> bit) & 1
-        points = ["0 0", f"{lane.SUPPLY_RAMP_PS}p {'{vdd}' if level else '0'}"]
-        for edge, code in zip(edges, path[1:]):
-            value = (code >> bit) & 1
-            if value == level:
-                continue
-            middle = edge + arrival[bit]
-            points += [f"{middle - CODE_EDGE_PS / 2:.3f}p {'{vdd}' if level else '0'}",
-                       f"{middle + CODE_EDGE_PS / 2:.3f}p {'{vdd}' if value else '0'}"]
-            level = value
-        lines.append(f"V{prefix}{bit} {prefix}_src{bit} 0 PWL({' '.join(points)})")
-        lines.append(f"R{prefix}{bit} {prefix}_src{bit} {node}{bit} {CODE_OHM}")
-    return "\n".join(lines)
-
-
 # ----------------------------------------------------------------------------
 # Levels that need no blocks bench
 # ----------------------------------------------------------------------------
