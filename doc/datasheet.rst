@@ -14,9 +14,9 @@ nairn-strobe is one byte of an HBM-style data interface between a logic die and 
 
 The transmit side is half-rate CMOS. The logic hands each pin eight bits at a time to an 8:1 serializer tree of 2:1 muxes, which drives a tapered pre-driver and an unterminated push-pull driver. Each strobe leg leaves through a copy of the last data mux with its clock inverters, the pre-driver and the driver, and strobe and data edges leave the die together. At the receiver, stb_rx turns the strobe pair into a CMOS clock for two identical Vernier delay lines. Line S, at code C plus an offset, is split into the even and odd clocks clk_e and clk_o, which drive the slicers of all nine bits. Each bit is sampled by two StrongARM slicers on opposite strobe edges, held by SR latches and demultiplexed by two 1:4 trees into eight bits for the logic. VREF comes from a resistor DAC shared by the byte and reaches each bit through a separate RC filter.
 
-The strobe is placed by a semi-digital delay-locked loop. Its phase detector oversamples the strobe with the data edges of one DQ bit (2X converse oversampling). Each data edge clocks one flop directly and a second through a fixed chain of about half a UI, and both flops sample the strobe of line R, at code C, through a replica of the clock split. The registered XOR of the two samples is the decision, UP when they differ, and an edge flag marks a decision as fresh. The logic votes over 16 fresh decisions and steps the 6-bit counter C, which takes the place of a charge pump and loop filter. One graded resistor string, with a tap tree for each line, sets the control voltage of both Vernier lines, whose steps are MOS-gate-loaded cells less a reference buffer. A 2-bit trim common to both lines sets their range.
+The strobe is placed by a semi-digital delay-locked loop. Its phase detector oversamples the strobe with the data edges of one DQ bit (2X converse oversampling). Each data edge clocks one flop directly and a second through a fixed chain of about half a UI, and both flops sample the strobe of line R, at code C, through a replica of the clock split. The registered XOR of the two samples is the decision, UP when they differ, and an edge flag marks a decision as fresh. The logic votes over 16 fresh decisions and steps the 6-bit counter C, which takes the place of a charge pump and loop filter. One graded resistor string, with two tap trees and a mux for each line, sets the control voltage of both Vernier lines, whose steps are MOS-gate-loaded cells less a reference buffer. A 2-bit trim common to both lines sets their range.
 
-In normal operation the logic is reset and trained once, and the loop then tracks. Training measures one UI in codes, locks the loop, finds the eye centre with a sweep of line S, sets VREF and aligns the words (section 6). While tracking, the loop holds line S at the eye centre as supply and temperature move, and user words of 16 UI a pin pass through the 16:8 and 8:16 stages, a word FIFO and a DBI-AC encoder and decoder (section 4).
+In normal operation the logic is reset and trained once, and the loop then tracks. Training measures one UI in codes, locks the loop, finds the eye centre with a sweep of line S, sets VREF and aligns the words (section 6). While tracking, line S follows C plus the offset found in training, so the sampling instant drifts from the eye centre as supply and temperature move away from where the lane was trained (section 6.2). User words of 16 UI a pin pass through the 16:8 and 8:16 stages, a word FIFO and a DBI-AC encoder and decoder (section 4).
 
 The lane can be idled and woken without retraining (section 7). Where tracking brings a line near an end of its range, both lines are moved by one UI at the next idle. PRBS7 and PRBS15 generators and checkers on each pin serve test and bring-up.
 
@@ -29,7 +29,7 @@ The simulated lane is one DQ bit with the strobe path, shown below. The clock pi
  clk6 -> [ser_mux2] -> [tx_predrv] -> [tx_drv] x2 =pad= channel1 x2 =pad=> [stb_rx] -+-> [vernier_line S] -> [clk_split] -> slicers of nine bits, rx_clkgen
                                                                                       +-> [vernier_line R] -> [clk_split replica] -> phase_det strobe
                                                                   pad -> [phase_det: dq_edge_rx, det_flop A, half-UI chain, det_flop B, retimed A xor B, edge_flag] -> dec, flag
- rdac64: one graded 64-resistor string, tap trees for lines S (code C + offset) and R (code C)
+ rdac64: one graded 64-resistor string, two tap trees and a mux for each of lines S (code C + offset) and R (code C)
 
 2. Features and operating conditions
 ====================================
@@ -56,6 +56,8 @@ Supply            0.7 V ±5 %
 Temperature       −40 to 125 °C
 Channel           the project's model of a 4 mm interposer line with two coupled neighbours
 ================  ===============================================================================
+
+At ss_cold the slicer does not resolve ±15 mV within 70 ps at the lowest VREF codes, which lie below the trained VREF and below the eye's lower boundary where the VREF search runs (section 8.3).
 
 2.2 Corners
 -----------
@@ -100,27 +102,27 @@ The lane's analog ports are those of its transmitter and receiver subcircuits, e
 
 The transmitter of one data bit with both strobe legs (lane_tx) has the ports below.
 
-===============  =========  =====  ============  =======================================================================================================
+===============  =========  =====  ============  =====================================================================================================================================================
 Pin              Direction  Width  Clock domain  Function
-===============  =========  =====  ============  =======================================================================================================
+===============  =========  =====  ============  =====================================================================================================================================================
 d0 to d7         input      8      clk1p5        data bits of the pin, sent d0 first in each 1.5 GHz period, from the pin's eight bits of tx_half
 clk1p5, clk1p5b  input      2      bench clock   1.5 GHz clock and complement of the serializer's first rank
 clk3, clk3b      input      2      bench clock   3 GHz clock and complement of the second rank
-clk6, clk6b      input      2      bench clock   6 GHz clock and complement of the last data mux and both strobe muxes, strobe P high while clk6 is high
+clk6, clk6b      input      2      bench clock   6 GHz clock and complement of the last data mux and both strobe muxes, strobe P high while clk6 is high, stopped low for a static strobe (stb_toggle)
 park             input      1      static        forces the pull-down of the pre-drivers on, parking the pads low
 pad_dq           output     1      12 Gb/s       data pad
 pad_sp, pad_sn   output     2      6 GHz         strobe pads, P and N
 vdd_dq           supply     1                    data serializer, pre-driver and driver
 vdd_stb          supply     1                    strobe muxes with their clock inverters, pre-drivers and drivers
 vss              ground     1                    common ground
-===============  =========  =====  ============  =======================================================================================================
+===============  =========  =====  ============  =====================================================================================================================================================
 
 The pads carry no pad capacitance in this subcircuit. The pad and ESD capacitance is part of the channel model.
 
 3.2 Receiver
 ------------
 
-The receiver of one data bit with the byte's strobe path and VREF DAC (lane_rx) has the ports below.
+The receiver of one data bit with the byte's strobe path and VREF DAC (lane_rx) has the ports below, in the order of its subcircuit. Each DAC output, line S, line R and VREF, has two tap trees on its resistor string and a 2:1 mux at their outputs, which its select switches. The logic writes a new code into the tree that does not drive the output and flips the select one word clock later, so the code bits of the driving tree never change.
 
 ==============  =========  =====  ========================  ===========================================================================================================
 Pin             Direction  Width  Clock domain              Function
@@ -130,10 +132,16 @@ pad_sp, pad_sn  input      2      6 GHz                     strobe pads, P and N
 en              input      1      word clock, falling edge  strobe gate, the output of stb_rx held low while en is low (stb_en)
 rst             input      1      word clock                reset of the dividers of rx_clkgen (rx_reset)
 clr             input      1      word clock                clears edge_flag on its rising edge (flag_clr)
-cs0 to cs5      input      6      word clock                code of line S, C plus the offset (code_s)
-cr0 to cr5      input      6      word clock                code C of line R (code_r)
+csa0 to csa5    input      6      word clock                code of line S, C plus the offset, into tap tree A (code_s_a)
+csb0 to csb5    input      6      word clock                the same into tap tree B (code_s_b)
+ssel            input      1      word clock                tree that drives line S, A when low and B when high (code_s_sel)
+cra0 to cra5    input      6      word clock                code C of line R into tap tree A (code_r_a)
+crb0 to crb5    input      6      word clock                the same into tap tree B (code_r_b)
+rsel            input      1      word clock                tree that drives line R, A when low and B when high (code_r_sel)
 trim1, trim0    input      2      word clock                trim of both Vernier lines (trim)
-v0 to v5        input      6      word clock                VREF code (vref_code)
+va0 to va5      input      6      word clock                VREF code into tap tree A (vref_code_a)
+vb0 to vb5      input      6      word clock                the same into tap tree B (vref_code_b)
+vsel            input      1      word clock                tree that drives VREF, A when low and B when high (vref_code_sel)
 q0 to q7        output     8      div4                      eight successive bits, q0 the oldest, changing just after div4 rises and held for one div4 period (rx_half)
 dec             output     1      asynchronous              detector decision, high for UP
 flag            output     1      asynchronous              set by any data edge, marking the decision as fresh
@@ -147,9 +155,9 @@ vss             ground     1                                common ground
 
 The logic's top, lane_logic, has the ports below. Pins 0 to 7 are DQ0 to DQ7 and pin 8 is DBI. Pin 0 carries the phase detector, and its received word serves training and wake.
 
-==============  =========  =====  =================  ==============================================================================================
+==============  =========  =====  =================  =====================================================================================================================================================================================================================
 Port            Direction  Width  Clock domain       Function
-==============  =========  =====  =================  ==============================================================================================
+==============  =========  =====  =================  =====================================================================================================================================================================================================================
 clk             input      1      clock              word clock (section 4.1)
 clk_tx          input      1      clock              transmit clock of the 16:8 stage
 rx_clk          input      1      clock              receive clock from the strobe's dividers, for the 8:16 stage and the FIFO's write side
@@ -165,15 +173,21 @@ rx_half         input      72     rx_clk             eight bits of each pin from
 dec             input      1      asynchronous       detector decision, synchronised by two flops
 flag            input      1      asynchronous       detector's fresh-decision flag, synchronised with dec
 flag_clr        output     1      clk                clears the detector's flag: high in the first half of every word, so each word's rise clears it
-stb_toggle      output     1      clk                strobe toggling when high, static at differential low when low
+stb_toggle      output     1      clk                strobe toggling when high. lane_tx has no strobe-stop pin, so while stb_toggle is low the 6 GHz serializer clock must be stopped low at its source (clk6 low, clk6b high), which holds the strobe at differential low
 stb_park        output     1      clk                parks both strobe legs low
 dq_park         output     1      clk                parks the data drivers low
 stb_en          output     1      clk, falling edge  strobe gate, switched in the middle of a static strobe word
 rx_reset        output     1      clk                reset of the receive dividers, the 8:16 stage and the FIFO, released only with the gate closed
-code_r          output     6      clk                code C of line R
-code_s          output     6      clk                code of line S, C plus the offset, saturating at 0 and 63
+code_r_a        output     6      clk                code C of line R for tap tree A, 32 at reset
+code_r_b        output     6      clk                the same for tap tree B
+code_r_sel      output     1      clk                line R's tree select, low (tree A) at reset, flipped one word clock after a new code is written
+code_s_a        output     6      clk                code of line S, C plus the offset saturating at 0 and 63, for tap tree A, 32 at reset
+code_s_b        output     6      clk                the same for tap tree B
+code_s_sel      output     1      clk                line S's tree select, as code_r_sel
 trim            output     2      clk                trim of both Vernier lines
-vref_code       output     6      clk                VREF DAC code
+vref_code_a     output     6      clk                VREF DAC code for tap tree A, 32 at reset
+vref_code_b     output     6      clk                the same for tap tree B
+vref_code_sel   output     1      clk                VREF's tree select, as code_r_sel
 reg_address     input      7      clk                register address (section 5)
 reg_write_data  input      16     clk                register write data
 reg_write       input      1      clk                writes reg_write_data at reg_address on the rising edge of clk
@@ -183,7 +197,7 @@ train_fail      output     1      clk                training stopped on a flag 
 track_flag      output     1      clk                tracking guard or tracking saturation flag
 idle            output     1      clk                lane parked
 wake_fail       output     1      clk                wake timed out or found a rotated marker
-==============  =========  =====  =================  ==============================================================================================
+==============  =========  =====  =================  =====================================================================================================================================================================================================================
 
 4. Clocks and data path
 =======================
@@ -259,9 +273,9 @@ Registers are 16 bits wide and are reached through the register port on the word
 
 All addresses are listed below with their access, reset value and meaning.
 
-=========  ============  ===============  ======  ========================================================================================================================
+=========  ============  ===============  ======  ===============================================================================================================================
 Address    Name          Access           Reset   Meaning
-=========  ============  ===============  ======  ========================================================================================================================
+=========  ============  ===============  ======  ===============================================================================================================================
 0          status        R                0x0000  training status bits (section 5.2)
 1          timed_out     R                0       bit n set when step n timed out, n from 1 to 7
 2          step          R                0       step in progress, or the step at which training ended, 1 to 7
@@ -297,8 +311,8 @@ Address    Name          Access           Reset   Meaning
 32         ui_scale1     R/W              80      the same for trim 1
 33         ui_scale2     R/W              71      the same for trim 2
 34         ui_scale3     R/W              64      the same for trim 3
-35         skew_min      R/W              32      skew window minimum, 1/32 UI
-36         skew_max      R/W              176     skew window maximum, 1/32 UI
+35         skew_min      R/W              32      skew window minimum, 1/32 UI, placed about the total skew of the system with its strobe aligned (section 6.1, step 7)
+36         skew_max      R/W              176     skew window maximum, 1/32 UI, placed as address 35
 37         steps0        R/W              0x5444  step table, the steps after codes 0 to 3, four bits a step in 1/8 of a mean code, the lowest code in bits 3:0
 38         steps1        R/W              0x6676  step table, the steps after codes 4 to 7
 39         steps2        R/W              0x9877  step table, the steps after codes 8 to 11
@@ -331,7 +345,7 @@ Address    Name          Access           Reset   Meaning
 66         error_words   R                0       words with a pattern error on any pin, saturating at 0xFFFF
 67         fifo_status   R, write clears  0       bit 0 underflow, bit 1 overflow, bits 6:4 level, bits 11:8 slip position, both flags cleared by any write
 68 to 127  reserved      R                0       read as 0
-=========  ============  ===============  ======  ========================================================================================================================
+=========  ============  ===============  ======  ===============================================================================================================================
 
 5.2 Training status, address 0
 ------------------------------
@@ -409,12 +423,29 @@ The steps work as follows.
 4. With C held, line S is swept from 0 to 63, and the PRBS7 checker is read for 8 words a code after the settling interval. The eye centre is the middle, in delay through the step table and to 1/16 of a code, of the error-free run bounded on both sides that lies nearest mid-range. Where no run is bounded, the middle of the error run plus or minus half a UI is taken, whichever lies in range with more room, and the fallback flag is set.
 5. Where step 3 locked away from the eye, C is first moved towards it in steps of one UI of codes, and the loop is closed at the lock point nearest the eye centre. The offset (address 5) is the eye centre less the mean of C over 16 votes, rounded to a code. A saturation returns once to the lock point of step 3.
 6. At the eye centre the eye is taller than the DAC's range, so VREF is searched with line S held at a code inside an edge of step 4's error-free run (address 61; the low edge, or the high one where the run reaches code 0), where the eye is shorter, while C goes on tracking. VREF is swept up from 0 to 63 and down again into one error map, 8 words a code after the dwell of address 59, so that the lag of the DAC's settling into the byte's filters cancels in the middle of the run; the first code of each sweep and the code found are held for the words of address 60. VREF is set to the middle of the longest error-free run. A search with no error-free code is made again a code further into the eye, one whose run is not bounded on both sides a code further out, and after three searches training ends on flag 8 or 13. Address 62 holds line S's code of the search, the instant at which VREF is centred; the eye's middle there differs from its middle at the trained instant, which the voltage margin pays (section 8.4).
-7. The alignment word is sent on the loop source and its rotation read after the settling interval. When one rotation is seen four times in a row, the 8:16 stage is slipped by that many bits. With no rotation left, the total skew is written to address 13 and checked against the window of addresses 35 and 36.
+7. The alignment word is sent on the loop source and its rotation read after the settling interval. When one rotation is seen four times in a row, the 8:16 stage is slipped by that many bits. With no rotation left, the total skew is written to address 13 and checked against the window of addresses 35 and 36. The total skew counts the slips, which follow the pipeline latencies from tx_half to the pad and from the demux to rx_half in the system, so the window must be placed about the total skew that the system reads at address 13 with its strobe aligned. The defaults suit the latencies of the project's model, on which the RTL, trained with no added strobe skew, reads 87 to 134 (in 1/32 UI) at the five corners (Icarus on the committed model sets, commit c258bf2). With other latencies a lane whose strobe is aligned can end its training on flag 9.
 
 6.2 Tracking
 ------------
 
 After step 7 the loop tracks, and line S follows C plus the offset, saturating at either end. The guard flag is set when C or line S comes within the guard of address 17 of an end, and the saturation flag when a line saturates. The guard flag leads to the one-UI move at the next idle (section 7.1).
+
+The offset is held in codes, while the detector's half-UI delay, which sets its lock point, and the line's step change with temperature and supply (section 8.3). The sampling instant therefore drifts from the eye centre as the lane moves away from where it was trained, and a new training centres it again. On transistors, only a supply move has been run: ``make drift`` on commit 351747b ran the lane at tt and 0.665 V with the codes that the logic held after tracking from 0.70 V on the model, with no bit error in 128 and a centring error of +0.029 UI (section 8.6). No temperature move has been run on the transistor lane. The tracking cases of the logic bench train on one model set and track while the set changes to another. The 0.665 V and 0.735 V sets follow from the tt set by the supply rule of ``nairn.logic.supply_sets``, and the others are made from blocks runs. The worst centring of each case, the worse slicer against the eye's middle, is given below from ``make logic`` on commit c258bf2.
+
+===========================================  ===============  ==================  ==============================
+Move                                         Kind             Worst centring, ps  Guard flag
+===========================================  ===============  ==================  ==============================
+tt, 0.70 to 0.665 V                          model and logic  5.4                 not raised
+tt, 0.70 to 0.735 V                          model and logic  4.9                 not raised
+tt, 25 to −40 °C                             model and logic  5.4                 not raised
+tt, 25 to 125 °C                             model and logic  7.2                 not raised
+ss_cold to ss_hot                            model and logic  6.9                 not raised
+ss_hot to ss_cold                            model and logic  7.1                 raised
+ff_cold to ff_hot                            model and logic  8.1                 not raised
+ss_hot, eye centre at line S 44, to ss_cold  model and logic  9.8                 raised before 0.1 UI is passed
+===========================================  ===============  ==================  ==============================
+
+Every move stays within 0.1 UI (8.33 ps) of the eye centre except the last, which passes it after the guard flag has risen. There the one-UI move at the next idle brings the lines back, and the logic bench's case of that move at ss holds the centring within 6.8 ps after it (section 7.1).
 
 6.3 Training time
 -----------------
@@ -490,7 +521,9 @@ model      the peak-distortion model on the blocks figures of the same corner
 logic      the RTL in Icarus, trained on the model of the same corner
 =========  ========================================================================
 
-Each lane run carries 128 PRBS7 bits a corner (13.4 ns) through the transmitter, the pads, the coupled channel with both neighbours running PRBS7 of other seeds, and the whole receiver on transistors, with the codes that the logic trained on the model of the same corner. The bits are judged at the demux outputs. A run this short proves no low error rate.
+Each lane run carries 128 PRBS7 bits a corner (13.4 ns) through the transmitter, the pads, the coupled channel with both neighbours running PRBS7, and the whole receiver on transistors, with the codes that the logic trained on the model of the same corner. The bits are judged at the demux outputs. A run this short proves no low error rate.
+
+The victim sends PRBS7 from seed 0x7F. The left neighbour sends PRBS7 from seed 0x35 and the right one from seed 0x5A, starting 8 and 16 bits into their sequences, each through its own pre-driver and driver, with its edges leaving the driver with the victim's. The lane's eye height holds for these patterns and alignment and changes with them. The worst case over all neighbour patterns and alignments is the model's worst-case eye (section 8.4).
 
 The model's margins are worst-case peak distortion with DBI-AC on and both neighbours at their worst alignment, taken at the codes the logic trains to on the model. The voltage margin is the trained VREF's distance to the nearer boundary of the worst-case eye at the worse slicer's trained sampling instant, less the slicer's sensitivity, the 3σ offset of the worse slicer pair and one VREF step. The timing margin is half the worst-case eye's width less the trained centring (the worse slicer's instant at the trained codes against the model's eye centre), the dead zone, the duty-cycle error of clk_e against clk_o, the drift of the unmatched paths and 0.5 ps rms of random jitter at an estimated 1e-12 (Q = 7). Where training fails, both are taken at the codes the logic ended with. Error rates from the model are estimates.
 
@@ -504,7 +537,7 @@ Figure                                             Kind       Limit             
 =================================================  =========  ==================  ======  ======  =======  ======  =======
 PRBS7 bit errors                                   schematic  0                   0       0       0        0       0
 Bits compared                                      schematic  ≥ 127               128     128     128      128     128
-Eye height at the slicer input, mV                 schematic  ≥ 300               642     508     591      708     725
+Eye height at the slicer input, mV (a)             schematic  ≥ 300               642     508     591      708     725
 Eye width at VREF, UI                              schematic                      0.86    0.68    0.80     0.91    0.94
 Centring error with the trained codes, signed, UI  schematic  ≤ 0.1 in magnitude  -0.043  -0.056  -0.072   -0.022  -0.087
 Transistor eye-centre code of line S               schematic                      28.4    37.4    23.1     31.7    42.2
@@ -513,6 +546,8 @@ VREF kick against a four-period mean, mV           schematic                    
 VREF start-up drift over the window, mV            schematic                      16.9    15.5    17.1     14.2    13.6
 Energy, pJ/bit                                     schematic  ≤ 1.2 at tt         0.206   0.166   0.176    0.240   0.241
 =================================================  =========  ==================  ======  ======  =======  ======  =======
+
+(a) With the neighbour patterns and alignment of section 8.1.
 
 The VREF error counts the start-up drift of the DAC node, which the two rows below it separate from the kick at the sampling instants (section 10, vref_start).
 
@@ -532,7 +567,7 @@ Largest Vernier step, worse edge, ps                   schematic  ≤ 5         
 Largest step, rising / falling edge, ps                schematic                           3.60 / 3.56    3.31 / 3.25    3.40 / 3.37    3.57 / 3.55    3.68 / 3.60
 Vernier steps that do not rise, either edge            schematic  0                        0              0              0              0              0
 Trim in use, bench rule                                schematic                           2              0              1              2              3
-Slicer resolution of ±15 mV, ps                        schematic  ≤ 70 at ss_hot, ss_cold  13.5           18.7           15.8           13.5           10.6
+Slicer resolution of ±15 mV, common mode vdd/2, ps     schematic  ≤ 70 at ss_hot, ss_cold  13.5           18.7           15.8           13.5           10.6
 Slicer offset, 3σ of the worse slicer, mV              schematic                           29.7           32.6           29.0           33.9           29.8
 Detector half-UI delay, ps                             schematic                           24.5           34.7           29.9           21.0           18.1
 Strobe-path centring at the trained codes, signed, UI  schematic                           -0.021         -0.019         -0.044         +0.020         -0.083
@@ -544,6 +579,8 @@ VREF settling, code 31 to 32, to a quarter step, ns    schematic                
 =====================================================  =========  =======================  =============  =============  =============  =============  =============
 
 The Vernier figures are taken with the control voltage from rdac64 through line S's whole tap tree, line R's tree beside it, on the falling and the rising edge of every code, and each row takes the worse edge; bench switches start the tree and vctl where they would settle at each code, which reads within 0.3 ps (rising) and 0.6 ps (falling) of a run that holds every code ten periods at ss_hot (design notes, 7.10). The centring row is the strobe path's sampling instant at the codes trained on the model, against the model's eye centre.
+
+The slicer's resolution is taken with both inputs about a common mode of vdd/2. Near the bottom of the VREF range its input pair has too little gate drive at ss_cold. The blocks bench's resolve deck with the common mode at each VREF code's tap (ss_cold, schematic, commit c258bf2, outside CI) left the ±15 mV cycles unresolved within the 75 ps read window at codes 0 to 3 (0.300 to 0.319 of vdd), a failure of the 70 ps limit there, and read 67.9 ps at code 4 and 15.8 ps at vdd/2. At code 0 the other four corners resolved within 22.8 to 39.4 ps. The trained VREF codes are 23 to 28, and at ss_cold the VREF search runs at line S code 7, where the eye's lower boundary lies at 0.40 of vdd on the ss_cold model set, so the search reads errors at codes 0 to 3 whether the slicer resolves or not.
 
 Since commit 2fb40f3 the bench switches take their levels from an operating point of rdac64 at each code, a code whose tree output lies more than 2 mV off its tap counts out of vernier_codes, the trim points come through rdac64 too, and line R's tree in the curve deck is cut to its selected path (design notes, 7.12). Since commit b892b85 each DAC output has two tap trees behind a mux and rdac64's string is at 2 kΩ (design notes, 7.13): the blocks bench writes line S's idle tree with the other of codes 31 and 32, bit 5 and the other code bits at opposite ends of the 40 to 350 ps window that the logic's constraints allow, both ways round and in both directions, and swaps to it a word clock later, as the logic does. In those blocks runs the VREF settling is a step of sel, tree B holding the new code settled from the start, through tree B and the mux (design notes, 7.13): τ at code 31 to 32 reads 51.9, 84.8, 94.1, 30.2 and 29.2 ns at tt, ss_hot, ss_cold, ff_hot and ff_cold, against the single tree's figures in the table above. The table below gives the Vernier and code-step figures from the blocks runs of commit b892b85 (ss_cold: commit 3590467, which only starts the VREF settling deck's Newton at its tap) that made the model sets (schematic). The lag is the time from sel to the first edge from which the line stays within 0.2 ps of the new code's delay, and the time constant a fit of the line's approach after the swap, where three edges or more lie between 0.03 and 3 ps of it (none at ff_cold).
 
@@ -622,23 +659,23 @@ Outputs unknown after reset                         logic  0      0
 Outputs checked by the reset test                   logic  ≥ 1    19
 ==================================================  =====  =====  ========================
 
-The five misses are listed in section 10 under logic_failures.
+In ``make logic`` on commit c258bf2, on the model sets made from the blocks runs of commit b892b85, the bench ran 39 cases with 4 listed misses, which section 10 lists under logic_failures, and the reset test found none of 25 outputs unknown, since the DAC codes are now nine ports (section 3.3).
 
 8.6 Doubled wire loads, crossed corners and supply drift
 --------------------------------------------------------
 
 The rows below were made by the blocks bench with wire_scale 2 in the sign-off run of commit a5bda4b, with the Vernier curve through rdac64 on the worse edge and the margins at the trained codes (section 8.1); the doubled wire loads report records an earlier run (commit 080ad7b), before both changes. They are stretch rows and gate nothing. The step, range and resolution are schematic, the margins are the model's on those figures, and the centring is the logic's training on that model against the strobe path's measured delays.
 
-=============================================  =======================  ======  ======  =======
-Figure                                         Limit                    tt      ss_hot  ss_cold
-=============================================  =======================  ======  ======  =======
-Largest Vernier step, ps                       ≤ 5                      3.27    3.56    3.63
-Vernier range at the trim in use, ps           ≥ 90                     164.0   187.9   176.6
-Strobe-path centring at the trained codes, UI  ≤ 0.1                    -0.020  +0.038  -0.045
-Peak-distortion voltage margin, mV             ≥ 80                     146     158     172
-Peak-distortion timing margin, UI              ≥ 0.15                   0.302   0.222   0.237
-Slicer resolution of ±15 mV, ps                ≤ 70 at ss_hot, ss_cold  15.1    21.3    18.4
-=============================================  =======================  ======  ======  =======
+==================================================  =======================  ======  ======  =======
+Figure                                              Limit                    tt      ss_hot  ss_cold
+==================================================  =======================  ======  ======  =======
+Largest Vernier step, ps                            ≤ 5                      3.27    3.56    3.63
+Vernier range at the trim in use, ps                ≥ 90                     164.0   187.9   176.6
+Strobe-path centring at the trained codes, UI       ≤ 0.1                    -0.020  +0.038  -0.045
+Peak-distortion voltage margin, mV                  ≥ 80                     146     158     172
+Peak-distortion timing margin, UI                   ≥ 0.15                   0.302   0.222   0.237
+Slicer resolution of ±15 mV, common mode vdd/2, ps  ≤ 70 at ss_hot, ss_cold  15.1    21.3    18.4
+==================================================  =======================  ======  ======  =======
 
 With doubled loads the trained codes, and so both margins, move with the blocks; every doubled-load row is met. At ss_hot the doubled-load margin budgets the derived dead zone, since no scan is recorded there.
 
@@ -745,7 +782,7 @@ The rows and items that stand on the pending list are given below with their sta
      - Reason
    * - logic_failures
      - spec, out of reach
-     - Six of 37 logic cases miss in the logic bench run on the model sets made from the blocks runs of commit 2fb40f3, whose Vernier curves start each code from rdac64's operating point, out of reach after the attempts recorded in doc/attempts (logic_centring_1 to logic_centring_3, logic_trim_guard and logic_vernier_linear): the skew sweeps over one UI end 1.12 codes from the model's eye-centre code at tt and ff_cold against 1, the restart case forced to ff_cold's narrowest trim ends 3 codes from it, the trim choice takes trim 2 where the rule gives 1 at two of 16 ss_cold skews, data that stops at the first word of step 5 moves C by one code (design review, RR-5), and the case trained at tt and moved to 125 °C ends 8.9 ps from the eye centre against 8.33 ps (design notes, 10.13 to 10.15).
+     - Four of 39 logic cases miss in the logic bench run on the model sets made from the blocks runs of commit b892b85 (ss_cold on commit 3590467), and again in ``make logic`` on commit c258bf2, out of reach after the attempts recorded in doc/attempts (logic_centring_1 to logic_centring_3, logic_trim_guard and logic_vernier_linear): the skew sweep over one UI at ff_cold ends 1.12 codes from the model's eye-centre code against 1, the restart case forced to ff_cold's narrowest trim ends 2 codes from it (S 45 against 47), the trim choice differs from the rule at two tt and two ss_cold skews, and data that stops at the first word of step 5 moves C by one code (design review, RR-5; design notes, 10.13 to 10.16).
    * - flow_violations
      - spec, no figure
      - Out of reach in CI after three recorded attempts (doc/attempts, flow_route_1 to flow_route_3). The flow bench in CI stops after global routing and counts no detailed-route violations, because the detailed routing of the lane logic on asap7 costs more than a whole CI run. Best figure 0 violations, from ``make flow`` with 6 threads on commit d309620, whose detailed routing took 10,015 CPU s and the whole flow 13,337 CPU s, against the 900 CPU s planned for the flow bench (section 8.7, design notes 12.8).

@@ -24,7 +24,7 @@ The last clean-clone sign-off run is that of commit 3b17e7e, the CI variant lane
 
 The figures below are from the sign-off run `signoff run signoff/lane.toml` made by `.ci/run` on a clean clone of commit a5bda4b on 8 cores, beside a `signoff run --release` of the same commit for most of its time. The lane rows and the block rows (Vernier, slicer, detector, VREF settling, strobe gate) are schematic simulations in ngspice 45 on the ASAP7 models with estimated wire loads. The peak-distortion margins, the worst-case eye, the dead zone, the model eye, the trained codes, the VREF search's error, the training time and the wake come from the model and the logic, the latter in Icarus. Nothing here is from an extracted layout. The limits are the specification's.
 
-The lane carries PRBS7 through the transmitter, pads, the coupled channel with both neighbours running their own PRBS7, and the whole receiver on transistors, with the codes that the logic trained on the model of the same corner. It is judged on the bits that the demux outputs deliver.
+The lane carries PRBS7 through the transmitter, pads, the coupled channel with both neighbours running their own PRBS7 (seeds 0x35 and 0x5A beside the victim's 0x7F; datasheet, section 8.1), on which the eye height depends, and the whole receiver on transistors, with the codes that the logic trained on the model of the same corner. It is judged on the bits that the demux outputs deliver.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The lane carries PRBS7 through the transmitter, pads, the coupled channel with b
 | Largest Vernier step, worse edge (rising / falling), ps | ≤ 5 | 3.60 (3.60 / 3.56) | 3.31 (3.31 / 3.25) | 3.40 (3.40 / 3.37) | 3.57 (3.57 / 3.55) | 3.68 (3.68 / 3.60) |
 | Vernier steps that do not rise over 64 codes, either edge | 0 | 0 | 0 | 0 | 0 | 0 |
 | Trim in use (bench rule) |  | 2 | 0 | 1 | 2 | 3 |
-| Slicer resolution of ±15 mV, ps | ≤ 70 at ss | 13.5 | 18.7 | 15.8 | 13.5 | 10.6 |
+| Slicer resolution of ±15 mV, common mode vdd/2, ps | ≤ 70 at ss | 13.5 | 18.7 | 15.8 | 13.5 | 10.6 |
 | Detector half-UI delay, ps |  | 24.5 | 34.7 | 29.9 | 21.0 | 18.1 |
 | Edge flag, words read wrong with a clear pulse each word |  | 0 | 0 | 0 | 0 | 0 |
 | VREF settling into a byte, τ at the bottom / middle / top step, ns |  | 28.8 / 48.7 / 27.5 | 47.0 / 79.4 / 49.3 | 40.8 / 88.7 / 39.9 | 20.0 / 28.2 / 18.4 | 17.4 / 27.4 / 15.0 |
