@@ -733,13 +733,13 @@ The flow bench takes the lane logic through the stock OpenROAD flow up to global
 9.2 Planted faults
 ------------------
 
-The faults below are patches, planted or tried, that sign-off must catch. The catches are those of the release run of commit a5bda4b (section 9.4); the CI run of the same commit caught the two faults that run in CI in the same way.
+The faults below are patches, planted or tried, that sign-off must catch. The catches are those of the release run of commit fad4cc0 (section 9.4).
 
 ========================  ===============  ===================  ===================================================================
 Fault                     Aimed at         Runs                 Result
 ========================  ===============  ===================  ===================================================================
 train_words_unreset       reset_unknowns   each CI run          caught, 1 output unknown after reset
-predrv_turn_on_fins       margin_timing    with --release only  caught, −0.353 UI at tt and 3 of 5 corners below 0.15 UI
+predrv_turn_on_fins       margin_timing    with --release only  caught, −0.179 UI at ff_hot and 5 of 5 corners below 0.15 UI
 flow_fast_corner_dropped  flow_hold_fast   with --release only  caught, hold slack −0.007 ns at the fast library corner
 strongarm_tail_one_fin    slicer_resolve   each CI run          caught, 75 ps (the read window) at ss_hot and ss_cold
 ========================  ===============  ===================  ===================================================================
@@ -766,7 +766,9 @@ The sign-off run of commit 331f83b, on a clean clone alone on the machine with t
 9.4 Release
 -----------
 
-``signoff run signoff/lane.toml --release`` was run on a clean clone of commit a5bda4b on 8 cores, beside the CI run of the same commit. It ended ``SIGNOFF FAIL``, as a release run must while rows stand on the pending list: the spec check failed on the two rows not met or not printed, logic_failures and flow_violations, and the faults check caught all four planted faults (section 9.2). It took 81 minutes and 18,593 CPU s, of which 5,101 s were the four faults' reruns (the circuit fault 2,712 s, the layout fault 1,270 s, the slicer fault 947 s, the logic fault 171 s); its bench runs gave the same row values as the CI run's. The release runs of commits 24d0412 and de2dec3, before the changes of the loop and of the Vernier curve, had ended the same way. No release is cut.
+``signoff run signoff/lane.toml --release`` was run on a clean clone of commit fad4cc0 on 8 cores, alone on the machine, with the CI's flow stage (lane-grt). It ended ``SIGNOFF FAIL lane-grt``, as a release run must while rows stand on the pending list. The spec check passed 33 of 35 items and failed only logic_failures (4 cases) and flow_violations, which has no value in that stage, and the faults check caught all four planted faults (section 9.2). It took 44 minutes and 11,303 CPU s for all bench runs and the four faults' reruns, of which 3,279 s were the reruns (the circuit fault 2,392 s, the layout fault 778 s, the logic fault 108 s, the slicer fault 1.2 s). Its lanes cost 3.2 to 3.8 CPU s a simulated bit, against 5.3 to 6.0 in the sign-off run of commit 331f83b, and its rows read as in that run: no bit error in 128 at any corner, eyes of 508 to 725 mV, centring errors of 0.016 to 0.056 UI, 0.208 pJ/bit at tt, margins of 142 to 171 mV and 0.224 to 0.327 UI, and code_step 0.72 to 1.18 ps. The release run with the routed variant (``-D stage=final``) has not been run.
+
+The release run of commit a5bda4b on 8 cores, beside the CI run of the same commit, ended ``SIGNOFF FAIL``, as a release run must while rows stand on the pending list: the spec check failed on the two rows not met or not printed, logic_failures and flow_violations, and the faults check caught all four planted faults (section 9.2). It took 81 minutes and 18,593 CPU s, of which 5,101 s were the four faults' reruns (the circuit fault 2,712 s, the layout fault 1,270 s, the slicer fault 947 s, the logic fault 171 s); its bench runs gave the same row values as the CI run's. The release runs of commits 24d0412 and de2dec3, before the changes of the loop and of the Vernier curve, had ended the same way. No release is cut.
 
 10. Open items
 ==============

@@ -20,7 +20,7 @@ The strobe is placed by a semi-digital delay-locked loop. Its phase detector ove
 
 ## 2. Results
 
-The last clean-clone sign-off run is that of commit 3b17e7e, the CI variant lane-grt (the flow to global routing; section 3), which ended SIGNOFF OPEN with every failed row on the pending list (logic_failures and flow_violations) and both CI faults caught, at 17,087 CPU s against the budget of 13,000 (over; pending list, cpu_budget) and a sign-off of 43 minutes on 8 cores; that of commit 331f83b, before the flow's stage became a variable and the SR latch, demux and tap-tree wires took wire_scale, gave the same rows at wire_scale 1 at 15,808 CPU s in 40 minutes. The figures that follow are those of 331f83b (schematic lane and blocks, model and logic as below). Its lanes carried 128 PRBS7 bits with no error at every corner, with eyes of 508 to 725 mV, centring errors of 0.016 to 0.056 UI and 0.208 pJ/bit at tt, and the model's margins read 0.224 to 0.327 UI and 142 to 171 mV. Each DAC output now has two tap trees behind a mux, the logic writing the idle tree a word clock before it swaps to it, and rdac64's string is at 2 kΩ (design notes, 7.13): row code_step, line S stepped between codes 31 and 32 with the code bits skewed across the window that the logic's constraints allow, reads 0.72 to 1.18 ps against the specification's 2 ps, and `make track_step` at ff_hot carried PRBS7 with no error while line S stepped 30, 31, 32, 31, within 0.49 ps of the band. The logic bench lists 4 misses of 39 cases (design notes, 10.16). The training at ss_hot chooses trim 0, the bench rule's. The table below is from the earlier run it names.
+The last clean-clone sign-off run is that of commit 3b17e7e, the CI variant lane-grt (the flow to global routing; section 3), which ended SIGNOFF OPEN with every failed row on the pending list (logic_failures and flow_violations) and both CI faults caught, at 17,087 CPU s against the budget of 13,000 (over; pending list, cpu_budget) and a sign-off of 43 minutes on 8 cores; that of commit 331f83b, before the flow's stage became a variable and the SR latch, demux and tap-tree wires took wire_scale, gave the same rows at wire_scale 1 at 15,808 CPU s in 40 minutes. The figures that follow are those of 331f83b (schematic lane and blocks, model and logic as below). `signoff run signoff/lane.toml --release` on a clean clone of commit fad4cc0, alone on 8 cores, ended SIGNOFF FAIL lane-grt, as a release run must while rows stand on the pending list: its spec check failed only logic_failures and flow_violations, it caught all four planted faults, and it took 44 minutes and 11,303 CPU s with the four faults' reruns (datasheet, section 9.4). Its lanes carried 128 PRBS7 bits with no error at every corner, with eyes of 508 to 725 mV, centring errors of 0.016 to 0.056 UI and 0.208 pJ/bit at tt, and the model's margins read 0.224 to 0.327 UI and 142 to 171 mV. Each DAC output now has two tap trees behind a mux, the logic writing the idle tree a word clock before it swaps to it, and rdac64's string is at 2 kΩ (design notes, 7.13): row code_step, line S stepped between codes 31 and 32 with the code bits skewed across the window that the logic's constraints allow, reads 0.72 to 1.18 ps against the specification's 2 ps, and `make track_step` at ff_hot carried PRBS7 with no error while line S stepped 30, 31, 32, 31, within 0.49 ps of the band. The logic bench lists 4 misses of 39 cases (design notes, 10.16). The training at ss_hot chooses trim 0, the bench rule's. The table below is from the earlier run it names.
 
 The figures below are from the sign-off run `signoff run signoff/lane.toml` made by `.ci/run` on a clean clone of commit a5bda4b on 8 cores, beside a `signoff run --release` of the same commit for most of its time. The lane rows and the block rows (Vernier, slicer, detector, VREF settling, strobe gate) are schematic simulations in ngspice 45 on the ASAP7 models with estimated wire loads. The peak-distortion margins, the worst-case eye, the dead zone, the model eye, the trained codes, the VREF search's error, the training time and the wake come from the model and the logic, the latter in Icarus. Nothing here is from an extracted layout. The limits are the specification's.
 
