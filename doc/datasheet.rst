@@ -423,14 +423,14 @@ The steps work as follows.
 4. With C held, line S is swept from 0 to 63, and the PRBS7 checker is read for 8 words a code after the settling interval. The eye centre is the middle, in delay through the step table and to 1/16 of a code, of the error-free run bounded on both sides that lies nearest mid-range. Where no run is bounded, the middle of the error run plus or minus half a UI is taken, whichever lies in range with more room, and the fallback flag is set.
 5. Where step 3 locked away from the eye, C is first moved towards it in steps of one UI of codes, and the loop is closed at the lock point nearest the eye centre. The offset (address 5) is the eye centre less the mean of C over 16 votes, rounded to a code. A saturation returns once to the lock point of step 3.
 6. At the eye centre the eye is taller than the DAC's range, so VREF is searched with line S held at a code inside an edge of step 4's error-free run (address 61; the low edge, or the high one where the run reaches code 0), where the eye is shorter, while C goes on tracking. VREF is swept up from 0 to 63 and down again into one error map, 8 words a code after the dwell of address 59, so that the lag of the DAC's settling into the byte's filters cancels in the middle of the run; the first code of each sweep and the code found are held for the words of address 60. VREF is set to the middle of the longest error-free run. A search with no error-free code is made again a code further into the eye, one whose run is not bounded on both sides a code further out, and after three searches training ends on flag 8 or 13. Address 62 holds line S's code of the search, the instant at which VREF is centred; the eye's middle there differs from its middle at the trained instant, which the voltage margin pays (section 8.4).
-7. The alignment word is sent on the loop source and its rotation read after the settling interval. When one rotation is seen four times in a row, the 8:16 stage is slipped by that many bits. With no rotation left, the total skew is written to address 13 and checked against the window of addresses 35 and 36. The total skew counts the slips, which follow the pipeline latencies from tx_half to the pad and from the demux to rx_half in the system, so the window must be placed about the total skew that the system reads at address 13 with its strobe aligned. The defaults suit the latencies of the project's model, on which the RTL, trained with no added strobe skew, reads 87 to 134 (in 1/32 UI) at the five corners (Icarus on the committed model sets, commit c258bf2). With other latencies a lane whose strobe is aligned can end its training on flag 9.
+7. The alignment word is sent on the loop source and its rotation read after the settling interval. When one rotation is seen four times in a row, the 8:16 stage is slipped by that many bits. With no rotation left, the total skew is written to address 13 and checked against the window of addresses 35 and 36. The total skew counts the slips, which follow the pipeline latencies from tx_half to the pad and from the demux to rx_half in the system, so the window must be placed about the total skew that the system reads at address 13 with its strobe aligned. The defaults suit the latencies of the project's model, on which the RTL, trained with no added strobe skew, reads 87 to 134 (in 1/32 UI) at the five corners (model and logic, the RTL in Icarus on the committed model sets, commit c258bf2, outside CI). With other latencies a lane whose strobe is aligned can end its training on flag 9.
 
 6.2 Tracking
 ------------
 
 After step 7 the loop tracks, and line S follows C plus the offset, saturating at either end. The guard flag is set when C or line S comes within the guard of address 17 of an end, and the saturation flag when a line saturates. The guard flag leads to the one-UI move at the next idle (section 7.1).
 
-The offset is held in codes, while the detector's half-UI delay, which sets its lock point, and the line's step change with temperature and supply (section 8.3). The sampling instant therefore drifts from the eye centre as the lane moves away from where it was trained, and a new training centres it again. On transistors, only a supply move has been run: ``make drift`` on commit 351747b ran the lane at tt and 0.665 V with the codes that the logic held after tracking from 0.70 V on the model, with no bit error in 128 and a centring error of +0.029 UI (section 8.6). No temperature move has been run on the transistor lane. The tracking cases of the logic bench train on one model set and track while the set changes to another. The 0.665 V and 0.735 V sets follow from the tt set by the supply rule of ``nairn.logic.supply_sets``, and the others are made from blocks runs. The worst centring of each case, the worse slicer against the eye's middle, is given below from ``make logic`` on commit c258bf2.
+The offset is held in codes, while the detector's half-UI delay, which sets its lock point, and the line's step change with temperature and supply (section 8.3). The sampling instant therefore drifts from the eye centre as the lane moves away from where it was trained, and a new training centres it again. On transistors, only a supply move has been run: ``make drift`` on commit 351747b ran the schematic lane at tt and 0.665 V with the codes that the logic held after tracking from 0.70 V on the model, with no bit error in 128 and a centring error of +0.029 UI (section 8.6). No temperature move has been run on the transistor lane. The tracking cases of the logic bench train on one model set and track while the set changes to another. The 0.665 V and 0.735 V sets follow from the tt set by the supply rule of ``nairn.logic.supply_sets``, and the others are made from blocks runs. The worst centring of each case, the worse slicer against the eye's middle, is given below from ``make logic`` on commit c258bf2.
 
 ===========================================  ===============  ==================  ==============================
 Move                                         Kind             Worst centring, ps  Guard flag
@@ -580,7 +580,7 @@ VREF settling, code 31 to 32, to a quarter step, ns    schematic                
 
 The Vernier figures are taken with the control voltage from rdac64 through line S's whole tap tree, line R's tree beside it, on the falling and the rising edge of every code, and each row takes the worse edge; bench switches start the tree and vctl where they would settle at each code, which reads within 0.3 ps (rising) and 0.6 ps (falling) of a run that holds every code ten periods at ss_hot (design notes, 7.10). The centring row is the strobe path's sampling instant at the codes trained on the model, against the model's eye centre.
 
-The slicer's resolution is taken with both inputs about a common mode of vdd/2. Near the bottom of the VREF range its input pair has too little gate drive at ss_cold. The blocks bench's resolve deck with the common mode at each VREF code's tap (ss_cold, schematic, commit c258bf2, outside CI) left the ±15 mV cycles unresolved within the 75 ps read window at codes 0 to 3 (0.300 to 0.319 of vdd), a failure of the 70 ps limit there, and read 67.9 ps at code 4 and 15.8 ps at vdd/2. At code 0 the other four corners resolved within 22.8 to 39.4 ps. The trained VREF codes are 23 to 28, and at ss_cold the VREF search runs at line S code 7, where the eye's lower boundary lies at 0.40 of vdd on the ss_cold model set, so the search reads errors at codes 0 to 3 whether the slicer resolves or not.
+The slicer's resolution is taken with both inputs about a common mode of vdd/2. Near the bottom of the VREF range its input pair has too little gate drive at ss_cold. The blocks bench's resolve deck with the common mode at each VREF code's tap (ss_cold, schematic, commit c258bf2, outside CI) left the ±15 mV cycles unresolved within the 75 ps read window at codes 0 to 3 (0.300 to 0.319 of vdd), a failure of the 70 ps limit there (design notes, 3.10), and read 67.9 ps at code 4 and 15.8 ps at vdd/2. At code 0 the other four corners resolved within 22.8 to 39.4 ps. The trained VREF codes are 23 to 28, and at ss_cold the VREF search runs at line S code 7 (the RTL trained in Icarus on the committed ss_cold model set, commit c258bf2), where the eye's lower boundary lies at 0.40 of vdd on that set (model), so the search reads errors at codes 0 to 3 whether the slicer resolves or not.
 
 Since commit 2fb40f3 the bench switches take their levels from an operating point of rdac64 at each code, a code whose tree output lies more than 2 mV off its tap counts out of vernier_codes, the trim points come through rdac64 too, and line R's tree in the curve deck is cut to its selected path (design notes, 7.12). Since commit b892b85 each DAC output has two tap trees behind a mux and rdac64's string is at 2 kΩ (design notes, 7.13): the blocks bench writes line S's idle tree with the other of codes 31 and 32, bit 5 and the other code bits at opposite ends of the 40 to 350 ps window that the logic's constraints allow, both ways round and in both directions, and swaps to it a word clock later, as the logic does. In those blocks runs the VREF settling is a step of sel, tree B holding the new code settled from the start, through tree B and the mux (design notes, 7.13): τ at code 31 to 32 reads 51.9, 84.8, 94.1, 30.2 and 29.2 ns at tt, ss_hot, ss_cold, ff_hot and ff_cold, against the single tree's figures in the table above. The table below gives the Vernier and code-step figures from the blocks runs of commit b892b85 (ss_cold: commit 3590467, which only starts the VREF settling deck's Newton at its tap) that made the model sets (schematic). The lag is the time from sel to the first edge from which the line stays within 0.2 ps of the new code's delay, and the time constant a fit of the line's approach after the swap, where three edges or more lie between 0.03 and 3 ps of it (none at ff_cold).
 
@@ -766,7 +766,7 @@ The sign-off run of commit 331f83b, on a clean clone alone on the machine with t
 9.4 Release
 -----------
 
-``signoff run signoff/lane.toml --release`` was run on a clean clone of commit fad4cc0 on 8 cores, alone on the machine, with the CI's flow stage (lane-grt). It ended ``SIGNOFF FAIL lane-grt``, as a release run must while rows stand on the pending list. The spec check passed 33 of 35 items and failed only logic_failures (4 cases) and flow_violations, which has no value in that stage, and the faults check caught all four planted faults (section 9.2). It took 44 minutes and 11,303 CPU s for all bench runs and the four faults' reruns, of which 3,279 s were the reruns (the circuit fault 2,392 s, the layout fault 778 s, the logic fault 108 s, the slicer fault 1.2 s). Its lanes cost 3.2 to 3.8 CPU s a simulated bit, against 5.3 to 6.0 in the sign-off run of commit 331f83b, and its rows read as in that run: no bit error in 128 at any corner, eyes of 508 to 725 mV, centring errors of 0.016 to 0.056 UI, 0.208 pJ/bit at tt, margins of 142 to 171 mV and 0.224 to 0.327 UI, and code_step 0.72 to 1.18 ps. The release run with the routed variant (``-D stage=final``) has not been run.
+``signoff run signoff/lane.toml --release`` was run on a clean clone of commit fad4cc0 on 8 cores, alone on the machine, with the CI's flow stage (lane-grt). It ended ``SIGNOFF FAIL lane-grt``, as a release run must while rows stand on the pending list. The spec check passed 33 of 35 items and failed only logic_failures (4 cases) and flow_violations, which has no value in that stage, and the faults check caught all four planted faults (section 9.2). It took 44 minutes and 11,303 CPU s for all bench runs and the four faults' reruns, of which 3,279 s were the reruns (the circuit fault 2,392 s, the layout fault 778 s, the logic fault 108 s, the slicer fault 1.2 s). Its lanes cost 3.2 to 3.8 CPU s a simulated bit, against 5.3 to 6.0 in the sign-off run of commit 331f83b, and its rows read as in that run, the lane and block rows from the schematic and the margins from the model: no bit error in 128 at any corner, eyes of 508 to 725 mV, centring errors of 0.016 to 0.056 UI, 0.208 pJ/bit at tt, margins of 142 to 171 mV and 0.224 to 0.327 UI, and code_step 0.72 to 1.18 ps. The release run with the routed variant (``-D stage=final``) has not been run.
 
 The release run of commit a5bda4b on 8 cores, beside the CI run of the same commit, ended ``SIGNOFF FAIL``, as a release run must while rows stand on the pending list: the spec check failed on the two rows not met or not printed, logic_failures and flow_violations, and the faults check caught all four planted faults (section 9.2). It took 81 minutes and 18,593 CPU s, of which 5,101 s were the four faults' reruns (the circuit fault 2,712 s, the layout fault 1,270 s, the slicer fault 947 s, the logic fault 171 s); its bench runs gave the same row values as the CI run's. The release runs of commits 24d0412 and de2dec3, before the changes of the loop and of the Vernier curve, had ended the same way. No release is cut.
 

@@ -68,6 +68,8 @@ Each failure met while building the lane is listed below with its cause and the 
 
 3.9 VREF settling of a byte, measured
    The figures of 3.6 were estimates from one bit. The blocks bench now steps the DAC by one code into a byte of filters: the DAC with its transistor tap tree drives the nine slicer branches, the edge branch of DQ0 (the bit with the detector) and the replica's branch, at the bottom (code 0 to 1), the middle (31 to 32) and the top (62 to 63) of the range. Code 32, where all six bits switch, has the tree's highest output resistance (48.7 kΩ at ss_hot against 35.5 kΩ at code 31) and is the slowest step. In the blocks runs that made the model sets of this change (schematic, the tree of the change), the time constant at the slicers is 28.8, 48.7 and 27.5 ns at tt, 47.0, 79.4 and 49.3 ns at ss_hot, 40.8, 88.7 and 39.9 ns at ss_cold, and 15 to 28 ns at ff; the middle step reaches a quarter step after 67 ns at tt, 110 ns at ss_hot and 123 ns at ss_cold. After the code edge the DAC node kicks for under 1 ns (up to ±2.8 mV there, 0.05 mV at the slicers), and the rest is a single exponential to 1e-4 of the step. The sub-bench costs 10 to 13 CPU s a corner with a 1 ns step limit, which moved τ by 0.1 % against a 50 ps limit. Its slicer and receiver inputs are capacitors of 0.08 fF a fin, the largest gate capacitance found on the kit's devices over the corners, since those gate-only nodes gave singular matrices at the cold corners; they are 2 to 4 % of the load. The model's VREF follows a first-order lag with these time constants, interpolated in code between the three steps.
+3.10 Slicer unresolved at the lowest VREF codes at ss_cold
+   With the input common mode at the taps of VREF codes 0 to 3 (0.300 to 0.319 of vdd), the blocks bench's resolve deck at ss_cold left the ±15 mV cycles unresolved within the 75 ps read window, against the 70 ps limit; code 4 read 67.9 ps and vdd/2 15.8 ps (schematic, commit c258bf2, outside CI; the other four corners resolve within 40 ps at code 0). The input pair is nmos over the tail, and at a common mode near 0.2 V with the slow, cold thresholds it has too little gate drive to discharge dp and dn within the clock's high half. No fix was taken, because no trained decision lies there: the trained VREF codes are 23 to 28, and the VREF search at ss_cold reads errors at codes 0 to 3 in any case, since the eye's lower boundary at its line S code lies at 0.40 of vdd. A complementary input pair, or a VREF range that starts higher, would remove it. The resolution rows are taken at vdd/2, and the datasheet says so.
 
 4. Phase detector
 =================
